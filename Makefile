@@ -1,0 +1,37 @@
+# ---------------------------------------------------------------------------
+# Makefile : set-up, characterisation, tests and sign-off of ERSA
+# ---------------------------------------------------------------------------
+
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+CORNER  ?= tt_025C_1v80
+
+.PHONY: install run test signoff sample pending
+
+# Set-up
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+# Main job: the CI sample into build/liberty
+run: install
+	$(PYTHON) -m ersa run --corner $(CORNER)
+
+# Tests
+test: install
+	$(PYTHON) -m pytest -q
+
+# Sign-off of what run wrote
+signoff: run
+	signoff run signoff/ersa.toml
+
+# Committed Liberty sample, rewritten from the last run
+sample: run
+	cp build/liberty/ersa_$(CORNER).lib liberty/
+
+pending: install
+	$(PYTHON) -m ersa pending signoff/pending

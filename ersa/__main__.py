@@ -1,0 +1,85 @@
+# ---------------------------------------------------------------------------
+# __main__.py : command line of ERSA
+# ---------------------------------------------------------------------------
+"""ersa run | cell | arcs | pending.  `python3 -m ersa run` runs the CI sample."""
+
+from __future__ import annotations
+
+import argparse
+import shlex
+import sys
+from pathlib import Path
+
+from . import arcs, flow, netlist, pending, recognition
+from .data import ErsaError
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="ersa", description="Statistical characterisation of sky130 cells.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("run", help="characterise a sample of cells into one Liberty file")
+    run.add_argument("--sample", default=str(flow.DEFAULT_SAMPLE),
+                     help="sample file, one 'CELL NETLIST' a line (default: the CI sample)")
+    run.add_argument("--corner", default="tt_025C_1v80")
+    run.add_argument("--build", default="build", help="cache and run folders")
+    run.add_argument("--out", default="build/liberty", help="Liberty, Verilog and summary")
+    run.add_argument("--library", default=None, help="library name (default ersa_CORNER)")
+
+    cell = commands.add_parser("cell", help="characterise one cell")
+    cell.add_argument("netlist")
+    cell.add_argument("cell")
+    cell.add_argument("--outputs", nargs="*", default=[])
+    cell.add_argument("--corner", default="tt_025C_1v80")
+    cell.add_argument("--build", default="build")
+    cell.add_argument("--out", default="build/liberty")
+
+    show = commands.add_parser("arcs", help="print the function and arc report of one cell")
+    show.add_argument("netlist")
+    show.add_argument("cell")
+    show.add_argument("--outputs", nargs="*", default=[])
+    listing = commands.add_parser("pending", help="check and print the open-items list")
+    listing.add_argument("path", nargs="?", default="signoff/pending")
+    return top
+
+
+def main(argv: list[str] | None = None) -> int:
+    arguments = parser().parse_args(argv)
+    command = "python3 -m ersa " + " ".join(shlex.quote(word) for word in (argv or sys.argv[1:]))
+    try:
+        if arguments.command == "arcs":
+            cell = netlist.read_cell(arguments.netlist, arguments.cell, arguments.outputs or None)
+            functions = recognition.functions(cell)
+            for function in functions:
+                print(f"{function.output} = {function.function}"
+                      + (f"  three_state {function.three_state}" if function.three_state else ""))
+            print(arcs.arc_report(cell, arcs.timing_groups(cell, functions)))
+            return 0
+
+        if arguments.command == "pending":
+            rows = pending.read(Path(arguments.path))
+            print(pending.show(rows))
+            pending.check(rows, arguments.path)
+            return 0
+
+        if arguments.command == "run":
+            entries = flow.read_sample(Path(arguments.sample))
+            library = arguments.library or f"ersa_{arguments.corner}"
+        else:
+            entries = [flow.Entry(arguments.cell, arguments.netlist, arguments.outputs)]
+            library = f"{arguments.cell}_{arguments.corner}"
+        outcome = flow.characterise(entries, arguments.corner, arguments.build)
+        paths = flow.write_outputs(outcome, arguments.corner, Path(arguments.out), library, command)
+        for miss in outcome.misses:
+            print(f"left out: {miss['cell']} {miss['group']}: grid refinement did not converge",
+                  file=sys.stderr)
+        for kind, path in paths.items():
+            print(f"{kind}: {path}")
+        return 0 if outcome.models else 1
+    except ErsaError as error:
+        print(f"ersa: error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+* point $index: slew $slew ns, load $load pF
+vin$index in$index 0 pwl(0 0 $t1 0 $t1end $vdd $t2 $vdd $t2end 0)
+x$index $ports $cell
+cload$index out$index 0 $capacitance

@@ -1,0 +1,238 @@
+# ---------------------------------------------------------------------------
+# modelblock.py : rendered sky130 model block for one corner
+# ---------------------------------------------------------------------------
+"""Model block of architecture section 7.
+
+The block is built from the corner section of
+``libs.tech/combined/sky130.lib.spice``: its ``.param`` lines, rendered
+copies of the parameter files it includes (each value written as a number),
+``continuous/models_global.spice`` as shipped, and only the FET subcircuits
+that the cell uses, cut verbatim from ``continuous/models_fet.spice``.
+
+The model cards read the poly CD, active CD and junction parameters when
+``models_fet`` is parsed, so a later ``.param`` cannot move them.  Variation
+therefore enters through the rendered parameter values passed in
+``overrides``, never through ``alterparam``.
+"""
+
+from __future__ import annotations
+
+import ast
+import hashlib
+import operator
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .data import ErsaError
+
+SUPPORTED_MODELS = (
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__nfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__pfet_01v8_hvt",
+    "sky130_fd_pr__pfet_01v8_lvt",
+)
+
+PARAMETER_FILE = re.compile(r"continuous/parameters_(fet|res|cap)_\w+\.spice$")
+
+
+# ---------------------------------------------------------------------------
+# Kit files
+# ---------------------------------------------------------------------------
+
+def combined_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ErsaError("PDK_ROOT is not set; it must hold sky130A")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined"
+    if not (path / "sky130.lib.spice").is_file():
+        raise ErsaError(f"no sky130.lib.spice under {path}")
+    return path
+
+
+@dataclass
+class Section:
+    name:     str
+    params:   dict[str, float] = field(default_factory=dict)
+    includes: list[str] = field(default_factory=list)
+
+
+def read_section(process: str, library: Path | None = None) -> Section:
+    """The `.lib PROCESS` section of sky130.lib.spice: params and includes."""
+    library = library or combined_root() / "sky130.lib.spice"
+    lines = library.read_text().splitlines()
+    section = None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if section is None:
+            if keyword == ".lib" and len(words) == 2 and words[1] == process:
+                section = Section(process)
+            continue
+        if keyword == ".endl":
+            return section
+        if keyword == ".param":
+            match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)", line.strip(), re.I)
+            if not match:
+                raise ErsaError(f"{library}:{number}: unparsed .param line: {line}")
+            section.params[match.group(1)] = float(match.group(2))
+        elif keyword == ".include":
+            section.includes.append(words[1].strip("\"'"))
+        elif not line.startswith("*"):
+            raise ErsaError(f"{library}:{number}: unexpected line in section {process}: {line}")
+    if section is None:
+        raise ErsaError(f"{library}: no section '.lib {process}'")
+    raise ErsaError(f"{library}: section {process} has no .endl")
+
+
+# ---------------------------------------------------------------------------
+# Parameter files
+# ---------------------------------------------------------------------------
+
+OPERATORS = {
+    ast.Add:  operator.add,
+    ast.Sub:  operator.sub,
+    ast.Mult: operator.mul,
+    ast.Div:  operator.truediv,
+    ast.USub: operator.neg,
+    ast.UAdd: operator.pos,
+}
+
+
+def evaluate(expression: str, names: dict[str, float]) -> float:
+    """Arithmetic over numbers and known names, nothing else."""
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in names:
+                raise ErsaError(f"unknown name '{node.id}' in '{expression}'")
+            return names[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        raise ErsaError(f"unsupported expression '{expression}'")
+
+    try:
+        tree = ast.parse(expression.strip(), mode="eval")
+    except SyntaxError as error:
+        raise ErsaError(f"unparsed expression '{expression}'") from error
+    return walk(tree)
+
+
+PARAM_LINE = re.compile(r"\.param\s+(\w+)\s*=\s*\{([^}]*)\}\s*(.*)$", re.I)
+
+
+def read_parameters(path: Path, section: Section) -> dict[str, float]:
+    """Nominal values of a parameter file, in file order.
+
+    Each line is `.param NAME = {NOMINAL+corner_factor*SHIFT} [+ MC term]`.
+    The Monte Carlo term is multiplied by MC_PR_SWITCH, which every corner
+    section but `mc` sets to 0, so it is dropped; any other tail is refused.
+    """
+    values: dict[str, float] = {}
+    names = dict(section.params)
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        match = PARAM_LINE.fullmatch(text)
+        if not match:
+            raise ErsaError(f"{path}:{number}: unparsed parameter line: {text}")
+        name, expression, tail = match.groups()
+        if tail:
+            if "MC_PR_SWITCH" not in tail or section.params.get("MC_PR_SWITCH", 1) != 0:
+                raise ErsaError(f"{path}:{number}: statistical term kept live: {text}")
+        value = evaluate(expression, names)
+        values[name] = value
+        names[name] = value
+    return values
+
+
+# ---------------------------------------------------------------------------
+# FET subcircuits
+# ---------------------------------------------------------------------------
+
+def fet_subcircuits(models: list[str], path: Path | None = None) -> str:
+    """The subcircuits of the given models, cut verbatim from models_fet."""
+    path = path or combined_root() / "continuous" / "models_fet.spice"
+    unknown = sorted(set(models) - set(SUPPORTED_MODELS))
+    if unknown:
+        raise ErsaError(f"the rendered model block does not define {', '.join(unknown)}")
+    wanted = set(models)
+    found: dict[str, list[str]] = {}
+    current = None
+    with open(path) as handle:
+        for line in handle:
+            if current is None:
+                words = line.split()
+                if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in wanted:
+                    current = words[1]
+                    found[current] = [line]
+                continue
+            found[current].append(line)
+            if line.lower().startswith(".ends"):
+                current = None
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise ErsaError(f"{path}: no subcircuit for {', '.join(missing)}")
+    return "".join("".join(found[name]) for name in sorted(found))
+
+
+# ---------------------------------------------------------------------------
+# Block
+# ---------------------------------------------------------------------------
+
+def render(process: str, models: list[str], folder: Path,
+           overrides: dict[str, float] | None = None) -> Path:
+    """Write the model block for PROCESS into FOLDER and return its path.
+
+    `overrides` replaces rendered parameter values by name (a drawn global
+    sample or a +1 sigma edit); a name that no parameter file holds fails.
+    The files are named by the hash of their text, so a block is written
+    once and reused.
+    """
+    root = combined_root()
+    section = read_section(process)
+    overrides = dict(overrides or {})
+
+    lines = [f"* ERSA model block, section {process} of sky130.lib.spice"]
+    for name, value in section.params.items():
+        lines.append(f".param {name}={value:g}")
+
+    for include in section.includes:
+        if not PARAMETER_FILE.search(include):
+            continue
+        values = read_parameters(root / include, section)
+        for name in list(overrides):
+            if name in values:
+                values[name] = overrides.pop(name)
+        text = "".join(f".param {name} = {value!r}\n" for name, value in values.items())
+        lines.append(f".include {store(folder, Path(include).name, text)}")
+    if overrides:
+        raise ErsaError(f"no parameter file of section {process} holds {', '.join(sorted(overrides))}")
+
+    if "continuous/models_global.spice" not in section.includes:
+        raise ErsaError(f"section {process} does not include continuous/models_global.spice")
+    lines.append(f".include {root / 'continuous' / 'models_global.spice'}")
+    lines.append(f".include {store(folder, 'fets.spice', fet_subcircuits(models))}")
+    return store(folder, f"block_{process}.spice", "\n".join(lines) + "\n")
+
+
+def store(folder: Path, name: str, text: str) -> Path:
+    digest = hashlib.sha256(text.encode()).hexdigest()[:16]
+    stem, suffix = os.path.splitext(name)
+    path = folder / f"{stem}_{digest}{suffix}"
+    if not path.exists():
+        folder.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(path.suffix + f".{os.getpid()}")
+        temporary.write_text(text)
+        temporary.replace(path)
+    return path

@@ -1,0 +1,635 @@
+# ---------------------------------------------------------------------------
+# netlist.py : SPICE subcircuit reader for sky130 cells
+# ---------------------------------------------------------------------------
+"""Stage 1 of the flow reads one ``.subckt`` block into a Cell.
+
+The block holds ``X`` instances of sky130_fd_pr 1.8 V transistors. Sizes are
+returned in micrometres under the kit's ``.option scale=1.0u``, so the kit's
+``w=650000u`` and a plain ``w=0.65`` both give 0.65 um. Supplies are found by
+name and confirmed by the bodies that sit on them, and port directions are
+taken from the channel structure.
+"""
+
+from __future__ import annotations
+
+import ast
+import os
+import re
+from collections import deque
+from dataclasses import dataclass
+
+from ersa.data import Cell, Device, ErsaError
+
+
+# ---------------------------------------------------------------------------
+# Kit devices and names
+# ---------------------------------------------------------------------------
+
+SUPPORTED_MODELS = {
+    "sky130_fd_pr__nfet_01v8":     "n",
+    "sky130_fd_pr__nfet_01v8_lvt": "n",
+    "sky130_fd_pr__pfet_01v8":     "p",
+    "sky130_fd_pr__pfet_01v8_hvt": "p",
+    "sky130_fd_pr__pfet_01v8_lvt": "p",
+}
+
+POWER_NAMES  = ("VPWR", "VDD")
+GROUND_NAMES = ("VGND", "VSS")
+NWELL_NAMES  = ("VPB",)
+PWELL_NAMES  = ("VNB",)
+
+# A size outside these bounds is almost always a unit slip against the
+# kit's scale=1.0u (w=0.65u is 0.65 pm there), so it is refused.
+SIZE_MINIMUM = 0.01       # um
+SIZE_MAXIMUM = 1000.0     # um
+
+SUFFIXES = {
+    "t":   1e12,
+    "g":   1e9,
+    "meg": 1e6,
+    "k":   1e3,
+    "mil": 25.4e-6,
+    "m":   1e-3,
+    "u":   1e-6,
+    "n":   1e-9,
+    "p":   1e-12,
+    "f":   1e-15,
+}
+
+NUMBER = re.compile(
+    r"(?P<mantissa>[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)"
+    r"(?P<suffix>meg|mil|[tgkmunpf])?(?P<rest>[a-z_]*)",
+    re.IGNORECASE,
+)
+NAME = re.compile(r"[a-z_]\w*", re.IGNORECASE)
+INLINE_COMMENT = re.compile(r"(^|\s)[$;].*$")
+EXPRESSION_TOKEN = re.compile(
+    r"\s*(?:(?P<number>(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?(?:meg|mil|[tgkmunpf])?[a-z_]*)"
+    r"|(?P<name>[a-z_][a-z0-9_.]*)|(?P<operator>\*\*|[-+*/^()]))",
+    re.IGNORECASE,
+)
+
+
+@dataclass
+class Line:
+    path:   str
+    number: int
+    text:   str
+
+
+def _fail(line: Line, message: str):
+    raise ErsaError(f"{line.path}, line {line.number}: {message}")
+
+
+# ---------------------------------------------------------------------------
+# Numbers and parameters
+# ---------------------------------------------------------------------------
+
+def spice_number(text: str) -> float:
+    """Value of a SPICE number with an optional unit suffix (650000u, 1MEG)."""
+
+    match = NUMBER.fullmatch(text.strip())
+    if match is None:
+        raise ValueError(f"not a SPICE number: {text!r}")
+
+    value = float(match.group("mantissa"))
+    suffix = match.group("suffix")
+    if suffix:
+        value *= SUFFIXES[suffix.lower()]
+    return value
+
+
+class Parameters:
+    """Chained `.param` scopes, looked up case-insensitively."""
+
+    def __init__(self, parent: "Parameters | None" = None):
+        self.parent = parent
+        self.entries: dict[str, tuple[str, Line]] = {}
+        self.values:  dict[str, float] = {}
+
+    def define(self, name: str, expression: str, line: Line):
+        self.entries[name.lower()] = (expression, line)
+        self.values.pop(name.lower(), None)
+
+    def lookup(self, name: str, line: Line, visiting: set) -> float:
+        key = name.lower()
+        if key in self.values:
+            return self.values[key]
+        if key in self.entries:
+            if (id(self), key) in visiting:
+                _fail(line, f"parameter {name} is defined in terms of itself")
+            expression, defined_at = self.entries[key]
+            visiting.add((id(self), key))
+            value = self.evaluate(expression, defined_at, visiting)
+            visiting.discard((id(self), key))
+            self.values[key] = value
+            return value
+        if self.parent is not None:
+            return self.parent.lookup(name, line, visiting)
+        _fail(line, f"parameter {name} is not defined")
+
+    def evaluate(self, text: str, line: Line, visiting: set | None = None) -> float:
+        """Value of a number, a parameter name, or an expression in {} or ''."""
+
+        visiting = set() if visiting is None else visiting
+        expression = text.strip()
+        if len(expression) >= 2 and (expression[0], expression[-1]) in (("{", "}"), ("'", "'")):
+            expression = expression[1:-1]
+
+        # Number or name
+        try:
+            return spice_number(expression)
+        except ValueError:
+            pass
+
+        # Arithmetic expression
+        pieces = []
+        position = 0
+        while position < len(expression):
+            match = EXPRESSION_TOKEN.match(expression, position)
+            if match is None or match.end() == position:
+                if expression[position:].strip() == "":
+                    break
+                _fail(line, f"cannot read the expression {text!r}")
+            position = match.end()
+            if match.group("number"):
+                pieces.append(repr(spice_number(match.group("number"))))
+            elif match.group("name"):
+                pieces.append(repr(self.lookup(match.group("name"), line, visiting)))
+            else:
+                operator = match.group("operator")
+                pieces.append("**" if operator == "^" else operator)
+
+        try:
+            tree = ast.parse(" ".join(pieces), mode="eval")
+            return float(_arithmetic(tree.body))
+        except (SyntaxError, ValueError, ZeroDivisionError, OverflowError):
+            _fail(line, f"cannot read the expression {text!r}")
+
+
+def _arithmetic(node):
+    if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+        return node.value
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+        operand = _arithmetic(node.operand)
+        return -operand if isinstance(node.op, ast.USub) else operand
+    if isinstance(node, ast.BinOp):
+        left, right = _arithmetic(node.left), _arithmetic(node.right)
+        if isinstance(node.op, ast.Add):
+            return left + right
+        if isinstance(node.op, ast.Sub):
+            return left - right
+        if isinstance(node.op, ast.Mult):
+            return left * right
+        if isinstance(node.op, ast.Div):
+            return left / right
+        if isinstance(node.op, ast.Pow):
+            return left ** right
+    raise ValueError("unsupported expression")
+
+
+# ---------------------------------------------------------------------------
+# Lines, continuations and includes
+# ---------------------------------------------------------------------------
+
+def _fields(text: str) -> list[str]:
+    """Whitespace-separated fields, keeping {..}, (..) and '..' whole.
+
+    Spaces around the = of an assignment are allowed, so "w = 1" is one field.
+    """
+
+    pieces, current, depth, quoted = [], [], 0, False
+    for character in text:
+        if character == "'":
+            quoted = not quoted
+        elif not quoted and character in "{(":
+            depth += 1
+        elif not quoted and character in "})":
+            depth -= 1
+        if character.isspace() and depth == 0 and not quoted:
+            if current:
+                pieces.append("".join(current))
+                current = []
+        else:
+            current.append(character)
+    if current:
+        pieces.append("".join(current))
+
+    fields: list[str] = []
+    for piece in pieces:
+        if len(fields) > 1 and piece.startswith("=") and NAME.fullmatch(fields[-1]):
+            fields[-1] += piece
+        elif len(fields) > 1 and fields[-1].endswith("=") and fields[-1].count("=") == 1 \
+                and "=" not in piece:
+            fields[-1] += piece
+        else:
+            fields.append(piece)
+    return fields
+
+
+def _physical_to_logical(path: str) -> list[Line]:
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        physical = handle.read().splitlines()
+
+    lines: list[Line] = []
+    for number, raw in enumerate(physical, start=1):
+        text = raw.rstrip()
+        if "$" in text or ";" in text:
+            text = INLINE_COMMENT.sub("", text).rstrip()
+        stripped = text.lstrip()
+
+        # Comments and blank lines keep a pending continuation open
+        if not stripped or stripped.startswith("*"):
+            continue
+
+        if stripped.startswith("+"):
+            if not lines:
+                _fail(Line(path, number, raw), "continuation line with nothing to continue")
+            lines[-1].text += " " + stripped[1:].strip()
+            continue
+
+        lines.append(Line(path, number, stripped))
+    return lines
+
+
+def _expanded(path: str, stack: tuple[str, ...] = ()) -> list[Line]:
+    """Logical lines of a file with every .include read in place."""
+
+    real = os.path.realpath(path)
+    lines = []
+    for line in _physical_to_logical(path):
+        first = line.text.split(None, 1)[0].lower()
+        if first in (".include", ".inc"):
+            parts = line.text.split(None, 1)
+            if len(parts) < 2:
+                _fail(line, ".include names no file")
+            target = parts[1].strip().strip("\"'")
+            if not os.path.isabs(target):
+                target = os.path.join(os.path.dirname(path), target)
+            if not os.path.isfile(target):
+                _fail(line, f"included file {target} does not exist")
+            if os.path.realpath(target) in stack + (real,):
+                _fail(line, f"file {target} includes itself")
+            lines.extend(_expanded(target, stack + (real,)))
+        elif first == ".end":
+            break
+        else:
+            lines.append(line)
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Subcircuit search
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Block:
+    header:     Line
+    body:       list[Line]
+    parameters: Parameters
+
+
+def _find_block(path: str, name: str) -> Block:
+    """The lines of subcircuit `name`, other subcircuits only skipped over."""
+
+    global_parameters = Parameters()
+    found: list[str] = []
+    header = None
+    body: list[Line] = []
+    depth = 0
+    inside = False
+
+    for line in _expanded(path):
+        first = line.text.split(None, 1)[0].lower()
+
+        if first == ".subckt":
+            fields = line.text.split()
+            if len(fields) < 2:
+                _fail(line, ".subckt line without a name")
+            if inside:
+                _fail(line, f"nested .subckt inside {name} is not supported")
+            depth += 1
+            found.append(fields[1])
+            if depth == 1 and fields[1].lower() == name.lower():
+                if header is not None:
+                    _fail(line, f"subcircuit {name} is defined a second time "
+                                f"(first at line {header.number} of {header.path})")
+                header, inside = line, True
+            continue
+
+        if first == ".ends":
+            if depth == 0:
+                _fail(line, ".ends without a matching .subckt")
+            depth -= 1
+            inside = False
+            continue
+
+        if inside:
+            body.append(line)
+        elif depth == 0 and first == ".param":
+            _define_parameters(global_parameters, line)
+
+    if inside:
+        _fail(header, f"subcircuit {name} has no .ends")
+    if header is None:
+        listed = ", ".join(found) if found else "none"
+        raise ErsaError(f"{path}: subcircuit {name} not found; subcircuits found ({len(found)}): {listed}")
+    return Block(header, body, global_parameters)
+
+
+def _define_parameters(scope: Parameters, line: Line):
+    fields = _fields(line.text)[1:]
+    if not fields:
+        _fail(line, ".param line defines nothing")
+    for field in fields:
+        key, equals, value = field.partition("=")
+        if not equals or not key or not value:
+            _fail(line, f"cannot read the parameter assignment {field!r}")
+        scope.define(key, value, line)
+
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+def _read_device(line: Line, parameters: Parameters, net_name) -> Device:
+    fields = _fields(line.text)
+    positional = []
+    keys: dict[str, str] = {}
+    for field in fields:
+        if "=" in field:
+            key, _, value = field.partition("=")
+            if not key or not value:
+                _fail(line, f"cannot read {field!r}")
+            keys[key.lower()] = value
+        elif keys:
+            _fail(line, f"cannot read {field!r} after the instance parameters")
+        else:
+            positional.append(field)
+
+    if len(positional) < 3:
+        _fail(line, "cannot read the instance line (too few fields)")
+
+    model = positional[-1].lower()
+    nets = positional[1:-1]
+    if model not in SUPPORTED_MODELS:
+        supported = ", ".join(SUPPORTED_MODELS)
+        _fail(line, f"model {positional[-1]} is not supported (supported: {supported})")
+    if len(nets) != 4:
+        _fail(line, f"{positional[0]} has {len(nets)} nodes, a transistor needs 4 (d g s b)")
+
+    sizes = {}
+    for key in ("w", "l"):
+        if key not in keys:
+            _fail(line, f"{positional[0]} has no {key}=")
+        value = parameters.evaluate(keys[key], line)
+        if not SIZE_MINIMUM <= value <= SIZE_MAXIMUM:
+            _fail(line, f"{positional[0]} {key}={keys[key]} is {value:g} um under the kit's "
+                        f"scale=1.0u, outside {SIZE_MINIMUM:g} to {SIZE_MAXIMUM:g} um")
+        sizes[key] = value
+
+    counts = {}
+    for key in ("nf", "mult", "m"):
+        counts[key] = 1
+        if key in keys:
+            value = parameters.evaluate(keys[key], line)
+            if value < 1 or value != int(value):
+                _fail(line, f"{positional[0]} {key}={keys[key]} is not a positive whole number")
+            counts[key] = int(value)
+
+    drain, gate, source, body = (net_name(net) for net in nets)
+    return Device(
+        name    = positional[0][1:],
+        model   = model,
+        kind    = SUPPORTED_MODELS[model],
+        drain   = drain,
+        gate    = gate,
+        source  = source,
+        body    = body,
+        width   = sizes["w"],
+        length  = sizes["l"],
+        fingers = counts["nf"],
+        mult    = counts["mult"] * counts["m"],
+        line    = line.number,
+    )
+
+
+# ---------------------------------------------------------------------------
+# Supplies
+# ---------------------------------------------------------------------------
+
+def _supply(ports: list[str], names: tuple[str, ...], role: str, header: Line,
+            required: bool) -> str | None:
+    matches = [port for port in ports if port.upper() in names]
+    if len(matches) > 1:
+        _fail(header, f"more than one {role} port: {', '.join(matches)}")
+    if not matches:
+        if required:
+            _fail(header, f"no {role} port (named {' or '.join(names)})")
+        return None
+    return matches[0]
+
+
+def _confirm_bodies(devices: list[Device], lines: dict[str, Line], power, ground, nwell, pwell):
+    for device in devices:
+        line = lines[device.name]
+        if device.kind == "n":
+            allowed, other = {ground, pwell} - {None}, {power, nwell} - {None}
+            role = "ground or p-well"
+        else:
+            allowed, other = {power, nwell} - {None}, {ground, pwell} - {None}
+            role = "supply or n-well"
+        if device.body in other:
+            _fail(line, f"{device.kind}fet X{device.name} has its body on {device.body}, "
+                        f"which contradicts {device.body} as a supply of the other kind")
+        if device.body not in allowed:
+            _fail(line, f"{device.kind}fet X{device.name} has its body on {device.body}, "
+                        f"not on the {role}")
+
+
+# ---------------------------------------------------------------------------
+# Port directions
+# ---------------------------------------------------------------------------
+
+def _reach(start: str, neighbours: dict[str, set[str]], rails: set[str], barriers: set[str]) -> set[str]:
+    """Nets reached through channels, entering but not passing rails and barriers."""
+
+    seen = {start}
+    queue = deque([start])
+    while queue:
+        net = queue.popleft()
+        if net != start and (net in rails or net in barriers):
+            continue
+        for other in neighbours.get(net, ()):
+            if other not in seen:
+                seen.add(other)
+                queue.append(other)
+    return seen
+
+
+def _directions(ports: list[str], rails: set[str], devices: list[Device],
+                header: Line, outputs: list[str] | None) -> tuple[list[str], list[str]]:
+    signals = [port for port in ports if port not in rails]
+    neighbours: dict[str, set[str]] = {}
+    for device in devices:
+        neighbours.setdefault(device.drain, set()).add(device.source)
+        neighbours.setdefault(device.source, set()).add(device.drain)
+    gates = {device.gate for device in devices}
+
+    decided: dict[str, str] = {}
+    behind = []
+    undecided = []
+    for port in signals:
+        others = set(signals) - {port}
+        direct = _reach(port, neighbours, rails, others)
+        region = _reach(port, neighbours, rails, set())
+
+        # Direction table of ERSA architecture, section 2, in order
+        if direct & rails and port not in gates:
+            decided[port] = "output"
+        elif direct & rails:
+            # A port on gates whose rail path runs through another stage's
+            # output (the source of a buffered pass-gate XOR) sits behind a
+            # pass device, so it is an input unless the caller names it.
+            staged = _reach(port, neighbours, rails, others | (gates - {port}))
+            if staged & rails:
+                decided[port] = "output"
+            else:
+                behind.append(port)
+        elif port in gates:
+            decided[port] = "input"
+        elif region & rails:
+            decided[port] = "input"
+        elif any(net in gates for net in region - set(ports)):
+            decided[port] = "input"
+        else:
+            undecided.append(port)
+
+    # Outputs named by the caller
+    named = list(outputs or [])
+    for port in named:
+        if port not in signals:
+            _fail(header, f"{port} is given as an output but is not a signal port "
+                          f"(signal ports: {', '.join(signals)})")
+        if decided.get(port) == "input":
+            _fail(header, f"{port} is given as an output but its structure makes it an input")
+    if outputs is not None:
+        missing = [port for port in signals if decided.get(port) == "output" and port not in named]
+        if missing:
+            _fail(header, f"{', '.join(missing)} reach a rail through channels and are outputs, "
+                          f"but are not among the outputs given")
+    if undecided and outputs is None:
+        _fail(header, f"cannot tell the direction of {', '.join(undecided)} (a pass network "
+                      f"with no restoring stage); name the outputs")
+    for port in behind + undecided:
+        decided[port] = "output" if port in named else "input"
+
+    inputs = [port for port in signals if decided[port] == "input"]
+    result = [port for port in signals if decided[port] == "output"]
+    if not result:
+        _fail(header, "the subcircuit has no output port")
+    return inputs, result
+
+
+# ---------------------------------------------------------------------------
+# Reader
+# ---------------------------------------------------------------------------
+
+def read_cell(path: str, name: str, outputs: list[str] | None = None) -> Cell:
+    """Read subcircuit `name` from the SPICE file `path` into a Cell.
+
+    `outputs` names the outputs of a pass network whose directions the
+    structure cannot decide.
+    """
+
+    path = str(path)
+    if not os.path.isfile(path):
+        raise ErsaError(f"{path}: netlist file does not exist")
+    block = _find_block(path, name)
+    header = block.header
+
+    # Ports and subcircuit parameters
+    fields = _fields(header.text)[2:]
+    ports: list[str] = []
+    local = Parameters(block.parameters)
+    for field in fields:
+        if field.lower() == "params:":
+            continue
+        if "=" in field:
+            key, _, value = field.partition("=")
+            local.define(key, value, header)
+        else:
+            ports.append(field)
+    if not ports:
+        _fail(header, f"subcircuit {name} has no ports")
+    spelling: dict[str, str] = {}
+    for port in ports:
+        if port.lower() in spelling:
+            _fail(header, f"port {port} is listed twice")
+        spelling[port.lower()] = port
+
+    def net_name(net: str) -> str:
+        return spelling.setdefault(net.lower(), net)
+
+    # Body lines
+    device_lines = []
+    for line in block.body:
+        first = line.text.split(None, 1)[0]
+        if first.lower() == ".param":
+            _define_parameters(local, line)
+        elif first[0] in "xX":
+            device_lines.append(line)
+        elif first.startswith("."):
+            _fail(line, f"{first} is not supported inside a cell subcircuit")
+        else:
+            _fail(line, f"cannot read {first}: only X instances of sky130_fd_pr transistors "
+                        f"are supported")
+
+    devices: list[Device] = []
+    lines: dict[str, Line] = {}
+    for line in device_lines:
+        device = _read_device(line, local, net_name)
+        if device.name in lines:
+            _fail(line, f"instance X{device.name} is defined a second time "
+                        f"(first at line {lines[device.name].number})")
+        devices.append(device)
+        lines[device.name] = line
+    if not devices:
+        _fail(header, f"subcircuit {name} holds no transistor")
+
+    # Supplies by name, confirmed by use
+    power  = _supply(ports, POWER_NAMES,  "power",  header, required=True)
+    ground = _supply(ports, GROUND_NAMES, "ground", header, required=True)
+    nwell  = _supply(ports, NWELL_NAMES,  "n-well", header, required=False)
+    pwell  = _supply(ports, PWELL_NAMES,  "p-well", header, required=False)
+    _confirm_bodies(devices, lines, power, ground, nwell, pwell)
+
+    # Every port used, every gate driven
+    used = set()
+    channels = set()
+    for device in devices:
+        used.update((device.drain, device.gate, device.source, device.body))
+        channels.update((device.drain, device.source))
+    for port in ports:
+        if port not in used:
+            _fail(header, f"port {port} reaches no device")
+    for device in devices:
+        if device.gate not in channels and device.gate not in ports:
+            _fail(lines[device.name], f"gate of X{device.name} is on {device.gate}, "
+                                      f"which is neither a port nor driven by any channel")
+
+    rails = {net for net in (power, ground, nwell, pwell) if net is not None}
+    inputs, output_ports = _directions(ports, rails, devices, header, outputs)
+
+    return Cell(
+        name    = header.text.split()[1],
+        path    = path,
+        ports   = ports,
+        inputs  = inputs,
+        outputs = output_ports,
+        power   = power,
+        ground  = ground,
+        nwell   = nwell,
+        pwell   = pwell,
+        devices = devices,
+    )
