@@ -14,13 +14,13 @@ chosen for capacitance, ``q1_K`` and ``q2_K`` (input charge per edge).
 
 from __future__ import annotations
 
-import hashlib
-import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
 from .data import Cell, Conditions, ErsaError, SideState
+from .modelblock import store
 from .simulation import MAX_COPIES, Job
 
 TEMPLATES = Path(__file__).parent / "decks"
@@ -28,7 +28,6 @@ TEMPLATES = Path(__file__).parent / "decks"
 START_NS    = 0.2        # first ramp starts here, after the operating point
 SETTLE_NS   = 1.0        # margin after the slowest ramp, before settling time
 MAX_STEP_PS = 5.0        # transient step bound; 0.3 ps worst against 0.5 ps on nand3_1
-BIG_NETLIST = 1 << 20    # larger netlist files are cut to the one subcircuit
 
 
 def template(name: str) -> Template:
@@ -66,33 +65,26 @@ def ramp_ns(slew: float, conditions: Conditions) -> float:
 def netlist_for_deck(cell: Cell, folder: Path) -> Path:
     """The netlist file that a deck includes.
 
-    A kit library file holds about 400 cells; it is cut to the one
-    subcircuit, verbatim, so that each run does not parse all of them.
+    A kit library file holds about 400 cells; a file of more than one
+    subcircuit is cut to the asked one, verbatim, so that each run does not
+    parse all of them.  A file of one subcircuit is included as it is.
     """
     source = Path(cell.path)
-    if source.stat().st_size < BIG_NETLIST:
+    text = source.read_text(errors="replace")
+    if len(re.findall(r"^\s*\.subckt\s", text, re.I | re.M)) <= 1:
         return source.resolve()
     lines, inside = [], False
-    with open(source) as handle:
-        for line in handle:
-            words = line.split()
-            if not inside and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell.name:
-                inside = True
-            if inside:
-                lines.append(line)
-                if words and words[0].lower() == ".ends":
-                    break
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        if not inside and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell.name:
+            inside = True
+        if inside:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                break
     if not lines or not lines[-1].lower().startswith(".ends"):
         raise ErsaError(f"{source}: subcircuit {cell.name} not found or not closed")
-    text = "".join(lines)
-    digest = hashlib.sha256(text.encode()).hexdigest()[:16]
-    path = folder / f"{cell.name}_{digest}.spice"
-    if not path.exists():
-        folder.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(f".{os.getpid()}")
-        temporary.write_text(text)
-        temporary.replace(path)
-    return path.resolve()
+    return store(folder, f"{cell.name}.spice", "".join(lines)).resolve()
 
 
 # ---------------------------------------------------------------------------

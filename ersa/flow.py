@@ -248,7 +248,52 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
     }
     (out / f"{library}.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
     paths["summary"] = str(out / f"{library}.json")
+    (out / f"{library}.report.txt").write_text(report_text(summary, outcome))
+    paths["report"] = str(out / f"{library}.report.txt")
     return paths
+
+
+def report_text(summary: dict, outcome: Outcome) -> str:
+    """Short committed report of one run."""
+    lines = [f"ERSA run report, corner {summary['corner']}",
+             "",
+             f"Command   {summary['command']}",
+             f"Commit    {summary['commit']}",
+             f"Simulator {simulation.ngspice_version()}",
+             f"Decks     {summary['decks']} ({summary['cached']} from the cache), "
+             f"{summary['cpu_seconds']:.0f} s of ngspice CPU, {summary['seconds']:.0f} s wall",
+             "",
+             "1. Timing groups",
+             "",
+             "Each group's final grid, its refinement rounds (centres probed / missed) and the worst",
+             "error of bilinear interpolation at the probes that confirmed it, in ps and percent.",
+             ""]
+    width = max(len(task.name) for task in outcome.tasks)
+    for task in outcome.tasks:
+        rounds = " ".join(f"{entry['probed']}/{entry['missed']}" for entry in task.rounds)
+        worst = max(task.worst.values(), key=lambda entry: entry["error_ns"], default=None)
+        shown = f"{worst['error_ns'] * 1000:5.2f} ps {worst['error_pct']:5.2f} %" if worst else "none"
+        state = "ok  " if task.converged else "MISS"
+        lines.append(f"  {task.name:<{width}}  {state} {len(task.slews):2d} x {len(task.loads):2d}  "
+                     f"rounds {rounds:<22} worst {shown}")
+    lines += ["", "2. Input capacitance", "",
+              "Charge from the input source over the swing, at the reference point of each cell, in fF.", ""]
+    for model in outcome.models:
+        for pin, value in model.capacitance.items():
+            lines.append(f"  {model.cell.name:<28} {pin:<6} rise {value['rise'] * 1000:6.3f}  "
+                         f"fall {value['fall'] * 1000:6.3f}")
+    lines += ["", "3. Simulation time", "", "ngspice CPU seconds by cell and by kind of deck.", ""]
+    for name, seconds in summary["cpu_by_cell"].items():
+        lines.append(f"  {name:<28} {seconds:8.1f} s")
+    for kind, entry in summary["cpu_by_kind"].items():
+        per_deck = entry["cpu_seconds"] / entry["decks"] if entry["decks"] else 0.0
+        lines.append(f"  {kind:<28} {entry['cpu_seconds']:8.1f} s in {entry['decks']:3d} decks, "
+                     f"{per_deck:5.1f} s a deck")
+    if outcome.misses:
+        lines += ["", "4. Left out of the library", ""]
+        for miss in outcome.misses:
+            lines.append(f"  {miss['cell']} {miss['group']}: refinement did not converge")
+    return "\n".join(lines) + "\n"
 
 
 def specify_delays(model: CellModel, point: tuple[float, float]) -> tuple[list, str]:

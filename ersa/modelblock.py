@@ -79,7 +79,10 @@ def read_section(process: str, library: Path | None = None) -> Section:
             match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)", line.strip(), re.I)
             if not match:
                 raise ErsaError(f"{library}:{number}: unparsed .param line: {line}")
-            section.params[match.group(1)] = float(match.group(2))
+            try:
+                section.params[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ErsaError(f"{library}:{number}: .param value is not a number: {line}") from None
         elif keyword == ".include":
             section.includes.append(words[1].strip("\"'"))
         elif not line.startswith("*"):
@@ -128,6 +131,7 @@ def evaluate(expression: str, names: dict[str, float]) -> float:
 
 
 PARAM_LINE = re.compile(r"\.param\s+(\w+)\s*=\s*\{([^}]*)\}\s*(.*)$", re.I)
+GATED_TAIL = re.compile(r"\+\s*process_mc_factor\s*\*\s*MC_PR_SWITCH\s*\*\s*(\w+\((?:[^()]|\([^()]*\))*\))$")
 
 
 def read_parameters(path: Path, section: Section) -> dict[str, float]:
@@ -148,7 +152,7 @@ def read_parameters(path: Path, section: Section) -> dict[str, float]:
             raise ErsaError(f"{path}:{number}: unparsed parameter line: {text}")
         name, expression, tail = match.groups()
         if tail:
-            if "MC_PR_SWITCH" not in tail or section.params.get("MC_PR_SWITCH", 1) != 0:
+            if not GATED_TAIL.fullmatch(tail) or section.params.get("MC_PR_SWITCH", 1) != 0:
                 raise ErsaError(f"{path}:{number}: statistical term kept live: {text}")
         value = evaluate(expression, names)
         values[name] = value
@@ -229,7 +233,7 @@ def render(process: str, models: list[str], folder: Path,
 def store(folder: Path, name: str, text: str) -> Path:
     digest = hashlib.sha256(text.encode()).hexdigest()[:16]
     stem, suffix = os.path.splitext(name)
-    path = folder / f"{stem}_{digest}{suffix}"
+    path = (folder / f"{stem}_{digest}{suffix}").resolve()
     if not path.exists():
         folder.mkdir(parents=True, exist_ok=True)
         temporary = path.with_suffix(path.suffix + f".{os.getpid()}")

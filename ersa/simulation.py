@@ -31,8 +31,9 @@ MAX_COPIES   = 64         # cell copies in one deck
 CRASH_RETRIES = 1         # a process crash is retried once, a failed measure never
 
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
-FAILED  = re.compile(r"^\s*(\w+)\s*=\s*failed", re.I)
-INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+\"?([^\"\s]+)\"?", re.I | re.M)
+FAILED  = re.compile(r"^\s*(\w+)\s*=\s*failed|^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!\s*$", re.I)
+INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+\"?([^\"\s]+)\"?"
+                     r"|^\s*\.lib\s+\"?([^\"\s]+?)\"?\s+\w+\s*$", re.I | re.M)
 
 
 class DeckError(ErsaError):
@@ -44,7 +45,6 @@ class Job:
     name:     str                        # shown in progress and errors
     deck:     str                        # rendered text
     measures: list[str]                  # names that must all be present
-    folder:   str = ""                   # base for relative includes
     meta:     dict = field(default_factory=dict)
 
 
@@ -63,13 +63,19 @@ def ngspice_version() -> str:
     return lines[0].strip(" *")
 
 
-def included_files(text: str, base: Path, seen: set[Path] | None = None) -> list[Path]:
-    """Every file that TEXT includes, followed recursively, in order."""
+def included_files(text: str, base: Path | None, seen: set[Path] | None = None) -> list[Path]:
+    """Every file that TEXT includes, followed recursively, in order.
+
+    A deck (BASE None) must name its includes by absolute path, because it
+    runs in a folder of its own; files it includes may use relative ones.
+    """
     seen = set() if seen is None else seen
     found = []
     for match in INCLUDE.finditer(text):
-        path = Path(match.group(2))
+        path = Path(match.group(1) or match.group(2))
         if not path.is_absolute():
+            if base is None:
+                raise ErsaError(f"deck includes {path} by a relative path")
             path = base / path
         path = path.resolve()
         if path in seen:
@@ -82,8 +88,7 @@ def included_files(text: str, base: Path, seen: set[Path] | None = None) -> list
     return found
 
 
-@functools.lru_cache(maxsize=256)
-def file_digest(path: Path, size: int, mtime: float) -> str:
+def file_digest(path: Path) -> str:
     digest = hashlib.sha256()
     with open(path, "rb") as handle:
         for block in iter(lambda: handle.read(1 << 20), b""):
@@ -94,11 +99,9 @@ def file_digest(path: Path, size: int, mtime: float) -> str:
 def cache_key(job: Job) -> str:
     digest = hashlib.sha256()
     digest.update(job.deck.encode())
-    base = Path(job.folder or ".").resolve()
-    for path in included_files(job.deck, base):
-        status = path.stat()
+    for path in included_files(job.deck, None):
         digest.update(str(path).encode())
-        digest.update(file_digest(path, status.st_size, status.st_mtime).encode())
+        digest.update(file_digest(path).encode())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()
 
@@ -116,7 +119,7 @@ def parse_measures(log: str) -> tuple[dict[str, float], set[str]]:
             continue
         match = FAILED.match(line)
         if match:
-            failed.add(match.group(1).lower())
+            failed.add((match.group(1) or match.group(2)).lower())
     return values, failed
 
 

@@ -13,7 +13,7 @@ import pytest
 
 from ersa.data import (Cell, CellModel, Conditions, ErsaError, Function, Table, TimingGroup,
                        TimingTables)
-from ersa.views import (ExpressionParser, evaluate_expression, liberty_number, read_liberty_tables,
+from ersa.views import (ExpressionParser, PathDelay, evaluate_expression, liberty_number, read_liberty_tables,
                         write_liberty, write_verilog)
 
 LIBRARY       = "ersa_test_tt_025C_1v80"
@@ -500,3 +500,49 @@ def test_verilog_refuses_missing_function_and_odd_names(tmp_path):
             write_verilog(tmp_path / "b.v", odd, model.functions)
     with pytest.raises(ErsaError, match="names Q"):
         write_verilog(tmp_path / "c.v", model.cell, [Function("Z", "Q")])
+
+
+# ---------------------------------------------------------------------------
+# Specify block
+# ---------------------------------------------------------------------------
+
+def specify_text(tmp_path, delays) -> str:
+    model = aoi_model()
+    path = tmp_path / "own_aoi22.v"
+    write_verilog(path, model.cell, model.functions, delays, "a made-up point")
+    return path.read_text()
+
+
+def test_specify_paths_carry_polarity_and_both_edges(tmp_path):
+    text = specify_text(tmp_path, [PathDelay("A1", "Y", "negative_unate", 0.1234, 0.0567),
+                                   PathDelay("B2", "Y", "positive_unate", 0.0201, 0.0302)])
+    assert "(A1 -=> Y) = (0.1234, 0.0567);" in text
+    assert "(B2 +=> Y) = (0.0201, 0.0302);" in text
+    assert "cell_rise and cell_fall at a made-up point" in text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_binate_pair_becomes_one_path_with_the_larger_delays(tmp_path, order):
+    pair = [PathDelay("A1", "Y", "positive_unate", 0.30, 0.10),
+            PathDelay("A1", "Y", "negative_unate", 0.20, 0.40)]
+    text = specify_text(tmp_path, pair if order == 0 else pair[::-1])
+    assert "(A1 => Y) = (0.3000, 0.4000);" in text
+    assert text.count("(A1 ") == 1
+
+
+@pytest.mark.parametrize("delay, message", [
+    (PathDelay("Y", "A1", "negative_unate", 0.1, 0.1),   "not input to output"),
+    (PathDelay("A1", "Y", "sideways", 0.1, 0.1),          "has sense"),
+    (PathDelay("A1", "Y", "negative_unate", math.nan, 0.1), "not finite"),
+])
+def test_specify_refuses_bad_paths(tmp_path, delay, message):
+    with pytest.raises(ErsaError, match=message):
+        specify_text(tmp_path, [delay])
+
+
+def test_verilog_with_specify_parses_in_iverilog(tmp_path):
+    text = specify_text(tmp_path, [PathDelay("A1", "Y", "negative_unate", 0.1234, 0.0567)])
+    result = subprocess.run([tool("iverilog"), "-o", str(tmp_path / "out"), str(tmp_path / "own_aoi22.v")],
+                            capture_output=True, text=True, timeout=TOOL_TIMEOUT)
+    assert result.returncode == 0, result.stderr
+    assert "specify" in text

@@ -1,0 +1,207 @@
+ERSA design review table
+========================
+
+This table keeps each finding of the reviews of the ERSA plan with its
+severity, the fix or the reason for none, and the test or run that covers
+it. A row whose part is not built yet names the issue that builds it and
+stands on `signoff/pending`.
+
+
+1. First review
+---------------
+
+The findings R1 to R12 of the ERSA design review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A transmission-gate mux had A0 and A1 taken as outputs, and a
+       pass-gate XOR's A was rejected as both input and output.
+     - high
+     - Directions from structure, input ports count as sources, and
+       `--outputs` for a pass network with no restoring stage. A buffered
+       pass-gate XOR needed one more rule (section 3 below).
+     - tests/test_netlist.py: test_transmission_gate_mux_with_buffer,
+       test_transmission_gate_mux_without_restoring_stage,
+       test_pass_gate_xor, test_buffered_pass_gate_xor. The own C2 and C3
+       netlists follow in issue 3.
+   * - R2
+     - A `.param` after a whole `.lib` line left poly CD, active CD and the
+       junction terms at their parsed values.
+     - high
+     - The model block renders the corner's parameter files with numbers
+       and cuts the FET subcircuits from models_fet.
+     - tests/test_modelblock.py: the identity test against the plain `.lib`
+       line and the +1 sigma poly CD test. The edited-file equality of each
+       global parameter follows in issue 5.
+   * - R3
+     - Setting `delvto` by `alter` erased the global draw.
+     - high
+     - Read each device's current `delvto` and add the mismatch shift.
+     - Not built yet (issue 5).
+   * - R4
+     - Three-state sensitising gave ebufn_1 an extra combinational TE_B arc
+       and equal enable and disable senses.
+     - high
+     - Combinational arcs only between driven levels, three-state senses
+       from the pin's own edge.
+     - tests/test_arcs.py: test_kit_ebufn, test_enable_sense_in_both_orders.
+       Discovery against the shipped ebufn_1 follows in issue 3.
+   * - R5
+     - Negative kit delays would have failed their decks, and a relative
+       refinement bound cannot converge near zero.
+     - high
+     - Negative delays are kept; a deck fails only on a crossing before the
+       ramp starts; refinement uses the larger of 2.5 % and 1 ps.
+     - tests/test_decks.py (inv_1 at 1.5 ns and 4 ns gives a negative
+       cell_fall that is kept); tests/test_tables.py (misses near zero,
+       a zero-crossing function converges).
+   * - R6
+     - Slew axes from the driver waveform gave wrong ss and ff axes.
+     - high
+     - Axes from the same cell's delay tables of that corner.
+     - tests/test_conditions.py (tt, ss and ff axes). The report's ss figure
+       at tt conditions follows in issue 5.
+   * - R7
+     - CI would have needed 93 to 109 minutes on 2 cores.
+     - high
+     - Rendered model block, one thread per run, refinement that probes only
+       unconfirmed cells, a 5 ps step bound.
+     - .ci/run prints the wall time of each step; the README gives the CPU
+       time of the CI sample.
+   * - R8
+     - A chain of single NAND3 stages fails the path rules.
+     - high
+     - A stage is a pair of own NAND3 cells.
+     - Not built yet (issue 5 and later).
+   * - R9
+     - The XOR positive_unate fault is not caught by signoff's sense check.
+     - medium
+     - Caught by discovery against the kit and by arc completeness.
+     - Not built yet (issue 3).
+   * - R10
+     - signoff does not simulate disable arcs or output-pin capacitance.
+     - medium
+     - Second simulations of both; see case 2 of section 2, which shows
+       that the planned disable deck is itself wrong.
+     - Not built yet (issue 4).
+   * - R11
+     - Two 200-sample sigmas differ by one standard error, so a 15 % bound
+       fails correct renderings.
+     - medium
+     - 800 copies a side for mismatch, edited-file decks for global.
+     - Not built yet (issue 5).
+   * - R12
+     - A cache keyed on size and time returned stale values.
+     - medium
+     - The key hashes the deck, the contents of every included file,
+       followed recursively, and the ngspice version.
+     - tests/test_simulation.py: an edit of an included file that keeps its
+       size, and an edit two includes deep, both miss the cache.
+
+
+2. Second review
+----------------
+
+Four cases were found by reading the plan. Each row gives what was run,
+whether the case holds, and the rule that the part will carry. Every case
+whose part is not built stands on `signoff/pending` as `todo:review2-N`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule or fix
+     - Status
+   * - 1
+     - No check reads the written LVF sigma, so sigma written as variance
+       (F3) or swapped rise and fall tables would ship.
+     - high
+     - The sensitivity against Monte Carlo check takes its sigma from the
+       written Liberty, at points that differ in both axes, in CI and on the
+       full library. CI writes full LVF tables for at least one small cell.
+     - Holds for the plan by reading. Not built yet (issue 5).
+   * - 2
+     - The disable delay measures the pull resistor. On ebufn_1 at tt,
+       with R = 1 ns / C, the time to 90 % of VDD was 987 ps at 0.5 fF and
+       122 ps at 5 fF, and doubling R multiplied it by 2.0 to 2.7. Above
+       about 12 fF the cell cannot hold Z above 90 % of VDD against the
+       pull at all (1.05 V against 20 kohm). The suggested fix, a pull sized
+       for load plus pin capacitance less a released copy, still moved by
+       44 to 92 ps with R, because the cell puts about 0.28 fC onto Z as it
+       turns off.
+     - high
+     - No pull-based definition met 5 % or 2 ps at both ends of the load
+       axis. The best candidate found holds Z at a fixed level with an
+       ideal source and times the cell's current falling to a share of its
+       held value, which is flat with load by construction. The rule is
+       chosen and bounded in issue 4.
+     - Holds, and is worse than stated. Study decks run on ebufn_1 at tt
+       (ngspice, one step of 1 ps). Not built yet (issue 4).
+   * - 3
+     - An unbuffered pass-gate input loads its driver with the output load,
+       which an ideal-source table and one pin capacitance do not show.
+     - high
+     - Every written cell is timed on a path with inv_1 driving each input,
+       at a light and a heavy output load, against ngspice within 10 %.
+       Pass-gate cells that miss are buffered or left out.
+     - Holds for the plan by reading. Not built yet (issues 3 and 4).
+   * - 4
+     - Global draws rendered around the ss or ff parameter file count
+       die-to-die spread twice in the report's Monte Carlo 3-sigma against
+       the ss corner.
+     - high
+     - Global and combined runs draw around the tt parameter file at the
+       corner's voltage and temperature. The corner's own process is kept
+       for its nominal tables and mismatch LVF.
+     - Holds for the plan by reading. Not built yet (issue 5).
+
+
+3. Changes made while building
+------------------------------
+
+The departures from the architecture listed in section 7 of the datasheet
+are reviewed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - With the direction table alone, a pass-gate XOR with an inverter on
+       B had A and B taken as outputs, because each reaches VGND through the
+       XOR node and the inverter.
+     - high
+     - A port that drives a gate and reaches a rail only through another net
+       that drives gates is an input.
+     - tests/test_netlist.py: test_buffered_pass_gate_xor.
+   * - B2
+     - Probing only cell centres cannot tell which axis needs a point.
+     - medium
+     - A missed centre probes its four edge midpoints, and the edge that
+       misses names the axis.
+     - tests/test_tables.py: refinement on a function curved in slew only
+       inserts slews and no loads.
+   * - B3
+     - The Verilog model had no specify block, which signoff's liberty check
+       requires.
+     - medium
+     - Specify delays are cell_rise and cell_fall at the middle point of the
+       cell's first grid.
+     - tests/test_flow.py and tests/test_views.py, and signoff's liberty
+       check in CI.

@@ -1,0 +1,306 @@
+# ---------------------------------------------------------------------------
+# test_modelblock.py : tests of the rendered sky130 model block
+# ---------------------------------------------------------------------------
+
+import hashlib
+import re
+from pathlib import Path
+
+import pytest
+
+from ersa import simulation
+from ersa.data import ErsaError
+from ersa.decks import netlist_for_deck, table_jobs
+from ersa.modelblock import (SUPPORTED_MODELS, Section, evaluate, fet_subcircuits, read_parameters,
+                             read_section, render)
+
+
+INVERTER_MODELS = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
+SUBCIRCUIT      = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
+INCLUDE         = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?", re.I | re.M)
+VARY_POLY_CD    = re.compile(r"^\*\s+vary\s+sw_polycd\s+dist=gauss\s+std=([0-9.eE+-]+)\*process_mc_factor\s*$",
+                             re.M)
+
+
+def combined(pdk_root: Path) -> Path:
+    return pdk_root / "sky130A" / "libs.tech" / "combined"
+
+
+@pytest.fixture(scope="module")
+def poly_cd_sigma(pdk_root) -> float:
+    """One sigma of sw_polycd, from the process statistics block of models_global."""
+    path = combined(pdk_root) / "continuous" / "models_global.spice"
+    found = VARY_POLY_CD.findall(path.read_text())
+    assert len(found) == 1, f"{path}: {len(found)} vary lines for sw_polycd"
+    return float(found[0])
+
+
+def included(block: Path) -> list[Path]:
+    return [Path(path) for path in INCLUDE.findall(block.read_text())]
+
+
+def parameter_file(block: Path, stem: str) -> Path:
+    found = [path for path in included(block) if path.name.startswith(stem)]
+    assert len(found) == 1, f"{block}: {len(found)} includes named {stem}"
+    return found[0]
+
+
+# ---------------------------------------------------------------------------
+# Corner section
+# ---------------------------------------------------------------------------
+
+def test_section_tt_params_and_includes(pdk_root):
+    section = read_section("tt")
+    assert section.name == "tt"
+    assert section.params == {"MC_MM_SWITCH": 0.0, "MC_PR_SWITCH": 0.0, "corner_factor": 1.0,
+                              "process_mc_factor": 1.0, "mismatch_factor": 1.0}
+    assert section.includes == [
+        "continuous/parameters_fet_tt.spice",
+        "continuous/parameters_res_nom.spice",
+        "continuous/parameters_cap_nom.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+        "continuous/models_bjt.spice",
+        "continuous/models_diodes.spice",
+        "continuous/models_resistors.spice",
+        "continuous/models_capacitors.spice",
+        "corners/tt.spice",
+        "corners/tt/specialized_cells.spice",
+        "rescap/res_typical__cap_typical.spice",
+        "rescap/res_typical__cap_typical__lin.spice",
+    ]
+    for include in section.includes:
+        assert (combined(pdk_root) / include).is_file(), include
+
+
+def test_section_unknown_process_fails():
+    with pytest.raises(ErsaError, match="no section '.lib nokit'"):
+        read_section("nokit")
+
+
+@pytest.mark.parametrize("body, message", [
+    (".param corner_factor\n.endl tt\n",  "sky130.lib.spice:2: unparsed .param line"),
+    ("r1 a b 1k\n.endl tt\n",             "sky130.lib.spice:2: unexpected line"),
+    (".param corner_factor=1\n",           "section tt has no .endl"),
+])
+def test_section_garbled_fails(tmp_path, body, message):
+    library = tmp_path / "sky130.lib.spice"
+    library.write_text(".lib tt\n" + body)
+    with pytest.raises(ErsaError, match=message):
+        read_section("tt", library)
+
+
+def test_section_param_not_a_number_fails(tmp_path):
+    library = tmp_path / "sky130.lib.spice"
+    library.write_text(".lib tt\n.param corner_factor = {1+2}\n.endl tt\n")
+    with pytest.raises(ErsaError, match="sky130.lib.spice:2"):
+        read_section("tt", library)
+
+
+# ---------------------------------------------------------------------------
+# Expressions
+# ---------------------------------------------------------------------------
+
+def test_evaluate_arithmetic():
+    assert evaluate("4.148e-09+corner_factor*0.0", {"corner_factor": 1.0}) == 4.148e-09
+    assert evaluate("-(a - 2) * 3 / b + +1", {"a": 5.0, "b": 4.0}) == -1.25
+    assert evaluate(" 7 ", {}) == 7.0
+
+
+def test_evaluate_unknown_name_fails():
+    with pytest.raises(ErsaError, match="unknown name 'nokit'"):
+        evaluate("a + nokit", {"a": 1.0})
+
+
+@pytest.mark.parametrize("expression, message", [
+    ("agauss(0, 1.5e-09, 1)", "unsupported expression"),
+    ("2 ** 3",                "unsupported expression"),
+    ("'text'",                "unsupported expression"),
+    ("1 +",                   "unparsed expression"),
+])
+def test_evaluate_unsupported_syntax_fails(expression, message):
+    with pytest.raises(ErsaError, match=message):
+        evaluate(expression, {})
+
+
+# ---------------------------------------------------------------------------
+# Parameter files
+# ---------------------------------------------------------------------------
+
+NOMINAL_SECTION = Section("tt", {"MC_PR_SWITCH": 0.0, "corner_factor": 1.0, "process_mc_factor": 1.0})
+GATED_TAIL      = "+ process_mc_factor*MC_PR_SWITCH*AGAUSS(0,1.5e-09,1)"
+
+
+def write_parameters(tmp_path: Path, *lines: str) -> Path:
+    path = tmp_path / "parameters_fet_tt.spice"
+    path.write_text("* parameter file written by the test\n" + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_parameters_nominal_values_in_file_order(tmp_path):
+    path = write_parameters(tmp_path,
+                            f".param sw_first = {{1.0e-09+corner_factor*2.0e-09}} {GATED_TAIL}",
+                            "",
+                            ".param sw_second = {sw_first*2}")
+    values = read_parameters(path, NOMINAL_SECTION)
+    assert list(values) == ["sw_first", "sw_second"]
+    assert values["sw_first"] == pytest.approx(3.0e-09, rel=1e-15)
+    assert values["sw_second"] == pytest.approx(6.0e-09, rel=1e-15)
+
+
+def test_parameters_ungated_tail_fails(tmp_path):
+    path = write_parameters(tmp_path,
+                            ".param sw_first = {1.0}",
+                            ".param sw_second = {2.0} + process_mc_factor*AGAUSS(0,1.5e-09,1)")
+    with pytest.raises(ErsaError, match=re.escape(f"{path}:3") + ".*statistical term kept live"):
+        read_parameters(path, NOMINAL_SECTION)
+
+
+@pytest.mark.parametrize("params", [
+    {"MC_PR_SWITCH": 1.0, "corner_factor": 1.0, "process_mc_factor": 1.0},
+    {"corner_factor": 1.0, "process_mc_factor": 1.0},
+], ids=["switch_on", "switch_absent"])
+def test_parameters_gated_tail_with_live_switch_fails(tmp_path, params):
+    path = write_parameters(tmp_path, f".param sw_first = {{1.0}} {GATED_TAIL}")
+    with pytest.raises(ErsaError, match="statistical term kept live"):
+        read_parameters(path, Section("mc", params))
+
+
+def test_parameters_partly_gated_tail_fails(tmp_path):
+    path = write_parameters(tmp_path, f".param sw_first = {{1.0}} + 2.0e-09 {GATED_TAIL}")
+    with pytest.raises(ErsaError, match="statistical term kept live"):
+        read_parameters(path, NOMINAL_SECTION)
+
+
+@pytest.mark.parametrize("line, message", [
+    (".param sw_first = 1.0e-09",             "unparsed parameter line"),
+    (".param sw_first = {1.0e-09",            "unparsed parameter line"),
+    ("sw_first = {1.0e-09}",                  "unparsed parameter line"),
+    (".param sw_first = {agauss(0,1,1)}",     "unsupported expression"),
+    (".param sw_first = {nokit_factor*1.0}",  "unknown name 'nokit_factor'"),
+])
+def test_parameters_garbled_line_fails(tmp_path, line, message):
+    path = write_parameters(tmp_path, line)
+    with pytest.raises(ErsaError, match=message):
+        read_parameters(path, NOMINAL_SECTION)
+
+
+# ---------------------------------------------------------------------------
+# FET subcircuits
+# ---------------------------------------------------------------------------
+
+def test_fet_subcircuits_refuses_unsupported_model():
+    with pytest.raises(ErsaError, match="does not define sky130_fd_pr__nfet_g5v0d10v5"):
+        fet_subcircuits(["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_g5v0d10v5"])
+
+
+def test_fet_subcircuits_only_the_asked_ones_verbatim(pdk_root):
+    kit_text = (combined(pdk_root) / "continuous" / "models_fet.spice").read_text()
+
+    single = fet_subcircuits(["sky130_fd_pr__nfet_01v8"])
+    assert SUBCIRCUIT.findall(single) == ["sky130_fd_pr__nfet_01v8"]
+    assert single in kit_text
+    assert single.rstrip().splitlines()[-1].lower().startswith(".ends")
+
+    pair = fet_subcircuits(list(reversed(INVERTER_MODELS)))
+    assert sorted(SUBCIRCUIT.findall(pair)) == INVERTER_MODELS
+    assert single in pair
+
+
+def test_fet_subcircuits_missing_from_file_fails(tmp_path):
+    path = tmp_path / "models_fet.spice"
+    path.write_text(".subckt sky130_fd_pr__nfet_01v8 d g s b mult=1\n.ends\n")
+    with pytest.raises(ErsaError, match="no subcircuit for sky130_fd_pr__pfet_01v8_hvt"):
+        fet_subcircuits(INVERTER_MODELS, path)
+
+
+def test_supported_models_are_the_1v8_fets():
+    assert all(re.fullmatch(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?", model) for model in SUPPORTED_MODELS)
+
+
+# ---------------------------------------------------------------------------
+# Rendered block
+# ---------------------------------------------------------------------------
+
+def test_render_writes_into_folder_only(tmp_path, pdk_root):
+    block = render("tt", INVERTER_MODELS, tmp_path)
+    assert block.parent == tmp_path
+    for path in included(block):
+        assert path.is_file(), path
+        assert path.parent == tmp_path or path == combined(pdk_root) / "continuous" / "models_global.spice"
+    assert "process_mc_factor" in block.read_text()
+
+
+def test_render_override_changes_written_value(tmp_path, poly_cd_sigma):
+    assert poly_cd_sigma == 1.5e-9
+    nominal = parameter_file(render("tt", INVERTER_MODELS, tmp_path), "parameters_fet_tt")
+    edited = parameter_file(render("tt", INVERTER_MODELS, tmp_path, {"sw_polycd": poly_cd_sigma}),
+                            "parameters_fet_tt")
+    assert nominal != edited
+
+    nominal_lines = nominal.read_text().splitlines()
+    edited_lines = edited.read_text().splitlines()
+    changed = [(old, new) for old, new in zip(nominal_lines, edited_lines) if old != new]
+    assert len(nominal_lines) == len(edited_lines)
+    assert changed == [(".param sw_polycd = 0.0", ".param sw_polycd = 1.5e-09")]
+
+
+def test_render_override_of_unknown_name_fails(tmp_path):
+    with pytest.raises(ErsaError, match="no parameter file of section tt holds sw_nokit"):
+        render("tt", INVERTER_MODELS, tmp_path, {"sw_polycd": 1.5e-9, "sw_nokit": 1.0})
+
+
+def test_render_refuses_unsupported_model(tmp_path):
+    with pytest.raises(ErsaError, match="sky130_fd_pr__nfet_g5v0d10v5"):
+        render("tt", ["sky130_fd_pr__nfet_g5v0d10v5"], tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Simulated identity with the kit's .lib line
+# ---------------------------------------------------------------------------
+
+IDENTITY_POINTS = [(0.01, 0.0005), (0.282311, 0.00952062), (1.5, 0.181284)]
+
+
+def inverter_job(cell, arc, conditions, points, block, tmp_path):
+    netlist = netlist_for_deck(cell, tmp_path / "netlists")
+    jobs = table_jobs(cell, arc, conditions, points, block, netlist)
+    assert len(jobs) == 1
+    return jobs[0]
+
+
+def test_rendered_block_equals_kit_lib_line(tmp_path, monkeypatch, pdk_root, kit_inverter, inverter_arc,
+                                            tt_conditions):
+    block = render("tt", INVERTER_MODELS, tmp_path / "models")
+    rendered = inverter_job(kit_inverter, inverter_arc, tt_conditions, IDENTITY_POINTS, block, tmp_path)
+    block_line = f'.include "{block}"'
+    assert rendered.deck.count(block_line) == 1
+
+    library = combined(pdk_root) / "sky130.lib.spice"
+    whole = simulation.Job(rendered.name + "/lib", rendered.deck.replace(block_line, f'.lib "{library}" tt'),
+                           rendered.measures)
+
+    first = simulation.run_one(rendered, str(tmp_path))
+
+    # cache_key refuses a whole .lib line (a listed miss), so this deck is keyed on its text alone
+    monkeypatch.setattr(simulation, "cache_key", lambda job: hashlib.sha256(job.deck.encode()).hexdigest())
+    second = simulation.run_one(whole, str(tmp_path))
+
+    assert not first["cached"] and not second["cached"]
+    assert first["values"] == second["values"]
+    assert len(first["values"]) == 8 * len(IDENTITY_POINTS)
+
+
+def test_poly_cd_sigma_moves_inverter_delay(tmp_path, kit_inverter, inverter_arc, tt_conditions,
+                                            poly_cd_sigma):
+    point = [(0.122474, 0.00356533)]
+    nominal = render("tt", INVERTER_MODELS, tmp_path / "models")
+    shifted = render("tt", INVERTER_MODELS, tmp_path / "models", {"sw_polycd": poly_cd_sigma})
+    assert nominal != shifted
+
+    before = simulation.run_one(inverter_job(kit_inverter, inverter_arc, tt_conditions, point, nominal,
+                                             tmp_path), str(tmp_path))["values"]
+    after = simulation.run_one(inverter_job(kit_inverter, inverter_arc, tt_conditions, point, shifted,
+                                            tmp_path), str(tmp_path))["values"]
+    for name in ("d1_0", "d2_0"):
+        assert abs(after[name] / before[name] - 1) > 0.001, (name, before[name], after[name])
