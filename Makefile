@@ -29,9 +29,10 @@ test: install
 signoff: run
 	signoff run signoff/ersa.toml
 
-# Committed Liberty sample, rewritten from the last run
+# Committed Liberty sample and report, rewritten from the last run
 sample: run
 	cp build/liberty/ersa_$(CORNER).lib liberty/
+	cp build/liberty/ersa_$(CORNER).report.txt reports/ci_$(CORNER).txt
 
 pending: install
 	$(PYTHON) -m ersa pending signoff/pending
