@@ -56,18 +56,17 @@ ersa_nand3_1 (C4)           tests/cases/ersa_nand3_1.spice         most used tt 
 
 The own NAND3 uses 1.0 um devices throughout. Its load axis is seven
 geometric points from 0.5 fF to the load at which its slower output edge
-reaches default_max_transition (1.5 ns), found by a sizing deck at the
-middle slew over loads from 0.5 fF to 512 fF.
+reaches default_max_transition (1.5 ns), found as section 4 describes.
 
 
 3. Measurement
 --------------
 
 One deck measures one timing group at one side state, one cell copy per
-grid point, at most 64 copies a deck. Each copy's input rises at 0.2 ns
-and falls half a period later, so one transient gives the rise and the
-fall entry of its point. The half period is the slowest ramp of the deck,
-plus 1 ns, plus four times default_max_transition.
+point, at most 32 copies a deck. Each copy's input rises at 0.2 ns and
+falls half a period later, so one transient gives the rise and the fall
+entry of its point. The half period is the slowest ramp of the deck, plus
+1 ns, plus the settling time of section 4.
 
 The measurement conditions are read from the shipped tt Liberty's header
 and are listed below.
@@ -86,25 +85,53 @@ specify delays           cell_rise and cell_fall at the middle point of the firs
 A deck fails, naming the deck and point, when a measurement is missing,
 when an output crosses 50 % before its input ramp starts, when an output
 ends more than 10 % of the swing from its rail, or when a slew or an input
-charge has the wrong sign. Nothing is filled in for a failed point.
-Negative delays are kept.
+charge has the wrong sign. Nothing is filled in for a failed point. A
+failed deck leaves its cell out of the library and on the list of misses,
+and the other cells go on. Negative delays are kept.
 
 A group without `when` holds at every point the slowest of the side states
 that it covers, for each of its four tables.
 
 
-4. Grid refinement
-------------------
+4. Settling, step and grid refinement
+-------------------------------------
+
+Each group first measures its output transitions at the four corners of
+its grid, settling for ten times default_max_transition and twice as long
+again, at most three times, where an output does not settle. Every later
+deck settles for three times the slowest output transition among its
+points, estimated between those corners, and no less than 0.5 ns. Each
+point gets a transient step bound from its estimated output transition.
+
+The step bounds are listed below.
+
+======================  ===========
+Output transition       Step bound
+======================  ===========
+under 15 ps             1 ps
+15 ps to 40 ps          2 ps
+40 ps and above         5 ps
+======================  ===========
 
 After the grid is measured, each round probes the centre of every cell of
 the grid that is not yet confirmed. Where a centre misses the bilinear
 interpolation by more than the larger of 2.5 % and 1 ps, the four edge
 midpoints of that cell are probed too. A miss along slew inserts the slew
 midpoint, a miss along load inserts the load midpoint, and a miss at the
-centre alone inserts both. Cells that pass are confirmed and probed again
-only if a new axis value splits them. Three rounds may insert points and a
-fourth must find no miss, or the cell is left out of the library and
-listed with its error.
+centre alone inserts both. A cell that passes is confirmed, and so are the
+parts that later insertions cut it into. Three rounds may insert points and
+a fourth must find no miss. An axis may not grow past 24 points.
+
+Last, every group is compared with ngspice at points a third and two
+thirds into sixteen cells spread over the grid, which no probe used,
+against the bound of specification A3 (5 % or 2 ps). A group that fails
+any of these steps leaves its cell out of the library, listed with its
+error.
+
+An own cell's load axis ends where its slower output edge reaches
+default_max_transition at the middle slew. The sizing sweep doubles the
+load from 0.5 fF to 512 fF and is extended sixteen times further, at most
+twice, where the output is still faster.
 
 
 5. Simulation
@@ -127,9 +154,10 @@ On inv_1 it loaded in 0.16 s against 7.5 s for the whole `.lib tt` line,
 with identical measurements. A kit netlist file is cut to the one
 subcircuit for the same reason.
 
-The transient step is bounded at 5 ps. On a 49-point nand3_1 deck the
-worst difference of any table entry from a run bounded at 0.5 ps was
-0.32 ps, against 0.07 ps at 2 ps, at half the CPU time of 2 ps.
+The step classes of section 4 come from runs of the fastest points of
+inv_1 and nand3_1 against a 0.1 ps step. With 5 ps the worst table entry
+was 0.83 ps off, a 6.9 ps fall transition of inv_1, and with 2 ps it was
+0.21 ps.
 
 
 6. Sign-off and open items
@@ -156,8 +184,11 @@ port directions                    a port that drives a gate and reaches a rail 
                                    a buffered pass-gate XOR had A and B as outputs
 grid refinement                    edge midpoints decide which axis gains a point (section 4);
                                    the architecture leaves the axis open
-step bound                         5 ps instead of 2 ps (section 5)
-settling time                      four times default_max_transition after each ramp
+step bound                         1 ps, 2 ps or 5 ps by the point's output transition
+                                   instead of 2 ps everywhere (section 4)
+settling time                      measured per group (section 4)
+unseen points                      an own check of specification A3 at points no probe used,
+                                   because signoff's between-points check takes cell centres
 specify delays                     written because signoff's liberty check requires a specify
                                    delay within each table's range
 =================================  ==============================================================

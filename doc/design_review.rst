@@ -171,7 +171,10 @@ whose part is not built stands on `signoff/pending` as `todo:review2-N`.
 ------------------------------
 
 The departures from the architecture listed in section 7 of the datasheet
-are reviewed here.
+went through the same kind of review as the plan, by a separate run given
+only the documents and the code, which ran its own short experiments on
+ERSA's decks. Rows B1 to B3 are the departures themselves, and rows B4 to
+B12 are that run's findings.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +208,76 @@ are reviewed here.
        cell's first grid.
      - tests/test_flow.py and tests/test_views.py, and signoff's liberty
        check in CI.
+   * - B4
+     - The settling time of four times default_max_transition is too short
+       at ss_100C_1v60, where the header still says 1.5 ns but outputs
+       reach 5 to 6.3 ns; kit inv_1 at 5 ns and 0.41 pF ended at 1.39 V.
+     - high
+     - Each group first measures its output transitions at the four corners
+       of its grid, with a settling time that doubles on an unsettled try;
+       every later deck settles for three times the slowest transition
+       among its points.
+     - tests/test_tables.py (settling and retries).
+   * - B5
+     - The direction rules still misread two structures: a mux with one
+       inverted leg takes D0 as an output, and a pass-gate XOR whose X also
+       drives an XNOR inverter takes X as an input without asking for
+       outputs.
+     - medium
+     - Not fixed yet. Both are listed misses, to be fixed with the own
+       XOR2 and mux netlists of issue 3.
+     - tests/test_netlist.py: test_mux_with_one_inverted_leg and
+       test_pass_gate_xor_with_xnor_output_asks_for_outputs (strict xfail).
+   * - B6
+     - A drive-4 buffer never reaches 1.5 ns within the sizing sweep (1.35 ns
+       at 512 fF), and the error stopped the whole run.
+     - high
+     - The sweep is extended by sixteen times its last load, at most twice,
+       and a cell that still misses, or whose decks fail, is left out and
+       listed while the others go on.
+     - tests/test_flow.py (own load limits).
+   * - B7
+     - signoff's between-points check takes the centre of a cell, which the
+       refinement has already probed, so it does not test points the fit
+       never saw. A surface curved one way along slew and the other along
+       load passes at the centre and misses at the edges.
+     - medium
+     - ERSA's own A3 check compares every group at points a third and two
+       thirds into cells spread over the grid, against 5 % or 2 ps, and a
+       miss leaves the cell out.
+     - tests/test_tables.py (a saddle surface caught by the unseen points);
+       the A3 column of the run report.
+   * - B8
+     - The CI sample spent 85 % of its ngspice time in refinement, and the
+       twelve cells of the specification would need about 88 minutes of
+       tables on 2 cores.
+     - high
+     - Parts of a confirmed cell stay confirmed, edge probes are merged and
+       skipped in the last round, decks are grouped by load so that light
+       loads settle briefly, and an axis may not pass 24 points.
+     - The CPU time of the CI sample in the README and the run report.
+   * - B9
+     - A 5 ps step made a 7 ps output transition 0.8 ps long against a
+       0.1 ps step.
+     - low
+     - Each point's step bound follows its estimated output transition,
+       1 ps under 15 ps, 2 ps under 40 ps, 5 ps above.
+     - tests/test_decks.py and tests/test_tables.py (step classes).
+   * - B10
+     - Three-state arcs would get no specify path, which signoff's liberty
+       check requires.
+     - medium
+     - Write enable and disable paths in the three-state specify form.
+     - Not built yet (issue 4).
+   * - B11
+     - Refinement had no count limit on the points it simulates.
+     - low
+     - The axis limit of row B8, and a group that still misses after three
+       rounds fails.
+     - tests/test_tables.py (a step function fails).
+   * - B12
+     - The sizing deck settled for 40 ns whatever the load.
+     - low
+     - Sizing uses the same measured settling as the tables.
+     - tests/test_flow.py (own load limits).
+

@@ -71,8 +71,7 @@ def main(argv: list[str] | None = None) -> int:
         outcome = flow.characterise(entries, arguments.corner, arguments.build)
         paths = flow.write_outputs(outcome, arguments.corner, Path(arguments.out), library, command)
         for miss in outcome.misses:
-            print(f"left out: {miss['cell']} {miss['group']}: grid refinement did not converge",
-                  file=sys.stderr)
+            print(f"left out: {miss['cell']} {miss['group']}: {miss['reason']}", file=sys.stderr)
         for kind, path in paths.items():
             print(f"{kind}: {path}")
         return 0 if outcome.models else 1

@@ -27,7 +27,7 @@ TEMPLATES = Path(__file__).parent / "decks"
 
 START_NS    = 0.2        # first ramp starts here, after the operating point
 SETTLE_NS   = 1.0        # margin after the slowest ramp, before settling time
-MAX_STEP_PS = 5.0        # transient step bound; 0.3 ps worst against 0.5 ps on nand3_1
+MAX_STEP_PS = 5.0        # transient step bound where no finer one is asked for
 
 
 def template(name: str) -> Template:
@@ -122,11 +122,27 @@ def port_nets(cell: Cell, arc: Arc, index: int) -> str:
 
 def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
                block: Path, netlist: Path, charge_point: tuple[float, float] | None = None,
-               settle_ns: float | None = None, kind: str = "table") -> list[Job]:
-    """Jobs measuring ARC at POINTS (slew ns, load pF), MAX_COPIES a deck."""
+               settle_ns=None, step_ps=None, kind: str = "table") -> list[Job]:
+    """Jobs measuring ARC at POINTS (slew ns, load pF), MAX_COPIES a deck.
+
+    SETTLE_NS is the settling time after each ramp, a number or a function
+    of a deck's points.  STEP_PS gives each point its transient step bound;
+    points of one bound share decks.  Within a bound points are sorted by
+    load, so that a deck of light loads runs a short transient.
+    """
+    points = list(dict.fromkeys(points))
     if not points:
         return []
-    settle_ns = 4 * conditions.default_max_transition if settle_ns is None else settle_ns
+    if settle_ns is None:
+        settle_ns = 4 * conditions.default_max_transition
+    settle_for = settle_ns if callable(settle_ns) else (lambda chunk: settle_ns)
+    step_for = step_ps if step_ps is not None else (lambda point: MAX_STEP_PS)
+    bounds = {point: step_for(point) for point in points}
+    points.sort(key=lambda point: (-bounds[point], point[1], point[0]))
+    chunks = []
+    for bound in sorted(set(bounds.values()), reverse=True):
+        members = [point for point in points if bounds[point] == bound]
+        chunks += [(bound, members[start:start + MAX_COPIES]) for start in range(0, len(members), MAX_COPIES)]
     vdd = conditions.voltage
     rising_output_first = arc.sense == "positive_unate"
     first, second = ("rise", "fall") if rising_output_first else ("fall", "rise")
@@ -144,9 +160,8 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
         return level(upper["fall"]), level(lower["fall"])
 
     jobs = []
-    for start in range(0, len(points), MAX_COPIES):
-        chunk = points[start:start + MAX_COPIES]
-        schedule = Schedule.for_slews([slew for slew, _ in chunk], conditions, settle_ns)
+    for number, (bound, chunk) in enumerate(chunks):
+        schedule = Schedule.for_slews([slew for slew, _ in chunk], conditions, settle_for(chunk))
         copies, measures, names = [], [], []
         for index, (slew, load) in enumerate(chunk):
             ramp = ramp_ns(slew, conditions)
@@ -178,8 +193,8 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
             title=title, block=block, netlist=netlist, temperature=f"{conditions.temperature:g}",
             options="reltol=1e-3", vdd=f"{conditions.voltage:g}",
             copies="\n".join(copies), measures="\n".join(measures),
-            step="1p", stop=f"{schedule.stop + 0.1:.6g}n", maxstep=f"{MAX_STEP_PS:g}p")
-        name = f"{cell.name}/{arc.related}-{arc.pin}/{arc.state.when or 'all'}/{kind}{start // MAX_COPIES}"
+            step="1p", stop=f"{schedule.stop + 0.1:.6g}n", maxstep=f"{bound:g}p")
+        name = f"{cell.name}/{arc.related}-{arc.pin}/{arc.state.when or 'all'}/{kind}-{number}"
         jobs.append(Job(name=name, deck=deck, measures=names,
                         meta={"kind": kind, "points": chunk, "schedule": schedule,
                               "first": first, "cell": cell.name}))

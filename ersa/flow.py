@@ -5,6 +5,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import os
@@ -20,8 +21,9 @@ from .data import Cell, CellModel, ErsaError, to_dict
 PACKAGE = Path(__file__).parent
 DEFAULT_SAMPLE = PACKAGE / "samples" / "ci.txt"
 KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SIZING_LOADS = [0.0005 * 2.0 ** step for step in range(11)]     # 0.5 fF to 512 fF
-SIZING_SETTLE_NS = 40.0
+SIZING_LOADS      = [0.0005 * 2.0 ** step for step in range(11)]     # 0.5 fF to 512 fF
+SIZING_GROWTH     = 16.0   # an extended sweep reaches this many times further
+SIZING_EXTENSIONS = 2
 
 
 # ---------------------------------------------------------------------------
@@ -68,6 +70,9 @@ def read_sample(path: Path) -> list[Entry]:
 
 def crossing_load(loads: list[float], slews: list[float], limit: float) -> float:
     """Load at which the output slew reaches LIMIT, log-log interpolated."""
+    if slews[0] > limit:
+        raise ErsaError(f"output slew is already {slews[0]:.4g} ns at {loads[0]:g} pF, "
+                        f"past {limit:g} ns")
     for (load_0, slew_0), (load_1, slew_1) in zip(zip(loads, slews), zip(loads[1:], slews[1:])):
         if slew_0 <= limit <= slew_1:
             share = (math.log(limit) - math.log(slew_0)) / (math.log(slew_1) - math.log(slew_0))
@@ -76,21 +81,68 @@ def crossing_load(loads: list[float], slews: list[float], limit: float) -> float
                     f"{loads[0]:g} to {loads[-1]:g} pF never reaches {limit:g} ns")
 
 
-def own_load_axes(jobs_by_cell: dict[str, list], build: str) -> dict[str, float]:
-    """Largest load of each own cell, the least over its arcs and edges."""
-    everything = [job for jobs in jobs_by_cell.values() for job, _ in jobs]
-    results = iter(simulation.run_decks(everything, build, label="sizing "))
-    maximum = {}
-    for name, jobs in jobs_by_cell.items():
-        limits = []
-        for job, task in jobs:
-            values = tables.point_results(job, next(results), task.conditions)
-            loads = [load for _, load in job.meta["points"]]
-            for kind in ("rise_transition", "fall_transition"):
-                slews = [values[point][kind] for point in job.meta["points"]]
-                limits.append(crossing_load(loads, slews, task.conditions.default_max_transition))
-        maximum[name] = min(limits)
-    return maximum
+def own_load_limits(tasks_by_cell: dict[str, list[tables.Task]], build: str) -> dict[str, float | str]:
+    """Largest load of each own cell, or the reason it has none.
+
+    Each group is measured at the middle slew over loads doubling from
+    0.5 fF.  For an output edge that has not reached default_max_transition
+    at the heaviest load, a sweep from that load to SIZING_GROWTH times it
+    follows, at most SIZING_EXTENSIONS times.  The cell's limit is the least
+    over its groups and both edges.
+    """
+    probes = []
+    for name, tasks in tasks_by_cell.items():
+        for task in tasks:
+            middle = task.slews[len(task.slews) // 2]
+            probes.append((name, dataclasses.replace(
+                task, slews=[middle], loads=[SIZING_LOADS[0], SIZING_LOADS[-1]], charge=None,
+                measured={}, rounds=[], worst={}, unseen={}, failed="")))
+
+    limits: dict[str, list[float]] = {name: [] for name in tasks_by_cell}
+    failures: dict[str, str] = {}
+    edges = {id(probe): ["rise_transition", "fall_transition"] for _, probe in probes}
+    open_probes = probes
+    for attempt in range(SIZING_EXTENSIONS + 1):
+        tables.settle([probe for _, probe in open_probes], build)
+        sweeps = {id(probe): [(probe.slews[0], load) for load in doubling(probe.loads[0], probe.loads[-1])]
+                  for _, probe in open_probes}
+        tables.measure([(probe, sweeps[id(probe)]) for _, probe in open_probes], build, "sizing")
+        extended = []
+        for name, probe in open_probes:
+            if probe.failed:
+                failures.setdefault(name, f"sizing of {probe.name}: {probe.failed}")
+                continue
+            loads = [load for _, load in sweeps[id(probe)]]
+            limit = probe.conditions.default_max_transition
+            short = []
+            for kind in edges[id(probe)]:
+                slews = [probe.value(point, kind) for point in sweeps[id(probe)]]
+                if slews[-1] < limit:
+                    short.append(kind)
+                    continue
+                try:
+                    limits[name].append(crossing_load(loads, slews, limit))
+                except ErsaError as error:
+                    failures.setdefault(name, f"sizing of {probe.name}: {error}")
+            if short:
+                edges[id(probe)] = short
+                probe.loads = [probe.loads[-1], probe.loads[-1] * SIZING_GROWTH]
+                extended.append((name, probe))
+        open_probes = extended
+        if not open_probes:
+            break
+    for name, probe in open_probes:
+        failures.setdefault(name, f"sizing of {probe.name}: output slew stays under "
+                                  f"{probe.conditions.default_max_transition:g} ns up to "
+                                  f"{probe.loads[0] * 1000:g} fF")
+    return {name: failures.get(name) or min(limits[name]) for name in tasks_by_cell}
+
+
+def doubling(first: float, last: float) -> list[float]:
+    loads = [first]
+    while loads[-1] * 2 <= last * (1 + 1e-9):
+        loads.append(loads[-1] * 2)
+    return loads
 
 
 # ---------------------------------------------------------------------------
@@ -162,36 +214,32 @@ def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
         return made
 
     # Own load axes
-    sizing = {}
-    for name, condition in conditions_by_cell.items():
-        if condition.load_axis:
+    misses = []
+    sizing = {name: make_tasks(name) for name, condition in conditions_by_cell.items() if not condition.load_axis}
+    for name, limit in own_load_limits(sizing, build).items():
+        if isinstance(limit, str):
+            misses.append({"cell": name, "corner": corner, "group": "load axis", "reason": limit})
             continue
-        slews = condition.slew_axis
-        middle = slews[len(slews) // 2]
-        sizing[name] = []
-        for task in make_tasks(name):
-            for arc in task.arcs():
-                for job in decks.table_jobs(task.cell, arc, condition, [(middle, load) for load in SIZING_LOADS],
-                                            task.block, task.netlist, settle_ns=SIZING_SETTLE_NS,
-                                            kind="sizing"):
-                    sizing[name].append((job, task))
-    for name, maximum in own_load_axes(sizing, build).items():
-        conditions_by_cell[name].load_axis = conditions.own_load_axis(maximum)
-        print(f"{name}: load axis to {maximum * 1000:.1f} fF, where the output slew reaches "
+        conditions_by_cell[name].load_axis = conditions.own_load_axis(limit)
+        print(f"{name}: load axis to {limit * 1000:.1f} fF, where the output slew reaches "
               f"{conditions_by_cell[name].default_max_transition:g} ns", file=sys.stderr, flush=True)
 
     # Stage 7
-    all_tasks = [task for name in cells for task in make_tasks(name)]
+    ready = [name for name in cells if conditions_by_cell[name].load_axis]
+    all_tasks = [task for name in ready for task in make_tasks(name)]
     tables.characterise(all_tasks, build)
 
     # Models and misses
-    models, misses = [], []
-    for name, cell in cells.items():
+    models = []
+    for name in ready:
+        cell = cells[name]
         tasks = [task for task in all_tasks if task.cell.name == name]
-        failed = [task for task in tasks if not task.converged]
+        failed = [task for task in tasks if task.failed or not task.converged]
         if failed:
             for task in failed:
-                misses.append({"cell": name, "corner": corner, "group": task.name, "worst": task.worst})
+                misses.append({"cell": name, "corner": corner, "group": task.name,
+                               "reason": task.failed or "refinement did not converge",
+                               "worst": task.worst, "unseen": task.unseen})
             continue
         capacitance = {}
         for task in tasks:
@@ -238,9 +286,12 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
         "cpu_by_cell": {name: round(value, 1) for name, value in simulation.TALLY.by_cell.items()},
         "cpu_by_kind": {kind: {"decks": len(values), "cpu_seconds": round(sum(values), 1)}
                         for kind, values in simulation.TALLY.by_kind.items()},
-        "groups": [{"group": task.name, "converged": task.converged,
+        "groups": [{"group": task.name, "converged": task.converged, "failed": task.failed,
                     "grid": [len(task.slews), len(task.loads)], "rounds": task.rounds,
-                    "worst": task.worst} for task in outcome.tasks],
+                    "transition_ns": {f"{slew:g} ns, {load:g} pF": value
+                                      for (slew, load), value in task.transition.items()},
+                    "worst": task.worst, "unseen": task.unseen}
+                   for task in outcome.tasks],
         "capacitance": {model.cell.name: model.capacitance for model in outcome.models},
         "misses": outcome.misses,
         "arcs": {model.cell.name: arcs.arc_report(model.cell, [t.group for t in model.timing])
@@ -265,17 +316,24 @@ def report_text(summary: dict, outcome: Outcome) -> str:
              "",
              "1. Timing groups",
              "",
-             "Each group's final grid, its refinement rounds (centres probed / missed) and the worst",
-             "error of bilinear interpolation at the probes that confirmed it, in ps and percent.",
+             "Each group's final grid, its refinement rounds (centres probed / missed), the worst",
+             "error of bilinear interpolation at the centres that confirmed it (bound 2.5 % or 1 ps)",
+             "and at the unseen points of the A3 check (bound 5 % or 2 ps). A share of the bound",
+             "above 1 is a miss.",
              ""]
-    width = max(len(task.name) for task in outcome.tasks)
+    width = max((len(task.name) for task in outcome.tasks), default=10)
+
+    def share(entries: dict, percent: float, floor_ns: float) -> str:
+        worst = tables.bound_share(entries, percent, floor_ns)
+        return "   -" if worst is None else f"{worst:4.2f}"
+
+    lines.append(f"  {'group':<{width}}  state  grid     rounds                  refine  unseen")
     for task in outcome.tasks:
         rounds = " ".join(f"{entry['probed']}/{entry['missed']}" for entry in task.rounds)
-        worst = max(task.worst.values(), key=lambda entry: entry["error_ns"], default=None)
-        shown = f"{worst['error_ns'] * 1000:5.2f} ps {worst['error_pct']:5.2f} %" if worst else "none"
-        state = "ok  " if task.converged else "MISS"
-        lines.append(f"  {task.name:<{width}}  {state} {len(task.slews):2d} x {len(task.loads):2d}  "
-                     f"rounds {rounds:<22} worst {shown}")
+        state = "ok  " if task.converged and not task.failed else "MISS"
+        lines.append(f"  {task.name:<{width}}  {state}  {len(task.slews):2d} x {len(task.loads):2d}  "
+                     f"{rounds:<22}  {share(task.worst, tables.REFINE_PCT, tables.REFINE_NS)}    "
+                     f"{share(task.unseen.get('worst', {}), tables.UNSEEN_PCT, tables.UNSEEN_NS)}")
     lines += ["", "2. Input capacitance", "",
               "Charge from the input source over the swing, at the reference point of each cell, in fF.", ""]
     for model in outcome.models:
@@ -292,7 +350,7 @@ def report_text(summary: dict, outcome: Outcome) -> str:
     if outcome.misses:
         lines += ["", "4. Left out of the library", ""]
         for miss in outcome.misses:
-            lines.append(f"  {miss['cell']} {miss['group']}: refinement did not converge")
+            lines.append(f"  {miss['cell']} {miss['group']}: {miss['reason']}")
     return "\n".join(lines) + "\n"
 
 

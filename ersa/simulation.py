@@ -27,7 +27,7 @@ from pathlib import Path
 
 from .data import ErsaError
 
-MAX_COPIES   = 64         # cell copies in one deck
+MAX_COPIES   = 32         # cell copies in one deck
 CRASH_RETRIES = 1         # a process crash is retried once, a failed measure never
 
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
@@ -179,8 +179,13 @@ def run_one(job: Job, build: str) -> dict:
 # Pool
 # ---------------------------------------------------------------------------
 
-def run_indexed(index: int, job: Job, build: str) -> tuple[int, dict]:
-    return index, run_one(job, build)
+def run_indexed(index: int, job: Job, build: str, keep_going: bool) -> tuple[int, dict]:
+    try:
+        return index, run_one(job, build)
+    except DeckError as error:
+        if not keep_going:
+            raise
+        return index, {"error": error, "cached": False, "seconds": 0.0, "cpu": 0.0}
 
 
 class Tally:
@@ -207,12 +212,22 @@ TALLY = Tally()
 
 
 def workers_default() -> int:
-    return int(os.environ.get("ERSA_WORKERS", os.cpu_count() or 1))
+    """ERSA_WORKERS, else the cores this process may run on."""
+    if os.environ.get("ERSA_WORKERS"):
+        return int(os.environ["ERSA_WORKERS"])
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def run_decks(jobs: list[Job], build: str = "build", workers: int | None = None,
-              label: str = "") -> list[dict[str, float]]:
-    """Run JOBS in a joblib pool and return their measurements in order."""
+              label: str = "", keep_going: bool = False) -> list:
+    """Run JOBS in a joblib pool and return their measurements in order.
+
+    With KEEP_GOING a deck that fails gives its DeckError in place of its
+    measurements, so that one cell's failure does not stop the others.
+    """
     if not jobs:
         return []
     workers = workers or workers_default()
@@ -221,9 +236,13 @@ def run_decks(jobs: list[Job], build: str = "build", workers: int | None = None,
     started = time.monotonic()
     results: list = [None] * len(jobs)
     runner = Parallel(n_jobs=min(workers, len(jobs)), backend="loky", return_as="generator_unordered")
-    calls = (delayed(run_indexed)(index, job, build) for index, job in enumerate(jobs))
+    calls = (delayed(run_indexed)(index, job, build, keep_going) for index, job in enumerate(jobs))
     for done, (index, result) in enumerate(runner(calls), 1):
         job = jobs[index]
+        if "error" in result:
+            print(f"  [{done}/{len(jobs)}] {label}{job.name}: FAILED {result['error']}", file=sys.stderr, flush=True)
+            results[index] = result["error"]
+            continue
         TALLY.add(job, result)
         state = "cached" if result["cached"] else f"{result['cpu']:.1f} s CPU"
         print(f"  [{done}/{len(jobs)}] {label}{job.name}: {state}", file=sys.stderr, flush=True)

@@ -6,7 +6,9 @@
 Every timing group of every cell is measured on its grid in one pool, then
 refined in rounds (architecture section 6).  The bound is the larger of
 2.5 % and 1 ps, half of the sign-off bound.  After three rounds of
-insertion one more probe must find no miss, or the group fails.
+insertion one more probe must find no miss, or the group fails.  Last,
+each group is compared with ngspice at points that no probe used, against
+the sign-off bound of 5 % or 2 ps (specification A3).
 """
 
 from __future__ import annotations
@@ -22,10 +24,22 @@ from .simulation import DeckError, Job, run_decks
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-REFINE_PCT    = 2.5        # refinement bound, relative
-REFINE_NS     = 0.001      # refinement bound, absolute
-REFINE_ROUNDS = 3          # rounds that may insert points
-SETTLE_SHARE  = 0.10       # output must end within this share of swing of its rail
+REFINE_PCT      = 2.5      # refinement bound, relative
+REFINE_NS       = 0.001    # refinement bound, absolute
+REFINE_ROUNDS   = 3        # rounds that may insert points
+MAX_AXIS_POINTS = 24       # an axis that would grow past this fails its group
+SETTLE_SHARE    = 0.10     # output must end within this share of swing of its rail
+UNSEEN_PCT      = 5.0      # specification A3, relative
+UNSEEN_NS       = 0.002    # specification A3, absolute
+UNSEEN_SPREAD   = 4        # unseen points on each axis, spread over the grid
+UNSEEN_PLACES   = ((0.5, 0.0), (0.0, 0.5), (1 / 3, 2 / 3))   # shares of a cell along slew and load
+
+SETTLE_TRANSITIONS = 3.0   # settling time after a ramp, in output transitions
+STEP_CLASSES       = ((0.015, 1.0), (0.040, 2.0))   # output transition under ns: step bound ps
+STEP_DEFAULT_PS    = 5.0
+SETTLE_FLOOR_NS    = 0.5
+SETTLE_PROBE_NS    = 10.0  # settling of the first probe, in default_max_transition
+SETTLE_ATTEMPTS    = 3     # the probe's settling doubles after each unsettled try
 
 
 # ---------------------------------------------------------------------------
@@ -68,6 +82,10 @@ def midpoint(low: float, high: float) -> float:
 # Measurements of one deck
 # ---------------------------------------------------------------------------
 
+class UnsettledError(DeckError):
+    """An output that does not end near its rail within the deck's settling time."""
+
+
 def point_results(job: Job, values: dict[str, float], conditions: Conditions) -> dict:
     """Table entries of every point of JOB, in ns, after the deck's checks."""
     schedule: Schedule = job.meta["schedule"]
@@ -89,7 +107,7 @@ def point_results(job: Job, values: dict[str, float], conditions: Conditions) ->
         for value, low in ((end_1, low_after_first), (end_2, not low_after_first)):
             target = 0.0 if low else vdd
             if abs(value - target) > SETTLE_SHARE * vdd:
-                raise DeckError(f"{job.name}: point {point}: output ends at {value:.3f} V, "
+                raise UnsettledError(f"{job.name}: point {point}: output ends at {value:.3f} V, "
                                 f"not within 10 % of {target:g} V")
 
         delay_1, slew_1 = get("d1") * 1e9, get("s1") * 1e9 / conditions.slew_derate
@@ -115,6 +133,10 @@ def point_results(job: Job, values: dict[str, float], conditions: Conditions) ->
 # Groups
 # ---------------------------------------------------------------------------
 
+Point = tuple[float, float]
+Box   = tuple[float, float, float, float]
+
+
 @dataclass
 class Task:
     """One timing group of one cell, with its grid and every point measured."""
@@ -125,11 +147,15 @@ class Task:
     netlist:    Path
     slews:      list[float]
     loads:      list[float]
-    charge:     tuple[float, float] | None = None
+    charge:     Point | None = None
     measured:   dict = field(default_factory=dict)     # state when -> point -> entry
     rounds:     list[dict] = field(default_factory=list)
     converged:  bool = False
     worst:      dict = field(default_factory=dict)
+    unseen:     dict = field(default_factory=dict)
+    failed:     str = ""
+    unsettled:  bool = False
+    transition: dict = field(default_factory=dict)     # corner point -> larger output transition
 
     @property
     def name(self) -> str:
@@ -139,10 +165,10 @@ class Task:
         return [Arc(self.group.related_pin, self.group.pin, state.sense, state)
                 for state in self.group.states]
 
-    def grid(self) -> list[tuple[float, float]]:
+    def grid(self) -> list[Point]:
         return [(slew, load) for slew in self.slews for load in self.loads]
 
-    def value(self, point: tuple[float, float], kind: str) -> float:
+    def value(self, point: Point, kind: str) -> float:
         """The slowest side state at POINT, which a group without `when` holds."""
         return max(self.measured[state.when][point][kind] for state in self.group.states)
 
@@ -159,55 +185,164 @@ class Task:
         state = self.group.states[0].when
         return self.measured[state][self.charge].get("capacitance")
 
+    def corners(self) -> list[Point]:
+        return [(slew, load) for slew in (self.slews[0], self.slews[-1])
+                for load in (self.loads[0], self.loads[-1])]
 
-def measure(tasks: list[tuple[Task, list[tuple[float, float]]]], build: str, label: str) -> None:
-    """Measure each task at its points, every state, in one pool."""
+    def transition_estimate(self, point: Point) -> float:
+        """Output transition at POINT, bilinear between the four measured corners."""
+        corners = self.corners()
+        if any(corner not in self.transition for corner in corners):
+            raise ErsaError(f"{self.name}: transitions at the grid corners are not measured")
+        slews = sorted({corners[0][0], corners[3][0]})
+        loads = sorted({corners[0][1], corners[3][1]})
+        if len(slews) < 2 or len(loads) < 2:
+            return max(self.transition[corner] for corner in corners)
+        values = [[self.transition[(slew, load)] for load in loads] for slew in slews]
+        slew = min(max(point[0], slews[0]), slews[1])
+        load = min(max(point[1], loads[0]), loads[1])
+        return interpolate(slews, loads, values, slew, load)
+
+    def settle_ns(self, points: list[Point]) -> float:
+        """Settling time for a deck of POINTS, from the slowest output among them."""
+        slowest = max(self.transition_estimate(point) for point in points)
+        return max(SETTLE_FLOOR_NS, SETTLE_TRANSITIONS * slowest)
+
+    def step_ps(self, point: Point) -> float:
+        """Step bound for POINT: finer where its output transition is fast.
+
+        With 5 ps the 20 % to 80 % time of a 7 ps output edge came out 0.8 ps
+        long against a 0.1 ps step; with 2 ps it was 0.2 ps.
+        """
+        estimate = self.transition_estimate(point)
+        for limit, step in STEP_CLASSES:
+            if estimate < limit:
+                return step
+        return STEP_DEFAULT_PS
+
+
+def measure(tasks: list[tuple[Task, list[Point]]], build: str, label: str,
+            settle_ns: float | None = None) -> None:
+    """Measure each task at its points, every state, in one pool.
+
+    A deck that fails marks its task failed with the deck's message; the
+    other tasks go on.
+    """
     jobs, owners = [], []
     for task, points in tasks:
+        if task.failed:
+            continue
         for arc in task.arcs():
             done = task.measured.setdefault(arc.state.when, {})
-            wanted = [point for point in points if point not in done]
-            for job in table_jobs(task.cell, arc, task.conditions, wanted, task.block,
-                                  task.netlist, charge_point=task.charge, kind=label):
+            wanted = [point for point in dict.fromkeys(points) if point not in done]
+            settle = settle_ns if settle_ns is not None else task.settle_ns
+            step = None if settle_ns is not None else task.step_ps
+            for job in table_jobs(task.cell, arc, task.conditions, wanted, task.block, task.netlist,
+                                  charge_point=task.charge, settle_ns=settle, step_ps=step, kind=label):
                 jobs.append(job)
                 owners.append((task, arc.state.when))
-    for job, values, (task, when) in zip(jobs, run_decks(jobs, build, label=f"{label} "), owners):
-        task.measured[when].update(point_results(job, values, task.conditions))
+    results = run_decks(jobs, build, label=f"{label} ", keep_going=True)
+    for job, values, (task, when) in zip(jobs, results, owners):
+        if task.failed:
+            continue
+        if isinstance(values, Exception):
+            task.failed = str(values)
+            continue
+        try:
+            task.measured[when].update(point_results(job, values, task.conditions))
+        except DeckError as error:
+            task.failed = str(error)
+            task.unsettled = isinstance(error, UnsettledError)
 
 
-def cells(task: Task) -> list[tuple[float, float, float, float]]:
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+def settle(tasks: list[Task], build: str) -> None:
+    """Measure each task's output transitions at the four corners of its grid.
+
+    They set each later deck's settling time and step bound.  The first try
+    settles for ten times default_max_transition; a deck whose output does
+    not settle is tried again with twice as long, at most SETTLE_ATTEMPTS
+    times.  The corner values are then dropped, so that the grid is measured
+    with the step bound that its points ask for.
+    """
+    pending = list(tasks)
+    for attempt in range(SETTLE_ATTEMPTS):
+        for task in pending:
+            task.failed = ""
+            task.unsettled = False
+            task.measured = {}
+        groups: dict[float, list[Task]] = {}
+        for task in pending:
+            groups.setdefault(task.conditions.default_max_transition, []).append(task)
+        for limit, members in groups.items():
+            measure([(task, task.corners()) for task in members], build, f"settle{attempt + 1}",
+                    settle_ns=SETTLE_PROBE_NS * 2 ** attempt * limit)
+        unsettled = []
+        for task in pending:
+            if task.failed and task.unsettled:
+                unsettled.append(task)
+                continue
+            if task.failed:
+                continue
+            task.transition = {corner: max(task.value(corner, "rise_transition"),
+                                           task.value(corner, "fall_transition"))
+                               for corner in task.corners()}
+            task.measured = {}
+        pending = unsettled
+        if not pending:
+            return
+    for task in pending:
+        task.failed = f"output does not settle at the corners of the grid: {task.failed}"
+
+
+# ---------------------------------------------------------------------------
+# Refinement
+# ---------------------------------------------------------------------------
+
+def cells(task: Task) -> list[Box]:
     """Every cell of the current grid as (slew low, slew high, load low, load high)."""
     return [(s0, s1, c0, c1) for s0, s1 in zip(task.slews, task.slews[1:])
             for c0, c1 in zip(task.loads, task.loads[1:])]
 
 
-def centre(box: tuple[float, float, float, float]) -> tuple[float, float]:
+def centre(box: Box) -> Point:
     return midpoint(box[0], box[1]), midpoint(box[2], box[3])
 
 
-def edges(box: tuple[float, float, float, float]) -> dict[str, list[tuple[float, float]]]:
+def edges(box: Box) -> dict[str, list[Point]]:
     """Edge midpoints of a cell: along slew at both loads, along load at both slews."""
     slew, load = centre(box)
     return {"slew": [(slew, box[2]), (slew, box[3])], "load": [(box[0], load), (box[1], load)]}
 
 
-def worst_miss(task: Task, point: tuple[float, float]) -> tuple[bool, dict]:
-    """Whether any table misses at POINT, and each table's error there."""
-    found, errors = False, {}
+def inside(box: Box, outer: Box) -> bool:
+    return outer[0] <= box[0] and box[1] <= outer[1] and outer[2] <= box[2] and box[3] <= outer[3]
+
+
+def errors_at(task: Task, point: Point) -> dict[str, tuple[float, float]]:
+    """Each table's interpolation error at POINT and its simulated value."""
+    found = {}
     for kind in KINDS:
         table = task.table(kind)
         simulated = task.value(point, kind)
-        interpolated = interpolate(table.index_1, table.index_2, table.values, *point)
-        errors[kind] = (abs(interpolated - simulated), simulated)
-        found |= misses(simulated, interpolated)
-    return found, errors
+        found[kind] = (abs(interpolate(table.index_1, table.index_2, table.values, *point) - simulated),
+                       simulated)
+    return found
 
 
-def record_worst(task: Task, point: tuple[float, float], errors: dict) -> None:
+def refine_miss(task: Task, point: Point) -> bool:
+    return any(misses(simulated, simulated + error) for error, simulated in errors_at(task, point).values())
+
+
+def record_worst(store: dict, point: Point, errors: dict) -> None:
     for kind, (error, simulated) in errors.items():
-        if error > task.worst.get(kind, {}).get("error_ns", -1.0):
+        if error > store.get(kind, {}).get("error_ns", -1.0):
             share = 100 * error / abs(simulated) if simulated else math.inf
-            task.worst[kind] = {"point": list(point), "error_ns": error, "error_pct": share}
+            store[kind] = {"point": list(point), "error_ns": error, "error_pct": share,
+                           "simulated_ns": simulated}
 
 
 def characterise(tasks: list[Task], build: str = "build") -> None:
@@ -216,16 +351,20 @@ def characterise(tasks: list[Task], build: str = "build") -> None:
     A round probes the centres of cells not yet confirmed.  For each cell
     whose centre misses, its four edge midpoints are probed: a miss along
     slew inserts the slew midpoint, along load the load midpoint, and a
-    miss at the centre alone inserts both.  Cells that pass are confirmed
-    and are not probed again unless a new axis value splits them.
+    miss at the centre alone inserts both.  A cell that passes is
+    confirmed, and so are the parts that later insertions cut it into.
+    The last round only confirms, so it probes no edges.
     """
+    settle(tasks, build)
     measure([(task, task.grid()) for task in tasks], build, "grid")
-    confirmed = {id(task): set() for task in tasks}
-    open_tasks = list(tasks)
+    confirmed: dict[int, list[Box]] = {id(task): [] for task in tasks}
+    open_tasks = [task for task in tasks if not task.failed]
     for round_number in range(1, REFINE_ROUNDS + 2):
         if not open_tasks:
             break
-        boxes = {id(task): [box for box in cells(task) if box not in confirmed[id(task)]]
+        last = round_number > REFINE_ROUNDS
+        boxes = {id(task): [box for box in cells(task)
+                            if not any(inside(box, outer) for outer in confirmed[id(task)])]
                  for task in open_tasks}
         measure([(task, [centre(box) for box in boxes[id(task)]]) for task in open_tasks],
                 build, f"centre{round_number}")
@@ -233,36 +372,114 @@ def characterise(tasks: list[Task], build: str = "build") -> None:
         missed = {}
         for task in open_tasks:
             missed[id(task)] = []
+            if task.failed:
+                continue
             for box in boxes[id(task)]:
-                found, errors = worst_miss(task, centre(box))
-                if found:
+                if refine_miss(task, centre(box)):
                     missed[id(task)].append(box)
                 else:
-                    confirmed[id(task)].add(box)
-                    record_worst(task, centre(box), errors)
-        measure([(task, [point for box in missed[id(task)] for side in edges(box).values() for point in side])
-                 for task in open_tasks if missed[id(task)]], build, f"edge{round_number}")
+                    confirmed[id(task)].append(box)
+                    record_worst(task.worst, centre(box), errors_at(task, centre(box)))
+        if not last:
+            measure([(task, [point for box in missed[id(task)] for side in edges(box).values() for point in side])
+                     for task in open_tasks if missed[id(task)]], build, f"edge{round_number}")
 
         grown = []
         for task in open_tasks:
+            if task.failed:
+                continue
             add_slews, add_loads = set(), set()
-            for box in missed[id(task)]:
-                sides = edges(box)
-                slew_miss = any(worst_miss(task, point)[0] for point in sides["slew"])
-                load_miss = any(worst_miss(task, point)[0] for point in sides["load"])
-                if slew_miss or not load_miss:
-                    add_slews.add(centre(box)[0])
-                if load_miss or not slew_miss:
-                    add_loads.add(centre(box)[1])
+            if not last:
+                for box in missed[id(task)]:
+                    sides = edges(box)
+                    slew_miss = any(refine_miss(task, point) for point in sides["slew"])
+                    load_miss = any(refine_miss(task, point) for point in sides["load"])
+                    if slew_miss or not load_miss:
+                        add_slews.add(centre(box)[0])
+                    if load_miss or not slew_miss:
+                        add_loads.add(centre(box)[1])
             task.rounds.append({"round": round_number, "slews": len(task.slews), "loads": len(task.loads),
                                 "probed": len(boxes[id(task)]), "missed": len(missed[id(task)]),
                                 "insert_slews": sorted(add_slews), "insert_loads": sorted(add_loads)})
             if not missed[id(task)]:
                 task.converged = True
-            elif round_number <= REFINE_ROUNDS:
-                task.slews = sorted(set(task.slews) | add_slews)
-                task.loads = sorted(set(task.loads) | add_loads)
-                grown.append(task)
+                continue
+            if last:
+                task.failed = f"{len(missed[id(task)])} cell centre(s) still miss after {REFINE_ROUNDS} rounds"
+                continue
+            slews = sorted(set(task.slews) | add_slews)
+            loads = sorted(set(task.loads) | add_loads)
+            if max(len(slews), len(loads)) > MAX_AXIS_POINTS:
+                task.failed = f"refinement would grow an axis past {MAX_AXIS_POINTS} points"
+                continue
+            task.slews, task.loads = slews, loads
+            grown.append(task)
         if grown:
             measure([(task, task.grid()) for task in grown], build, f"refine{round_number}")
-        open_tasks = grown
+        open_tasks = [task for task in grown if not task.failed]
+
+    unseen([task for task in tasks if task.converged and not task.failed], build)
+
+
+# ---------------------------------------------------------------------------
+# Unseen points
+# ---------------------------------------------------------------------------
+
+def unseen_points(task: Task) -> list[Point]:
+    """Points of cells spread over the grid that no step simulated.
+
+    In each chosen cell they are the midpoint of its lower slew edge, the
+    midpoint of its lower load edge and the point a third along slew and
+    two thirds along load.  The refinement confirmed the cell's centre; a
+    surface curved one way along slew and the other along load can cancel
+    there, and at (1/3, 2/3) too when both curvatures are equal, but not at
+    both edge midpoints.  A point already measured, such as an edge
+    midpoint probed in an earlier round, is dropped.  The cells are fixed
+    by position, UNSEEN_SPREAD to an axis, the first and the last included.
+    """
+    def spread(count: int) -> list[int]:
+        if count <= UNSEEN_SPREAD:
+            return list(range(count))
+        return sorted({round(step * (count - 1) / (UNSEEN_SPREAD - 1)) for step in range(UNSEEN_SPREAD)})
+
+    measured = {point for values in task.measured.values() for point in values}
+    points = []
+    for i in spread(len(task.slews) - 1):
+        for j in spread(len(task.loads) - 1):
+            s0, s1 = task.slews[i], task.slews[i + 1]
+            c0, c1 = task.loads[j], task.loads[j + 1]
+            for u, v in UNSEEN_PLACES:
+                point = (float(f"{s0 + (s1 - s0) * u:.7g}"), float(f"{c0 + (c1 - c0) * v:.7g}"))
+                if point not in measured and point not in points:
+                    points.append(point)
+    return points
+
+
+def unseen_miss(error: float, simulated: float) -> bool:
+    return error > max(UNSEEN_PCT / 100.0 * abs(simulated), UNSEEN_NS)
+
+
+def bound_share(entries: dict, percent: float, floor_ns: float) -> float | None:
+    """The worst error of ENTRIES as a share of the bound, None when empty."""
+    shares = [entry["error_ns"] / max(percent / 100.0 * abs(entry["simulated_ns"]), floor_ns)
+              for entry in entries.values()]
+    return max(shares) if shares else None
+
+
+def unseen(tasks: list[Task], build: str) -> None:
+    """Compare each converged task with ngspice at its unseen points (A3)."""
+    chosen = {id(task): unseen_points(task) for task in tasks}
+    measure([(task, chosen[id(task)]) for task in tasks], build, "unseen")
+    for task in tasks:
+        if task.failed:
+            continue
+        worst, misses = {}, []
+        for point in chosen[id(task)]:
+            errors = errors_at(task, point)
+            record_worst(worst, point, errors)
+            misses += [f"{kind} at {point}: {error * 1000:.2f} ps against {simulated * 1000:.2f} ps"
+                       for kind, (error, simulated) in errors.items() if unseen_miss(error, simulated)]
+        task.unseen = {"points": len(chosen[id(task)]), "worst": worst, "misses": misses}
+        if misses:
+            task.failed = f"unseen points miss 5 % or 2 ps: {misses[0]}" + (
+                f" and {len(misses) - 1} more" if len(misses) > 1 else "")

@@ -200,3 +200,107 @@ def test_slow_ramp_light_load_keeps_negative_delay(tmp_path, kit_inverter, inver
         assert entry["fall_transition"] > 0 and entry["rise_transition"] > 0
     capacitance = results[points[1]]["capacitance"]
     assert capacitance["rise"] > 0 and capacitance["fall"] > 0
+
+
+# ---------------------------------------------------------------------------
+# Step bounds, load order and settling per deck
+# ---------------------------------------------------------------------------
+
+BOUND_BY_SLEW = {0.1: 1.0, 0.2: 2.0, 0.3: 5.0}
+
+MIXED_POINTS = [(0.3, 0.05), (0.1, 0.01), (0.2, 0.001), (0.1, 0.001), (0.3, 0.001),
+                (0.2, 0.05), (0.1, 0.05), (0.3, 0.01), (0.2, 0.01), (0.1, 0.01)]
+
+
+def tran_line(job) -> list[str]:
+    line, = [line for line in job.deck.splitlines() if line.startswith(".tran ")]
+    return line.split()
+
+
+def test_points_of_each_step_bound_share_their_own_decks(tt_conditions):
+    jobs = table_jobs(NAND3, nand3_arc({"B": 1, "C": 1}), tt_conditions, MIXED_POINTS, BLOCK, NETLIST,
+                      step_ps=lambda point: BOUND_BY_SLEW[point[0]], kind="grid")
+    assert [job.meta["points"] for job in jobs] == [
+        [(0.3, 0.001), (0.3, 0.01), (0.3, 0.05)],
+        [(0.2, 0.001), (0.2, 0.01), (0.2, 0.05)],
+        [(0.1, 0.001), (0.1, 0.01), (0.1, 0.05)]]
+    assert [tran_line(job)[-1] for job in jobs] == ["5p", "2p", "1p"]
+    assert [tran_line(job)[1] for job in jobs] == ["1p"] * 3
+    assert [job.name.rsplit("/", 1)[1] for job in jobs] == ["grid-0", "grid-1", "grid-2"]
+    assert "x3" not in jobs[0].deck
+
+
+def test_points_of_one_bound_are_ordered_by_load(tt_conditions):
+    points = [(0.3, 0.05), (0.1, 0.01), (0.2, 0.001), (0.1, 0.001), (0.3, 0.001), (0.2, 0.05), (0.1, 0.05)]
+    for order in (points, points[::-1]):
+        job, = table_jobs(NAND3, nand3_arc({"B": 1, "C": 1}), tt_conditions, order, BLOCK, NETLIST)
+        assert job.meta["points"] == [(0.1, 0.001), (0.2, 0.001), (0.3, 0.001), (0.1, 0.01),
+                                      (0.1, 0.05), (0.2, 0.05), (0.3, 0.05)]
+        assert tran_line(job)[-1] == f"{decks.MAX_STEP_PS:g}p"
+        assert "vin0 in0 0 pwl(0 0 0.2n 0 0.366666667n 1.8 " in job.deck
+        assert "cload0 out0 0 1f" in job.deck and "cload6 out6 0 50f" in job.deck
+
+
+def test_copy_limit_applies_within_each_bound(tt_conditions):
+    heavy = [(0.3, 0.001 * (index + 1)) for index in range(simulation.MAX_COPIES + 1)]
+    jobs = table_jobs(NAND3, nand3_arc({"B": 1, "C": 1}), tt_conditions, [(0.1, 0.002)] + heavy, BLOCK, NETLIST,
+                      step_ps=lambda point: BOUND_BY_SLEW[point[0]])
+    assert [(len(job.meta["points"]), tran_line(job)[-1]) for job in jobs] == [
+        (simulation.MAX_COPIES, "5p"), (1, "5p"), (1, "1p")]
+    assert jobs[1].meta["points"] == heavy[-1:]
+    assert jobs[2].meta["points"] == [(0.1, 0.002)]
+    assert len({job.name for job in jobs}) == 3
+
+
+def test_repeated_points_are_measured_once(tt_conditions):
+    job, = table_jobs(NAND3, nand3_arc({"B": 1, "C": 1}), tt_conditions,
+                      [(0.1, 0.001), (0.3, 0.01), (0.1, 0.001)], BLOCK, NETLIST)
+    assert job.meta["points"] == [(0.1, 0.001), (0.3, 0.01)]
+    assert len(job.measures) == 16
+
+
+def test_settling_as_a_function_of_each_deck(tt_conditions):
+    asked = []
+
+    def settle(chunk):
+        asked.append(list(chunk))
+        return 0.5 + 10.0 * max(load for _, load in chunk)
+
+    jobs = table_jobs(NAND3, nand3_arc({"B": 1, "C": 1}), tt_conditions, MIXED_POINTS, BLOCK, NETLIST,
+                      settle_ns=settle, step_ps=lambda point: BOUND_BY_SLEW[point[0]])
+    assert asked == [job.meta["points"] for job in jobs]
+    for job in jobs:
+        points = job.meta["points"]
+        schedule = job.meta["schedule"]
+        ramp = max(slew for slew, _ in points) / 0.6
+        assert schedule.t2 - schedule.t1 == pytest.approx(ramp + decks.SETTLE_NS + 1.0, rel=1e-12)
+        assert tran_line(job)[2] == f"{schedule.stop + 0.1:.6g}n"
+
+
+def test_settling_as_a_number(tt_conditions):
+    job, = table_jobs(NAND3, nand3_arc({"B": 1, "C": 1}), tt_conditions, [(0.3, 0.001)], BLOCK, NETLIST,
+                      settle_ns=2.5)
+    schedule = job.meta["schedule"]
+    assert schedule.t2 - schedule.t1 == pytest.approx(0.5 + decks.SETTLE_NS + 2.5, rel=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# A failing deck among good ones
+# ---------------------------------------------------------------------------
+
+def test_failing_deck_gives_its_error_in_place(tmp_path, kit_inverter, inverter_arc, tt_conditions):
+    block = render("tt", sorted({device.model for device in kit_inverter.devices}), tmp_path / "models")
+    netlist = netlist_for_deck(kit_inverter, tmp_path / "netlists")
+    stuck = tmp_path / "stuck.spice"
+    stuck.write_text(f".subckt {kit_inverter.name} A VGND VNB VPB VPWR Y\nr0 Y VGND 1k\n.ends\n")
+    point = [(0.1, 0.001)]
+    good, = table_jobs(kit_inverter, inverter_arc, tt_conditions, point, block, netlist, kind="good")
+    bad, = table_jobs(kit_inverter, inverter_arc, tt_conditions, point, block, stuck, kind="stuck")
+
+    results = simulation.run_decks([bad, good], str(tmp_path / "build"), workers=2, keep_going=True)
+    assert isinstance(results[0], simulation.DeckError)
+    assert str(results[0]).startswith(f"{bad.name}: ") and "measurement(s) missing" in str(results[0])
+    assert sorted(results[1]) == sorted(good.measures)
+
+    with pytest.raises(simulation.DeckError, match="measurement\\(s\\) missing"):
+        simulation.run_decks([good, bad], str(tmp_path / "build"), workers=2)

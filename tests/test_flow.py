@@ -1,13 +1,14 @@
 # ---------------------------------------------------------------------------
-# test_flow.py : sample file, own load axis and specify entries
+# test_flow.py : sample file, own load axis, specify entries and report
 # ---------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import pytest
 
-from ersa import flow
-from ersa.data import Cell, CellModel, ErsaError, Function, Table, TimingGroup, TimingTables
+from ersa import flow, tables
+from ersa.data import Cell, CellModel, ErsaError, Function, SideState, Table, TimingGroup, TimingTables
 
 
 # ---------------------------------------------------------------------------
@@ -48,6 +49,174 @@ def test_crossing_load_is_log_log():
 def test_crossing_load_out_of_reach_fails():
     with pytest.raises(ErsaError, match="never reaches 1.5 ns"):
         flow.crossing_load([0.01, 0.1], [0.1, 1.4999], 1.5)
+
+
+def test_doubling():
+    assert flow.doubling(0.0005, 0.512) == pytest.approx(flow.SIZING_LOADS, rel=1e-12)
+    assert len(flow.doubling(0.0005, 0.512 * flow.SIZING_GROWTH)) == 15
+    assert flow.doubling(1.0, 8.0) == [1.0, 2.0, 4.0, 8.0]
+    assert flow.doubling(1.0, 7.99) == [1.0, 2.0, 4.0]
+    assert flow.doubling(1.0, 1.0) == [1.0]
+    assert flow.doubling(1.0, 0.5) == [1.0]
+
+
+def own_task(conditions, cell: str, related: str = "A") -> tables.Task:
+    """A group of an own cell as the flow makes it, with no load axis yet."""
+    own = Cell(cell, f"{cell}.spice", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B"], ["Y"],
+               "VPWR", "VGND", "VPB", "VNB")
+    group = TimingGroup(related, "Y", "combinational", "negative_unate", [SideState({}, "negative_unate", "")])
+    return tables.Task(own, group, conditions, Path("block.spice"), Path(f"{cell}.spice"),
+                       list(conditions.slew_axis), [])
+
+
+def sizing(slopes: dict, failing=(), unsettled=()):
+    """A stand-in for tables.measure: output transitions of SLOPES[(cell, related pin)] = (rise, fall) ns a pF.
+
+    Decks of a cell in FAILING fail in the sweep; those of a cell in
+    UNSETTLED fail at every settling try.
+    """
+    labels, swept = [], []
+
+    def measure(pairs, build, label, settle_ns=None):
+        labels.append(label)
+        if label == "sizing":
+            swept.append([point for _, points in pairs for point in points])
+        for task, points in pairs:
+            if task.failed:
+                continue
+            name = task.cell.name
+            if name in failing and label == "sizing":
+                task.failed = f"{name}/{task.group.related_pin}-Y/all/{label}-0: 8 measurement(s) missing"
+                continue
+            if name in unsettled and label.startswith("settle"):
+                task.failed = (f"{name}/{task.group.related_pin}-Y/all/{label}-0: point {points[0]}: "
+                               f"output ends at 0.900 V, not within 10 % of 0 V")
+                task.unsettled = True
+                continue
+            rise, fall = slopes[(name, task.group.related_pin)]
+            done = task.measured.setdefault("", {})
+            for slew, load in points:
+                done[(slew, load)] = {"cell_rise": 0.1, "cell_fall": 0.1,
+                                      "rise_transition": rise * load, "fall_transition": fall * load}
+    return measure, labels, swept
+
+
+@pytest.mark.parametrize("slope, expected, sweeps", [
+    (15.0,                          0.1,              1),     # crosses inside the first sweep
+    (1.5 / 0.512 * 1.001,           0.512 / 1.001,    1),     # just inside 512 fF
+    (1.5 / 0.512 * 0.999,           0.512 / 0.999,    2),     # just past it, one extension
+    (0.75,                          2.0,              2),
+    (1.5 / 131.072 * 1.001,         131.072 / 1.001,  3),     # just inside the last extension
+])
+def test_own_load_limit_sweeps_and_extends(monkeypatch, tmp_path, tt_conditions, slope, expected, sweeps):
+    measure, labels, swept = sizing({("own", "A"): (slope, slope)})
+    monkeypatch.setattr(tables, "measure", measure)
+    task = own_task(tt_conditions, "own")
+    limits = flow.own_load_limits({"own": [task]}, str(tmp_path))
+    assert limits == {"own": pytest.approx(expected, rel=1e-9)}
+    assert labels.count("sizing") == sweeps
+    assert labels.count("settle1") == sweeps
+    middle = tt_conditions.slew_axis[3]
+    for number, points in enumerate(swept):
+        first = 0.0005 if number == 0 else 0.512 * flow.SIZING_GROWTH ** (number - 1)
+        last = 0.512 * flow.SIZING_GROWTH ** number
+        assert points == [(middle, load) for load in flow.doubling(first, last)]
+    assert task.loads == [] and task.measured == {} and task.transition == {} and task.failed == ""
+
+
+def test_own_load_limit_never_reached_gives_a_reason(monkeypatch, tmp_path, tt_conditions):
+    measure, labels, _ = sizing({("weak", "A"): (1.5 / 131.072 * 0.999, 0.001), ("own", "A"): (15.0, 15.0)})
+    monkeypatch.setattr(tables, "measure", measure)
+    limits = flow.own_load_limits({"weak": [own_task(tt_conditions, "weak")], "own": [own_task(tt_conditions, "own")]},
+                                  str(tmp_path))
+    assert flow.SIZING_EXTENSIONS == 2 and flow.SIZING_GROWTH == 16.0
+    assert limits["weak"] == "sizing of weak A->Y negative_unate: output slew stays under 1.5 ns up to 131072 fF"
+    assert limits["own"] == pytest.approx(0.1, rel=1e-9)
+    assert labels.count("sizing") == 3
+
+
+def test_own_load_limit_of_a_failing_deck_gives_a_reason(monkeypatch, tmp_path, tt_conditions):
+    slopes = {(name, "A"): (15.0, 15.0) for name in ("broken", "stuck", "own")}
+    measure, _, _ = sizing(slopes, failing={"broken"}, unsettled={"stuck"})
+    monkeypatch.setattr(tables, "measure", measure)
+    limits = flow.own_load_limits({name: [own_task(tt_conditions, name)] for name in ("broken", "stuck", "own")},
+                                  str(tmp_path))
+    assert limits["broken"] == ("sizing of broken A->Y negative_unate: "
+                                "broken/A-Y/all/sizing-0: 8 measurement(s) missing")
+    assert limits["stuck"] == ("sizing of stuck A->Y negative_unate: output does not settle at the corners of "
+                               "the grid: stuck/A-Y/all/settle3-0: point (0.122474, 0.0005): "
+                               "output ends at 0.900 V, not within 10 % of 0 V")
+    assert limits["own"] == pytest.approx(0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("slopes, expected", [
+    ({"A": (15.0, 10.0), "B": (7.5, 30.0)}, 0.05),      # B's fall
+    ({"A": (7.5, 30.0), "B": (15.0, 10.0)}, 0.05),      # A's fall
+    ({"A": (30.0, 10.0), "B": (7.5, 15.0)}, 0.05),      # A's rise
+    ({"A": (7.5, 15.0), "B": (30.0, 10.0)}, 0.05),      # B's rise
+    ({"A": (15.0, 0.75), "B": (1.5, 7.5)},  0.1),       # A's rise, although A's fall needs an extension
+    ({"A": (1.5, 7.5), "B": (0.75, 15.0)},  0.1),       # B's fall, although B's rise needs an extension
+])
+@pytest.mark.parametrize("order", ["A_first", "B_first"])
+def test_own_load_limit_is_the_least_over_groups_and_edges(monkeypatch, tmp_path, tt_conditions, slopes,
+                                                           expected, order):
+    measure, _, _ = sizing({("own", pin): slope for pin, slope in slopes.items()})
+    monkeypatch.setattr(tables, "measure", measure)
+    pins = ["A", "B"] if order == "A_first" else ["B", "A"]
+    limits = flow.own_load_limits({"own": [own_task(tt_conditions, "own", pin) for pin in pins]}, str(tmp_path))
+    assert limits == {"own": pytest.approx(expected, rel=1e-9)}
+
+
+def test_own_load_limit_past_the_limit_at_the_lightest_load_gives_a_reason(monkeypatch, tmp_path, tt_conditions):
+    measure, _, _ = sizing({("slow", "A"): (4000.0, 4000.0), ("own", "A"): (15.0, 15.0)})
+    monkeypatch.setattr(tables, "measure", measure)
+    limits = flow.own_load_limits({"slow": [own_task(tt_conditions, "slow")], "own": [own_task(tt_conditions, "own")]},
+                                  str(tmp_path))
+    assert limits["slow"] == ("sizing of slow A->Y negative_unate: output slew is already 2 ns at 0.0005 pF, "
+                              "past 1.5 ns")
+    assert limits["own"] == pytest.approx(0.1, rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+def reported_task(conditions, cell: str, related: str, **state) -> tables.Task:
+    task = own_task(conditions, cell, related)
+    task.slews, task.loads = [0.01, 0.1, 1.5], [0.0005, 0.01, 0.1]
+    for name, value in state.items():
+        setattr(task, name, value)
+    return task
+
+
+def test_report_shows_a_failed_group_as_miss_with_its_reason(tt_conditions):
+    good = reported_task(tt_conditions, "own", "A", converged=True,
+                         rounds=[{"probed": 4, "missed": 1}, {"probed": 2, "missed": 0}],
+                         worst={"cell_rise": {"error_ns": 0.001, "simulated_ns": 0.1}},
+                         unseen={"worst": {"cell_rise": {"error_ns": 0.001, "simulated_ns": 0.1}}})
+    reason = "unseen points miss 5 % or 2 ps: cell_rise at (0.04, 0.007): 3.00 ps against 20.00 ps"
+    missed = reported_task(tt_conditions, "own", "B", converged=True, failed=reason,
+                           rounds=[{"probed": 4, "missed": 0}],
+                           worst={"cell_fall": {"error_ns": 0.0005, "simulated_ns": 0.02}},
+                           unseen={"worst": {"cell_rise": {"error_ns": 0.003, "simulated_ns": 0.02}}})
+    unsettled = reported_task(tt_conditions, "other", "A", failed="output does not settle at the corners of the grid")
+    outcome = flow.Outcome(models=[], tasks=[good, missed, unsettled], seconds=12.0, misses=[
+        {"cell": "own", "corner": "tt_025C_1v80", "group": missed.name, "reason": reason},
+        {"cell": "other", "corner": "tt_025C_1v80", "group": unsettled.name, "reason": unsettled.failed}])
+    summary = {"corner": "tt_025C_1v80", "command": "ersa run", "commit": "0123456789ab", "decks": 3, "cached": 1,
+               "cpu_seconds": 4.0, "seconds": 12.0, "cpu_by_cell": {}, "cpu_by_kind": {}}
+    lines = flow.report_text(summary, outcome).splitlines()
+
+    def row(task):
+        found, = [line for line in lines if line.startswith(f"  {task.name} ")]
+        return found.split()
+
+    assert row(good)[3:] == ["ok", "3", "x", "3", "4/1", "2/0", "0.40", "0.20"]
+    assert row(missed)[3:] == ["MISS", "3", "x", "3", "4/0", "0.50", "1.50"]
+    assert row(unsettled)[3:] == ["MISS", "3", "x", "3", "-", "-"]
+    section = lines[lines.index("4. Left out of the library"):]
+    assert f"  own {missed.name}: {reason}" in section
+    assert f"  other {unsettled.name}: output does not settle at the corners of the grid" in section
 
 
 # ---------------------------------------------------------------------------

@@ -462,3 +462,33 @@ def test_outputs_that_contradict_the_structure(tmp_path):
             outputs=[])
     refused(path, "tg_mux2", ".subckt", "M is given as an output but is not a signal port",
             outputs=["M"])
+
+
+# ---------------------------------------------------------------------------
+# Listed misses of the port-direction rules
+# ---------------------------------------------------------------------------
+
+DIRECTIONS = CASES / "directions"
+
+
+@pytest.mark.xfail(strict=True, reason="D0 reaches VGND through the transmission gates and the inverter "
+                                       "on D1 and is taken as an output; naming Y with outputs is then "
+                                       "refused (design review row B5)")
+def test_mux_with_one_inverted_leg():
+    cell = read_cell(str(DIRECTIONS / "muxinv.spice"), "rev_muxi")
+    assert cell.inputs == ["D0", "D1", "S"]
+    assert cell.outputs == ["Y"]
+
+
+@pytest.mark.xfail(strict=True, reason="X of a pass-gate XOR that also drives an XNOR inverter is taken as "
+                                       "an input with no error, where the reader should ask for outputs "
+                                       "(design review row B5)")
+def test_pass_gate_xor_with_xnor_output_asks_for_outputs():
+    with pytest.raises(ErsaError, match="outputs"):
+        read_cell(str(DIRECTIONS / "xorxn.spice"), "rev_xorxn2")
+
+
+def test_pass_gate_xor_with_xnor_output_reads_with_outputs_named():
+    cell = read_cell(str(DIRECTIONS / "xorxn.spice"), "rev_xorxn2", ["X", "XN"])
+    assert cell.inputs == ["A", "B"]
+    assert cell.outputs == ["X", "XN"]
