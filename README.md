@@ -55,3 +55,23 @@ row for every numbered item of the specification that is not built yet.
 packages, runs `make test`, characterises the CI sample afresh with an
 empty cache, runs `signoff run signoff/ersa.toml` whole and fails when it
 fails, and prints `signoff/pending` and the wall time of each step.
+
+
+4. Measured figures
+-------------------
+
+The figures below come from `python3 -m ersa run` on the CI sample at
+commit d7b5d4a, with an empty cache, on the 8-core development machine,
+followed by `signoff run signoff/ersa.toml`. The report of that run is
+`reports/ci_tt_025C_1v80.txt`.
+
+| Figure                                              | Value                 |
+|-----------------------------------------------------|-----------------------|
+| ngspice decks                                       | 161                   |
+| ngspice CPU time, whole sample                      | 416 s                 |
+| ngspice CPU time by cell (inv_1, nand3_1, own NAND3) | 29 s, 178 s, 209 s   |
+| CPU time of a grid deck (up to 32 copies)           | 2.8 s on average      |
+| wall time of the characterisation                   | 84 s                  |
+| signoff verdict                                     | SIGNOFF PASS          |
+| kit median error at tt (signoff reference)          | 8.42 %                |
+| worst arcs item of signoff, share of its bound      | 0.28                  |
