@@ -75,3 +75,4 @@ followed by `signoff run signoff/ersa.toml`. The report of that run is
 | signoff verdict                                     | SIGNOFF PASS          |
 | kit median error at tt (signoff reference)          | 8.42 %                |
 | worst arcs item of signoff, share of its bound      | 0.28                  |
+| whole `.ci/run` on 2 cores (taskset), clean clone   | 240 s, of which 177 s characterisation |
