@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt_025C_1v80
 
-.PHONY: install run test signoff sample pending
+.PHONY: install run test checks signoff sample pending
 
 # Set-up
 install: $(VENV)/.installed
@@ -24,6 +24,11 @@ run: install
 # Tests
 test: install
 	$(PYTHON) -m pytest -q
+
+# Own checks that signoff does not make: discovery against the kit, arc completeness
+checks: install
+	$(PYTHON) -m ersa discover
+	$(PYTHON) -m ersa complete --sample ersa/samples/ci.txt
 
 # Sign-off of what run wrote
 signoff: run

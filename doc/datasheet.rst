@@ -2,8 +2,8 @@ ERSA datasheet
 ==============
 
 ERSA characterises sky130 cells from bare transistor netlists. This sheet
-describes what the package does in its first issue, which builds the
-nominal flow on three cells at tt_025C_1v80. The requirements are the ERSA
+describes the nominal flow as built so far, on the combinational cells of
+the first release at tt_025C_1v80. The requirements are the ERSA
 specification and the design is the ERSA architecture; where this sheet
 departs from the architecture, the departure is named in section 7.
 
@@ -30,7 +30,8 @@ No.    Stage        Module                  Output
 =====  ===========  ======================  ===============================================
 
 `ersa/modelblock.py` renders the model block of stage 6, `ersa/flow.py`
-runs the stages over a sample of cells and writes the report, and
+runs the stages over a sample of cells and writes the report,
+`ersa/discovery.py` holds the discovery and arc completeness checks, and
 `ersa/pending.py` enforces the rules of the open-items list. Stage 8
 (sigma) is not built yet.
 
@@ -44,19 +45,36 @@ Liberty library, a Verilog model per cell, a JSON summary and a text
 report. `python3 -m ersa arcs NETLIST CELL` prints the function and the
 arc report of one cell without simulating.
 
-The CI sample holds the cells below.
+The CI sample holds the combinational cells of the first release, listed
+below. The own cells are described in doc/cells.rst.
 
-==========================  =====================================  =============================
+==========================  =====================================  ===============================
 Cell                        Netlist                                Axes
-==========================  =====================================  =============================
+==========================  =====================================  ===============================
 sky130_fd_sc_hd__inv_1      the kit's sky130_fd_sc_hd.spice        its own tt delay tables
 sky130_fd_sc_hd__nand3_1    the kit's sky130_fd_sc_hd.spice        its own tt delay tables
+sky130_fd_sc_hd__a22oi_1    the kit's sky130_fd_sc_hd.spice        its own tt delay tables
+sky130_fd_sc_hd__xor2_1     the kit's sky130_fd_sc_hd.spice        its own tt delay tables
+sky130_fd_sc_hd__mux2_1     the kit's sky130_fd_sc_hd.spice        its own tt delay tables
 ersa_nand3_1 (C4)           tests/cases/ersa_nand3_1.spice         most used tt slew axis, own loads
-==========================  =====================================  =============================
+ersa_a22oi_1 (C1)           tests/cases/ersa_a22oi_1.spice         most used tt slew axis, own loads
+ersa_xor2_1 (C2)            tests/cases/ersa_xor2_1.spice          most used tt slew axis, own loads
+ersa_mux2_1 (C3)            tests/cases/ersa_mux2_1.spice          most used tt slew axis, own loads
+ersa_buf_4 (C6)             tests/cases/ersa_buf_4.spice           most used tt slew axis, own loads
+==========================  =====================================  ===============================
 
-The own NAND3 uses 1.0 um devices throughout. Its load axis is seven
-geometric points from 0.5 fF to the load at which its slower output edge
-reaches default_max_transition (1.5 ns), found as section 4 describes.
+An own cell's load axis is seven geometric points from 0.5 fF to the load
+at which its slower output edge reaches default_max_transition (1.5 ns),
+found as section 4 describes.
+
+The timing groups follow the sky130_fd_sc_hd library, with no `when`. A
+binate input (the inputs of an XOR, the select of a mux) gets a
+positive_unate and a negative_unate group. `python3 -m ersa discover`
+compares the related pins, timing types, senses, `when` sets and
+functions of a22oi_1, xor2_1, mux2_1, nand3_1 and ebufn_1 with the shipped
+tt Liberty and lists every difference. `python3 -m ersa complete` checks
+that every sensitised side state of every cell is covered by a written
+group of its sense, recomputing the states from the truth table.
 
 
 3. Measurement
@@ -90,7 +108,12 @@ failed deck leaves its cell out of the library and on the list of misses,
 and the other cells go on. Negative delays are kept.
 
 A group without `when` holds at every point the slowest of the side states
-that it covers, for each of its four tables.
+that it covers, for each of its four tables. All side states are measured
+on the first grid. Then the fewest states are kept whose slowest lies
+within the larger of 0.5 % and 0.2 ps of the slowest of all, at every grid
+point and in every table, and refinement simulates only those. The unseen
+points of section 4 simulate every state again, so a dropped state that
+turns slowest between grid points fails the cell.
 
 
 4. Settling, step and grid refinement

@@ -30,8 +30,9 @@ The findings R1 to R12 of the ERSA design review are listed below.
        pass-gate XOR needed one more rule (section 3 below).
      - tests/test_netlist.py: test_transmission_gate_mux_with_buffer,
        test_transmission_gate_mux_without_restoring_stage,
-       test_pass_gate_xor, test_buffered_pass_gate_xor. The own C2 and C3
-       netlists follow in issue 3.
+       test_pass_gate_xor, test_buffered_pass_gate_xor; tests/test_cells.py:
+       test_own_transmission_gate_mux_directions and
+       test_own_pass_gate_xor_directions on the own C3 and C2 netlists.
    * - R2
      - A `.param` after a whole `.lib` line left poly CD, active CD and the
        junction terms at their parsed values.
@@ -52,8 +53,9 @@ The findings R1 to R12 of the ERSA design review are listed below.
      - high
      - Combinational arcs only between driven levels, three-state senses
        from the pin's own edge.
-     - tests/test_arcs.py: test_kit_ebufn, test_enable_sense_in_both_orders.
-       Discovery against the shipped ebufn_1 follows in issue 3.
+     - tests/test_arcs.py: test_kit_ebufn, test_enable_sense_in_both_orders;
+       tests/test_discovery.py: test_discover_ebufn_three_state_arcs, and
+       `python3 -m ersa discover` in CI.
    * - R5
      - Negative kit delays would have failed their decks, and a relative
        refinement bound cannot converge near zero.
@@ -85,7 +87,9 @@ The findings R1 to R12 of the ERSA design review are listed below.
      - The XOR positive_unate fault is not caught by signoff's sense check.
      - medium
      - Caught by discovery against the kit and by arc completeness.
-     - Not built yet (issue 3).
+     - The two `[[fault]]` entries xor_positive_unate_discovery and
+       xor_positive_unate_completeness in signoff/ersa.toml, run by every
+       `signoff run`; tests/test_discovery.py: test_fault_caught_by_both_checks.
    * - R10
      - signoff does not simulate disable arcs or output-pin capacitance.
      - medium

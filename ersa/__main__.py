@@ -40,6 +40,16 @@ def parser() -> argparse.ArgumentParser:
     show.add_argument("--outputs", nargs="*", default=[])
     listing = commands.add_parser("pending", help="check and print the open-items list")
     listing.add_argument("path", nargs="?", default="signoff/pending")
+
+    discover = commands.add_parser("discover", help="compare the arcs of kit cells with the shipped Liberty")
+    discover.add_argument("cells", nargs="*", help="kit cell names (default: the five reference cells)")
+    discover.add_argument("--corner", default="tt_025C_1v80")
+    complete = commands.add_parser("complete", help="check that the written groups cover every sensitised state")
+    complete.add_argument("netlist", nargs="?", help="netlist file, or kit for the shipped one")
+    complete.add_argument("cell", nargs="?")
+    complete.add_argument("--outputs", nargs="*", default=[])
+    complete.add_argument("--sample", nargs="?", const=str(flow.DEFAULT_SAMPLE), default=None,
+                          help="every cell of a sample file (default: the CI sample)")
     return top
 
 
@@ -61,6 +71,13 @@ def main(argv: list[str] | None = None) -> int:
             print(pending.show(rows))
             pending.check(rows, arguments.path)
             return 0
+
+        if arguments.command in ("discover", "complete"):
+            from . import discovery
+            if arguments.command == "discover":
+                return discovery.discover_command(arguments.cells, arguments.corner)
+            return discovery.complete_command(arguments.netlist, arguments.cell, arguments.outputs,
+                                              arguments.sample)
 
         if arguments.command == "run":
             entries = flow.read_sample(Path(arguments.sample))

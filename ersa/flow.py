@@ -39,6 +39,8 @@ class Entry:
 
 def read_sample(path: Path) -> list[Entry]:
     """Cells of a sample file: `CELL NETLIST [OUTPUT ...]`, NETLIST `kit` for the kit's."""
+    if not Path(path).is_file():
+        raise ErsaError(f"sample file {path} not found")
     entries = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split("#", 1)[0].split()
@@ -287,6 +289,7 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
         "cpu_by_kind": {kind: {"decks": len(values), "cpu_seconds": round(sum(values), 1)}
                         for kind, values in simulation.TALLY.by_kind.items()},
         "groups": [{"group": task.name, "converged": task.converged, "failed": task.failed,
+                    "side_states": [state.when for state in task.states()],
                     "grid": [len(task.slews), len(task.loads)], "rounds": task.rounds,
                     "transition_ns": {f"{slew:g} ns, {load:g} pF": value
                                       for (slew, load), value in task.transition.items()},
@@ -316,7 +319,8 @@ def report_text(summary: dict, outcome: Outcome) -> str:
              "",
              "1. Timing groups",
              "",
-             "Each group's final grid, its refinement rounds (centres probed / missed), the worst",
+             "Each group's side states kept after the grid (of all), its final grid, its refinement",
+             "rounds (centres probed / missed), the worst",
              "error of bilinear interpolation at the centres that confirmed it (bound 2.5 % or 1 ps)",
              "and at the unseen points of the A3 check (bound 5 % or 2 ps). A share of the bound",
              "above 1 is a miss.",
@@ -327,11 +331,12 @@ def report_text(summary: dict, outcome: Outcome) -> str:
         worst = tables.bound_share(entries, percent, floor_ns)
         return "   -" if worst is None else f"{worst:4.2f}"
 
-    lines.append(f"  {'group':<{width}}  state  grid     rounds                  refine  unseen")
+    lines.append(f"  {'group':<{width}}  state  sides  grid     rounds                  refine  unseen")
     for task in outcome.tasks:
         rounds = " ".join(f"{entry['probed']}/{entry['missed']}" for entry in task.rounds)
         state = "ok  " if task.converged and not task.failed else "MISS"
-        lines.append(f"  {task.name:<{width}}  {state}  {len(task.slews):2d} x {len(task.loads):2d}  "
+        sides = f"{len(task.states())}/{len(task.group.states)}"
+        lines.append(f"  {task.name:<{width}}  {state}  {sides:<5}  {len(task.slews):2d} x {len(task.loads):2d}  "
                      f"{rounds:<22}  {share(task.worst, tables.REFINE_PCT, tables.REFINE_NS)}    "
                      f"{share(task.unseen.get('worst', {}), tables.UNSEEN_PCT, tables.UNSEEN_NS)}")
     lines += ["", "2. Input capacitance", "",

@@ -34,6 +34,9 @@ UNSEEN_NS       = 0.002    # specification A3, absolute
 UNSEEN_SPREAD   = 4        # unseen points on each axis, spread over the grid
 UNSEEN_PLACES   = ((0.5, 0.0), (0.0, 0.5), (1 / 3, 2 / 3))   # shares of a cell along slew and load
 
+PRUNE_PCT       = 0.5      # a side state within this of the slowest may be dropped
+PRUNE_NS        = 0.0002
+
 SETTLE_TRANSITIONS = 3.0   # settling time after a ramp, in output transitions
 STEP_CLASSES       = ((0.015, 1.0), (0.040, 2.0))   # output transition under ns: step bound ps
 STEP_DEFAULT_PS    = 5.0
@@ -155,22 +158,28 @@ class Task:
     unseen:     dict = field(default_factory=dict)
     failed:     str = ""
     unsettled:  bool = False
+    active:     list[str] | None = None                # side states kept after the grid, by when
     transition: dict = field(default_factory=dict)     # corner point -> larger output transition
 
     @property
     def name(self) -> str:
         return f"{self.cell.name} {self.group.related_pin}->{self.group.pin} {self.group.timing_sense}"
 
-    def arcs(self) -> list[Arc]:
+    def states(self, every: bool = False) -> list:
+        if every or self.active is None:
+            return list(self.group.states)
+        return [state for state in self.group.states if state.when in self.active]
+
+    def arcs(self, every: bool = False) -> list[Arc]:
         return [Arc(self.group.related_pin, self.group.pin, state.sense, state)
-                for state in self.group.states]
+                for state in self.states(every)]
 
     def grid(self) -> list[Point]:
         return [(slew, load) for slew in self.slews for load in self.loads]
 
-    def value(self, point: Point, kind: str) -> float:
+    def value(self, point: Point, kind: str, every: bool = False) -> float:
         """The slowest side state at POINT, which a group without `when` holds."""
-        return max(self.measured[state.when][point][kind] for state in self.group.states)
+        return max(self.measured[state.when][point][kind] for state in self.states(every))
 
     def table(self, kind: str) -> Table:
         return Table(list(self.slews), list(self.loads),
@@ -222,8 +231,8 @@ class Task:
 
 
 def measure(tasks: list[tuple[Task, list[Point]]], build: str, label: str,
-            settle_ns: float | None = None) -> None:
-    """Measure each task at its points, every state, in one pool.
+            settle_ns: float | None = None, every: bool = False) -> None:
+    """Measure each task at its points, at its kept side states or EVERY one, in one pool.
 
     A deck that fails marks its task failed with the deck's message; the
     other tasks go on.
@@ -232,7 +241,7 @@ def measure(tasks: list[tuple[Task, list[Point]]], build: str, label: str,
     for task, points in tasks:
         if task.failed:
             continue
-        for arc in task.arcs():
+        for arc in task.arcs(every):
             done = task.measured.setdefault(arc.state.when, {})
             wanted = [point for point in dict.fromkeys(points) if point not in done]
             settle = settle_ns if settle_ns is not None else task.settle_ns
@@ -322,12 +331,16 @@ def inside(box: Box, outer: Box) -> bool:
     return outer[0] <= box[0] and box[1] <= outer[1] and outer[2] <= box[2] and box[3] <= outer[3]
 
 
-def errors_at(task: Task, point: Point) -> dict[str, tuple[float, float]]:
-    """Each table's interpolation error at POINT and its simulated value."""
+def errors_at(task: Task, point: Point, every: bool = False) -> dict[str, tuple[float, float]]:
+    """Each table's interpolation error at POINT and its simulated value.
+
+    With EVERY the simulated value is the slowest of all side states, not
+    only of those kept.
+    """
     found = {}
     for kind in KINDS:
         table = task.table(kind)
-        simulated = task.value(point, kind)
+        simulated = task.value(point, kind, every)
         found[kind] = (abs(interpolate(table.index_1, table.index_2, table.values, *point) - simulated),
                        simulated)
     return found
@@ -345,6 +358,34 @@ def record_worst(store: dict, point: Point, errors: dict) -> None:
                            "simulated_ns": simulated}
 
 
+def prune(task: Task) -> None:
+    """Keep the fewest side states whose slowest stays that of them all on the grid.
+
+    A state is needed where it is slower than every other by more than the
+    larger of PRUNE_PCT and PRUNE_NS, in any table at any grid point.  The
+    states are chosen greedily, the one that covers most entries first,
+    earlier states winning ties.  Refinement then simulates only the kept
+    states, while the unseen points of the A3 check still simulate all.
+    """
+    states = task.group.states
+    if len(states) < 2:
+        task.active = [state.when for state in states]
+        return
+    slowest = {(point, kind): task.value(point, kind, every=True) for point in task.grid() for kind in KINDS}
+
+    def covers(state) -> set:
+        return {key for key, top in slowest.items()
+                if task.measured[state.when][key[0]][key[1]] >= top - max(PRUNE_PCT / 100 * abs(top), PRUNE_NS)}
+
+    cover = {state.when: covers(state) for state in states}
+    open_entries, kept = set(slowest), []
+    while open_entries:
+        best = max(states, key=lambda state: len(cover[state.when] & open_entries))
+        kept.append(best.when)
+        open_entries -= cover[best.when]
+    task.active = [state.when for state in states if state.when in kept]
+
+
 def characterise(tasks: list[Task], build: str = "build") -> None:
     """Measure every task on its grid and refine it in place.
 
@@ -357,6 +398,9 @@ def characterise(tasks: list[Task], build: str = "build") -> None:
     """
     settle(tasks, build)
     measure([(task, task.grid()) for task in tasks], build, "grid")
+    for task in tasks:
+        if not task.failed:
+            prune(task)
     confirmed: dict[int, list[Box]] = {id(task): [] for task in tasks}
     open_tasks = [task for task in tasks if not task.failed]
     for round_number in range(1, REFINE_ROUNDS + 2):
@@ -469,13 +513,13 @@ def bound_share(entries: dict, percent: float, floor_ns: float) -> float | None:
 def unseen(tasks: list[Task], build: str) -> None:
     """Compare each converged task with ngspice at its unseen points (A3)."""
     chosen = {id(task): unseen_points(task) for task in tasks}
-    measure([(task, chosen[id(task)]) for task in tasks], build, "unseen")
+    measure([(task, chosen[id(task)]) for task in tasks], build, "unseen", every=True)
     for task in tasks:
         if task.failed:
             continue
         worst, misses = {}, []
         for point in chosen[id(task)]:
-            errors = errors_at(task, point)
+            errors = errors_at(task, point, every=True)
             record_worst(worst, point, errors)
             misses += [f"{kind} at {point}: {error * 1000:.2f} ps against {simulated * 1000:.2f} ps"
                        for kind, (error, simulated) in errors.items() if unseen_miss(error, simulated)]

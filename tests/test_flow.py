@@ -18,7 +18,14 @@ from ersa.data import Cell, CellModel, ErsaError, Function, SideState, Table, Ti
 def test_default_sample_names_the_first_cells():
     entries = flow.read_sample(flow.DEFAULT_SAMPLE)
     assert [entry.cell for entry in entries] == [
-        "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1", "ersa_nand3_1"]
+        "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__a22oi_1",
+        "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__mux2_1", "ersa_nand3_1", "ersa_a22oi_1",
+        "ersa_xor2_1", "ersa_mux2_1", "ersa_buf_4"]
+
+
+def test_missing_sample_fails(tmp_path):
+    with pytest.raises(ErsaError, match="sample file .* not found"):
+        flow.read_sample(tmp_path / "absent.txt")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -77,7 +84,7 @@ def sizing(slopes: dict, failing=(), unsettled=()):
     """
     labels, swept = [], []
 
-    def measure(pairs, build, label, settle_ns=None):
+    def measure(pairs, build, label, settle_ns=None, every=False):
         labels.append(label)
         if label == "sizing":
             swept.append([point for _, points in pairs for point in points])
@@ -211,9 +218,9 @@ def test_report_shows_a_failed_group_as_miss_with_its_reason(tt_conditions):
         found, = [line for line in lines if line.startswith(f"  {task.name} ")]
         return found.split()
 
-    assert row(good)[3:] == ["ok", "3", "x", "3", "4/1", "2/0", "0.40", "0.20"]
-    assert row(missed)[3:] == ["MISS", "3", "x", "3", "4/0", "0.50", "1.50"]
-    assert row(unsettled)[3:] == ["MISS", "3", "x", "3", "-", "-"]
+    assert row(good)[3:] == ["ok", "1/1", "3", "x", "3", "4/1", "2/0", "0.40", "0.20"]
+    assert row(missed)[3:] == ["MISS", "1/1", "3", "x", "3", "4/0", "0.50", "1.50"]
+    assert row(unsettled)[3:] == ["MISS", "1/1", "3", "x", "3", "-", "-"]
     section = lines[lines.index("4. Left out of the library"):]
     assert f"  own {missed.name}: {reason}" in section
     assert f"  other {unsettled.name}: output does not settle at the corners of the grid" in section

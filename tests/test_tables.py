@@ -228,7 +228,7 @@ START_LOADS = [0.001, 0.01, 0.1]
 
 def synthetic(delay):
     """A stand-in for tables.measure that fills every table with delay(slew, load)."""
-    def measure(pairs, build, label, settle_ns=None):
+    def measure(pairs, build, label, settle_ns=None, every=False):
         for task, points in pairs:
             for state in task.group.states:
                 done = task.measured.setdefault(state.when, {})
@@ -424,7 +424,7 @@ def settling(failures: dict[str, int]):
     """A stand-in for tables.measure whose decks of cell NAME do not settle on the first FAILURES[NAME] tries."""
     calls, tries = [], {}
 
-    def measure(pairs, build, label, settle_ns=None):
+    def measure(pairs, build, label, settle_ns=None, every=False):
         calls.append((label, settle_ns, sorted(task.cell.name for task, _ in pairs)))
         for task, points in pairs:
             name = task.cell.name
@@ -472,7 +472,7 @@ def test_settle_probes_the_four_corners_only(monkeypatch, tmp_path, tt_condition
     probed = []
     fill, _ = settling({})
 
-    def measure(pairs, build, label, settle_ns=None):
+    def measure(pairs, build, label, settle_ns=None, every=False):
         probed.extend(point for _, points in pairs for point in points)
         fill(pairs, build, label, settle_ns)
 
@@ -639,7 +639,7 @@ def recording(delay):
     calls = []
     fill = synthetic(delay)
 
-    def measure(pairs, build, label, settle_ns=None):
+    def measure(pairs, build, label, settle_ns=None, every=False):
         calls.append((label, [point for _, points in pairs for point in points]))
         fill(pairs, build, label, settle_ns)
     return measure, calls
@@ -896,7 +896,7 @@ def test_unseen_compares_table_with_ngspice(monkeypatch, tmp_path, tt_conditions
 
 def test_unseen_skips_a_failed_group(monkeypatch, tmp_path, tt_conditions):
     probed = []
-    monkeypatch.setattr(tables, "measure", lambda pairs, build, label, settle_ns=None: probed.extend(
+    monkeypatch.setattr(tables, "measure", lambda pairs, build, label, settle_ns=None, every=False: probed.extend(
         point for task, points in pairs if not task.failed for point in points))
     task = group_task(tt_conditions)
     task.failed = "grid deck failed"
@@ -951,3 +951,92 @@ def test_kit_inverter_settles_and_a_stuck_copy_fails_alone(tmp_path, kit_inverte
     assert sorted(good.measured[""]) == sorted(good.grid())
     assert good.value((0.01, 0.181284), "rise_transition") == pytest.approx(heavy, rel=0.01)
     assert 0 < good.value((0.01, 0.0005), "fall_transition") < good.value((0.01, 0.01), "fall_transition")
+
+
+# ---------------------------------------------------------------------------
+# Side-state pruning
+# ---------------------------------------------------------------------------
+
+THREE_STATES = [SideState({"B": 0}, "negative_unate", "!B"),
+                SideState({"B": 1}, "negative_unate", "B"),
+                SideState({"C": 1}, "negative_unate", "C")]
+
+
+def three_state_task(conditions, offsets: dict[str, float], states=THREE_STATES) -> Task:
+    """A grid measured at three states, each a constant OFFSET above a common surface."""
+    group = TimingGroup("A", "Y", "combinational", "negative_unate", list(states))
+    task = Task(INVERTER, group, conditions, Path("block.spice"), Path("inv.spice"), list(SLEWS), list(LOADS))
+    for state in states:
+        task.measured[state.when] = {
+            point: {kind: 0.1 + point[0] + 2 * point[1] + offsets[state.when].get(kind, 0.0) for kind in tables.KINDS}
+            for point in task.grid()}
+    return task
+
+
+def test_a_state_slower_everywhere_is_the_only_one_kept(tt_conditions):
+    task = three_state_task(tt_conditions, {"!B": {}, "B": {kind: 0.01 for kind in tables.KINDS}, "C": {}})
+    tables.prune(task)
+    assert task.active == ["B"]
+    assert [arc.state.when for arc in task.arcs()] == ["B"]
+    assert [arc.state.when for arc in task.arcs(every=True)] == ["!B", "B", "C"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_states_slowest_in_different_tables_are_both_kept(tt_conditions, order):
+    states = THREE_STATES if order == 0 else THREE_STATES[::-1]
+    offsets = {"!B": {"cell_rise": 0.01}, "B": {"cell_fall": 0.01}, "C": {}}
+    task = three_state_task(tt_conditions, offsets, states)
+    tables.prune(task)
+    assert sorted(task.active) == ["!B", "B"]
+
+
+@pytest.mark.parametrize("offset, kept", [
+    (0.00019, ["!B"]),     # within 0.2 ps of the slowest near a small value: the first state covers
+    (0.00021, ["B"]),      # just past it
+])
+def test_pruning_tolerance_near_its_floor(tt_conditions, offset, kept):
+    task = three_state_task(tt_conditions, {"!B": {}, "B": {kind: offset for kind in tables.KINDS}, "C": {}})
+    for point in task.grid():
+        for when in ("!B", "B", "C"):
+            for kind in tables.KINDS:
+                task.measured[when][point][kind] -= 0.1 + point[0] + 2 * point[1] - 0.01
+    tables.prune(task)
+    assert task.active == kept
+
+
+@pytest.mark.parametrize("share, kept", [
+    (0.0049, ["!B"]),      # within 0.5 % of the slowest
+    (0.0051, ["B"]),
+])
+def test_pruning_tolerance_in_percent(tt_conditions, share, kept):
+    task = three_state_task(tt_conditions, {"!B": {}, "B": {}, "C": {}})
+    for point in task.grid():
+        for kind in tables.KINDS:
+            task.measured["B"][point][kind] *= 1 + share
+    tables.prune(task)
+    assert task.active == kept
+
+
+def test_unseen_points_simulate_dropped_states(monkeypatch, tmp_path, tt_conditions):
+    """A state dropped on the grid that is slowest between grid points fails the A3 check."""
+    def delay(when):
+        def value(slew, load):
+            base = 0.1 + 0.2 * slew + 2.0 * load
+            on_grid = any(abs(slew - grid) < 1e-12 for grid in SLEWS) or any(abs(load - grid) < 1e-12 for grid in LOADS)
+            bump = 0.0 if (when != "C" or on_grid) else 0.05
+            return base + (0.001 if when == "B" else 0.0) + bump
+        return value
+
+    def measure(pairs, build, label, settle_ns=None, every=False):
+        for task, points in pairs:
+            for state in task.states(every):
+                done = task.measured.setdefault(state.when, {})
+                for point in points:
+                    done[point] = {kind: delay(state.when)(*point) for kind in tables.KINDS}
+
+    monkeypatch.setattr(tables, "measure", measure)
+    group = TimingGroup("A", "Y", "combinational", "negative_unate", list(THREE_STATES))
+    task = Task(INVERTER, group, tt_conditions, Path("block.spice"), Path("inv.spice"), list(SLEWS), list(LOADS))
+    characterise([task], build=str(tmp_path))
+    assert task.active == ["B"]
+    assert task.failed.startswith("unseen points miss 5 % or 2 ps")
