@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt_025C_1v80
 
-.PHONY: install run test checks signoff sample pending
+.PHONY: install run test checks signoff sample library pending
 
 # Set-up
 install: $(VENV)/.installed
@@ -28,7 +28,7 @@ test: install
 # Own checks that signoff does not make: discovery against the kit, arc completeness
 checks: install
 	$(PYTHON) -m ersa discover
-	$(PYTHON) -m ersa complete --sample ersa/samples/ci.txt
+	$(PYTHON) -m ersa complete --sample ersa/samples/first_release.txt
 
 # Sign-off of what run wrote
 signoff: run
@@ -38,6 +38,13 @@ signoff: run
 sample: run
 	cp build/liberty/ersa_$(CORNER).lib liberty/
 	cp build/liberty/ersa_$(CORNER).report.txt reports/ci_$(CORNER).txt
+
+# Whole first-release library and its sign-off, by hand
+library: install
+	$(PYTHON) -m ersa run --corner $(CORNER) --sample ersa/samples/first_release.txt --out build/library
+	-signoff run signoff/ersa_full.toml | tee build/library/signoff.txt
+	cp build/library/ersa_$(CORNER).report.txt reports/full_$(CORNER).txt
+	tail -n 20 build/library/signoff.txt > reports/full_$(CORNER).signoff.txt
 
 pending: install
 	$(PYTHON) -m ersa pending signoff/pending

@@ -45,23 +45,26 @@ Liberty library, a Verilog model per cell, a JSON summary and a text
 report. `python3 -m ersa arcs NETLIST CELL` prints the function and the
 arc report of one cell without simulating.
 
-The CI sample holds the combinational cells of the first release, listed
-below. The own cells are described in doc/cells.rst.
+Two samples are kept. `ersa/samples/first_release.txt` holds the
+combinational cells of the first release and is built by `make library`.
+`ersa/samples/ci.txt` is the part of it that every CI run characterises
+within the CI budget. The cells are listed below, and the own cells are
+described in doc/cells.rst.
 
-==========================  =====================================  ===============================
-Cell                        Netlist                                Axes
-==========================  =====================================  ===============================
-sky130_fd_sc_hd__inv_1      the kit's sky130_fd_sc_hd.spice        its own tt delay tables
-sky130_fd_sc_hd__nand3_1    the kit's sky130_fd_sc_hd.spice        its own tt delay tables
-sky130_fd_sc_hd__a22oi_1    the kit's sky130_fd_sc_hd.spice        its own tt delay tables
-sky130_fd_sc_hd__xor2_1     the kit's sky130_fd_sc_hd.spice        its own tt delay tables
-sky130_fd_sc_hd__mux2_1     the kit's sky130_fd_sc_hd.spice        its own tt delay tables
-ersa_nand3_1 (C4)           tests/cases/ersa_nand3_1.spice         most used tt slew axis, own loads
-ersa_a22oi_1 (C1)           tests/cases/ersa_a22oi_1.spice         most used tt slew axis, own loads
-ersa_xor2_1 (C2)            tests/cases/ersa_xor2_1.spice          most used tt slew axis, own loads
-ersa_mux2_1 (C3)            tests/cases/ersa_mux2_1.spice          most used tt slew axis, own loads
-ersa_buf_4 (C6)             tests/cases/ersa_buf_4.spice           most used tt slew axis, own loads
-==========================  =====================================  ===============================
+==========================  =====================================  ===================================  ====
+Cell                        Netlist                                Axes                                 CI
+==========================  =====================================  ===================================  ====
+sky130_fd_sc_hd__inv_1      the kit's sky130_fd_sc_hd.spice        its own tt delay tables              yes
+sky130_fd_sc_hd__nand3_1    the kit's sky130_fd_sc_hd.spice        its own tt delay tables              yes
+sky130_fd_sc_hd__a22oi_1    the kit's sky130_fd_sc_hd.spice        its own tt delay tables              yes
+sky130_fd_sc_hd__xor2_1     the kit's sky130_fd_sc_hd.spice        its own tt delay tables              no
+sky130_fd_sc_hd__mux2_1     the kit's sky130_fd_sc_hd.spice        its own tt delay tables              no
+ersa_nand3_1 (C4)           tests/cases/ersa_nand3_1.spice         most used tt slew axis, own loads    yes
+ersa_a22oi_1 (C1)           tests/cases/ersa_a22oi_1.spice         most used tt slew axis, own loads    no
+ersa_xor2_1 (C2)            tests/cases/ersa_xor2_1.spice          most used tt slew axis, own loads    yes
+ersa_mux2_1 (C3)            tests/cases/ersa_mux2_1.spice          most used tt slew axis, own loads    no
+ersa_buf_4 (C6)             tests/cases/ersa_buf_4.spice           most used tt slew axis, own loads    yes
+==========================  =====================================  ===================================  ====
 
 An own cell's load axis is seven geometric points from 0.5 fF to the load
 at which its slower output edge reaches default_max_transition (1.5 ns),
@@ -186,11 +189,15 @@ was 0.83 ps off, a 6.9 ps fall transition of inv_1, and with 2 ps it was
 6. Sign-off and open items
 --------------------------
 
-`signoff run signoff/ersa.toml` reads the written library with OpenSTA and
+`signoff run signoff/ersa.toml` reads the CI library with OpenSTA and
 Yosys, simulates each cell's logic, compares delays and slews with fresh
 ngspice runs on and off the grid and compares the kit cells with the
-shipped tables. The committed sample `liberty/ersa_tt_025C_1v80.lib` must
-equal the one CI writes. `signoff/pending` lists every item not built or
+shipped tables. It also plants the faults F1 and F2 of the specification
+in copies of the project. The committed sample
+`liberty/ersa_tt_025C_1v80.lib` must equal the one CI writes.
+`signoff run signoff/ersa_full.toml` makes the same checks on the whole
+first-release library; `make library` runs it by hand and commits its
+report under `reports/`. `signoff/pending` lists every item not built or
 not met, and `python3 -m ersa pending` refuses a built accuracy gate on it.
 
 
@@ -214,4 +221,8 @@ unseen points                      an own check of specification A3 at points no
                                    because signoff's between-points check takes cell centres
 specify delays                     written because signoff's liberty check requires a specify
                                    delay within each table's range
+side states                        refinement simulates only the side states that stay slowest
+                                   on the first grid (section 3); the architecture simulates all
+CI sample                          a part of the first release, because the whole of it took
+                                   4123 s of ngspice CPU, about 35 minutes on 2 cores
 =================================  ==============================================================

@@ -37,6 +37,10 @@ INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+\"?([^\"\s]+)\"?"
 
 
 class DeckError(ErsaError):
+    """A deck that ran but failed its checks."""
+
+
+class MissingError(DeckError):
     """A deck that ran but did not give every measurement."""
 
 
@@ -161,7 +165,7 @@ def run_one(job: Job, build: str) -> dict:
     missing = [name for name in wanted if name not in values]
     if missing:
         shown = ", ".join(missing[:6]) + (" ..." if len(missing) > 6 else "")
-        raise DeckError(f"{job.name}: {len(missing)} measurement(s) missing ({shown}); see {folder / 'deck.log'}")
+        raise MissingError(f"{job.name}: {len(missing)} measurement(s) missing ({shown}); see {folder / 'deck.log'}")
     bad = [name for name in wanted if not math.isfinite(values[name])]
     if bad:
         raise DeckError(f"{job.name}: measurement not finite: {', '.join(bad)}")

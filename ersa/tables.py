@@ -20,7 +20,7 @@ from pathlib import Path
 
 from .data import Cell, Conditions, ErsaError, Table, TimingGroup, TimingTables
 from .decks import Arc, Schedule, table_jobs
-from .simulation import DeckError, Job, run_decks
+from .simulation import DeckError, Job, MissingError, run_decks
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -256,6 +256,7 @@ def measure(tasks: list[tuple[Task, list[Point]]], build: str, label: str,
             continue
         if isinstance(values, Exception):
             task.failed = str(values)
+            task.unsettled = isinstance(values, MissingError)
             continue
         try:
             task.measured[when].update(point_results(job, values, task.conditions))
@@ -273,8 +274,9 @@ def settle(tasks: list[Task], build: str) -> None:
 
     They set each later deck's settling time and step bound.  The first try
     settles for ten times default_max_transition; a deck whose output does
-    not settle is tried again with twice as long, at most SETTLE_ATTEMPTS
-    times.  The corner values are then dropped, so that the grid is measured
+    not settle, or whose output edge does not finish within the window so
+    that a measurement is missing, is tried again with twice as long, at
+    most SETTLE_ATTEMPTS times.  The corner values are then dropped, so that the grid is measured
     with the step bound that its points ask for.
     """
     pending = list(tasks)

@@ -940,9 +940,9 @@ def test_kit_inverter_settles_and_a_stuck_copy_fails_alone(tmp_path, kit_inverte
     assert good.transition[(1.5, 0.0005)] > light
     assert good.step_ps((0.01, 0.0005)) == 1.0
     assert good.step_ps((1.5, 0.181284)) == 5.0
-    # a deck that fails for a reason other than settling is not tried again
-    assert bad.failed.startswith(f"{kit_inverter.name}/A-Y/all/settle1-0: ")
-    assert "measurement(s) missing" in bad.failed and not bad.unsettled
+    # a missing measurement may be an edge cut off by the window, so it is tried again
+    assert bad.failed.startswith("output does not settle at the corners of the grid: ")
+    assert f"{kit_inverter.name}/A-Y/all/settle3-0: " in bad.failed and "measurement(s) missing" in bad.failed
     assert bad.transition == {}
 
     # grid with each point's own step bound
@@ -1040,3 +1040,19 @@ def test_unseen_points_simulate_dropped_states(monkeypatch, tmp_path, tt_conditi
     characterise([task], build=str(tmp_path))
     assert task.active == ["B"]
     assert task.failed.startswith("unseen points miss 5 % or 2 ps")
+
+
+def test_settle_does_not_retry_a_deck_that_fails_its_other_checks(monkeypatch, tmp_path, tt_conditions):
+    calls = []
+
+    def measure(pairs, build, label, settle_ns=None, every=False):
+        calls.append(label)
+        for task, points in pairs:
+            task.failed = f"{task.cell.name}/A-Y/all/{label}-0: point {points[0]}: output crosses before the input ramp starts"
+
+    monkeypatch.setattr(tables, "measure", measure)
+    task = named_task(tt_conditions, "early")
+    tables.settle([task], str(tmp_path))
+    assert calls == ["settle1"]
+    assert task.failed == "early/A-Y/all/settle1-0: point (0.1, 0.01): output crosses before the input ramp starts"
+    assert task.transition == {}

@@ -34,6 +34,8 @@ Other commands are listed below.
 | `build/venv/bin/python -m ersa arcs NETLIST CELL` | print its function and arc report           |
 | `make signoff`                                   | characterise, then `signoff run signoff/ersa.toml` |
 | `make sample`                                    | copy the last library into `liberty/`        |
+| `make checks`                                    | discovery against the kit and arc completeness |
+| `make library`                                   | the whole first release, with its sign-off report in `reports/` |
 | `make pending`                                   | check and print `signoff/pending`            |
 | `bash .ci/run`                                   | the whole CI run                             |
 
@@ -52,27 +54,29 @@ row for every numbered item of the specification that is not built yet.
 -------------------------
 
 `.ci/run` checks that the machine's tools are present, installs the Python
-packages, runs `make test`, characterises the CI sample afresh with an
-empty cache, runs `signoff run signoff/ersa.toml` whole and fails when it
-fails, and prints `signoff/pending` and the wall time of each step.
+packages, runs `make test` and `make checks`, characterises the CI sample
+afresh with an empty cache, runs `signoff run signoff/ersa.toml` whole and
+fails when it fails, and prints `signoff/pending` and the wall time of each
+step. The CI sample is a part of the first release chosen to fit the CI
+budget; `make library` builds and signs off the whole of it by hand.
 
 
 4. Measured figures
 -------------------
 
-The figures below come from `python3 -m ersa run` on the CI sample at
-commit d7b5d4a, with an empty cache, on the 8-core development machine,
-followed by `signoff run signoff/ersa.toml`. The report of that run is
-`reports/ci_tt_025C_1v80.txt`.
+The figures below come from `python3 -m ersa run` on the CI sample of six
+cells, with an empty cache, on the 8-core development machine, followed by
+`signoff run signoff/ersa.toml`. The report of that run is
+`reports/ci_tt_025C_1v80.txt`, which names its commit.
 
 | Figure                                              | Value                 |
 |-----------------------------------------------------|-----------------------|
-| ngspice decks                                       | 161                   |
-| ngspice CPU time, whole sample                      | 416 s                 |
-| ngspice CPU time by cell (inv_1, nand3_1, own NAND3) | 29 s, 178 s, 209 s   |
-| CPU time of a grid deck (up to 32 copies)           | 2.8 s on average      |
-| wall time of the characterisation                   | 84 s                  |
-| signoff verdict                                     | SIGNOFF PASS          |
-| kit median error at tt (signoff reference)          | 8.42 %                |
-| worst arcs item of signoff, share of its bound      | 0.28                  |
-| whole `.ci/run` on 2 cores (taskset), clean clone   | 240 s, of which 177 s characterisation |
+| ngspice decks                                       | 365                   |
+| ngspice CPU time, whole sample                      | 1713 s                |
+| ngspice CPU time by cell: inv_1, nand3_1, a22oi_1   | 30 s, 204 s, 756 s    |
+| ngspice CPU time by cell: own NAND3, XOR2, buffer   | 242 s, 386 s, 96 s    |
+| wall time of the characterisation                   | 282 s                 |
+| signoff verdict, faults F1 and F2 included          | SIGNOFF PASS          |
+| wall time of `signoff run`, faults included         | 213 s                 |
+| kit median error at tt (signoff reference)          | 8.22 %                |
+| worst arcs item of signoff, share of its bound      | 0.57                  |
