@@ -42,9 +42,10 @@ sample: run
 # Whole first-release library and its sign-off, by hand
 library: install
 	$(PYTHON) -m ersa run --corner $(CORNER) --sample ersa/samples/first_release.txt --out build/library
-	-signoff run signoff/ersa_full.toml | tee build/library/signoff.txt
 	cp build/library/ersa_$(CORNER).report.txt reports/full_$(CORNER).txt
-	tail -n 20 build/library/signoff.txt > reports/full_$(CORNER).signoff.txt
+	signoff run signoff/ersa_full.toml > build/library/signoff.txt; status=$$?; \
+	  tail -n 20 build/library/signoff.txt > reports/full_$(CORNER).signoff.txt; \
+	  cat build/library/signoff.txt; exit $$status
 
 pending: install
 	$(PYTHON) -m ersa pending signoff/pending

@@ -114,9 +114,13 @@ A group without `when` holds at every point the slowest of the side states
 that it covers, for each of its four tables. All side states are measured
 on the first grid. Then the fewest states are kept whose slowest lies
 within the larger of 0.5 % and 0.2 ps of the slowest of all, at every grid
-point and in every table, and refinement simulates only those. The unseen
-points of section 4 simulate every state again, so a dropped state that
-turns slowest between grid points fails the cell.
+point and in every table. The first round of refinement simulates every
+state at the cell centres and keeps again any dropped state that is
+slower there; later rounds simulate only the kept states. The unseen
+points of section 4 simulate every state again. A dropped state that is
+slowest only in a small region of a cell, away from its centre and from
+the unseen points, can still escape both; that case is a listed miss in
+tests/test_tables.py.
 
 
 4. Settling, step and grid refinement
@@ -148,11 +152,13 @@ centre alone inserts both. A cell that passes is confirmed, and so are the
 parts that later insertions cut it into. Three rounds may insert points and
 a fourth must find no miss. An axis may not grow past 24 points.
 
-Last, every group is compared with ngspice at points a third and two
-thirds into sixteen cells spread over the grid, which no probe used,
-against the bound of specification A3 (5 % or 2 ps). A group that fails
-any of these steps leaves its cell out of the library, listed with its
-error.
+Last, every group is compared with ngspice at points that no step
+simulated, against the bound of specification A3 (5 % or 2 ps). In each of
+up to sixteen cells spread over the final grid these are the midpoint of
+its lower slew edge, the midpoint of its lower load edge and the point a
+third along slew and two thirds along load, less any point an earlier
+round already simulated. A group that fails any of these steps leaves its
+cell out of the library, listed with its error.
 
 An own cell's load axis ends where its slower output edge reaches
 default_max_transition at the middle slew. The sizing sweep doubles the

@@ -175,10 +175,11 @@ whose part is not built stands on `signoff/pending` as `todo:review2-N`.
 ------------------------------
 
 The departures from the architecture listed in section 7 of the datasheet
-went through the same kind of review as the plan, by a separate run given
-only the documents and the code, which ran its own short experiments on
-ERSA's decks. Rows B1 to B3 are the departures themselves, and rows B4 to
-B12 are that run's findings.
+went through the same kind of review as the plan, each time by a separate
+run given only the documents and the code, which ran its own short
+experiments on ERSA's decks. Rows B1 to B3 are the first departures, rows
+B4 to B12 the first review's findings, and rows B13 to B18 the findings of
+the second, on side-state pruning, the CI sample and the faults.
 
 .. list-table::
    :header-rows: 1
@@ -246,9 +247,10 @@ B12 are that run's findings.
        never saw. A surface curved one way along slew and the other along
        load passes at the centre and misses at the edges.
      - medium
-     - ERSA's own A3 check compares every group at points a third and two
-       thirds into cells spread over the grid, against 5 % or 2 ps, and a
-       miss leaves the cell out.
+     - ERSA's own A3 check compares every group with ngspice at two edge
+       midpoints and a (1/3, 2/3) point of cells spread over the grid,
+       points no step simulated, against 5 % or 2 ps, and a miss leaves the
+       cell out.
      - tests/test_tables.py (a saddle surface caught by the unseen points);
        the A3 column of the run report.
    * - B8
@@ -284,4 +286,51 @@ B12 are that run's findings.
      - low
      - Sizing uses the same measured settling as the tables.
      - tests/test_flow.py (own load limits).
+   * - B13
+     - The cache key held the absolute paths of the included files, so the
+       copy of the project that a fault build runs in found no entry: the
+       F1 build reran all 320 decks, 1108 s of ngspice CPU.
+     - high
+     - The key replaces each include path by the digest of the file's
+       content, recursively.
+     - tests/test_simulation.py: the same deck in another folder hits the
+       cache.
+   * - B14
+     - Side states dropped on the first grid can be slowest between its
+       points. A synthetic dropped state with a 10 % bump inside one cell
+       escaped pruning and the A3 check in 20 of 36 cells.
+     - medium
+     - The first round simulates every state at the cell centres and keeps
+       again any state slower there. A bump away from the centre and the
+       unseen points still escapes.
+     - tests/test_tables.py: a state slowest at the centres is kept again;
+       a state slowest off every probe is a listed miss (strict xfail).
+   * - B15
+     - F1 was caught only through signoff on one CI cell, and arc
+       completeness did not catch it.
+     - medium
+     - Completeness requires every group without `when` to list every
+       sensitised state of its sense, and F1 has a second entry against
+       `ersa complete`.
+     - tests/test_discovery.py: test_completeness_group_missing_one_listed_state;
+       the fault first_side_state_completeness.
+   * - B16
+     - No positive_unate or binate kit table was compared with the kit in CI.
+     - medium
+     - The kit's mux2_1 joins the CI sample, and `make library` fails when
+       its sign-off fails.
+     - signoff's reference and arcs checks in CI.
+   * - B17
+     - Discovery compared sets, so a group written twice passed.
+     - low
+     - Arcs are counted, and completeness flags a group written twice.
+     - tests/test_discovery.py: test_discover_counts_a_group_written_twice,
+       test_completeness_group_written_twice.
+   * - B18
+     - Input capacitance came from the first side state only; ersa_xor2_1
+       pin A measured 1.66 fF to 5.11 fF across states and 1.66 fF was
+       written.
+     - low
+     - The largest over every group and side state of the pin.
+     - tests/test_tables.py: test_capacitance_is_the_largest_over_side_states.
 

@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import itertools
 import re
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
@@ -224,18 +225,22 @@ class Arc(NamedTuple):
 
 @dataclass
 class CellDiscovery:
+    """Arcs are counted, not only collected, so a group written twice shows as extra."""
     cell:        str
-    ersa:        set[Arc]
-    kit:         set[Arc]
+    ersa:        Counter
+    kit:         Counter
     pins:        list[str] = field(default_factory=list)   # pin, function and three_state differences
+
+    def __post_init__(self):
+        self.ersa, self.kit = Counter(self.ersa), Counter(self.kit)
 
     @property
     def missing(self) -> list[Arc]:
-        return sorted(self.kit - self.ersa, key=_arc_order)
+        return sorted((self.kit - self.ersa).elements(), key=_arc_order)
 
     @property
     def extra(self) -> list[Arc]:
-        return sorted(self.ersa - self.kit, key=_arc_order)
+        return sorted((self.ersa - self.kit).elements(), key=_arc_order)
 
     @property
     def equal(self) -> bool:
@@ -359,10 +364,10 @@ def discover_cell(cell_name: str, liberty: str, netlist_path: str) -> CellDiscov
     functions = recognition.functions(cell)
     groups = arcs.timing_groups(cell, functions)
 
-    ersa_arcs = {Arc(group.pin, group.related_pin, group.timing_type, group.timing_sense, group.when)
-                 for group in groups}
-    kit_arcs = {Arc(pin.name, timing.related_pin, timing.timing_type, timing.timing_sense, timing.when)
-                for pin in kit.pins.values() for timing in pin.timing}
+    ersa_arcs = Counter(Arc(group.pin, group.related_pin, group.timing_type, group.timing_sense, group.when)
+                        for group in groups)
+    kit_arcs = Counter(Arc(pin.name, timing.related_pin, timing.timing_type, timing.timing_sense, timing.when)
+                       for pin in kit.pins.values() for timing in pin.timing)
     return CellDiscovery(cell_name, ersa_arcs, kit_arcs, compare_pins(cell, functions, kit))
 
 
@@ -459,9 +464,10 @@ def _holds(group: TimingGroup, requirement: Requirement, cell: Cell,
 def completeness(cell: Cell, functions: list[Function], groups: list[TimingGroup]) -> list[str]:
     """Problems of a written group list.
 
-    A sensitised state that no group covers, a group that covers none, and
-    a side state listed in a group that it does not sensitise with the
-    group's sense are each a problem.
+    A sensitised state that no group covers, a group that covers none, a
+    covered state that the group does not list (its tables would not hold
+    it), a group written twice, and a side state listed in a group that it
+    does not sensitise with the group's sense are each a problem.
     """
 
     problems = []
@@ -507,6 +513,23 @@ def completeness(cell: Cell, functions: list[Function], groups: list[TimingGroup
     for group, label in usable:
         if not any(covers(group, requirement) for requirement in required):
             problems.append(f"{cell.name}: group {label} covers no sensitised side state")
+
+    # Sensitised states that a group covers but does not list, so its table misses them
+    for group, label in usable:
+        listed = {tuple((name, state.values.get(name)) for name in cell.inputs if name != group.related_pin)
+                  for state in group.states}
+        for requirement in required:
+            if covers(group, requirement) and requirement.side not in listed:
+                problems.append(f"{cell.name}: group {label} does not list {requirement.text()}, "
+                                f"so its tables do not hold that state")
+
+    # Groups written twice
+    seen: dict[tuple, str] = {}
+    for group, label in usable:
+        key = (group.pin, group.related_pin, group.timing_type, group.timing_sense, group.when or "")
+        if key in seen:
+            problems.append(f"{cell.name}: group {label} is written twice")
+        seen[key] = label
 
     # Side states that a group lists but that do not sensitise it
     for group, label in usable:

@@ -197,7 +197,12 @@ def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
         netlists[name] = decks.netlist_for_deck(cell, build_path / "netlists")
 
     def reference(name: str) -> tuple[float, float] | None:
-        """Middle of the cell's first grid: input capacitance and specify delays."""
+        """Middle of the cell's first grid: input capacitance and specify delays.
+
+        Input capacitance is the largest over every group and side state of
+        the pin there, since a pass-gate input loads its driver more in some
+        states than in others.
+        """
         slews, loads = conditions_by_cell[name].slew_axis, conditions_by_cell[name].load_axis
         return (slews[len(slews) // 2], loads[len(loads) // 2]) if loads else None
 
@@ -205,15 +210,9 @@ def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
         cell, condition = cells[name], conditions_by_cell[name]
         slews, loads = condition.slew_axis, condition.load_axis
         middle = reference(name)
-        charged, made = set(), []
-        for group in groups[name]:
-            charge = None
-            if group.related_pin not in charged and middle is not None:
-                charge = middle
-                charged.add(group.related_pin)
-            made.append(tables.Task(cell, group, condition, blocks[name], netlists[name],
-                                    list(slews), list(loads), charge=charge))
-        return made
+        return [tables.Task(cell, group, condition, blocks[name], netlists[name],
+                            list(slews), list(loads), charge=middle)
+                for group in groups[name]]
 
     # Own load axes
     misses = []
@@ -246,8 +245,10 @@ def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
         capacitance = {}
         for task in tasks:
             measured = task.capacitance()
-            if measured is not None:
-                capacitance[task.group.related_pin] = measured
+            if measured is None:
+                continue
+            known = capacitance.setdefault(task.group.related_pin, measured)
+            capacitance[task.group.related_pin] = {edge: max(known[edge], measured[edge]) for edge in measured}
         missing = sorted(set(cell.inputs) - set(capacitance))
         if missing:
             raise ErsaError(f"{name}: no capacitance measured for input(s) {', '.join(missing)}")
@@ -340,7 +341,8 @@ def report_text(summary: dict, outcome: Outcome) -> str:
                      f"{rounds:<22}  {share(task.worst, tables.REFINE_PCT, tables.REFINE_NS)}    "
                      f"{share(task.unseen.get('worst', {}), tables.UNSEEN_PCT, tables.UNSEEN_NS)}")
     lines += ["", "2. Input capacitance", "",
-              "Charge from the input source over the swing, at the reference point of each cell, in fF.", ""]
+              "Charge from the input source over the swing at the reference point of each cell, the largest",
+              "over the pin's groups and side states, in fF.", ""]
     for model in outcome.models:
         for pin, value in model.capacitance.items():
             lines.append(f"  {model.cell.name:<28} {pin:<6} rise {value['rise'] * 1000:6.3f}  "

@@ -6,8 +6,9 @@
 A job is one rendered deck and the names of the `.measure` results it must
 give.  Each job runs as one `ngspice -b` process in its own folder, whose
 `.spiceinit` sets one thread; the folder is named to ngspice by
-SPICE_USERINIT_DIR.  Results are cached under the SHA-256 of the deck text,
-of every file it includes (followed recursively) and of the ngspice version.
+SPICE_USERINIT_DIR.  Results are cached under the SHA-256 of the deck text
+with every include path replaced by the digest of that file's content
+(followed recursively), and of the ngspice version.
 """
 
 from __future__ import annotations
@@ -67,45 +68,38 @@ def ngspice_version() -> str:
     return lines[0].strip(" *")
 
 
-def included_files(text: str, base: Path | None, seen: set[Path] | None = None) -> list[Path]:
-    """Every file that TEXT includes, followed recursively, in order.
+def content_text(text: str, base: Path | None, stack: tuple[Path, ...] = ()) -> str:
+    """TEXT with each include path replaced by the digest of that file's content.
 
-    A deck (BASE None) must name its includes by absolute path, because it
-    runs in a folder of its own; files it includes may use relative ones.
+    Files are followed recursively.  The key then depends on what is
+    simulated and not on where the project lies, so a copy of the project
+    in another folder, such as a fault copy, finds the same cache entries.
     """
-    seen = set() if seen is None else seen
-    found = []
-    for match in INCLUDE.finditer(text):
-        path = Path(match.group(1) or match.group(2))
+    def replace(match: re.Match) -> str:
+        written = match.group(1) or match.group(2)
+        path = Path(written)
         if not path.is_absolute():
             if base is None:
                 raise ErsaError(f"deck includes {path} by a relative path")
             path = base / path
         path = path.resolve()
-        if path in seen:
-            continue
+        if path in stack:
+            raise ErsaError(f"include loop through {path}")
         if not path.is_file():
             raise ErsaError(f"included file not found: {path}")
-        seen.add(path)
-        found.append(path)
-        found.extend(included_files(path.read_text(errors="replace"), path.parent, seen))
-    return found
+        return match.group(0).replace(written, content_digest(path, stack))
+
+    return INCLUDE.sub(replace, text)
 
 
-def file_digest(path: Path) -> str:
-    digest = hashlib.sha256()
-    with open(path, "rb") as handle:
-        for block in iter(lambda: handle.read(1 << 20), b""):
-            digest.update(block)
-    return digest.hexdigest()
+def content_digest(path: Path, stack: tuple[Path, ...] = ()) -> str:
+    text = path.read_text(errors="replace")
+    return hashlib.sha256(content_text(text, path.parent, stack + (path,)).encode()).hexdigest()
 
 
 def cache_key(job: Job) -> str:
     digest = hashlib.sha256()
-    digest.update(job.deck.encode())
-    for path in included_files(job.deck, None):
-        digest.update(str(path).encode())
-        digest.update(file_digest(path).encode())
+    digest.update(content_text(job.deck, None).encode())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()
 

@@ -189,10 +189,13 @@ class Task:
         return TimingTables(self.group, **{kind: self.table(kind) for kind in KINDS})
 
     def capacitance(self) -> dict[str, float] | None:
+        """Input capacitance at the charge point, the largest over every side state."""
         if self.charge is None:
             return None
-        state = self.group.states[0].when
-        return self.measured[state][self.charge].get("capacitance")
+        found = [self.measured[state.when][self.charge].get("capacitance") for state in self.group.states]
+        if any(entry is None for entry in found):
+            raise ErsaError(f"{self.name}: input charge not measured at every side state")
+        return {edge: max(entry[edge] for entry in found) for edge in ("rise", "fall")}
 
     def corners(self) -> list[Point]:
         return [(slew, load) for slew in (self.slews[0], self.slews[-1])
@@ -366,8 +369,9 @@ def prune(task: Task) -> None:
     A state is needed where it is slower than every other by more than the
     larger of PRUNE_PCT and PRUNE_NS, in any table at any grid point.  The
     states are chosen greedily, the one that covers most entries first,
-    earlier states winning ties.  Refinement then simulates only the kept
-    states, while the unseen points of the A3 check still simulate all.
+    earlier states winning ties.  The first round's centres then simulate
+    every state (see revive); later rounds simulate only the kept states,
+    while the unseen points of the A3 check still simulate all.
     """
     states = task.group.states
     if len(states) < 2:
@@ -386,6 +390,29 @@ def prune(task: Task) -> None:
         kept.append(best.when)
         open_entries -= cover[best.when]
     task.active = [state.when for state in states if state.when in kept]
+
+
+def revive(task: Task, points: list[Point]) -> None:
+    """Keep again a dropped side state that is slowest at any of POINTS.
+
+    The first round's centres are simulated at every side state, because a
+    state that is never slowest on the grid can be slowest between its
+    points.
+    """
+    if task.active is None:
+        return
+    for state in task.group.states:
+        if state.when in task.active:
+            continue
+        for point in points:
+            for kind in KINDS:
+                top = task.value(point, kind)
+                if task.measured[state.when][point][kind] > top + max(PRUNE_PCT / 100 * abs(top), PRUNE_NS):
+                    task.active = [other.when for other in task.group.states
+                                   if other.when in task.active or other.when == state.when]
+                    break
+            if state.when in task.active:
+                break
 
 
 def characterise(tasks: list[Task], build: str = "build") -> None:
@@ -413,7 +440,11 @@ def characterise(tasks: list[Task], build: str = "build") -> None:
                             if not any(inside(box, outer) for outer in confirmed[id(task)])]
                  for task in open_tasks}
         measure([(task, [centre(box) for box in boxes[id(task)]]) for task in open_tasks],
-                build, f"centre{round_number}")
+                build, f"centre{round_number}", every=round_number == 1)
+        if round_number == 1:
+            for task in open_tasks:
+                if not task.failed:
+                    revive(task, [centre(box) for box in boxes[id(task)]])
 
         missed = {}
         for task in open_tasks:

@@ -5,13 +5,14 @@
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from ersa import arcs, discovery
+from ersa import arcs, discovery, netlist, recognition
 from ersa.__main__ import main
-from ersa.data import Cell, ErsaError, Function, TimingGroup
+from ersa.data import Cell, ErsaError, Function, SideState, TimingGroup
 from ersa.discovery import Arc, LibertyCell, LibertyPin, Timing
 
 
@@ -55,6 +56,20 @@ def ebuf_cell():
 def group(pin, related, sense, timing_type="combinational", when=None):
     return TimingGroup(related_pin=related, pin=pin, timing_type=timing_type,
                        timing_sense=sense, when=when)
+
+
+def filled(cell, functions, groups):
+    """GROUPS, each listing every sensitised state that its sense covers, as ERSA writes them."""
+    required = discovery.required_arcs(cell, functions)
+    for item in groups:
+        if item.when:
+            continue
+        item.states = [SideState(dict(requirement.side), requirement.sense, "")
+                       for requirement in required
+                       if (requirement.pin, requirement.related_pin, requirement.timing_type)
+                       == (item.pin, item.related_pin, item.timing_type)
+                       and item.timing_sense in (requirement.sense, "non_unate")]
+    return groups
 
 
 # ---------------------------------------------------------------------------
@@ -126,11 +141,11 @@ def test_discover_equals_kit_on_five_cells():
 
 def test_discover_ebufn_three_state_arcs():
     [cell] = discovery.discover(["sky130_fd_sc_hd__ebufn_1"]).cells
-    assert cell.ersa == cell.kit == {
-        Arc("Z", "A",    "combinational",       "positive_unate", None),
-        Arc("Z", "TE_B", "three_state_enable",  "negative_unate", None),
-        Arc("Z", "TE_B", "three_state_disable", "positive_unate", None),
-    }
+    assert cell.ersa == cell.kit == Counter({
+        Arc("Z", "A",    "combinational",       "positive_unate", None): 1,
+        Arc("Z", "TE_B", "three_state_enable",  "negative_unate", None): 1,
+        Arc("Z", "TE_B", "three_state_disable", "positive_unate", None): 1,
+    })
     assert cell.pins == []
 
 
@@ -290,20 +305,20 @@ def test_completeness_binate_cell_passes(xor_cell):
     assert discovery.completeness(cell, functions, arcs.timing_groups(cell, functions)) == []
     groups = [group("X", pin, sense) for pin in ("A", "B")
               for sense in ("positive_unate", "negative_unate")]
-    assert discovery.completeness(cell, functions, groups) == []
+    assert discovery.completeness(cell, functions, filled(cell, functions, groups)) == []
 
 
 def test_completeness_names_uncovered_state(xor_cell):
     cell, functions = xor_cell
     groups = [group("X", "A", "positive_unate"),
               group("X", "B", "positive_unate"), group("X", "B", "negative_unate")]
-    assert discovery.completeness(cell, functions, groups) == [
+    assert discovery.completeness(cell, functions, filled(cell, functions, groups)) == [
         "xor2: X from A combinational negative_unate at B is covered by no written group"]
 
     # The same with the other sense left out
     groups = [group("X", "A", "negative_unate"),
               group("X", "B", "positive_unate"), group("X", "B", "negative_unate")]
-    assert discovery.completeness(cell, functions, groups) == [
+    assert discovery.completeness(cell, functions, filled(cell, functions, groups)) == [
         "xor2: X from A combinational positive_unate at !B is covered by no written group"]
 
 
@@ -314,14 +329,14 @@ def test_completeness_group_with_sense_no_state_has(xor_cell):
                                truth_of(nand.inputs, lambda v: str(1 - (v["A"] & v["B"]))))]
     groups = [group("Y", "A", "negative_unate"), group("Y", "B", "negative_unate"),
               group("Y", "B", "positive_unate")]
-    assert discovery.completeness(nand, nand_functions, groups) == [
+    assert discovery.completeness(nand, nand_functions, filled(nand, nand_functions, groups)) == [
         "nand2: group Y from B combinational positive_unate covers no sensitised side state"]
 
 
 def test_completeness_non_unate_covers_both(xor_cell):
     cell, functions = xor_cell
     groups = [group("X", "A", "non_unate"), group("X", "B", "non_unate")]
-    assert discovery.completeness(cell, functions, groups) == []
+    assert discovery.completeness(cell, functions, filled(cell, functions, groups)) == []
     assert discovery.completeness(cell, functions,
                                   arcs.timing_groups(cell, functions, binate="non_unate")) == []
 
@@ -343,10 +358,10 @@ def test_completeness_when_groups(xor_cell):
 
     # A when that holds in no state of its sense
     wrong = group("X", "A", "negative_unate", when="!B")
-    assert discovery.completeness(cell, functions, unconditional + [wrong]) == [
+    assert discovery.completeness(cell, functions, filled(cell, functions, unconditional + [wrong])) == [
         "xor2: group X from A combinational negative_unate when !B covers no sensitised side state"]
     unread = group("X", "A", "negative_unate", when="B&&")
-    [problem] = discovery.completeness(cell, functions, unconditional + [unread])
+    [problem] = discovery.completeness(cell, functions, filled(cell, functions, unconditional + [unread]))
     assert problem.startswith("xor2: when of group X from A combinational negative_unate when B&& "
                               "cannot be compared")
 
@@ -361,6 +376,10 @@ def test_completeness_listed_states(xor_cell):
     # States swapped between the two groups of A, in both orders
     positive.states, negative.states = negative.states, positive.states
     assert discovery.completeness(cell, functions, written) == [
+        "xor2: group X from A combinational positive_unate does not list "
+        "X from A combinational positive_unate at !B, so its tables do not hold that state",
+        "xor2: group X from A combinational negative_unate does not list "
+        "X from A combinational negative_unate at B, so its tables do not hold that state",
         "xor2: group X from A combinational positive_unate lists side state B, "
         "which is not a sensitised state of that sense",
         "xor2: group X from A combinational negative_unate lists side state !B, "
@@ -371,6 +390,8 @@ def test_completeness_listed_states(xor_cell):
     positive.states, negative.states = negative.states, positive.states
     positive.states[0].values.clear()
     assert discovery.completeness(cell, functions, written) == [
+        "xor2: group X from A combinational positive_unate does not list "
+        "X from A combinational positive_unate at !B, so its tables do not hold that state",
         "xor2: group X from A combinational positive_unate lists side state B=?, "
         "which is not a sensitised state of that sense"]
 
@@ -383,14 +404,14 @@ def test_completeness_three_state_senses(ebuf_cell):
     swapped = [group("Z", "A", "positive_unate"),
                group("Z", "TE_B", "positive_unate", "three_state_enable"),
                group("Z", "TE_B", "negative_unate", "three_state_disable")]
-    problems = discovery.completeness(cell, functions, swapped)
+    problems = discovery.completeness(cell, functions, filled(cell, functions, swapped))
     assert "ebuf: Z from TE_B three_state_enable negative_unate at !A is covered by no written group" in problems
     assert "ebuf: group Z from TE_B three_state_disable negative_unate covers no sensitised side state" in problems
     assert len(problems) == 6
 
     # An enable is no combinational arc
     combinational = [group("Z", "A", "positive_unate"), group("Z", "TE_B", "non_unate")]
-    problems = discovery.completeness(cell, functions, combinational)
+    problems = discovery.completeness(cell, functions, filled(cell, functions, combinational))
     assert "ebuf: group Z from TE_B combinational non_unate covers no sensitised side state" in problems
 
 
@@ -399,7 +420,7 @@ def test_completeness_groups_on_unknown_pins(xor_cell):
     written = arcs.timing_groups(cell, functions)
     extra = [group("Q", "A", "positive_unate"), group("X", "C", "positive_unate"),
              group("X", "A", "positive_unate", "setup_rising"), group("X", "A", "rising")]
-    assert discovery.completeness(cell, functions, written + extra) == [
+    assert discovery.completeness(cell, functions, written + filled(cell, functions, extra)) == [
         "xor2: group Q from A combinational positive_unate: Q is not an output with a function",
         "xor2: group X from C combinational positive_unate: C is not an input",
         "xor2: group X from A setup_rising positive_unate: timing_type setup_rising is not checked",
@@ -546,3 +567,40 @@ def test_fault_caught_by_both_checks(copy):
     assert complete.returncode == 1, complete.stdout + complete.stderr
     assert f"{XOR}: X from B combinational negative_unate at A is covered by no written group" in complete.stdout
     assert "arc completeness fails on 1 of 1 cells" in complete.stdout
+
+
+# ---------------------------------------------------------------------------
+# Listed states and duplicates
+# ---------------------------------------------------------------------------
+
+def test_completeness_group_missing_one_listed_state(kit_netlist):
+    """Fault F1's bug: a unate group keeps only its first side state."""
+    cell = netlist.read_cell(str(kit_netlist), "sky130_fd_sc_hd__a22oi_1")
+    functions = recognition.functions(cell)
+    written = arcs.timing_groups(cell, functions)
+    assert discovery.completeness(cell, functions, written) == []
+    written[0].states = written[0].states[:1]
+    problems = discovery.completeness(cell, functions, written)
+    assert problems == [
+        "sky130_fd_sc_hd__a22oi_1: group Y from A1 combinational negative_unate does not list "
+        "Y from A1 combinational negative_unate at A2&!B1&B2, so its tables do not hold that state",
+        "sky130_fd_sc_hd__a22oi_1: group Y from A1 combinational negative_unate does not list "
+        "Y from A1 combinational negative_unate at A2&B1&!B2, so its tables do not hold that state"]
+
+
+def test_completeness_group_written_twice(xor_cell):
+    cell, functions = xor_cell
+    written = arcs.timing_groups(cell, functions)
+    assert discovery.completeness(cell, functions, written + written[:1]) == [
+        "xor2: group X from A combinational positive_unate is written twice"]
+
+
+def test_discover_counts_a_group_written_twice(monkeypatch):
+    timing_groups = arcs.timing_groups
+    monkeypatch.setattr(discovery.arcs, "timing_groups",
+                        lambda cell, functions: timing_groups(cell, functions)[:1] * 2
+                        + timing_groups(cell, functions)[1:])
+    [cell] = discovery.discover(["sky130_fd_sc_hd__nand3_1"]).cells
+    assert not cell.equal
+    assert [arc.related_pin for arc in cell.extra] == ["A"]
+    assert cell.missing == []

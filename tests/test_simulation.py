@@ -167,3 +167,27 @@ def test_parse_measures_ngspice45_failed_line():
     values, failed = parse_measures(log)
     assert values == {"vmid": 0.9}
     assert failed == {"vlate"}
+
+
+# ---------------------------------------------------------------------------
+# Cache key by content
+# ---------------------------------------------------------------------------
+
+def test_same_deck_in_another_folder_hits_the_cache(tmp_path):
+    build = tmp_path / "build"
+    here, there = tmp_path / "here", tmp_path / "there"
+    for folder in (here, there):
+        folder.mkdir()
+        write_values(folder, "1k")
+    first = run_one(divider_job(here, values=here / "values.inc"), str(build))
+    second = run_one(divider_job(there, values=there / "values.inc"), str(build))
+    assert not first["cached"] and second["cached"]
+    assert second["values"] == first["values"]
+
+
+def test_include_loop_fails(tmp_path):
+    first, second = tmp_path / "first.inc", tmp_path / "second.inc"
+    first.write_text(f'.include "{second}"\n')
+    second.write_text(f'.include "{first}"\n')
+    with pytest.raises(ErsaError, match="include loop"):
+        cache_key(divider_job(tmp_path, values=first))

@@ -1017,29 +1017,45 @@ def test_pruning_tolerance_in_percent(tt_conditions, share, kept):
     assert task.active == kept
 
 
-def test_unseen_points_simulate_dropped_states(monkeypatch, tmp_path, tt_conditions):
-    """A state dropped on the grid that is slowest between grid points fails the A3 check."""
-    def delay(when):
-        def value(slew, load):
-            base = 0.1 + 0.2 * slew + 2.0 * load
-            on_grid = any(abs(slew - grid) < 1e-12 for grid in SLEWS) or any(abs(load - grid) < 1e-12 for grid in LOADS)
-            bump = 0.0 if (when != "C" or on_grid) else 0.05
-            return base + (0.001 if when == "B" else 0.0) + bump
-        return value
+def dropped_state_stand_in(bump_at):
+    """A stand-in measure: state B is 1 ps slower everywhere, state C has a 50 ps bump where BUMP_AT says."""
+    def delay(when, slew, load):
+        base = 0.1 + 0.2 * slew + 2.0 * load
+        bump = 0.05 if (when == "C" and bump_at(slew, load)) else 0.0
+        return base + (0.001 if when == "B" else 0.0) + bump
 
     def measure(pairs, build, label, settle_ns=None, every=False):
         for task, points in pairs:
             for state in task.states(every):
                 done = task.measured.setdefault(state.when, {})
                 for point in points:
-                    done[point] = {kind: delay(state.when)(*point) for kind in tables.KINDS}
+                    done[point] = {kind: delay(state.when, *point) for kind in tables.KINDS}
+    return measure
 
-    monkeypatch.setattr(tables, "measure", measure)
+
+def on_grid(slew, load):
+    return any(abs(slew - grid) < 1e-12 for grid in SLEWS) or any(abs(load - grid) < 1e-12 for grid in LOADS)
+
+
+def test_a_dropped_state_slowest_at_the_centres_is_kept_again(monkeypatch, tmp_path, tt_conditions):
+    monkeypatch.setattr(tables, "measure", dropped_state_stand_in(lambda slew, load: not on_grid(slew, load)))
     group = TimingGroup("A", "Y", "combinational", "negative_unate", list(THREE_STATES))
     task = Task(INVERTER, group, tt_conditions, Path("block.spice"), Path("inv.spice"), list(SLEWS), list(LOADS))
     characterise([task], build=str(tmp_path))
-    assert task.active == ["B"]
-    assert task.failed.startswith("unseen points miss 5 % or 2 ps")
+    assert task.active == ["B", "C"]
+
+
+@pytest.mark.xfail(strict=True, reason="a dropped side state that is slowest only in a small region of a cell, "
+                                       "away from its centre and from the unseen points, escapes both the "
+                                       "first round's check of every state and the A3 check")
+def test_a_dropped_state_slowest_off_every_probe_is_caught(monkeypatch, tmp_path, tt_conditions):
+    def near_a_corner(slew, load):
+        return 0.1 < slew < 0.14 and 0.01 < load < 0.012
+    monkeypatch.setattr(tables, "measure", dropped_state_stand_in(near_a_corner))
+    group = TimingGroup("A", "Y", "combinational", "negative_unate", list(THREE_STATES))
+    task = Task(INVERTER, group, tt_conditions, Path("block.spice"), Path("inv.spice"), list(SLEWS), list(LOADS))
+    characterise([task], build=str(tmp_path))
+    assert task.failed or "C" in task.active
 
 
 def test_settle_does_not_retry_a_deck_that_fails_its_other_checks(monkeypatch, tmp_path, tt_conditions):
@@ -1056,3 +1072,25 @@ def test_settle_does_not_retry_a_deck_that_fails_its_other_checks(monkeypatch, t
     assert calls == ["settle1"]
     assert task.failed == "early/A-Y/all/settle1-0: point (0.1, 0.01): output crosses before the input ramp starts"
     assert task.transition == {}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_capacitance_is_the_largest_over_side_states(tt_conditions, order):
+    states = THREE_STATES[:2] if order == 0 else THREE_STATES[1::-1]
+    group = TimingGroup("A", "Y", "combinational", "negative_unate", list(states))
+    point = (SLEWS[1], LOADS[1])
+    task = Task(INVERTER, group, tt_conditions, Path("block.spice"), Path("inv.spice"), list(SLEWS), list(LOADS),
+                charge=point)
+    task.measured = {"!B": {point: {"capacitance": {"rise": 0.0021, "fall": 0.0030}}},
+                     "B":  {point: {"capacitance": {"rise": 0.0050, "fall": 0.0019}}}}
+    assert task.capacitance() == {"rise": 0.0050, "fall": 0.0030}
+
+
+def test_capacitance_missing_at_one_state_fails(tt_conditions):
+    group = TimingGroup("A", "Y", "combinational", "negative_unate", list(THREE_STATES[:2]))
+    point = (SLEWS[1], LOADS[1])
+    task = Task(INVERTER, group, tt_conditions, Path("block.spice"), Path("inv.spice"), list(SLEWS), list(LOADS),
+                charge=point)
+    task.measured = {"!B": {point: {"capacitance": {"rise": 0.0021, "fall": 0.0030}}}, "B": {point: {}}}
+    with pytest.raises(ErsaError, match="input charge not measured at every side state"):
+        task.capacitance()
