@@ -64,19 +64,20 @@ budget; `make library` builds and signs off the whole of it by hand.
 4. Measured figures
 -------------------
 
-The figures below come from `python3 -m ersa run` on the CI sample of six
-cells, with an empty cache, on the 8-core development machine, followed by
-`signoff run signoff/ersa.toml`. The report of that run is
-`reports/ci_tt_025C_1v80.txt`, which names its commit.
+The figures below come from `python3 -m ersa run` on the CI sample of seven
+cells at commit 6c03b37, with an empty cache, on six cores of the 8-core
+development machine, followed by `signoff run signoff/ersa.toml`. The
+report of that run is `reports/ci_tt_025C_1v80.txt`.
 
 | Figure                                              | Value                 |
 |-----------------------------------------------------|-----------------------|
-| ngspice decks                                       | 365                   |
-| ngspice CPU time, whole sample                      | 1713 s                |
-| ngspice CPU time by cell: inv_1, nand3_1, a22oi_1   | 30 s, 204 s, 756 s    |
-| ngspice CPU time by cell: own NAND3, XOR2, buffer   | 242 s, 386 s, 96 s    |
-| wall time of the characterisation                   | 282 s                 |
+| ngspice decks                                       | 455                   |
+| ngspice CPU time, whole sample                      | 2254 s                |
+| ngspice CPU time by cell: inv_1, nand3_1, a22oi_1, mux2_1 | 29 s, 185 s, 798 s, 557 s |
+| ngspice CPU time by cell: own NAND3, XOR2, buffer   | 242 s, 358 s, 86 s    |
+| wall time of the characterisation                   | 438 s                 |
 | signoff verdict, faults F1 and F2 included          | SIGNOFF PASS          |
-| wall time of `signoff run`, faults included         | 213 s                 |
-| kit median error at tt (signoff reference)          | 8.22 %                |
+| wall time of `signoff run`, faults included         | 167 s                 |
+| decks of the F1 fault build served by the cache     | 294 of 370            |
+| kit median error at tt (signoff reference)          | 9.66 %                |
 | worst arcs item of signoff, share of its bound      | 0.57                  |
