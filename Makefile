@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt_025C_1v80
 
-.PHONY: install run test checks signoff sample library pending
+.PHONY: install run test checks mapping signoff sample library pending
 
 # Set-up
 install: $(VENV)/.installed
@@ -30,6 +30,10 @@ checks: install
 	$(PYTHON) -m ersa discover
 	$(PYTHON) -m ersa complete --sample ersa/samples/first_release.txt
 
+# Yosys mapping of the design onto the library that run wrote
+mapping: install
+	$(PYTHON) -m ersa map build/liberty/ersa_$(CORNER).lib
+
 # Sign-off of what run wrote
 signoff: run
 	signoff run signoff/ersa.toml
@@ -43,6 +47,7 @@ sample: run
 library: install
 	$(PYTHON) -m ersa run --corner $(CORNER) --sample ersa/samples/first_release.txt --out build/library
 	cp build/library/ersa_$(CORNER).report.txt reports/full_$(CORNER).txt
+	$(PYTHON) -m ersa map build/library/ersa_$(CORNER).lib --work build/library/mapping
 	signoff run signoff/ersa_full.toml > build/library/signoff.txt; status=$$?; \
 	  tail -n 20 build/library/signoff.txt > reports/full_$(CORNER).signoff.txt; \
 	  cat build/library/signoff.txt; exit $$status

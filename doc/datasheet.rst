@@ -31,7 +31,8 @@ No.    Stage        Module                  Output
 
 `ersa/modelblock.py` renders the model block of stage 6, `ersa/flow.py`
 runs the stages over a sample of cells and writes the report,
-`ersa/discovery.py` holds the discovery and arc completeness checks, and
+`ersa/discovery.py` holds the discovery and arc completeness checks,
+`ersa/mapping.py` maps a design onto a written library with Yosys, and
 `ersa/pending.py` enforces the rules of the open-items list. Stage 8
 (sigma) is not built yet.
 
@@ -55,6 +56,7 @@ described in doc/cells.rst.
 Cell                        Netlist                                Axes                                 CI
 ==========================  =====================================  ===================================  ====
 sky130_fd_sc_hd__inv_1      the kit's sky130_fd_sc_hd.spice        its own tt delay tables              yes
+sky130_fd_sc_hd__nand2_1    the kit's sky130_fd_sc_hd.spice        its own tt delay tables              yes
 sky130_fd_sc_hd__nand3_1    the kit's sky130_fd_sc_hd.spice        its own tt delay tables              yes
 sky130_fd_sc_hd__a22oi_1    the kit's sky130_fd_sc_hd.spice        its own tt delay tables              yes
 sky130_fd_sc_hd__xor2_1     the kit's sky130_fd_sc_hd.spice        its own tt delay tables              no
@@ -77,7 +79,14 @@ compares the related pins, timing types, senses, `when` sets and
 functions of a22oi_1, xor2_1, mux2_1, nand3_1 and ebufn_1 with the shipped
 tt Liberty and lists every difference. `python3 -m ersa complete` checks
 that every sensitised side state of every cell is covered by a written
-group of its sense, recomputing the states from the truth table.
+group of its sense and that every such group lists all the states it
+covers, recomputing the states from the truth table.
+
+`python3 -m ersa map` maps the design `tests/cases/mapping/small.v`, a
+4-bit adder with comparators, an operand select and parity, onto a written
+library with Yosys and ABC, and fails on any cell that is not the
+library's. ABC cannot map onto a library without an inverter and a
+two-input NAND or AND, so the kit's inv_1 and nand2_1 are in both samples.
 
 
 3. Measurement
@@ -229,6 +238,8 @@ specify delays                     written because signoff's liberty check requi
                                    delay within each table's range
 side states                        refinement simulates only the side states that stay slowest
                                    on the first grid (section 3); the architecture simulates all
+nand2_1                            a kit cell beyond the specification's set, because ABC stops
+                                   on an assertion without a two-input gate
 CI sample                          a part of the first release, because the whole of it took
                                    4123 s of ngspice CPU, about 35 minutes on 2 cores
 =================================  ==============================================================

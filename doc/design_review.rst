@@ -333,4 +333,13 @@ the second, on side-state pruning, the CI sample and the faults.
      - low
      - The largest over every group and side state of the pin.
      - tests/test_tables.py: test_capacitance_is_the_largest_over_side_states.
+   * - B19
+     - ABC stops on an assertion when the library has no two-input AND,
+       NAND, OR or NOR cell, which is true of the specification's own cell
+       set, so no written library could be mapped (specification A9).
+     - high
+     - The kit's nand2_1 joins both samples, as inv_1 did for the same
+       reason.
+     - tests/test_mapping.py: test_committed_library_maps_the_design and
+       the failing made-up libraries; `make mapping` in CI.
 

@@ -1,7 +1,10 @@
 # ---------------------------------------------------------------------------
 # __main__.py : command line of ERSA
 # ---------------------------------------------------------------------------
-"""ersa run | cell | arcs | pending.  `python3 -m ersa run` runs the CI sample."""
+"""ersa run | cell | arcs | discover | complete | map | pending.
+
+`python3 -m ersa run` characterises the CI sample.
+"""
 
 from __future__ import annotations
 
@@ -50,6 +53,12 @@ def parser() -> argparse.ArgumentParser:
     complete.add_argument("--outputs", nargs="*", default=[])
     complete.add_argument("--sample", nargs="?", const=str(flow.DEFAULT_SAMPLE), default=None,
                           help="every cell of a sample file (default: the CI sample)")
+    mapping = commands.add_parser("map", help="map a small design onto each library with Yosys")
+    mapping.add_argument("liberty", nargs="*",
+                         help="Liberty files (default: build/liberty/ersa_tt_025C_1v80.lib)")
+    mapping.add_argument("--design", default=None, help="Verilog design (default: the committed one)")
+    mapping.add_argument("--top", default=None, help="top module of --design")
+    mapping.add_argument("--work", default="build/mapping", help="scripts, netlists and logs")
     return top
 
 
@@ -78,6 +87,10 @@ def main(argv: list[str] | None = None) -> int:
                 return discovery.discover_command(arguments.cells, arguments.corner)
             return discovery.complete_command(arguments.netlist, arguments.cell, arguments.outputs,
                                               arguments.sample)
+
+        if arguments.command == "map":
+            from . import mapping
+            return mapping.map_command(arguments.liberty, arguments.design, arguments.top, arguments.work)
 
         if arguments.command == "run":
             entries = flow.read_sample(Path(arguments.sample))

@@ -35,6 +35,7 @@ Other commands are listed below.
 | `make signoff`                                   | characterise, then `signoff run signoff/ersa.toml` |
 | `make sample`                                    | copy the last library into `liberty/`        |
 | `make checks`                                    | discovery against the kit and arc completeness |
+| `make mapping`                                   | Yosys maps the test design onto the library `make run` wrote |
 | `make library`                                   | the whole first release, with its sign-off report in `reports/` |
 | `make pending`                                   | check and print `signoff/pending`            |
 | `bash .ci/run`                                   | the whole CI run                             |
@@ -55,7 +56,8 @@ row for every numbered item of the specification that is not built yet.
 
 `.ci/run` checks that the machine's tools are present, installs the Python
 packages, runs `make test` and `make checks`, characterises the CI sample
-afresh with an empty cache, runs `signoff run signoff/ersa.toml` whole and
+afresh with an empty cache, maps the test design onto the new library with
+Yosys (`make mapping`), runs `signoff run signoff/ersa.toml` whole and
 fails when it fails, and prints `signoff/pending` and the wall time of each
 step. The CI sample is a part of the first release chosen to fit the CI
 budget; `make library` builds and signs off the whole of it by hand.
@@ -81,3 +83,14 @@ report of that run is `reports/ci_tt_025C_1v80.txt`.
 | decks of the F1 fault build served by the cache     | 294 of 370            |
 | kit median error at tt (signoff reference)          | 9.66 %                |
 | worst arcs item of signoff, share of its bound      | 0.57                  |
+
+The kit's nand2_1 joined the sample after that run. The next run, with the
+other cells served by the cache, spent 71 s of ngspice CPU on nand2_1; its
+sign-off, faults included, ended SIGNOFF PASS with a kit median error of
+9.07 %, and Yosys mapped the test design onto the library as 57 cells.
+
+The whole first release (`make library`, eleven cells, the decks served by
+the cache of the runs above) signed off with SIGNOFF PASS, 300 arcs items
+and a kit median error of 9.06 %, and mapped the test design as 57 cells.
+Its run report and the tail of its sign-off are in `reports/`.
+
