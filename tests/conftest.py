@@ -74,3 +74,9 @@ def tt_conditions() -> Conditions:
         slew_axis           = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5],
         load_axis           = [0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284],
     )
+
+
+@pytest.fixture(scope="session")
+def kit_spice(kit_netlist) -> str:
+    """The kit's netlist file as a string path, as the reader tests take it."""
+    return str(kit_netlist)

@@ -2,7 +2,6 @@
 # test_arcs.py : tests of arc discovery and timing groups
 # ---------------------------------------------------------------------------
 
-import os
 from pathlib import Path
 
 import pytest
@@ -12,11 +11,11 @@ from ersa.data import Cell, ErsaError, Function
 from ersa.netlist import read_cell
 from ersa.recognition import functions
 
+from netlists import NFET, PFET, TRISTATE_INVERTER
+
 
 CASES = Path(__file__).parent / "cases"
 
-NFET = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
-PFET = "sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15"
 
 # Static CMOS mux: an AOI22 on (A0, SB) and (A1, S) followed by an inverter
 CMOS_MUX = f"""
@@ -35,26 +34,6 @@ XON Y M VGND VNB {NFET}
 XOP Y M VPWR VPB {PFET}
 .ends
 """
-
-TRISTATE_INVERTER = f"""
-.subckt tri_inv A EN VGND VNB VPB VPWR Y
-XEN ENB EN VGND VNB {NFET}
-XEP ENB EN VPWR VPB {PFET}
-XP1 up A VPWR VPB {PFET}
-XP2 Y ENB up VPB {PFET}
-XN2 Y EN down VNB {NFET}
-XN1 down A VGND VNB {NFET}
-.ends
-"""
-
-
-@pytest.fixture(scope="module")
-def kit_spice():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit netlists cannot be read"
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    assert path.is_file(), f"{path} is missing"
-    return str(path)
 
 
 def inline(tmp_path, text, name):
