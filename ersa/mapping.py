@@ -29,7 +29,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ersa.data import ErsaError
-from ersa.views import read_liberty_tables
+from ersa.views import Token, TokenCursor, read_liberty_tables
 
 PACKAGE         = Path(__file__).parent
 DEFAULT_LIBERTY = Path("build") / "liberty" / "ersa_tt_025C_1v80.lib"
@@ -119,13 +119,6 @@ KEYWORDS   = {"module", "endmodule", "input", "output", "inout", "wire", "reg", 
 
 
 @dataclass
-class NetlistToken:
-    kind: str
-    text: str
-    line: int
-
-
-@dataclass
 class NetlistModule:
     name:      str
     line:      int
@@ -135,8 +128,8 @@ class NetlistModule:
     logic:     list[int]                  = field(default_factory=list)  # lines of assigns with logic
 
 
-def netlist_tokens(text: str, path: str) -> list[NetlistToken]:
-    tokens: list[NetlistToken] = []
+def netlist_tokens(text: str, path: str) -> list[Token]:
+    tokens: list[Token] = []
     line = 1
     position = 0
     while position < len(text):
@@ -148,47 +141,29 @@ def netlist_tokens(text: str, path: str) -> list[NetlistToken]:
         kind = match.lastgroup
         value = match.group(0)
         if kind == "escaped":
-            tokens.append(NetlistToken("name", value[1:], line))
+            tokens.append(Token("name", value[1:], line))
         elif kind not in ("space", "comment"):
-            tokens.append(NetlistToken(kind, value, line))
+            tokens.append(Token(kind, value, line))
         line += value.count("\n")
         position = match.end()
     return tokens
 
 
-class NetlistParser:
+class NetlistParser(TokenCursor):
     def __init__(self, path: str, text: str):
-        self.path = path
-        self.tokens = netlist_tokens(text, path)
-        self.position = 0
-
-    def fail(self, message: str, token: NetlistToken | None = None):
-        token = token or self.peek()
-        line = token.line if token else (self.tokens[-1].line if self.tokens else 1)
-        raise ErsaError(f"{self.path}:{line}: {message}")
-
-    def peek(self, ahead: int = 0) -> NetlistToken | None:
-        index = self.position + ahead
-        return self.tokens[index] if index < len(self.tokens) else None
-
-    def take(self) -> NetlistToken:
-        token = self.peek()
-        if token is None:
-            self.fail("file ends inside a statement")
-        self.position += 1
-        return token
+        super().__init__(path, netlist_tokens(text, path))
 
     def at(self, text: str) -> bool:
         token = self.peek()
         return token is not None and token.kind in ("punctuation", "name") and token.text == text
 
-    def expect(self, text: str) -> NetlistToken:
+    def expect(self, text: str) -> Token:
         token = self.take()
         if token.text != text or token.kind not in ("punctuation", "name"):
             self.fail(f"expected {text!r}, found {token.text!r}", token)
         return token
 
-    def identifier(self, what: str) -> NetlistToken:
+    def identifier(self, what: str) -> Token:
         token = self.take()
         if token.kind != "name" or token.text in KEYWORDS:
             self.fail(f"expected {what}, found {token.text!r}", token)

@@ -668,7 +668,7 @@ LIBERTY_TOKEN = re.compile(
 
 @dataclass
 class Token:
-    kind:  str             # string, word or punctuation
+    kind:  str             # as the lexer names it: string, word, punctuation, name ...
     text:  str
     line:  int
 
@@ -706,10 +706,12 @@ def liberty_tokens(path: str, text: str) -> list[Token]:
     return tokens
 
 
-class LibertyParser:
-    def __init__(self, path: str, text: str):
+class TokenCursor:
+    """A place in a list of tokens, with the look-ahead and errors of a parser."""
+
+    def __init__(self, path: str, tokens: list[Token]):
         self.path = path
-        self.tokens = liberty_tokens(path, text)
+        self.tokens = tokens
         self.position = 0
 
     def fail(self, message: str, token: Token | None = None):
@@ -717,8 +719,9 @@ class LibertyParser:
         line = token.line if token else (self.tokens[-1].line if self.tokens else 1)
         raise ErsaError(f"{self.path}:{line}: {message}")
 
-    def peek(self) -> Token | None:
-        return self.tokens[self.position] if self.position < len(self.tokens) else None
+    def peek(self, ahead: int = 0) -> Token | None:
+        index = self.position + ahead
+        return self.tokens[index] if index < len(self.tokens) else None
 
     def take(self) -> Token:
         token = self.peek()
@@ -726,6 +729,11 @@ class LibertyParser:
             self.fail("file ends inside a statement")
         self.position += 1
         return token
+
+
+class LibertyParser(TokenCursor):
+    def __init__(self, path: str, text: str):
+        super().__init__(path, liberty_tokens(path, text))
 
     def expect(self, text: str) -> Token:
         token = self.take()
