@@ -668,7 +668,7 @@ LIBERTY_TOKEN = re.compile(
 
 @dataclass
 class Token:
-    kind:  str             # as the lexer names it: string, word, punctuation, name ...
+    kind:  str             # the lexer's name for it, such as word or punctuation
     text:  str
     line:  int
 
