@@ -94,3 +94,17 @@ the cache of the runs above) signed off with SIGNOFF PASS, 300 arcs items
 and a kit median error of 9.06 %, and mapped the test design as 57 cells.
 Its run report and the tail of its sign-off are in `reports/`.
 
+A whole `.ci/run` of commit 2fd8fc8 on a clean clone, pinned to two cores
+of the development machine while two other CI runs used four more, took
+1517 s. The steps are listed below.
+
+| Step                                                | Wall time             |
+|-----------------------------------------------------|-----------------------|
+| install                                             | 34 s                  |
+| tests                                               | 33 s                  |
+| discovery and arc completeness                      | 3 s                   |
+| characterisation of the CI sample                   | 1107 s                |
+| Yosys mapping                                       | 2 s                   |
+| `signoff run`, faults included (324 s)              | 337 s                 |
+| pending list                                        | 1 s                   |
+
