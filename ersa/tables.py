@@ -73,8 +73,13 @@ def interpolate(index_1: list[float], index_2: list[float], values: list[list[fl
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
+def bound_ns(value: float, percent: float, floor_ns: float) -> float:
+    """The larger of PERCENT of VALUE and FLOOR_NS, the form of every bound here."""
+    return max(percent / 100.0 * abs(value), floor_ns)
+
+
 def misses(simulated: float, interpolated: float) -> bool:
-    return abs(interpolated - simulated) > max(REFINE_PCT / 100.0 * abs(simulated), REFINE_NS)
+    return abs(interpolated - simulated) > bound_ns(simulated, REFINE_PCT, REFINE_NS)
 
 
 def midpoint(low: float, high: float) -> float:
@@ -279,8 +284,8 @@ def settle(tasks: list[Task], build: str) -> None:
     settles for ten times default_max_transition; a deck whose output does
     not settle, or whose output edge does not finish within the window so
     that a measurement is missing, is tried again with twice as long, at
-    most SETTLE_ATTEMPTS times.  The corner values are then dropped, so that the grid is measured
-    with the step bound that its points ask for.
+    most SETTLE_ATTEMPTS times.  The corner values are then dropped, so
+    that the grid is measured with the step bound that its points ask for.
     """
     pending = list(tasks)
     for attempt in range(SETTLE_ATTEMPTS):
@@ -351,8 +356,12 @@ def errors_at(task: Task, point: Point, every: bool = False) -> dict[str, tuple[
     return found
 
 
+def errors_miss(errors: dict[str, tuple[float, float]]) -> bool:
+    return any(misses(simulated, simulated + error) for error, simulated in errors.values())
+
+
 def refine_miss(task: Task, point: Point) -> bool:
-    return any(misses(simulated, simulated + error) for error, simulated in errors_at(task, point).values())
+    return errors_miss(errors_at(task, point))
 
 
 def record_worst(store: dict, point: Point, errors: dict) -> None:
@@ -381,7 +390,7 @@ def prune(task: Task) -> None:
 
     def covers(state) -> set:
         return {key for key, top in slowest.items()
-                if task.measured[state.when][key[0]][key[1]] >= top - max(PRUNE_PCT / 100 * abs(top), PRUNE_NS)}
+                if task.measured[state.when][key[0]][key[1]] >= top - bound_ns(top, PRUNE_PCT, PRUNE_NS)}
 
     cover = {state.when: covers(state) for state in states}
     open_entries, kept = set(slowest), []
@@ -401,18 +410,20 @@ def revive(task: Task, points: list[Point]) -> None:
     """
     if task.active is None:
         return
-    for state in task.group.states:
-        if state.when in task.active:
-            continue
+
+    def slower(state) -> bool:
         for point in points:
             for kind in KINDS:
                 top = task.value(point, kind)
-                if task.measured[state.when][point][kind] > top + max(PRUNE_PCT / 100 * abs(top), PRUNE_NS):
-                    task.active = [other.when for other in task.group.states
-                                   if other.when in task.active or other.when == state.when]
-                    break
-            if state.when in task.active:
-                break
+                if task.measured[state.when][point][kind] > top + bound_ns(top, PRUNE_PCT, PRUNE_NS):
+                    return True
+        return False
+
+    # States are revived in order, each against the states kept so far.
+    for state in task.group.states:
+        if state.when not in task.active and slower(state):
+            task.active = [other.when for other in task.group.states
+                           if other.when in task.active or other.when == state.when]
 
 
 def characterise(tasks: list[Task], build: str = "build") -> None:
@@ -452,11 +463,12 @@ def characterise(tasks: list[Task], build: str = "build") -> None:
             if task.failed:
                 continue
             for box in boxes[id(task)]:
-                if refine_miss(task, centre(box)):
+                errors = errors_at(task, centre(box))
+                if errors_miss(errors):
                     missed[id(task)].append(box)
                 else:
                     confirmed[id(task)].append(box)
-                    record_worst(task.worst, centre(box), errors_at(task, centre(box)))
+                    record_worst(task.worst, centre(box), errors)
         if not last:
             measure([(task, [point for box in missed[id(task)] for side in edges(box).values() for point in side])
                      for task in open_tasks if missed[id(task)]], build, f"edge{round_number}")
@@ -533,12 +545,12 @@ def unseen_points(task: Task) -> list[Point]:
 
 
 def unseen_miss(error: float, simulated: float) -> bool:
-    return error > max(UNSEEN_PCT / 100.0 * abs(simulated), UNSEEN_NS)
+    return error > bound_ns(simulated, UNSEEN_PCT, UNSEEN_NS)
 
 
 def bound_share(entries: dict, percent: float, floor_ns: float) -> float | None:
     """The worst error of ENTRIES as a share of the bound, None when empty."""
-    shares = [entry["error_ns"] / max(percent / 100.0 * abs(entry["simulated_ns"]), floor_ns)
+    shares = [entry["error_ns"] / bound_ns(entry["simulated_ns"], percent, floor_ns)
               for entry in entries.values()]
     return max(shares) if shares else None
 
@@ -550,13 +562,13 @@ def unseen(tasks: list[Task], build: str) -> None:
     for task in tasks:
         if task.failed:
             continue
-        worst, misses = {}, []
+        worst, missed = {}, []
         for point in chosen[id(task)]:
             errors = errors_at(task, point, every=True)
             record_worst(worst, point, errors)
-            misses += [f"{kind} at {point}: {error * 1000:.2f} ps against {simulated * 1000:.2f} ps"
+            missed += [f"{kind} at {point}: {error * 1000:.2f} ps against {simulated * 1000:.2f} ps"
                        for kind, (error, simulated) in errors.items() if unseen_miss(error, simulated)]
-        task.unseen = {"points": len(chosen[id(task)]), "worst": worst, "misses": misses}
-        if misses:
-            task.failed = f"unseen points miss 5 % or 2 ps: {misses[0]}" + (
-                f" and {len(misses) - 1} more" if len(misses) > 1 else "")
+        task.unseen = {"points": len(chosen[id(task)]), "worst": worst, "misses": missed}
+        if missed:
+            task.failed = f"unseen points miss 5 % or 2 ps: {missed[0]}" + (
+                f" and {len(missed) - 1} more" if len(missed) > 1 else "")
