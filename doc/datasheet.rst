@@ -112,6 +112,10 @@ input capacitance        input charge over each edge divided by VDD, at the midd
 specify delays           cell_rise and cell_fall at the middle point of the first grid
 =======================  ======================================================
 
+A header is refused, naming the attribute and its line, when a threshold
+lies outside 0 to 100 %, when a lower slew threshold is not below the upper
+one of the same edge, or when slew_derate_from_library is not positive.
+
 A deck fails, naming the deck and point, when a measurement is missing,
 when an output crosses 50 % before its input ramp starts, when an output
 ends more than 10 % of the swing from its rail, or when a slew or an input

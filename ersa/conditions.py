@@ -38,6 +38,13 @@ OWN_LOAD_POINTS  = 7
 
 CORNER_PATTERN = re.compile(r"^(tt|ss|ff)_(n?)(\d+)C_(\d+)v(\d+)$")
 
+THRESHOLD_NAMES = (
+    "input_threshold_pct_rise",      "input_threshold_pct_fall",
+    "output_threshold_pct_rise",     "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
+)
+
 
 def kit_root() -> Path:
     root = os.environ.get("PDK_ROOT")
@@ -319,6 +326,39 @@ def time_unit(kit: KitLiberty) -> str:
     return found.value
 
 
+def thresholds(kit: KitLiberty) -> dict[str, float]:
+    """Delay and slew thresholds in percent, each inside (0, 100).
+
+    A lower slew threshold at or above the upper one gives a negative or zero
+    slew window, which the decks only show later as an output that does not
+    settle, so the header is refused here.
+    """
+    values = {}
+    for name in THRESHOLD_NAMES:
+        found = kit.attribute(name)
+        value = kit.to_number(name, found)
+        if not 0.0 < value < 100.0:
+            raise ErsaError(f"{kit.path}:{found.line}: {name} {value:g} is not between 0 and 100 %")
+        values[name] = value
+
+    # Slew windows
+    for edge in ("rise", "fall"):
+        lower, upper = f"slew_lower_threshold_pct_{edge}", f"slew_upper_threshold_pct_{edge}"
+        if values[lower] >= values[upper]:
+            raise ErsaError(
+                f"{kit.path}:{kit.attribute(lower).line}: {lower} {values[lower]:g} is not below "
+                f"{upper} {values[upper]:g} (line {kit.attribute(upper).line})")
+    return values
+
+
+def slew_derate(kit: KitLiberty) -> float:
+    found = kit.attribute("slew_derate_from_library")
+    derate = kit.to_number("slew_derate_from_library", found)
+    if derate <= 0.0:
+        raise ErsaError(f"{kit.path}:{found.line}: slew_derate_from_library {derate:g} is not positive")
+    return derate
+
+
 def check_agrees(kit: KitLiberty, what: str, read: float, expected: float, source: str) -> None:
     if abs(read - expected) > 1e-9 * max(1.0, abs(expected)):
         raise ErsaError(f"{kit.path}: {what} is {read:g}, but {source} gives {expected:g}")
@@ -347,6 +387,10 @@ def conditions(corner: str, cell_name: str | None) -> Conditions:
     check_agrees(kit, "nom_temperature", kit.number("nom_temperature"), operating_temperature,
                  "operating_conditions")
 
+    # Thresholds
+    percent = thresholds(kit)
+    derate = slew_derate(kit)
+
     # Table template
     if ("lu_table_template", KIT_TEMPLATE) not in kit.groups:
         raise ErsaError(f'{kit.path}: lu_table_template ("{KIT_TEMPLATE}") missing')
@@ -368,15 +412,15 @@ def conditions(corner: str, cell_name: str | None) -> Conditions:
         current_unit        = kit.text_of("current_unit"),
         leakage_unit        = kit.text_of("leakage_power_unit"),
         resistance_unit     = kit.text_of("pulling_resistance_unit"),
-        input_rise_pct      = kit.number("input_threshold_pct_rise"),
-        input_fall_pct      = kit.number("input_threshold_pct_fall"),
-        output_rise_pct     = kit.number("output_threshold_pct_rise"),
-        output_fall_pct     = kit.number("output_threshold_pct_fall"),
-        slew_lower_rise_pct = kit.number("slew_lower_threshold_pct_rise"),
-        slew_upper_rise_pct = kit.number("slew_upper_threshold_pct_rise"),
-        slew_lower_fall_pct = kit.number("slew_lower_threshold_pct_fall"),
-        slew_upper_fall_pct = kit.number("slew_upper_threshold_pct_fall"),
-        slew_derate         = kit.number("slew_derate_from_library"),
+        input_rise_pct      = percent["input_threshold_pct_rise"],
+        input_fall_pct      = percent["input_threshold_pct_fall"],
+        output_rise_pct     = percent["output_threshold_pct_rise"],
+        output_fall_pct     = percent["output_threshold_pct_fall"],
+        slew_lower_rise_pct = percent["slew_lower_threshold_pct_rise"],
+        slew_upper_rise_pct = percent["slew_upper_threshold_pct_rise"],
+        slew_lower_fall_pct = percent["slew_lower_threshold_pct_fall"],
+        slew_upper_fall_pct = percent["slew_upper_threshold_pct_fall"],
+        slew_derate         = derate,
         default_max_transition = kit.number("default_max_transition"),
         slew_axis           = list(slew_axis),
         load_axis           = list(load_axis),

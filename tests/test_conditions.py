@@ -261,6 +261,110 @@ def test_reader_is_refreshed_when_the_file_changes(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------------------
+# Thresholds and derate
+# ---------------------------------------------------------------------------
+
+SWAPPED = CASES / "header_swapped_slew.lib"
+
+
+def header_line(text: str, attribute: str) -> int:
+    found, = [number for number, content in enumerate(text.splitlines(), 1)
+              if content.strip().startswith(f"{attribute} :")]
+    return found
+
+
+def with_value(attribute: str, value: str, text: str | None = None) -> str:
+    """TEXT (the made-up header by default) with one attribute set to VALUE."""
+    text = SMALL.read_text() if text is None else text
+    lines = text.splitlines(keepends=True)
+    lines[header_line(text, attribute) - 1] = f"    {attribute} : {value};\n"
+    return "".join(lines)
+
+
+def test_swapped_slew_thresholds_name_attribute_and_line(tmp_path, monkeypatch):
+    text = SWAPPED.read_text()
+    path = fake_kit(tmp_path, monkeypatch, text)
+    line = header_line(text, "slew_lower_threshold_pct_rise")
+    with pytest.raises(ErsaError, match=f"^{path}:{line}: slew_lower_threshold_pct_rise 90 is not below "
+                                        f"slew_upper_threshold_pct_rise 10 "):
+        conditions(CORNER, None)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("lower, upper", [("80", "20"), ("50", "50"), ("80.01", "80")])
+def test_slew_lower_threshold_not_below_upper_fails(tmp_path, monkeypatch, edge, lower, upper):
+    text = with_value(f"slew_upper_threshold_pct_{edge}", upper,
+                      with_value(f"slew_lower_threshold_pct_{edge}", lower))
+    path = fake_kit(tmp_path, monkeypatch, text)
+    line = header_line(text, f"slew_lower_threshold_pct_{edge}")
+    with pytest.raises(ErsaError, match=f"^{path}:{line}: slew_lower_threshold_pct_{edge} {lower} is not below "
+                                        f"slew_upper_threshold_pct_{edge} {upper} "):
+        conditions(CORNER, None)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_slew_lower_threshold_just_below_upper_passes(tmp_path, monkeypatch, edge):
+    text = with_value(f"slew_upper_threshold_pct_{edge}", "80",
+                      with_value(f"slew_lower_threshold_pct_{edge}", "79.9"))
+    fake_kit(tmp_path, monkeypatch, text)
+    found = conditions(CORNER, None)
+    assert getattr(found, f"slew_lower_{edge}_pct") == 79.9
+    assert getattr(found, f"slew_upper_{edge}_pct") == 80.0
+
+
+THRESHOLDS = ["input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+              "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"]
+
+
+@pytest.mark.parametrize("attribute", THRESHOLDS)
+@pytest.mark.parametrize("value", ["0", "-5", "100", "100.5"])
+def test_threshold_outside_the_open_percent_range_fails(tmp_path, monkeypatch, attribute, value):
+    text = with_value(attribute, value)
+    path = fake_kit(tmp_path, monkeypatch, text)
+    line = header_line(text, attribute)
+    with pytest.raises(ErsaError, match=f"^{path}:{line}: {attribute} {value} is not between 0 and 100 %"):
+        conditions(CORNER, None)
+
+
+@pytest.mark.parametrize("attribute, value", [
+    ("input_threshold_pct_rise",      "0.1"),
+    ("output_threshold_pct_fall",     "99.9"),
+    ("slew_lower_threshold_pct_fall", "0.1"),
+    ("slew_upper_threshold_pct_rise", "99.9"),
+])
+def test_threshold_just_inside_the_percent_range_passes(tmp_path, monkeypatch, attribute, value):
+    fake_kit(tmp_path, monkeypatch, with_value(attribute, value))
+    found = conditions(CORNER, None)
+    assert float(value) in (found.input_rise_pct, found.output_fall_pct, found.slew_lower_fall_pct,
+                            found.slew_upper_rise_pct)
+
+
+@pytest.mark.parametrize("value", ["0", "-0.5", "0.0"])
+def test_slew_derate_that_is_not_positive_fails(tmp_path, monkeypatch, value):
+    text = with_value("slew_derate_from_library", value)
+    path = fake_kit(tmp_path, monkeypatch, text)
+    line = header_line(text, "slew_derate_from_library")
+    with pytest.raises(ErsaError, match=f"^{path}:{line}: slew_derate_from_library {float(value):g} is not positive"):
+        conditions(CORNER, None)
+
+
+def test_slew_derate_just_above_zero_passes(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, with_value("slew_derate_from_library", "0.001"))
+    assert conditions(CORNER, None).slew_derate == 0.001
+
+
+@pytest.mark.parametrize("attribute", ["slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+                                       "slew_lower_threshold_pct_fall", "output_threshold_pct_rise"])
+def test_missing_threshold_fails(tmp_path, monkeypatch, attribute):
+    lines = [line for line in SMALL.read_text().splitlines(keepends=True)
+             if not line.strip().startswith(f"{attribute} :")]
+    path = fake_kit(tmp_path, monkeypatch, "".join(lines))
+    with pytest.raises(ErsaError, match=f"^{path}: library attribute {attribute} missing$"):
+        conditions(CORNER, None)
+
+
+# ---------------------------------------------------------------------------
 # Shipped kit Liberty
 # ---------------------------------------------------------------------------
 
