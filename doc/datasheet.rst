@@ -31,6 +31,7 @@ No.    Stage        Module                  Output
 
 `ersa/modelblock.py` renders the model block of stage 6, `ersa/flow.py`
 runs the stages over a sample of cells and writes the report,
+`ersa/outputs.py` commits the files of a run as one set,
 `ersa/discovery.py` holds the discovery and arc completeness checks,
 `ersa/mapping.py` maps a design onto a written library with Yosys, and
 `ersa/pending.py` enforces the rules of the open-items list. Stage 8
@@ -45,6 +46,21 @@ characterises every cell in one pool of ngspice processes and writes one
 Liberty library, a Verilog model per cell, a JSON summary and a text
 report. `python3 -m ersa arcs NETLIST CELL` prints the function and the
 arc report of one cell without simulating.
+
+The outputs of a run form one set in the output folder (`--out`, by
+default `build/liberty`). The JSON summary lists the files of its set. Each
+file is written under a temporary name beside its final one and flushed to
+disk, and all of them are renamed into place together under a lock on the
+folder. A full disk, a file-size limit, an interrupt or a second run at the
+same time therefore leaves either the earlier set or the new one, never a
+truncated file or a mix. After the rename, the Verilog files that the
+earlier set listed and the new one does not hold are removed, unless the
+summary of another library in the folder lists them. A file-system error
+ends in one `ersa: error:` line that names the file, with exit status 2.
+
+A run in which no cell passed has no Liberty to write, so it leaves the
+earlier set as it was and says so. Its summary and report go to
+`build/failed/`, and it exits with status 1.
 
 Two samples are kept. `ersa/samples/first_release.txt` holds the
 combinational cells of the first release and is built by `make library`.

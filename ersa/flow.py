@@ -15,7 +15,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import arcs, conditions, decks, modelblock, netlist, recognition, simulation, tables, views
+from . import arcs, conditions, decks, modelblock, netlist, outputs, recognition, simulation, tables, views
 from .data import Cell, CellModel, ErsaError, to_dict
 
 PACKAGE = Path(__file__).parent
@@ -262,25 +262,37 @@ def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
 # Views and report
 # ---------------------------------------------------------------------------
 
-def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, command: str) -> dict:
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "verilog").mkdir(exist_ok=True)
+def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, command: str,
+                  build: Path | None = None) -> dict:
+    """Write the Liberty, Verilog, JSON summary and report of a run as one set in OUT.
+
+    A run in which no cell passed has no Liberty, so it leaves the earlier
+    set in OUT as it was and keeps its own summary and report in
+    BUILD/failed (build by default).
+    """
+    if not views.LIBRARY_NAME.match(library):
+        raise ErsaError(f"library name {library!r} is not a plain name")
     revision = commit()
     header = [f"command: {command}", f"commit: {revision}", f"corner: {corner}",
               f"simulator: {simulation.ngspice_version()}",
               "tables: NLDM from ERSA's own ngspice runs; no LVF tables in this release"]
+    failed = not outcome.models
+    folder = Path(build or "build") / "failed" if failed else Path(out)
+    summary_name, report_name = f"{library}.json", f"{library}.report.txt"
+    files = outputs.OutputSet(folder, summary_name)
     paths = {}
-    if outcome.models:
-        condition = outcome.models[0]
-        library_path = out / f"{library}.lib"
-        views.write_liberty(library_path, library, conditions_of(outcome, condition.cell.name),
-                            outcome.models, header)
-        paths["liberty"] = str(library_path)
+
+    # Liberty and Verilog
+    if not failed:
+        corner_conditions = conditions_of(outcome, outcome.models[0].cell.name)
+        paths["liberty"] = files.add(f"{library}.lib",
+                                     views.liberty_text(library, corner_conditions, outcome.models, header))
     for model in outcome.models:
         delays, reference = specify_delays(model, outcome.references[model.cell.name])
-        views.write_verilog(out / "verilog" / f"{model.cell.name}.v", model.cell, model.functions,
-                            delays, reference)
+        files.add(f"verilog/{model.cell.name}.v",
+                  views.verilog_text(model.cell, model.functions, delays, reference))
 
+    # Summary and report
     summary = {
         "command": command, "commit": revision, "corner": corner,
         "seconds": round(outcome.seconds, 1),
@@ -300,12 +312,18 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
         "misses": outcome.misses,
         "arcs": {model.cell.name: arcs.arc_report(model.cell, [t.group for t in model.timing])
                  for model in outcome.models},
+        "files": sorted(files.names() + [summary_name, report_name]),
     }
-    (out / f"{library}.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
-    paths["summary"] = str(out / f"{library}.json")
-    (out / f"{library}.report.txt").write_text(report_text(summary, outcome))
-    paths["report"] = str(out / f"{library}.report.txt")
-    return paths
+    paths["summary"] = files.add(summary_name, json.dumps(summary, indent=1, default=str) + "\n")
+    paths["report"] = files.add(report_name, report_text(summary, outcome))
+    files.commit()
+
+    if failed:
+        earlier = (f"the outputs of the earlier run in {out} are left as they were"
+                   if (Path(out) / f"{library}.lib").exists() else f"nothing is written to {out}")
+        print(f"ersa: no cell passed, so no Liberty is written; {earlier}, and this run's summary and "
+              f"report are in {folder}", file=sys.stderr)
+    return {kind: str(path) for kind, path in paths.items()}
 
 
 def report_text(summary: dict, outcome: Outcome) -> str:

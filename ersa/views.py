@@ -5,8 +5,10 @@
 
 The Liberty writer produces one library per corner with ERSA's own header,
 the values of which come from Conditions. The Verilog writer produces one
-behavioural module per cell for Yosys and the logic check. The reader reads
-back what the writer wrote, for tests and later checks.
+behavioural module per cell for Yosys and the logic check. Both give text,
+which the flow commits as one set of files, and each also writes one file
+whole for tests and tools. The reader reads back what the writer wrote, for
+tests and later checks.
 """
 
 from __future__ import annotations
@@ -17,6 +19,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ersa.data import Cell, CellModel, Conditions, ErsaError, Function, Table, TimingTables
+from ersa.outputs import write_file
 
 
 # ---------------------------------------------------------------------------
@@ -369,6 +372,12 @@ def check_model(model: CellModel) -> dict[str, Function]:
 def write_liberty(path, library_name: str, conditions: Conditions, models: list[CellModel],
                   header_lines: list[str]) -> None:
     """Write one Liberty library of the given cells at the corner of conditions."""
+    write_file(path, liberty_text(library_name, conditions, models, header_lines))
+
+
+def liberty_text(library_name: str, conditions: Conditions, models: list[CellModel],
+                 header_lines: list[str]) -> str:
+    """One Liberty library of the given cells at the corner of conditions."""
     if not LIBRARY_NAME.match(library_name):
         raise ErsaError(f"library name {library_name!r} is not a plain name")
     for line in header_lines:
@@ -447,7 +456,7 @@ def write_liberty(path, library_name: str, conditions: Conditions, models: list[
         write_cell(out, model, functions_by_cell[model.cell.name], conditions, templates)
 
     out.close()
-    Path(path).write_text(out.text())
+    return out.text()
 
 
 def write_cell(out: LibertyText, model: CellModel, functions: dict[str, Function],
@@ -608,6 +617,12 @@ def specify_lines(cell: Cell, delays: list[PathDelay], reference: str) -> list[s
 def write_verilog(path, cell: Cell, functions: list[Function], delays: list[PathDelay] | None = None,
                   reference: str = "") -> None:
     """Write a behavioural Verilog module of the cell's logic, supplies left out."""
+    write_file(path, verilog_text(cell, functions, delays, reference))
+
+
+def verilog_text(cell: Cell, functions: list[Function], delays: list[PathDelay] | None = None,
+                 reference: str = "") -> str:
+    """A behavioural Verilog module of the cell's logic, supplies left out."""
     supplies = {cell.power, cell.ground, cell.nwell, cell.pwell} - {None}
     ports = [port for port in cell.ports if port not in supplies]
     for name in [cell.name] + ports:
@@ -654,7 +669,7 @@ def write_verilog(path, cell: Cell, functions: list[Function], delays: list[Path
         lines += specify_lines(cell, delays, reference)
 
     lines += ["endmodule", "`endcelldefine", ""]
-    Path(path).write_text("\n".join(lines))
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------

@@ -16,6 +16,8 @@ from ersa.data import (Cell, CellModel, Conditions, ErsaError, Function, Table, 
 from ersa.views import (ExpressionParser, PathDelay, evaluate_expression, liberty_number, read_liberty_tables,
                         write_liberty, write_verilog)
 
+from filesystem import fail_writes
+
 LIBRARY       = "ersa_test_tt_025C_1v80"
 HEADER        = ["command: pytest tests/test_views.py", "commit: none", "run: made-up tables"]
 TOOL_TIMEOUT  = 60
@@ -487,6 +489,43 @@ def test_verilog_matches_the_liberty_function_in_simulation(tmp_path, name, inpu
             logic = evaluate_expression(ExpressionParser(function.function).parse(), values)
             expected.append("z" if floating else str(logic))
         assert row == expected, (values, row, expected)
+
+
+@pytest.mark.parametrize("writer", ["liberty", "verilog"])
+def test_writer_names_the_file_on_a_file_system_error(tmp_path, writer):
+    (tmp_path / "taken").write_text("a file where a folder should be\n")
+    path = tmp_path / "taken" / f"own.{'lib' if writer == 'liberty' else 'v'}"
+    model = tristate_model()
+    with pytest.raises(ErsaError, match=f"^cannot write {path} \\(Not a directory\\)$"):
+        if writer == "liberty":
+            write_liberty(path, LIBRARY, made_up_conditions(), [model], HEADER)
+        else:
+            write_verilog(path, model.cell, model.functions)
+    assert sorted(tmp_path.iterdir()) == [tmp_path / "taken"]
+
+
+@pytest.mark.parametrize("writer", ["liberty", "verilog"])
+def test_writer_on_a_full_disk_keeps_the_earlier_file(tmp_path, monkeypatch, writer):
+    path = tmp_path / f"own.{'lib' if writer == 'liberty' else 'v'}"
+    path.write_text("an earlier file\n")
+    model = tristate_model()
+    fail_writes(monkeypatch, path.name)
+    with pytest.raises(ErsaError, match=f"^cannot write {path} \\(No space left on device\\)$"):
+        if writer == "liberty":
+            write_liberty(path, LIBRARY, made_up_conditions(), [model], HEADER)
+        else:
+            write_verilog(path, model.cell, model.functions)
+    monkeypatch.undo()
+    assert path.read_text() == "an earlier file\n"
+    assert sorted(tmp_path.iterdir()) == [path]
+
+
+def test_writer_replaces_a_file_whole(tmp_path):
+    path = written_library(tmp_path)
+    path.write_text("an earlier library\n")
+    written_library(tmp_path)
+    assert path.read_text().startswith("/*\n * ersa_test_tt_025C_1v80 : Liberty written by ERSA")
+    assert sorted(tmp_path.iterdir()) == [path]
 
 
 def test_verilog_refuses_missing_function_and_odd_names(tmp_path):
