@@ -173,8 +173,18 @@ class Outcome:
     references: dict[str, tuple[float, float]] = field(default_factory=dict)
 
 
-def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
-    started = time.monotonic()
+@dataclass
+class Prepared:
+    """Stages 1 to 4 of every cell of a sample, with its model block and netlist."""
+    cells:      dict[str, Cell]
+    functions:  dict[str, list]
+    groups:     dict[str, list]
+    conditions: dict[str, object]
+    blocks:     dict[str, Path]
+    netlists:   dict[str, Path]
+
+
+def prepare(entries: list[Entry], corner: str, build: str) -> Prepared:
     process = corner.split("_", 1)[0]
     build_path = Path(build)
 
@@ -195,6 +205,14 @@ def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
         models = sorted({device.model for device in cell.devices})
         blocks[name] = modelblock.render(process, models, build_path / "models")
         netlists[name] = decks.netlist_for_deck(cell, build_path / "netlists")
+    return Prepared(cells, functions, groups, conditions_by_cell, blocks, netlists)
+
+
+def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
+    started = time.monotonic()
+    prepared = prepare(entries, corner, build)
+    cells, functions, groups = prepared.cells, prepared.functions, prepared.groups
+    conditions_by_cell, blocks, netlists = prepared.conditions, prepared.blocks, prepared.netlists
 
     def reference(name: str) -> tuple[float, float] | None:
         """Middle of the cell's first grid: input capacitance and specify delays.

@@ -38,8 +38,8 @@ PRUNE_PCT       = 0.5      # a side state within this of the slowest may be drop
 PRUNE_NS        = 0.0002
 
 SETTLE_TRANSITIONS = 3.0   # settling time after a ramp, in output transitions
-STEP_CLASSES       = ((0.015, 1.0), (0.040, 2.0))   # output transition under ns: step bound ps
-STEP_DEFAULT_PS    = 5.0
+STEP_CLASSES       = ((0.040, 2.0), (0.070, 5.0), (0.150, 10.0), (0.300, 20.0))   # faster edge under ns: step ps
+STEP_DEFAULT_PS    = 40.0
 SETTLE_FLOOR_NS    = 0.5
 SETTLE_PROBE_NS    = 10.0  # settling of the first probe, in default_max_transition
 SETTLE_ATTEMPTS    = 3     # the probe's settling doubles after each unsettled try
@@ -165,6 +165,8 @@ class Task:
     unsettled:  bool = False
     active:     list[str] | None = None                # side states kept after the grid, by when
     transition: dict = field(default_factory=dict)     # corner point -> larger output transition
+    fastest:    dict = field(default_factory=dict)     # corner point -> faster output edge, any state
+    known:      tuple | None = None                    # axes of the last grid measured whole
 
     @property
     def name(self) -> str:
@@ -225,17 +227,61 @@ class Task:
         slowest = max(self.transition_estimate(point) for point in points)
         return max(SETTLE_FLOOR_NS, SETTLE_TRANSITIONS * slowest)
 
-    def step_ps(self, point: Point) -> float:
-        """Step bound for POINT: finer where its output transition is fast.
+    def fastest_transition(self, point: Point) -> float:
+        """A floor under the faster output transition at POINT, over every side state.
 
-        With 5 ps the 20 % to 80 % time of a 7 ps output edge came out 0.8 ps
-        long against a 0.1 ps step; with 2 ps it was 0.2 ps.
+        Once a grid is measured whole, it is the least measured value at the
+        four grid points around POINT.  Before that only the corners are
+        known, and each slew edge of the grid is taken as linear in load
+        between its two corners, the lesser of the two edges.  Both stay at
+        or under the true value where the transition rises with slew and
+        load, so a point never gets a coarser step than its edge allows.
         """
-        estimate = self.transition_estimate(point)
-        for limit, step in STEP_CLASSES:
-            if estimate < limit:
-                return step
-        return STEP_DEFAULT_PS
+        if self.known is not None:
+            slews, loads = self.known
+            around = [(slew, load) for slew in neighbours(slews, point[0]) for load in neighbours(loads, point[1])]
+            found = [entry[kind] for values in self.measured.values() for grid_point in around
+                     if (entry := values.get(grid_point)) for kind in ("rise_transition", "fall_transition")]
+            if not found:
+                raise ErsaError(f"{self.name}: no transition measured on the grid around {point}")
+            return min(found)
+
+        corners = self.corners()
+        if any(corner not in self.fastest for corner in corners):
+            raise ErsaError(f"{self.name}: transitions at the grid corners are not measured")
+        low, high = self.loads[0], self.loads[-1]
+        load = min(max(point[1], low), high)
+        share = (load - low) / (high - low) if high > low else 0.0
+        edges = []
+        for slew in dict.fromkeys((self.slews[0], self.slews[-1])):
+            light, heavy = self.fastest[(slew, low)], self.fastest[(slew, high)]
+            edges.append(light + share * (heavy - light))
+        return min(edges)
+
+    def step_ps(self, point: Point) -> float:
+        """Step bound for POINT, from the floor under its faster output edge.
+
+        The classes come from the step study of reports/steps_tt_025C_1v80.txt,
+        which keeps the step error at each point under half the refinement
+        bound there.
+        """
+        return step_for(self.fastest_transition(point))
+
+
+def step_for(transition: float) -> float:
+    """Step bound in ps of the class that an output TRANSITION in ns falls in."""
+    for limit, step in STEP_CLASSES:
+        if transition < limit:
+            return step
+    return STEP_DEFAULT_PS
+
+
+def neighbours(axis: list[float], value: float) -> list[float]:
+    """The axis values on either side of VALUE, or the one value of a single-point axis."""
+    if len(axis) < 2:
+        return list(axis)
+    index = interval(axis, value)
+    return [axis[index], axis[index + 1]]
 
 
 def measure(tasks: list[tuple[Task, list[Point]]], build: str, label: str,
@@ -293,6 +339,7 @@ def settle(tasks: list[Task], build: str) -> None:
             task.failed = ""
             task.unsettled = False
             task.measured = {}
+            task.known = None
         groups: dict[float, list[Task]] = {}
         for task in pending:
             groups.setdefault(task.conditions.default_max_transition, []).append(task)
@@ -309,6 +356,9 @@ def settle(tasks: list[Task], build: str) -> None:
             task.transition = {corner: max(task.value(corner, "rise_transition"),
                                            task.value(corner, "fall_transition"))
                                for corner in task.corners()}
+            task.fastest = {corner: min(values[corner][kind] for values in task.measured.values()
+                                        for kind in ("rise_transition", "fall_transition"))
+                            for corner in task.corners()}
             task.measured = {}
         pending = unsettled
         if not pending:
@@ -440,6 +490,7 @@ def characterise(tasks: list[Task], build: str = "build") -> None:
     measure([(task, task.grid()) for task in tasks], build, "grid")
     for task in tasks:
         if not task.failed:
+            task.known = (list(task.slews), list(task.loads))
             prune(task)
     confirmed: dict[int, list[Box]] = {id(task): [] for task in tasks}
     open_tasks = [task for task in tasks if not task.failed]
@@ -505,6 +556,9 @@ def characterise(tasks: list[Task], build: str = "build") -> None:
             grown.append(task)
         if grown:
             measure([(task, task.grid()) for task in grown], build, f"refine{round_number}")
+        for task in grown:
+            if not task.failed:
+                task.known = (list(task.slews), list(task.loads))
         open_tasks = [task for task in grown if not task.failed]
 
     unseen([task for task in tasks if task.converged and not task.failed], build)

@@ -313,10 +313,12 @@ ONE_STATE = [SideState({}, "negative_unate", "")]
 CORNER_TRANSITIONS = {(0.1, 0.01): 0.01, (0.1, 0.05): 0.04, (0.7, 0.01): 0.07, (0.7, 0.05): 0.2}
 
 
-def group_task(conditions, slews=SLEWS, loads=LOADS, cell=INVERTER, transition=None) -> Task:
+def group_task(conditions, slews=SLEWS, loads=LOADS, cell=INVERTER, transition=None, fastest=None) -> Task:
+    """A one-state group; the faster edge at the corners defaults to the larger transition."""
     group = TimingGroup("A", "Y", "combinational", "negative_unate", list(ONE_STATE))
     task = Task(cell, group, conditions, Path("block.spice"), Path("inv.spice"), list(slews), list(loads))
     task.transition = dict(transition or {})
+    task.fastest = dict(transition or {}) if fastest is None else dict(fastest)
     return task
 
 
@@ -356,28 +358,107 @@ def test_transition_estimate_on_one_slew_takes_the_slower_corner(tt_conditions, 
 
 
 @pytest.mark.parametrize("transition, step", [
-    (0.01499, 1.0),
-    (0.015,   2.0),
-    (0.01501, 2.0),
     (0.03999, 2.0),
     (0.04,    5.0),
     (0.04001, 5.0),
+    (0.06999, 5.0),
+    (0.07,    10.0),
+    (0.14999, 10.0),
+    (0.15,    20.0),
+    (0.29999, 20.0),
+    (0.3,     40.0),
+    (1.5,     40.0),
 ])
-def test_step_bound_classes(tt_conditions, transition, step):
-    # the point is a corner, so the estimate is that corner's value exactly
-    corners = {corner: 1.0 for corner in CORNER_TRANSITIONS}
-    corners[(0.1, 0.01)] = transition
-    task = group_task(tt_conditions, transition=corners)
-    assert task.transition_estimate((0.1, 0.01)) == transition
-    assert task.step_ps((0.1, 0.01)) == step
+def test_step_bound_classes(transition, step):
+    assert tables.step_for(transition) == step
+
+
+# Faster edge at the corners: (0.1, 0.01) = 10 ps, (0.1, 0.05) = 90 ps, (0.7, 0.01) = 50 ps, (0.7, 0.05) = 200 ps
+CORNER_FASTEST = {(0.1, 0.01): 0.01, (0.1, 0.05): 0.09, (0.7, 0.01): 0.05, (0.7, 0.05): 0.2}
+
+
+@pytest.mark.parametrize("point, expected", [
+    ((0.1,  0.01),  0.01),            # corners of the fast slew edge
+    ((0.1,  0.05),  0.09),
+    ((0.7,  0.01),  0.01),            # the slow edge's corner is above the fast edge at that load
+    ((0.7,  0.05),  0.09),
+    ((0.4,  0.03),  0.05),            # both edges linear in load: 50 ps and 125 ps, the lesser
+    ((0.4,  0.0),   0.01),            # below the load axis, held at its first load
+    ((0.4,  0.08),  0.09),            # above it, held at its last load
+])
+def test_fastest_transition_before_the_grid(tt_conditions, point, expected):
+    task = group_task(tt_conditions, transition=CORNER_TRANSITIONS, fastest=CORNER_FASTEST)
+    assert task.fastest_transition(point) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("fast_edge, slow_edge", [((0.01, 0.09), (0.05, 0.2)), ((0.05, 0.2), (0.01, 0.09))])
+def test_fastest_transition_takes_the_lesser_edge_in_both_orders(tt_conditions, fast_edge, slow_edge):
+    fastest = {(0.1, 0.01): fast_edge[0], (0.1, 0.05): fast_edge[1],
+               (0.7, 0.01): slow_edge[0], (0.7, 0.05): slow_edge[1]}
+    task = group_task(tt_conditions, transition=CORNER_TRANSITIONS, fastest=fastest)
+    assert task.fastest_transition((0.3, 0.03)) == pytest.approx(0.05, rel=1e-12)
+
+
+def test_fastest_transition_on_one_slew(tt_conditions):
+    task = group_task(tt_conditions, slews=[0.12], loads=[0.0005, 0.5005],
+                      transition={(0.12, 0.0005): 0.03, (0.12, 0.5005): 3.0},
+                      fastest={(0.12, 0.0005): 0.02, (0.12, 0.5005): 2.02})
+    assert task.fastest_transition((0.12, 0.2505)) == pytest.approx(1.02, rel=1e-12)
+
+
+def test_fastest_transition_without_corners_fails(tt_conditions):
+    partial = dict(CORNER_FASTEST)
+    del partial[(0.7, 0.05)]
+    with pytest.raises(ErsaError, match="inv A->Y negative_unate: transitions at the grid corners are not"):
+        group_task(tt_conditions, transition=CORNER_TRANSITIONS, fastest=partial).fastest_transition((0.1, 0.01))
+
+
+def measured_grid(task: Task, edge) -> None:
+    """Measured transitions on TASK's grid from EDGE(slew, load), the rise edge 1 ps slower."""
+    task.measured = {"": {(slew, load): {"rise_transition": edge(slew, load) + 0.001,
+                                         "fall_transition": edge(slew, load)}
+                          for slew in task.slews for load in task.loads}}
+    task.known = (list(task.slews), list(task.loads))
+
+
+@pytest.mark.parametrize("point, expected", [
+    ((0.3,  0.02),  0.3 * 0.02),      # a grid point: the least of its cell, itself
+    ((0.35, 0.025), 0.3 * 0.02),      # inside a cell: its lowest corner
+    ((0.7,  0.05),  0.4 * 0.03),      # the last grid point lies in the last cell
+    ((0.65, 0.045), 0.4 * 0.03),      # off the grid in both axes, in the last interval
+    ((2.0,  0.2),   0.4 * 0.03),      # past both axes, the last cell
+])
+def test_fastest_transition_from_the_measured_grid(tt_conditions, point, expected):
+    task = group_task(tt_conditions, slews=[0.1, 0.3, 0.4, 0.7], loads=[0.01, 0.02, 0.03, 0.05],
+                      transition=CORNER_TRANSITIONS)
+    measured_grid(task, lambda slew, load: slew * load)
+    assert task.fastest_transition(point) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", ["fast_state_first", "fast_state_last"])
+def test_fastest_transition_takes_the_fastest_state_in_both_orders(tt_conditions, order):
+    task = group_task(tt_conditions, transition=CORNER_TRANSITIONS)
+    measured_grid(task, lambda slew, load: 0.1)
+    slow = {point: {"rise_transition": 0.2, "fall_transition": 0.3} for point in task.grid()}
+    fast = {point: {"rise_transition": 0.06, "fall_transition": 0.08} for point in task.grid()}
+    task.measured = {"A": fast, "B": slow} if order == "fast_state_first" else {"A": slow, "B": fast}
+    assert task.fastest_transition((0.4, 0.03)) == 0.06
+    assert task.step_ps((0.4, 0.03)) == 5.0
+
+
+def test_fastest_transition_with_nothing_measured_around_fails(tt_conditions):
+    task = group_task(tt_conditions, transition=CORNER_TRANSITIONS)
+    task.known = (list(task.slews), list(task.loads))
+    with pytest.raises(ErsaError, match="no transition measured on the grid around"):
+        task.fastest_transition((0.4, 0.03))
 
 
 def test_step_bound_follows_the_point(tt_conditions):
-    task = group_task(tt_conditions, transition=CORNER_TRANSITIONS)
-    assert task.step_ps((0.1, 0.01)) == 1.0     # 10 ps
-    assert task.step_ps((0.1, 0.03)) == 2.0     # 25 ps
-    assert task.step_ps((0.1, 0.05)) == 5.0     # 40 ps
-    assert task.step_ps((0.3, 0.02)) == 5.0     # 45.8 ps
+    task = group_task(tt_conditions, transition=CORNER_TRANSITIONS, fastest=CORNER_FASTEST)
+    assert task.step_ps((0.1, 0.01)) == 2.0     # 10 ps
+    assert task.step_ps((0.1, 0.025)) == 5.0    # 40 ps on the fast edge
+    assert task.step_ps((0.4, 0.03)) == 5.0     # 50 ps, the lesser edge
+    assert task.step_ps((0.1, 0.05)) == 10.0    # 90 ps
 
 
 @pytest.mark.parametrize("points, expected", [
@@ -560,7 +641,8 @@ def test_one_failing_state_fails_the_group(monkeypatch, tmp_path, tt_conditions)
     states = [SideState({"B": 1}, "negative_unate", "B"), SideState({"B": 0}, "negative_unate", "!B")]
     cell = dataclasses.replace(INVERTER, ports=["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], inputs=["A", "B"])
     task = Task(cell, TimingGroup("A", "Y", "combinational", "negative_unate", states), tt_conditions,
-                Path("block.spice"), Path("inv.spice"), list(SLEWS), list(LOADS), transition=dict(CORNER_TRANSITIONS))
+                Path("block.spice"), Path("inv.spice"), list(SLEWS), list(LOADS), transition=dict(CORNER_TRANSITIONS),
+                fastest=dict(CORNER_TRANSITIONS))
 
     def run_decks(jobs, build="build", workers=None, label="", keep_going=False):
         return [DeckError(f"{job.name}: 8 measurement(s) missing") if "/!B/" in job.name else clean_values(job)
@@ -591,12 +673,12 @@ def test_decks_take_each_point_step_bound_and_settling(monkeypatch, tmp_path, tt
     run_decks, seen = answering()
     monkeypatch.setattr(tables, "run_decks", run_decks)
     task = group_task(tt_conditions, slews=[0.1, 0.4, 0.7], loads=[0.01, 0.02, 0.03, 0.05],
-                      transition=CORNER_TRANSITIONS)
+                      transition=CORNER_TRANSITIONS, fastest=CORNER_FASTEST)
     tables.measure([(task, task.grid())], str(tmp_path), "grid")
 
     assert not task.failed
     assert sorted(point for job in seen for point in job.meta["points"]) == sorted(task.grid())
-    assert sorted({tran_step(job) for job in seen}) == ["1p", "2p", "5p"]
+    assert sorted({tran_step(job) for job in seen}) == ["10p", "2p", "5p"]
     for job in seen:
         points = job.meta["points"]
         assert {f"{task.step_ps(point):g}p" for point in points} == {tran_step(job)}
@@ -938,8 +1020,10 @@ def test_kit_inverter_settles_and_a_stuck_copy_fails_alone(tmp_path, kit_inverte
     light, heavy = good.transition[(0.01, 0.0005)], good.transition[(0.01, 0.181284)]
     assert 0.005 < light < 0.015 < 1.0 < heavy < 3.0
     assert good.transition[(1.5, 0.0005)] > light
-    assert good.step_ps((0.01, 0.0005)) == 1.0
-    assert good.step_ps((1.5, 0.181284)) == 5.0
+    assert sorted(good.fastest) == sorted(good.corners())
+    assert all(good.fastest[corner] < good.transition[corner] for corner in good.corners())
+    assert good.step_ps((0.01, 0.0005)) == 2.0
+    assert good.step_ps((1.5, 0.181284)) == 40.0
     # a missing measurement may be an edge cut off by the window, so it is tried again
     assert bad.failed.startswith("output does not settle at the corners of the grid: ")
     assert f"{kit_inverter.name}/A-Y/all/settle3-0: " in bad.failed and "measurement(s) missing" in bad.failed
