@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt_025C_1v80
 
-.PHONY: install run test checks mapping signoff sample library pending
+.PHONY: install run test checks mapping signoff sample library pending steps
 
 # Set-up
 install: $(VENV)/.installed
@@ -51,6 +51,10 @@ library: install
 	signoff run signoff/ersa_full.toml > build/library/signoff.txt; status=$$?; \
 	  tail -n 20 build/library/signoff.txt > reports/full_$(CORNER).signoff.txt; \
 	  cat build/library/signoff.txt; exit $$status
+
+# Step study of the CI sample against a 0.5 ps reference, by hand after `make run`
+steps: install
+	$(PYTHON) -m ersa steps --liberty build/liberty/ersa_$(CORNER).lib --report reports/steps_$(CORNER).txt
 
 pending: install
 	$(PYTHON) -m ersa pending signoff/pending

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # __main__.py : command line of ERSA
 # ---------------------------------------------------------------------------
-"""ersa run | cell | arcs | discover | complete | map | pending.
+"""ersa run | cell | arcs | discover | complete | map | steps | compare | pending.
 
 `python3 -m ersa run` characterises the CI sample.
 """
@@ -59,6 +59,20 @@ def parser() -> argparse.ArgumentParser:
     mapping.add_argument("--design", default=None, help="Verilog design (default: the committed one)")
     mapping.add_argument("--top", default=None, help="top module of --design")
     mapping.add_argument("--work", default="build/mapping", help="scripts, netlists and logs")
+
+    study = commands.add_parser("steps", help="check the step classes against a 0.5 ps reference")
+    study.add_argument("--sample", default=str(flow.DEFAULT_SAMPLE))
+    study.add_argument("--liberty", default="build/liberty/ersa_tt_025C_1v80.lib",
+                       help="Liberty written by a run of the sample, whose grids give the points")
+    study.add_argument("--corner", default="tt_025C_1v80")
+    study.add_argument("--build", default="build")
+    study.add_argument("--report", default=None, help="write the report here too")
+
+    compared = commands.add_parser("compare", help="compare two written Liberty files at common grid points")
+    compared.add_argument("before")
+    compared.add_argument("after")
+    compared.add_argument("--percent", type=float, default=1.25, help="relative bound (default 1.25)")
+    compared.add_argument("--floor-ps", type=float, default=0.5, help="absolute bound (default 0.5)")
     return top
 
 
@@ -87,6 +101,16 @@ def main(argv: list[str] | None = None) -> int:
                 return discovery.discover_command(arguments.cells, arguments.corner)
             return discovery.complete_command(arguments.netlist, arguments.cell, arguments.outputs,
                                               arguments.sample)
+
+        if arguments.command == "steps":
+            from . import steps
+            return steps.steps_command(arguments.sample, arguments.liberty, arguments.corner, arguments.build,
+                                       arguments.report, command)
+
+        if arguments.command == "compare":
+            from . import compare
+            return compare.compare_command(arguments.before, arguments.after, arguments.percent,
+                                           arguments.floor_ps / 1000)
 
         if arguments.command == "map":
             from . import mapping

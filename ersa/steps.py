@@ -6,9 +6,9 @@
 Each point of a table deck gets the step bound of the class that the floor
 under its faster output edge falls in (tables.step_for).  The study checks
 the classes on the grids that a run wrote: for each class and each cell it
-takes the group whose points of that class have the fastest edges, and
-measures up to one deck of them at the class's step, at twice that step
-and at a 0.5 ps reference.  At the class's step every entry must lie within
+takes the group whose points of that class have the fastest edges, and the
+group whose delays lie nearest zero, and measures one deck of each at the
+class's step, at twice that step and at a 0.5 ps reference.  At the class's step every entry must lie within
 half the refinement bound of the reference, the larger of 1.25 % and
 0.5 ps.  The doubled step shows the margin and gates nothing.
 
@@ -92,8 +92,9 @@ class Deck:
     """One cell's points of one class: a single deck at each step."""
     step:     float
     task:     tables.Task
+    criterion: str                                        # edge or delay
     points:   list[tuple] = field(default_factory=list)
-    fastest:  float = math.inf          # least faster edge among the points, ns
+    least:    float = math.inf                            # least value of the criterion, ns
     results:  dict = field(default_factory=dict)          # step ps -> Worst
 
 
@@ -107,7 +108,7 @@ def written_tables(library: dict, task: tables.Task) -> dict:
         if (timing.get("related_pin"), timing.get("timing_sense"), timing.get("timing_type")) == \
                 (group.related_pin, group.timing_sense, group.timing_type):
             found = timing["tables"]
-            missing = [kind for kind in TRANSITIONS if kind not in found]
+            missing = [kind for kind in tables.KINDS if kind not in found]
             if missing:
                 raise ErsaError(f"{task.name}: the Liberty group has no {', '.join(missing)}")
             return found
@@ -132,23 +133,44 @@ def coarsest_step(task: tables.Task, point: tuple, edge: float) -> float:
     return tables.step_for(max(task.fastest_transition(point), edge))
 
 
-def choose(tasks: list[tables.Task], edges: dict[int, dict[tuple, float]]) -> list[Deck]:
-    """For each class and cell, the group with the fastest edge in that class and its points.
+def choose(tasks: list[tables.Task], edges: dict[int, dict[tuple, float]],
+           delays: dict[int, dict[tuple, float]]) -> list[Deck]:
+    """For each class and cell, the groups hardest for that class's step, and their points.
 
-    A deck takes the group's points of the class in order of their edges,
-    fastest first, up to MAX_COPIES.
+    Two criteria pick a group and order its points: the faster output edge,
+    which sets the step error of every entry, and the smaller delay in
+    magnitude, whose bound is the 0.5 ps floor near zero.  A deck takes the
+    group's points of the class in that order, up to MAX_COPIES; where both
+    criteria pick the same points, one deck serves.
     """
-    best: dict[tuple[float, str], Deck] = {}
-    for task in tasks:
-        by_step: dict[float, list[tuple[float, tuple]]] = {}
-        for point, edge in edges[id(task)].items():
-            by_step.setdefault(coarsest_step(task, point, edge), []).append((edge, point))
-        for step, entries in by_step.items():
-            entries.sort()
-            key = (step, task.cell.name)
-            if key not in best or entries[0][0] < best[key].fastest:
-                best[key] = Deck(step, task, [point for _, point in entries[:MAX_COPIES]], entries[0][0])
-    return [best[key] for key in sorted(best)]
+    best: dict[tuple[float, str, str], Deck] = {}
+    for criterion, values in (("edge", edges), ("delay", delays)):
+        for task in tasks:
+            by_step: dict[float, list[tuple[float, tuple]]] = {}
+            for point, edge in edges[id(task)].items():
+                by_step.setdefault(coarsest_step(task, point, edge), []).append((values[id(task)][point], point))
+            for step, entries in by_step.items():
+                entries.sort()
+                key = (step, task.cell.name, criterion)
+                if key not in best or entries[0][0] < best[key].least:
+                    best[key] = Deck(step, task, criterion, [point for _, point in entries[:MAX_COPIES]],
+                                     entries[0][0])
+    chosen: list[Deck] = []
+    for key in sorted(best):
+        deck = best[key]
+        if not any(other.task is deck.task and other.step == deck.step and other.points == deck.points
+                   for other in chosen):
+            chosen.append(deck)
+    return chosen
+
+
+def small_delays(found: dict) -> dict[tuple, float]:
+    """The smaller delay in magnitude at each grid point of a written group, in ns."""
+    rise, fall = found["cell_rise"], found["cell_fall"]
+    if rise["index_1"] != fall["index_1"] or rise["index_2"] != fall["index_2"]:
+        raise ErsaError("cell_rise and cell_fall are on different grids")
+    return {(slew, load): min(abs(rise["values"][i][j]), abs(fall["values"][i][j]))
+            for i, slew in enumerate(rise["index_1"]) for j, load in enumerate(rise["index_2"])}
 
 
 # ---------------------------------------------------------------------------
@@ -222,22 +244,23 @@ def report_text(decks: list[Deck], cpu: dict, header: list[str]) -> tuple[str, b
         "",
         "2. Decks against the reference",
         "",
-        f"For each class and cell one deck holds the points of the group whose edges in that class",
-        f"are fastest, at most {MAX_COPIES}. Each deck ran at the class's step, at twice it and at a",
+        f"For each class and cell one deck holds the points of the group whose faster output edges",
+        f"in that class are fastest (edge), and one those of the group whose delays are nearest",
+        f"zero (delay), at most {MAX_COPIES} a deck. Each deck ran at the class's step, at twice it and at a",
         f"{REFERENCE_PS:g} ps reference. The share is the worst error over the four tables as a share of",
         f"half the refinement bound there, the larger of {STEP_PCT:g} % and {STEP_NS * 1000:g} ps. A share of 1 or more",
         "at the class's step is a miss; the doubled step gates nothing.",
         ""]
     width = max((len(deck.task.name) for deck in decks), default=10)
-    lines.append(f"  {'step':>5}  {'group':<{width}}  points  edge ps  delay ps  slew ps  share   "
+    lines.append(f"  {'step':>5}  {'group':<{width}}  chosen by  points  least ps  delay ps  slew ps  share   "
                  f"doubled  share")
     passed = True
     for deck in decks:
         own, doubled = deck.results[deck.step], deck.results[deck.step * DOUBLED]
         passed &= own.share < 1.0
         mark = "" if own.share < 1.0 else "  MISS"
-        lines.append(f"  {deck.step:5g}  {deck.task.name:<{width}}  {len(deck.points):6d}  "
-                     f"{deck.fastest * 1000:7.1f}  {own.delay * 1000:8.3f}  {own.slew * 1000:7.3f}  "
+        lines.append(f"  {deck.step:5g}  {deck.task.name:<{width}}  {deck.criterion:<9}  {len(deck.points):6d}  "
+                     f"{deck.least * 1000:8.1f}  {own.delay * 1000:8.3f}  {own.slew * 1000:7.3f}  "
                      f"{own.share:5.2f}   {deck.step * DOUBLED:5g} ps  {doubled.share:5.2f}{mark}")
     lines += ["", "3. Worst entry of each class", ""]
     for step in sorted({deck.step for deck in decks}):
@@ -267,7 +290,7 @@ def steps_command(sample: str, liberty: str, corner: str, build: str, report: st
     prepared = flow.prepare(entries, corner, build)
 
     # Groups on their written grids
-    tasks, edges = [], {}
+    tasks, edges, delays = [], {}, {}
     for name, cell in prepared.cells.items():
         for group in prepared.groups[name]:
             task = tables.Task(cell, group, prepared.conditions[name], prepared.blocks[name],
@@ -276,6 +299,7 @@ def steps_command(sample: str, liberty: str, corner: str, build: str, report: st
             task.slews = list(found["rise_transition"]["index_1"])
             task.loads = list(found["rise_transition"]["index_2"])
             edges[id(task)] = faster_edges(found)
+            delays[id(task)] = small_delays(found)
             tasks.append(task)
 
     # Corner floors, then the decks
@@ -283,7 +307,7 @@ def steps_command(sample: str, liberty: str, corner: str, build: str, report: st
     unsettled = [task for task in tasks if task.failed]
     if unsettled:
         raise ErsaError(f"{unsettled[0].name}: {unsettled[0].failed}")
-    decks = choose(tasks, edges)
+    decks = choose(tasks, edges, delays)
     print(f"steps: {len(decks)} deck(s) of {len({deck.step for deck in decks})} class(es), "
           f"each at three steps", file=sys.stderr, flush=True)
     cpu = measure(decks, build)
