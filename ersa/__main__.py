@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import argparse
 import shlex
+import signal
 import sys
 from pathlib import Path
 
@@ -62,52 +63,109 @@ def parser() -> argparse.ArgumentParser:
     return top
 
 
+# ---------------------------------------------------------------------------
+# Errors and signals
+# ---------------------------------------------------------------------------
+
+class Interrupted(BaseException):
+    """SIGINT or SIGTERM in ERSA's own process."""
+
+    def __init__(self, number: int):
+        super().__init__(number)
+        self.number = number
+
+
+def interrupt(number: int, frame) -> None:
+    """Raise Interrupted once; a second signal ends ERSA at once."""
+    for caught in (signal.SIGINT, signal.SIGTERM):
+        signal.signal(caught, signal.SIG_DFL)
+    raise Interrupted(number)
+
+
+def file_error(error: OSError) -> str:
+    """FILE: REASON of an OSError, as far as the system names the file."""
+    reason = error.strerror or str(error)
+    if error.filename is None:
+        return reason
+    if error.filename2 is not None:
+        return f"{error.filename} -> {error.filename2}: {reason}"
+    return f"{error.filename}: {reason}"
+
+
+# ---------------------------------------------------------------------------
+# Commands
+# ---------------------------------------------------------------------------
+
 def main(argv: list[str] | None = None) -> int:
+    """Run one command.
+
+    An interrupt ends the pool's workers and their ngspice runs on its way
+    out of joblib, and the run resumes from the cache when repeated.
+    """
     arguments = parser().parse_args(argv)
     command = "python3 -m ersa " + " ".join(shlex.quote(word) for word in (argv or sys.argv[1:]))
+    handlers = {number: signal.signal(number, interrupt) for number in (signal.SIGINT, signal.SIGTERM)}
     try:
-        if arguments.command == "arcs":
-            cell = netlist.read_cell(arguments.netlist, arguments.cell, arguments.outputs or None)
-            functions = recognition.functions(cell)
-            for function in functions:
-                print(f"{function.output} = {function.function}"
-                      + (f"  three_state {function.three_state}" if function.three_state else ""))
-            print(arcs.arc_report(cell, arcs.timing_groups(cell, functions)))
-            return 0
-
-        if arguments.command == "pending":
-            rows = pending.read(Path(arguments.path))
-            print(pending.show(rows))
-            pending.check(rows, arguments.path)
-            return 0
-
-        if arguments.command in ("discover", "complete"):
-            from . import discovery
-            if arguments.command == "discover":
-                return discovery.discover_command(arguments.cells, arguments.corner)
-            return discovery.complete_command(arguments.netlist, arguments.cell, arguments.outputs,
-                                              arguments.sample)
-
-        if arguments.command == "map":
-            from . import mapping
-            return mapping.map_command(arguments.liberty, arguments.design, arguments.top, arguments.work)
-
-        if arguments.command == "run":
-            entries = flow.read_sample(Path(arguments.sample))
-            library = arguments.library or f"ersa_{arguments.corner}"
-        else:
-            entries = [flow.Entry(arguments.cell, arguments.netlist, arguments.outputs)]
-            library = f"{arguments.cell}_{arguments.corner}"
-        outcome = flow.characterise(entries, arguments.corner, arguments.build)
-        paths = flow.write_outputs(outcome, arguments.corner, Path(arguments.out), library, command)
-        for miss in outcome.misses:
-            print(f"left out: {miss['cell']} {miss['group']}: {miss['reason']}", file=sys.stderr)
-        for kind, path in paths.items():
-            print(f"{kind}: {path}")
-        return 0 if outcome.models else 1
+        return run(arguments, command)
+    except Interrupted as interruption:
+        name = signal.Signals(interruption.number).name
+        resume = ""
+        if getattr(arguments, "build", None):
+            resume = f"; rerun the same command to resume from the cache in {Path(arguments.build) / 'cache'}"
+        print(f"ersa: interrupted by {name}{resume}", file=sys.stderr)
+        return 128 + interruption.number
     except ErsaError as error:
         print(f"ersa: error: {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        print(f"ersa: error: {file_error(error)}", file=sys.stderr)
+        return 2
+    finally:
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
+
+
+def run(arguments: argparse.Namespace, command: str) -> int:
+    """One command, given its parsed ARGUMENTS and its COMMAND line for the report."""
+    if arguments.command == "arcs":
+        cell = netlist.read_cell(arguments.netlist, arguments.cell, arguments.outputs or None)
+        functions = recognition.functions(cell)
+        for function in functions:
+            print(f"{function.output} = {function.function}"
+                  + (f"  three_state {function.three_state}" if function.three_state else ""))
+        print(arcs.arc_report(cell, arcs.timing_groups(cell, functions)))
+        return 0
+
+    if arguments.command == "pending":
+        rows = pending.read(Path(arguments.path))
+        print(pending.show(rows))
+        pending.check(rows, arguments.path)
+        return 0
+
+    if arguments.command in ("discover", "complete"):
+        from . import discovery
+        if arguments.command == "discover":
+            return discovery.discover_command(arguments.cells, arguments.corner)
+        return discovery.complete_command(arguments.netlist, arguments.cell, arguments.outputs,
+                                          arguments.sample)
+
+    if arguments.command == "map":
+        from . import mapping
+        return mapping.map_command(arguments.liberty, arguments.design, arguments.top, arguments.work)
+
+    if arguments.command == "run":
+        entries = flow.read_sample(Path(arguments.sample))
+        library = arguments.library or f"ersa_{arguments.corner}"
+    else:
+        entries = [flow.Entry(arguments.cell, arguments.netlist, arguments.outputs)]
+        library = f"{arguments.cell}_{arguments.corner}"
+    outcome = flow.characterise(entries, arguments.corner, arguments.build)
+    paths = flow.write_outputs(outcome, arguments.corner, Path(arguments.out), library, command)
+    for miss in outcome.misses:
+        print(f"left out: {miss['cell']} {miss['group']}: {miss['reason']}", file=sys.stderr)
+    for kind, path in paths.items():
+        print(f"{kind}: {path}")
+    return 0 if outcome.models else 1
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # test_simulation.py : tests of the ngspice job runner and its cache
 # ---------------------------------------------------------------------------
 
+import os
 from pathlib import Path
 
 import pytest
@@ -96,8 +97,8 @@ def test_missing_measurement_fails_without_cache_entry(tmp_path):
         run_one(job, str(build))
     assert cache_entries(build) == []
 
-    # the failed run's folder is kept, with its one-thread .spiceinit
-    folder = build / "runs" / cache_key(job)[:16]
+    # the failed run's folder of this process is kept, with its one-thread .spiceinit
+    folder = build / "runs" / f"{cache_key(job)[:16]}-{os.getpid()}"
     assert (folder / ".spiceinit").read_text() == "set num_threads=1\n"
     assert (folder / "deck.sp").read_text() == job.deck
     assert "vlate" in (folder / "deck.log").read_text()
