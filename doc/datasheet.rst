@@ -180,11 +180,37 @@ twice, where the output is still faster.
 
 Every run is one `ngspice -b` process in its own folder under
 `build/runs/`, whose `.spiceinit` sets `num_threads=1` and is named by
-SPICE_USERINIT_DIR. A joblib pool (loky) runs as many processes as there
+SPICE_USERINIT_DIR. The folder name holds the deck's key and the id of the
+process that runs it, so two runs on one build folder never share or
+remove a run folder. A joblib pool (loky) runs as many processes as there
 are cores, or ERSA_WORKERS. Results are cached in `build/cache/` under the
 SHA-256 of the deck, of every file it includes (followed recursively) and
-of the ngspice version. A process crash is retried once. A failed
-measurement is never retried and never cached.
+of the ngspice version. Each entry also holds its key and a SHA-256 digest
+of key and values, and is written under a temporary name that is renamed
+into place, so a failed write leaves no entry. An entry that does not
+parse or does not match its digest, including one written before the
+digest was added, is named in the log, moved to `build/cache/damaged/` and
+simulated again. It is never used.
+
+A process crash is retried once, and each retry is logged and counted in
+the run's tally. A failed measurement is never retried and never cached. A
+run whose ngspice prints no measurement line fails with that message, and
+settling does not take it for an output that does not settle. A guard ends
+an ngspice run that goes past 20 times the slowest finished deck of its
+kind, and never before 300 s. The deck then fails with the bound in its
+message. The guard is not retried and changes no measured value.
+
+Each ngspice runs in a session of its own, is killed with its process group
+by the guard or an interrupt, and is killed by the system when the process
+that started it dies. A pool worker ignores Ctrl-C and exits when ERSA's
+own process is gone. SIGINT and SIGTERM end the workers and their ngspice
+runs, name the cache to resume from and exit with status 130 for SIGINT
+and 143 for SIGTERM. tests/test_runner_faults.py requires that no worker or
+ngspice of a signalled run remains 5 s after the signal. A file-system
+error, a full disk, a file-size limit or a pool worker that dies ends in
+one `ersa: error:` line with exit status 2. The line names the file for
+every read and write of the job runner, and for every error that the
+system reports with a file name.
 
 The model block holds the `.param` lines of the corner section of
 `libs.tech/combined/sky130.lib.spice`, rendered copies of its FET,
