@@ -316,6 +316,7 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
         "seconds": round(outcome.seconds, 1),
         "decks": simulation.TALLY.decks, "cached": simulation.TALLY.cached,
         "cpu_seconds": round(simulation.TALLY.cpu, 1),
+        "retries": simulation.TALLY.retries, "retried": list(simulation.TALLY.retried),
         "cpu_by_cell": {name: round(value, 1) for name, value in simulation.TALLY.by_cell.items()},
         "cpu_by_kind": {kind: {"decks": len(values), "cpu_seconds": round(sum(values), 1)}
                         for kind, values in simulation.TALLY.by_kind.items()},
@@ -353,6 +354,8 @@ def report_text(summary: dict, outcome: Outcome) -> str:
              f"Simulator {simulation.ngspice_version()}",
              f"Decks     {summary['decks']} ({summary['cached']} from the cache), "
              f"{summary['cpu_seconds']:.0f} s of ngspice CPU, {summary['seconds']:.0f} s wall",
+             f"Retries   {summary['retries']} after an ngspice crash"
+             + (f" ({', '.join(summary['retried'])})" if summary["retried"] else ""),
              "",
              "1. Timing groups",
              "",

@@ -218,8 +218,10 @@ def test_report_shows_a_failed_group_as_miss_with_its_reason(tt_conditions):
         {"cell": "own", "corner": "tt_025C_1v80", "group": missed.name, "reason": reason},
         {"cell": "other", "corner": "tt_025C_1v80", "group": unsettled.name, "reason": unsettled.failed}])
     summary = {"corner": "tt_025C_1v80", "command": "ersa run", "commit": "0123456789ab", "decks": 3, "cached": 1,
-               "cpu_seconds": 4.0, "seconds": 12.0, "cpu_by_cell": {}, "cpu_by_kind": {}}
+               "cpu_seconds": 4.0, "seconds": 12.0, "cpu_by_cell": {}, "cpu_by_kind": {},
+               "retries": 1, "retried": ["own/A-Y/all/grid-0"]}
     lines = flow.report_text(summary, outcome).splitlines()
+    assert "Retries   1 after an ngspice crash (own/A-Y/all/grid-0)" in lines
 
     def row(task):
         found, = [line for line in lines if line.startswith(f"  {task.name} ")]

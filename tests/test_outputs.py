@@ -202,8 +202,6 @@ def test_failed_run_on_the_command_line_exits_1_and_says_so(tmp_path, monkeypatc
     assert "no cell passed" in error and "left as they were" in error
 
 
-@pytest.mark.xfail(strict=True, reason="ersa/__main__.py does not yet pass --build to flow.write_outputs, "
-                                       "so a failed run's report goes under ./build")
 def test_failed_run_report_goes_under_the_build_folder_of_the_command(tmp_path, monkeypatch, tt_conditions):
     monkeypatch.chdir(tmp_path)
     characterised(monkeypatch, outcome(tt_conditions, [], left_out=["own_a"]))
