@@ -28,6 +28,7 @@ TEMPLATES = Path(__file__).parent / "decks"
 START_NS    = 0.2        # first ramp starts here, after the operating point
 SETTLE_NS   = 1.0        # margin after the slowest ramp, before settling time
 MAX_STEP_PS = 5.0        # transient step bound where no finer one is asked for
+OPTIONS     = "reltol=1e-3"
 
 
 def template(name: str) -> Template:
@@ -122,7 +123,7 @@ def port_nets(cell: Cell, arc: Arc, index: int) -> str:
 
 def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
                block: Path, netlist: Path, charge_point: tuple[float, float] | None = None,
-               settle_ns=None, step_ps=None, kind: str = "table") -> list[Job]:
+               settle_ns=None, step_ps=None, kind: str = "table", options: str = OPTIONS) -> list[Job]:
     """Jobs measuring ARC at POINTS (slew ns, load pF), MAX_COPIES a deck.
 
     SETTLE_NS is the settling time after each ramp, a number or a function
@@ -191,7 +192,7 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
                 f"{len(chunk)} points"
         deck = template("table.sp").substitute(
             title=title, block=block, netlist=netlist, temperature=f"{conditions.temperature:g}",
-            options="reltol=1e-3", vdd=f"{conditions.voltage:g}",
+            options=options, vdd=f"{conditions.voltage:g}",
             copies="\n".join(copies), measures="\n".join(measures),
             step="1p", stop=f"{schedule.stop + 0.1:.6g}n", maxstep=f"{bound:g}p")
         name = f"{cell.name}/{arc.related}-{arc.pin}/{arc.state.when or 'all'}/{kind}-{number}"

@@ -26,10 +26,11 @@ from pathlib import Path
 
 from . import flow, simulation, tables, views
 from .data import ErsaError
-from .decks import table_jobs
+from .decks import OPTIONS, table_jobs
 from .simulation import MAX_COPIES, run_decks
 
 REFERENCE_PS = 0.5
+REFERENCE_OPTIONS = f"{OPTIONS} minbreak=1e-14"
 STEP_PCT     = tables.REFINE_PCT / 2      # half the refinement bound, relative
 STEP_NS      = tables.REFINE_NS / 2       # half the refinement bound, absolute
 DOUBLED      = 2.0                        # the margin step, times the class's step
@@ -184,8 +185,12 @@ def label(step: float) -> str:
 def deck_jobs(deck: Deck, step: float) -> list:
     task = deck.task
     arc = task.arcs(every=True)[0]
+    # At a 0.5 ps step ngspice 45 stopped with "timestep too small" on the input edge at 4.54325 ns
+    # of an inv_1 deck.  minbreak cleared it, with entries within 0.014 ps of the same deck whose
+    # edge was moved by 50 fs, so the reference alone carries it.
+    options = REFERENCE_OPTIONS if step == REFERENCE_PS else OPTIONS
     jobs = table_jobs(task.cell, arc, task.conditions, deck.points, task.block, task.netlist,
-                      settle_ns=task.settle_ns, step_ps=lambda point: step, kind=label(step))
+                      settle_ns=task.settle_ns, step_ps=lambda point: step, kind=label(step), options=options)
     if len(jobs) != 1:
         raise ErsaError(f"{task.name}: {len(deck.points)} points do not fit one deck")
     return jobs

@@ -38,7 +38,7 @@ PRUNE_PCT       = 0.5      # a side state within this of the slowest may be drop
 PRUNE_NS        = 0.0002
 
 SETTLE_TRANSITIONS = 3.0   # settling time after a ramp, in output transitions
-STEP_CLASSES       = ((0.040, 2.0), (0.070, 5.0), (0.150, 10.0), (0.300, 20.0))   # faster edge under ns: step ps
+STEP_CLASSES       = ((0.040, 2.0), (0.100, 5.0), (0.200, 10.0), (0.400, 20.0))   # faster edge under ns: step ps
 STEP_DEFAULT_PS    = 40.0
 SETTLE_FLOOR_NS    = 0.5
 SETTLE_PROBE_NS    = 10.0  # settling of the first probe, in default_max_transition

@@ -361,12 +361,12 @@ def test_transition_estimate_on_one_slew_takes_the_slower_corner(tt_conditions, 
     (0.03999, 2.0),
     (0.04,    5.0),
     (0.04001, 5.0),
-    (0.06999, 5.0),
-    (0.07,    10.0),
-    (0.14999, 10.0),
-    (0.15,    20.0),
-    (0.29999, 20.0),
-    (0.3,     40.0),
+    (0.09999, 5.0),
+    (0.1,     10.0),
+    (0.19999, 10.0),
+    (0.2,     20.0),
+    (0.39999, 20.0),
+    (0.4,     40.0),
     (1.5,     40.0),
 ])
 def test_step_bound_classes(transition, step):
@@ -444,6 +444,7 @@ def test_fastest_transition_takes_the_fastest_state_in_both_orders(tt_conditions
     task.measured = {"A": fast, "B": slow} if order == "fast_state_first" else {"A": slow, "B": fast}
     assert task.fastest_transition((0.4, 0.03)) == 0.06
     assert task.step_ps((0.4, 0.03)) == 5.0
+    assert tables.step_for(0.2) == 20.0
 
 
 def test_fastest_transition_with_nothing_measured_around_fails(tt_conditions):
@@ -458,7 +459,8 @@ def test_step_bound_follows_the_point(tt_conditions):
     assert task.step_ps((0.1, 0.01)) == 2.0     # 10 ps
     assert task.step_ps((0.1, 0.025)) == 5.0    # 40 ps on the fast edge
     assert task.step_ps((0.4, 0.03)) == 5.0     # 50 ps, the lesser edge
-    assert task.step_ps((0.1, 0.05)) == 10.0    # 90 ps
+    assert task.step_ps((0.1, 0.05)) == 5.0     # 90 ps
+    assert task.step_ps((0.7, 0.05)) == 5.0     # 90 ps, the lesser edge
 
 
 @pytest.mark.parametrize("points, expected", [
@@ -672,8 +674,10 @@ def tran_step(job) -> str:
 def test_decks_take_each_point_step_bound_and_settling(monkeypatch, tmp_path, tt_conditions):
     run_decks, seen = answering()
     monkeypatch.setattr(tables, "run_decks", run_decks)
+    fastest = dict(CORNER_FASTEST)
+    fastest[(0.1, 0.05)] = 0.15
     task = group_task(tt_conditions, slews=[0.1, 0.4, 0.7], loads=[0.01, 0.02, 0.03, 0.05],
-                      transition=CORNER_TRANSITIONS, fastest=CORNER_FASTEST)
+                      transition=CORNER_TRANSITIONS, fastest=fastest)
     tables.measure([(task, task.grid())], str(tmp_path), "grid")
 
     assert not task.failed
