@@ -160,16 +160,24 @@ its grid, settling for ten times default_max_transition and twice as long
 again, at most three times, where an output does not settle. Every later
 deck settles for three times the slowest output transition among its
 points, estimated between those corners, and no less than 0.5 ns. Each
-point gets a transient step bound from its estimated output transition.
+point gets a transient step bound from a floor under its faster output
+edge over every side state. On the first grid the floor comes from the
+corners, each slew edge of the grid taken as linear in load, the lesser
+of the two. Every later deck takes the least transition measured at the
+four grid points around the point. Both stay at or under the point's own
+transition where the transition rises with slew and load.
 
-The step bounds are listed below.
+The step classes are listed below. Each class's step is a twentieth of the
+least edge that it takes, and points of one class share decks.
 
 ======================  ===========
-Output transition       Step bound
+Faster output edge      Step bound
 ======================  ===========
-under 15 ps             1 ps
-15 ps to 40 ps          2 ps
-40 ps and above         5 ps
+under 40 ps             2 ps
+40 ps to 100 ps         5 ps
+100 ps to 200 ps        10 ps
+200 ps to 400 ps        20 ps
+400 ps and above        40 ps
 ======================  ===========
 
 After the grid is measured, each round probes the centre of every cell of
@@ -241,10 +249,14 @@ On inv_1 it loaded in 0.16 s against 7.5 s for the whole `.lib tt` line,
 with identical measurements. A kit netlist file is cut to the one
 subcircuit for the same reason.
 
-The step classes of section 4 come from runs of the fastest points of
-inv_1 and nand3_1 against a 0.1 ps step. With 5 ps the worst table entry
-was 0.83 ps off, a 6.9 ps fall transition of inv_1, and with 2 ps it was
-0.21 ps.
+The step classes of section 4 come from the step study, `make steps`,
+which runs after `make run` on the CI sample's written grids. For each
+class and cell it takes the group whose faster output edges in that class
+are fastest, and the group whose delays lie nearest zero, and runs up to
+32 of their points in one deck at the class's step, at twice that step and
+at a 0.5 ps reference. At the class's step every table entry must lie
+within half the refinement bound of the reference, the larger of 1.25 %
+and 0.5 ps. Its report is reports/steps_tt_025C_1v80.txt.
 
 
 6. Sign-off and open items
@@ -275,8 +287,8 @@ port directions                    a port that drives a gate and reaches a rail 
                                    a buffered pass-gate XOR had A and B as outputs
 grid refinement                    edge midpoints decide which axis gains a point (section 4);
                                    the architecture leaves the axis open
-step bound                         1 ps, 2 ps or 5 ps by the point's output transition
-                                   instead of 2 ps everywhere (section 4)
+step bound                         five classes, 2 ps to 40 ps, by the floor under the point's
+                                   faster output edge instead of 2 ps everywhere (section 4)
 settling time                      measured per group (section 4)
 unseen points                      an own check of specification A3 at points no probe used,
                                    because signoff's between-points check takes cell centres

@@ -179,7 +179,9 @@ went through the same kind of review as the plan, each time by a separate
 run given only the documents and the code, which ran its own short
 experiments on ERSA's decks. Rows B1 to B3 are the first departures, rows
 B4 to B12 the first review's findings, and rows B13 to B18 the findings of
-the second, on side-state pruning, the CI sample and the faults.
+the second, on side-state pruning, the CI sample and the faults. Rows B20 to
+B25 are the faults that a probe of the job runner and the writers found.
+Each has a test that was run on the code before its fix and failed there.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +269,8 @@ the second, on side-state pruning, the CI sample and the faults.
        0.1 ps step.
      - low
      - Each point's step bound follows its estimated output transition,
-       1 ps under 15 ps, 2 ps under 40 ps, 5 ps above.
+       1 ps under 15 ps, 2 ps under 40 ps, 5 ps above. The classes of row R14
+       replace these.
      - tests/test_decks.py and tests/test_tables.py (step classes).
    * - B10
      - Three-state arcs would get no specify path, which signoff's liberty
@@ -343,3 +346,115 @@ the second, on side-state pruning, the CI sample and the faults.
      - tests/test_mapping.py: test_committed_library_maps_the_design and
        the failing made-up libraries; `make mapping` in CI.
 
+   * - B20
+     - A cache entry was used as it stood. One changed digit of a cached
+       value reached the Liberty with exit 0, and a truncated, emptied or
+       garbage entry stopped every later run with a JSON traceback.
+     - high
+     - Each entry holds its key and a SHA-256 digest of key and values. An
+       entry that does not parse or match is named, moved to
+       `build/cache/damaged/` and simulated again.
+     - tests/test_runner_faults.py: test_changed_digit_in_a_cached_value_is_not_used,
+       test_damaged_cache_entry_is_moved_aside_and_simulated_again (seven
+       kinds of damage), test_failed_cache_write_leaves_no_entry.
+   * - B21
+     - Outputs were written in place. A full disk or a file-size limit left
+       a truncated Liberty under its final name, and a failed run left the
+       earlier Liberty beside a new summary and report.
+     - high
+     - Every output is written under a temporary name, flushed, and renamed
+       with the others under a lock on the folder. A run in which no cell
+       passed leaves the earlier set and keeps its own report in
+       `build/failed/`.
+     - tests/test_outputs.py: the full-disk, file-size-limit, interrupt,
+       failed-rename, failed-run, stale-Verilog and lock cases.
+   * - B22
+     - A hung ngspice hung ERSA, since nothing bounded a run.
+     - medium
+     - A guard ends a run past 20 times the slowest finished deck of its
+       kind, never before 300 s, and fails only that deck.
+     - tests/test_runner_faults.py: test_guard_bound_follows_the_slowest_deck_of_its_kind,
+       test_hung_ngspice_is_ended_by_the_guard.
+   * - B23
+     - Two runs on one build folder crashed in 4 of 4 trials, because the
+       first removed a run folder that both used.
+     - medium
+     - A run folder is named by the deck's key and the process id.
+     - tests/test_runner_faults.py: test_two_runs_on_one_build_folder.
+   * - B24
+     - File-system errors, a damaged entry and a full disk ended in
+       tracebacks. SIGTERM and SIGKILL left pool workers running. A killed
+       ngspice was retried without trace, and a silent ngspice was reported
+       as an output that does not settle.
+     - medium
+     - One `ersa: error:` line naming the file with exit 2. Signals end the
+       workers and their ngspice runs and name the cache to resume from.
+       Retries are logged and counted in the report. A silent run says that
+       its measurements are missing.
+     - tests/test_runner_faults.py: the error-line, signal, retry and silent
+       ngspice cases.
+   * - B25
+     - A kit header with the lower slew threshold above the upper was
+       accepted, and the cell was later left out as one that does not
+       settle.
+     - low
+     - The header is refused when it is read, naming the attribute and line.
+     - tests/test_conditions.py: the swapped, equal, out-of-range and
+       derate cases, with tests/cases/liberty/header_swapped_slew.lib.
+
+
+4. Review of the work items of the second turn
+----------------------------------------------
+
+The findings R13 to R17 of the ERSA design review are listed below. Rows
+whose part is not built yet name the issue that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - With every statistical item added, CI would end after about 67
+       minutes on 2 cores, and the nominal step took 13 minutes of it on a
+       quiet machine.
+     - high
+     - Each later item has its own share of wall time. The nominal step
+       comes down by step classes chosen from a study (row R14).
+     - .ci/run prints the wall time of each step; the README gives the
+       characterisation of the CI sample pinned to 2 cores, before and
+       after the new classes.
+   * - R14
+     - A step error limit of a quarter of the 1 ps floor ruled out any
+       saving from larger steps.
+     - high
+     - The step error at each point stays below half the refinement bound
+       there. Each point takes the step of the class of the floor under its
+       faster output edge, a twentieth of the class's least edge. The study
+       also probes, in each class, the points whose delays lie nearest zero.
+     - reports/steps_tt_025C_1v80.txt, made by `make steps`;
+       tests/test_steps.py and the step tests of tests/test_tables.py.
+   * - R15
+     - Three-state cells on timed paths have no crossing once disabled.
+     - medium
+     - Paths through three-state cells use the data arc with the output
+       enabled.
+     - Not built yet (issue 14).
+   * - R16
+     - The rendering check cannot hold at ss and ff when global draws are
+       taken around tt.
+     - high
+     - A corners item with its own locked limits, and the rendering check
+       edits the file that the renderer draws around.
+     - Not built yet (issue 15). The locked limits file is in signoff/.
+   * - R17
+     - The empirical 99.865 % point of 200 samples reads about 0.35 sigma
+       low and would look like skew.
+     - medium
+     - Mean plus three standard deviations, with the Cornish-Fisher point
+       and the empirical point printed beside it.
+     - Not built yet (issue 12).
