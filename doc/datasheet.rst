@@ -168,7 +168,8 @@ four grid points around the point. Both stay at or under the point's own
 transition where the transition rises with slew and load.
 
 The step classes are listed below. Each class's step is a twentieth of the
-least edge that it takes, and points of one class share decks.
+edge at its upper limit, every edge of 400 ps and above takes 40 ps, and
+points of one class share decks.
 
 ======================  ===========
 Faster output edge      Step bound

@@ -434,8 +434,9 @@ whose part is not built yet name the issue that builds it.
      - high
      - The step error at each point stays below half the refinement bound
        there. Each point takes the step of the class of the floor under its
-       faster output edge, a twentieth of the class's least edge. The study
-       also probes, in each class, the points whose delays lie nearest zero.
+       faster output edge, a twentieth of the edge at the class's upper
+       limit. The study also probes, in each class, the points whose delays
+       lie nearest zero, every side state, and each point alone in its deck.
      - reports/steps_tt_025C_1v80.txt, made by `make steps`;
        tests/test_steps.py and the step tests of tests/test_tables.py.
    * - R15

@@ -38,6 +38,7 @@ MAX_COPIES          = 32      # cell copies in one deck
 CRASH_RETRIES       = 1       # a process crash is retried once, a failed measure never
 GUARD_FACTOR        = 20      # a deck may run this many times its slowest finished kin
 GUARD_FLOOR_SECONDS = 300.0   # the first decks of a kind have no kin, and a loaded machine slows all
+GUARD_MEASURE_SECONDS = 1.0   # and never less than this a measurement, for decks of many copies
 PARENT_POLL_SECONDS = 0.5     # a pool worker looks this often whether ERSA still runs
 PR_SET_PDEATHSIG    = 1       # prctl option of Linux
 
@@ -171,7 +172,7 @@ def run_one(job: Job, build: str, bound: float | None = None) -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     write_file(folder / ".spiceinit", "set num_threads=1\n")
     write_file(folder / "deck.sp", job.deck)
-    bound = bound or TALLY.guard_seconds(kind_of(job))
+    bound = bound or TALLY.guard_seconds(kind_of(job), len(job.measures))
 
     retried = []
     try:
@@ -424,9 +425,15 @@ class Tally:
         if signals:
             self.retried.append(job.name)
 
-    def guard_seconds(self, kind: str) -> float:
-        """Wall time after which a deck of KIND is taken as hung."""
-        return max(GUARD_FLOOR_SECONDS, GUARD_FACTOR * self.slowest.get(kind, 0.0))
+    def guard_seconds(self, kind: str, measures: int = 0) -> float:
+        """Wall time after which a deck of KIND with MEASURES measurements is taken as hung.
+
+        The floor grows with the measurements, because the first deck of a
+        kind may be far larger than a table deck: an 800-copy deck of 6400
+        measurements took 720 s of wall time where 32 copies took 8 s.
+        """
+        floor = max(GUARD_FLOOR_SECONDS, GUARD_MEASURE_SECONDS * measures)
+        return max(floor, GUARD_FACTOR * self.slowest.get(kind, 0.0))
 
 
 TALLY = Tally()
@@ -434,8 +441,11 @@ TALLY = Tally()
 
 def workers_default() -> int:
     """ERSA_WORKERS, else the cores this process may run on."""
-    if os.environ.get("ERSA_WORKERS"):
-        return int(os.environ["ERSA_WORKERS"])
+    given = os.environ.get("ERSA_WORKERS", "").strip()
+    if given:
+        if not given.isdigit() or int(given) < 1:
+            raise ErsaError(f"ERSA_WORKERS is {given!r}, not a whole number of workers of 1 or more")
+        return int(given)
     try:
         return len(os.sched_getaffinity(0))
     except AttributeError:
@@ -460,7 +470,8 @@ def run_decks(jobs: list[Job], build: str = "build", workers: int | None = None,
     results: list = [None] * len(jobs)
     runner = Parallel(n_jobs=min(workers, len(jobs)), backend="loky", return_as="generator_unordered",
                       initializer=prepare_worker)
-    calls = (delayed(run_indexed)(index, job, build, keep_going, TALLY.guard_seconds(kind_of(job)))
+    calls = (delayed(run_indexed)(index, job, build, keep_going,
+                                  TALLY.guard_seconds(kind_of(job), len(job.measures)))
              for index, job in enumerate(jobs))
     try:
         for done, (index, result) in enumerate(runner(calls), 1):

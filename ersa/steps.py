@@ -178,50 +178,89 @@ def small_delays(found: dict) -> dict[tuple, float]:
 # Runs
 # ---------------------------------------------------------------------------
 
-def label(step: float) -> str:
-    return f"steps-{step:g}p"
+def label(step: float, alone: bool = False) -> str:
+    return f"steps-{'alone-' if alone else ''}{step:g}p"
 
 
-def deck_jobs(deck: Deck, step: float) -> list:
+def deck_jobs(deck: Deck, step: float, points: list[tuple] | None = None, alone: bool = False) -> list:
+    """One deck of POINTS (by default all of DECK's) at STEP, for every side state of the group."""
     task = deck.task
-    arc = task.arcs(every=True)[0]
+    points = points or deck.points
+
     # At a 0.5 ps step ngspice 45 stopped with "timestep too small" on the input edge at 4.54325 ns
     # of an inv_1 deck.  minbreak cleared it, with entries within 0.014 ps of the same deck whose
     # edge was moved by 50 fs, so the reference alone carries it.
     options = REFERENCE_OPTIONS if step == REFERENCE_PS else OPTIONS
-    jobs = table_jobs(task.cell, arc, task.conditions, deck.points, task.block, task.netlist,
-                      settle_ns=task.settle_ns, step_ps=lambda point: step, kind=label(step), options=options)
-    if len(jobs) != 1:
-        raise ErsaError(f"{task.name}: {len(deck.points)} points do not fit one deck")
+    jobs = []
+    for arc in task.arcs(every=True):
+        made = table_jobs(task.cell, arc, task.conditions, points, task.block, task.netlist,
+                          settle_ns=task.settle_ns, step_ps=lambda point: step,
+                          kind=label(step, alone), options=options)
+        if len(made) != 1:
+            raise ErsaError(f"{task.name}: {len(points)} points do not fit one deck")
+        jobs += made
     return jobs
 
 
+def group_values(results: list[dict]) -> dict:
+    """The slowest side state at each point and kind, as a group without `when` holds."""
+    merged: dict = {}
+    for result in results:
+        for point, entry in result.items():
+            known = merged.setdefault(point, {kind: entry[kind] for kind in tables.KINDS})
+            for kind in tables.KINDS:
+                known[kind] = max(known[kind], entry[kind])
+    return merged
+
+
+def runs_of(deck: Deck) -> list[tuple[str, float, list[tuple]]]:
+    """Every run of DECK: its points together at three steps, and each point alone at two."""
+    together = [("deck", step, deck.points) for step in (deck.step, deck.step * DOUBLED, REFERENCE_PS)]
+    alone = [("alone", step, [point]) for point in deck.points for step in (deck.step, REFERENCE_PS)]
+    return together + alone
+
+
 def measure(decks: list[Deck], build: str) -> dict:
-    """Measure every deck at its step, the doubled step and the reference; CPU by kind."""
+    """Measure every deck's runs and compare each with its reference; CPU by kind.
+
+    ngspice takes one time step for all copies of a deck, so a point with
+    faster deck-mates is held to finer steps than it would take alone; the
+    flow runs points alone too, in refinement and A3 decks.  Each point
+    therefore also runs alone, against a reference alone, whose edge times
+    match it.
+    """
     runs, jobs = [], []
     for deck in decks:
-        for step in (deck.step, deck.step * DOUBLED, REFERENCE_PS):
-            for job in deck_jobs(deck, step):
-                runs.append((deck, step, job))
+        for variant, step, points in runs_of(deck):
+            for job in deck_jobs(deck, step, points, variant == "alone"):
+                runs.append((deck, variant, step))
                 jobs.append(job)
     results = run_decks(jobs, build, label="steps ", keep_going=True)
 
     failures = []
-    measured: dict[int, dict[float, dict]] = {}
-    for (deck, step, job), values in zip(runs, results):
+    measured: dict[tuple, list[dict]] = {}
+    for (deck, variant, step), job, values in zip(runs, jobs, results):
         if isinstance(values, Exception):
             failures.append(str(values))
             continue
-        measured.setdefault(id(deck), {})[step] = tables.point_results(job, values, deck.task.conditions)
+        measured.setdefault((id(deck), variant, step), []).append(
+            tables.point_results(job, values, deck.task.conditions))
     if failures:
         raise ErsaError(f"{len(failures)} study deck(s) failed: {failures[0]}")
 
     for deck in decks:
-        reference = measured[id(deck)][REFERENCE_PS]
-        for step in (deck.step, deck.step * DOUBLED):
-            deck.results[step] = Worst()
-            compare(measured[id(deck)][step], reference, deck.results[step])
+        for variant, steps in (("deck", (deck.step, deck.step * DOUBLED)), ("alone", (deck.step,))):
+            reference = group_values(measured[(id(deck), variant, REFERENCE_PS)])
+            for step in steps:
+                deck.results[(variant, step)] = Worst()
+                compare(group_values(measured[(id(deck), variant, step)]), reference,
+                        deck.results[(variant, step)])
     return {kind: sum(values) for kind, values in simulation.TALLY.by_kind.items() if kind.startswith("steps-")}
+
+
+def classes() -> list[float]:
+    """The step of every class, finest first."""
+    return [step for _, step in tables.STEP_CLASSES] + [tables.STEP_DEFAULT_PS]
 
 
 # ---------------------------------------------------------------------------
@@ -249,38 +288,51 @@ def report_text(decks: list[Deck], cpu: dict, header: list[str]) -> tuple[str, b
         "",
         "2. Decks against the reference",
         "",
-        f"For each class and cell one deck holds the points of the group whose faster output edges",
-        f"in that class are fastest (edge), and one those of the group whose delays are nearest",
-        f"zero (delay), at most {MAX_COPIES} a deck. Each deck ran at the class's step, at twice it and at a",
-        f"{REFERENCE_PS:g} ps reference. The share is the worst error over the four tables as a share of",
+        "For each class and cell one deck holds the points of the group whose faster output edges",
+        "in that class are fastest (edge), and one those of the group whose delays are nearest",
+        f"zero (delay), at most {MAX_COPIES} a deck. Every side state of the group is run, and each entry",
+        "is the slowest state's, as the Liberty holds it. The points ran together at the class's",
+        f"step, at twice it and at a {REFERENCE_PS:g} ps reference, and each point ran alone at the class's",
+        "step and at the reference. A share is the worst error over the four tables as a share of",
         f"half the refinement bound there, the larger of {STEP_PCT:g} % and {STEP_NS * 1000:g} ps. A share of 1 or more",
-        "at the class's step is a miss; the doubled step gates nothing.",
+        "at the class's step, together or alone, is a miss. The doubled step gates nothing.",
         ""]
     width = max((len(deck.task.name) for deck in decks), default=10)
-    lines.append(f"  {'step':>5}  {'group':<{width}}  chosen by  points  least ps  delay ps  slew ps  share   "
-                 f"doubled  share")
+    lines.append(f"  {'step':>5}  {'group':<{width}}  chosen by  points  states  least ps  together  "
+                 f"alone  doubled")
     passed = True
     for deck in decks:
-        own, doubled = deck.results[deck.step], deck.results[deck.step * DOUBLED]
-        passed &= own.share < 1.0
-        mark = "" if own.share < 1.0 else "  MISS"
+        together, alone = deck.results[("deck", deck.step)], deck.results[("alone", deck.step)]
+        doubled = deck.results[("deck", deck.step * DOUBLED)]
+        missed = together.share >= 1.0 or alone.share >= 1.0
+        passed &= not missed
         lines.append(f"  {deck.step:5g}  {deck.task.name:<{width}}  {deck.criterion:<9}  {len(deck.points):6d}  "
-                     f"{deck.least * 1000:8.1f}  {own.delay * 1000:8.3f}  {own.slew * 1000:7.3f}  "
-                     f"{own.share:5.2f}   {deck.step * DOUBLED:5g} ps  {doubled.share:5.2f}{mark}")
-    lines += ["", "3. Worst entry of each class", ""]
-    for step in sorted({deck.step for deck in decks}):
-        members = [deck for deck in decks if deck.step == step]
-        worst = max(members, key=lambda deck: deck.results[step].share)
-        entry = worst.results[step]
-        lines.append(f"  {step:5g} ps: {worst.task.name}, {entry.kind} at {entry.point[0]:g} ns and "
-                     f"{entry.point[1]:g} pF, {entry.error * 1000:.3f} ps against {entry.value * 1000:.2f} ps, "
-                     f"share {entry.share:.2f}")
+                     f"{len(deck.task.group.states):6d}  {deck.least * 1000:8.1f}  {together.share:8.2f}  "
+                     f"{alone.share:5.2f}  {doubled.share:7.2f}" + ("  MISS" if missed else ""))
+
+    lines += ["", "3. Worst entry of each class", "",
+              "The entry with the largest share at each class's step, together or alone.", ""]
+    missing = [step for step in classes() if step not in {deck.step for deck in decks}]
+    for step in classes():
+        if step in missing:
+            lines.append(f"  {step:5g} ps: no point of the sample fell in this class, so it is not checked")
+            continue
+        entries = [(deck.results[(variant, step)], deck, variant)
+                   for deck in decks if deck.step == step for variant in ("deck", "alone")]
+        entry, deck, variant = max(entries, key=lambda found: found[0].share)
+        lines.append(f"  {step:5g} ps: {deck.task.name}, {entry.kind} at {entry.point[0]:g} ns and "
+                     f"{entry.point[1]:g} pF, {'alone' if variant == 'alone' else 'together'}, "
+                     f"{entry.error * 1000:.3f} ps against {entry.value * 1000:.2f} ps, share {entry.share:.2f}")
+    passed &= not missing
+
     lines += ["", "4. Simulation time", "", "ngspice CPU seconds of the study decks by step.", ""]
-    for kind in sorted(cpu, key=lambda name: float(name[len("steps-"):-1])):
-        lines.append(f"  {kind:<14} {cpu[kind]:8.1f} s")
+    for kind in sorted(cpu, key=lambda name: (name.startswith("steps-alone-"), float(name.rsplit("-", 1)[1][:-1]))):
+        lines.append(f"  {kind:<20} {cpu[kind]:8.1f} s")
     lines += ["", "5. Verdict", "",
-              "  every entry at the class's step lies within half the refinement bound" if passed
-              else "  some entries at the class's step miss half the refinement bound (MISS above)"]
+              "  every entry at the class's step lies within half the refinement bound, and every class"
+              "\n  was probed" if passed
+              else "  some entries at the class's step miss half the refinement bound, or a class was not"
+                   "\n  probed (above)"]
     return "\n".join(lines) + "\n", passed
 
 

@@ -304,3 +304,28 @@ def test_failing_deck_gives_its_error_in_place(tmp_path, kit_inverter, inverter_
 
     with pytest.raises(simulation.DeckError, match="measurement\\(s\\) missing"):
         simulation.run_decks([good, bad], str(tmp_path / "build"), workers=2)
+
+
+# ---------------------------------------------------------------------------
+# Deck-mates
+# ---------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="the rest before the second edge follows the deck's slowest ramp, and "
+                                       "internal nodes of a22oi_1 are still moving at the shorter rest "
+                                       "(design review row B26)")
+def test_point_gives_the_same_entries_alone_and_beside_a_slower_point(tmp_path, kit_netlist, tt_conditions):
+    from ersa.netlist import read_cell
+    cell = read_cell(str(kit_netlist), "sky130_fd_sc_hd__a22oi_1")
+    arc = Arc("A1", "Y", "negative_unate", SideState({"A2": 1, "B1": 0, "B2": 0}, "negative_unate", "A2&!B1&!B2"))
+    block = render("tt", sorted({device.model for device in cell.devices}), tmp_path / "models")
+    netlist = netlist_for_deck(cell, tmp_path / "netlists")
+    point, slower = (0.650743, 0.0005), (1.5, 0.0005)
+
+    entries = []
+    for points in ([point], [point, slower]):
+        job, = table_jobs(cell, arc, tt_conditions, points, block, netlist, settle_ns=0.5, step_ps=lambda p: 2.0)
+        values = simulation.run_one(job, str(tmp_path))["values"]
+        entries.append(tables.point_results(job, values, tt_conditions)[point])
+    alone, beside = entries
+    for kind in tables.KINDS:
+        assert beside[kind] == pytest.approx(alone[kind], abs=5e-5), kind

@@ -24,7 +24,7 @@ import pytest
 
 from ersa import __main__ as command_line
 from ersa import flow, simulation, tables
-from ersa.data import Cell, SideState, TimingGroup
+from ersa.data import Cell, ErsaError, SideState, TimingGroup
 from ersa.simulation import DeckError, Job, MissingError, cache_key, run_decks, run_one
 
 
@@ -263,6 +263,20 @@ def test_guard_bound_follows_the_slowest_deck_of_its_kind(walls, expected):
     tally.add(fake_job(kind="grid"), {"cached": True, "cpu": 0.0, "seconds": 0.0, "retried": []})
     assert tally.guard_seconds("grid") == pytest.approx(expected, rel=1e-12)
     assert tally.guard_seconds("sizing") == pytest.approx(2000.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("measures, slowest, expected", [
+    (256,   0.0,   300.0),     # a table deck of 32 copies keeps the floor
+    (300,   0.0,   300.0),     # one second a measurement meets the floor
+    (301,   0.0,   301.0),     # just past it
+    (6400,  0.0,   6400.0),    # 800 copies, first of its kind
+    (6400,  400.0, 8000.0),    # its kin sets a larger bound
+])
+def test_guard_floor_grows_with_the_measurements(measures, slowest, expected):
+    tally = simulation.Tally()
+    if slowest:
+        tally.add(fake_job(kind="mismatch"), {"cached": False, "cpu": 1.0, "seconds": slowest, "retried": []})
+    assert tally.guard_seconds("mismatch", measures) == pytest.approx(expected, rel=1e-12)
 
 
 def test_hung_ngspice_is_ended_by_the_guard(tmp_path, monkeypatch):
@@ -534,3 +548,20 @@ def test_killed_worker_ends_in_one_error_line(tmp_path, monkeypatch):
     # the dead worker's ngspice died with it
     stand_ins = [int(path.name) for path in pids.iterdir()]
     assert stand_ins and wait_for(lambda: not any(running(pid) for pid in stand_ins), 5.0)
+
+
+# ---------------------------------------------------------------------------
+# Worker count
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("given", ["abc", "0", "-2", "1.5"])
+def test_garbled_worker_count_fails(monkeypatch, given):
+    monkeypatch.setenv("ERSA_WORKERS", given)
+    with pytest.raises(ErsaError, match=f"ERSA_WORKERS is '{re.escape(given)}'"):
+        simulation.workers_default()
+
+
+@pytest.mark.parametrize("given, workers", [("1", 1), (" 3 ", 3), ("", None)])
+def test_worker_count(monkeypatch, given, workers):
+    monkeypatch.setenv("ERSA_WORKERS", given)
+    assert simulation.workers_default() == (workers or len(os.sched_getaffinity(0)))

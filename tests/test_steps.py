@@ -274,3 +274,86 @@ def test_compare_of_a_garbled_file_fails(tmp_path):
         compare.compare_libraries(before, str(garbled), 1.25, 0.0005)
     with pytest.raises(ErsaError, match="cannot read"):
         compare.compare_libraries(before, str(tmp_path / "absent.lib"), 1.25, 0.0005)
+
+
+# ---------------------------------------------------------------------------
+# Runs of a deck and the group's value
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", ["slow_state_first", "slow_state_last"])
+def test_group_values_take_the_slowest_state_in_both_orders(order):
+    slow = {(0.1, 0.01): dict(ENTRY, cell_rise=0.3, fall_transition=0.01)}
+    fast = {(0.1, 0.01): dict(ENTRY, cell_rise=0.2, fall_transition=0.05)}
+    merged = steps.group_values([slow, fast] if order == "slow_state_first" else [fast, slow])
+    assert merged == {(0.1, 0.01): dict(ENTRY, cell_rise=0.3, fall_transition=0.05)}
+
+
+def test_group_values_of_points_run_alone_keep_every_point():
+    merged = steps.group_values([{(0.1, 0.01): dict(ENTRY)}, {(0.7, 0.05): dict(ENTRY, cell_fall=0.5)}])
+    assert sorted(merged) == [(0.1, 0.01), (0.7, 0.05)] and merged[(0.7, 0.05)]["cell_fall"] == 0.5
+
+
+def test_runs_of_a_deck(tt_conditions):
+    task = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], {})
+    deck = steps.Deck(10.0, task, "edge", [(0.1, 0.01), (0.7, 0.05)])
+    assert steps.runs_of(deck) == [
+        ("deck", 10.0, deck.points), ("deck", 20.0, deck.points), ("deck", 0.5, deck.points),
+        ("alone", 10.0, [(0.1, 0.01)]), ("alone", 0.5, [(0.1, 0.01)]),
+        ("alone", 10.0, [(0.7, 0.05)]), ("alone", 0.5, [(0.7, 0.05)])]
+
+
+def test_deck_jobs_run_every_side_state(tt_conditions, tmp_path):
+    cell = Cell("nand", "nand.spice", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B"], ["Y"],
+                "VPWR", "VGND", "VPB", "VNB")
+    states = [SideState({"B": 1}, "negative_unate", "B"), SideState({"B": 0}, "negative_unate", "!B")]
+    task = Task(cell, TimingGroup("A", "Y", "combinational", "negative_unate", states), tt_conditions,
+                tmp_path / "block.spice", tmp_path / "nand.spice", [0.1, 0.7], [0.01, 0.05])
+    task.transition = {(slew, load): 0.1 for slew in (0.1, 0.7) for load in (0.01, 0.05)}
+    deck = steps.Deck(10.0, task, "edge", [(0.1, 0.01), (0.7, 0.05)])
+
+    together = steps.deck_jobs(deck, 10.0)
+    assert [job.name.split("/")[2] for job in together] == ["B", "!B"]
+    assert all(".tran 1p" in job.deck and job.deck.rstrip().endswith(".end") for job in together)
+    assert all(job.meta["points"] == deck.points and job.meta["kind"] == "steps-10p" for job in together)
+
+    reference = steps.deck_jobs(deck, 0.5, [(0.7, 0.05)], alone=True)
+    assert [job.meta["points"] for job in reference] == [[(0.7, 0.05)], [(0.7, 0.05)]]
+    assert all(job.meta["kind"] == "steps-alone-0.5p" and "minbreak=1e-14" in job.deck for job in reference)
+    assert not any("minbreak" in job.deck for job in together)
+
+
+# ---------------------------------------------------------------------------
+# Verdict
+# ---------------------------------------------------------------------------
+
+def study_decks(tt_conditions, shares: dict) -> list:
+    """A deck for each class with the given share together and alone, 0.2 where none is given."""
+    task = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], {})
+    decks = []
+    for step in steps.classes():
+        deck = steps.Deck(step, task, "edge", [(0.1, 0.01)], 0.05)
+        for variant, doubled in (("deck", step), ("deck", step * steps.DOUBLED), ("alone", step)):
+            share = shares.get((step, variant), 0.2) if doubled == step else 3.0
+            deck.results[(variant, doubled)] = steps.Worst(share, 0.001, 0.1, "cell_rise", (0.1, 0.01))
+        decks.append(deck)
+    return decks
+
+
+@pytest.mark.parametrize("shares, passes", [
+    ({},                          True),
+    ({(5.0, "deck"): 0.999},      True),
+    ({(5.0, "deck"): 1.0},        False),
+    ({(40.0, "alone"): 1.001},    False),
+    ({(2.0, "alone"): 0.999},     True),
+])
+def test_verdict_at_the_limit_together_and_alone(tt_conditions, shares, passes):
+    text, passed = steps.report_text(study_decks(tt_conditions, shares), {}, ["Command   test"])
+    assert passed == passes
+    assert ("MISS" in text) == (not passes)
+
+
+def test_verdict_fails_when_a_class_has_no_deck(tt_conditions):
+    decks = [deck for deck in study_decks(tt_conditions, {}) if deck.step != 20.0]
+    text, passed = steps.report_text(decks, {}, ["Command   test"])
+    assert not passed
+    assert "20 ps: no point of the sample fell in this class, so it is not checked" in text
