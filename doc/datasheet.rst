@@ -253,11 +253,15 @@ subcircuit for the same reason.
 The step classes of section 4 come from the step study, `make steps`,
 which runs after `make run` on the CI sample's written grids. For each
 class and cell it takes the group whose faster output edges in that class
-are fastest, and the group whose delays lie nearest zero, and runs up to
-32 of their points in one deck at the class's step, at twice that step and
-at a 0.5 ps reference. At the class's step every table entry must lie
-within half the refinement bound of the reference, the larger of 1.25 %
-and 0.5 ps. Its report is reports/steps_tt_025C_1v80.txt.
+are fastest, and the group whose delays lie nearest zero. Up to 32 of
+their points run in one deck at the class's step, at twice that step and
+at a 0.5 ps reference, and each point runs alone at the class's step and
+at the reference, because faster deck-mates hold a deck's step down. Every
+side state of the group runs, and the slowest is compared, as the Liberty
+holds it. At the class's step every table entry, together and alone, must
+lie within half the refinement bound of the reference, the larger of
+1.25 % and 0.5 ps, and every class must be probed. Its report is
+reports/steps_tt_025C_1v80.txt.
 
 
 6. Sign-off and open items

@@ -182,6 +182,9 @@ B4 to B12 the first review's findings, and rows B13 to B18 the findings of
 the second, on side-state pruning, the CI sample and the faults. Rows B20 to
 B25 are the faults that a probe of the job runner and the writers found.
 Each has a test that was run on the code before its fix and failed there.
+Rows B26 to B32 are the findings of a review of the step classes and the
+repairs of rows B20 to B25, by a separate run given the documents and the
+code, which ran its own decks.
 
 .. list-table::
    :header-rows: 1
@@ -402,6 +405,66 @@ Each has a test that was run on the code before its fix and failed there.
      - tests/test_conditions.py: the swapped, equal, out-of-range and
        derate cases, with tests/cases/liberty/header_swapped_slew.lib.
 
+   * - B26
+     - A point's entries depend on its deck-mates. The rest before the
+       second edge follows the deck's slowest ramp, and internal nodes of
+       a22oi_1 still move after the output has settled. A1 to Y cell_rise
+       at 0.651 ns and 0.5 fF read 212.90 ps alone and 213.75 ps beside a
+       1.5 ns point, at a 2 ps step.
+     - medium
+     - Not fixed. A rest that each point sets alone would shorten it where
+       the error is largest. The shift is within half the refinement bound.
+       Sensitivity decks (issue 5) must hold the same points as the
+       nominal decks that they are subtracted from.
+     - tests/test_decks.py: test_point_gives_the_same_entries_alone_and_beside_a_slower_point
+       (strict xfail).
+   * - B27
+     - The step study measured points only in decks of up to 32 copies,
+       whose faster deck-mates hold the step down. Alone, the step error
+       of some points was up to four times larger, and the flow runs many
+       points alone in refinement and A3 decks.
+     - high
+     - Each point of the study also runs alone at its class's step against
+       a reference alone, and both must pass.
+     - tests/test_steps.py: test_runs_of_a_deck,
+       test_verdict_at_the_limit_together_and_alone;
+       reports/steps_tt_025C_1v80.txt.
+   * - B28
+     - The study measured the first side state of each group, which need
+       not be the state that the Liberty holds.
+     - medium
+     - The study runs every side state and compares the slowest, as the
+       Liberty holds it.
+     - tests/test_steps.py: test_deck_jobs_run_every_side_state,
+       test_group_values_take_the_slowest_state_in_both_orders.
+   * - B29
+     - An 800-copy deck of the planned mismatch check took 720 s of wall
+       time, past the guard's 300 s floor for the first deck of a kind.
+     - high
+     - The guard's floor is also 1 s a measurement. Splitting such decks
+       to fit the Monte Carlo share of CI belongs to issues 5 and 11.
+     - tests/test_runner_faults.py: test_guard_floor_grows_with_the_measurements.
+   * - B30
+     - The study's verdict passed with a class that no point fell in.
+     - low
+     - A class without a deck fails the study.
+     - tests/test_steps.py: test_verdict_fails_when_a_class_has_no_deck.
+   * - B31
+     - `ERSA_WORKERS=abc` ended in a traceback with exit 1.
+     - low
+     - A worker count that is not a whole number of 1 or more is refused
+       with one error line.
+     - tests/test_runner_faults.py: test_garbled_worker_count_fails.
+   * - B32
+     - Three-state disable arcs have no output edge for the floor, the
+       study has run at tt only, the run folder's `.spiceinit` is not in
+       the cache key, and interrupted decks leave their run folders.
+     - low
+     - Not fixed here. Disable arcs get their own rule with issue 4, and
+       the study runs again at each corner with issue 15. The `.spiceinit`
+       holds only the thread count, which changes no value. Run folders of
+       interrupted and failed decks are kept for inspection.
+     - None yet.
 
 4. Review of the work items of the second turn
 ----------------------------------------------

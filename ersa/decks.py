@@ -196,7 +196,9 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
             copies="\n".join(copies), measures="\n".join(measures),
             step="1p", stop=f"{schedule.stop + 0.1:.6g}n", maxstep=f"{bound:g}p")
         name = f"{cell.name}/{arc.related}-{arc.pin}/{arc.state.when or 'all'}/{kind}-{number}"
+        # Copies times steps at the bound, by which the pool orders its decks
+        work = len(chunk) * schedule.stop * 1000.0 / bound
         jobs.append(Job(name=name, deck=deck, measures=names,
                         meta={"kind": kind, "points": chunk, "schedule": schedule,
-                              "first": first, "cell": cell.name}))
+                              "first": first, "cell": cell.name, "work": work}))
     return jobs

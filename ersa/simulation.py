@@ -459,7 +459,9 @@ def run_decks(jobs: list[Job], build: str = "build", workers: int | None = None,
     With KEEP_GOING a deck that fails gives its DeckError in place of its
     measurements, so that one cell's failure does not stop the others.
     joblib draws the calls as workers free up, so each deck's guard is
-    taken from the decks finished by then.
+    taken from the decks finished by then.  Decks are handed out largest
+    first by their `work` estimate, so that a long deck does not start
+    last while the other workers idle.
     """
     if not jobs:
         return []
@@ -470,9 +472,10 @@ def run_decks(jobs: list[Job], build: str = "build", workers: int | None = None,
     results: list = [None] * len(jobs)
     runner = Parallel(n_jobs=min(workers, len(jobs)), backend="loky", return_as="generator_unordered",
                       initializer=prepare_worker)
-    calls = (delayed(run_indexed)(index, job, build, keep_going,
-                                  TALLY.guard_seconds(kind_of(job), len(job.measures)))
-             for index, job in enumerate(jobs))
+    order = sorted(range(len(jobs)), key=lambda index: -jobs[index].meta.get("work", 0.0))
+    calls = (delayed(run_indexed)(index, jobs[index], build, keep_going,
+                                  TALLY.guard_seconds(kind_of(jobs[index]), len(jobs[index].measures)))
+             for index in order)
     try:
         for done, (index, result) in enumerate(runner(calls), 1):
             job = jobs[index]

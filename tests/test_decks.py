@@ -135,6 +135,16 @@ def test_points_split_by_copy_limit(tt_conditions):
     assert table_jobs(NAND3, nand3_arc({"B": 1, "C": 1}), tt_conditions, [], BLOCK, NETLIST) == []
 
 
+def test_work_of_a_deck_is_copies_times_steps_at_its_bound(tt_conditions):
+    points = [(0.1, 0.001), (0.3, 0.002), (0.2, 0.003)]
+    bounds = {0.1: 2.0, 0.3: 2.0, 0.2: 20.0}
+    coarse, fine = table_jobs(NAND3, nand3_arc({"B": 1, "C": 1}), tt_conditions, points, BLOCK, NETLIST,
+                              settle_ns=0.5, step_ps=lambda point: bounds[point[0]])
+    for job, copies, bound in ((fine, 2, 2.0), (coarse, 1, 20.0)):
+        assert len(job.meta["points"]) == copies
+        assert job.meta["work"] == pytest.approx(copies * job.meta["schedule"].stop * 1000 / bound, rel=1e-12)
+
+
 # ---------------------------------------------------------------------------
 # Deck netlists
 # ---------------------------------------------------------------------------

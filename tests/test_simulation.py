@@ -192,3 +192,27 @@ def test_include_loop_fails(tmp_path):
     second.write_text(f'.include "{first}"\n')
     with pytest.raises(ErsaError, match="include loop"):
         cache_key(divider_job(tmp_path, values=first))
+
+
+# ---------------------------------------------------------------------------
+# Order of the pool
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("works, order", [
+    ([1.0, 5.0, 3.0], [1, 2, 0]),
+    ([5.0, 1.0, 3.0], [0, 2, 1]),
+    ([2.0, 2.0, 9.0], [2, 0, 1]),      # equal work keeps the given order
+])
+def test_pool_hands_out_the_largest_deck_first(monkeypatch, tmp_path, works, order):
+    import ersa.simulation as simulation
+    started = []
+
+    def run_indexed(index, job, build, keep_going, bound):
+        started.append(index)
+        return index, {"values": {"name": job.name}, "cached": True, "seconds": 0.0, "cpu": 0.0, "retried": []}
+
+    monkeypatch.setattr(simulation, "run_indexed", run_indexed)
+    jobs = [Job(f"deck{index}", "* deck\n.end\n", [], {"work": work}) for index, work in enumerate(works)]
+    results = run_decks(jobs, build=str(tmp_path), workers=1)
+    assert started == order
+    assert results == [{"name": f"deck{index}"} for index in range(len(works))]

@@ -24,7 +24,10 @@ tt_025C_1v80. The second runs the tests.
 
 `make run` writes `build/liberty/ersa_tt_025C_1v80.lib`, a Verilog model
 per cell under `build/liberty/verilog/`, a JSON summary and a short text
-report. Progress of every ngspice deck is printed as it finishes.
+report. Progress of every ngspice deck is printed as it finishes. The files
+of a run are renamed into place together, so the folder holds either the
+earlier set or the new one. An interrupted run resumes from the cache in
+`build/cache` when the same command is given again.
 
 Other commands are listed below.
 
@@ -38,6 +41,8 @@ Other commands are listed below.
 | `make mapping`                                   | Yosys maps the test design onto the library `make run` wrote |
 | `make library`                                   | the whole first release, with its sign-off report in `reports/` |
 | `make pending`                                   | check and print `signoff/pending`            |
+| `make steps`                                     | step study of the last `make run` against a 0.5 ps reference |
+| `build/venv/bin/python -m ersa compare OLD NEW`   | largest change between two written libraries |
 | `bash .ci/run`                                   | the whole CI run                             |
 
 
