@@ -212,7 +212,9 @@ Every run is one `ngspice -b` process in its own folder under
 SPICE_USERINIT_DIR. The folder name holds the deck's key and the id of the
 process that runs it, so two runs on one build folder never share or
 remove a run folder. A joblib pool (loky) runs as many processes as there
-are cores, or ERSA_WORKERS. Results are cached in `build/cache/` under the
+are cores, or ERSA_WORKERS, and hands out the decks with the most copies
+times steps first, so that no long deck starts while the other workers
+idle. Results are cached in `build/cache/` under the
 SHA-256 of the deck, of every file it includes (followed recursively) and
 of the ngspice version. Each entry also holds its key and a SHA-256 digest
 of key and values, and is written under a temporary name that is renamed
@@ -226,7 +228,7 @@ the run's tally. A failed measurement is never retried and never cached. A
 run whose ngspice prints no measurement line fails with that message, and
 settling does not take it for an output that does not settle. A guard ends
 an ngspice run that goes past 20 times the slowest finished deck of its
-kind, and never before 300 s. The deck then fails with the bound in its
+kind, and never before 300 s or 1 s a measurement. The deck then fails with the bound in its
 message. The guard is not retried and changes no measured value.
 
 Each ngspice runs in a session of its own, is killed with its process group
@@ -260,8 +262,11 @@ at the reference, because faster deck-mates hold a deck's step down. Every
 side state of the group runs, and the slowest is compared, as the Liberty
 holds it. At the class's step every table entry, together and alone, must
 lie within half the refinement bound of the reference, the larger of
-1.25 % and 0.5 ps, and every class must be probed. Its report is
-reports/steps_tt_025C_1v80.txt.
+1.25 % and 0.5 ps, and every class must be probed. The reference decks set
+ngspice's minbreak option, because at a 0.5 ps step ngspice 45 stopped
+with "timestep too small" on an input edge of an inv_1 deck, and the
+option cleared it with entries within 0.014 ps of the same deck with that
+edge moved by 50 fs. Its report is reports/steps_tt_025C_1v80.txt.
 
 
 6. Sign-off and open items

@@ -68,6 +68,8 @@ def parser() -> argparse.ArgumentParser:
     study.add_argument("--corner", default="tt_025C_1v80")
     study.add_argument("--build", default="build")
     study.add_argument("--report", default=None, help="write the report here too")
+    study.add_argument("--summary", default=None,
+                       help="JSON summary of the same run, with its steps (default: beside the Liberty)")
 
     compared = commands.add_parser("compare", help="compare two written Liberty files at common grid points")
     compared.add_argument("before")
@@ -166,7 +168,7 @@ def run(arguments: argparse.Namespace, command: str) -> int:
     if arguments.command == "steps":
         from . import steps
         return steps.steps_command(arguments.sample, arguments.liberty, arguments.corner, arguments.build,
-                                   arguments.report, command)
+                                   arguments.report, command, arguments.summary)
 
     if arguments.command == "compare":
         from . import compare

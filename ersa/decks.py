@@ -200,5 +200,5 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
         work = len(chunk) * schedule.stop * 1000.0 / bound
         jobs.append(Job(name=name, deck=deck, measures=names,
                         meta={"kind": kind, "points": chunk, "schedule": schedule,
-                              "first": first, "cell": cell.name, "work": work}))
+                              "first": first, "cell": cell.name, "work": work, "step": bound}))
     return jobs

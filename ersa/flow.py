@@ -325,7 +325,9 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
                     "grid": [len(task.slews), len(task.loads)], "rounds": task.rounds,
                     "transition_ns": {f"{slew:g} ns, {load:g} pF": value
                                       for (slew, load), value in task.transition.items()},
-                    "worst": task.worst, "unseen": task.unseen}
+                    "worst": task.worst, "unseen": task.unseen,
+                    "steps_ps": {when: [[slew, load, step] for (slew, load), step in sorted(points.items())]
+                                 for when, points in task.steps.items()}}
                    for task in outcome.tasks],
         "capacitance": {model.cell.name: model.capacitance for model in outcome.models},
         "misses": outcome.misses,

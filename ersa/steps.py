@@ -4,21 +4,21 @@
 """Step study of the transient step classes (design review row R14).
 
 Each point of a table deck gets the step bound of the class that the floor
-under its faster output edge falls in (tables.step_for).  The study checks
-the classes on the grids that a run wrote: for each class and each cell it
-takes the group whose points of that class have the fastest edges, and the
-group whose delays lie nearest zero, and measures one deck of each at the
-class's step, at twice that step and at a 0.5 ps reference.  At the class's step every entry must lie within
-half the refinement bound of the reference, the larger of 1.25 % and
-0.5 ps.  The doubled step shows the margin and gates nothing.
-
-A point's class is the coarsest that any deck of the flow can give it:
-the first grid takes the floor from the grid corners, later decks from the
-measured grid around the point, which lies under the point's own value.
+under its faster output edge falls in (tables.step_for).  A run records
+the step that each side state of each point was measured at, in its JSON
+summary.  The study takes a run's Liberty and summary, and for each class
+and cell picks the group whose points run at that class have the fastest
+edges, and the group whose delays lie nearest zero.  Their points run
+together and each alone, every kept side state at the step the run used,
+against a 0.5 ps reference, and together at twice the run's steps.  Every
+entry at the run's steps, together and alone, must lie within half the
+refinement bound of the reference, the larger of 1.25 % and 0.5 ps.  The
+doubled steps show the margin and gate nothing.
 """
 
 from __future__ import annotations
 
+import json
 import math
 import sys
 from dataclasses import dataclass, field
@@ -33,7 +33,7 @@ REFERENCE_PS = 0.5
 REFERENCE_OPTIONS = f"{OPTIONS} minbreak=1e-14"
 STEP_PCT     = tables.REFINE_PCT / 2      # half the refinement bound, relative
 STEP_NS      = tables.REFINE_NS / 2       # half the refinement bound, absolute
-DOUBLED      = 2.0                        # the margin step, times the class's step
+DOUBLED      = 2.0                        # the margin step, times the run's step
 
 TRANSITIONS = ("rise_transition", "fall_transition")
 
@@ -90,13 +90,15 @@ def compare(measured: dict, reference: dict, worst: Worst) -> None:
 
 @dataclass
 class Deck:
-    """One cell's points of one class: a single deck at each step."""
-    step:     float
-    task:     tables.Task
+    """Points of one group run at one class's step: one deck together, and each alone."""
+    step:      float                                      # the class, ps
+    task:      tables.Task
     criterion: str                                        # edge or delay
-    points:   list[tuple] = field(default_factory=list)
-    least:    float = math.inf                            # least value of the criterion, ns
-    results:  dict = field(default_factory=dict)          # step ps -> Worst
+    states:    list[str]                                  # kept side states, by when
+    used:      dict                                       # state -> point -> step the run used, ps
+    points:    list[tuple] = field(default_factory=list)
+    least:     float = math.inf                           # least value of the criterion, ns
+    results:   dict = field(default_factory=dict)         # (variant, setting) -> Worst
 
 
 def written_tables(library: dict, task: tables.Task) -> dict:
@@ -125,46 +127,6 @@ def faster_edges(found: dict) -> dict[tuple, float]:
             for i, slew in enumerate(rise["index_1"]) for j, load in enumerate(rise["index_2"])}
 
 
-def coarsest_step(task: tables.Task, point: tuple, edge: float) -> float:
-    """The coarsest step that a deck of the flow can give POINT.
-
-    The first grid classes a point by the corner floor, later decks by the
-    measured grid around it, which is at most the point's own EDGE.
-    """
-    return tables.step_for(max(task.fastest_transition(point), edge))
-
-
-def choose(tasks: list[tables.Task], edges: dict[int, dict[tuple, float]],
-           delays: dict[int, dict[tuple, float]]) -> list[Deck]:
-    """For each class and cell, the groups hardest for that class's step, and their points.
-
-    Two criteria pick a group and order its points: the faster output edge,
-    which sets the step error of every entry, and the smaller delay in
-    magnitude, whose bound is the 0.5 ps floor near zero.  A deck takes the
-    group's points of the class in that order, up to MAX_COPIES; where both
-    criteria pick the same points, one deck serves.
-    """
-    best: dict[tuple[float, str, str], Deck] = {}
-    for criterion, values in (("edge", edges), ("delay", delays)):
-        for task in tasks:
-            by_step: dict[float, list[tuple[float, tuple]]] = {}
-            for point, edge in edges[id(task)].items():
-                by_step.setdefault(coarsest_step(task, point, edge), []).append((values[id(task)][point], point))
-            for step, entries in by_step.items():
-                entries.sort()
-                key = (step, task.cell.name, criterion)
-                if key not in best or entries[0][0] < best[key].least:
-                    best[key] = Deck(step, task, criterion, [point for _, point in entries[:MAX_COPIES]],
-                                     entries[0][0])
-    chosen: list[Deck] = []
-    for key in sorted(best):
-        deck = best[key]
-        if not any(other.task is deck.task and other.step == deck.step and other.points == deck.points
-                   for other in chosen):
-            chosen.append(deck)
-    return chosen
-
-
 def small_delays(found: dict) -> dict[tuple, float]:
     """The smaller delay in magnitude at each grid point of a written group, in ns."""
     rise, fall = found["cell_rise"], found["cell_fall"]
@@ -174,31 +136,102 @@ def small_delays(found: dict) -> dict[tuple, float]:
             for i, slew in enumerate(rise["index_1"]) for j, load in enumerate(rise["index_2"])}
 
 
+def read_summary(path: str) -> dict[str, dict]:
+    """The groups of a run's JSON summary, by name."""
+    try:
+        summary = json.loads(Path(path).read_text(encoding="utf-8"))
+        groups = {entry["group"]: entry for entry in summary["groups"]}
+    except OSError as error:
+        raise ErsaError(f"{path}: cannot read the run's summary ({error.strerror})") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise ErsaError(f"{path}: not a run summary with its groups ({error})") from None
+    return groups
+
+
+def run_steps(entry: dict, task: tables.Task, points: list[tuple]) -> tuple[list[str], dict]:
+    """The kept side states of TASK's summary ENTRY and the step each was run at, at POINTS."""
+    try:
+        kept = list(entry["side_states"])
+        recorded = {when: {(slew, load): step for slew, load, step in rows}
+                    for when, rows in entry["steps_ps"].items()}
+    except (KeyError, TypeError, ValueError) as error:
+        raise ErsaError(f"{task.name}: the summary has no side states or steps ({error})") from None
+    used = {}
+    for when in kept:
+        missing = [point for point in points if point not in recorded.get(when, {})]
+        if missing:
+            raise ErsaError(f"{task.name}: the summary has no step for state {when or '1'} at {missing[0]}")
+        used[when] = {point: float(recorded[when][point]) for point in points}
+    return kept, used
+
+
+def choose(tasks: list[tables.Task], edges: dict[int, dict[tuple, float]],
+           delays: dict[int, dict[tuple, float]], kept: dict[int, list[str]],
+           used: dict[int, dict]) -> list[Deck]:
+    """For each class and cell, the groups hardest for that class's step, and their points.
+
+    A point belongs to every class that one of its kept states ran at.  Two
+    criteria pick a group and order its points: the faster output edge,
+    which sets the step error of every entry, and the smaller delay in
+    magnitude, whose bound is the 0.5 ps floor near zero.  A deck takes the
+    group's points of the class in that order, up to MAX_COPIES; where both
+    criteria pick the same points, one deck serves.
+    """
+    best: dict[tuple[float, str, str], Deck] = {}
+    for criterion, values in (("edge", edges), ("delay", delays)):
+        for task in tasks:
+            by_step: dict[float, list[tuple[float, tuple]]] = {}
+            for point in edges[id(task)]:
+                for step in sorted({used[id(task)][when][point] for when in kept[id(task)]}):
+                    by_step.setdefault(step, []).append((values[id(task)][point], point))
+            for step, entries in by_step.items():
+                entries.sort()
+                key = (step, task.cell.name, criterion)
+                if key not in best or entries[0][0] < best[key].least:
+                    best[key] = Deck(step, task, criterion, kept[id(task)], used[id(task)],
+                                     [point for _, point in entries[:MAX_COPIES]], entries[0][0])
+    chosen: list[Deck] = []
+    for key in sorted(best):
+        deck = best[key]
+        if not any(other.task is deck.task and other.step == deck.step and other.points == deck.points
+                   for other in chosen):
+            chosen.append(deck)
+    return chosen
+
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
-def label(step: float, alone: bool = False) -> str:
-    return f"steps-{'alone-' if alone else ''}{step:g}p"
+def label(variant: str, setting: str) -> str:
+    return f"steps-{'alone-' if variant == 'alone' else ''}{setting}"
 
 
-def deck_jobs(deck: Deck, step: float, points: list[tuple] | None = None, alone: bool = False) -> list:
-    """One deck of POINTS (by default all of DECK's) at STEP, for every side state of the group."""
+def deck_jobs(deck: Deck, setting: str, points: list[tuple] | None = None, variant: str = "together") -> list:
+    """POINTS (by default all of DECK's) for every kept state, at one SETTING of the steps.
+
+    SETTING is run (the steps the run used), doubled (twice those) or
+    reference (0.5 ps).  Points that ran at different steps go to decks of
+    their own, as in the run.
+    """
     task = deck.task
     points = points or deck.points
+    arcs = {arc.state.when: arc for arc in task.arcs(every=True)}
 
     # At a 0.5 ps step ngspice 45 stopped with "timestep too small" on the input edge at 4.54325 ns
     # of an inv_1 deck.  minbreak cleared it, with entries within 0.014 ps of the same deck whose
     # edge was moved by 50 fs, so the reference alone carries it.
-    options = REFERENCE_OPTIONS if step == REFERENCE_PS else OPTIONS
+    options = REFERENCE_OPTIONS if setting == "reference" else OPTIONS
+    scale = DOUBLED if setting == "doubled" else 1.0
     jobs = []
-    for arc in task.arcs(every=True):
-        made = table_jobs(task.cell, arc, task.conditions, points, task.block, task.netlist,
-                          settle_ns=task.settle_ns, step_ps=lambda point: step,
-                          kind=label(step, alone), options=options)
-        if len(made) != 1:
-            raise ErsaError(f"{task.name}: {len(points)} points do not fit one deck")
-        jobs += made
+    for when in deck.states:
+        if when not in arcs:
+            raise ErsaError(f"{task.name}: the run kept a side state {when!r} that the group does not have")
+        steps_of = deck.used[when]
+        step = (lambda point: REFERENCE_PS) if setting == "reference" else \
+               (lambda point, steps_of=steps_of: steps_of[point] * scale)
+        jobs += table_jobs(task.cell, arcs[when], task.conditions, points, task.block, task.netlist,
+                           settle_ns=task.settle_ns, step_ps=step, kind=label(variant, setting), options=options)
     return jobs
 
 
@@ -213,10 +246,10 @@ def group_values(results: list[dict]) -> dict:
     return merged
 
 
-def runs_of(deck: Deck) -> list[tuple[str, float, list[tuple]]]:
-    """Every run of DECK: its points together at three steps, and each point alone at two."""
-    together = [("deck", step, deck.points) for step in (deck.step, deck.step * DOUBLED, REFERENCE_PS)]
-    alone = [("alone", step, [point]) for point in deck.points for step in (deck.step, REFERENCE_PS)]
+def runs_of(deck: Deck) -> list[tuple[str, str, list[tuple]]]:
+    """Every run of DECK: its points together at three settings, and each point alone at two."""
+    together = [("together", setting, deck.points) for setting in ("run", "doubled", "reference")]
+    alone = [("alone", setting, [point]) for point in deck.points for setting in ("run", "reference")]
     return together + alone
 
 
@@ -231,30 +264,30 @@ def measure(decks: list[Deck], build: str) -> dict:
     """
     runs, jobs = [], []
     for deck in decks:
-        for variant, step, points in runs_of(deck):
-            for job in deck_jobs(deck, step, points, variant == "alone"):
-                runs.append((deck, variant, step))
+        for variant, setting, points in runs_of(deck):
+            for job in deck_jobs(deck, setting, points, variant):
+                runs.append((deck, variant, setting))
                 jobs.append(job)
     results = run_decks(jobs, build, label="steps ", keep_going=True)
 
     failures = []
     measured: dict[tuple, list[dict]] = {}
-    for (deck, variant, step), job, values in zip(runs, jobs, results):
+    for (deck, variant, setting), job, values in zip(runs, jobs, results):
         if isinstance(values, Exception):
             failures.append(str(values))
             continue
-        measured.setdefault((id(deck), variant, step), []).append(
+        measured.setdefault((id(deck), variant, setting), []).append(
             tables.point_results(job, values, deck.task.conditions))
     if failures:
         raise ErsaError(f"{len(failures)} study deck(s) failed: {failures[0]}")
 
     for deck in decks:
-        for variant, steps in (("deck", (deck.step, deck.step * DOUBLED)), ("alone", (deck.step,))):
-            reference = group_values(measured[(id(deck), variant, REFERENCE_PS)])
-            for step in steps:
-                deck.results[(variant, step)] = Worst()
-                compare(group_values(measured[(id(deck), variant, step)]), reference,
-                        deck.results[(variant, step)])
+        for variant, settings in (("together", ("run", "doubled")), ("alone", ("run",))):
+            reference = group_values(measured[(id(deck), variant, "reference")])
+            for setting in settings:
+                deck.results[(variant, setting)] = Worst()
+                compare(group_values(measured[(id(deck), variant, setting)]), reference,
+                        deck.results[(variant, setting)])
     return {kind: sum(values) for kind, values in simulation.TALLY.by_kind.items() if kind.startswith("steps-")}
 
 
@@ -288,50 +321,51 @@ def report_text(decks: list[Deck], cpu: dict, header: list[str]) -> tuple[str, b
         "",
         "2. Decks against the reference",
         "",
-        "For each class and cell one deck holds the points of the group whose faster output edges",
-        "in that class are fastest (edge), and one those of the group whose delays are nearest",
-        f"zero (delay), at most {MAX_COPIES} a deck. Every side state of the group is run, and each entry",
-        "is the slowest state's, as the Liberty holds it. The points ran together at the class's",
-        f"step, at twice it and at a {REFERENCE_PS:g} ps reference, and each point ran alone at the class's",
-        "step and at the reference. A share is the worst error over the four tables as a share of",
-        f"half the refinement bound there, the larger of {STEP_PCT:g} % and {STEP_NS * 1000:g} ps. A share of 1 or more",
-        "at the class's step, together or alone, is a miss. The doubled step gates nothing.",
+        "A point belongs to each class that one of its kept side states ran at in the run. For each",
+        "class and cell one deck holds the points of the group whose faster output edges in that",
+        "class are fastest (edge), and one those of the group whose delays are nearest zero (delay),",
+        f"at most {MAX_COPIES} a deck. Every kept side state runs at the step the run used for it, and each",
+        "entry is the slowest state's, as the Liberty holds it. The points ran together at the run's",
+        f"steps, at twice them and at a {REFERENCE_PS:g} ps reference, and each point ran alone at the run's steps",
+        "and at the reference. A share is the worst error over the four tables as a share of half the",
+        f"refinement bound there, the larger of {STEP_PCT:g} % and {STEP_NS * 1000:g} ps. A share of 1 or more at the run's",
+        "steps, together or alone, is a miss. The doubled steps gate nothing.",
         ""]
     width = max((len(deck.task.name) for deck in decks), default=10)
     lines.append(f"  {'step':>5}  {'group':<{width}}  chosen by  points  states  least ps  together  "
                  f"alone  doubled")
     passed = True
     for deck in decks:
-        together, alone = deck.results[("deck", deck.step)], deck.results[("alone", deck.step)]
-        doubled = deck.results[("deck", deck.step * DOUBLED)]
+        together, alone = deck.results[("together", "run")], deck.results[("alone", "run")]
+        doubled = deck.results[("together", "doubled")]
         missed = together.share >= 1.0 or alone.share >= 1.0
         passed &= not missed
         lines.append(f"  {deck.step:5g}  {deck.task.name:<{width}}  {deck.criterion:<9}  {len(deck.points):6d}  "
-                     f"{len(deck.task.group.states):6d}  {deck.least * 1000:8.1f}  {together.share:8.2f}  "
+                     f"{len(deck.states):6d}  {deck.least * 1000:8.1f}  {together.share:8.2f}  "
                      f"{alone.share:5.2f}  {doubled.share:7.2f}" + ("  MISS" if missed else ""))
 
     lines += ["", "3. Worst entry of each class", "",
-              "The entry with the largest share at each class's step, together or alone.", ""]
+              "The entry with the largest share among the decks of each class, together or alone.", ""]
     missing = [step for step in classes() if step not in {deck.step for deck in decks}]
     for step in classes():
         if step in missing:
-            lines.append(f"  {step:5g} ps: no point of the sample fell in this class, so it is not checked")
+            lines.append(f"  {step:5g} ps: no point of the sample ran at this class, so it is not checked")
             continue
-        entries = [(deck.results[(variant, step)], deck, variant)
-                   for deck in decks if deck.step == step for variant in ("deck", "alone")]
+        entries = [(deck.results[(variant, "run")], deck, variant)
+                   for deck in decks if deck.step == step for variant in ("together", "alone")]
         entry, deck, variant = max(entries, key=lambda found: found[0].share)
         lines.append(f"  {step:5g} ps: {deck.task.name}, {entry.kind} at {entry.point[0]:g} ns and "
-                     f"{entry.point[1]:g} pF, {'alone' if variant == 'alone' else 'together'}, "
-                     f"{entry.error * 1000:.3f} ps against {entry.value * 1000:.2f} ps, share {entry.share:.2f}")
+                     f"{entry.point[1]:g} pF, {variant}, {entry.error * 1000:.3f} ps against "
+                     f"{entry.value * 1000:.2f} ps, share {entry.share:.2f}")
     passed &= not missing
 
-    lines += ["", "4. Simulation time", "", "ngspice CPU seconds of the study decks by step.", ""]
-    for kind in sorted(cpu, key=lambda name: (name.startswith("steps-alone-"), float(name.rsplit("-", 1)[1][:-1]))):
-        lines.append(f"  {kind:<20} {cpu[kind]:8.1f} s")
+    lines += ["", "4. Simulation time", "", "ngspice CPU seconds of the study decks.", ""]
+    for kind in sorted(cpu):
+        lines.append(f"  {kind:<24} {cpu[kind]:8.1f} s")
     lines += ["", "5. Verdict", "",
-              "  every entry at the class's step lies within half the refinement bound, and every class"
+              "  every entry at the run's steps lies within half the refinement bound, and every class"
               "\n  was probed" if passed
-              else "  some entries at the class's step miss half the refinement bound, or a class was not"
+              else "  some entries at the run's steps miss half the refinement bound, or a class was not"
                    "\n  probed (above)"]
     return "\n".join(lines) + "\n", passed
 
@@ -341,36 +375,42 @@ def report_text(decks: list[Deck], cpu: dict, header: list[str]) -> tuple[str, b
 # ---------------------------------------------------------------------------
 
 def steps_command(sample: str, liberty: str, corner: str, build: str, report: str | None,
-                  command: str) -> int:
+                  command: str, summary: str | None = None) -> int:
+    summary = summary or str(Path(liberty).with_suffix(".json"))
     entries = flow.read_sample(Path(sample))
     library = views.read_liberty_tables(liberty)
+    groups = read_summary(summary)
     prepared = flow.prepare(entries, corner, build)
 
-    # Groups on their written grids
-    tasks, edges, delays = [], {}, {}
+    # Groups on their written grids, with the steps the run used
+    tasks, edges, delays, kept, used = [], {}, {}, {}, {}
     for name, cell in prepared.cells.items():
         for group in prepared.groups[name]:
             task = tables.Task(cell, group, prepared.conditions[name], prepared.blocks[name],
                                prepared.netlists[name], [], [])
             found = written_tables(library, task)
+            if task.name not in groups:
+                raise ErsaError(f"{summary}: no group {task.name}")
             task.slews = list(found["rise_transition"]["index_1"])
             task.loads = list(found["rise_transition"]["index_2"])
             edges[id(task)] = faster_edges(found)
             delays[id(task)] = small_delays(found)
+            kept[id(task)], used[id(task)] = run_steps(groups[task.name], task, list(edges[id(task)]))
             tasks.append(task)
 
-    # Corner floors, then the decks
+    # Settling times, then the decks
     tables.settle(tasks, build)
     unsettled = [task for task in tasks if task.failed]
     if unsettled:
         raise ErsaError(f"{unsettled[0].name}: {unsettled[0].failed}")
-    decks = choose(tasks, edges, delays)
-    print(f"steps: {len(decks)} deck(s) of {len({deck.step for deck in decks})} class(es), "
-          f"each at three steps", file=sys.stderr, flush=True)
+    decks = choose(tasks, edges, delays, kept, used)
+    print(f"steps: {len(decks)} deck(s) of {len({deck.step for deck in decks})} class(es), each together at "
+          f"three settings and each point alone at two", file=sys.stderr, flush=True)
     cpu = measure(decks, build)
 
     header = [f"Command   {command}", f"Commit    {flow.commit()}", f"Simulator {simulation.ngspice_version()}",
-              f"Corner    {corner}", f"Liberty   {liberty}, whose grids gave the points"]
+              f"Corner    {corner}", f"Liberty   {liberty}, whose grids gave the points",
+              f"Summary   {summary}, whose steps were run"]
     text, passed = report_text(decks, cpu, header)
     if report:
         from .outputs import write_file

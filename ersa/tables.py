@@ -166,6 +166,7 @@ class Task:
     active:     list[str] | None = None                # side states kept after the grid, by when
     transition: dict = field(default_factory=dict)     # corner point -> larger output transition
     fastest:    dict = field(default_factory=dict)     # corner point -> faster output edge, any state
+    steps:      dict = field(default_factory=dict)     # state when -> point -> step bound ps used
     known:      tuple | None = None                    # axes of the last grid measured whole
 
     @property
@@ -314,6 +315,7 @@ def measure(tasks: list[tuple[Task, list[Point]]], build: str, label: str,
             continue
         try:
             task.measured[when].update(point_results(job, values, task.conditions))
+            task.steps.setdefault(when, {}).update({point: job.meta["step"] for point in job.meta["points"]})
         except DeckError as error:
             task.failed = str(error)
             task.unsettled = isinstance(error, UnsettledError)
@@ -339,6 +341,7 @@ def settle(tasks: list[Task], build: str) -> None:
             task.failed = ""
             task.unsettled = False
             task.measured = {}
+            task.steps = {}
             task.known = None
         groups: dict[float, list[Task]] = {}
         for task in pending:
@@ -360,6 +363,7 @@ def settle(tasks: list[Task], build: str) -> None:
                                         for kind in ("rise_transition", "fall_transition"))
                             for corner in task.corners()}
             task.measured = {}
+            task.steps = {}
         pending = unsettled
         if not pending:
             return

@@ -331,3 +331,16 @@ def test_file_system_error_ends_in_one_error_line_with_exit_2(tmp_path, monkeypa
     error = capsys.readouterr().err.splitlines()
     assert len(error) == 1 and error[0].startswith("ersa: error: ")
     assert str(named) in error[0]
+
+
+# ---------------------------------------------------------------------------
+# Steps in the summary
+# ---------------------------------------------------------------------------
+
+def test_summary_lists_the_step_of_every_state_and_point(tmp_path, tt_conditions):
+    result = outcome(tt_conditions, ["own_a"])
+    result.tasks[0].steps = {"": {(0.1, 0.01): 2.0, (0.7, 0.05): 40.0}, "B": {(0.1, 0.01): 5.0}}
+    out = tmp_path / "out"
+    flow.write_outputs(result, CORNER, out, LIBRARY, "ersa run")
+    group, = json.loads((out / f"{LIBRARY}.json").read_text())["groups"]
+    assert group["steps_ps"] == {"": [[0.1, 0.01, 2.0], [0.7, 0.05, 40.0]], "B": [[0.1, 0.01, 5.0]]}

@@ -103,25 +103,24 @@ def test_faster_edges_on_different_grids_fail():
         steps.faster_edges(found)
 
 
-def test_coarsest_step_takes_the_larger_floor(tt_conditions):
-    # the corner floor of the first grid lies above the point's own edge here
-    task = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05],
-                      {(0.1, 0.01): 0.03, (0.1, 0.05): 0.2, (0.7, 0.01): 0.05, (0.7, 0.05): 0.3})
-    assert task.fastest_transition((0.4, 0.03)) == pytest.approx(0.115, rel=1e-12)
-    assert steps.coarsest_step(task, (0.4, 0.03), 0.06) == 10.0
-    assert steps.coarsest_step(task, (0.4, 0.03), 0.2) == 20.0
+def run_of(task, steps_by_point: dict, states=("",)):
+    """The kept states of TASK and the steps a run used, the same for every state."""
+    return list(states), {when: dict(steps_by_point) for when in states}
 
 
 @pytest.mark.parametrize("order", ["slow_first", "fast_first"])
 def test_choose_takes_the_group_with_the_fastest_edge_in_both_orders(tt_conditions, order):
-    corners = {(0.1, 0.01): 0.01, (0.1, 0.05): 0.01, (0.7, 0.01): 0.01, (0.7, 0.05): 0.01}
-    slow = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], corners)
-    fast = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], corners)
+    slow = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], {})
+    fast = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], {})
     fast.group = TimingGroup("B", "Y", "combinational", "negative_unate", fast.group.states)
-    edges = {id(slow): {(0.1, 0.01): 0.03, (0.1, 0.05): 0.06, (0.7, 0.01): 0.035, (0.7, 0.05): 0.5},
-             id(fast): {(0.1, 0.01): 0.02, (0.1, 0.05): 0.065, (0.7, 0.01): 0.039, (0.7, 0.05): 0.6}}
+    points = [(0.1, 0.01), (0.1, 0.05), (0.7, 0.01), (0.7, 0.05)]
+    edges = {id(slow): dict(zip(points, (0.03, 0.06, 0.035, 0.5))),
+             id(fast): dict(zip(points, (0.02, 0.065, 0.039, 0.6)))}
+    kept, used = {}, {}
+    for task in (slow, fast):
+        kept[id(task)], used[id(task)] = run_of(task, dict(zip(points, (2.0, 5.0, 2.0, 40.0))))
     tasks = [slow, fast] if order == "slow_first" else [fast, slow]
-    chosen = {deck.step: deck for deck in steps.choose(tasks, edges, edges)}
+    chosen = {deck.step: deck for deck in steps.choose(tasks, edges, edges, kept, used)}
     assert sorted(chosen) == [2.0, 5.0, 40.0]
     assert chosen[2.0].task is fast and chosen[2.0].points == [(0.1, 0.01), (0.7, 0.01)]
     assert chosen[2.0].least == 0.02
@@ -129,19 +128,31 @@ def test_choose_takes_the_group_with_the_fastest_edge_in_both_orders(tt_conditio
     assert chosen[40.0].task is slow and chosen[40.0].points == [(0.7, 0.05)]
 
 
+def test_choose_puts_a_point_in_every_class_its_states_ran_at(tt_conditions):
+    task = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], {})
+    points = [(0.1, 0.01), (0.7, 0.05)]
+    edges = {id(task): dict(zip(points, (0.03, 0.3)))}
+    kept = {id(task): ["A", "!A"]}
+    used = {id(task): {"A": dict(zip(points, (2.0, 20.0))), "!A": dict(zip(points, (2.0, 10.0)))}}
+    chosen = {deck.step: deck.points for deck in steps.choose([task], edges, edges, kept, used)}
+    assert chosen == {2.0: [(0.1, 0.01)], 10.0: [(0.7, 0.05)], 20.0: [(0.7, 0.05)]}
+
+
 @pytest.mark.parametrize("order", ["edge_group_first", "delay_group_first"])
 def test_choose_adds_the_group_with_delays_nearest_zero_in_both_orders(tt_conditions, order):
-    corners = {(0.1, 0.01): 0.2, (0.1, 0.05): 0.2, (0.7, 0.01): 0.2, (0.7, 0.05): 0.2}
-    by_edge = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], corners)
-    by_delay = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], corners)
+    by_edge = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], {})
+    by_delay = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], {})
     by_delay.group = TimingGroup("B", "Y", "combinational", "negative_unate", by_delay.group.states)
     points = [(0.1, 0.01), (0.1, 0.05), (0.7, 0.01), (0.7, 0.05)]
     edges = {id(by_edge): dict(zip(points, (0.16, 0.2, 0.25, 0.29))),
              id(by_delay): dict(zip(points, (0.17, 0.2, 0.25, 0.29)))}
     delays = {id(by_edge): dict(zip(points, (0.05, 0.06, 0.07, 0.08))),
               id(by_delay): dict(zip(points, (0.09, 0.06, 0.001, 0.08)))}
+    kept, used = {}, {}
+    for task in (by_edge, by_delay):
+        kept[id(task)], used[id(task)] = run_of(task, {point: 20.0 for point in points})
     tasks = [by_edge, by_delay] if order == "edge_group_first" else [by_delay, by_edge]
-    chosen = steps.choose(tasks, edges, delays)
+    chosen = steps.choose(tasks, edges, delays, kept, used)
     assert [(deck.step, deck.criterion) for deck in chosen] == [(20.0, "delay"), (20.0, "edge")]
     delay, edge = chosen
     assert edge.task is by_edge and edge.points == points
@@ -150,11 +161,13 @@ def test_choose_adds_the_group_with_delays_nearest_zero_in_both_orders(tt_condit
 
 
 def test_choose_keeps_one_deck_where_both_criteria_agree(tt_conditions):
-    corners = {(0.1, 0.01): 0.01, (0.1, 0.05): 0.01, (0.7, 0.01): 0.01, (0.7, 0.05): 0.01}
-    task = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], corners)
-    edges = {id(task): {(0.1, 0.01): 0.01, (0.1, 0.05): 0.02, (0.7, 0.01): 0.03, (0.7, 0.05): 0.035}}
-    delays = {id(task): {(0.1, 0.01): 0.01, (0.1, 0.05): 0.02, (0.7, 0.01): 0.03, (0.7, 0.05): 0.04}}
-    deck, = steps.choose([task], edges, delays)
+    task = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], {})
+    points = [(0.1, 0.01), (0.1, 0.05), (0.7, 0.01), (0.7, 0.05)]
+    edges = {id(task): dict(zip(points, (0.01, 0.02, 0.03, 0.035)))}
+    delays = {id(task): dict(zip(points, (0.01, 0.02, 0.03, 0.04)))}
+    kept, used = {}, {}
+    kept[id(task)], used[id(task)] = run_of(task, {point: 2.0 for point in points})
+    deck, = steps.choose([task], edges, delays, kept, used)
     assert deck.criterion == "delay" and len(deck.points) == 4
 
 
@@ -170,14 +183,56 @@ def test_small_delays_take_the_magnitude():
 def test_choose_fills_one_deck_at_most(tt_conditions):
     slews = [0.1 + 0.01 * step for step in range(8)]
     loads = [0.01 + 0.001 * step for step in range(6)]
-    corners = {(slew, load): 0.01 for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])}
-    task = group_task(tt_conditions, slews, loads, corners)
+    task = group_task(tt_conditions, slews, loads, {})
     edges = {id(task): {(slew, load): 0.01 + slew * load for slew in slews for load in loads}}
-    deck, = steps.choose([task], edges, edges)
+    kept, used = {}, {}
+    kept[id(task)], used[id(task)] = run_of(task, {point: 2.0 for point in edges[id(task)]})
+    deck, = steps.choose([task], edges, edges, kept, used)
     assert len(deck.points) == steps.MAX_COPIES
     assert deck.points[0] == (slews[0], loads[0])
     assert max(edges[id(task)][point] for point in deck.points) <= min(
         value for point, value in edges[id(task)].items() if point not in deck.points)
+
+
+# ---------------------------------------------------------------------------
+# Steps of the run
+# ---------------------------------------------------------------------------
+
+def summary_entry(steps_ps: dict, kept=("",)) -> dict:
+    return {"group": "inv A->Y negative_unate", "side_states": list(kept), "steps_ps": steps_ps}
+
+
+def test_run_steps_read_from_the_summary(tt_conditions):
+    task = group_task(tt_conditions, [0.1, 0.7], [0.01], {})
+    entry = summary_entry({"": [[0.1, 0.01, 2.0], [0.7, 0.01, 20.0], [0.4, 0.01, 10.0]], "!B": [[0.1, 0.01, 5.0]]})
+    kept, used = steps.run_steps(entry, task, [(0.1, 0.01), (0.7, 0.01)])
+    assert kept == [""]
+    assert used == {"": {(0.1, 0.01): 2.0, (0.7, 0.01): 20.0}}
+
+
+@pytest.mark.parametrize("entry, message", [
+    (summary_entry({"": [[0.1, 0.01, 2.0]]}),                 "no step for state 1 at \\(0.7, 0.01\\)"),
+    (summary_entry({"B": [[0.1, 0.01, 2.0]]}),                "no step for state 1 at"),
+    ({"group": "inv", "steps_ps": {}},                         "no side states or steps"),
+    (summary_entry({"": [[0.1, 0.01]]}),                      "no side states or steps"),
+])
+def test_run_steps_of_a_garbled_summary_fail(tt_conditions, entry, message):
+    task = group_task(tt_conditions, [0.1, 0.7], [0.01], {})
+    with pytest.raises(ErsaError, match=message):
+        steps.run_steps(entry, task, [(0.1, 0.01), (0.7, 0.01)])
+
+
+def test_read_summary_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(ErsaError, match="cannot read the run's summary"):
+        steps.read_summary(str(tmp_path / "absent.json"))
+    garbled = tmp_path / "garbled.json"
+    for text in ("{", '{"groups": 3}', '{"commit": "x"}'):
+        garbled.write_text(text)
+        with pytest.raises(ErsaError, match="not a run summary"):
+            steps.read_summary(str(garbled))
+    good = tmp_path / "good.json"
+    good.write_text('{"groups": [{"group": "inv A->Y negative_unate", "side_states": [""]}]}')
+    assert list(steps.read_summary(str(good))) == ["inv A->Y negative_unate"]
 
 
 def test_written_tables_of_a_missing_cell_or_group_fail(tt_conditions):
@@ -295,31 +350,49 @@ def test_group_values_of_points_run_alone_keep_every_point():
 
 def test_runs_of_a_deck(tt_conditions):
     task = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], {})
-    deck = steps.Deck(10.0, task, "edge", [(0.1, 0.01), (0.7, 0.05)])
+    deck = steps.Deck(10.0, task, "edge", [""], {}, [(0.1, 0.01), (0.7, 0.05)])
     assert steps.runs_of(deck) == [
-        ("deck", 10.0, deck.points), ("deck", 20.0, deck.points), ("deck", 0.5, deck.points),
-        ("alone", 10.0, [(0.1, 0.01)]), ("alone", 0.5, [(0.1, 0.01)]),
-        ("alone", 10.0, [(0.7, 0.05)]), ("alone", 0.5, [(0.7, 0.05)])]
+        ("together", "run", deck.points), ("together", "doubled", deck.points),
+        ("together", "reference", deck.points),
+        ("alone", "run", [(0.1, 0.01)]), ("alone", "reference", [(0.1, 0.01)]),
+        ("alone", "run", [(0.7, 0.05)]), ("alone", "reference", [(0.7, 0.05)])]
 
 
-def test_deck_jobs_run_every_side_state(tt_conditions, tmp_path):
+def tran_bound(job) -> str:
+    line, = [line for line in job.deck.splitlines() if line.startswith(".tran ")]
+    return line.split()[-1]
+
+
+def test_deck_jobs_run_every_kept_state_at_its_own_steps(tt_conditions, tmp_path):
     cell = Cell("nand", "nand.spice", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B"], ["Y"],
                 "VPWR", "VGND", "VPB", "VNB")
     states = [SideState({"B": 1}, "negative_unate", "B"), SideState({"B": 0}, "negative_unate", "!B")]
     task = Task(cell, TimingGroup("A", "Y", "combinational", "negative_unate", states), tt_conditions,
                 tmp_path / "block.spice", tmp_path / "nand.spice", [0.1, 0.7], [0.01, 0.05])
     task.transition = {(slew, load): 0.1 for slew in (0.1, 0.7) for load in (0.01, 0.05)}
-    deck = steps.Deck(10.0, task, "edge", [(0.1, 0.01), (0.7, 0.05)])
+    points = [(0.1, 0.01), (0.7, 0.05)]
+    used = {"B": {(0.1, 0.01): 2.0, (0.7, 0.05): 20.0}, "!B": {(0.1, 0.01): 5.0, (0.7, 0.05): 5.0}}
+    deck = steps.Deck(20.0, task, "edge", ["B", "!B"], used, points)
 
-    together = steps.deck_jobs(deck, 10.0)
-    assert [job.name.split("/")[2] for job in together] == ["B", "!B"]
-    assert all(".tran 1p" in job.deck and job.deck.rstrip().endswith(".end") for job in together)
-    assert all(job.meta["points"] == deck.points and job.meta["kind"] == "steps-10p" for job in together)
+    run = steps.deck_jobs(deck, "run")
+    assert [(job.name.split("/")[2], tran_bound(job), job.meta["points"]) for job in run] == [
+        ("B", "20p", [(0.7, 0.05)]), ("B", "2p", [(0.1, 0.01)]), ("!B", "5p", points)]
+    assert all(job.meta["kind"] == "steps-run" and "minbreak" not in job.deck for job in run)
 
-    reference = steps.deck_jobs(deck, 0.5, [(0.7, 0.05)], alone=True)
-    assert [job.meta["points"] for job in reference] == [[(0.7, 0.05)], [(0.7, 0.05)]]
-    assert all(job.meta["kind"] == "steps-alone-0.5p" and "minbreak=1e-14" in job.deck for job in reference)
-    assert not any("minbreak" in job.deck for job in together)
+    doubled = steps.deck_jobs(deck, "doubled")
+    assert sorted(tran_bound(job) for job in doubled) == ["10p", "40p", "4p"]
+
+    reference = steps.deck_jobs(deck, "reference", [(0.7, 0.05)], "alone")
+    assert [(job.name.split("/")[2], tran_bound(job), job.meta["points"]) for job in reference] == [
+        ("B", "0.5p", [(0.7, 0.05)]), ("!B", "0.5p", [(0.7, 0.05)])]
+    assert all(job.meta["kind"] == "steps-alone-reference" and "minbreak=1e-14" in job.deck for job in reference)
+
+
+def test_deck_jobs_of_a_state_the_group_lacks_fail(tt_conditions):
+    task = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], {})
+    deck = steps.Deck(2.0, task, "edge", ["B"], {"B": {(0.1, 0.01): 2.0}}, [(0.1, 0.01)])
+    with pytest.raises(ErsaError, match="kept a side state 'B' that the group does not have"):
+        steps.deck_jobs(deck, "run")
 
 
 # ---------------------------------------------------------------------------
@@ -331,18 +404,18 @@ def study_decks(tt_conditions, shares: dict) -> list:
     task = group_task(tt_conditions, [0.1, 0.7], [0.01, 0.05], {})
     decks = []
     for step in steps.classes():
-        deck = steps.Deck(step, task, "edge", [(0.1, 0.01)], 0.05)
-        for variant, doubled in (("deck", step), ("deck", step * steps.DOUBLED), ("alone", step)):
-            share = shares.get((step, variant), 0.2) if doubled == step else 3.0
-            deck.results[(variant, doubled)] = steps.Worst(share, 0.001, 0.1, "cell_rise", (0.1, 0.01))
+        deck = steps.Deck(step, task, "edge", [""], {}, [(0.1, 0.01)], 0.05)
+        for variant, setting in (("together", "run"), ("together", "doubled"), ("alone", "run")):
+            share = 3.0 if setting == "doubled" else shares.get((step, variant), 0.2)
+            deck.results[(variant, setting)] = steps.Worst(share, 0.001, 0.1, "cell_rise", (0.1, 0.01))
         decks.append(deck)
     return decks
 
 
 @pytest.mark.parametrize("shares, passes", [
     ({},                          True),
-    ({(5.0, "deck"): 0.999},      True),
-    ({(5.0, "deck"): 1.0},        False),
+    ({(5.0, "together"): 0.999},  True),
+    ({(5.0, "together"): 1.0},    False),
     ({(40.0, "alone"): 1.001},    False),
     ({(2.0, "alone"): 0.999},     True),
 ])
@@ -356,4 +429,4 @@ def test_verdict_fails_when_a_class_has_no_deck(tt_conditions):
     decks = [deck for deck in study_decks(tt_conditions, {}) if deck.step != 20.0]
     text, passed = steps.report_text(decks, {}, ["Command   test"])
     assert not passed
-    assert "20 ps: no point of the sample fell in this class, so it is not checked" in text
+    assert "20 ps: no point of the sample ran at this class, so it is not checked" in text

@@ -683,6 +683,8 @@ def test_decks_take_each_point_step_bound_and_settling(monkeypatch, tmp_path, tt
     assert not task.failed
     assert sorted(point for job in seen for point in job.meta["points"]) == sorted(task.grid())
     assert sorted({tran_step(job) for job in seen}) == ["10p", "2p", "5p"]
+    assert {point: f"{step:g}p" for point, step in task.steps[""].items()} == \
+        {point: f"{task.step_ps(point):g}p" for point in task.grid()}
     for job in seen:
         points = job.meta["points"]
         assert {f"{task.step_ps(point):g}p" for point in points} == {tran_step(job)}
@@ -1024,6 +1026,7 @@ def test_kit_inverter_settles_and_a_stuck_copy_fails_alone(tmp_path, kit_inverte
     light, heavy = good.transition[(0.01, 0.0005)], good.transition[(0.01, 0.181284)]
     assert 0.005 < light < 0.015 < 1.0 < heavy < 3.0
     assert good.transition[(1.5, 0.0005)] > light
+    assert good.steps == {}
     assert sorted(good.fastest) == sorted(good.corners())
     assert all(good.fastest[corner] < good.transition[corner] for corner in good.corners())
     assert good.step_ps((0.01, 0.0005)) == 2.0

@@ -71,45 +71,32 @@ budget; `make library` builds and signs off the whole of it by hand.
 4. Measured figures
 -------------------
 
-The figures below come from `python3 -m ersa run` on the CI sample of seven
-cells at commit 6c03b37, with an empty cache, on six cores of the 8-core
-development machine, followed by `signoff run signoff/ersa.toml`. The
-report of that run is `reports/ci_tt_025C_1v80.txt`.
+The table below gives `python3 -m ersa run` on the CI sample of eight cells
+with an empty cache, each run on a clean clone pinned to two cores of the
+8-core development machine with `taskset -c 0,1`. Nothing else ran on the
+machine, apart from an ngspice experiment of about a minute on six other
+cores during the aa65ebc run.
+Commit aa65ebc had the earlier step classes (1, 2 and 5 ps by an estimated
+output transition), and commit 2948dab the classes chosen by the step study
+(2 to 40 ps by a floor under the faster output edge). Busy cores are the
+CPU time of the whole process tree over the wall time.
 
-| Figure                                              | Value                 |
-|-----------------------------------------------------|-----------------------|
-| ngspice decks                                       | 455                   |
-| ngspice CPU time, whole sample                      | 2254 s                |
-| ngspice CPU time by cell: inv_1, nand3_1, a22oi_1, mux2_1 | 29 s, 185 s, 798 s, 557 s |
-| ngspice CPU time by cell: own NAND3, XOR2, buffer   | 242 s, 358 s, 86 s    |
-| wall time of the characterisation                   | 438 s                 |
-| signoff verdict, faults F1 and F2 included          | SIGNOFF PASS          |
-| wall time of `signoff run`, faults included         | 167 s                 |
-| decks of the F1 fault build served by the cache     | 294 of 370            |
-| kit median error at tt (signoff reference)          | 9.66 %                |
-| worst arcs item of signoff, share of its bound      | 0.57                  |
+| Figure                                  | aa65ebc      | 2948dab      |
+|-----------------------------------------|--------------|--------------|
+| ngspice decks                           | 500          | 912          |
+| ngspice CPU time                        | 1648 s       | 1270 s       |
+| wall time                               | 870 s        | 684 s        |
+| busy cores                              | 1.93         | 1.93         |
 
-The kit's nand2_1 joined the sample after that run. The next run, with the
-other cells served by the cache, spent 71 s of ngspice CPU on nand2_1; its
-sign-off, faults included, ended SIGNOFF PASS with a kit median error of
-9.07 %, and Yosys mapped the test design onto the library as 57 cells.
+The target of 10 minutes (design review, row R13) is not met on this
+machine. The wall time fell by 21 % and the ngspice CPU by 23 %, less than
+the 40 % that doubling the earlier classes promised, because the earlier
+5 ps class missed half the refinement bound at output edges of 40 ps to
+78 ps and the new classes do not. The tables of the two commits differ by
+at most 0.94 of half the refinement bound at their 8260 common grid points
+(`ersa compare`), and by at most 6.16 ps, on a cell_fall of 825 ps of mux2_1.
 
-The whole first release (`make library`, eleven cells, the decks served by
-the cache of the runs above) signed off with SIGNOFF PASS, 300 arcs items
-and a kit median error of 9.06 %, and mapped the test design as 57 cells.
-Its run report and the tail of its sign-off are in `reports/`.
+The step study (`make steps`, report reports/steps_tt_025C_1v80.txt) ran
+79 decks of the five classes on the grids of commit 2948dab. STUDY_SUMMARY
 
-A whole `.ci/run` of commit 2fd8fc8 on a clean clone, pinned to two cores
-of the development machine while two other CI runs used four more, took
-1517 s. The steps are listed below.
-
-| Step                                                | Wall time             |
-|-----------------------------------------------------|-----------------------|
-| install                                             | 34 s                  |
-| tests                                               | 33 s                  |
-| discovery and arc completeness                      | 3 s                   |
-| characterisation of the CI sample                   | 1107 s                |
-| Yosys mapping                                       | 2 s                   |
-| `signoff run`, faults included (324 s)              | 337 s                 |
-| pending list                                        | 1 s                   |
-
+CI_FIGURES
