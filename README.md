@@ -96,7 +96,19 @@ the 40 % that doubling the earlier classes promised, because the earlier
 at most 0.94 of half the refinement bound at their 8260 common grid points
 (`ersa compare`), and by at most 6.16 ps, on a cell_fall of 825 ps of mux2_1.
 
-The step study (`make steps`, report reports/steps_tt_025C_1v80.txt) ran
-79 decks of the five classes on the grids of commit 2948dab. STUDY_SUMMARY
+The step study (`make steps` at commit 1ddff02, report
+reports/steps_tt_025C_1v80.txt) ran 78 decks of the five classes on the
+grids and steps of the run of commit 2948dab, whose tables commit 1ddff02
+writes unchanged. Each point ran together and alone, every kept side state
+at the step that the run used. The table below gives the worst share of
+half the refinement bound in each class, and at twice the run's steps.
+
+| Class | Decks | Together | Alone | Doubled, together |
+|-------|-------|----------|-------|-------------------|
+| 2 ps  | 16    | 0.41     | 0.38  | 1.61              |
+| 5 ps  | 16    | 0.47     | 0.47  | 1.94              |
+| 10 ps | 14    | 0.91     | 0.94  | 3.20              |
+| 20 ps | 16    | 0.43     | 0.62  | 1.26              |
+| 40 ps | 16    | 0.60     | 0.93  | 1.78              |
 
 CI_FIGURES
