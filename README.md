@@ -90,9 +90,11 @@ CPU time of the whole process tree over the wall time.
 
 The target of 10 minutes (design review, row R13) is not met on this
 machine. The wall time fell by 21 % and the ngspice CPU by 23 %, less than
-the 40 % that doubling the earlier classes promised, because the earlier
-5 ps class missed half the refinement bound at output edges of 40 ps to
-78 ps and the new classes do not. The tables of the two commits differ by
+the 40 % that doubling the earlier classes gave, because every class must
+keep the step error within half the refinement bound at the points that
+the study probes. An earlier study run of a set whose 10 ps class began at
+70 ps edges found a share of 1.12 there (nand3_1 C to Y cell_rise at a
+0.01 ns slew), so that class now begins at 100 ps. The tables of the two commits differ by
 at most 0.94 of half the refinement bound at their 8260 common grid points
 (`ersa compare`), and by at most 6.16 ps, on a cell_fall of 825 ps of mux2_1.
 
@@ -111,4 +113,27 @@ half the refinement bound in each class, and at twice the run's steps.
 | 20 ps | 16    | 0.43     | 0.62  | 1.26              |
 | 40 ps | 16    | 0.60     | 0.93  | 1.78              |
 
-CI_FIGURES
+A whole `.ci/run` of commit 19229f4 on a clean clone with an empty HOME,
+pinned to the same two cores while nothing else ran, was green in 1107 s.
+Its characterisation took 797 s and 1498 s of ngspice CPU for the same 912
+decks that took 684 s and 1270 s in the run above, half an hour earlier, so
+the speed of this machine moved by about 15 % between the two. Its sign-off
+ended SIGNOFF PASS with the faults F1 and F2 caught, a kit median error of
+9.09 % and 195 arcs items, the worst at 0.57 of its bound. The steps are
+listed below.
+
+| Step                                                | Wall time             |
+|-----------------------------------------------------|-----------------------|
+| install                                             | 45 s                  |
+| tests                                               | 72 s                  |
+| discovery and arc completeness                      | 3 s                   |
+| characterisation of the CI sample                   | 797 s                 |
+| Yosys mapping                                       | 3 s                   |
+| `signoff run`, faults included (169 s)              | 185 s                 |
+| pending list                                        | 2 s                   |
+
+The whole first release (`make library` at commit 07cdc52, eleven cells,
+the decks of the CI sample served by the cache of the run of commit
+2948dab) signed off with SIGNOFF PASS, 300 arcs items and a kit median
+error of 9.07 %. Later commits write the same tables. Its run report and
+the tail of its sign-off are in `reports/`.
