@@ -164,8 +164,12 @@ point gets a transient step bound from a floor under its faster output
 edge over every side state. On the first grid the floor comes from the
 corners, each slew edge of the grid taken as linear in load, the lesser
 of the two. Every later deck takes the least transition measured at the
-four grid points around the point. Both stay at or under the point's own
-transition where the transition rises with slew and load.
+four grid points around the point, which stays under the point's own
+transition where the transition rises with slew and load. The corner
+floor can lie a little above the true edge where the edge bends with
+load. A review run found it up to 0.6 ps above at 56 first-grid points of
+the kit cells, none of which changed class, and the step study runs every
+point at the step that it got.
 
 The step classes are listed below. Each class's step is a twentieth of the
 edge at its upper limit, every edge of 400 ps and above takes 40 ps, and

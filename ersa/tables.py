@@ -232,11 +232,12 @@ class Task:
         """A floor under the faster output transition at POINT, over every side state.
 
         Once a grid is measured whole, it is the least measured value at the
-        four grid points around POINT.  Before that only the corners are
-        known, and each slew edge of the grid is taken as linear in load
-        between its two corners, the lesser of the two edges.  Both stay at
-        or under the true value where the transition rises with slew and
-        load, so a point never gets a coarser step than its edge allows.
+        four grid points around POINT, which stays under the true value where
+        the transition rises with slew and load.  Before that only the
+        corners are known, and each slew edge of the grid is taken as linear
+        in load between its two corners, the lesser of the two edges.  That
+        can lie a little above the true edge where the edge bends with load;
+        the step study runs every point at the step that it got.
         """
         if self.known is not None:
             slews, loads = self.known
@@ -263,8 +264,8 @@ class Task:
         """Step bound for POINT, from the floor under its faster output edge.
 
         The classes come from the step study of reports/steps_tt_025C_1v80.txt,
-        which keeps the step error at each point under half the refinement
-        bound there.
+        which found the step error within half the refinement bound at every
+        point that it ran.
         """
         return step_for(self.fastest_transition(point))
 
