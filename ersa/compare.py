@@ -60,11 +60,14 @@ def groups_of(library: dict) -> dict[tuple, dict]:
     return found
 
 
+def grid_values(table: dict) -> dict[tuple, float]:
+    """The value of a read table at each of its grid points, by (slew, load)."""
+    return {(slew, load): row[j] for slew, row in zip(table["index_1"], table["values"])
+            for j, load in enumerate(table["index_2"])}
+
+
 def compare_tables(where: str, before: dict, after: dict, result: Change, percent: float, floor_ns: float) -> None:
-    points_before = {(slew, load): row[j] for slew, row in zip(before["index_1"], before["values"])
-                     for j, load in enumerate(before["index_2"])}
-    points_after = {(slew, load): row[j] for slew, row in zip(after["index_1"], after["values"])
-                    for j, load in enumerate(after["index_2"])}
+    points_before, points_after = grid_values(before), grid_values(after)
     common = sorted(set(points_before) & set(points_after))
     if not common:
         raise ErsaError(f"{where}: the two grids share no point")

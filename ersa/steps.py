@@ -25,6 +25,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import flow, simulation, tables, views
+from .compare import grid_values
 from .data import ErsaError
 from .decks import OPTIONS, table_jobs
 from .simulation import MAX_COPIES, run_decks
@@ -118,22 +119,22 @@ def written_tables(library: dict, task: tables.Task) -> dict:
     raise ErsaError(f"{task.name}: the Liberty file holds no such timing group")
 
 
+def paired(found: dict, first: str, second: str, combine) -> dict[tuple, float]:
+    """COMBINE of two tables of a written group at each grid point, which both must share."""
+    if (found[first]["index_1"], found[first]["index_2"]) != (found[second]["index_1"], found[second]["index_2"]):
+        raise ErsaError(f"{first} and {second} are on different grids")
+    values = grid_values(found[second])
+    return {point: combine(value, values[point]) for point, value in grid_values(found[first]).items()}
+
+
 def faster_edges(found: dict) -> dict[tuple, float]:
     """Faster output edge at each grid point of a written group, in ns."""
-    rise, fall = found["rise_transition"], found["fall_transition"]
-    if rise["index_1"] != fall["index_1"] or rise["index_2"] != fall["index_2"]:
-        raise ErsaError("rise_transition and fall_transition are on different grids")
-    return {(slew, load): min(rise["values"][i][j], fall["values"][i][j])
-            for i, slew in enumerate(rise["index_1"]) for j, load in enumerate(rise["index_2"])}
+    return paired(found, "rise_transition", "fall_transition", min)
 
 
 def small_delays(found: dict) -> dict[tuple, float]:
     """The smaller delay in magnitude at each grid point of a written group, in ns."""
-    rise, fall = found["cell_rise"], found["cell_fall"]
-    if rise["index_1"] != fall["index_1"] or rise["index_2"] != fall["index_2"]:
-        raise ErsaError("cell_rise and cell_fall are on different grids")
-    return {(slew, load): min(abs(rise["values"][i][j]), abs(fall["values"][i][j]))
-            for i, slew in enumerate(rise["index_1"]) for j, load in enumerate(rise["index_2"])}
+    return paired(found, "cell_rise", "cell_fall", lambda rise, fall: min(abs(rise), abs(fall)))
 
 
 def read_summary(path: str) -> dict[str, dict]:

@@ -312,13 +312,26 @@ def test_compare_counts_points_on_one_grid_only(tmp_path):
     assert result.compared == 4 and result.one_side == 2 and result.share == 0.0
 
 
-def test_compare_lists_a_group_in_one_file_only(tmp_path, capsys):
+def test_compare_with_no_shared_group_fails(tmp_path):
     before = liberty(tmp_path, "before.lib", "0.1, 0.7", '"0.1, 0.2", "0.3, 0.4"')
     other = Path(before).read_text().replace('"A"', '"B"', 1).replace("timing () {", "timing () {", 1)
     changed = tmp_path / "after.lib"
     changed.write_text(other)
     with pytest.raises(ErsaError, match="share no table"):
         compare.compare_libraries(before, str(changed), 1.25, 0.0005)
+
+
+def test_compare_lists_a_group_that_one_file_lacks(tmp_path):
+    before = liberty(tmp_path, "before.lib", "0.1, 0.7", '"0.1, 0.2", "0.3, 0.4"')
+    text = Path(before).read_text()
+    timing = text[text.index("      timing () {"):text.index("    }\n  }\n}")]
+    changed = tmp_path / "after.lib"
+    changed.write_text(text.replace(timing, timing + timing.replace('"A"', '"B"', 1)))
+    result = compare.compare_libraries(before, str(changed), 1.25, 0.0005)
+    assert result.compared == 4
+    assert result.missing == [f"inv B->Y negative_unate is only in {changed}"]
+    assert compare.compare_command(before, str(changed), 1.25, 0.0005) == 1
+    assert compare.compare_command(before, before, 1.25, 0.0005) == 0
 
 
 def test_compare_of_a_garbled_file_fails(tmp_path):
