@@ -152,3 +152,45 @@ def arc_report(cell: Cell, groups: list[TimingGroup]) -> str:
     for row in [header] + rows:
         lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
     return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Three-state levels
+# ---------------------------------------------------------------------------
+
+def driven_levels(cell: Cell, function: Function, group: TimingGroup) -> dict[str, int]:
+    """Level that the output is driven to in each side state of a three-state group.
+
+    It is the output with the related pin at its enabling level, which is
+    the level after the edge of an enable and before the edge of a disable.
+    A combinational group has none.
+    """
+    if group.timing_type == "combinational":
+        return {}
+    rising = group.timing_sense == "positive_unate"
+    if group.timing_type == "three_state_enable":
+        enabling = 1 if rising else 0
+    elif group.timing_type == "three_state_disable":
+        enabling = 0 if rising else 1
+    else:
+        raise ErsaError(f"{cell.name}: timing type {group.timing_type!r} is not characterised")
+    levels = {}
+    for state in group.states:
+        values = dict(state.values, **{group.related_pin: enabling})
+        key = "".join(str(values[name]) for name in cell.inputs)
+        level = function.truth.get(key)
+        if level not in ("0", "1"):
+            raise ErsaError(f"{cell.name}: {function.output} is {level!r}, not driven, with "
+                            f"{group.related_pin}={enabling} when {state.when or '1'}")
+        levels[state.when] = int(level)
+    return levels
+
+
+def floating_vectors(cell: Cell, function: Function) -> list[dict[str, int]]:
+    """Input vectors under which the output floats, in vector order."""
+    vectors = []
+    for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
+        key = "".join(str(bit) for bit in bits)
+        if function.truth.get(key) == "Z":
+            vectors.append(dict(zip(cell.inputs, bits)))
+    return vectors

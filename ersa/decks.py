@@ -10,6 +10,14 @@ gives both output edges of that point.  The measurements are named
 (second edge), ``e1_K`` and ``e2_K`` (first and second output crossing),
 ``v1_K`` and ``v2_K`` (output at the end of each half) and, on the copy
 chosen for capacitance, ``q1_K`` and ``q2_K`` (input charge per edge).
+
+A three-state deck measures one edge of one side state.  An enable deck
+holds each output at the other rail through a switch that opens before
+the edge.  A disable deck holds each output near its driven level through
+a small resistance and times the fall of the cell's own output current,
+read through a zero-volt source, against a driven copy that never
+switches.  A pin deck drives a three-state output with the driver off and
+measures the charge over the swing.
 """
 
 from __future__ import annotations
@@ -29,6 +37,15 @@ START_NS    = 0.2        # first ramp starts here, after the operating point
 SETTLE_NS   = 1.0        # margin after the slowest ramp, before settling time
 MAX_STEP_PS = 5.0        # transient step bound where no finer one is asked for
 OPTIONS     = "reltol=1e-3"
+
+# Three-state decks
+SWITCH_OPEN_NS   = 0.1    # enable deck: the hold switch opens here, before every ramp
+SWITCH_OHMS      = 10.0   # enable deck: hold switch when closed
+HOLD_SHARE       = 0.10   # disable deck: output held this share of the swing off its driven rail
+HOLD_OHMS        = 100.0  # disable deck: holding resistance
+DISABLE_SHARE    = 0.25   # disable deck: the current's last fall under this share of its driven value
+DISABLE_STEP_PS  = 2.0    # disable deck: step bound
+DISABLE_SETTLE_NS = 1.0   # disable deck: time after the slowest ramp
 
 
 def template(name: str) -> Template:
@@ -94,20 +111,42 @@ def netlist_for_deck(cell: Cell, folder: Path) -> Path:
 
 @dataclass
 class Arc:
-    """What one deck drives: the related pin, the output and the side state."""
+    """What one deck drives: the related pin, the output and the side state.
+
+    A three-state arc also carries its timing type and the level that the
+    output is driven to while enabled in that side state.
+    """
     related: str
     pin:     str
     sense:   str                  # positive_unate or negative_unate
     state:   SideState
+    timing:  str = "combinational"
+    driven:  int | None = None
 
 
-def port_nets(cell: Cell, arc: Arc, index: int) -> str:
+def step_chunks(points: list[tuple[float, float]], step_ps=None) -> list[tuple[float, list]]:
+    """POINTS grouped by step bound, coarsest first, at most MAX_COPIES a deck.
+
+    Within a bound points are sorted by load, so that a deck of light loads
+    runs a short transient.
+    """
+    step_for = step_ps if step_ps is not None else (lambda point: MAX_STEP_PS)
+    bounds = {point: step_for(point) for point in points}
+    points = sorted(points, key=lambda point: (-bounds[point], point[1], point[0]))
+    chunks = []
+    for bound in sorted(set(bounds.values()), reverse=True):
+        members = [point for point in points if bounds[point] == bound]
+        chunks += [(bound, members[start:start + MAX_COPIES]) for start in range(0, len(members), MAX_COPIES)]
+    return chunks
+
+
+def port_nets(cell: Cell, arc: Arc, index, output: str = "out") -> str:
     nets = []
     for port in cell.ports:
         if port == arc.related:
             nets.append(f"in{index}")
         elif port == arc.pin:
-            nets.append(f"out{index}")
+            nets.append(f"{output}{index}")
         elif port in (cell.power, cell.nwell):
             nets.append("vpwr")
         elif port in (cell.ground, cell.pwell):
@@ -137,13 +176,7 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
     if settle_ns is None:
         settle_ns = 4 * conditions.default_max_transition
     settle_for = settle_ns if callable(settle_ns) else (lambda chunk: settle_ns)
-    step_for = step_ps if step_ps is not None else (lambda point: MAX_STEP_PS)
-    bounds = {point: step_for(point) for point in points}
-    points.sort(key=lambda point: (-bounds[point], point[1], point[0]))
-    chunks = []
-    for bound in sorted(set(bounds.values()), reverse=True):
-        members = [point for point in points if bounds[point] == bound]
-        chunks += [(bound, members[start:start + MAX_COPIES]) for start in range(0, len(members), MAX_COPIES)]
+    chunks = step_chunks(points, step_ps)
     vdd = conditions.voltage
     rising_output_first = arc.sense == "positive_unate"
     first, second = ("rise", "fall") if rising_output_first else ("fall", "rise")
@@ -201,4 +234,221 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
         jobs.append(Job(name=name, deck=deck, measures=names,
                         meta={"kind": kind, "points": chunk, "schedule": schedule,
                               "first": first, "cell": cell.name, "work": work, "step": bound}))
+    return jobs
+
+
+# ---------------------------------------------------------------------------
+# Three-state decks
+# ---------------------------------------------------------------------------
+
+def three_state_edges(arc: Arc) -> tuple[str, str]:
+    """Input edge that the arc times and the output edge that it gives.
+
+    The input edge is the pin's own (rise for positive_unate).  An enable
+    drives the output to its driven level; a disable leaves it at that
+    level, and Liberty files the delay under the edge from it to Z, rise
+    for 0 to Z and fall for 1 to Z.
+    """
+    if arc.driven not in (0, 1):
+        raise ErsaError(f"{arc.related}->{arc.pin} when {arc.state.when or '1'}: no driven level")
+    in_edge = "rise" if arc.sense == "positive_unate" else "fall"
+    if arc.timing == "three_state_enable":
+        return in_edge, "rise" if arc.driven else "fall"
+    if arc.timing == "three_state_disable":
+        return in_edge, "fall" if arc.driven else "rise"
+    raise ErsaError(f"{arc.related}->{arc.pin}: {arc.timing} is not a three-state arc")
+
+
+def fixed_ports(cell: Cell, values: dict[str, int], nets: dict[str, str], tag: str) -> str:
+    """Port nets of a copy whose inputs sit at VALUES and whose named ports take NETS."""
+    words = []
+    for port in cell.ports:
+        if port in nets:
+            words.append(nets[port])
+        elif port in (cell.power, cell.nwell):
+            words.append("vpwr")
+        elif port in (cell.ground, cell.pwell):
+            words.append("0")
+        elif port in values:
+            words.append("vpwr" if values[port] else "0")
+        elif port in cell.outputs:
+            words.append(f"open_{port}{tag}")
+        else:
+            raise ErsaError(f"{cell.name}: port {port} has no value in the vector {values}")
+    return " ".join(words)
+
+
+def three_state_deck(cell: Cell, arc: Arc, conditions: Conditions, block: Path, netlist: Path,
+                     fixture: str, copies: list[str], measures: list[str], schedule: Schedule,
+                     bound: float, options: str, points: int) -> str:
+    title = f"{cell.name} {arc.related}->{arc.pin} {arc.timing} {arc.sense} when {arc.state.when or '1'}, " \
+            f"{points} points"
+    return template("three_state.sp").substitute(
+        title=title, block=block, netlist=netlist, temperature=f"{conditions.temperature:g}",
+        options=options, vdd=f"{conditions.voltage:g}", fixture=fixture,
+        copies="\n".join(copies), measures="\n".join(measures),
+        step="1p", stop=f"{schedule.stop + 0.1:.6g}n", maxstep=f"{bound:g}p")
+
+
+def enable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
+                block: Path, netlist: Path, charge_point: tuple[float, float] | None = None,
+                settle_ns=None, step_ps=None, kind: str = "table", options: str = OPTIONS) -> list[Job]:
+    """Jobs measuring a three_state_enable ARC at POINTS (slew ns, load pF).
+
+    Each output is held at the other rail until SWITCH_OPEN_NS, then the
+    input enables the driver at t1 and disables it again at t2.  Only the
+    first edge is timed; the second gives the input charge of the other
+    input edge.
+    """
+    points = list(dict.fromkeys(points))
+    if not points:
+        return []
+    if settle_ns is None:
+        settle_ns = 4 * conditions.default_max_transition
+    settle_for = settle_ns if callable(settle_ns) else (lambda chunk: settle_ns)
+    in_edge, out_edge = three_state_edges(arc)
+    vdd = conditions.voltage
+
+    def level(percent: float) -> str:
+        return f"{vdd * percent / 100.0:.6g}"
+
+    idle, active = ("0", f"{vdd:g}") if in_edge == "rise" else (f"{vdd:g}", "0")
+    in_level = level(conditions.input_rise_pct if in_edge == "rise" else conditions.input_fall_pct)
+    out_level = level(conditions.output_rise_pct if out_edge == "rise" else conditions.output_fall_pct)
+    if out_edge == "rise":
+        slew_from, slew_to = level(conditions.slew_lower_rise_pct), level(conditions.slew_upper_rise_pct)
+    else:
+        slew_from, slew_to = level(conditions.slew_upper_fall_pct), level(conditions.slew_lower_fall_pct)
+    fixture = "\n".join([
+        f".model hold_switch sw vt={vdd / 2:g} vh=0 ron={SWITCH_OHMS:g} roff=1e12",
+        f"vrelease release 0 pwl(0 {vdd:g} {SWITCH_OPEN_NS:g}n {vdd:g} {SWITCH_OPEN_NS + 0.001:g}n 0)"])
+
+    jobs = []
+    for number, (bound, chunk) in enumerate(step_chunks(points, step_ps)):
+        schedule = Schedule.for_slews([slew for slew, _ in chunk], conditions, settle_for(chunk))
+        copies, measures, names = [], [], []
+        for index, (slew, load) in enumerate(chunk):
+            ramp = ramp_ns(slew, conditions)
+            copies.append(template("enable.sp").substitute(
+                index=index, slew=f"{slew:.7g}", load=f"{load:.7g}", capacitance=f"{load * 1000:.7g}f",
+                idle=idle, active=active,
+                t1=f"{schedule.t1:.6g}n", t1end=f"{schedule.t1 + ramp:.9g}n",
+                t2=f"{schedule.t2:.6g}n", t2end=f"{schedule.t2 + ramp:.9g}n",
+                ports=port_nets(cell, arc, index), cell=cell.name,
+                other="0" if arc.driven else "vpwr"))
+            measures.append(template("enable_measure.sp").substitute(
+                index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n",
+                in_level=in_level, in_edge=in_edge, out_level=out_level, out_edge=out_edge,
+                slew_from=slew_from, slew_to=slew_to, out_half=level(50.0)))
+            names += [f"{prefix}_{index}" for prefix in ("d1", "s1", "e1", "v0", "v1")]
+            if charge_point is not None and (slew, load) == charge_point:
+                measures.append(template("charge.sp").substitute(
+                    index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n",
+                    stop=f"{schedule.stop:.6g}n"))
+                names += [f"q1_{index}", f"q2_{index}"]
+
+        deck = three_state_deck(cell, arc, conditions, block, netlist, fixture, copies, measures,
+                                schedule, bound, options, len(chunk))
+        name = f"{cell.name}/{arc.related}-{arc.pin}/enable-{arc.state.when or 'all'}/{kind}-{number}"
+        work = len(chunk) * schedule.stop * 1000.0 / bound
+        jobs.append(Job(name=name, deck=deck, measures=names,
+                        meta={"kind": kind, "points": chunk, "schedule": schedule, "timing": arc.timing,
+                              "in_edge": in_edge, "out_edge": out_edge, "driven": arc.driven,
+                              "cell": cell.name, "work": work, "step": bound}))
+    return jobs
+
+
+def disable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
+                 block: Path, netlist: Path, resistance: float = HOLD_OHMS, kind: str = "table",
+                 options: str = OPTIONS, step_ps: float = DISABLE_STEP_PS) -> list[Job]:
+    """Jobs measuring a three_state_disable ARC at POINTS (slew ns, load pF).
+
+    Each output is held HOLD_SHARE of the swing off its driven rail through
+    RESISTANCE, so that the driver carries a current, and the load sits on
+    the held node.  A copy whose input stays enabling gives the driven
+    current; the disable ends when the current of a switching copy last
+    falls under DISABLE_SHARE of it.
+    """
+    points = list(dict.fromkeys(points))
+    if not points:
+        return []
+    in_edge, out_edge = three_state_edges(arc)
+    vdd = conditions.voltage
+
+    def level(percent: float) -> str:
+        return f"{vdd * percent / 100.0:.6g}"
+
+    idle, active = ("0", f"{vdd:g}") if in_edge == "rise" else (f"{vdd:g}", "0")
+    in_level = level(conditions.input_rise_pct if in_edge == "rise" else conditions.input_fall_pct)
+    held = vdd * (1 - HOLD_SHARE) if arc.driven else vdd * HOLD_SHARE
+    enabling = dict(arc.state.values, **{arc.related: 0 if in_edge == "rise" else 1})
+    fixture = "\n".join([
+        f"vhold hold 0 {held:.6g}",
+        f"x_driven {fixed_ports(cell, enabling, {arc.pin: 'pin_driven'}, '_driven')} {cell.name}",
+        "vsense_driven pin_driven out_driven 0",
+        f"rhold_driven out_driven hold {resistance:g}"])
+
+    jobs = []
+    for number, (bound, chunk) in enumerate(step_chunks(points, lambda point: step_ps)):
+        ramp = max(ramp_ns(slew, conditions) for slew, _ in chunk)
+        schedule = Schedule(START_NS, START_NS + ramp + DISABLE_SETTLE_NS, START_NS + ramp + DISABLE_SETTLE_NS)
+        copies, measures, names = [], [], []
+        for index, (slew, load) in enumerate(chunk):
+            copies.append(template("disable.sp").substitute(
+                index=index, slew=f"{slew:.7g}", load=f"{load:.7g}", capacitance=f"{load * 1000:.7g}f",
+                idle=idle, active=active, resistance=f"{resistance:g}",
+                t1=f"{schedule.t1:.6g}n", t1end=f"{schedule.t1 + ramp_ns(slew, conditions):.9g}n",
+                ports=port_nets(cell, arc, index, output="pin"), cell=cell.name))
+            measures.append(template("disable_measure.sp").substitute(
+                index=index, t1=f"{schedule.t1:.6g}n", stop=f"{schedule.stop:.6g}n",
+                in_level=in_level, in_edge=in_edge, share=f"{DISABLE_SHARE:g}"))
+            names += [f"{prefix}_{index}" for prefix in ("a1", "z1", "r0", "r1")]
+
+        deck = three_state_deck(cell, arc, conditions, block, netlist, fixture, copies, measures,
+                                schedule, bound, options, len(chunk))
+        name = f"{cell.name}/{arc.related}-{arc.pin}/disable-{arc.state.when or 'all'}/{kind}-{number}"
+        work = len(chunk) * schedule.stop * 1000.0 / bound
+        jobs.append(Job(name=name, deck=deck, measures=names,
+                        meta={"kind": kind, "points": chunk, "schedule": schedule, "timing": arc.timing,
+                              "in_edge": in_edge, "out_edge": out_edge, "driven": arc.driven,
+                              "resistance": resistance, "cell": cell.name, "work": work, "step": bound}))
+    return jobs
+
+
+def pin_jobs(cell: Cell, pin: str, vectors: list[dict[str, int]], conditions: Conditions, slew: float,
+             block: Path, netlist: Path, kind: str = "pin", options: str = OPTIONS) -> list[Job]:
+    """Jobs measuring the charge of output PIN, driven by a ramp of SLEW, at each input vector.
+
+    The vectors are those under which the pin floats, so the charge is that
+    of the pin with its driver off.
+    """
+    if not vectors:
+        raise ErsaError(f"{cell.name}: no input vector leaves {pin} floating")
+    vdd = conditions.voltage
+    ramp = ramp_ns(slew, conditions)
+    schedule = Schedule.for_slews([slew], conditions, DISABLE_SETTLE_NS)
+    jobs = []
+    for number, start in enumerate(range(0, len(vectors), MAX_COPIES)):
+        chunk = vectors[start:start + MAX_COPIES]
+        copies, measures, names = [], [], []
+        for index, values in enumerate(chunk):
+            vector = " ".join(f"{name}={values[name]}" for name in cell.inputs)
+            copies.append(template("pin.sp").substitute(
+                index=index, vector=vector, vdd=f"{vdd:g}",
+                t1=f"{schedule.t1:.6g}n", t1end=f"{schedule.t1 + ramp:.9g}n",
+                t2=f"{schedule.t2:.6g}n", t2end=f"{schedule.t2 + ramp:.9g}n",
+                ports=fixed_ports(cell, values, {pin: f"in{index}"}, str(index)), cell=cell.name))
+            measures.append(template("charge.sp").substitute(
+                index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n", stop=f"{schedule.stop:.6g}n"))
+            names += [f"q1_{index}", f"q2_{index}"]
+        title = f"{cell.name} {pin} driver off, {len(chunk)} vectors"
+        deck = template("table.sp").substitute(
+            title=title, block=block, netlist=netlist, temperature=f"{conditions.temperature:g}",
+            options=options, vdd=f"{vdd:g}", copies="\n".join(copies), measures="\n".join(measures),
+            step="1p", stop=f"{schedule.stop + 0.1:.6g}n", maxstep=f"{MAX_STEP_PS:g}p")
+        name = f"{cell.name}/{pin}/driver-off/{kind}-{number}"
+        jobs.append(Job(name=name, deck=deck, measures=names,
+                        meta={"kind": kind, "vectors": chunk, "schedule": schedule, "cell": cell.name,
+                              "work": len(chunk) * schedule.stop * 1000.0 / MAX_STEP_PS,
+                              "step": MAX_STEP_PS}))
     return jobs

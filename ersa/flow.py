@@ -228,13 +228,24 @@ def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
         cell, condition = cells[name], conditions_by_cell[name]
         slews, loads = condition.slew_axis, condition.load_axis
         middle = reference(name)
-        return [tables.Task(cell, group, condition, blocks[name], netlists[name],
-                            list(slews), list(loads), charge=middle)
-                for group in groups[name]]
+        by_output = {function.output: function for function in functions[name]}
+        made = []
+        for group in groups[name]:
+            disable = group.timing_type == "three_state_disable"
+            made.append(tables.Task(cell, group, condition, blocks[name], netlists[name],
+                                    list(slews), list(loads), charge=None if disable else middle,
+                                    driven=arcs.driven_levels(cell, by_output[group.pin], group)))
+        return made
+
+    def sizing_tasks(name: str) -> list[tables.Task]:
+        """The combinational groups, whose output edges set the load axis."""
+        made = make_tasks(name)
+        plain = [task for task in made if task.group.timing_type == "combinational"]
+        return plain or [task for task in made if not task.disable]
 
     # Own load axes
     misses = []
-    sizing = {name: make_tasks(name) for name, condition in conditions_by_cell.items() if not condition.load_axis}
+    sizing = {name: sizing_tasks(name) for name, condition in conditions_by_cell.items() if not condition.load_axis}
     for name, limit in own_load_limits(sizing, build).items():
         if isinstance(limit, str):
             misses.append({"cell": name, "corner": corner, "group": "load axis", "reason": limit})
@@ -248,12 +259,22 @@ def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
     all_tasks = [task for name in ready for task in make_tasks(name)]
     tables.characterise(all_tasks, build)
 
+    # Three-state pins with the driver off
+    pins, pin_failures = tables.pin_capacitance(
+        {name: cells[name] for name in ready}, {name: functions[name] for name in ready},
+        {name: conditions_by_cell[name] for name in ready}, {name: reference(name)[0] for name in ready},
+        blocks, netlists, build)
+
     # Models and misses
     models = []
     for name in ready:
         cell = cells[name]
         tasks = [task for task in all_tasks if task.cell.name == name]
         failed = [task for task in tasks if task.failed or not task.converged]
+        if name in pin_failures:
+            misses.append({"cell": name, "corner": corner, "group": "three-state pin capacitance",
+                           "reason": pin_failures[name]})
+            continue
         if failed:
             for task in failed:
                 misses.append({"cell": name, "corner": corner, "group": task.name,
@@ -270,6 +291,7 @@ def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
         missing = sorted(set(cell.inputs) - set(capacitance))
         if missing:
             raise ErsaError(f"{name}: no capacitance measured for input(s) {', '.join(missing)}")
+        capacitance.update(pins.get(name, {}))
         models.append(CellModel(cell, functions[name], [task.tables() for task in tasks],
                                 capacitance, conditions.cell_area(cell)))
     return Outcome(models, misses, all_tasks, time.monotonic() - started,
@@ -403,18 +425,33 @@ def report_text(summary: dict, outcome: Outcome) -> str:
 
 
 def specify_delays(model: CellModel, point: tuple[float, float]) -> tuple[list, str]:
-    """Each combinational group's delays at the reference grid point."""
+    """Each group's delays at the reference grid point, as specify paths.
+
+    The enable and disable groups of one pin make one three-state path.
+    """
     slew, load = point
-    delays = []
-    for timing in model.timing:
-        if timing.group.timing_type != "combinational":
-            continue
-        table = timing.cell_rise
+
+    def at(table) -> float:
+        if table is None:
+            return math.nan
         if slew not in table.index_1 or load not in table.index_2:
             raise ErsaError(f"{model.cell.name}: reference point {point} is not on the grid")
-        i, j = table.index_1.index(slew), table.index_2.index(load)
-        delays.append(views.PathDelay(timing.group.related_pin, timing.group.pin, timing.group.timing_sense,
-                                      timing.cell_rise.values[i][j], timing.cell_fall.values[i][j]))
+        return table.values[table.index_1.index(slew)][table.index_2.index(load)]
+
+    delays, turning = [], {}
+    for timing in model.timing:
+        group = timing.group
+        if group.timing_type == "combinational":
+            delays.append(views.PathDelay(group.related_pin, group.pin, group.timing_sense,
+                                          at(timing.cell_rise), at(timing.cell_fall)))
+        else:
+            turning.setdefault((group.related_pin, group.pin), {})[group.timing_type] = timing
+    for (related, pin), found in turning.items():
+        enable, disable = found.get("three_state_enable"), found.get("three_state_disable")
+        if enable is None or disable is None:
+            raise ErsaError(f"{model.cell.name}: {related} to {pin} has an enable or a disable group, not both")
+        delays.append(views.PathDelay(related, pin, enable.group.timing_sense, at(enable.cell_rise),
+                                      at(enable.cell_fall), (at(disable.cell_rise), at(disable.cell_fall))))
     reference = f"input transition {slew:g} ns and load {load:g} pF"
     return delays, reference
 

@@ -18,11 +18,14 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .arcs import floating_vectors
 from .data import Cell, Conditions, ErsaError, Table, TimingGroup, TimingTables
-from .decks import Arc, Schedule, table_jobs
+from .decks import DISABLE_SHARE, Arc, Schedule, disable_jobs, enable_jobs, pin_jobs, table_jobs
 from .simulation import DeckError, Job, MissingError, run_decks
 
-KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+KINDS            = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TRANSITION_KINDS = ("rise_transition", "fall_transition")
+SHARE_TOLERANCE  = 0.05     # disable deck: a copy's current before the edge against the driven copy's
 
 REFINE_PCT      = 2.5      # refinement bound, relative
 REFINE_NS       = 0.001    # refinement bound, absolute
@@ -94,8 +97,31 @@ class UnsettledError(DeckError):
     """An output that does not end near its rail within the deck's settling time."""
 
 
+def state_kinds(timing: str, driven: int | None) -> tuple[str, ...]:
+    """Tables that one side state of a group of TIMING gives.
+
+    An enable gives the edge to the driven level.  A disable gives the
+    delay from that level to Z, which Liberty files under rise for 0 to Z
+    and fall for 1 to Z.
+    """
+    if timing == "combinational":
+        return KINDS
+    if driven not in (0, 1):
+        raise ErsaError(f"a {timing} side state needs its driven level, not {driven!r}")
+    if timing == "three_state_enable":
+        return ("cell_rise", "rise_transition") if driven else ("cell_fall", "fall_transition")
+    if timing == "three_state_disable":
+        return ("cell_fall",) if driven else ("cell_rise",)
+    raise ErsaError(f"timing type {timing!r} is not characterised")
+
+
 def point_results(job: Job, values: dict[str, float], conditions: Conditions) -> dict:
     """Table entries of every point of JOB, in ns, after the deck's checks."""
+    timing = job.meta.get("timing", "combinational")
+    if timing == "three_state_enable":
+        return enable_results(job, values, conditions)
+    if timing == "three_state_disable":
+        return disable_results(job, values, conditions)
     schedule: Schedule = job.meta["schedule"]
     first = job.meta["first"]
     vdd = conditions.voltage
@@ -137,6 +163,76 @@ def point_results(job: Job, values: dict[str, float], conditions: Conditions) ->
     return results
 
 
+def input_charge(job: Job, values: dict[str, float], index: int, first: str, vdd: float, point) -> dict | None:
+    """Input capacitance in pF of each input edge, from the charge of copy INDEX.
+
+    FIRST is the input's edge at t1; the other edge follows at t2.
+    """
+    if f"q1_{index}" not in values:
+        return None
+    charges = {first: values[f"q1_{index}"], "fall" if first == "rise" else "rise": values[f"q2_{index}"]}
+    rise = -charges["rise"] / vdd * 1e12
+    fall = charges["fall"] / vdd * 1e12
+    if rise <= 0 or fall <= 0:
+        raise DeckError(f"{job.name}: point {point}: input charge has the wrong sign")
+    return {"rise": rise, "fall": fall}
+
+
+def enable_results(job: Job, values: dict[str, float], conditions: Conditions) -> dict:
+    """Table entries of an enable deck: the edge to the driven level of each point."""
+    schedule: Schedule = job.meta["schedule"]
+    vdd = conditions.voltage
+    edge, driven = job.meta["out_edge"], job.meta["driven"]
+    results = {}
+    for index, point in enumerate(job.meta["points"]):
+        get = lambda prefix: values[f"{prefix}_{index}"]
+
+        # held level, early crossing, settling
+        held = vdd if edge == "fall" else 0.0
+        if abs(get("v0") - held) > SETTLE_SHARE * vdd:
+            raise DeckError(f"{job.name}: point {point}: output is at {get('v0'):.3f} V before the edge, "
+                            f"not held within 10 % of {held:g} V")
+        if get("e1") * 1e9 < schedule.t1:
+            raise DeckError(f"{job.name}: point {point}: output crosses before the input ramp starts")
+        target = vdd if driven else 0.0
+        if abs(get("v1") - target) > SETTLE_SHARE * vdd:
+            raise UnsettledError(f"{job.name}: point {point}: output ends at {get('v1'):.3f} V, "
+                                 f"not within 10 % of {target:g} V")
+
+        slew = get("s1") * 1e9 / conditions.slew_derate
+        if slew <= 0:
+            raise DeckError(f"{job.name}: point {point}: non-positive output slew")
+        entry = {f"cell_{edge}": get("d1") * 1e9, f"{edge}_transition": slew}
+        charge = input_charge(job, values, index, job.meta["in_edge"], vdd, point)
+        if charge is not None:
+            entry["capacitance"] = charge
+        results[point] = entry
+    return results
+
+
+def disable_results(job: Job, values: dict[str, float], conditions: Conditions) -> dict:
+    """Table entries of a disable deck: input threshold to the last fall of the output current.
+
+    Before the edge each copy must carry the driven copy's current, and at
+    the end less than DISABLE_SHARE of it.
+    """
+    schedule: Schedule = job.meta["schedule"]
+    kind = state_kinds("three_state_disable", job.meta["driven"])[0]
+    results = {}
+    for index, point in enumerate(job.meta["points"]):
+        get = lambda prefix: values[f"{prefix}_{index}"]
+        if abs(get("r0") - 1.0) > SHARE_TOLERANCE:
+            raise DeckError(f"{job.name}: point {point}: output current before the edge is {get('r0'):.3f} "
+                            f"of the driven copy's, not within {SHARE_TOLERANCE:g} of 1")
+        if get("r1") >= DISABLE_SHARE:
+            raise DeckError(f"{job.name}: point {point}: output current ends at {get('r1'):.3f} of its "
+                            f"driven value, not under {DISABLE_SHARE:g}")
+        if get("z1") * 1e9 < schedule.t1:
+            raise DeckError(f"{job.name}: point {point}: output current falls before the input ramp starts")
+        results[point] = {kind: (get("z1") - get("a1")) * 1e9}
+    return results
+
+
 # ---------------------------------------------------------------------------
 # Groups
 # ---------------------------------------------------------------------------
@@ -168,6 +264,7 @@ class Task:
     fastest:    dict = field(default_factory=dict)     # corner point -> faster output edge, any state
     steps:      dict = field(default_factory=dict)     # state when -> point -> step bound ps used
     known:      tuple | None = None                    # axes of the last grid measured whole
+    driven:     dict = field(default_factory=dict)     # state when -> driven level, three-state only
 
     @property
     def name(self) -> str:
@@ -179,22 +276,44 @@ class Task:
         return [state for state in self.group.states if state.when in self.active]
 
     def arcs(self, every: bool = False) -> list[Arc]:
-        return [Arc(self.group.related_pin, self.group.pin, state.sense, state)
+        return [Arc(self.group.related_pin, self.group.pin, state.sense, state,
+                    self.group.timing_type, self.driven.get(state.when))
                 for state in self.states(every)]
+
+    def state_kinds(self, state) -> tuple[str, ...]:
+        return state_kinds(self.group.timing_type, self.driven.get(state.when))
+
+    @property
+    def kinds(self) -> tuple[str, ...]:
+        """Tables of the group, those that any of its side states gives."""
+        given = {kind for state in self.group.states for kind in self.state_kinds(state)}
+        return tuple(kind for kind in KINDS if kind in given)
+
+    @property
+    def disable(self) -> bool:
+        return self.group.timing_type == "three_state_disable"
 
     def grid(self) -> list[Point]:
         return [(slew, load) for slew in self.slews for load in self.loads]
 
     def value(self, point: Point, kind: str, every: bool = False) -> float:
-        """The slowest side state at POINT, which a group without `when` holds."""
-        return max(self.measured[state.when][point][kind] for state in self.states(every))
+        """The slowest side state at POINT, which a group without `when` holds.
+
+        Only the side states that give KIND count; a three-state state gives
+        one edge.
+        """
+        found = [self.measured[state.when][point][kind] for state in self.states(every)
+                 if kind in self.state_kinds(state)]
+        if not found:
+            raise ErsaError(f"{self.name}: no side state gives {kind}")
+        return max(found)
 
     def table(self, kind: str) -> Table:
         return Table(list(self.slews), list(self.loads),
                      [[self.value((slew, load), kind) for load in self.loads] for slew in self.slews])
 
     def tables(self) -> TimingTables:
-        return TimingTables(self.group, **{kind: self.table(kind) for kind in KINDS})
+        return TimingTables(self.group, **{kind: self.table(kind) for kind in self.kinds})
 
     def capacitance(self) -> dict[str, float] | None:
         """Input capacitance at the charge point, the largest over every side state."""
@@ -243,7 +362,7 @@ class Task:
             slews, loads = self.known
             around = [(slew, load) for slew in neighbours(slews, point[0]) for load in neighbours(loads, point[1])]
             found = [entry[kind] for values in self.measured.values() for grid_point in around
-                     if (entry := values.get(grid_point)) for kind in ("rise_transition", "fall_transition")]
+                     if (entry := values.get(grid_point)) for kind in TRANSITION_KINDS if kind in entry]
             if not found:
                 raise ErsaError(f"{self.name}: no transition measured on the grid around {point}")
             return min(found)
@@ -302,8 +421,14 @@ def measure(tasks: list[tuple[Task, list[Point]]], build: str, label: str,
             wanted = [point for point in dict.fromkeys(points) if point not in done]
             settle = settle_ns if settle_ns is not None else task.settle_ns
             step = None if settle_ns is not None else task.step_ps
-            for job in table_jobs(task.cell, arc, task.conditions, wanted, task.block, task.netlist,
-                                  charge_point=task.charge, settle_ns=settle, step_ps=step, kind=label):
+            if task.disable:
+                found = disable_jobs(task.cell, arc, task.conditions, wanted, task.block, task.netlist,
+                                     kind=label)
+            else:
+                make = enable_jobs if arc.timing == "three_state_enable" else table_jobs
+                found = make(task.cell, arc, task.conditions, wanted, task.block, task.netlist,
+                             charge_point=task.charge, settle_ns=settle, step_ps=step, kind=label)
+            for job in found:
                 jobs.append(job)
                 owners.append((task, arc.state.when))
     results = run_decks(jobs, build, label=f"{label} ", keep_going=True)
@@ -323,6 +448,48 @@ def measure(tasks: list[tuple[Task, list[Point]]], build: str, label: str,
 
 
 # ---------------------------------------------------------------------------
+# Three-state pins
+# ---------------------------------------------------------------------------
+
+def pin_capacitance(cells: dict, functions: dict, conditions: dict, slews: dict, blocks: dict,
+                    netlists: dict, build: str) -> tuple[dict, dict]:
+    """Capacitance of every three-state output with its driver off, in pF.
+
+    Each output is driven by a ramp of the cell's reference slew at every
+    input vector that floats it, and the largest charge over the swing of
+    each edge is kept.  Returns the capacitance by cell and pin, and the
+    reason of each cell whose deck failed.
+    """
+    jobs, owners = [], []
+    for name, cell in cells.items():
+        for function in functions[name]:
+            if function.three_state is None:
+                continue
+            for job in pin_jobs(cell, function.output, floating_vectors(cell, function), conditions[name],
+                                slews[name], blocks[name], netlists[name]):
+                jobs.append(job)
+                owners.append((name, function.output))
+    results = run_decks(jobs, build, label="pin ", keep_going=True) if jobs else []
+
+    pins: dict[str, dict] = {}
+    failures: dict[str, str] = {}
+    for job, values, (name, pin) in zip(jobs, results, owners):
+        if isinstance(values, Exception):
+            failures.setdefault(name, str(values))
+            continue
+        vdd = conditions[name].voltage
+        for index, vector in enumerate(job.meta["vectors"]):
+            rise = -values[f"q1_{index}"] / vdd * 1e12
+            fall = values[f"q2_{index}"] / vdd * 1e12
+            if rise <= 0 or fall <= 0:
+                failures.setdefault(name, f"{job.name}: vector {vector}: pin charge has the wrong sign")
+                break
+            known = pins.setdefault(name, {}).get(pin, {"rise": 0.0, "fall": 0.0})
+            pins[name][pin] = {"rise": max(known["rise"], rise), "fall": max(known["fall"], fall)}
+    return pins, failures
+
+
+# ---------------------------------------------------------------------------
 # Settling
 # ---------------------------------------------------------------------------
 
@@ -336,7 +503,7 @@ def settle(tasks: list[Task], build: str) -> None:
     most SETTLE_ATTEMPTS times.  The corner values are then dropped, so
     that the grid is measured with the step bound that its points ask for.
     """
-    pending = list(tasks)
+    pending = [task for task in tasks if not task.disable]
     for attempt in range(SETTLE_ATTEMPTS):
         for task in pending:
             task.failed = ""
@@ -357,11 +524,11 @@ def settle(tasks: list[Task], build: str) -> None:
                 continue
             if task.failed:
                 continue
-            task.transition = {corner: max(task.value(corner, "rise_transition"),
-                                           task.value(corner, "fall_transition"))
+            edges = [kind for kind in TRANSITION_KINDS if kind in task.kinds]
+            task.transition = {corner: max(task.value(corner, kind) for kind in edges)
                                for corner in task.corners()}
             task.fastest = {corner: min(values[corner][kind] for values in task.measured.values()
-                                        for kind in ("rise_transition", "fall_transition"))
+                                        for kind in edges if kind in values[corner])
                             for corner in task.corners()}
             task.measured = {}
             task.steps = {}
@@ -403,7 +570,7 @@ def errors_at(task: Task, point: Point, every: bool = False) -> dict[str, tuple[
     only of those kept.
     """
     found = {}
-    for kind in KINDS:
+    for kind in task.kinds:
         table = task.table(kind)
         simulated = task.value(point, kind, every)
         found[kind] = (abs(interpolate(table.index_1, table.index_2, table.values, *point) - simulated),
@@ -413,6 +580,17 @@ def errors_at(task: Task, point: Point, every: bool = False) -> dict[str, tuple[
 
 def errors_miss(errors: dict[str, tuple[float, float]]) -> bool:
     return any(misses(simulated, simulated + error) for error, simulated in errors.values())
+
+
+def worst_miss(task: Task, points: list[Point]) -> str:
+    """The largest interpolation error over POINTS as a share of the refinement bound, in words."""
+    found = []
+    for point in points:
+        for kind, (error, simulated) in errors_at(task, point).items():
+            found.append((error / bound_ns(simulated, REFINE_PCT, REFINE_NS), kind, point, error, simulated))
+    share, kind, point, error, simulated = max(found)
+    return (f"{kind} at ({point[0]:g} ns, {point[1]:g} pF): {error * 1000:.2f} ps against "
+            f"{simulated * 1000:.2f} ps, {share:.2f} of the bound")
 
 
 def refine_miss(task: Task, point: Point) -> bool:
@@ -441,11 +619,11 @@ def prune(task: Task) -> None:
     if len(states) < 2:
         task.active = [state.when for state in states]
         return
-    slowest = {(point, kind): task.value(point, kind, every=True) for point in task.grid() for kind in KINDS}
+    slowest = {(point, kind): task.value(point, kind, every=True) for point in task.grid() for kind in task.kinds}
 
     def covers(state) -> set:
-        return {key for key, top in slowest.items()
-                if task.measured[state.when][key[0]][key[1]] >= top - bound_ns(top, PRUNE_PCT, PRUNE_NS)}
+        return {key for key, top in slowest.items() if key[1] in task.state_kinds(state)
+                and task.measured[state.when][key[0]][key[1]] >= top - bound_ns(top, PRUNE_PCT, PRUNE_NS)}
 
     cover = {state.when: covers(state) for state in states}
     open_entries, kept = set(slowest), []
@@ -468,7 +646,7 @@ def revive(task: Task, points: list[Point]) -> None:
 
     def slower(state) -> bool:
         for point in points:
-            for kind in KINDS:
+            for kind in task.state_kinds(state):
                 top = task.value(point, kind)
                 if task.measured[state.when][point][kind] > top + bound_ns(top, PRUNE_PCT, PRUNE_NS):
                     return True
@@ -550,7 +728,8 @@ def characterise(tasks: list[Task], build: str = "build") -> None:
                 task.converged = True
                 continue
             if last:
-                task.failed = f"{len(missed[id(task)])} cell centre(s) still miss after {REFINE_ROUNDS} rounds"
+                task.failed = (f"{len(missed[id(task)])} cell centre(s) still miss after {REFINE_ROUNDS} rounds, "
+                               f"worst {worst_miss(task, [centre(box) for box in missed[id(task)]])}")
                 continue
             slews = sorted(set(task.slews) | add_slews)
             loads = sorted(set(task.loads) | add_loads)

@@ -577,12 +577,17 @@ def wrapped(expression: str) -> str:
 
 @dataclass
 class PathDelay:
-    """One specify path: output delays in ns for a rising and a falling output."""
+    """One specify path: output delays in ns for a rising and a falling output.
+
+    A path from an enable pin has its turn-on delays as RISE (Z to 1) and
+    FALL (Z to 0) and its turn-off delays as OFF (0 to Z, 1 to Z).
+    """
     related: str
     pin:     str
     sense:   str
     rise:    float
     fall:    float
+    off:     tuple[float, float] | None = None
 
 
 POLARITY = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
@@ -596,10 +601,15 @@ def specify_lines(cell: Cell, delays: list[PathDelay], reference: str) -> list[s
             raise ErsaError(f"{cell.name}: specify path {delay.related} to {delay.pin} is not input to output")
         if delay.sense not in POLARITY:
             raise ErsaError(f"{cell.name}: specify path {delay.related} to {delay.pin} has sense {delay.sense!r}")
-        for value in (delay.rise, delay.fall):
+        for value in (delay.rise, delay.fall, *(delay.off or ())):
             if not math.isfinite(value):
                 raise ErsaError(f"{cell.name}: specify delay {delay.related} to {delay.pin} is not finite")
         key = (delay.related, delay.pin)
+        if delay.off is not None:
+            if key in merged:
+                raise ErsaError(f"{cell.name}: three-state path {delay.related} to {delay.pin} given twice")
+            merged[key] = delay
+            continue
         if key in merged and merged[key].sense != delay.sense:
             known = merged[key]
             merged[key] = PathDelay(delay.related, delay.pin, "non_unate",
@@ -607,7 +617,18 @@ def specify_lines(cell: Cell, delays: list[PathDelay], reference: str) -> list[s
         else:
             merged[key] = delay
     lines = [f"    // Path delays are Liberty cell_rise and cell_fall at {reference}", "    specify"]
+    if any(delay.off is not None for delay in merged.values()):
+        lines[1:1] = ["    // Paths from an enable pin list t01, t10, t0Z, tZ1, t1Z and tZ0, with t01 and t10",
+                      "    // equal to tZ1 and tZ0; a negative turn-off delay is written as 0, since a",
+                      "    // Verilog path delay cannot be negative"]
     for delay in merged.values():
+        if delay.off is not None:
+            on_rise, on_fall = (max(value, 0.0) for value in (delay.rise, delay.fall))
+            off_rise, off_fall = (max(value, 0.0) for value in delay.off)
+            values = (on_rise, on_fall, off_rise, on_rise, off_fall, on_fall)
+            lines.append(f"        ({delay.related} => {delay.pin}) = "
+                         f"({', '.join(f'{value:.4f}' for value in values)});")
+            continue
         arrow = POLARITY[delay.sense]
         lines.append(f"        ({delay.related} {arrow} {delay.pin}) = ({delay.rise:.4f}, {delay.fall:.4f});")
     lines.append("    endspecify")

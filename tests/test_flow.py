@@ -19,15 +19,16 @@ def test_default_sample_names_the_first_cells():
     entries = flow.read_sample(flow.DEFAULT_SAMPLE)
     assert [entry.cell for entry in entries] == [
         "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nand3_1",
-        "sky130_fd_sc_hd__a22oi_1", "sky130_fd_sc_hd__mux2_1", "ersa_nand3_1", "ersa_xor2_1", "ersa_buf_4"]
+        "sky130_fd_sc_hd__a22oi_1", "sky130_fd_sc_hd__mux2_1", "ersa_nand3_1", "ersa_xor2_1", "ersa_buf_4",
+        "sky130_fd_sc_hd__ebufn_1", "ersa_einvn_1"]
 
 
-def test_first_release_sample_holds_every_combinational_cell():
+def test_first_release_sample_holds_every_cell():
     entries = flow.read_sample(flow.PACKAGE / "samples" / "first_release.txt")
     assert {entry.cell for entry in entries} == {
         "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__a22oi_1",
         "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__mux2_1", "ersa_nand3_1", "ersa_a22oi_1",
-        "ersa_xor2_1", "ersa_mux2_1", "ersa_buf_4"}
+        "ersa_xor2_1", "ersa_mux2_1", "ersa_buf_4", "sky130_fd_sc_hd__ebufn_1", "ersa_einvn_1"}
 
 
 def test_missing_sample_fails(tmp_path):

@@ -298,7 +298,8 @@ def test_refinement_of_a_step_does_not_converge(monkeypatch, tmp_path, tt_condit
 
 def test_refinement_that_still_misses_fails_with_a_message(monkeypatch, tmp_path, tt_conditions):
     task = refined(monkeypatch, tmp_path, tt_conditions, step_in_slew)
-    assert task.failed == f"{task.rounds[-1]['missed']} cell centre(s) still miss after {tables.REFINE_ROUNDS} rounds"
+    assert task.failed.startswith(f"{task.rounds[-1]['missed']} cell centre(s) still miss after "
+                                  f"{tables.REFINE_ROUNDS} rounds, worst ")
     assert task.rounds[-1]["missed"] > 0
     assert task.unseen == {}
 
