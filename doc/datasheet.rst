@@ -99,10 +99,18 @@ group of its sense and that every such group lists all the states it
 covers, recomputing the states from the truth table.
 
 `python3 -m ersa map` maps the design `tests/cases/mapping/small.v`, a
-4-bit adder with comparators, an operand select and parity, onto a written
-library with Yosys and ABC, and fails on any cell that is not the
-library's. ABC cannot map onto a library without an inverter and a
-two-input NAND or AND, so the kit's inv_1 and nand2_1 are in both samples.
+4-bit adder with comparators, an operand select, parity and a 2-bit
+three-state bus with four drivers, onto a written library with Yosys and
+ABC, and fails on any cell that is not the library's. The bus is mapped
+onto the library's three-state buffer or inverter of least area whose
+function and three_state are each one input literal, with inverters where
+its senses differ from Yosys's three-state buffer, and each net of the bus
+must keep its four drivers. A library without such a cell fails, and so
+does one whose three-state function or three_state cannot be read. ABC
+cannot map onto a library without an inverter and a two-input NAND or AND,
+so the kit's inv_1 and nand2_1 are in both samples. Neither sample holds a
+three-state cell yet (rows C5 and K5 of `signoff/pending`), so the check
+fails on their libraries until one joins.
 
 
 3. Measurement

@@ -4,20 +4,26 @@
 """ERSA's own mapping check, specification item A9.
 
 Yosys reads a written Liberty file, synthesises a small design and maps it
-with ABC onto the library's cells. The written netlist is then read back
-with a strict parser. The check passes only when at least one cell is
-mapped, every instantiated cell is a cell of the library, no Yosys internal
-cell or logic expression is left and the design's ports survive. The cell
-counts of the netlist must equal those of Yosys's own `stat`.
+with ABC onto the library's cells. The design's three-state bus becomes
+Yosys `$_TBUF_` cells, which a techmap file written from the Liberty maps
+onto the library's three-state buffer or inverter before ABC runs. The
+written netlist is then read back with a strict parser. The check passes
+only when at least one cell is mapped, every instantiated cell is a cell of
+the library, no Yosys internal cell or logic expression is left, the
+design's ports survive and every net of the bus keeps as many three-state
+drivers as the design gave it. The cell counts of the netlist must equal
+those of Yosys's own `stat`.
 
-A missing tool or file, or output that cannot be read, raises ErsaError. A
-Yosys failure, a time-out or a netlist that breaks a rule gives a failed
-report that lists every problem.
+A missing tool or file, output that cannot be read, or a function or
+three_state of a three-state pin that is not valid Liberty over the cell's
+inputs raises ErsaError. A Yosys failure, a time-out or a netlist that
+breaks a rule gives a failed report that lists every problem.
 """
 
 from __future__ import annotations
 
 import json
+import math
 import os
 import re
 import shutil
@@ -29,7 +35,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ersa.data import ErsaError
-from ersa.views import Token, TokenCursor, read_liberty_tables
+from ersa.views import Token, TokenCursor, parse_expression, read_liberty_tables
 
 PACKAGE         = Path(__file__).parent
 DEFAULT_LIBERTY = Path("build") / "liberty" / "ersa_tt_025C_1v80.lib"
@@ -45,11 +51,15 @@ PORTS_FILE      = "design.json"
 STAT_FILE       = "stat.json"
 SCRIPT_FILE     = "map.ys"
 LOG_FILE        = "yosys.log"
+THREE_STATE_MAP = "three_state_map.v"
+
+THREE_STATE_TYPES = ("$tribuf", "$_TBUF_")     # Yosys cells of a three-state driver
 
 PLAIN_NAME      = re.compile(r"^[A-Za-z_][A-Za-z0-9_$]*$")
 SCRIPT_UNSAFE   = re.compile(r'[\s"#;]')
 FAILURE_LINE    = re.compile(r"^(?:ERROR:|ABC: Error|.*Assertion .* failed|.*cannot be used).*$", re.M)
-WARNING_LINE    = re.compile(r"^Warning: .*$", re.M)
+WARNING_BLOCK   = re.compile(r"^Warning: (.*)\n((?:    .*\n)*)", re.M)
+BUS_WARNING     = re.compile(r"^    port \S+ of cell .* \((?:\$tribuf|\$_TBUF_)\)$")
 
 
 # ---------------------------------------------------------------------------
@@ -58,15 +68,19 @@ WARNING_LINE    = re.compile(r"^Warning: .*$", re.M)
 
 @dataclass
 class MappingReport:
-    liberty:   str
-    design:    str
-    top:       str
-    cells:     dict[str, int] = field(default_factory=dict)   # library cell -> count
-    foreign:   dict[str, int] = field(default_factory=dict)   # cell not in the library -> count
-    internal:  dict[str, int] = field(default_factory=dict)   # Yosys internal cell -> count
-    problems:  list[str]      = field(default_factory=list)
-    warnings:  list[str]      = field(default_factory=list)
-    log:       str            = ""
+    liberty:       str
+    design:        str
+    top:           str
+    cells:         dict[str, int] = field(default_factory=dict)   # library cell -> count
+    foreign:       dict[str, int] = field(default_factory=dict)   # cell not in the library -> count
+    internal:      dict[str, int] = field(default_factory=dict)   # Yosys internal cell -> count
+    problems:      list[str]      = field(default_factory=list)
+    warnings:      list[str]      = field(default_factory=list)
+    log:           str            = ""
+    carrier:       str            = ""                            # three-state cell that carries the bus
+    polarity:      str            = ""                            # its kind and enable level
+    drivers:       list[int]      = field(default_factory=list)   # three-state drivers of each bus net
+    bus_warnings:  int            = 0                             # Yosys warnings of several bus drivers
 
     @property
     def passed(self) -> bool:
@@ -85,10 +99,16 @@ class MappingReport:
             for name in sorted(self.cells):
                 lines.append(f"  {name:<{width}}  {self.cells[name]:>5}")
             lines.append(f"  {'total':<{width}}  {self.total:>5}")
+        if self.drivers and self.carrier:
+            lines.append(f"  bus: {sum(self.drivers)} three-state drivers on {len(self.drivers)} net(s), "
+                         f"carried by {self.carrier} ({self.polarity})")
         for problem in self.problems:
             lines.append(f"  problem: {problem}")
         for warning in self.warnings:
             lines.append(f"  yosys {warning}")
+        if self.bus_warnings:
+            lines.append(f"  yosys warned {self.bus_warnings} time(s) of several three-state drivers "
+                         f"on one net, which a bus has")
         if self.log:
             lines.append(f"  log: {self.log}")
         return "\n".join(lines) + "\n"
@@ -119,12 +139,20 @@ KEYWORDS   = {"module", "endmodule", "input", "output", "inout", "wire", "reg", 
 
 
 @dataclass
+class Instance:
+    kind:  str
+    name:  str
+    line:  int
+    pins:  dict[str, str] = field(default_factory=dict)   # pin -> connected value as written
+
+
+@dataclass
 class NetlistModule:
     name:      str
     line:      int
     header:    list[str]                                                 # port order of the header
     ports:     dict[str, tuple[str, int]] = field(default_factory=dict)  # name -> direction, width
-    instances: list[tuple[str, str, int]] = field(default_factory=list)  # type, name, line
+    instances: list[Instance]             = field(default_factory=list)
     logic:     list[int]                  = field(default_factory=list)  # lines of assigns with logic
 
 
@@ -257,13 +285,18 @@ class NetlistParser(TokenCursor):
         self.expect(";")
 
     # Values: names, bit and part selects, constants and concatenations
-    def parse_value(self) -> None:
+    def parse_value(self) -> str:
+        start = self.position
+        self.parse_term()
+        return "".join(token.text for token in self.tokens[start:self.position])
+
+    def parse_term(self) -> None:
         if self.at("{"):
             self.take()
-            self.parse_value()
+            self.parse_term()
             while self.at(","):
                 self.take()
-                self.parse_value()
+                self.parse_term()
             self.expect("}")
             return
         token = self.take()
@@ -306,27 +339,26 @@ class NetlistParser(TokenCursor):
             self.parse_connections("parameter")
         name = self.identifier("an instance name")
         self.expect("(")
-        self.parse_connections("pin")
+        pins = self.parse_connections("pin")
         self.expect(";")
-        module.instances.append((kind.text, name.text, kind.line))
+        module.instances.append(Instance(kind.text, name.text, kind.line, pins))
 
-    def parse_connections(self, what: str) -> None:
-        seen: set[str] = set()
+    def parse_connections(self, what: str) -> dict[str, str]:
+        connections: dict[str, str] = {}
         while not self.at(")"):
             if not self.at("."):
                 self.fail(f"expected a named {what} connection '.NAME(...)', found {self.peek().text!r}")
             self.take()
             pin = self.identifier(f"a {what} name")
-            if pin.text in seen:
+            if pin.text in connections:
                 self.fail(f"{what} {pin.text} connected twice", pin)
-            seen.add(pin.text)
             self.expect("(")
-            if not self.at(")"):
-                self.parse_value()
+            connections[pin.text] = "" if self.at(")") else self.parse_value()
             self.expect(")")
             if not self.at(")"):
                 self.expect(",")
         self.take()
+        return connections
 
 
 def parse_netlist(text: str, path: str) -> list[NetlistModule]:
@@ -344,14 +376,151 @@ def read_netlist(path) -> list[NetlistModule]:
 
 
 # ---------------------------------------------------------------------------
+# Three-state cells
+# ---------------------------------------------------------------------------
+# A cell carries the bus when it has two inputs and one output, and the
+# output's function and three_state are each one literal of a different
+# input. The techmap file puts a $_NOT_ before each pin whose sense differs
+# from that of $_TBUF_, and ABC maps those onto the library's inverter.
+
+@dataclass
+class ThreeStateCell:
+    name:        str
+    area:        float
+    data:        str      # the input of the function
+    enable:      str      # the input of three_state
+    output:      str
+    inverting:   bool     # function is the inverted data input
+    enable_low:  bool     # the output floats while the enable input is high
+
+    @property
+    def polarity(self) -> str:
+        kind = "inverter" if self.inverting else "buffer"
+        return f"{kind}, enable active {'low' if self.enable_low else 'high'}"
+
+
+def literal(tree) -> tuple[str, bool] | None:
+    """The pin of a one-literal expression and whether it is inverted, else None."""
+    if tree[0] == "var":
+        return tree[1], False
+    if tree[0] == "not" and tree[1][0] == "var":
+        return tree[1][1], True
+    return None
+
+
+def three_state_cells(library: dict, path: str) -> list[ThreeStateCell]:
+    """Cells of a library that read_liberty_tables read which can carry a three-state bus.
+
+    The function and three_state of every three-state pin are parsed, so a
+    garbled one raises ErsaError even on a cell that could not carry the bus.
+    """
+    found: list[ThreeStateCell] = []
+    for name, cell in library["cells"].items():
+        pins = cell["pins"]
+        inputs = [pin for pin, attributes in pins.items() if attributes.get("direction") == "input"]
+        outputs = [pin for pin, attributes in pins.items() if attributes.get("direction") in ("output", "inout")]
+
+        # Function and three_state of each three-state pin
+        literals: dict[str, tuple] = {}
+        for pin, attributes in pins.items():
+            if "three_state" not in attributes:
+                continue
+            where = f"{path}: cell {name} pin {pin}"
+            parsed = []
+            for key in ("function", "three_state"):
+                text = attributes.get(key)
+                if not isinstance(text, str):
+                    raise ErsaError(f"{where}: {key} {'missing' if text is None else repr(text)} "
+                                    f"on a three-state pin")
+                parsed.append(literal(parse_expression(text, inputs, f"{where} {key}")))
+            literals[pin] = tuple(parsed)
+
+        # Cells that fit $_TBUF_
+        if len(outputs) != 1 or outputs[0] not in literals or pins[outputs[0]].get("direction") != "output":
+            continue
+        data, enable = literals[outputs[0]]
+        if data is None or enable is None or data[0] == enable[0] or sorted(inputs) != sorted([data[0], enable[0]]):
+            continue
+        area = cell["area"]
+        if not isinstance(area, float) or not math.isfinite(area) or area <= 0.0:
+            raise ErsaError(f"{path}: cell {name} has area {area!r}, not a positive number")
+        if re.search(r"\s", name + outputs[0]):
+            raise ErsaError(f"{path}: cell {name} pin {outputs[0]}: a name with a space cannot be mapped")
+        found.append(ThreeStateCell(name=name, area=area, data=data[0], enable=enable[0], output=outputs[0],
+                                    inverting=data[1], enable_low=not enable[1]))
+    return found
+
+
+def bus_carrier(cells: list[ThreeStateCell]) -> ThreeStateCell | None:
+    """The cell of least area, ties by name."""
+    return min(cells, key=lambda cell: (cell.area, cell.name), default=None)
+
+
+def three_state_map(cell: ThreeStateCell, liberty: str) -> str:
+    """Techmap file that maps Yosys's $_TBUF_ onto CELL."""
+    data = ("\\$_NOT_ data_inverter (.A(A), .Y(data));" if cell.inverting else "assign data = A;")
+    enable = ("\\$_NOT_ enable_inverter (.A(E), .Y(enable));" if cell.enable_low else "assign enable = E;")
+    lines = [
+        f"// {THREE_STATE_MAP} : $_TBUF_ onto {cell.name}, written by ERSA's mapping check",
+        f"// library: {liberty}",
+        f"// {cell.name}: {cell.polarity}",
+        "",
+        "module \\$_TBUF_ (A, E, Y);",
+        "    input  A;",
+        "    input  E;",
+        "    output Y;",
+        "    wire   data;",
+        "    wire   enable;",
+        f"    {data}",
+        f"    {enable}",
+        f"    \\{cell.name} _TECHMAP_REPLACE_ (.\\{cell.data} (data), .\\{cell.enable} (enable), "
+        f".\\{cell.output} (Y));",
+        "endmodule",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
 # Rules of the mapped netlist
 # ---------------------------------------------------------------------------
 
-def library_cells(liberty) -> set[str]:
-    cells = set(read_liberty_tables(liberty)["cells"])
+def library_cells(library: dict, path: str) -> set[str]:
+    """Cell names of a library that read_liberty_tables read."""
+    cells = set(library["cells"])
     if not cells:
-        raise ErsaError(f"{liberty}: the library holds no cell")
+        raise ErsaError(f"{path}: the library holds no cell")
     return cells
+
+
+def bus_problems(module: NetlistModule, carrier: ThreeStateCell | None, drivers: list[int],
+                 report: MappingReport) -> None:
+    """Every net of the bus keeps its three-state drivers, each one a cell of the carrier.
+
+    A bus merged into a multiplexer would map without any internal or foreign
+    cell, so the drivers of each net are counted against the design.
+    """
+    if not drivers:
+        return
+    if carrier is None:
+        report.problems.append(f"the design has {sum(drivers)} three-state drivers on {len(drivers)} net(s), "
+                               f"and the library holds no three-state buffer or inverter that can carry them")
+        return
+    report.carrier, report.polarity, report.drivers = carrier.name, carrier.polarity, list(drivers)
+
+    # Drivers of each net
+    nets: Counter = Counter()
+    for instance in module.instances:
+        if instance.kind == carrier.name:
+            nets[instance.pins.get(carrier.output, "")] += 1
+    if "" in nets:
+        report.problems.append(f"{nets.pop('')} cell(s) {carrier.name} with pin {carrier.output} unconnected")
+    found = sorted(nets.values())
+    if found != sorted(drivers):
+        report.problems.append(
+            f"the bus has {sum(drivers)} three-state drivers on {len(drivers)} net(s) in the design "
+            f"({', '.join(str(count) for count in sorted(drivers))} per net), but {sum(found)} cell(s) "
+            f"{carrier.name} on {len(found)} net(s) after mapping "
+            f"({', '.join(str(count) for count in found) or 'none'} per net)")
 
 
 def internal_cell(kind: str) -> bool:
@@ -359,10 +528,13 @@ def internal_cell(kind: str) -> bool:
 
 
 def check_netlist(modules: list[NetlistModule], path: str, top: str, cells: set[str],
-                  ports: dict[str, tuple[str, int]], report: MappingReport) -> Counter:
+                  ports: dict[str, tuple[str, int]], report: MappingReport,
+                  carrier: ThreeStateCell | None = None, drivers: list[int] | None = None) -> Counter:
     """Sort the instances of the one flattened module into the report and list every broken rule.
 
-    Returns the count of every instantiated type, for the comparison with stat.
+    DRIVERS holds the three-state drivers of each net of the design, and
+    CARRIER the library cell that should carry them. Returns the count of
+    every instantiated type, for the comparison with stat.
     """
     if not modules:
         raise ErsaError(f"{path}: the netlist holds no module")
@@ -372,7 +544,7 @@ def check_netlist(modules: list[NetlistModule], path: str, top: str, cells: set[
     module = modules[0]
 
     # Cells
-    counts = Counter(kind for kind, _, _ in module.instances)
+    counts = Counter(instance.kind for instance in module.instances)
     for kind, count in counts.items():
         if internal_cell(kind):
             report.internal[kind] = count
@@ -391,6 +563,7 @@ def check_netlist(modules: list[NetlistModule], path: str, top: str, cells: set[
                                f"{', '.join(str(line) for line in module.logic)} of {path}")
     if not report.cells:
         report.problems.append("no cell of the library is mapped")
+    bus_problems(module, carrier, drivers or [], report)
 
     # Ports
     for name, (direction, width) in ports.items():
@@ -439,6 +612,23 @@ def design_ports(path: Path, top: str) -> dict[str, tuple[str, int]]:
     return ports
 
 
+def bus_drivers(path: Path, top: str) -> list[int]:
+    """Three-state drivers of each driven net of the design before synthesis, from `write_json`."""
+    module = read_json(path, "design JSON")["modules"].get(top)
+    cells = module.get("cells") if isinstance(module, dict) else None
+    if not isinstance(cells, dict):
+        raise ErsaError(f"{path}: module {top} has no cells object")
+    nets: Counter = Counter()
+    for name, cell in cells.items():
+        if not isinstance(cell, dict) or cell.get("type") not in THREE_STATE_TYPES:
+            continue
+        bits = cell.get("connections", {}).get("Y") if isinstance(cell.get("connections"), dict) else None
+        if not isinstance(bits, list) or not bits or not all(isinstance(bit, int) for bit in bits):
+            raise ErsaError(f"{path}: three-state driver {name} of {top} drives no net")
+        nets.update(bits)
+    return sorted(nets.values())
+
+
 def stat_counts(path: Path, top: str) -> Counter:
     """Cell counts by type of the mapped top module, from `stat -json`."""
     modules = read_json(path, "stat JSON")["modules"]
@@ -467,15 +657,26 @@ def script_path(path: Path, what: str) -> str:
     return text
 
 
-def mapping_script(liberty: str, design: str, top: str) -> str:
+def mapping_script(liberty: str, design: str, top: str, three_state: bool = False) -> str:
+    """The Yosys script; THREE_STATE adds the techmap of $_TBUF_ from THREE_STATE_MAP.
+
+    tribuf turns each z-mux into a three-state driver and, without -merge,
+    keeps every driver of the bus apart. opt_merge leaves one inverter for
+    the drivers that share an enable.
+    """
     lines = [
         f"read_liberty -lib {liberty}",
         f"read_verilog {design}",
         f"hierarchy -check -top {top}",
         "proc",
+        "tribuf",
         f"write_json {PORTS_FILE}",
         "flatten -noscopeinfo",
         f"synth -flatten -top {top}",
+    ]
+    if three_state:
+        lines += [f"techmap -map {THREE_STATE_MAP}", "opt_merge"]
+    lines += [
         f"abc -liberty {liberty}",
         "opt_clean",
         f"tee -q -o {STAT_FILE} stat -json -liberty {liberty}",
@@ -527,6 +728,22 @@ def run_yosys(yosys: str, work: Path, timeout: float) -> tuple[int | None, str]:
     return code, output
 
 
+def sort_warnings(output: str, report: MappingReport) -> None:
+    """Warnings of the Yosys output into the report.
+
+    Yosys's check warns of several drivers on each net of a three-state bus.
+    A warning whose drivers are all three-state cells is only counted; any
+    other warning is listed.
+    """
+    for match in WARNING_BLOCK.finditer(output):
+        message, detail = match.group(1), match.group(2).splitlines()
+        if (message.startswith("multiple conflicting drivers") and detail
+                and all(BUS_WARNING.match(line) for line in detail)):
+            report.bus_warnings += 1
+        else:
+            report.warnings.append(f"Warning: {message}")
+
+
 def map_design(liberty: str, design: str, top: str, work: Path,
                timeout: float = TIMEOUT_SECONDS) -> MappingReport:
     """Map DESIGN onto the cells of LIBERTY with Yosys and ABC, and check the netlist."""
@@ -539,7 +756,9 @@ def map_design(liberty: str, design: str, top: str, work: Path,
         raise ErsaError(f"{design}: design file not found")
     if not PLAIN_NAME.match(top):
         raise ErsaError(f"top module {top!r} is not a plain Verilog name")
-    cells = library_cells(liberty_file)
+    library = read_liberty_tables(liberty_file)
+    cells = library_cells(library, liberty)
+    carrier = bus_carrier(three_state_cells(library, liberty))
     yosys = shutil.which("yosys")
     if yosys is None:
         raise ErsaError("yosys is not on PATH, so the mapping check cannot run")
@@ -547,10 +766,13 @@ def map_design(liberty: str, design: str, top: str, work: Path,
     # Script, with outputs of an earlier run removed
     try:
         work.mkdir(parents=True, exist_ok=True)
-        for name in (NETLIST_FILE, PORTS_FILE, STAT_FILE, LOG_FILE):
+        for name in (NETLIST_FILE, PORTS_FILE, STAT_FILE, LOG_FILE, THREE_STATE_MAP):
             (work / name).unlink(missing_ok=True)
+        if carrier is not None:
+            (work / THREE_STATE_MAP).write_text(three_state_map(carrier, str(liberty)))
         (work / SCRIPT_FILE).write_text(mapping_script(script_path(liberty_file, "Liberty"),
-                                                       script_path(design_file, "design"), top))
+                                                       script_path(design_file, "design"), top,
+                                                       three_state=carrier is not None))
     except OSError as error:
         raise ErsaError(f"{work}: cannot write the mapping script ({error})") from None
 
@@ -560,7 +782,7 @@ def map_design(liberty: str, design: str, top: str, work: Path,
         (work / LOG_FILE).write_text(output)
     except OSError as error:
         raise ErsaError(f"{work / LOG_FILE}: cannot write the Yosys log ({error})") from None
-    report.warnings = WARNING_LINE.findall(output)
+    sort_warnings(output, report)
 
     # Yosys failures
     if code is None:
@@ -573,8 +795,9 @@ def map_design(liberty: str, design: str, top: str, work: Path,
 
     # Netlist against the library, the design and stat
     ports = design_ports(work / PORTS_FILE, top)
+    drivers = bus_drivers(work / PORTS_FILE, top)
     netlist = work / NETLIST_FILE
-    counts = check_netlist(read_netlist(netlist), str(netlist), top, cells, ports, report)
+    counts = check_netlist(read_netlist(netlist), str(netlist), top, cells, ports, report, carrier, drivers)
     stat = stat_counts(work / STAT_FILE, top)
     if stat != counts:
         raise ErsaError(f"{netlist}: the netlist's cell counts {dict(sorted(counts.items()))} differ "

@@ -5,6 +5,7 @@
 import json
 import os
 import stat
+import subprocess
 import sys
 import tempfile
 import time
@@ -15,11 +16,12 @@ import pytest
 from ersa import mapping
 from ersa.__main__ import main
 from ersa.data import Cell, CellModel, ErsaError, Function, Table, TimingGroup, TimingTables
-from ersa.mapping import MappingReport, check_netlist, map_design, parse_netlist
+from ersa.mapping import MappingReport, ThreeStateCell, check_netlist, map_design, parse_netlist
 from ersa.views import read_liberty_tables, write_liberty
 
 ROOT       = Path(__file__).resolve().parents[1]
-DESIGN     = ROOT / "tests" / "cases" / "mapping" / "small.v"
+CASES      = ROOT / "tests" / "cases" / "mapping"
+DESIGN     = CASES / "small.v"
 COMMITTED  = ROOT / "liberty" / "ersa_tt_025C_1v80.lib"
 TOP        = "mapping_sample"
 HEADER     = ["command: pytest tests/test_mapping.py", "run: made-up tables"]
@@ -36,7 +38,10 @@ DESIGN_PORTS = {
     "greater": ("output", 1),
     "parity":  ("output", 1),
     "chosen":  ("output", 4),
+    "enable":  ("input", 4),
+    "bus":     ("output", 2),
 }
+BUS_DRIVERS = [4, 4]        # three-state drivers of each bit of bus
 
 
 # ---------------------------------------------------------------------------
@@ -78,16 +83,33 @@ NO_INVERTER       = ["buf", "nand2", "nor2", "nand3", "xor2"]
 NO_TWO_INPUT_GATE = ["inv", "buf", "nand3", "xor2", "aoi22", "mux2"]     # the cell set of the CI library
 
 
-def made_up_library(folder: Path, name: str, cells: list[str], conditions) -> Path:
+def made_up_three_state_model(conditions) -> CellModel:
+    """A three-state buffer with an active-low enable, own_ebufn."""
+    cell = Cell(name="own_ebufn", path="own_ebufn.spice", ports=["A", "TE_B", "Z", "VGND", "VNB", "VPB", "VPWR"],
+                inputs=["A", "TE_B"], outputs=["Z"], power="VPWR", ground="VGND", nwell="VPB", pwell="VNB")
+    groups = [TimingGroup("A", "Z", "combinational", "positive_unate"),
+              TimingGroup("TE_B", "Z", "three_state_enable", "negative_unate"),
+              TimingGroup("TE_B", "Z", "three_state_disable", "positive_unate")]
+    timing = [TimingTables(group, made_up_table(1.4, conditions), made_up_table(1.5, conditions),
+                           made_up_table(1.6, conditions), made_up_table(1.7, conditions))
+              for group in groups]
+    capacitance = {pin: {"rise": 0.0017, "fall": 0.0016} for pin in ["A", "TE_B", "Z"]}
+    return CellModel(cell=cell, functions=[Function("Z", "A", three_state="TE_B")], timing=timing,
+                     capacitance=capacitance, area=10.0)
+
+
+def made_up_library(folder: Path, name: str, cells: list[str], conditions, three_state: bool = False) -> Path:
     path = folder / f"{name}.lib"
     models = [made_up_model(conditions, *MADE_UP_CELLS[cell]) for cell in cells]
+    if three_state:
+        models.append(made_up_three_state_model(conditions))
     write_liberty(path, name, conditions, models, HEADER)
     return path
 
 
 @pytest.fixture
 def complete_library(tmp_path, tt_conditions) -> Path:
-    return made_up_library(tmp_path, "own_complete", COMPLETE, tt_conditions)
+    return made_up_library(tmp_path, "own_complete", COMPLETE, tt_conditions, three_state=True)
 
 
 @pytest.fixture
@@ -107,6 +129,8 @@ def test_complete_made_up_library_maps_the_design(complete_mapping):
     assert not report.foreign and not report.internal
     assert report.total >= 24, report.text()
     assert "own_xor2" in report.cells and "own_inv" in report.cells
+    assert report.carrier == "own_ebufn" and report.cells["own_ebufn"] == sum(BUS_DRIVERS)
+    assert report.drivers == BUS_DRIVERS
 
 
 def test_mapped_netlist_keeps_the_design_ports(complete_mapping):
@@ -117,6 +141,8 @@ def test_mapped_netlist_keeps_the_design_ports(complete_mapping):
     assert mapping.design_ports(Path(report.log).parent / mapping.PORTS_FILE, TOP) == DESIGN_PORTS
 
 
+@pytest.mark.xfail(strict=True, reason="the committed CI sample holds no three-state cell yet, "
+                                       "so the bus of the design cannot be mapped")
 def test_committed_library_maps_the_design(tmp_path):
     report = map_design(str(COMMITTED), str(DESIGN), TOP, tmp_path / "work")
     cells = set(read_liberty_tables(COMMITTED)["cells"])
@@ -147,12 +173,217 @@ def test_library_without_two_input_gate_fails(tmp_path, tt_conditions):
 
 def test_rerun_does_not_read_the_last_netlist(tmp_path, tt_conditions):
     work = tmp_path / "work"
-    good = made_up_library(tmp_path, "own_complete", COMPLETE, tt_conditions)
+    good = made_up_library(tmp_path, "own_complete", COMPLETE, tt_conditions, three_state=True)
     assert map_design(str(good), str(DESIGN), TOP, work).passed
     bad = made_up_library(tmp_path, "own_short", NO_INVERTER, tt_conditions)
     report = map_design(str(bad), str(DESIGN), TOP, work)
     assert not report.passed and not report.cells
     assert not (work / mapping.NETLIST_FILE).exists()
+
+
+# ---------------------------------------------------------------------------
+# Three-state bus
+# ---------------------------------------------------------------------------
+# The libraries in tests/cases/mapping hold own_logic.lib's cells and the
+# three-state cells that their names give. A Yosys sat proof shows that a
+# mapped netlist computes the design, bus included, so a swapped sense of
+# the data or enable input in the techmap file fails.
+
+def library_copy(tmp_path: Path, name: str, replacements: list[tuple[str, str]]) -> Path:
+    text = (CASES / name).read_text()
+    for old, new in replacements:
+        assert old in text, old
+        text = text.replace(old, new)
+    copy = tmp_path / name
+    copy.write_text(text)
+    return copy
+
+
+def proof(work: Path, liberty: Path) -> str:
+    """Output of a Yosys sat proof that the mapped netlist in WORK equals the design."""
+    (work / "proof.ys").write_text("\n".join([
+        f"read_verilog {DESIGN}",
+        f"hierarchy -top {TOP}",
+        "proc",
+        "tribuf -formal",
+        f"rename {TOP} gold",
+        "design -stash gold",
+        f"read_liberty {liberty.resolve()}",
+        f"read_verilog {mapping.NETLIST_FILE}",
+        f"hierarchy -top {TOP}",
+        "flatten",
+        "tribuf -formal",
+        f"rename {TOP} gate",
+        "design -stash gate",
+        "design -copy-from gold -as gold gold",
+        "design -copy-from gate -as gate gate",
+        "miter -equiv -flatten -ignore_gold_x gold gate miter",
+        "hierarchy -top miter",
+        "sat -verify -prove trigger 0 miter",
+    ]) + "\n")
+    result = subprocess.run(["yosys", "-s", "proof.ys"], cwd=work, capture_output=True, text=True, timeout=120)
+    return result.stdout + result.stderr
+
+
+PROVED = "SAT proof finished - no model found: SUCCESS!"
+
+THREE_STATE_CASES = {
+    "buffer, enable low":    ("own_ebufn.lib", [],                                      "own_ebufn", False, True),
+    "inverter, enable low":  ("own_einvn.lib", [],                                      "own_einvn", True,  True),
+    "buffer, enable high":   ("own_ebuf.lib",  [],                                      "own_ebuf",  False, False),
+    "inverter, enable high": ("own_einvn.lib", [('three_state : "TE_B"', 'three_state : "!TE_B"')],
+                              "own_einvn", True, False),
+}
+
+
+@pytest.mark.parametrize("case", list(THREE_STATE_CASES))
+def test_three_state_library_maps_the_bus(tmp_path, case):
+    name, replacements, carrier, inverting, enable_low = THREE_STATE_CASES[case]
+    library = library_copy(tmp_path, name, replacements)
+    work = tmp_path / "work"
+    report = map_design(str(library), str(DESIGN), TOP, work)
+    assert report.passed, report.text()
+    assert not report.internal and not report.foreign
+    assert report.carrier == carrier and report.cells[carrier] == sum(BUS_DRIVERS)
+    assert report.drivers == BUS_DRIVERS
+    assert report.polarity == f"{'inverter' if inverting else 'buffer'}, enable active {'low' if enable_low else 'high'}"
+    assert f"bus: 8 three-state drivers on 2 net(s), carried by {carrier}" in report.text()
+    assert report.bus_warnings and not any("conflicting" in warning for warning in report.warnings)
+
+    # Inverters of the techmap file, which ABC maps onto own_inv
+    techmap = (work / mapping.THREE_STATE_MAP).read_text()
+    assert ("data_inverter" in techmap) == inverting
+    assert ("enable_inverter" in techmap) == enable_low
+    assert "own_inv" in report.cells
+
+    assert PROVED in proof(work, library)
+
+
+def test_proof_fails_on_a_swapped_enable(tmp_path):
+    library = CASES / "own_ebufn.lib"
+    work = tmp_path / "work"
+    assert map_design(str(library), str(DESIGN), TOP, work).passed
+    techmap = work / mapping.THREE_STATE_MAP
+    text = techmap.read_text()
+    inverter = "\\$_NOT_ enable_inverter (.A(E), .Y(enable));"
+    assert inverter in text
+    techmap.write_text(text.replace(inverter, "assign enable = E;"))
+    subprocess.run(["yosys", "-q", "-s", mapping.SCRIPT_FILE], cwd=work, check=True, capture_output=True, timeout=120)
+    output = proof(work, library)
+    assert PROVED not in output and "SAT proof finished - model found: FAIL!" in output
+
+
+@pytest.mark.parametrize("replacements", [
+    [],
+    [('function : "(A)"', 'function : "(A&TE_B)"')],
+])
+def test_library_without_a_carrier_fails(tmp_path, replacements):
+    name = "own_ebufn.lib" if replacements else "own_logic.lib"
+    library = library_copy(tmp_path, name, replacements)
+    report = map_design(str(library), str(DESIGN), TOP, tmp_path / "work")
+    assert not report.passed
+    assert report.internal == {"$_TBUF_": sum(BUS_DRIVERS)}
+    assert report.problems[-1] == ("the design has 8 three-state drivers on 2 net(s), and the library holds no "
+                                   "three-state buffer or inverter that can carry them"), report.text()
+    assert not (tmp_path / "work" / mapping.THREE_STATE_MAP).exists()
+
+
+def test_committed_garbled_three_state_fails(tmp_path):
+    with pytest.raises(ErsaError, match=r"cell own_ebufn pin Z three_state: expression '\(TE_B' is not valid"):
+        map_design(str(CASES / "own_garbled_three_state.lib"), str(DESIGN), TOP, tmp_path / "work")
+    assert not (tmp_path / "work").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('function : "(A)"',       'function : "(A"',        r"pin Z function: expression '\(A' is not valid"),
+    ('function : "(A)";',      "",                       "function missing on a three-state pin"),
+    ('three_state : "(TE_B)"', 'three_state : "(TE_X)"', "names TE_X, which are not input pins"),
+    ('three_state : "(TE_B)"', 'three_state : ""',       "empty expression"),
+    ('three_state : "(TE_B)"', "three_state : 1",        "three_state 1.0 on a three-state pin"),
+    ("area : 10.00",           "area : ten",             "cell own_ebufn has area 'ten'"),
+])
+def test_garbled_three_state_cell_fails(tmp_path, old, new, message):
+    library = library_copy(tmp_path, "own_ebufn.lib", [(old, new)])
+    with pytest.raises(ErsaError, match=message):
+        map_design(str(library), str(DESIGN), TOP, tmp_path / "work")
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_carrier_of_least_area_in_both_orders(tmp_path, swapped):
+    areas = [("area : 10.00", "area : @"), ("area : 8.75", "area : 10.00"), ("area : @", "area : 8.75")]
+    library = library_copy(tmp_path, "own_three_state_pair.lib", areas if swapped else [])
+    report = map_design(str(library), str(DESIGN), TOP, tmp_path / "work")
+    carrier, other = ("own_ebufn", "own_einvn") if swapped else ("own_einvn", "own_ebufn")
+    assert report.passed, report.text()
+    assert report.carrier == carrier and report.cells[carrier] == sum(BUS_DRIVERS)
+    assert other not in report.cells
+
+
+def three_state_library(pins: dict[str, dict], area=10.0) -> dict:
+    return {"cells": {"own_tri": {"area": area, "pins": pins}}}
+
+
+@pytest.mark.parametrize("function, three_state, inverting, enable_low", [
+    ("(A)",  "(TE)",   False, True),
+    ("!A",   "TE",     True,  True),
+    ("A",    "!TE",    False, False),
+    ("A'",   "(TE)'",  True,  False),
+    ("!(A)", "!(TE)",  True,  False),
+])
+def test_one_literal_cells_carry_the_bus(function, three_state, inverting, enable_low):
+    pins = {"A": {"direction": "input"}, "TE": {"direction": "input"},
+            "Z": {"direction": "output", "function": function, "three_state": three_state}}
+    assert mapping.three_state_cells(three_state_library(pins), "own.lib") == [
+        ThreeStateCell("own_tri", 10.0, "A", "TE", "Z", inverting, enable_low)]
+
+
+@pytest.mark.parametrize("pins", [
+    {"A": {"direction": "input"}, "B": {"direction": "input"}, "TE": {"direction": "input"},
+     "Z": {"direction": "output", "function": "A&B", "three_state": "TE"}},
+    {"A": {"direction": "input"}, "B": {"direction": "input"}, "TE": {"direction": "input"},
+     "Z": {"direction": "output", "function": "A", "three_state": "TE"}},
+    {"A": {"direction": "input"}, "TE": {"direction": "input"},
+     "Z": {"direction": "output", "function": "!!A", "three_state": "TE"}},
+    {"A": {"direction": "input"}, "TE": {"direction": "input"},
+     "Z": {"direction": "output", "function": "TE", "three_state": "TE"}},
+    {"A": {"direction": "input"}, "TE": {"direction": "input"},
+     "Z": {"direction": "output", "function": "A", "three_state": "TE&A"}},
+    {"A": {"direction": "input"}, "TE": {"direction": "input"},
+     "Z": {"direction": "inout", "function": "A", "three_state": "TE"}},
+    {"A": {"direction": "input"}, "TE": {"direction": "input"},
+     "Z": {"direction": "output", "function": "A", "three_state": "TE"},
+     "Y": {"direction": "output", "function": "!A"}},
+])
+def test_cells_that_cannot_carry_the_bus_are_left_out(pins):
+    assert mapping.three_state_cells(three_state_library(pins), "own.lib") == []
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_carrier_ties_go_by_name_in_both_orders(reverse):
+    cells = [ThreeStateCell("own_tri_b", 10.0, "A", "TE", "Z", False, True),
+             ThreeStateCell("own_tri_a", 10.0, "A", "TE", "Z", True, True),
+             ThreeStateCell("own_tri_c", 12.5, "A", "TE", "Z", False, True)]
+    cells = cells[::-1] if reverse else cells
+    assert mapping.bus_carrier(cells).name == "own_tri_a"
+    assert mapping.bus_carrier([]) is None
+
+
+def test_bus_warnings_are_counted_and_others_listed():
+    output = "\n".join([
+        "Warning: multiple conflicting drivers for mapping_sample.\\bus [1]:",
+        "    port Y[0] of cell $auto$simplemap.cc:331:simplemap_tribuf$130 ($_TBUF_)",
+        "    port Y[1] of cell $ternary$small.v:21$8 ($tribuf)",
+        "Warning: multiple conflicting drivers for mapping_sample.\\other [0]:",
+        "    port Y[0] of cell $auto$simplemap.cc:331:simplemap_tribuf$131 ($_TBUF_)",
+        "    port Y of cell $and$small.v:5$3 ($and)",
+        "Warning: Replacing memory \\mem with list of registers.",
+        "Found and reported 2 problems.", ""])
+    report = MappingReport(liberty="own.lib", design="own.v", top=TOP)
+    mapping.sort_warnings(output, report)
+    assert report.bus_warnings == 1
+    assert report.warnings == ["Warning: multiple conflicting drivers for mapping_sample.\\other [0]:",
+                               "Warning: Replacing memory \\mem with list of registers."]
+    assert "yosys warned 1 time(s) of several three-state drivers on one net" in report.text()
 
 
 # ---------------------------------------------------------------------------
@@ -227,7 +458,7 @@ def stand_in_yosys(tmp_path: Path, monkeypatch, files: dict[str, str], code: int
 def design_json(ports=None) -> str:
     ports = DESIGN_PORTS if ports is None else ports
     bits = iter(range(2, 1000))
-    return json.dumps({"modules": {TOP: {"ports": {
+    return json.dumps({"modules": {TOP: {"cells": {}, "ports": {
         name: {"direction": direction, "bits": [next(bits) for _ in range(width)]}
         for name, (direction, width) in ports.items()}}}})
 
@@ -286,6 +517,11 @@ def test_script_holds_every_step(complete_library, tmp_path, monkeypatch):
     assert script[1] == f"read_verilog {DESIGN.resolve()}"
     assert f"synth -flatten -top {TOP}" in script
     assert f"abc -liberty {library}" in script
+    assert script.index("tribuf") == script.index("proc") + 1
+    assert script.index(f"write_json {mapping.PORTS_FILE}") > script.index("tribuf")
+    assert script.index(f"synth -flatten -top {TOP}") < script.index(f"techmap -map {mapping.THREE_STATE_MAP}")
+    assert script.index(f"techmap -map {mapping.THREE_STATE_MAP}") < script.index(f"abc -liberty {library}")
+    assert "own_ebufn _TECHMAP_REPLACE_" in (tmp_path / "work" / mapping.THREE_STATE_MAP).read_text()
     assert script.index("opt_clean") > script.index(f"abc -liberty {library}")
     assert f"tee -q -o {mapping.STAT_FILE} stat -json -liberty {library}" in script
     assert script[-1] == f"write_verilog -noattr -noexpr {mapping.NETLIST_FILE}"
@@ -333,6 +569,13 @@ def test_time_out_fails_and_stops_yosys(complete_library, tmp_path, monkeypatch)
     ({mapping.PORTS_FILE: json.dumps({"modules": {"other": {"ports": {}}}}),
       mapping.NETLIST_FILE: netlist(["own_inv"]), mapping.STAT_FILE: stat_json({"own_inv": 1})},
      f"module {TOP} or its ports are missing"),
+    ({mapping.PORTS_FILE: design_json().replace('"cells": {}, ', ""),
+      mapping.NETLIST_FILE: netlist(["own_inv"]), mapping.STAT_FILE: stat_json({"own_inv": 1})},
+     f"module {TOP} has no cells object"),
+    ({mapping.PORTS_FILE: design_json().replace('"cells": {}', '"cells": {"t": {"type": "$tribuf", '
+                                                '"connections": {"Y": ["z"]}}}'),
+      mapping.NETLIST_FILE: netlist(["own_inv"]), mapping.STAT_FILE: stat_json({"own_inv": 1})},
+     "three-state driver t of mapping_sample drives no net"),
 ])
 def test_unreadable_yosys_output_fails(complete_library, tmp_path, monkeypatch, files, message):
     stand_in_yosys(tmp_path, monkeypatch, files)
@@ -344,14 +587,22 @@ def test_unreadable_yosys_output_fails(complete_library, tmp_path, monkeypatch, 
 # Netlist rules
 # ---------------------------------------------------------------------------
 
-LIBRARY_CELLS = {"own_inv", "own_nand2"}
+LIBRARY_CELLS = {"own_inv", "own_nand2", "own_ebufn"}
+CARRIER       = ThreeStateCell("own_ebufn", 10.0, "A", "TE_B", "Z", inverting=False, enable_low=True)
 
 
-def checked(text: str, ports=None) -> MappingReport:
+def checked(text: str, ports=None, carrier=None, drivers=()) -> MappingReport:
     report = MappingReport(liberty="own.lib", design="own.v", top=TOP)
     check_netlist(parse_netlist(text, "hand.v"), "hand.v", TOP, LIBRARY_CELLS,
-                  DESIGN_PORTS if ports is None else ports, report)
+                  DESIGN_PORTS if ports is None else ports, report, carrier, drivers)
     return report
+
+
+def bus_netlist(nets: list[str]) -> str:
+    """The netlist of one inverter and an own_ebufn driving each of NETS."""
+    drivers = [f"  own_ebufn _{30 + number}_ (\n    .A(a[{number % 4}]),\n    .TE_B(enable[{number % 4}]),\n"
+               f"    .Z({net})\n  );" for number, net in enumerate(nets)]
+    return netlist(["own_inv"], extra="\n".join(drivers))
 
 
 @pytest.mark.parametrize("order", [["own_nand2", "own_nand2", "own_inv"], ["own_inv", "own_nand2", "own_nand2"]])
@@ -403,6 +654,46 @@ def test_netlist_of_foreign_cells_only_fails_twice():
     report = checked(netlist(["other_cell"]))
     assert report.problems == ["cells that the library does not hold: other_cell x1",
                                "no cell of the library is mapped"]
+
+
+def test_bus_that_keeps_its_drivers_passes():
+    report = checked(bus_netlist(["bus[0]", "bus[1]"] * 4), carrier=CARRIER, drivers=BUS_DRIVERS)
+    assert report.passed, report.text()
+    assert report.cells == {"own_inv": 1, "own_ebufn": 8}
+    assert "bus: 8 three-state drivers on 2 net(s), carried by own_ebufn (buffer, enable active low)" in report.text()
+
+
+@pytest.mark.parametrize("nets, found", [
+    (["bus[0]", "bus[1]"],                       "2 cell(s) own_ebufn on 2 net(s) after mapping (1, 1 per net)"),
+    (["bus[0]"] * 8,                              "8 cell(s) own_ebufn on 1 net(s) after mapping (8 per net)"),
+    (["bus[0]"] * 3 + ["bus[1]"] * 5,             "8 cell(s) own_ebufn on 2 net(s) after mapping (3, 5 per net)"),
+    (["bus[0]", "bus[1]"] * 4 + ["_00_"],         "9 cell(s) own_ebufn on 3 net(s) after mapping (1, 4, 4 per net)"),
+    ([],                                          "0 cell(s) own_ebufn on 0 net(s) after mapping (none per net)"),
+])
+def test_bus_that_loses_or_gains_drivers_fails(nets, found):
+    report = checked(bus_netlist(nets), carrier=CARRIER, drivers=BUS_DRIVERS)
+    assert not report.passed
+    assert report.problems == ["the bus has 8 three-state drivers on 2 net(s) in the design (4, 4 per net), "
+                               f"but {found}"]
+
+
+def test_three_state_cell_without_output_fails():
+    text = bus_netlist(["bus[0]", "bus[1]"] * 4).replace("    .Z(bus[1])", "    .Z()", 1)
+    report = checked(text, carrier=CARRIER, drivers=BUS_DRIVERS)
+    assert report.problems[0] == "1 cell(s) own_ebufn with pin Z unconnected"
+    assert "(3, 4 per net)" in report.problems[1]
+
+
+def test_drivers_without_carrier_fail():
+    report = checked(netlist(["own_inv"]), drivers=BUS_DRIVERS)
+    assert report.problems == ["the design has 8 three-state drivers on 2 net(s), and the library holds no "
+                               "three-state buffer or inverter that can carry them"]
+
+
+def test_design_without_bus_needs_no_carrier():
+    assert checked(netlist(["own_inv"])).passed
+    report = checked(netlist(["own_inv"]), carrier=CARRIER)
+    assert report.passed and "bus:" not in report.text()
 
 
 @pytest.mark.parametrize("ports, message", [
@@ -464,7 +755,7 @@ def test_command_passes_when_every_library_maps(complete_library, tmp_path, caps
 @pytest.mark.parametrize("failing_first", [True, False])
 def test_command_fails_when_any_library_fails_in_both_orders(complete_library, tmp_path, tt_conditions,
                                                              capsys, failing_first):
-    short = made_up_library(tmp_path, "own_short", NO_INVERTER, tt_conditions)
+    short = made_up_library(tmp_path, "own_short", NO_INVERTER, tt_conditions, three_state=True)
     libraries = [str(short), str(complete_library)] if failing_first else [str(complete_library), str(short)]
     assert main(["map", *libraries, "--work", str(tmp_path / "work")]) == 1
     printed = capsys.readouterr().out

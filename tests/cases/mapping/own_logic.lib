@@ -1,0 +1,95 @@
+/*
+ * own_logic : made-up test library for tests/test_mapping.py
+ * An inverter, a buffer, a NAND2 and a NOR2 and no three-state cell. The
+ * scalar delays and areas are made up.
+ */
+library ("own_logic") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    capacitive_load_unit (1, "pf");
+    nom_voltage : 1.8;
+    cell ("own_inv") {
+        area : 3.75;
+        pin ("A") { direction : "input"; capacitance : 0.0020; }
+        pin ("Y") {
+            direction : "output";
+            function : "!A";
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                cell_rise (scalar) { values ("0.030"); }
+                cell_fall (scalar) { values ("0.020"); }
+                rise_transition (scalar) { values ("0.040"); }
+                fall_transition (scalar) { values ("0.030"); }
+            }
+        }
+    }
+    cell ("own_buf") {
+        area : 5.00;
+        pin ("A") { direction : "input"; capacitance : 0.0018; }
+        pin ("X") {
+            direction : "output";
+            function : "A";
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                cell_rise (scalar) { values ("0.070"); }
+                cell_fall (scalar) { values ("0.060"); }
+                rise_transition (scalar) { values ("0.030"); }
+                fall_transition (scalar) { values ("0.025"); }
+            }
+        }
+    }
+    cell ("own_nand2") {
+        area : 3.75;
+        pin ("A") { direction : "input"; capacitance : 0.0022; }
+        pin ("B") { direction : "input"; capacitance : 0.0023; }
+        pin ("Y") {
+            direction : "output";
+            function : "!(A&B)";
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                cell_rise (scalar) { values ("0.040"); }
+                cell_fall (scalar) { values ("0.030"); }
+                rise_transition (scalar) { values ("0.050"); }
+                fall_transition (scalar) { values ("0.040"); }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "negative_unate";
+                cell_rise (scalar) { values ("0.045"); }
+                cell_fall (scalar) { values ("0.035"); }
+                rise_transition (scalar) { values ("0.050"); }
+                fall_transition (scalar) { values ("0.040"); }
+            }
+        }
+    }
+    cell ("own_nor2") {
+        area : 3.75;
+        pin ("A") { direction : "input"; capacitance : 0.0023; }
+        pin ("B") { direction : "input"; capacitance : 0.0024; }
+        pin ("Y") {
+            direction : "output";
+            function : "!(A|B)";
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                cell_rise (scalar) { values ("0.060"); }
+                cell_fall (scalar) { values ("0.025"); }
+                rise_transition (scalar) { values ("0.080"); }
+                fall_transition (scalar) { values ("0.035"); }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : "negative_unate";
+                cell_rise (scalar) { values ("0.065"); }
+                cell_fall (scalar) { values ("0.028"); }
+                rise_transition (scalar) { values ("0.080"); }
+                fall_transition (scalar) { values ("0.035"); }
+            }
+        }
+    }
+}

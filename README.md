@@ -61,8 +61,8 @@ row for every numbered item of the specification that is not built yet.
 
 `.ci/run` checks that the machine's tools are present, installs the Python
 packages, runs `make test` and `make checks`, characterises the CI sample
-afresh with an empty cache, maps the test design onto the new library with
-Yosys (`make mapping`), runs `signoff run signoff/ersa.toml` whole and
+afresh with an empty cache, maps the test design, logic and a three-state
+bus, onto the new library with Yosys (`make mapping`), runs `signoff run signoff/ersa.toml` whole and
 fails when it fails, and prints `signoff/pending` and the wall time of each
 step. The CI sample is a part of the first release chosen to fit the CI
 budget; `make library` builds and signs off the whole of it by hand.
