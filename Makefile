@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt_025C_1v80
 
-.PHONY: install run test checks mapping signoff sample library pending steps
+.PHONY: install run test checks mapping signoff sample library pending steps shares
 
 # Set-up
 install: $(VENV)/.installed
@@ -55,6 +55,10 @@ library: install
 # Step study of the CI sample against a 0.5 ps reference, by hand after `make run`
 steps: install
 	$(PYTHON) -m ersa steps --liberty build/liberty/ersa_$(CORNER).lib --report reports/steps_$(CORNER).txt
+
+# Disable study of the CI sample's three-state cells, by hand after `make run`
+shares: install
+	$(PYTHON) -m ersa shares --liberty build/liberty/ersa_$(CORNER).lib --report reports/shares_$(CORNER).txt
 
 pending: install
 	$(PYTHON) -m ersa pending signoff/pending

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # __main__.py : command line of ERSA
 # ---------------------------------------------------------------------------
-"""ersa run | cell | arcs | discover | complete | map | steps | compare | pending.
+"""ersa run | cell | arcs | discover | complete | map | steps | shares | compare | pending.
 
 `python3 -m ersa run` characterises the CI sample.
 """
@@ -71,6 +71,13 @@ def parser() -> argparse.ArgumentParser:
     study.add_argument("--summary", default=None,
                        help="JSON summary of the same run, with its steps (default: beside the Liberty)")
 
+    shares = commands.add_parser("shares", help="choose the disable rule's share of the driven current")
+    shares.add_argument("--sample", default=str(flow.DEFAULT_SAMPLE))
+    shares.add_argument("--liberty", default="build/liberty/ersa_tt_025C_1v80.lib",
+                        help="a library of the same sample, whose disable tables give the points")
+    shares.add_argument("--corner", default="tt_025C_1v80")
+    shares.add_argument("--build", default="build")
+    shares.add_argument("--report", default=None, help="write the report here too")
     compared = commands.add_parser("compare", help="compare two written Liberty files at common grid points")
     compared.add_argument("before")
     compared.add_argument("after")
@@ -169,6 +176,11 @@ def run(arguments: argparse.Namespace, command: str) -> int:
         from . import steps
         return steps.steps_command(arguments.sample, arguments.liberty, arguments.corner, arguments.build,
                                    arguments.report, command, arguments.summary)
+
+    if arguments.command == "shares":
+        from . import shares
+        return shares.shares_command(arguments.sample, arguments.liberty, arguments.corner, arguments.build,
+                                     arguments.report, command)
 
     if arguments.command == "compare":
         from . import compare

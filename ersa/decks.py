@@ -360,14 +360,16 @@ def enable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple
 
 def disable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
                  block: Path, netlist: Path, resistance: float = HOLD_OHMS, kind: str = "table",
-                 options: str = OPTIONS, step_ps: float = DISABLE_STEP_PS) -> list[Job]:
+                 options: str = OPTIONS, step_ps: float = DISABLE_STEP_PS, share: float = DISABLE_SHARE,
+                 first: bool = False) -> list[Job]:
     """Jobs measuring a three_state_disable ARC at POINTS (slew ns, load pF).
 
     Each output is held HOLD_SHARE of the swing off its driven rail through
     RESISTANCE, so that the driver carries a current, and the load sits on
     the held node.  A copy whose input stays enabling gives the driven
     current; the disable ends when the current of a switching copy last
-    falls under DISABLE_SHARE of it.
+    falls under SHARE of it.  FIRST adds the first such fall, ``f1_K``, for
+    the disable study.
     """
     points = list(dict.fromkeys(points))
     if not points:
@@ -401,8 +403,12 @@ def disable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tupl
                 ports=port_nets(cell, arc, index, output="pin"), cell=cell.name))
             measures.append(template("disable_measure.sp").substitute(
                 index=index, t1=f"{schedule.t1:.6g}n", stop=f"{schedule.stop:.6g}n",
-                in_level=in_level, in_edge=in_edge, share=f"{DISABLE_SHARE:g}"))
+                in_level=in_level, in_edge=in_edge, share=f"{share:g}"))
             names += [f"{prefix}_{index}" for prefix in ("a1", "z1", "r0", "r1")]
+            if first:
+                measures.append(f".measure tran f1_{index} when v(share{index})={share:g} fall=1 "
+                                f"td={schedule.t1:.6g}n")
+                names.append(f"f1_{index}")
 
         deck = three_state_deck(cell, arc, conditions, block, netlist, fixture, copies, measures,
                                 schedule, bound, options, len(chunk))
@@ -411,7 +417,8 @@ def disable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tupl
         jobs.append(Job(name=name, deck=deck, measures=names,
                         meta={"kind": kind, "points": chunk, "schedule": schedule, "timing": arc.timing,
                               "in_edge": in_edge, "out_edge": out_edge, "driven": arc.driven,
-                              "resistance": resistance, "cell": cell.name, "work": work, "step": bound}))
+                              "resistance": resistance, "share": share, "cell": cell.name, "work": work,
+                              "step": bound}))
     return jobs
 
 

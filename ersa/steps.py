@@ -14,6 +14,10 @@ against a 0.5 ps reference, and together at twice the run's steps.  Every
 entry at the run's steps, together and alone, must lie within half the
 refinement bound of the reference, the larger of 1.25 % and 0.5 ps.  The
 doubled steps show the margin and gate nothing.
+
+Enable groups take the same classes and are studied with the
+combinational ones.  Disable decks run at a fixed step and are left to
+the disable study (ersa/shares.py).
 """
 
 from __future__ import annotations
@@ -27,7 +31,8 @@ from pathlib import Path
 from . import flow, simulation, tables, views
 from .compare import grid_values
 from .data import ErsaError
-from .decks import OPTIONS, table_jobs
+from .arcs import driven_levels
+from .decks import OPTIONS, enable_jobs, table_jobs
 from .simulation import MAX_COPIES, run_decks
 
 REFERENCE_PS = 0.5
@@ -74,12 +79,12 @@ class Worst:
             self.share, self.error, self.value, self.kind, self.point = share, error, reference, kind, point
 
 
-def compare(measured: dict, reference: dict, worst: Worst) -> None:
+def compare(measured: dict, reference: dict, worst: Worst, kinds=tables.KINDS) -> None:
     """Add every entry of MEASURED (point -> kind -> ns) against REFERENCE to WORST."""
     for point, entry in measured.items():
         if point not in reference:
             raise ErsaError(f"point {point} has no reference measurement")
-        for kind in tables.KINDS:
+        for kind in kinds:
             if kind not in entry or kind not in reference[point]:
                 raise ErsaError(f"point {point}: {kind} is missing")
             worst.add(point, kind, entry[kind], reference[point][kind])
@@ -112,7 +117,7 @@ def written_tables(library: dict, task: tables.Task) -> dict:
         if (timing.get("related_pin"), timing.get("timing_sense"), timing.get("timing_type")) == \
                 (group.related_pin, group.timing_sense, group.timing_type):
             found = timing["tables"]
-            missing = [kind for kind in tables.KINDS if kind not in found]
+            missing = [kind for kind in task.kinds if kind not in found]
             if missing:
                 raise ErsaError(f"{task.name}: the Liberty group has no {', '.join(missing)}")
             return found
@@ -231,19 +236,25 @@ def deck_jobs(deck: Deck, setting: str, points: list[tuple] | None = None, varia
         steps_of = deck.used[when]
         step = (lambda point: REFERENCE_PS) if setting == "reference" else \
                (lambda point, steps_of=steps_of: steps_of[point] * scale)
-        jobs += table_jobs(task.cell, arcs[when], task.conditions, points, task.block, task.netlist,
-                           settle_ns=task.settle_ns, step_ps=step, kind=label(variant, setting), options=options)
+        make = enable_jobs if task.group.timing_type == "three_state_enable" else table_jobs
+        jobs += make(task.cell, arcs[when], task.conditions, points, task.block, task.netlist,
+                     settle_ns=task.settle_ns, step_ps=step, kind=label(variant, setting), options=options)
     return jobs
 
 
 def group_values(results: list[dict]) -> dict:
-    """The slowest side state at each point and kind, as a group without `when` holds."""
+    """The slowest side state at each point and kind, as a group without `when` holds.
+
+    A side state of an enable group gives one output edge, so each kind is
+    the slowest of the states that give it.
+    """
     merged: dict = {}
     for result in results:
         for point, entry in result.items():
-            known = merged.setdefault(point, {kind: entry[kind] for kind in tables.KINDS})
+            known = merged.setdefault(point, {})
             for kind in tables.KINDS:
-                known[kind] = max(known[kind], entry[kind])
+                if kind in entry:
+                    known[kind] = max(known.get(kind, -math.inf), entry[kind])
     return merged
 
 
@@ -288,7 +299,7 @@ def measure(decks: list[Deck], build: str) -> dict:
             for setting in settings:
                 deck.results[(variant, setting)] = Worst()
                 compare(group_values(measured[(id(deck), variant, setting)]), reference,
-                        deck.results[(variant, setting)])
+                        deck.results[(variant, setting)], deck.task.kinds)
     return {kind: sum(values) for kind, values in simulation.TALLY.by_kind.items() if kind.startswith("steps-")}
 
 
@@ -386,9 +397,13 @@ def steps_command(sample: str, liberty: str, corner: str, build: str, report: st
     # Groups on their written grids, with the steps the run used
     tasks, edges, delays, kept, used = [], {}, {}, {}, {}
     for name, cell in prepared.cells.items():
+        by_output = {function.output: function for function in prepared.functions[name]}
         for group in prepared.groups[name]:
+            if group.timing_type == "three_state_disable":
+                continue
             task = tables.Task(cell, group, prepared.conditions[name], prepared.blocks[name],
-                               prepared.netlists[name], [], [])
+                               prepared.netlists[name], [], [],
+                               driven=driven_levels(cell, by_output[group.pin], group))
             found = written_tables(library, task)
             if task.name not in groups:
                 raise ErsaError(f"{summary}: no group {task.name}")

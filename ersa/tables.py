@@ -218,15 +218,16 @@ def disable_results(job: Job, values: dict[str, float], conditions: Conditions) 
     """
     schedule: Schedule = job.meta["schedule"]
     kind = state_kinds("three_state_disable", job.meta["driven"])[0]
+    share = job.meta.get("share", DISABLE_SHARE)
     results = {}
     for index, point in enumerate(job.meta["points"]):
         get = lambda prefix: values[f"{prefix}_{index}"]
         if abs(get("r0") - 1.0) > SHARE_TOLERANCE:
             raise DeckError(f"{job.name}: point {point}: output current before the edge is {get('r0'):.3f} "
                             f"of the driven copy's, not within {SHARE_TOLERANCE:g} of 1")
-        if get("r1") >= DISABLE_SHARE:
+        if get("r1") >= share:
             raise DeckError(f"{job.name}: point {point}: output current ends at {get('r1'):.3f} of its "
-                            f"driven value, not under {DISABLE_SHARE:g}")
+                            f"driven value, not under {share:g}")
         if get("z1") * 1e9 < schedule.t1:
             raise DeckError(f"{job.name}: point {point}: output current falls before the input ramp starts")
         results[point] = {kind: (get("z1") - get("a1")) * 1e9}

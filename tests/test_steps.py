@@ -356,6 +356,15 @@ def test_group_values_take_the_slowest_state_in_both_orders(order):
     assert merged == {(0.1, 0.01): dict(ENTRY, cell_rise=0.3, fall_transition=0.05)}
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_group_values_of_an_enable_group_take_each_edge_from_its_states(order):
+    rising = {(0.1, 0.01): {"cell_rise": 0.3, "rise_transition": 0.2}}
+    falling = {(0.1, 0.01): {"cell_fall": 0.4, "fall_transition": 0.1}}
+    merged = steps.group_values([rising, falling] if order == 0 else [falling, rising])
+    assert merged == {(0.1, 0.01): {"cell_rise": 0.3, "rise_transition": 0.2,
+                                    "cell_fall": 0.4, "fall_transition": 0.1}}
+
+
 def test_group_values_of_points_run_alone_keep_every_point():
     merged = steps.group_values([{(0.1, 0.01): dict(ENTRY)}, {(0.7, 0.05): dict(ENTRY, cell_fall=0.5)}])
     assert sorted(merged) == [(0.1, 0.01), (0.7, 0.05)] and merged[(0.7, 0.05)]["cell_fall"] == 0.5
