@@ -2,8 +2,8 @@ ERSA datasheet
 ==============
 
 ERSA characterises sky130 cells from bare transistor netlists. This sheet
-describes the nominal flow as built so far, on the combinational cells of
-the first release at tt_025C_1v80. The requirements are the ERSA
+describes the nominal flow as built so far, on the cells of the first
+release at tt_025C_1v80. The requirements are the ERSA
 specification and the design is the ERSA architecture; where this sheet
 departs from the architecture, the departure is named in section 7.
 
@@ -62,8 +62,8 @@ A run in which no cell passed has no Liberty to write, so it leaves the
 earlier set as it was and says so. Its summary and report go to
 `build/failed/`, and it exits with status 1.
 
-Two samples are kept. `ersa/samples/first_release.txt` holds the
-combinational cells of the first release and is built by `make library`.
+Two samples are kept. `ersa/samples/first_release.txt` holds the cells of
+the first release and is built by `make library`.
 `ersa/samples/ci.txt` is the part of it that every CI run characterises
 within the CI budget. The cells are listed below, and the own cells are
 described in doc/cells.rst.
@@ -82,11 +82,13 @@ ersa_a22oi_1 (C1)           tests/cases/ersa_a22oi_1.spice         most used tt 
 ersa_xor2_1 (C2)            tests/cases/ersa_xor2_1.spice          most used tt slew axis, own loads    yes
 ersa_mux2_1 (C3)            tests/cases/ersa_mux2_1.spice          most used tt slew axis, own loads    no
 ersa_buf_4 (C6)             tests/cases/ersa_buf_4.spice           most used tt slew axis, own loads    yes
+sky130_fd_sc_hd__ebufn_1    the kit's sky130_fd_sc_hd.spice        its own tt delay tables              yes
+ersa_einvn_1 (C5)           tests/cases/ersa_einvn_1.spice         most used tt slew axis, own loads    yes
 ==========================  =====================================  ===================================  ====
 
 An own cell's load axis is seven geometric points from 0.5 fF to the load
 at which its slower output edge reaches default_max_transition (1.5 ns),
-found as section 4 describes.
+found as section 4 describes from its combinational groups.
 
 The timing groups follow the sky130_fd_sc_hd library, with no `when`. A
 binate input (the inputs of an XOR, the select of a mux) gets a
@@ -108,9 +110,8 @@ its senses differ from Yosys's three-state buffer, and each net of the bus
 must keep its four drivers. A library without such a cell fails, and so
 does one whose three-state function or three_state cannot be read. ABC
 cannot map onto a library without an inverter and a two-input NAND or AND,
-so the kit's inv_1 and nand2_1 are in both samples. Neither sample holds a
-three-state cell yet (rows C5 and K5 of `signoff/pending`), so the check
-fails on their libraries until one joins.
+so the kit's inv_1 and nand2_1 are in both samples, and so are both
+three-state cells.
 
 
 3. Measurement
@@ -135,6 +136,51 @@ transitions              output 20 % to 80 %, divided by slew_derate_from_librar
 input capacitance        input charge over each edge divided by VDD, at the middle point
 specify delays           cell_rise and cell_fall at the middle point of the first grid
 =======================  ======================================================
+
+3.1 Three-state cells. An output that floats for some input vectors gets a
+three_state_enable and a three_state_disable group for each input that
+switches it between Z and a driven level, with the sense of the input's
+own edge. One deck measures one side state, whose output is driven to one
+level, so it gives one edge of the group. The tables of each edge are the
+slowest of the side states that give that edge. The figures are listed
+below.
+
+===========================  ==================================================================
+Figure                       Definition
+===========================  ==================================================================
+three_state_enable           the output is held at the other rail through a switch of 10 ohm
+                             that opens at 0.1 ns, before every ramp; input at 50 % to output
+                             at 50 %, and the output's 20 % to 80 % transition
+three_state_disable          the output is held 10 % of the swing off its driven rail through
+                             100 ohm, with the load on the held node; input at 50 % to the
+                             last fall of the cell's own output current under 25 % of its
+                             driven value, read against a copy of the cell that stays enabled
+disable edges                cell_rise for 0 to Z and cell_fall for 1 to Z, as OpenSTA reads
+                             them; the transitions are scalar zero
+three-state pin capacitance  the output driven by a ramp of the middle slew at every input
+                             vector that floats it, charge over each edge divided by VDD,
+                             the largest over the vectors
+specify paths                one path from each enable pin with t01, t10, t0Z, tZ1, t1Z and
+                             tZ0, where t01 and t10 repeat tZ1 and tZ0 and a negative turn-off
+                             delay is written as 0
+===========================  ==================================================================
+
+An enable deck fails when its output is not within 10 % of the other rail
+at the input's edge, when it crosses 50 % before that edge, or when it ends
+more than 10 % of the swing from its driven rail. Each input edges twice,
+so the second edge gives the input charge of the other direction. A disable
+deck fails when a copy's current before the edge differs from the enabled
+copy's by more than 5 %, when the current is still 25 % or more of its
+driven value at the end, or when it falls before the input ramp starts.
+
+The disable rule measures the driver turning off, not the test circuit. A
+delay to 10 % of the swing against a pull resistor measured the pull, as
+the architecture's study found. The current of a held output depends on
+the holding resistance only through the small offset of the held level.
+The share of 25 % was chosen by the disable study of section 5. At 10 %
+and 15 % the current of ebufn_1 fell under the share, rose again and fell
+a second time at fast input slews, so the delay jumped by up to 22 ps
+between neighbouring slews.
 
 A header is refused, naming the attribute and its line, when a threshold
 lies outside 0 to 100 %, when a lower slew threshold is not below the upper
@@ -210,6 +256,11 @@ third along slew and two thirds along load, less any point an earlier
 round already simulated. A group that fails any of these steps leaves its
 cell out of the library, listed with its error.
 
+Enable groups settle and take steps as the combinational groups do.
+Disable decks have no output edge to settle or to set a step. They run at
+a 2 ps step bound and end 1 ns after the slowest ramp of the deck, when
+the current must already lie under its share.
+
 An own cell's load axis ends where its slower output edge reaches
 default_max_transition at the middle slew. The sizing sweep doubles the
 load from 0.5 fF to 512 fF and is extended sixteen times further, at most
@@ -278,7 +329,20 @@ lie within half the refinement bound of the reference, the larger of
 ngspice's minbreak option, because at a 0.5 ps step ngspice 45 stopped
 with "timestep too small" on an input edge of an inv_1 deck, and the
 option cleared it with entries within 0.014 ps of the same deck with that
-edge moved by 50 fs. Its report is reports/steps_tt_025C_1v80.txt.
+edge moved by 50 fs. Its report is reports/steps_tt_025C_1v80.txt. Enable
+groups are studied with the combinational ones.
+
+The disable rule comes from the disable study, `make shares`, which also
+runs after `make run`. Every disable side state of the CI sample's
+three-state cells runs at every slew of its written table, the midpoints
+between them, and its lightest and heaviest load. Each candidate share of
+the driven current (10, 15, 20, 25 and 50 %) runs at the holding
+resistance and a 0.5 ps step, at twice the resistance, and at the flow's
+2 ps step. A share qualifies when the current falls under it once at every
+point, when doubling the resistance moves no delay by the larger of 5 % and
+2 ps, and when the 2 ps step errs by less than half the refinement bound.
+The study passes when the least share that qualifies is the flow's. Its
+report is reports/shares_tt_025C_1v80.txt.
 
 
 6. Sign-off and open items
@@ -316,6 +380,9 @@ unseen points                      an own check of specification A3 at points no
                                    because signoff's between-points check takes cell centres
 specify delays                     written because signoff's liberty check requires a specify
                                    delay within each table's range
+disable rule                       the issue's pull whose RC is the same at every load, timed to
+                                   10 % of the swing, is not built, because the architecture's
+                                   study showed that it measures the pull (section 3.1)
 side states                        refinement simulates only the side states that stay slowest
                                    on the first grid (section 3); the architecture simulates all
 nand2_1                            a kit cell beyond the specification's set, because ABC stops
