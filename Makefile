@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt_025C_1v80
 
-.PHONY: install run test checks mapping signoff sample library pending steps
+.PHONY: install run test checks mapping signoff sample library pending steps second
 
 # Set-up
 install: $(VENV)/.installed
@@ -55,6 +55,10 @@ library: install
 # Step study of the CI sample against a 0.5 ps reference, by hand after `make run`
 steps: install
 	$(PYTHON) -m ersa steps --liberty build/liberty/ersa_$(CORNER).lib --report reports/steps_$(CORNER).txt
+
+# Second simulation of the pin capacitance that run wrote, against an AC run
+second: install
+	$(PYTHON) -m ersa second --liberty build/liberty/ersa_$(CORNER).lib --corner $(CORNER)
 
 pending: install
 	$(PYTHON) -m ersa pending signoff/pending

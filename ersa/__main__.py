@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # __main__.py : command line of ERSA
 # ---------------------------------------------------------------------------
-"""ersa run | cell | arcs | discover | complete | map | steps | compare | pending.
+"""ersa run | cell | arcs | discover | complete | map | steps | second | compare | pending.
 
 `python3 -m ersa run` characterises the CI sample.
 """
@@ -70,6 +70,17 @@ def parser() -> argparse.ArgumentParser:
     study.add_argument("--report", default=None, help="write the report here too")
     study.add_argument("--summary", default=None,
                        help="JSON summary of the same run, with its steps (default: beside the Liberty)")
+
+    second = commands.add_parser("second", help="check written figures against second simulations")
+    second.add_argument("--liberty", default="build/liberty/ersa_tt_025C_1v80.lib",
+                        help="Liberty written by a run of the sample")
+    second.add_argument("--sample", default=str(flow.DEFAULT_SAMPLE),
+                        help="sample file of that run (default: the CI sample)")
+    second.add_argument("--corner", default="tt_025C_1v80")
+    second.add_argument("--build", default="build")
+    second.add_argument("--every-input", action="store_true",
+                        help="check every input pin of every cell, not only the first")
+    second.add_argument("--report", default=None, help="write the report here too")
 
     compared = commands.add_parser("compare", help="compare two written Liberty files at common grid points")
     compared.add_argument("before")
@@ -169,6 +180,11 @@ def run(arguments: argparse.Namespace, command: str) -> int:
         from . import steps
         return steps.steps_command(arguments.sample, arguments.liberty, arguments.corner, arguments.build,
                                    arguments.report, command, arguments.summary)
+
+    if arguments.command == "second":
+        from . import second
+        return second.second_command(arguments.liberty, arguments.sample, arguments.corner, arguments.build,
+                                     command, arguments.every_input, arguments.report)
 
     if arguments.command == "compare":
         from . import compare

@@ -893,7 +893,9 @@ def read_table(path: str, group: Group, templates: dict[str, dict]) -> dict:
 def read_liberty_tables(path) -> dict:
     """Read a Liberty file that ERSA wrote.
 
-    The result is {"library", "attributes", "templates", "cells"}. A cell is
+    The result is {"library", "attributes", "complex", "templates", "cells"},
+    where "complex" holds the first values of each complex attribute of the
+    library group, such as capacitive_load_unit. A cell is
     {"area", "attributes", "pg_pins", "pins"}, a pin holds its simple
     attributes and a "timing" list, and a timing group holds its simple
     attributes and "tables", each {"template", "index_1", "index_2",
@@ -906,6 +908,9 @@ def read_liberty_tables(path) -> dict:
     except (OSError, UnicodeDecodeError) as error:
         raise ErsaError(f"{path}: cannot read the Liberty file ({error})") from None
     library = LibertyParser(path, text).parse_file()
+    complex_attributes: dict[str, list[str]] = {}
+    for key, values, _ in library.complex:
+        complex_attributes.setdefault(key, values)
 
     # Templates
     templates: dict[str, dict] = {}
@@ -953,6 +958,7 @@ def read_liberty_tables(path) -> dict:
     return {
         "library":    library.arguments[0] if library.arguments else "",
         "attributes": attribute_values(library),
+        "complex":    complex_attributes,
         "templates":  templates,
         "cells":      cells,
     }

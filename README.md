@@ -42,6 +42,7 @@ Other commands are listed below.
 | `make library`                                   | the whole first release, with its sign-off report in `reports/` |
 | `make pending`                                   | check and print `signoff/pending`            |
 | `make steps`                                     | step study of the last `make run` against a 0.5 ps reference |
+| `make second`                                    | pin capacitance of the last `make run` against an AC run |
 | `build/venv/bin/python -m ersa compare OLD NEW`   | largest change between two written libraries |
 | `bash .ci/run`                                   | the whole CI run                             |
 
