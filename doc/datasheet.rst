@@ -33,7 +33,8 @@ No.    Stage        Module                  Output
 runs the stages over a sample of cells and writes the report,
 `ersa/outputs.py` commits the files of a run as one set,
 `ersa/discovery.py` holds the discovery and arc completeness checks,
-`ersa/mapping.py` maps a design onto a written library with Yosys, and
+`ersa/mapping.py` maps a design onto a written library with Yosys,
+`ersa/second.py` holds the second simulations of section 6.1, and
 `ersa/pending.py` enforces the rules of the open-items list. Stage 8
 (sigma) is not built yet.
 
@@ -286,6 +287,74 @@ in copies of the project. The committed sample
 first-release library; `make library` runs it by hand and commits its
 report under `reports/`. `signoff/pending` lists every item not built or
 not met, and `python3 -m ersa pending` refuses a built accuracy gate on it.
+
+
+6.1 Second simulation of pin capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Signoff does not simulate pin capacitance, so `python3 -m ersa second`
+(`make second`, after `make run`) checks it against an AC small-signal
+run. It reads the written Liberty and takes the first input of the first
+cell of the sample that the library holds, and every output pin with
+`three_state`. Copies of the cell hold the pin at 65 DC levels from 0 to
+1.8 V, each copy with its own source carrying `ac 1`. An input pin is
+held at each side state of its groups with the output loaded by the
+reference load. A three-state pin is held at each input state that floats
+it, taken from the cell's truth table, and the written `three_state` must
+hold in exactly those states. The imaginary part of the source current at
+1 kHz gives C(V), and its trapezoid mean over the swing is the charge over
+the swing divided by the swing. The largest state must lie within 10 % of
+the pin's capacitance, rise_capacitance and fall_capacitance. A state
+whose mean from every other level differs by more than 2.5 % fails as not
+resolved. A missing cell, pin or attribute, a failed deck or a missing
+measurement fails the check, and an unreadable Liberty ends it with an
+error. `make checks` runs before characterisation in CI, so the check is
+a target of its own, and `.ci/run` does not run it yet. The CI library
+holds no three-state pin yet, so there the check covers one input pin and
+its report says that no pin has `three_state`.
+
+The table below compares the transient figures of the committed sample
+library with the AC figure. The kit pins come from
+`python3 -m ersa second --liberty liberty/ersa_tt_025C_1v80.lib
+--every-input` at commit 1b3492a (reports/second_tt_025C_1v80.txt).
+ersa_einvn_1 Z comes from the same command at that commit on the sample
+library with the cell group tests/cases/second/einvn_1_cell.lib added,
+whose figures the deck tests/cases/second/driver_off_charge.sp makes with
+TE_B high, as tests/test_second.py runs it.
+
+=======================  ============  ============  ========  ==========  ==========
+Pin                      rise (fF)     fall (fF)     AC (fF)   rise diff   fall diff
+=======================  ============  ============  ========  ==========  ==========
+inv_1 A                  2.0519        2.0533        2.0564    -0.22 %     -0.15 %
+nand2_1 A                2.0530        2.0566        2.0612    -0.40 %     -0.22 %
+nand2_1 B                2.0181        1.9994        2.0164    +0.08 %     -0.85 %
+ersa_einvn_1 Z, TE_B=1   0.6387        0.6385        0.6406    -0.29 %     -0.32 %
+=======================  ============  ============  ========  ==========  ==========
+
+Over every input of the CI sample the largest difference was -2.19 %, the
+fall figure of a22oi_1 A2. Two effects set these figures, and both were
+measured on the pins above.
+
+C(V) of an input peaks where the output swings, because the gain there
+multiplies the gate-drain capacitance (the Miller effect). On inv_1 A it
+reads 1.92 fF at 0 V, 6.09 fF at 0.79 V and 1.60 fF at 1.8 V. The charge
+over an edge depends on the node voltages at its two ends and not on the
+input slew, so the mean agrees with the transient figure once the levels
+resolve the peak and every node has settled. The mean of inv_1 A was
+1.875 fF from 9 levels, 8.7 % below the transient figure, and 2.056 fF
+from 65 and from 257 levels. A single AC point at mid swing would read
+2.15 fF, 5 % high.
+
+A node that only subthreshold current moves does not reach its DC level
+within a transient. On nand2_1 B with A high, the node between the two
+n-channel devices lies at 1.41 V in DC with B low, but only at 1.18 V
+3.2 ns after B starts to fall and at 1.32 V after 201 ns. The fall figure
+is therefore 0.9 % below the rise figure. The AC figure follows the DC
+level only at a low frequency. It was 2.016 fF at 1 Hz and at 1 kHz,
+1.9995 fF at 1 MHz and 1.92 fF at 100 MHz, where the loaded output lags
+too. The fall figures of nand3_1 B and C, ersa_nand3_1 B and C and
+a22oi_1 A2, 1.1 % to 2.2 % below the AC figure, have stacked devices of
+the same kind, but their nodes were not probed.
 
 
 7. Departures from the architecture

@@ -47,9 +47,10 @@ ATTRIBUTES     = ("capacitance", "rise_capacitance", "fall_capacitance")
 # at 100 MHz, where the loaded output lags too.
 FREQUENCY_HZ = 1.0e3
 
-# C(V) of an input peaks where the output swings, 6.1 fF against 2.1 fF on
-# inv_1 A, about 0.2 V wide.  Nine levels put the mean of inv_1 A 8.6 % low;
-# 65 levels lay within 0.3 % of 257 on every pin of the study.
+# C(V) of an input peaks where the output swings, 6.1 fF at 0.79 V on inv_1 A
+# against 1.6 fF to 2.2 fF elsewhere.  Nine levels put the mean of inv_1 A
+# 8.8 % below that of 65; 65 levels lay within 0.3 % of 257 on inv_1 A,
+# nand2_1 A and B and einvn_1 Z.
 
 
 # ---------------------------------------------------------------------------
