@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt_025C_1v80
 
-.PHONY: install run test checks mapping signoff sample library pending steps shares
+.PHONY: install run test checks mapping signoff sample library pending steps shares second
 
 # Set-up
 install: $(VENV)/.installed
@@ -59,6 +59,10 @@ steps: install
 # Disable study of the CI sample's three-state cells, by hand after `make run`
 shares: install
 	$(PYTHON) -m ersa shares --liberty build/liberty/ersa_$(CORNER).lib --report reports/shares_$(CORNER).txt
+
+# Second simulation of the pin capacitance that run wrote, against an AC run
+second: install
+	$(PYTHON) -m ersa second --liberty build/liberty/ersa_$(CORNER).lib --corner $(CORNER)
 
 pending: install
 	$(PYTHON) -m ersa pending signoff/pending

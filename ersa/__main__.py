@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # __main__.py : command line of ERSA
 # ---------------------------------------------------------------------------
-"""ersa run | cell | arcs | discover | complete | map | steps | shares | compare | pending.
+"""ersa run | cell | arcs | discover | complete | map | steps | shares | second | compare | pending.
 
 `python3 -m ersa run` characterises the CI sample.
 """
@@ -78,6 +78,18 @@ def parser() -> argparse.ArgumentParser:
     shares.add_argument("--corner", default="tt_025C_1v80")
     shares.add_argument("--build", default="build")
     shares.add_argument("--report", default=None, help="write the report here too")
+
+    second = commands.add_parser("second", help="check written figures against second simulations")
+    second.add_argument("--liberty", default="build/liberty/ersa_tt_025C_1v80.lib",
+                        help="Liberty written by a run of the sample")
+    second.add_argument("--sample", default=str(flow.DEFAULT_SAMPLE),
+                        help="sample file of that run (default: the CI sample)")
+    second.add_argument("--corner", default="tt_025C_1v80")
+    second.add_argument("--build", default="build")
+    second.add_argument("--every-input", action="store_true",
+                        help="check every input pin of every cell, not only the first")
+    second.add_argument("--report", default=None, help="write the report here too")
+
     compared = commands.add_parser("compare", help="compare two written Liberty files at common grid points")
     compared.add_argument("before")
     compared.add_argument("after")
@@ -181,6 +193,11 @@ def run(arguments: argparse.Namespace, command: str) -> int:
         from . import shares
         return shares.shares_command(arguments.sample, arguments.liberty, arguments.corner, arguments.build,
                                      arguments.report, command)
+
+    if arguments.command == "second":
+        from . import second
+        return second.second_command(arguments.liberty, arguments.sample, arguments.corner, arguments.build,
+                                     command, arguments.every_input, arguments.report)
 
     if arguments.command == "compare":
         from . import compare
