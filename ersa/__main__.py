@@ -89,6 +89,8 @@ def parser() -> argparse.ArgumentParser:
     second.add_argument("--every-input", action="store_true",
                         help="check every input pin of every cell, not only the first")
     second.add_argument("--report", default=None, help="write the report here too")
+    second.add_argument("--only", nargs="+", default=None, metavar="CHECK",
+                        help="run only these checks: capacitance, disable")
 
     compared = commands.add_parser("compare", help="compare two written Liberty files at common grid points")
     compared.add_argument("before")
@@ -197,7 +199,7 @@ def run(arguments: argparse.Namespace, command: str) -> int:
     if arguments.command == "second":
         from . import second
         return second.second_command(arguments.liberty, arguments.sample, arguments.corner, arguments.build,
-                                     command, arguments.every_input, arguments.report)
+                                     command, arguments.every_input, arguments.report, arguments.only)
 
     if arguments.command == "compare":
         from . import compare

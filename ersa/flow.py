@@ -446,10 +446,15 @@ def specify_delays(model: CellModel, point: tuple[float, float]) -> tuple[list, 
                                           at(timing.cell_rise), at(timing.cell_fall)))
         else:
             turning.setdefault((group.related_pin, group.pin), {})[group.timing_type] = timing
+    # A three-state pin whose side states give only one edge has no table for
+    # the other, and Verilog has no path of fewer edges, so it gets no path.
     for (related, pin), found in turning.items():
         enable, disable = found.get("three_state_enable"), found.get("three_state_disable")
         if enable is None or disable is None:
             raise ErsaError(f"{model.cell.name}: {related} to {pin} has an enable or a disable group, not both")
+        edges = (enable.cell_rise, enable.cell_fall, disable.cell_rise, disable.cell_fall)
+        if any(table is None for table in edges):
+            continue
         delays.append(views.PathDelay(related, pin, enable.group.timing_sense, at(enable.cell_rise),
                                       at(enable.cell_fall), (at(disable.cell_rise), at(disable.cell_fall))))
     reference = f"input transition {slew:g} ns and load {load:g} pF"

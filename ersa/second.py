@@ -20,6 +20,13 @@ every output pin with `three_state`, with the driver off at each input
 state that floats it.  The largest over the states is compared with the
 Liberty's capacitance, rise_capacitance and fall_capacitance.  A study
 may take every input pin of every cell that the library holds instead.
+
+Disable delay.  Each three_state_disable group of the Liberty runs again
+with the holding resistance of its test circuit doubled, at every slew of
+its table and its lightest and heaviest load.  The related pin, the sense
+and the edges come from the written group, the side states and driven
+levels from the cell's own truth table.  The slowest state of each edge
+must lie within DISABLE_PCT or DISABLE_NS of the written table.
 """
 
 from __future__ import annotations
@@ -30,9 +37,10 @@ import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import conditions, flow, simulation, views
-from .data import Cell, ErsaError
-from .decks import OPTIONS, template
+from . import conditions, flow, simulation, tables, views
+from .arcs import driven_levels
+from .data import Cell, ErsaError, TimingGroup
+from .decks import HOLD_OHMS, OPTIONS, Arc, disable_jobs, template
 from .simulation import MAX_COPIES, Job, run_decks
 
 BOUND_PCT      = 10.0      # the ERSA architecture, section 13
@@ -40,6 +48,10 @@ LEVELS         = 65        # DC levels of the pin, both rails included
 RESOLUTION_PCT = 2.5       # all levels against every other level, a quarter of the bound
 UNITS_PF       = {"pf": 1.0, "ff": 1.0e-3}
 ATTRIBUTES     = ("capacitance", "rise_capacitance", "fall_capacitance")
+DISABLE_PCT    = 5.0       # the ERSA architecture, section 13
+DISABLE_NS     = 0.002
+DISABLE_SCALE  = 2.0       # holding resistance of the second run, times the flow's
+CHECKS         = ("capacitance", "disable")
 
 # The frequency is low enough that a stack node moved only by subthreshold
 # current still follows its DC level.  On nand2_1 B the figure was 2.016 fF
@@ -464,6 +476,134 @@ def capacitance_check(library: dict, prepared: flow.Prepared, entries: list[flow
 
 
 # ---------------------------------------------------------------------------
+# Disable check
+# ---------------------------------------------------------------------------
+
+def time_scale(library: dict) -> float:
+    """ns per time unit of the library."""
+    unit = str(library["attributes"].get("time_unit", ""))
+    scales = {"1ns": 1.0, "1ps": 1.0e-3}
+    if unit not in scales:
+        raise ErsaError(f"the Liberty's time_unit {unit!r} is not one of {', '.join(scales)}")
+    return scales[unit]
+
+
+def disable_groups(library: dict, prepared: flow.Prepared, check: Check) -> list[tuple[str, str, dict]]:
+    """Every three_state_disable group of the cells of the sample, and a failure for each pin without one."""
+    found = []
+    for name in prepared.cells:
+        cell = library["cells"].get(name)
+        if cell is None:
+            continue
+        for pin, attributes in cell["pins"].items():
+            groups = [timing for timing in attributes.get("timing", [])
+                      if str(timing.get("timing_type", "")).startswith("three_state_disable")]
+            if "three_state" in attributes and not groups:
+                check.fail(f"{name} {pin}", "the pin has three_state but no three_state_disable group")
+            found += [(name, pin, timing) for timing in groups]
+    return found
+
+
+def disable_arcs(prepared: flow.Prepared, name: str, pin: str, written: dict) -> list[Arc]:
+    """The side states of a written disable group, with their driven levels, from the cell itself."""
+    related, sense = written.get("related_pin"), written.get("timing_sense")
+    if sense not in ("positive_unate", "negative_unate"):
+        raise ErsaError(f"timing_sense {sense!r} of the group is not positive_unate or negative_unate")
+    ours = [group for group in prepared.groups[name] if group.pin == pin and group.related_pin == related
+            and group.timing_type == "three_state_disable"]
+    if not ours:
+        raise ErsaError(f"the cell has no disable arc from {related} to {pin}")
+    states = [state for group in ours for state in group.states]
+    group = TimingGroup(related, pin, "three_state_disable", sense, states)
+    function, = [function for function in prepared.functions[name] if function.output == pin]
+    levels = driven_levels(prepared.cells[name], function, group)
+    return [Arc(related, pin, sense, state, "three_state_disable", levels[state.when]) for state in states]
+
+
+def disable_check(library: dict, prepared: flow.Prepared, build: str) -> Check:
+    check = Check("Disable delay against a run with twice the holding resistance", [
+        f"Each three_state_disable group runs again with the output held through "
+        f"{HOLD_OHMS * DISABLE_SCALE:g} ohm instead of {HOLD_OHMS:g} ohm,",
+        "at every slew of its table and its lightest and heaviest load. The related pin, sense and edges",
+        "are the written group's, and the side states and driven levels the cell's own. The slowest",
+        f"state of each edge is compared with the written table, within {DISABLE_PCT:g} % or "
+        f"{DISABLE_NS * 1000:g} ps."])
+    time = time_scale(library)
+    load = capacitance_scale(library)
+
+    # Decks
+    planned = []
+    for name, pin, written in disable_groups(library, prepared, check):
+        where = f"{name} {written.get('related_pin')}->{pin}"
+        try:
+            found = written.get("tables", {})
+            kinds = [kind for kind in ("cell_rise", "cell_fall") if kind in found]
+            if not kinds:
+                raise ErsaError("the group has no cell_rise or cell_fall table")
+            table = found[kinds[0]]
+            points = [(slew * time, value * load) for slew in table["index_1"]
+                      for value in dict.fromkeys((table["index_2"][0], table["index_2"][-1]))]
+            conditions_of = prepared.conditions[name]
+            jobs = [job for arc in disable_arcs(prepared, name, pin, written)
+                    for job in disable_jobs(prepared.cells[name], arc, conditions_of, points,
+                                            prepared.blocks[name], prepared.netlists[name],
+                                            resistance=HOLD_OHMS * DISABLE_SCALE, kind="second")]
+        except (ErsaError, KeyError, IndexError, TypeError) as error:
+            check.fail(where, str(error))
+            continue
+        planned.append((where, found, kinds, jobs, conditions_of))
+    results = iter(run_decks([job for *_, jobs, _ in planned for job in jobs], build, label="second ",
+                             keep_going=True))
+
+    # Tables against the second run
+    check.lines.append(f"  {'group':<40} {'edge':<10} {'points':>6}  {'worst at':<22} {'table ps':>9} "
+                       f"{'second ps':>9}  {'share':>5}")
+    for where, found, kinds, jobs, conditions_of in planned:
+        simulated: dict[str, dict] = {}
+        try:
+            for job in jobs:
+                values = next(results)
+                if isinstance(values, Exception):
+                    raise ErsaError(str(values))
+                for point, entry in tables.disable_results(job, values, conditions_of).items():
+                    for kind, value in entry.items():
+                        known = simulated.setdefault(kind, {})
+                        known[point] = max(known.get(point, -math.inf), value)
+        except ErsaError as error:
+            check.fail(where, str(error))
+            continue
+        for kind in ("cell_rise", "cell_fall"):
+            if (kind in kinds) != (kind in simulated):
+                check.fail(where, f"the Liberty {'has' if kind in kinds else 'lacks'} {kind}, which the "
+                                  f"cell's side states {'do not give' if kind in kinds else 'give'}")
+                continue
+            if kind not in kinds:
+                continue
+            table = found[kind]
+            worst = None
+            for i, slew in enumerate(table["index_1"]):
+                for j in dict.fromkeys((0, len(table["index_2"]) - 1)):
+                    point = (slew * time, table["index_2"][j] * load)
+                    written_ns = table["values"][i][j] * time
+                    value = simulated[kind].get(point)
+                    if value is None:
+                        raise ErsaError(f"{where}: no second run at {point}")
+                    share = abs(written_ns - value) / tables.bound_ns(value, DISABLE_PCT, DISABLE_NS)
+                    if worst is None or share > worst[0]:
+                        worst = (share, point, written_ns, value)
+            share, point, written_ns, value = worst
+            passed = share <= 1.0
+            check.passed &= passed
+            count = len(simulated[kind])
+            check.lines.append(f"  {where:<40} {kind:<10} {count:6d}  "
+                               f"{f'{point[0]:g} ns, {point[1]:g} pF':<22} {written_ns * 1000:9.2f} "
+                               f"{value * 1000:9.2f}  {share:5.2f}" + ("" if passed else "  MISS"))
+    if not planned and check.passed:
+        check.lines.append("  no three_state_disable group in the Liberty")
+    return check
+
+
+# ---------------------------------------------------------------------------
 # Command
 # ---------------------------------------------------------------------------
 
@@ -476,7 +616,7 @@ def shown(path: str) -> str:
 
 
 def second_command(liberty: str, sample: str, corner: str, build: str, command: str,
-                   every_input: bool = False, report: str | None = None) -> int:
+                   every_input: bool = False, report: str | None = None, only: list[str] | None = None) -> int:
     library = views.read_liberty_tables(liberty)
     written_corner = library["attributes"].get("default_operating_conditions")
     if written_corner != corner:
@@ -489,7 +629,15 @@ def second_command(liberty: str, sample: str, corner: str, build: str, command: 
     held = [entry for entry in entries if entry.cell in library["cells"]]
     prepared = flow.prepare(held, corner, build)
 
-    checks = [capacitance_check(library, prepared, entries, build, every_input)]
+    only = only or list(CHECKS)
+    unknown = [name for name in only if name not in CHECKS]
+    if unknown:
+        raise ErsaError(f"no such check: {', '.join(unknown)}; the checks are {', '.join(CHECKS)}")
+    checks = []
+    if "capacitance" in only:
+        checks.append(capacitance_check(library, prepared, entries, build, every_input))
+    if "disable" in only:
+        checks.append(disable_check(library, prepared, build))
 
     header = [f"Command   {command}", f"Commit    {flow.commit()}",
               f"Simulator {simulation.ngspice_version()}", f"Corner    {corner}",

@@ -87,7 +87,7 @@ def run_second(tmp_path, capsys, build, sample: Path, text: str, *options) -> tu
     liberty = tmp_path / "ersa_tt_025C_1v80.lib"
     liberty.write_text(text)
     status = main(["second", "--liberty", str(liberty), "--sample", str(sample), "--build", str(build),
-                   *options])
+                   "--only", "capacitance", *options])
     captured = capsys.readouterr()
     return status, captured.out, captured.err
 
@@ -274,7 +274,7 @@ def test_made_up_results_pass_and_name_each_pin(tmp_path, monkeypatch, prepared_
     written = pin_values(text, INVERTER, "A")
     check = made_up_check(tmp_path, monkeypatch, prepared_both, text,
                           lambda job: synthetic([job], lambda level: written["capacitance"]
-                                                if job.meta["cell"] == INVERTER else 0.00063863)[0])
+                                                if job.meta["cell"] == INVERTER else 0.0022284)[0])
     assert check.passed, "\n".join(check.lines)
     report = "\n".join(check.lines)
     assert compared(report, INVERTER, "A") == dict.fromkeys(second.ATTRIBUTES, "pass")

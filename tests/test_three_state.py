@@ -370,6 +370,12 @@ def test_enable_and_disable_make_one_six_value_path(einvn):
     with pytest.raises(ErsaError, match="not both"):
         flow.specify_delays(dataclasses.replace(model, timing=lone), (0.1, 0.001))
 
+    # an enable group whose side states drive the pin to one level only
+    one_edge = [dataclasses.replace(entry, cell_rise=None, rise_transition=None)
+                if entry.group.timing_type == "three_state_enable" else entry for entry in timing]
+    delays, _ = flow.specify_delays(dataclasses.replace(model, timing=one_edge), (0.1, 0.001))
+    assert [(delay.related, delay.off is None) for delay in delays] == [("A", True)]
+
 
 # ---------------------------------------------------------------------------
 # ngspice: the disable rule against its own test circuit

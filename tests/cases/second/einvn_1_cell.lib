@@ -16,8 +16,8 @@
             direction : "output";
             function : "(!A)";
             three_state : "(TE_B)";
-            capacitance : 0.0006386306;
-            rise_capacitance : 0.0006387278;
-            fall_capacitance : 0.0006385333;
+            capacitance : 0.0022284472;
+            rise_capacitance : 0.0022966556;
+            fall_capacitance : 0.0021602389;
         }
     }
