@@ -351,8 +351,10 @@ report is reports/shares_tt_025C_1v80.txt.
 
 `signoff run signoff/ersa.toml` reads the CI library with OpenSTA and
 Yosys, simulates each cell's logic, compares delays and slews with fresh
-ngspice runs on and off the grid and compares the kit cells with the
-shipped tables. It also plants the faults F1 and F2 of the specification
+ngspice runs on and off the grid, three_state_enable tables included, and
+compares the kit cells with the shipped tables. It does not simulate
+three_state_disable tables or pin capacitance, which the second
+simulations below check. It also plants the faults F1 and F2 of the specification
 in copies of the project. The committed sample
 `liberty/ersa_tt_025C_1v80.lib` must equal the one CI writes.
 `signoff run signoff/ersa_full.toml` makes the same checks on the whole
@@ -365,8 +367,8 @@ not met, and `python3 -m ersa pending` refuses a built accuracy gate on it.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Signoff does not simulate pin capacitance, so `python3 -m ersa second`
-(`make second`, after `make run`) checks it against an AC small-signal
-run. It reads the written Liberty and takes the first input of the first
+(`make second`, after `make run`, and a step of `.ci/run`) checks it
+against an AC small-signal run. It reads the written Liberty and takes the first input of the first
 cell of the sample that the library holds, and every output pin with
 `three_state`. Copies of the cell hold the pin at 65 DC levels from 0 to
 1.8 V, each copy with its own source carrying `ac 1`. An input pin is
@@ -381,30 +383,33 @@ whose mean from every other level differs by more than 2.5 % fails as not
 resolved. A missing cell, pin or attribute, a failed deck or a missing
 measurement fails the check, and an unreadable Liberty ends it with an
 error. `make checks` runs before characterisation in CI, so the check is
-a target of its own, and `.ci/run` does not run it yet. The CI library
-holds no three-state pin yet, so there the check covers one input pin and
-its report says that no pin has `three_state`.
+a target of its own, which `.ci/run` runs after the mapping.
 
-The table below compares the transient figures of the committed sample
-library with the AC figure. The kit pins come from
-`python3 -m ersa second --liberty liberty/ersa_tt_025C_1v80.lib
---every-input` at commit 1b3492a (reports/second_tt_025C_1v80.txt).
-ersa_einvn_1 Z comes from the same command at that commit on the sample
-library with the cell group tests/cases/second/einvn_1_cell.lib added,
-whose figures the deck tests/cases/second/driver_off_charge.sp makes with
-TE_B high, as tests/test_second.py runs it.
+The table below compares the transient figures of the CI library with the
+AC figure. The input pins come from `python3 -m ersa second --liberty
+liberty/ersa_tt_025C_1v80.lib --every-input` at commit 1b3492a, on the
+sample library of that commit, which held no three-state cell. The
+three-state pins come from `make second` on the CI library written at
+commit 81eee9a with the changes of commit 1dc696e, the run whose
+library is the committed sample. reports/second_tt_025C_1v80.txt is the
+report of `make second` on the committed sample.
 
-=======================  ============  ============  ========  ==========  ==========
-Pin                      rise (fF)     fall (fF)     AC (fF)   rise diff   fall diff
-=======================  ============  ============  ========  ==========  ==========
-inv_1 A                  2.0519        2.0533        2.0564    -0.22 %     -0.15 %
-nand2_1 A                2.0530        2.0566        2.0612    -0.40 %     -0.22 %
-nand2_1 B                2.0181        1.9994        2.0164    +0.08 %     -0.85 %
-ersa_einvn_1 Z, TE_B=1   0.6387        0.6385        0.6406    -0.29 %     -0.32 %
-=======================  ============  ============  ========  ==========  ==========
+=========================  ============  ============  ========  ==========  ==========
+Pin                        rise (fF)     fall (fF)     AC (fF)   rise diff   fall diff
+=========================  ============  ============  ========  ==========  ==========
+inv_1 A                    2.0519        2.0533        2.0564    -0.22 %     -0.15 %
+nand2_1 A                  2.0530        2.0566        2.0612    -0.40 %     -0.22 %
+nand2_1 B                  2.0181        1.9994        2.0164    +0.08 %     -0.85 %
+ebufn_1 Z, TE_B=1          1.5971        1.5147        1.5977    -0.04 %     -5.20 %
+ersa_einvn_1 Z, TE_B=1     2.2967        2.1712        2.2985    -0.08 %     -5.54 %
+=========================  ============  ============  ========  ==========  ==========
 
 Over every input of the CI sample the largest difference was -2.19 %, the
-fall figure of a22oi_1 A2. Two effects set these figures, and both were
+fall figure of a22oi_1 A2. The fall figures of both three-state pins lie
+about 5 % under the AC figure. Their largest state is the one in which
+the pin reaches an internal node through an on device (A low for
+ersa_einvn_1, A high for ebufn_1), and that node settles as slowly as the
+stack node below, but it was not probed. Two effects set these figures, and both were
 measured on the pins above.
 
 C(V) of an input peaks where the output swings, because the gain there
@@ -427,6 +432,40 @@ level only at a low frequency. It was 2.016 fF at 1 Hz and at 1 kHz,
 too. The fall figures of nand3_1 B and C, ersa_nand3_1 B and C and
 a22oi_1 A2, 1.1 % to 2.2 % below the AC figure, have stacked devices of
 the same kind, but their nodes were not probed.
+
+The AC figure is one number for both edges, so this check cannot tell a
+swapped rise_capacitance and fall_capacitance apart, and the quasi-static
+charge does not depend on the reference slew or load either. A factor of
+2, a value written on the wrong pin and a missing value each fail it, as
+tests/test_second.py shows.
+
+
+6.2 Second simulation of the disable delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Signoff does not simulate three_state_disable tables. The second check of
+`python3 -m ersa second` runs every disable group of the Liberty again
+with the holding resistance doubled to 200 ohm, at every slew of its table
+and at its lightest and heaviest load. The related pin, the sense and the
+edges are taken from the written group, and the side states and driven
+levels from the cell's own truth table. The slowest state of each edge
+must lie within 5 % or 2 ps of the written table. A written sense that
+does not disable the output, a pin with three_state but no disable group,
+or a failed deck fails the check. tests/test_second.py shows that a
+factor of 2 and swapped rise and fall tables fail it, and that it passes
+just inside 5 % and 2 ps and fails just past them.
+
+On the CI library of the run named in section 6.1 the worst entries were
+the shares of the bound listed below.
+
+=======================  ==========  =======  =================  ==========  ==========  ======
+Group                    Edge        Points   Worst at           Table       Second      Share
+=======================  ==========  =======  =================  ==========  ==========  ======
+ebufn_1 TE_B to Z        cell_rise   20       1.5 ns, 2.76 fF    -1.78 ps    -1.11 ps    0.33
+ebufn_1 TE_B to Z        cell_fall   20       0.01 ns, 2.76 fF   15.67 ps    16.48 ps    0.41
+ersa_einvn_1 TE_B to Z   cell_rise   20       1.5 ns, 0.5 fF     -1.71 ps    -1.02 ps    0.35
+ersa_einvn_1 TE_B to Z   cell_fall   20       0.467 ns, 0.5 fF   -32.59 ps   -31.39 ps   0.60
+=======================  ==========  =======  =================  ==========  ==========  ======
 
 
 7. Departures from the architecture

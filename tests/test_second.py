@@ -30,6 +30,16 @@ NAND = Cell("nand", "nand.spice", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
 # Liberty copies
 # ---------------------------------------------------------------------------
 
+def base_text() -> str:
+    """The committed sample library without its three-state cells, whose pins the tests add by hand."""
+    text = COMMITTED.read_text()
+    for name in ("sky130_fd_sc_hd__ebufn_1", TRISTATE):
+        start = text.index(f'    cell ("{name}")')
+        end = text.index("\n    }\n", start) + len("\n    }\n")
+        text = text[:start] + text[end:]
+    return text
+
+
 def with_tristate(text: str) -> str:
     """TEXT with the hand-made ersa_einvn_1 group added as the library's last cell."""
     end = text.rstrip().rfind("}")
@@ -270,7 +280,7 @@ def constant(value_pf: float):
 
 
 def test_made_up_results_pass_and_name_each_pin(tmp_path, monkeypatch, prepared_both):
-    text = with_tristate(COMMITTED.read_text())
+    text = with_tristate(base_text())
     written = pin_values(text, INVERTER, "A")
     check = made_up_check(tmp_path, monkeypatch, prepared_both, text,
                           lambda job: synthetic([job], lambda level: written["capacitance"]
@@ -286,7 +296,7 @@ def test_made_up_results_pass_and_name_each_pin(tmp_path, monkeypatch, prepared_
 def test_failed_deck_fails_the_check(tmp_path, monkeypatch, prepared_both, error):
     def answer(job):
         return error if job.name.endswith("ac-1") else constant(0.002)(job)
-    check = made_up_check(tmp_path, monkeypatch, prepared_both, COMMITTED.read_text(), answer)
+    check = made_up_check(tmp_path, monkeypatch, prepared_both, base_text(), answer)
     assert not check.passed
     assert any(line.strip().startswith("FAIL") and str(error) in line for line in check.lines)
     assert not compared("\n".join(check.lines), INVERTER, "A")
@@ -298,7 +308,7 @@ def test_unresolved_curve_fails_the_check(tmp_path, monkeypatch, prepared_both):
         return {f"im_{index}": -2 * math.pi * second.FREQUENCY_HZ * 1e-12 * (0.002 if round(level / 1.8 * 64) % 2
                                                                             else 0.0018)
                 for index, level in enumerate(job.meta["levels"])}
-    check = made_up_check(tmp_path, monkeypatch, prepared_both, COMMITTED.read_text(), answer)
+    check = made_up_check(tmp_path, monkeypatch, prepared_both, base_text(), answer)
     assert not check.passed
     assert any("NOT RESOLVED" in line for line in check.lines)
 
@@ -308,7 +318,7 @@ def test_unresolved_curve_fails_the_check(tmp_path, monkeypatch, prepared_both):
 # ---------------------------------------------------------------------------
 
 def test_inverter_passes_against_the_committed_sample(tmp_path, capsys, build, samples):
-    status, out, err = run_second(tmp_path, capsys, build, samples["inverter"], COMMITTED.read_text())
+    status, out, err = run_second(tmp_path, capsys, build, samples["inverter"], base_text())
     assert status == 0, out + err
     assert compared(out, INVERTER, "A") == dict.fromkeys(second.ATTRIBUTES, "pass")
     assert "no output pin of the Liberty has three_state" in out
@@ -317,7 +327,7 @@ def test_inverter_passes_against_the_committed_sample(tmp_path, capsys, build, s
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_factor_written_into_a_copy_fails(tmp_path, capsys, build, samples, factor):
-    text = COMMITTED.read_text()
+    text = base_text()
     written = pin_values(text, INVERTER, "A")
     text = edit_pin(text, INVERTER, "A", **{name: value * factor for name, value in written.items()})
     status, out, _ = run_second(tmp_path, capsys, build, samples["inverter"], text)
@@ -326,14 +336,14 @@ def test_factor_written_into_a_copy_fails(tmp_path, capsys, build, samples, fact
 
 
 def test_three_state_pin_passes(tmp_path, capsys, build, samples):
-    status, out, err = run_second(tmp_path, capsys, build, samples["both"], with_tristate(COMMITTED.read_text()))
+    status, out, err = run_second(tmp_path, capsys, build, samples["both"], with_tristate(base_text()))
     assert status == 0, out + err
     assert compared(out, TRISTATE, "Z") == dict.fromkeys(second.ATTRIBUTES, "pass")
     assert "!A&TE_B, driver off" in out and "A&TE_B, driver off" in out
 
 
 def test_input_value_on_the_three_state_pin_fails(tmp_path, capsys, build, samples):
-    text = with_tristate(COMMITTED.read_text())
+    text = with_tristate(base_text())
     text = edit_pin(text, TRISTATE, "Z", **pin_values(text, INVERTER, "A"))
     status, out, _ = run_second(tmp_path, capsys, build, samples["both"], text)
     assert status == 1
@@ -345,14 +355,14 @@ def test_input_value_on_the_three_state_pin_fails(tmp_path, capsys, build, sampl
                                                   (INVERTER, "A", "capacitance"),
                                                   (TRISTATE, "Z", "fall_capacitance")])
 def test_missing_capacitance_fails(tmp_path, capsys, build, samples, cell, pin, attribute):
-    text = edit_pin(with_tristate(COMMITTED.read_text()), cell, pin, **{attribute: None})
+    text = edit_pin(with_tristate(base_text()), cell, pin, **{attribute: None})
     status, out, _ = run_second(tmp_path, capsys, build, samples["both"], text)
     assert status == 1
     assert f"FAIL {cell} {pin}: no {attribute} in the Liberty" in out
 
 
 def test_garbled_value_fails(tmp_path, capsys, build, samples):
-    text = edit_pin(COMMITTED.read_text(), INVERTER, "A", fall_capacitance="two")
+    text = edit_pin(base_text(), INVERTER, "A", fall_capacitance="two")
     status, out, _ = run_second(tmp_path, capsys, build, samples["inverter"], text)
     assert status == 1
     assert "fall_capacitance 'two' in the Liberty is not a positive number" in out
@@ -360,7 +370,7 @@ def test_garbled_value_fails(tmp_path, capsys, build, samples):
 
 @pytest.mark.parametrize("garble", ["truncated", "brace", "unit"])
 def test_garbled_liberty_fails(tmp_path, capsys, build, samples, garble):
-    text = COMMITTED.read_text()
+    text = base_text()
     if garble == "truncated":
         text = text[:len(text) // 2]
     elif garble == "brace":
@@ -373,7 +383,7 @@ def test_garbled_liberty_fails(tmp_path, capsys, build, samples, garble):
 
 
 def test_missing_pin_fails(tmp_path, capsys, build, samples):
-    text = COMMITTED.read_text()
+    text = base_text()
     start, _ = pin_span(text, INVERTER, "A")
     text = text[:start] + text[start:].replace('pin ("A")', 'pin ("NOKIT")', 1)
     status, out, _ = run_second(tmp_path, capsys, build, samples["inverter"], text)
@@ -384,14 +394,14 @@ def test_missing_pin_fails(tmp_path, capsys, build, samples):
 @pytest.mark.parametrize("three_state, message", [(None, "floats this output, but the Liberty's pin has no three_state"),
                                                   ('"(!TE_B)"', "does not hold in exactly the states")])
 def test_three_state_that_the_cell_contradicts_fails(tmp_path, capsys, build, samples, three_state, message):
-    text = edit_pin(with_tristate(COMMITTED.read_text()), TRISTATE, "Z", three_state=three_state)
+    text = edit_pin(with_tristate(base_text()), TRISTATE, "Z", three_state=three_state)
     status, out, _ = run_second(tmp_path, capsys, build, samples["both"], text)
     assert status == 1
     assert message in out
 
 
 def test_library_of_another_corner_fails(tmp_path, capsys, build, samples):
-    status, _, err = run_second(tmp_path, capsys, build, samples["inverter"], COMMITTED.read_text(),
+    status, _, err = run_second(tmp_path, capsys, build, samples["inverter"], base_text(),
                                 "--corner", "ss_100C_1v60")
     assert status == 2
     assert "not corner ss_100C_1v60" in err
@@ -406,7 +416,129 @@ def test_driver_off_deck_gives_the_hand_made_figures(build):
     values = run_decks([Job("einvn_1 Z driver off", deck, names)], str(build))[0]
     rise = max(-values["q1_0"], -values["q1_1"]) / 1.8 * 1e12
     fall = max(values["q2_0"], values["q2_1"]) / 1.8 * 1e12
-    written = pin_values(with_tristate(COMMITTED.read_text()), TRISTATE, "Z")
+    written = pin_values(with_tristate(base_text()), TRISTATE, "Z")
     assert written["rise_capacitance"] == pytest.approx(rise, rel=1e-5)
     assert written["fall_capacitance"] == pytest.approx(fall, rel=1e-5)
     assert written["capacitance"] == pytest.approx((rise + fall) / 2, rel=1e-5)
+
+
+# ---------------------------------------------------------------------------
+# Disable check with made-up results
+# ---------------------------------------------------------------------------
+
+SLEWS = [0.01, 0.1, 1.5]
+LOADS = [0.0005, 0.002, 0.05]
+
+
+def disable_delay(driven: int, point: tuple) -> float:
+    """Made-up delay in ns of the side state driven to DRIVEN at POINT."""
+    slew, load = point
+    return (0.150 if driven else 0.100) + 0.05 * slew + 0.1 * load
+
+
+def disable_library(cell_rise=None, cell_fall=None, sense="positive_unate", with_group=True) -> dict:
+    """A library holding ersa_einvn_1 with one disable group, the made-up delays by default."""
+    def table(driven, scale):
+        return {"index_1": SLEWS, "index_2": LOADS,
+                "values": [[scale(disable_delay(driven, (slew, load))) for load in LOADS] for slew in SLEWS]}
+
+    same = lambda value: value
+    timing = [{"related_pin": "TE_B", "timing_sense": sense, "timing_type": "three_state_disable",
+               "tables": {"cell_rise": table(0, cell_rise or same), "cell_fall": table(1, cell_fall or same)}}]
+    pin = {"direction": "output", "three_state": "(TE_B)", "timing": timing if with_group else []}
+    return {"attributes": {"time_unit": "1ns"}, "complex": {"capacitive_load_unit": ["1", "pf"]},
+            "cells": {TRISTATE: {"pins": {"Z": pin}}}}
+
+
+def made_up_disable(monkeypatch, prepared_both, library, error=None, build="build") -> second.Check:
+    def answer(job):
+        if error is not None:
+            return error
+        values = {}
+        for index, point in enumerate(job.meta["points"]):
+            values.update({f"a1_{index}": 0.3e-9, f"r0_{index}": 1.0, f"r1_{index}": 0.0,
+                           f"z1_{index}": 0.3e-9 + disable_delay(job.meta["driven"], point) * 1e-9})
+        return values
+
+    monkeypatch.setattr(second, "run_decks", lambda jobs, *arguments, **options: [answer(job) for job in jobs])
+    return second.disable_check(library, prepared_both[1], build)
+
+
+def test_disable_check_passes_on_its_own_figures(monkeypatch, prepared_both):
+    check = made_up_disable(monkeypatch, prepared_both, disable_library())
+    assert check.passed, "\n".join(check.lines)
+    rows = [line for line in check.lines if "TE_B->Z" in line]
+    assert [row.split()[2] for row in rows] == ["cell_rise", "cell_fall"]
+    assert all(row.split()[3] == str(len(SLEWS) * 2) for row in rows)
+
+
+@pytest.mark.parametrize("changes", [
+    {"cell_rise": lambda value: 2 * value},                 # a factor of 2
+    {"cell_fall": lambda value: value / 2},
+    {"cell_rise": lambda value: value + 0.050, "cell_fall": lambda value: value - 0.050},   # edges swapped
+])
+def test_disable_check_catches_a_factor_and_swapped_edges(monkeypatch, prepared_both, changes):
+    check = made_up_disable(monkeypatch, prepared_both, disable_library(**changes))
+    assert not check.passed
+    assert any(line.endswith("MISS") for line in check.lines)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_disable_check_just_inside_and_past_five_percent(monkeypatch, prepared_both, scale, passes):
+    # every made-up delay is 100 ps or more, so 5 % lies above the 2 ps floor
+    check = made_up_disable(monkeypatch, prepared_both, disable_library(cell_rise=lambda value: value * scale))
+    assert check.passed is passes
+
+
+@pytest.mark.parametrize("offset, passes", [(0.0019, True), (0.0021, False)])
+def test_disable_check_just_inside_and_past_two_picoseconds(monkeypatch, prepared_both, offset, passes):
+    small = lambda value: value - 0.095          # about 5 ps, where 2 ps is the larger bound
+    library = disable_library(cell_rise=small)
+    reference = disable_library(cell_rise=lambda value: value - 0.095 + offset)
+
+    def answer_small(job):
+        values = {}
+        for index, point in enumerate(job.meta["points"]):
+            delay = disable_delay(job.meta["driven"], point) - (0.095 if job.meta["driven"] == 0 else 0.0)
+            values.update({f"a1_{index}": 0.3e-9, f"r0_{index}": 1.0, f"r1_{index}": 0.0,
+                           f"z1_{index}": 0.3e-9 + delay * 1e-9})
+        return values
+
+    monkeypatch.setattr(second, "run_decks", lambda jobs, *arguments, **options: [answer_small(job) for job in jobs])
+    assert second.disable_check(library, prepared_both[1], "build").passed
+    assert second.disable_check(reference, prepared_both[1], "build").passed is passes
+
+
+def test_disable_check_refuses_a_swapped_sense(monkeypatch, prepared_both):
+    check = made_up_disable(monkeypatch, prepared_both, disable_library(sense="negative_unate"))
+    assert not check.passed
+    assert any("not driven" in line for line in check.lines)
+
+
+def test_disable_check_needs_a_disable_group_on_a_three_state_pin(monkeypatch, prepared_both):
+    check = made_up_disable(monkeypatch, prepared_both, disable_library(with_group=False))
+    assert not check.passed
+    assert any("no three_state_disable group" in line for line in check.lines)
+
+
+def test_failed_disable_deck_fails_the_check(monkeypatch, prepared_both):
+    check = made_up_disable(monkeypatch, prepared_both, disable_library(),
+                            error=DeckError("einvn/TE_B-Z/disable-A/second-0: ngspice exited 1"))
+    assert not check.passed
+    assert any("ngspice exited 1" in line for line in check.lines)
+
+
+def test_disable_check_refuses_an_unknown_time_unit(monkeypatch, prepared_both):
+    library = disable_library()
+    library["attributes"]["time_unit"] = "1us"
+    with pytest.raises(ErsaError, match="time_unit"):
+        made_up_disable(monkeypatch, prepared_both, library)
+
+
+def test_unknown_check_is_refused(tmp_path, capsys, build, samples):
+    liberty = tmp_path / "ersa_tt_025C_1v80.lib"
+    liberty.write_text(base_text())
+    status = main(["second", "--liberty", str(liberty), "--sample", str(samples["inverter"]),
+                   "--build", str(build), "--only", "nokit_check"])
+    assert status == 2
+    assert "no such check" in capsys.readouterr().err

@@ -42,7 +42,8 @@ Other commands are listed below.
 | `make library`                                   | the whole first release, with its sign-off report in `reports/` |
 | `make pending`                                   | check and print `signoff/pending`            |
 | `make steps`                                     | step study of the last `make run` against a 0.5 ps reference |
-| `make second`                                    | pin capacitance of the last `make run` against an AC run |
+| `make second`                                    | pin capacitance and disable delays of the last `make run` against second simulations |
+| `make shares`                                    | disable study of the last `make run`, which chooses the disable rule |
 | `build/venv/bin/python -m ersa compare OLD NEW`   | largest change between two written libraries |
 | `bash .ci/run`                                   | the whole CI run                             |
 
@@ -63,9 +64,10 @@ row for every numbered item of the specification that is not built yet.
 `.ci/run` checks that the machine's tools are present, installs the Python
 packages, runs `make test` and `make checks`, characterises the CI sample
 afresh with an empty cache, maps the test design, logic and a three-state
-bus, onto the new library with Yosys (`make mapping`), runs `signoff run signoff/ersa.toml` whole and
-fails when it fails, and prints `signoff/pending` and the wall time of each
-step. The CI sample is a part of the first release chosen to fit the CI
+bus, onto the new library with Yosys (`make mapping`), checks the pin
+capacitance and the disable delays against second simulations
+(`make second`), runs `signoff run signoff/ersa.toml` whole and fails when
+it fails, and prints `signoff/pending` and the wall time of each step. The CI sample is a part of the first release chosen to fit the CI
 budget; `make library` builds and signs off the whole of it by hand.
 
 
