@@ -141,13 +141,12 @@ def test_mapped_netlist_keeps_the_design_ports(complete_mapping):
     assert mapping.design_ports(Path(report.log).parent / mapping.PORTS_FILE, TOP) == DESIGN_PORTS
 
 
-@pytest.mark.xfail(strict=True, reason="the committed CI sample holds no three-state cell yet, "
-                                       "so the bus of the design cannot be mapped")
 def test_committed_library_maps_the_design(tmp_path):
     report = map_design(str(COMMITTED), str(DESIGN), TOP, tmp_path / "work")
     cells = set(read_liberty_tables(COMMITTED)["cells"])
     assert report.passed, report.text()
     assert report.cells and set(report.cells) <= cells
+    assert {"ersa_einvn_1", "sky130_fd_sc_hd__ebufn_1"} & set(report.cells), "no three-state cell carries the bus"
 
 
 @pytest.mark.parametrize("cells, reason", [
