@@ -22,6 +22,7 @@ measures the charge over the swing.
 
 from __future__ import annotations
 
+import functools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -74,6 +75,19 @@ def ramp_ns(slew: float, conditions: Conditions) -> float:
     """Full 0 to 100 % ramp whose slew between the thresholds is SLEW."""
     share = (conditions.slew_upper_rise_pct - conditions.slew_lower_rise_pct) / 100.0
     return slew * conditions.slew_derate / share
+
+
+def supply_level(conditions: Conditions, percent: float) -> str:
+    """PERCENT of the supply, as a deck writes it."""
+    return f"{conditions.voltage * percent / 100.0:.6g}"
+
+
+def input_levels(conditions: Conditions, edge: str) -> tuple[str, str, str]:
+    """Level before and after an input EDGE, and the input threshold that times it."""
+    vdd = f"{conditions.voltage:g}"
+    if edge == "rise":
+        return "0", vdd, supply_level(conditions, conditions.input_rise_pct)
+    return vdd, "0", supply_level(conditions, conditions.input_fall_pct)
 
 
 # ---------------------------------------------------------------------------
@@ -180,9 +194,7 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
     vdd = conditions.voltage
     rising_output_first = arc.sense == "positive_unate"
     first, second = ("rise", "fall") if rising_output_first else ("fall", "rise")
-
-    def level(percent: float) -> str:
-        return f"{vdd * percent / 100.0:.6g}"
+    level = functools.partial(supply_level, conditions)
 
     lower = {"rise": conditions.slew_lower_rise_pct, "fall": conditions.slew_lower_fall_pct}
     upper = {"rise": conditions.slew_upper_rise_pct, "fall": conditions.slew_upper_fall_pct}
@@ -308,12 +320,8 @@ def enable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple
     settle_for = settle_ns if callable(settle_ns) else (lambda chunk: settle_ns)
     in_edge, out_edge = three_state_edges(arc)
     vdd = conditions.voltage
-
-    def level(percent: float) -> str:
-        return f"{vdd * percent / 100.0:.6g}"
-
-    idle, active = ("0", f"{vdd:g}") if in_edge == "rise" else (f"{vdd:g}", "0")
-    in_level = level(conditions.input_rise_pct if in_edge == "rise" else conditions.input_fall_pct)
+    level = functools.partial(supply_level, conditions)
+    idle, active, in_level = input_levels(conditions, in_edge)
     out_level = level(conditions.output_rise_pct if out_edge == "rise" else conditions.output_fall_pct)
     if out_edge == "rise":
         slew_from, slew_to = level(conditions.slew_lower_rise_pct), level(conditions.slew_upper_rise_pct)
@@ -376,12 +384,7 @@ def disable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tupl
         return []
     in_edge, out_edge = three_state_edges(arc)
     vdd = conditions.voltage
-
-    def level(percent: float) -> str:
-        return f"{vdd * percent / 100.0:.6g}"
-
-    idle, active = ("0", f"{vdd:g}") if in_edge == "rise" else (f"{vdd:g}", "0")
-    in_level = level(conditions.input_rise_pct if in_edge == "rise" else conditions.input_fall_pct)
+    idle, active, in_level = input_levels(conditions, in_edge)
     held = vdd * (1 - HOLD_SHARE) if arc.driven else vdd * HOLD_SHARE
     enabling = dict(arc.state.values, **{arc.related: 0 if in_edge == "rise" else 1})
     fixture = "\n".join([

@@ -40,7 +40,7 @@ from pathlib import Path
 from . import conditions, flow, simulation, tables, views
 from .arcs import driven_levels
 from .data import Cell, ErsaError, TimingGroup
-from .decks import HOLD_OHMS, OPTIONS, Arc, disable_jobs, template
+from .decks import HOLD_OHMS, OPTIONS, Arc, disable_jobs, fixed_ports, template
 from .simulation import MAX_COPIES, Job, run_decks
 
 BOUND_PCT      = 10.0      # the ERSA architecture, section 13
@@ -174,24 +174,10 @@ def state_text(values: dict[str, int]) -> str:
 # ---------------------------------------------------------------------------
 
 def ac_nets(bias: Bias, index: int) -> str:
-    cell = bias.cell
-    nets = []
-    for port in cell.ports:
-        if port == bias.pin:
-            nets.append(f"pin{index}")
-        elif port == bias.load:
-            nets.append(f"out{index}")
-        elif port in (cell.power, cell.nwell):
-            nets.append("vpwr")
-        elif port in (cell.ground, cell.pwell):
-            nets.append("0")
-        elif port in bias.values:
-            nets.append("vpwr" if bias.values[port] else "0")
-        elif port in cell.outputs:
-            nets.append(f"open_{port}{index}")
-        else:
-            raise ErsaError(f"{cell.name}: port {port} has no value in state {bias.state!r}")
-    return " ".join(nets)
+    nets = {bias.pin: f"pin{index}"}
+    if bias.load:
+        nets[bias.load] = f"out{index}"
+    return fixed_ports(bias.cell, bias.values, nets, str(index))
 
 
 def ac_jobs(bias: Bias, vdd: float, temperature: float, block: Path, netlist: Path) -> list[Job]:
