@@ -102,7 +102,8 @@ def own_load_limits(tasks_by_cell: dict[str, list[tables.Task]], build: str) -> 
 
     limits: dict[str, list[float]] = {name: [] for name in tasks_by_cell}
     failures: dict[str, str] = {}
-    edges = {id(probe): ["rise_transition", "fall_transition"] for _, probe in probes}
+    # A three-state output driven to one level only has one output edge.
+    edges = {id(probe): [kind for kind in tables.TRANSITION_KINDS if kind in probe.kinds] for _, probe in probes}
     open_probes = probes
     for attempt in range(SIZING_EXTENSIONS + 1):
         tables.settle([probe for _, probe in open_probes], build)

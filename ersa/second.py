@@ -51,6 +51,11 @@ ATTRIBUTES     = ("capacitance", "rise_capacitance", "fall_capacitance")
 DISABLE_PCT    = 5.0       # the ERSA architecture, section 13
 DISABLE_NS     = 0.002
 DISABLE_SCALE  = 2.0       # holding resistance of the second run, times the flow's
+
+# Liberty files a disable from 1 to Z under fall and from 0 to Z under rise,
+# as OpenSTA reads them (tr1Z and tr0Z).  The check keeps its own copy of
+# that rule, so that a wrong rule in the flow shows as a miss here.
+TURN_OFF_TABLE = {1: "cell_fall", 0: "cell_rise"}
 CHECKS         = ("capacitance", "disable")
 
 # The frequency is low enough that a stack node moved only by subthreshold
@@ -336,6 +341,9 @@ def three_state_pins(library: dict, prepared: flow.Prepared, check: Check) -> li
             pins.append((name, pin))
     for name in prepared.cells:
         if name not in library["cells"]:
+            outputs = [function.output for function in prepared.functions[name] if floating_states(function)]
+            if outputs:
+                check.fail(name, f"the cell floats {', '.join(outputs)}, but the Liberty does not hold it")
             continue
         for function in prepared.functions[name]:
             if floating_states(function) and (name, function.output) not in pins:
@@ -475,18 +483,32 @@ def time_scale(library: dict) -> float:
 
 
 def disable_groups(library: dict, prepared: flow.Prepared, check: Check) -> list[tuple[str, str, dict]]:
-    """Every three_state_disable group of the cells of the sample, and a failure for each pin without one."""
-    found = []
+    """Every three_state_disable group of the cells of the sample, and a failure for each pin without one.
+
+    A cell of the sample that floats an output must be in the Liberty with
+    three_state and a disable group on that pin; a sample with no such cell
+    leaves nothing to check, which fails too.
+    """
+    found, floating = [], 0
     for name in prepared.cells:
+        outputs = [function.output for function in prepared.functions[name] if floating_states(function)]
+        floating += len(outputs)
         cell = library["cells"].get(name)
         if cell is None:
+            if outputs:
+                check.fail(name, f"the cell floats {', '.join(outputs)}, but the Liberty does not hold it")
             continue
         for pin, attributes in cell["pins"].items():
             groups = [timing for timing in attributes.get("timing", [])
                       if str(timing.get("timing_type", "")).startswith("three_state_disable")]
-            if "three_state" in attributes and not groups:
-                check.fail(f"{name} {pin}", "the pin has three_state but no three_state_disable group")
+            if pin in outputs and "three_state" not in attributes:
+                check.fail(f"{name} {pin}", "the cell floats this output, but the Liberty's pin has no three_state")
+            if (pin in outputs or "three_state" in attributes) and not groups:
+                check.fail(f"{name} {pin}", "the pin floats but has no three_state_disable group")
             found += [(name, pin, timing) for timing in groups]
+    if not floating:
+        check.fail("sample", "no cell of the sample floats an output, so there is no disable delay to check; "
+                             "run with --only capacitance")
     return found
 
 
@@ -551,10 +573,13 @@ def disable_check(library: dict, prepared: flow.Prepared, build: str) -> Check:
                 values = next(results)
                 if isinstance(values, Exception):
                     raise ErsaError(str(values))
-                for point, entry in tables.disable_results(job, values, conditions_of).items():
-                    for kind, value in entry.items():
-                        known = simulated.setdefault(kind, {})
-                        known[point] = max(known.get(point, -math.inf), value)
+                # the flow's checks of the deck, then the check's own readout
+                tables.disable_results(job, values, conditions_of)
+                kind = TURN_OFF_TABLE[job.meta["driven"]]
+                for index, point in enumerate(job.meta["points"]):
+                    value = (values[f"z1_{index}"] - values[f"a1_{index}"]) * 1e9
+                    known = simulated.setdefault(kind, {})
+                    known[point] = max(known.get(point, -math.inf), value)
         except ErsaError as error:
             check.fail(where, str(error))
             continue
@@ -584,8 +609,6 @@ def disable_check(library: dict, prepared: flow.Prepared, build: str) -> Check:
             check.lines.append(f"  {where:<40} {kind:<10} {count:6d}  "
                                f"{f'{point[0]:g} ns, {point[1]:g} pF':<22} {written_ns * 1000:9.2f} "
                                f"{value * 1000:9.2f}  {share:5.2f}" + ("" if passed else "  MISS"))
-    if not planned and check.passed:
-        check.lines.append("  no three_state_disable group in the Liberty")
     return check
 
 
@@ -612,8 +635,7 @@ def second_command(liberty: str, sample: str, corner: str, build: str, command: 
     except ErsaError as error:
         raise ErsaError(f"{liberty}: {error}") from None
     entries = flow.read_sample(Path(sample))
-    held = [entry for entry in entries if entry.cell in library["cells"]]
-    prepared = flow.prepare(held, corner, build)
+    prepared = flow.prepare(entries, corner, build)
 
     only = only or list(CHECKS)
     unknown = [name for name in only if name not in CHECKS]

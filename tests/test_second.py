@@ -542,3 +542,38 @@ def test_unknown_check_is_refused(tmp_path, capsys, build, samples):
                    "--build", str(build), "--only", "nokit_check"])
     assert status == 2
     assert "no such check" in capsys.readouterr().err
+
+
+def test_disable_check_reads_edges_by_its_own_rule(monkeypatch, prepared_both):
+    # a flow whose rule swapped 0 to Z and 1 to Z would write swapped tables; the check keeps its own rule
+    swapped = {"cell_rise": "cell_fall", "cell_fall": "cell_rise"}
+    original = second.tables.state_kinds
+    monkeypatch.setattr(second.tables, "state_kinds",
+                        lambda timing, driven: tuple(swapped.get(kind, kind) for kind in original(timing, driven)))
+    assert made_up_disable(monkeypatch, prepared_both, disable_library()).passed
+    written_swapped = disable_library(cell_rise=lambda value: value + 0.050, cell_fall=lambda value: value - 0.050)
+    assert not made_up_disable(monkeypatch, prepared_both, written_swapped).passed
+
+
+def test_disable_check_fails_when_the_three_state_cell_is_left_out(monkeypatch, prepared_both):
+    library = disable_library()
+    del library["cells"][TRISTATE]
+    check = made_up_disable(monkeypatch, prepared_both, library)
+    assert not check.passed
+    assert any("does not hold it" in line for line in check.lines)
+
+
+def test_disable_check_with_nothing_to_check_fails(monkeypatch, build, kit_netlist):
+    prepared = flow.prepare([flow.Entry(INVERTER, str(kit_netlist))], "tt_025C_1v80", str(build))
+    check = made_up_disable(monkeypatch, ([], prepared), disable_library())
+    assert not check.passed
+    assert any("no cell of the sample floats an output" in line for line in check.lines)
+
+
+def test_capacitance_check_fails_when_the_three_state_cell_is_left_out(tmp_path, monkeypatch, prepared_both):
+    text = base_text()
+    written = pin_values(text, INVERTER, "A")
+    check = made_up_check(tmp_path, monkeypatch, prepared_both, text,
+                          lambda job: synthetic([job], lambda level: written["capacitance"])[0])
+    assert not check.passed
+    assert any("ersa_einvn_1: the cell floats Z, but the Liberty does not hold it" in line for line in check.lines)

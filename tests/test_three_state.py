@@ -403,3 +403,31 @@ def test_disable_of_the_kit_buffer_does_not_measure_the_holding_resistance(tmp_p
             doubled = found[(2 * resistance, when, point)]
             assert abs(doubled - value) < tables.bound_ns(value, 5.0, 0.002), (when, point, value, doubled)
             assert -0.2 < value < 0.2
+
+
+# ---------------------------------------------------------------------------
+# Load axis of a cell whose output is driven to one level only
+# ---------------------------------------------------------------------------
+
+def test_sizing_takes_only_the_edges_that_the_cell_gives(tt_conditions, monkeypatch):
+    cell = read_cell(str(CASES / "ersa_pulldown_enable.spice"), "ersa_pulldown_enable")
+    function, = recognition.functions(cell)
+    assert function.truth and set(function.truth.values()) == {"0", "Z"}
+    group = [group for group in arcs.timing_groups(cell, [function])
+             if group.timing_type == "three_state_enable" and group.related_pin == "TE_B"][0]
+    task = Task(cell, group, dataclasses.replace(tt_conditions, load_axis=[]), BLOCK, NETLIST,
+                list(tt_conditions.slew_axis), [0.0005, 0.512],
+                driven=arcs.driven_levels(cell, function, group))
+    assert task.kinds == ("cell_fall", "fall_transition")
+
+    # made-up results: the fall transition grows 10 ps a fF and reaches 1.5 ns at 150 fF
+    def measure(pairs, build, label, **options):
+        for probe, points in pairs:
+            for state in probe.group.states:
+                probe.measured.setdefault(state.when, {}).update(
+                    {point: {"cell_fall": 0.05, "fall_transition": 10.0 * point[1]} for point in points})
+
+    monkeypatch.setattr(tables, "settle", lambda probes, build: None)
+    monkeypatch.setattr(tables, "measure", measure)
+    limits = flow.own_load_limits({cell.name: [task]}, "build")
+    assert limits[cell.name] == pytest.approx(0.150, rel=1e-6)
