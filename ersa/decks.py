@@ -369,11 +369,11 @@ def enable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple
 def disable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
                  block: Path, netlist: Path, resistance: float = HOLD_OHMS, kind: str = "table",
                  options: str = OPTIONS, step_ps: float = DISABLE_STEP_PS, share: float = DISABLE_SHARE,
-                 first: bool = False) -> list[Job]:
+                 first: bool = False, hold_share: float = HOLD_SHARE) -> list[Job]:
     """Jobs measuring a three_state_disable ARC at POINTS (slew ns, load pF).
 
-    Each output is held HOLD_SHARE of the swing off its driven rail through
-    RESISTANCE, so that the driver carries a current, and the load sits on
+    Each output is held HOLD_SHARE (or HOLD_SHARE given) of the swing off
+    its driven rail through RESISTANCE, so that the driver carries a current, and the load sits on
     the held node.  A copy whose input stays enabling gives the driven
     current; the disable ends when the current of a switching copy last
     falls under SHARE of it.  FIRST adds the first such fall, ``f1_K``, for
@@ -385,7 +385,7 @@ def disable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tupl
     in_edge, out_edge = three_state_edges(arc)
     vdd = conditions.voltage
     idle, active, in_level = input_levels(conditions, in_edge)
-    held = vdd * (1 - HOLD_SHARE) if arc.driven else vdd * HOLD_SHARE
+    held = vdd * (1 - hold_share) if arc.driven else vdd * hold_share
     enabling = dict(arc.state.values, **{arc.related: 0 if in_edge == "rise" else 1})
     fixture = "\n".join([
         f"vhold hold 0 {held:.6g}",

@@ -20,7 +20,10 @@ qualifies when at every point
 - every deck passes its checks.
 
 The least share that qualifies is chosen, and the study passes when that
-is the flow's DISABLE_SHARE.
+is the flow's DISABLE_SHARE.  The hold level, HOLD_SHARE of the swing off
+the driven rail, is halved and doubled at the flow's step too.  The move
+that it gives is reported for each share and decides nothing, because no
+share keeps it within the bound of the check (datasheet, section 3.1).
 """
 
 from __future__ import annotations
@@ -33,7 +36,7 @@ from pathlib import Path
 from . import flow, simulation, tables, views
 from .arcs import driven_levels
 from .data import ErsaError
-from .decks import DISABLE_SHARE, DISABLE_STEP_PS, HOLD_OHMS, OPTIONS, disable_jobs
+from .decks import DISABLE_SHARE, DISABLE_STEP_PS, HOLD_OHMS, HOLD_SHARE, OPTIONS, disable_jobs
 from .simulation import DeckError, run_decks
 from .steps import REFERENCE_OPTIONS, REFERENCE_PS, written_tables
 
@@ -44,10 +47,13 @@ RESISTANCE_NS  = 0.002     # disable check, absolute
 STEP_PCT       = tables.REFINE_PCT / 2
 STEP_NS        = tables.REFINE_NS / 2
 
+# resistance times the flow's, step, options, hold level times the flow's
 SETTINGS = {
-    "reference": (1.0, REFERENCE_PS,    REFERENCE_OPTIONS),
-    "doubled":   (2.0, REFERENCE_PS,    REFERENCE_OPTIONS),
-    "flow":      (1.0, DISABLE_STEP_PS, OPTIONS),
+    "reference": (1.0, REFERENCE_PS,    REFERENCE_OPTIONS, 1.0),
+    "doubled":   (2.0, REFERENCE_PS,    REFERENCE_OPTIONS, 1.0),
+    "flow":      (1.0, DISABLE_STEP_PS, OPTIONS,           1.0),
+    "low hold":  (1.0, DISABLE_STEP_PS, OPTIONS,           0.5),
+    "high hold": (1.0, DISABLE_STEP_PS, OPTIONS,           2.0),
 }
 
 
@@ -63,6 +69,8 @@ class Share:
     twice:      list = field(default_factory=list)     # points whose current fell more than once
     resistance: float = 0.0                            # worst move, share of the check's bound
     step:       float = 0.0                            # worst step error, share of half the refinement bound
+    hold:       float = 0.0                            # worst move with the hold level, reported only
+    hold_at:    str = ""
     failures:   list = field(default_factory=list)
 
     @property
@@ -95,6 +103,18 @@ def add(figures: Share, label: str, measured: dict[str, dict]) -> None:
                 raise ErsaError(f"{label} at {point}: a delay is not finite")
             share = abs(value - last) / tables.bound_ns(last, bound_pct, bound_floor)
             setattr(figures, attribute, max(getattr(figures, attribute), share))
+
+        # hold level against the flow's own step
+        flow_value = measured["flow"][point][0]
+        for setting in ("low hold", "high hold"):
+            value = measured[setting][point][0]
+            if not math.isfinite(value):
+                raise ErsaError(f"{label} at {point}: a delay is not finite")
+            share = abs(value - flow_value) / tables.bound_ns(flow_value, RESISTANCE_PCT, RESISTANCE_NS)
+            if share > figures.hold:
+                figures.hold = share
+                figures.hold_at = (f"{label} at {point}, {setting}: {flow_value * 1000:.1f} ps against "
+                                   f"{value * 1000:.1f} ps")
 
 
 def choose(figures: list[Share]) -> Share | None:
@@ -135,10 +155,11 @@ def shares_command(sample: str, liberty: str, corner: str, build: str, report: s
                 points = study_points(found[tables.state_kinds(arc.timing, arc.driven)[0]])
                 label = f"{task.name} when {arc.state.when or '1'}"
                 for share in SHARES:
-                    for setting, (scale, step, options) in SETTINGS.items():
+                    for setting, (scale, step, options, hold) in SETTINGS.items():
                         for job in disable_jobs(cell, arc, task.conditions, points, task.block, task.netlist,
-                                                resistance=HOLD_OHMS * scale, kind=f"shares-{setting}",
-                                                options=options, step_ps=step, share=share, first=True):
+                                                resistance=HOLD_OHMS * scale, kind=f"shares-{setting.replace(' ', '-')}",
+                                                options=options, step_ps=step, share=share, first=True,
+                                                hold_share=HOLD_SHARE * hold):
                             jobs.append(job)
                             owners.append((label, share, setting, task.conditions))
     if not jobs:
@@ -196,15 +217,20 @@ def report_text(figures: list[Share], header: list[str], states: list[str]) -> t
         f"and at the flow's {DISABLE_STEP_PS:g} ps step. Twice counts the points whose current fell under the share",
         "more than once. Resistance is the worst move of a delay when the resistance doubles, as a",
         f"share of the larger of {RESISTANCE_PCT:g} % and {RESISTANCE_NS * 1000:g} ps. Step is the worst error of the flow's step",
-        f"against the reference, as a share of the larger of {STEP_PCT:g} % and {STEP_NS * 1000:g} ps.",
+        f"against the reference, as a share of the larger of {STEP_PCT:g} % and {STEP_NS * 1000:g} ps. Hold is the worst move,",
+        f"at the flow's step, when the hold level of {HOLD_SHARE * 100:g} % of the swing is halved or doubled, as a share",
+        f"of the larger of {RESISTANCE_PCT:g} % and {RESISTANCE_NS * 1000:g} ps. It is reported and decides nothing.",
         "",
-        "  share  points  twice  resistance  step   decks failed  qualifies"]
+        "  share  points  twice  resistance  step   hold   decks failed  qualifies"]
     for entry in figures:
         lines.append(f"  {entry.share:5.2f}  {entry.points:6d}  {len(entry.twice):5d}  {entry.resistance:10.2f}  "
-                     f"{entry.step:4.2f}   {len(entry.failures):12d}  {'yes' if entry.qualifies else 'no'}")
+                     f"{entry.step:4.2f}  {entry.hold:5.1f}   {len(entry.failures):12d}  "
+                     f"{'yes' if entry.qualifies else 'no'}")
     for entry in figures:
         for text in entry.twice[:2] + entry.failures[:2]:
             lines.append(f"  {entry.share:.2f}: {text}")
+    lines += ["", "The worst move with the hold level, for each share:", ""]
+    lines += [f"  {entry.share:.2f}: {entry.hold_at}" for entry in figures if entry.hold_at]
 
     passed = chosen is not None and math.isclose(chosen.share, DISABLE_SHARE)
     lines += ["", "3. Verdict", ""]

@@ -13,11 +13,14 @@ from ersa.shares import Share, add, choose, report_text, study_points
 POINT = (0.1, 0.001)
 
 
-def settings(reference=0.100, first=None, doubled=None, flow=None) -> dict:
+def settings(reference=0.100, first=None, doubled=None, flow=None, low_hold=None, high_hold=None) -> dict:
     first = reference if first is None else first
+    flow = reference if flow is None else flow
     return {"reference": {POINT: (reference, first)},
             "doubled":   {POINT: (reference if doubled is None else doubled, 0.0)},
-            "flow":      {POINT: (reference if flow is None else flow, 0.0)}}
+            "flow":      {POINT: (flow, 0.0)},
+            "low hold":  {POINT: (flow if low_hold is None else low_hold, 0.0)},
+            "high hold": {POINT: (flow if high_hold is None else high_hold, 0.0)}}
 
 
 def figures_of(**changes) -> Share:
@@ -46,6 +49,19 @@ def figures_of(**changes) -> Share:
 ])
 def test_figures_just_past_each_limit(changes, qualifies):
     assert figures_of(**changes).qualifies is qualifies
+
+
+@pytest.mark.parametrize("changes, hold", [
+    ({"low_hold": 0.110},                       2.0),      # 10 ps against a 5 ps bound
+    ({"high_hold": 0.090},                      2.0),
+    ({"low_hold": 0.110, "high_hold": 0.085},   3.0),      # the larger of the two
+    ({"high_hold": 0.110, "low_hold": 0.085},   3.0),
+])
+def test_hold_level_is_reported_and_decides_nothing(changes, hold):
+    figures = figures_of(**changes)
+    assert figures.hold == pytest.approx(hold, rel=1e-9)
+    assert figures.qualifies
+    assert "cell when A" in figures.hold_at
 
 
 def test_failed_deck_disqualifies():
