@@ -174,14 +174,23 @@ deck fails when a copy's current before the edge differs from the enabled
 copy's by more than 5 %, when the current is still 25 % or more of its
 driven value at the end, or when it falls before the input ramp starts.
 
-The disable rule measures the driver turning off, not the test circuit. A
-delay to 10 % of the swing against a pull resistor measured the pull, as
-the architecture's study found. The current of a held output depends on
-the holding resistance only through the small offset of the held level.
-The share of 25 % was chosen by the disable study of section 5. At 10 %
-and 15 % the current of ebufn_1 fell under the share, rose again and fell
-a second time at fast input slews, so the delay jumped by up to 22 ps
-between neighbouring slews.
+The disable rule times the driver turning off. A delay to 10 % of the
+swing against a pull resistor measured the pull, as the architecture's
+study found. The current of a held output depends on the holding
+resistance only through the small offset of the held level, and doubling
+the resistance moves no delay by more than 0.63 of the larger of 5 % and
+2 ps (reports/shares_tt_025C_1v80.txt). The share of 25 % was chosen by the
+disable study of section 5. At 10 % and 15 % the current of ebufn_1 fell
+under the share, rose again and fell a second time at fast input slews.
+
+The rule is a convention in two respects, which are open findings of the
+design review (rows T7 and T8). The delay moves with the hold level, by
+far more than 5 % or 2 ps at slow slews, and the disable study reports
+the move. The disable tables of ebufn_1 lie well before the kit's. A
+comparison on the kit's grid, run during the review and not committed,
+found a median error of 41 % on cell_rise and 88 % on cell_fall, where
+the enable and combinational tables of the same cell lie at 5 % to 16 %.
+signoff's kit median holds no disable table.
 
 A header is refused, naming the attribute and its line, when a threshold
 lies outside 0 to 100 %, when a lower slew threshold is not below the upper

@@ -94,8 +94,9 @@ The findings R1 to R12 of the ERSA design review are listed below.
      - signoff does not simulate disable arcs or output-pin capacitance.
      - medium
      - Second simulations of both; see case 2 of section 2, which shows
-       that the planned disable deck is itself wrong.
-     - Not built yet (issue 4).
+       that the planned disable deck is itself wrong. Built with issue 4
+       (section 5 below).
+     - `python3 -m ersa second` in CI; tests/test_second.py.
    * - R11
      - Two 200-sample sigmas differ by one standard error, so a 15 % bound
        fails correct renderings.
@@ -460,11 +461,13 @@ code, which ran its own decks.
        study has run at tt only, the run folder's `.spiceinit` is not in
        the cache key, and interrupted decks leave their run folders.
      - low
-     - Not fixed here. Disable arcs get their own rule with issue 4, and
-       the study runs again at each corner with issue 15. The `.spiceinit`
-       holds only the thread count, which changes no value. Run folders of
-       interrupted and failed decks are kept for inspection.
-     - None yet.
+     - Disable decks run at a fixed 2 ps step, which the disable study
+       checks against a 0.5 ps reference (issue 4). The study runs again at
+       each corner with issue 15. The `.spiceinit` holds only the thread
+       count, which changes no value. Run folders of interrupted and failed
+       decks are kept for inspection.
+     - reports/shares_tt_025C_1v80.txt for the disable step; none yet for
+       the rest.
 
 4. Review of the work items of the second turn
 ----------------------------------------------
@@ -522,3 +525,130 @@ whose part is not built yet name the issue that builds it.
      - Mean plus three standard deviations, with the Cornish-Fisher point
        and the empirical point printed beside it.
      - Not built yet (issue 12).
+
+
+5. Three-state cells
+--------------------
+
+The rows below were found while building the three-state cells of issue
+4, and rows T6 to T12 by a review of that work by a separate run, given
+the documents and the code, which ran its own decks and OpenSTA scripts.
+Rows T1 to T5 have a test or run that failed before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The issue's disable deck, a pull whose RC is the same at every load
+       timed to 10 % of the swing, measures the pull (architecture,
+       section 6).
+     - high
+     - The output is held 10 % of the swing off its driven rail through
+       100 ohm, and the delay runs to the last fall of the cell's own
+       current under a share of its driven value.
+     - tests/test_three_state.py:
+       test_disable_of_the_kit_buffer_does_not_measure_the_holding_resistance;
+       the disable check of `python3 -m ersa second`.
+   * - T2
+     - At shares of 10 % and 15 % the current of ebufn_1 fell under the
+       share, rose again and fell once more at fast input slews, so the
+       delay jumped between neighbouring slews.
+     - high
+     - The share is 25 %, the least that the disable study finds falling
+       once at every point.
+     - reports/shares_tt_025C_1v80.txt; tests/test_shares.py.
+   * - T3
+     - With its enable devices next to Z, the own tristate inverter coupled
+       the TE_B edge into Z. In a probe run of the enable decks, not
+       committed, fall_transition at a 16.5 ps slew jumped from 46.4 ps at
+       1.75 fF to 38.5 ps at 2.25 fF, and the enable group did not converge.
+     - high
+     - The enable devices sit at the rails and the A devices next to Z,
+       as in the kit's ebufn_1.
+     - reports/ci_tt_025C_1v80.txt, where the group converges.
+   * - T4
+     - The F1 patch leaves a three-state group one side state, so one
+       edge, and the Verilog writer stopped the fault's build.
+     - medium
+     - A three-state pin whose groups lack an edge gets no specify path.
+     - tests/test_three_state.py:
+       test_enable_and_disable_make_one_six_value_path; signoff faults.
+   * - T5
+     - A cell whose output is driven to one level only stopped the whole
+       run in the sizing of its load axis.
+     - medium
+     - Sizing takes only the edges that the cell gives.
+     - tests/test_three_state.py:
+       test_sizing_takes_only_the_edges_that_the_cell_gives, with
+       tests/cases/ersa_pulldown_enable.spice.
+   * - T6
+     - OpenSTA adds a three-state output's own capacitance to the net that
+       it drives, so with the load equal to the index value (R10) that
+       capacitance counts twice. In the review's run ersa_einvn_1 driving
+       inv_1 at a 0.1225 ns slew timed 109.9 ps rise and 72.1 ps fall in
+       OpenSTA against 81.8 ps and 48.2 ps in ngspice.
+     - high
+     - Not fixed here, because the issue and R10 set the load to the index
+       value. The timed paths of issue 14 time every written cell driven
+       by inv_1 and must settle the load of a three-state pin there. The
+       kit's index, which starts at 0.5 fF plus its Z capacitance, points
+       to the index less the driver-off capacitance.
+     - None yet (issue 14); the row todo:A4 of `signoff/pending` names it.
+   * - T7
+     - The disable delay depends on the hold level of its test circuit.
+       In the review's run ebufn_1 from 1 to Z at a 1.5 ns slew read
+       -111.8 ps, -172.2 ps and -243.5 ps with the output held 5 %, 10 % and
+       20 % off its rail.
+     - high
+     - Not fixed. In scratch runs, not committed, neither a current share
+       from 10 % to 50 % nor a conductance taken from two hold levels was
+       free of the hold level at slow slews, where the input moves by less
+       than a millivolt a picosecond. The architecture's own test, the resistance
+       doubled, is met. The disable study reports the move.
+     - reports/shares_tt_025C_1v80.txt, column hold.
+   * - T8
+     - In the review's comparison the disable tables of ebufn_1 lie far
+       from the kit's, a median error of 41 % on cell_rise and 88 % on
+       cell_fall, and signoff does not compare them.
+     - high
+     - Not fixed. The kit's rule is not known, and at slow slews any rule
+       reads another point of the input ramp. The datasheet gives the
+       comparison (section 3.1). The kit median that signoff computes
+       does not hold disable tables.
+     - None.
+   * - T9
+     - Both second simulations passed on a library without its three-state
+       cells.
+     - medium
+     - A cell of the sample that floats an output must be in the Liberty
+       with three_state and a disable group, and a sample with nothing to
+       check fails.
+     - tests/test_second.py: the left-out and nothing-to-check cases.
+   * - T10
+     - The disable second simulation shared the flow's deck and readout,
+       so a swapped rule in the flow would have passed it.
+     - medium
+     - The check reads each edge by its own rule. The deck is still the
+       flow's.
+     - tests/test_second.py: test_disable_check_reads_edges_by_its_own_rule.
+   * - T11
+     - Mapping takes the bus cell of least area alone. ersa_einvn_1 needs
+       inverters on both inputs, and the mapped design had 75 cells of
+       409.1 um2 in the review's run, against 69 cells of 394.1 um2 with
+       ebufn_1.
+     - low
+     - Not fixed. The check requires a mapping onto library cells, not the
+       smallest one.
+     - None.
+   * - T12
+     - The committed report of the second simulations held no three-state
+       pin.
+     - low
+     - The report is written again on the committed sample.
+     - reports/second_tt_025C_1v80.txt.

@@ -40,13 +40,13 @@ MAX_STEP_PS = 5.0        # transient step bound where no finer one is asked for
 OPTIONS     = "reltol=1e-3"
 
 # Three-state decks
-SWITCH_OPEN_NS   = 0.1    # enable deck: the hold switch opens here, before every ramp
-SWITCH_OHMS      = 10.0   # enable deck: hold switch when closed
-HOLD_SHARE       = 0.10   # disable deck: output held this share of the swing off its driven rail
-HOLD_OHMS        = 100.0  # disable deck: holding resistance
-DISABLE_SHARE    = 0.25   # disable deck: the current's last fall under this share of its driven value
-DISABLE_STEP_PS  = 2.0    # disable deck: step bound
-DISABLE_SETTLE_NS = 1.0   # disable deck: time after the slowest ramp
+SWITCH_OPEN_NS    = 0.1    # enable deck: the hold switch opens here, before every ramp
+SWITCH_OHMS       = 10.0   # enable deck: hold switch when closed
+HOLD_SHARE        = 0.10   # disable deck: output held this share of the swing off its driven rail
+HOLD_OHMS         = 100.0  # disable deck: holding resistance
+DISABLE_SHARE     = 0.25   # disable deck: the current's last fall under this share of its driven value
+DISABLE_STEP_PS   = 2.0    # disable deck: step bound
+DISABLE_SETTLE_NS = 1.0    # disable deck: time after the slowest ramp
 
 
 def template(name: str) -> Template:

@@ -152,13 +152,10 @@ def point_results(job: Job, values: dict[str, float], conditions: Conditions) ->
         entry = {f"cell_{first}": delay_1, f"{first}_transition": slew_1,
                  f"cell_{second}": delay_2, f"{second}_transition": slew_2}
 
-        # input charge
-        if f"q1_{index}" in values:
-            rise = -get("q1") / vdd * 1e12
-            fall = get("q2") / vdd * 1e12
-            if rise <= 0 or fall <= 0:
-                raise DeckError(f"{job.name}: point {point}: input charge has the wrong sign")
-            entry["capacitance"] = {"rise": rise, "fall": fall}
+        # input charge, the input rising first
+        charge = input_charge(job, values, index, "rise", vdd, point)
+        if charge is not None:
+            entry["capacitance"] = charge
         results[point] = entry
     return results
 
