@@ -34,8 +34,9 @@ runs the stages over a sample of cells and writes the report,
 `ersa/outputs.py` commits the files of a run as one set,
 `ersa/discovery.py` holds the discovery and arc completeness checks,
 `ersa/mapping.py` maps a design onto a written library with Yosys,
-`ersa/second.py` holds the second simulations of section 6.1, and
-`ersa/pending.py` enforces the rules of the open-items list. Stage 8
+`ersa/second.py` holds the second simulations of section 6,
+`ersa/steps.py` and `ersa/shares.py` hold the step and disable studies of
+section 5, and `ersa/pending.py` enforces the rules of the open-items list. Stage 8
 (sigma) is not built yet.
 
 

@@ -113,8 +113,8 @@ def add(figures: Share, label: str, measured: dict[str, dict]) -> None:
             share = abs(value - flow_value) / tables.bound_ns(flow_value, RESISTANCE_PCT, RESISTANCE_NS)
             if share > figures.hold:
                 figures.hold = share
-                figures.hold_at = (f"{label} at {point}, {setting}: {flow_value * 1000:.1f} ps against "
-                                   f"{value * 1000:.1f} ps")
+                figures.hold_at = (f"{label} at {point}: {value * 1000:.1f} ps at the {setting}, "
+                                   f"{flow_value * 1000:.1f} ps at the flow's")
 
 
 def choose(figures: list[Share]) -> Share | None:
