@@ -352,8 +352,13 @@ resistance and a 0.5 ps step, at twice the resistance, and at the flow's
 2 ps step. A share qualifies when the current falls under it once at every
 point, when doubling the resistance moves no delay by the larger of 5 % and
 2 ps, and when the 2 ps step errs by less than half the refinement bound.
-The study passes when the least share that qualifies is the flow's. Its
-report is reports/shares_tt_025C_1v80.txt.
+The study passes when the least share that qualifies is the flow's. It
+also halves and doubles the hold level at the flow's step and reports the
+largest move of each share, which decides nothing. At commit 60ca4d6
+(reports/shares_tt_025C_1v80.txt) the share of 25 % qualified, with
+doubling the resistance at 0.63 of its bound and the 2 ps step at 0.37 of
+its bound. Halving the hold level moved ersa_einvn_1 from 1 to Z at
+0.559 ns and 0.5 fF from -42.6 ps to -9.3 ps, 15.7 times the bound.
 
 
 6. Sign-off and open items
