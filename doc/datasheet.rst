@@ -340,8 +340,10 @@ lie within half the refinement bound of the reference, the larger of
 ngspice's minbreak option, because at a 0.5 ps step ngspice 45 stopped
 with "timestep too small" on an input edge of an inv_1 deck, and the
 option cleared it with entries within 0.014 ps of the same deck with that
-edge moved by 50 fs. Its report is reports/steps_tt_025C_1v80.txt. Enable
-groups are studied with the combinational ones.
+edge moved by 50 fs. Its report is reports/steps_tt_025C_1v80.txt. The
+study takes enable groups with the combinational ones, but its committed
+report, of commit 1ddff02, predates the three-state cells, and it has not
+been run again since they joined the sample.
 
 The disable rule comes from the disable study, `make shares`, which also
 runs after `make run`. Every disable side state of the CI sample's
