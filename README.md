@@ -135,8 +135,9 @@ listed below.
 | `signoff run`, faults included (169 s)              | 185 s                 |
 | pending list                                        | 2 s                   |
 
-The whole first release (`make library` at commit 07cdc52, eleven cells,
-the decks of the CI sample served by the cache of the run of commit
-2948dab) signed off with SIGNOFF PASS, 300 arcs items and a kit median
-error of 9.07 %. Later commits write the same tables. Its run report and
-the tail of its sign-off are in `reports/`.
+The whole first release (`make library` at commit 1dc696e, thirteen
+cells with both three-state cells, the decks of the CI sample served by
+the cache of a run of the CI sample started at commit 9fe9ea1) signed off with
+SIGNOFF PASS, 336 arcs items and a kit median error of 9.09 %. It ran 578
+decks afresh, 1577 s of ngspice CPU in 635 s on three workers. Its run
+report and the tail of its sign-off are in `reports/`.
