@@ -406,10 +406,9 @@ The table below compares the transient figures of the CI library with the
 AC figure. The input pins come from `python3 -m ersa second --liberty
 liberty/ersa_tt_025C_1v80.lib --every-input` at commit 1b3492a, on the
 sample library of that commit, which held no three-state cell. The
-three-state pins come from `make second` on the CI library written at
-commit 81eee9a with the changes of commit 1dc696e, the run whose
-library is the committed sample. reports/second_tt_025C_1v80.txt is the
-report of `make second` on the committed sample.
+three-state pins come from `python3 -m ersa second` at commit 37aa69e on
+the committed sample, which the green CI run of commit 9ff4674 wrote
+(reports/second_tt_025C_1v80.txt).
 
 =========================  ============  ============  ========  ==========  ==========
 Pin                        rise (fF)     fall (fF)     AC (fF)   rise diff   fall diff

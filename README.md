@@ -135,6 +135,26 @@ listed below.
 | `signoff run`, faults included (169 s)              | 185 s                 |
 | pending list                                        | 2 s                   |
 
+A whole `.ci/run` of commit 9ff4674, whose CI sample holds ten cells with
+both three-state cells, on a clean clone with an empty HOME pinned to the
+same two cores, was green in 1450 s. Nothing else ran apart from a
+duplicate-code check of a few seconds. Its characterisation ran 1101
+decks, 2103 s of ngspice CPU in 1100 s of wall time, 38 % longer than
+the eight cells of commit 19229f4. Its sign-off ended SIGNOFF PASS with
+231 arcs items, the faults F1 and F2 caught and a kit median error of
+9.13 %. The steps are listed below.
+
+| Step                                                | Wall time             |
+|-----------------------------------------------------|-----------------------|
+| install                                             | 44 s                  |
+| tests                                               | 87 s                  |
+| discovery and arc completeness                      | 3 s                   |
+| characterisation of the CI sample                   | 1102 s                |
+| Yosys mapping                                       | 4 s                   |
+| second simulations                                  | 21 s                  |
+| `signoff run`, faults included (175 s)              | 187 s                 |
+| pending list                                        | 2 s                   |
+
 The whole first release (`make library` at commit 1dc696e, thirteen
 cells with both three-state cells, the decks of the CI sample served by
 the cache of a run of the CI sample started at commit 9fe9ea1) signed off with
