@@ -155,23 +155,8 @@ def step_chunks(points: list[tuple[float, float]], step_ps=None) -> list[tuple[f
 
 
 def port_nets(cell: Cell, arc: Arc, index, output: str = "out") -> str:
-    nets = []
-    for port in cell.ports:
-        if port == arc.related:
-            nets.append(f"in{index}")
-        elif port == arc.pin:
-            nets.append(f"{output}{index}")
-        elif port in (cell.power, cell.nwell):
-            nets.append("vpwr")
-        elif port in (cell.ground, cell.pwell):
-            nets.append("0")
-        elif port in arc.state.values:
-            nets.append("vpwr" if arc.state.values[port] else "0")
-        elif port in cell.outputs:
-            nets.append(f"open_{port}{index}")
-        else:
-            raise ErsaError(f"{cell.name}: port {port} has no value in side state {arc.state.when!r}")
-    return " ".join(nets)
+    return fixed_ports(cell, arc.state.values, {arc.related: f"in{index}", arc.pin: f"{output}{index}"},
+                       str(index), f"side state {arc.state.when!r}")
 
 
 def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
@@ -271,8 +256,13 @@ def three_state_edges(arc: Arc) -> tuple[str, str]:
     raise ErsaError(f"{arc.related}->{arc.pin}: {arc.timing} is not a three-state arc")
 
 
-def fixed_ports(cell: Cell, values: dict[str, int], nets: dict[str, str], tag: str) -> str:
-    """Port nets of a copy whose inputs sit at VALUES and whose named ports take NETS."""
+def fixed_ports(cell: Cell, values: dict[str, int], nets: dict[str, str], tag: str,
+                state: str | None = None) -> str:
+    """Port nets of a copy whose inputs sit at VALUES and whose named ports take NETS.
+
+    Outputs not named are left open on nets ending in TAG; STATE names
+    VALUES in an error.
+    """
     words = []
     for port in cell.ports:
         if port in nets:
@@ -286,7 +276,7 @@ def fixed_ports(cell: Cell, values: dict[str, int], nets: dict[str, str], tag: s
         elif port in cell.outputs:
             words.append(f"open_{port}{tag}")
         else:
-            raise ErsaError(f"{cell.name}: port {port} has no value in the vector {values}")
+            raise ErsaError(f"{cell.name}: port {port} has no value in {state or f'the vector {values}'}")
     return " ".join(words)
 
 
@@ -372,8 +362,8 @@ def disable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tupl
                  first: bool = False, hold_share: float = HOLD_SHARE) -> list[Job]:
     """Jobs measuring a three_state_disable ARC at POINTS (slew ns, load pF).
 
-    Each output is held HOLD_SHARE (or HOLD_SHARE given) of the swing off
-    its driven rail through RESISTANCE, so that the driver carries a current, and the load sits on
+    Each output is held HOLD_SHARE of the swing off its driven rail through
+    RESISTANCE, so that the driver carries a current, and the load sits on
     the held node.  A copy whose input stays enabling gives the driven
     current; the disable ends when the current of a switching copy last
     falls under SHARE of it.  FIRST adds the first such fall, ``f1_K``, for

@@ -475,15 +475,16 @@ def pin_capacitance(cells: dict, functions: dict, conditions: dict, slews: dict,
         if isinstance(values, Exception):
             failures.setdefault(name, str(values))
             continue
-        vdd = conditions[name].voltage
         for index, vector in enumerate(job.meta["vectors"]):
-            rise = -values[f"q1_{index}"] / vdd * 1e12
-            fall = values[f"q2_{index}"] / vdd * 1e12
-            if rise <= 0 or fall <= 0:
-                failures.setdefault(name, f"{job.name}: vector {vector}: pin charge has the wrong sign")
+            try:
+                charge = input_charge(job, values, index, "rise", conditions[name].voltage, vector)
+                if charge is None:
+                    raise DeckError(f"{job.name}: vector {vector}: no charge measured")
+            except DeckError as error:
+                failures.setdefault(name, str(error))
                 break
             known = pins.setdefault(name, {}).get(pin, {"rise": 0.0, "fall": 0.0})
-            pins[name][pin] = {"rise": max(known["rise"], rise), "fall": max(known["fall"], fall)}
+            pins[name][pin] = {edge: max(known[edge], charge[edge]) for edge in ("rise", "fall")}
     return pins, failures
 
 
