@@ -134,6 +134,30 @@ class TimingTables:
     cell_fall:       Table | None = None
     rise_transition: Table | None = None
     fall_transition: Table | None = None
+    sigma:           dict[str, Table] = field(default_factory=dict)   # kind -> mismatch sigma, ns (LVF)
+    global_sigma:    dict[str, Table] = field(default_factory=dict)   # kind -> global sigma, ns (CSV)
+
+
+# ---------------------------------------------------------------------------
+# Stage 8: sigma
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Sensitivity:
+    """Linear model of one table entry: the paper's equation (4).
+
+    Each sensitivity is half the central difference of the entry between
+    the parameter at plus and at minus one standard deviation, in ns per
+    standard deviation.  Global parameters are named as in the kit,
+    devices as in the cell.
+    """
+    kind:     str                          # cell_rise and so on
+    slew:     float                        # ns
+    load:     float                        # pF
+    state:    str                          # side state perturbed, by its when
+    nominal:  float                        # ns
+    global_:  dict[str, float] = field(default_factory=dict)
+    mismatch: dict[str, float] = field(default_factory=dict)
 
 
 @dataclass
