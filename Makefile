@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt_025C_1v80
 
-.PHONY: install run test checks mapping signoff sample library pending steps shares second
+.PHONY: install run test checks mapping signoff sample library lvf pending steps shares second playback renderings
 
 # Set-up
 install: $(VENV)/.installed
@@ -52,6 +52,12 @@ library: install
 	  tail -n 20 build/library/signoff.txt > reports/full_$(CORNER).signoff.txt; \
 	  cat build/library/signoff.txt; exit $$status
 
+# Whole first release with LVF sigma on every group, by hand
+lvf: install
+	$(PYTHON) -m ersa run --corner $(CORNER) --sample ersa/samples/first_release.txt --sigma-scope all \
+	  --out build/lvf
+	cp build/lvf/ersa_$(CORNER).report.txt reports/lvf_$(CORNER).txt
+
 # Step study of the CI sample against a 0.5 ps reference, by hand after `make run`
 steps: install
 	$(PYTHON) -m ersa steps --liberty build/liberty/ersa_$(CORNER).lib --report reports/steps_$(CORNER).txt
@@ -63,6 +69,10 @@ shares: install
 # Second simulation of the pin capacitance that run wrote, against an AC run
 second: install
 	$(PYTHON) -m ersa second --liberty build/liberty/ersa_$(CORNER).lib --corner $(CORNER)
+
+# Saved sensitivities of the last run against ngspice at drawn parameter sets
+playback: install
+	$(PYTHON) -m ersa playback --liberty build/liberty/ersa_$(CORNER).lib --corner $(CORNER)
 
 pending: install
 	$(PYTHON) -m ersa pending signoff/pending

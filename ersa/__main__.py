@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # __main__.py : command line of ERSA
 # ---------------------------------------------------------------------------
-"""ersa run | cell | arcs | discover | complete | map | steps | shares | second | compare | pending.
+"""ersa run | cell | arcs | discover | complete | map | steps | shares | second | playback | compare | pending.
 
 `python3 -m ersa run` characterises the CI sample.
 """
@@ -29,6 +29,9 @@ def parser() -> argparse.ArgumentParser:
     run.add_argument("--build", default="build", help="cache and run folders")
     run.add_argument("--out", default="build/liberty", help="Liberty, Verilog and summary")
     run.add_argument("--library", default=None, help="library name (default ersa_CORNER)")
+    run.add_argument("--sigma-scope", default=None, metavar="FILE|all|none",
+                     help="groups whose sigma is computed by sensitivity: a scope file, all or none "
+                          "(default: the CI scope with the CI sample, else none)")
 
     cell = commands.add_parser("cell", help="characterise one cell")
     cell.add_argument("netlist")
@@ -37,6 +40,8 @@ def parser() -> argparse.ArgumentParser:
     cell.add_argument("--corner", default="tt_025C_1v80")
     cell.add_argument("--build", default="build")
     cell.add_argument("--out", default="build/liberty")
+    cell.add_argument("--sigma-scope", default="none", metavar="all|none",
+                      help="compute sigma by sensitivity for every group (all) or for none")
 
     show = commands.add_parser("arcs", help="print the function and arc report of one cell")
     show.add_argument("netlist")
@@ -91,6 +96,17 @@ def parser() -> argparse.ArgumentParser:
     second.add_argument("--report", default=None, help="write the report here too")
     second.add_argument("--only", nargs="+", default=None, metavar="CHECK",
                         help="run only these checks: capacitance, disable")
+
+    playback = commands.add_parser("playback", help="play the saved sensitivities back against ngspice")
+    playback.add_argument("--liberty", default="build/liberty/ersa_tt_025C_1v80.lib",
+                          help="Liberty written by a run with sigma; its .sensitivity.json lies beside it")
+    playback.add_argument("--sample", default=str(flow.DEFAULT_SAMPLE),
+                          help="sample file of that run (default: the CI sample)")
+    playback.add_argument("--corner", default="tt_025C_1v80")
+    playback.add_argument("--build", default="build")
+    playback.add_argument("--draws", type=int, default=3, help="drawn parameter sets a group (default 3)")
+    playback.add_argument("--seed", type=int, default=7, help="seed of the draws (default 7)")
+    playback.add_argument("--report", default=None, help="write the report here too")
 
     compared = commands.add_parser("compare", help="compare two written Liberty files at common grid points")
     compared.add_argument("before")
@@ -201,6 +217,11 @@ def run(arguments: argparse.Namespace, command: str) -> int:
         return second.second_command(arguments.liberty, arguments.sample, arguments.corner, arguments.build,
                                      command, arguments.every_input, arguments.report, arguments.only)
 
+    if arguments.command == "playback":
+        from . import playback
+        return playback.playback_command(arguments.liberty, arguments.sample, arguments.corner, arguments.build,
+                                         command, arguments.draws, arguments.seed, arguments.report)
+
     if arguments.command == "compare":
         from . import compare
         return compare.compare_command(arguments.before, arguments.after, arguments.percent,
@@ -213,10 +234,14 @@ def run(arguments: argparse.Namespace, command: str) -> int:
     if arguments.command == "run":
         entries = flow.read_sample(Path(arguments.sample))
         library = arguments.library or f"ersa_{arguments.corner}"
+        scope = arguments.sigma_scope or flow.default_scope(Path(arguments.sample))
     else:
         entries = [flow.Entry(arguments.cell, arguments.netlist, arguments.outputs)]
         library = f"{arguments.cell}_{arguments.corner}"
-    outcome = flow.characterise(entries, arguments.corner, arguments.build)
+        scope = arguments.sigma_scope
+        if scope not in ("all", "none"):
+            raise ErsaError(f"--sigma-scope of one cell is all or none, not {scope!r}")
+    outcome = flow.characterise(entries, arguments.corner, arguments.build, scope)
     paths = flow.write_outputs(outcome, arguments.corner, Path(arguments.out), library, command,
                                build=Path(arguments.build))
     for miss in outcome.misses:

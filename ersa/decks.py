@@ -234,6 +234,21 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
     return jobs
 
 
+def with_control(job: Job, control: str, names: list[str]) -> Job:
+    """JOB with a `.control` block before its `.end`, and the names that the block prints.
+
+    The block must end in `run` and `quit`: it replaces the batch run of
+    the deck's `.tran` card.
+    """
+    lines = job.deck.rstrip("\n").split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise ErsaError(f"{job.name}: deck does not end in .end")
+    if any(line.strip().lower().startswith(".control") for line in lines):
+        raise ErsaError(f"{job.name}: deck already holds a .control block")
+    deck = "\n".join(lines[:-1] + [control.rstrip("\n"), ".end"]) + "\n"
+    return Job(name=job.name, deck=deck, measures=job.measures + list(names), meta=dict(job.meta))
+
+
 # ---------------------------------------------------------------------------
 # Three-state decks
 # ---------------------------------------------------------------------------

@@ -15,11 +15,13 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import arcs, conditions, decks, modelblock, netlist, outputs, recognition, simulation, tables, views
+from . import (arcs, conditions, decks, modelblock, netlist, outputs, recognition, sensitivity, simulation,
+               tables, views)
 from .data import Cell, CellModel, ErsaError, to_dict
 
 PACKAGE = Path(__file__).parent
 DEFAULT_SAMPLE = PACKAGE / "samples" / "ci.txt"
+DEFAULT_SCOPE  = PACKAGE / "samples" / "sigma_ci.txt"
 KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SIZING_LOADS      = [0.0005 * 2.0 ** step for step in range(11)]     # 0.5 fF to 512 fF
 SIZING_GROWTH     = 16.0   # an extended sweep reaches this many times further
@@ -35,6 +37,13 @@ class Entry:
     cell:    str
     netlist: str
     outputs: list[str] = field(default_factory=list)
+
+
+def default_scope(sample: Path) -> str:
+    """Sigma scope of a run that names none: the CI scope for the CI sample, else none."""
+    if Path(sample).resolve() == DEFAULT_SAMPLE.resolve():
+        return str(DEFAULT_SCOPE)
+    return sensitivity.SCOPE_NONE
 
 
 def read_sample(path: Path) -> list[Entry]:
@@ -172,6 +181,8 @@ class Outcome:
     tasks:      list[tables.Task]
     seconds:    float
     references: dict[str, tuple[float, float]] = field(default_factory=dict)
+    scope:      str = sensitivity.SCOPE_NONE
+    sigma:      list[tables.Task] = field(default_factory=list)      # groups in the sigma scope
 
 
 @dataclass
@@ -209,7 +220,9 @@ def prepare(entries: list[Entry], corner: str, build: str) -> Prepared:
     return Prepared(cells, functions, groups, conditions_by_cell, blocks, netlists)
 
 
-def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
+def characterise(entries: list[Entry], corner: str, build: str,
+                 scope: str = sensitivity.SCOPE_NONE) -> Outcome:
+    """Stages 1 to 8 of every cell of a sample; SCOPE names the groups that get sigma."""
     started = time.monotonic()
     prepared = prepare(entries, corner, build)
     cells, functions, groups = prepared.cells, prepared.functions, prepared.groups
@@ -260,6 +273,11 @@ def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
     all_tasks = [task for name in ready for task in make_tasks(name)]
     tables.characterise(all_tasks, build)
 
+    # Stage 8, sigma by sensitivity
+    sigma_tasks = sensitivity.in_scope(all_tasks, scope)
+    sensitivity.characterise([task for task in sigma_tasks if task.converged and not task.failed],
+                             build, corner.split("_", 1)[0])
+
     # Three-state pins with the driver off
     pins, pin_failures = tables.pin_capacitance(
         {name: cells[name] for name in ready}, {name: functions[name] for name in ready},
@@ -296,7 +314,7 @@ def characterise(entries: list[Entry], corner: str, build: str) -> Outcome:
         models.append(CellModel(cell, functions[name], [task.tables() for task in tasks],
                                 capacitance, conditions.cell_area(cell)))
     return Outcome(models, misses, all_tasks, time.monotonic() - started,
-                   {name: reference(name) for name in cells})
+                   {name: reference(name) for name in cells}, scope, sigma_tasks)
 
 
 # ---------------------------------------------------------------------------
@@ -314,9 +332,18 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
     if not views.LIBRARY_NAME.match(library):
         raise ErsaError(f"library name {library!r} is not a plain name")
     revision = commit()
+    sigma_name, model_name = f"{library}.sigma.csv", f"{library}.sensitivity.json"
+    with_sigma = [task for task in outcome.sigma if task.sigma]
+    if with_sigma:
+        lvf = (f"LVF ocv_sigma tables hold mismatch sigma by sensitivity (equation (4) of Forzan and "
+               f"Pandini) at {sensitivity.SIGMA_AXIS_POINTS} x {sensitivity.SIGMA_AXIS_POINTS} points of "
+               f"the {len(with_sigma)} group(s) of sigma scope {Path(outcome.scope).name}; "
+               f"global sigma is in {sigma_name}")
+    else:
+        lvf = f"no LVF tables (sigma scope {Path(outcome.scope).name})"
     header = [f"command: {command}", f"commit: {revision}", f"corner: {corner}",
               f"simulator: {simulation.ngspice_version()}",
-              "tables: NLDM from ERSA's own ngspice runs; no LVF tables in this release"]
+              "tables: NLDM from ERSA's own ngspice runs", lvf]
     failed = not outcome.models
     folder = Path(build or "build") / "failed" if failed else Path(out)
     summary_name, report_name = f"{library}.json", f"{library}.report.txt"
@@ -328,6 +355,12 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
         corner_conditions = conditions_of(outcome, outcome.models[0].cell.name)
         paths["liberty"] = files.add(f"{library}.lib",
                                      views.liberty_text(library, corner_conditions, outcome.models, header))
+    written = {model.cell.name for model in outcome.models}
+    sigma_written = [task for task in with_sigma if task.cell.name in written]
+    if sigma_written:
+        paths["sigma"] = files.add(sigma_name, views.global_sigma_csv(outcome.models))
+        paths["sensitivity"] = files.add(model_name, sensitivity_text(sigma_written, outcome.scope,
+                                                                      command, revision, corner))
     for model in outcome.models:
         delays, reference = specify_delays(model, outcome.references[model.cell.name])
         files.add(f"verilog/{model.cell.name}.v",
@@ -368,6 +401,22 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
         print(f"ersa: no cell passed, so no Liberty is written; {earlier}, and this run's summary and "
               f"report are in {folder}", file=sys.stderr)
     return {kind: str(path) for kind, path in paths.items()}
+
+
+def sensitivity_text(tasks: list[tables.Task], scope: str, command: str, revision: str, corner: str) -> str:
+    """The saved linear model: every sensitivity of every group in the sigma scope, as JSON."""
+    groups = []
+    for task in tasks:
+        group = task.group
+        groups.append({"cell": task.cell.name, "netlist": task.cell.path, "related_pin": group.related_pin,
+                       "pin": group.pin, "timing_type": group.timing_type, "timing_sense": group.timing_sense,
+                       "variation": task.variation,
+                       "entries": [dataclasses.asdict(entry) for entry in task.sensitivities]})
+    document = {"command": command, "commit": revision, "corner": corner, "scope": str(scope),
+                "units": {"time": "ns", "load": "pF", "sensitivity": "ns per standard deviation",
+                          "mismatch_v": "V, one standard deviation of delvto"},
+                "groups": groups}
+    return json.dumps(document, indent=1) + "\n"
 
 
 def report_text(summary: dict, outcome: Outcome) -> str:
@@ -418,11 +467,46 @@ def report_text(summary: dict, outcome: Outcome) -> str:
         per_deck = entry["cpu_seconds"] / entry["decks"] if entry["decks"] else 0.0
         lines.append(f"  {kind:<28} {entry['cpu_seconds']:8.1f} s in {entry['decks']:3d} decks, "
                      f"{per_deck:5.1f} s a deck")
+    lines += sigma_lines(outcome)
     if outcome.misses:
-        lines += ["", "4. Left out of the library", ""]
+        lines += ["", f"{5 if outcome.sigma else 4}. Left out of the library", ""]
         for miss in outcome.misses:
             lines.append(f"  {miss['cell']} {miss['group']}: {miss['reason']}")
     return "\n".join(lines) + "\n"
+
+
+def sigma_lines(outcome: Outcome) -> list[str]:
+    """Report section of the sigma scope: sigma over nominal and the CPU against nominal."""
+    if not outcome.sigma:
+        return []
+    lines = ["", "4. Sigma by sensitivity", "",
+             f"Groups of sigma scope {Path(outcome.scope).name}. For each table, the range over its sigma points",
+             "of mismatch and global sigma in ps and as a share of the nominal entry, then the ngspice CPU",
+             "of the group's perturbed decks against that of its nominal decks (first runs, cache hits not counted).",
+             ""]
+    by_group = simulation.TALLY.by_group
+    for task in outcome.sigma:
+        if task.failed or not task.sigma:
+            lines.append(f"  {task.name}: no sigma, {task.failed or 'not converged'}")
+            continue
+        nominal = sum(seconds for (kind, group), seconds in by_group.items() if group == task.name and kind != "sigma")
+        perturbed = by_group.get(("sigma", task.name), 0.0)
+        ratio = f"{perturbed / nominal:5.1f} x" if nominal > 0 else "    -"
+        lines.append(f"  {task.name}: {len(task.variation['global'])} global parameters, "
+                     f"{len(task.variation['mismatch_v'])} devices; CPU {perturbed:7.1f} s against "
+                     f"{nominal:7.1f} s nominal ({ratio})")
+        for kind in task.sigma:
+            entries = [entry for entry in task.sensitivities if entry.kind == kind]
+            mismatch = [sensitivity.root_sum(entry.mismatch) for entry in entries]
+            global_ = [sensitivity.root_sum(entry.global_) for entry in entries]
+            shares = lambda sigmas: [100 * sigma / abs(entry.nominal) for sigma, entry in zip(sigmas, entries)
+                                     if abs(entry.nominal) > 1e-6]
+            mismatch_share, global_share = shares(mismatch), shares(global_)
+            lines.append(f"    {kind:<16} mismatch {min(mismatch) * 1000:6.2f} to {max(mismatch) * 1000:6.2f} ps "
+                         f"({min(mismatch_share, default=0):4.1f} to {max(mismatch_share, default=0):4.1f} %), "
+                         f"global {min(global_) * 1000:6.2f} to {max(global_) * 1000:6.2f} ps "
+                         f"({min(global_share, default=0):4.1f} to {max(global_share, default=0):4.1f} %)")
+    return lines
 
 
 def specify_delays(model: CellModel, point: tuple[float, float]) -> tuple[list, str]:

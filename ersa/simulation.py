@@ -407,6 +407,7 @@ class Tally:
         self.retried: list[str] = []
         self.by_kind: dict[str, list[float]] = {}
         self.by_cell: dict[str, float] = {}
+        self.by_group: dict[tuple[str, str], float] = {}
         self.slowest: dict[str, float] = {}
 
     def add(self, job: Job, result: dict):
@@ -419,6 +420,8 @@ class Tally:
             self.slowest[kind] = max(self.slowest.get(kind, 0.0), result["seconds"])
             cell = job.meta.get("cell", "other")
             self.by_cell[cell] = self.by_cell.get(cell, 0.0) + result["cpu"]
+            group = (kind, job.meta.get("group", ""))
+            self.by_group[group] = self.by_group.get(group, 0.0) + result["cpu"]
 
     def count_retries(self, job: Job, signals: list[str]):
         self.retries += len(signals)

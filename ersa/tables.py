@@ -263,6 +263,10 @@ class Task:
     steps:      dict = field(default_factory=dict)     # state when -> point -> step bound ps used
     known:      tuple | None = None                    # axes of the last grid measured whole
     driven:     dict = field(default_factory=dict)     # state when -> driven level, three-state only
+    sigma:      dict = field(default_factory=dict)     # kind -> mismatch sigma table (LVF)
+    global_sigma: dict = field(default_factory=dict)   # kind -> global sigma table
+    sensitivities: list = field(default_factory=list)  # Sensitivity records of the sigma points
+    variation:  dict = field(default_factory=dict)     # parameters perturbed, with their sigmas
 
     @property
     def name(self) -> str:
@@ -311,7 +315,8 @@ class Task:
                      [[self.value((slew, load), kind) for load in self.loads] for slew in self.slews])
 
     def tables(self) -> TimingTables:
-        return TimingTables(self.group, **{kind: self.table(kind) for kind in self.kinds})
+        return TimingTables(self.group, **{kind: self.table(kind) for kind in self.kinds},
+                            sigma=dict(self.sigma), global_sigma=dict(self.global_sigma))
 
     def capacitance(self) -> dict[str, float] | None:
         """Input capacitance at the charge point, the largest over every side state."""
@@ -427,6 +432,7 @@ def measure(tasks: list[tuple[Task, list[Point]]], build: str, label: str,
                 found = make(task.cell, arc, task.conditions, wanted, task.block, task.netlist,
                              charge_point=task.charge, settle_ns=settle, step_ps=step, kind=label)
             for job in found:
+                job.meta["group"] = task.name
                 jobs.append(job)
                 owners.append((task, arc.state.when))
     results = run_decks(jobs, build, label=f"{label} ", keep_going=True)

@@ -1,0 +1,322 @@
+# ---------------------------------------------------------------------------
+# sensitivity.py : perturbed tables and equation (4)
+# ---------------------------------------------------------------------------
+"""Sigma by sensitivity, architecture section 9.
+
+For each timing group in scope the slowest side state at each sigma point
+is simulated with one parameter moved by plus and by minus one standard
+deviation: each global parameter of the kit's process statistics that the
+cell's devices read, through a rendered parameter file, and each device's
+threshold, through `alter` of its delvto.  Half the difference of the two
+runs is the entry's sensitivity in ns per standard deviation.  With
+independent Gaussian parameters, equation (4) of Forzan and Pandini gives
+sigma as the root sum of squares of the sensitivities, summed apart for
+global parameters and for mismatch.
+
+The sigma points are a few values of each base axis, spread from its first
+to its last.  The LVF tables carry these points as their own index, and a
+timer interpolates between them as in any table.
+"""
+
+from __future__ import annotations
+
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import variation
+from .data import ErsaError, Sensitivity, Table
+from .decks import Arc, disable_jobs, enable_jobs, table_jobs, with_control
+from .simulation import DeckError, Job, run_decks
+from .tables import Point, Task, point_results
+
+SIGMA_AXIS_POINTS = 4      # values of each base axis that carry sigma
+SCOPE_ALL         = "all"
+SCOPE_NONE        = "none"
+
+
+# ---------------------------------------------------------------------------
+# Scope
+# ---------------------------------------------------------------------------
+
+@dataclass
+class ScopeEntry:
+    cell:    str
+    related: str
+    pin:     str
+    timing:  str
+    line:    int
+
+
+def read_scope(path: Path) -> list[ScopeEntry]:
+    """Groups whose sigma a run computes: `CELL RELATED_PIN PIN TIMING_TYPE` a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ErsaError(f"sigma scope file {path} not found")
+    entries = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 4:
+            raise ErsaError(f"{path}:{number}: expected 'CELL RELATED_PIN PIN TIMING_TYPE', got {line.strip()!r}")
+        entries.append(ScopeEntry(*words, number))
+    if not entries:
+        raise ErsaError(f"{path}: no group listed")
+    return entries
+
+
+def in_scope(tasks: list[Task], scope: str | Path, where: str = "") -> list[Task]:
+    """The tasks that SCOPE names: every one, none, or those of a scope file.
+
+    A file entry that matches no group of the run fails, so that a scope
+    cannot shrink to nothing unnoticed.
+    """
+    if scope == SCOPE_ALL:
+        return list(tasks)
+    if scope == SCOPE_NONE:
+        return []
+    chosen = []
+    for entry in read_scope(Path(scope)):
+        found = [task for task in tasks
+                 if (task.cell.name, task.group.related_pin, task.group.pin, task.group.timing_type)
+                 == (entry.cell, entry.related, entry.pin, entry.timing)]
+        if not found:
+            raise ErsaError(f"{scope}:{entry.line}: no group {entry.related}->{entry.pin} {entry.timing} "
+                            f"of {entry.cell} in this run{where}")
+        chosen += [task for task in found if task not in chosen]
+    return chosen
+
+
+# ---------------------------------------------------------------------------
+# Points and side states
+# ---------------------------------------------------------------------------
+
+def spread(axis: list[float], count: int = SIGMA_AXIS_POINTS) -> list[float]:
+    """COUNT values of AXIS from its first to its last, evenly by position."""
+    if not axis:
+        raise ErsaError("an empty axis has no sigma points")
+    if len(axis) <= count:
+        return list(axis)
+    picked = [axis[round(step * (len(axis) - 1) / (count - 1))] for step in range(count)]
+    return list(dict.fromkeys(picked))
+
+
+def sigma_axes(task: Task) -> tuple[list[float], list[float]]:
+    """Sigma points of a group, spread over its base axes (before refinement)."""
+    slews = spread(task.conditions.slew_axis)
+    loads = spread(task.conditions.load_axis)
+    missing = [value for value in slews if value not in task.slews] + \
+              [value for value in loads if value not in task.loads]
+    if missing:
+        raise ErsaError(f"{task.name}: sigma points {missing} are not on the group's grid")
+    return slews, loads
+
+
+def slowest_states(task: Task, points: list[Point]) -> dict[str, dict[Point, list[str]]]:
+    """For each kept side state, the points and kinds at which it is the slowest.
+
+    A group without `when` holds the slowest state at every point, so that
+    state's sigma is the group's.  Ties go to the first state in the
+    group's order.
+    """
+    chosen: dict[str, dict[Point, list[str]]] = {}
+    for point in points:
+        for kind in task.kinds:
+            best, value = None, -math.inf
+            for state in task.states():
+                if kind not in task.state_kinds(state):
+                    continue
+                measured = task.measured.get(state.when, {}).get(point)
+                if measured is None or kind not in measured:
+                    raise ErsaError(f"{task.name}: {kind} at {point} not measured in side state "
+                                    f"{state.when or '1'}")
+                if measured[kind] > value:
+                    best, value = state.when, measured[kind]
+            if best is None:
+                raise ErsaError(f"{task.name}: no side state gives {kind}")
+            chosen.setdefault(best, {}).setdefault(point, []).append(kind)
+    return chosen
+
+
+# ---------------------------------------------------------------------------
+# Perturbed decks
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Variant:
+    kind:  str          # "global" or "mismatch"
+    name:  str          # kit parameter or device name
+    sign:  int          # +1 or -1
+
+    @property
+    def label(self) -> str:
+        return f"{self.name}{'+' if self.sign > 0 else '-'}"
+
+
+def copy_names(job: Job) -> list[str]:
+    """Instance names of the cell copies in a deck, the driven reference copy included."""
+    names = [f"x{index}" for index in range(len(job.meta["points"]))]
+    if job.meta.get("timing") == "three_state_disable":
+        names.append("x_driven")
+    return names
+
+
+def perturbed_jobs(task: Task, arc: Arc, points: list[Point], variant: Variant, block: Path,
+                   shift: float | None) -> list[Job]:
+    """Decks of ARC at POINTS under one VARIANT.
+
+    They keep the nominal decks' settling and step bounds, so the two
+    signs of a parameter differ in that parameter alone.
+    """
+    label = "sigma"
+    if task.disable:
+        jobs = disable_jobs(task.cell, arc, task.conditions, points, block, task.netlist, kind=label)
+    else:
+        make = enable_jobs if arc.timing == "three_state_enable" else table_jobs
+        jobs = make(task.cell, arc, task.conditions, points, block, task.netlist,
+                    settle_ns=task.settle_ns, step_ps=task.step_ps, kind=label)
+    perturbed = []
+    for job in jobs:
+        job.name = f"{job.name} {variant.label}"
+        job.meta["group"] = task.name
+        if variant.kind == "mismatch":
+            copies = {name: {variant.name: shift} for name in copy_names(job)}
+            text, names = variation.alter_control(copies, task.cell)
+            job = with_control(job, text, names)
+            job.meta["shifts"] = copies
+        perturbed.append(job)
+    return perturbed
+
+
+def variants(statistics: list, sigmas: dict[str, float]) -> list[Variant]:
+    found = []
+    for statistic in statistics:
+        found += [Variant("global", statistic.name, sign) for sign in (1, -1)]
+    for device in sigmas:
+        found += [Variant("mismatch", device, sign) for sign in (1, -1)]
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+def characterise(tasks: list[Task], build: str, process: str) -> None:
+    """Sigma tables and sensitivities of every task, in one pool.
+
+    Each task gets `sigma`, `global_sigma` and `sensitivities`.  A deck
+    that fails marks its task failed; no entry is filled in for it.
+    """
+    build_path = Path(build)
+    jobs, owners = [], []
+    plans = {}
+    for task in tasks:
+        if task.failed:
+            continue
+        try:
+            models = sorted({device.model for device in task.cell.devices})
+            statistics = variation.global_statistics(process, models)
+            sigmas = variation.mismatch_sigmas(task.cell, process)
+            slews, loads = sigma_axes(task)
+            points = [(slew, load) for slew in slews for load in loads]
+            states = slowest_states(task, points)
+        except ErsaError as error:
+            task.failed = f"sigma: {error}"
+            continue
+        plans[id(task)] = (statistics, sigmas, slews, loads, states)
+        arcs = {arc.state.when: arc for arc in task.arcs()}
+        by_name = {statistic.name: statistic for statistic in statistics}
+        for when, chosen in states.items():
+            for variant in variants(statistics, sigmas):
+                if variant.kind == "global":
+                    value = by_name[variant.name].value(variant.sign)
+                    block = variation.render_global(process, models, build_path / "models",
+                                                    {variant.name: value})
+                    shift = None
+                else:
+                    block, shift = task.block, variant.sign * sigmas[variant.name]
+                for job in perturbed_jobs(task, arcs[when], list(chosen), variant, block, shift):
+                    jobs.append(job)
+                    owners.append((task, when, variant))
+
+    print(f"sigma: {len(jobs)} perturbed deck(s) for {len(plans)} group(s)", file=sys.stderr, flush=True)
+    results = run_decks(jobs, build, label="sigma ", keep_going=True)
+
+    measured: dict[int, dict] = {}
+    for job, values, (task, when, variant) in zip(jobs, results, owners):
+        if task.failed:
+            continue
+        try:
+            if isinstance(values, Exception):
+                raise values
+            if "shifts" in job.meta:
+                variation.check_shifts(values, job.meta["shifts"], task.cell)
+            entries = point_results(job, values, task.conditions)
+        except DeckError as error:
+            task.failed = f"sigma: {error}"
+            continue
+        except ErsaError as error:
+            task.failed = f"sigma: {job.name}: {error}"
+            continue
+        store = measured.setdefault(id(task), {}).setdefault(when, {})
+        for point, entry in entries.items():
+            store.setdefault((variant.kind, variant.name), {}).setdefault(variant.sign, {})[point] = entry
+
+    for task in tasks:
+        if task.failed or id(task) not in plans:
+            continue
+        statistics, sigmas, slews, loads, states = plans[id(task)]
+        try:
+            combine(task, statistics, sigmas, slews, loads, states, measured.get(id(task), {}))
+        except ErsaError as error:
+            task.failed = f"sigma: {error}"
+
+
+def combine(task: Task, statistics: list, sigmas: dict[str, float], slews: list[float], loads: list[float],
+            states: dict[str, dict[Point, list[str]]], measured: dict) -> None:
+    """Sensitivities and the two sigma tables of each kind, from the perturbed entries."""
+    entries: dict[tuple[str, Point], Sensitivity] = {}
+    for when, chosen in states.items():
+        runs = measured.get(when, {})
+        for point, kinds in chosen.items():
+            for kind in kinds:
+                record = Sensitivity(kind, point[0], point[1], when,
+                                     task.measured[when][point][kind])
+                for statistic in statistics:
+                    record.global_[statistic.name] = half_difference(runs, ("global", statistic.name), point, kind)
+                for device in sigmas:
+                    record.mismatch[device] = half_difference(runs, ("mismatch", device), point, kind)
+                entries[(kind, point)] = record
+
+    task.sensitivities = [entries[key] for key in sorted(entries, key=lambda key: (key[0], key[1]))]
+    task.variation = {
+        "global": {statistic.name: {"distribution": statistic.distribution, "std": statistic.std,
+                                    "percent": statistic.percent, "nominal": statistic.nominal,
+                                    "sigma": statistic.sigma, "source": statistic.source}
+                   for statistic in statistics},
+        "mismatch_v": dict(sigmas)}
+    for kind in task.kinds:
+        rows_mismatch, rows_global = [], []
+        for slew in slews:
+            rows_mismatch.append([root_sum(entries[(kind, (slew, load))].mismatch) for load in loads])
+            rows_global.append([root_sum(entries[(kind, (slew, load))].global_) for load in loads])
+        task.sigma[kind] = Table(list(slews), list(loads), rows_mismatch)
+        task.global_sigma[kind] = Table(list(slews), list(loads), rows_global)
+
+
+def half_difference(runs: dict, key: tuple[str, str], point: Point, kind: str) -> float:
+    """Central difference over plus and minus one sigma, halved: ns per standard deviation."""
+    signs = runs.get(key)
+    if not signs or 1 not in signs or -1 not in signs:
+        raise ErsaError(f"{key[1]}: perturbed runs missing at {point}")
+    plus, minus = signs[1].get(point), signs[-1].get(point)
+    if plus is None or minus is None or kind not in plus or kind not in minus:
+        raise ErsaError(f"{key[1]}: {kind} missing from a perturbed run at {point}")
+    return (plus[kind] - minus[kind]) / 2.0
+
+
+def root_sum(sensitivities: dict[str, float]) -> float:
+    """Equation (4) with independent unit-sigma parameters: the root sum of squares."""
+    return math.sqrt(sum(value * value for value in sensitivities.values()))

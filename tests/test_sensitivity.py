@@ -1,0 +1,186 @@
+# ---------------------------------------------------------------------------
+# test_sensitivity.py : sigma points, side states and equation (4)
+# ---------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import pytest
+
+from ersa import sensitivity
+from ersa.data import Cell, ErsaError, SideState, TimingGroup
+from ersa.simulation import Job
+from ersa.tables import Task
+
+CELL = Cell(name="nand", path="nand.spice", ports=["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
+            inputs=["A", "B"], outputs=["Y"], power="VPWR", ground="VGND", nwell="VPB", pwell="VNB")
+STATES = [SideState({"B": 1}, "negative_unate", "B"), SideState({"B": 0}, "negative_unate", "!B")]
+
+
+def make_task(conditions, slews=None, loads=None) -> Task:
+    group = TimingGroup("A", "Y", "combinational", "negative_unate", list(STATES))
+    return Task(CELL, group, conditions, Path("block.spice"), Path("nand.spice"),
+                list(slews or conditions.slew_axis), list(loads or conditions.load_axis))
+
+
+# ---------------------------------------------------------------------------
+# Sigma points
+# ---------------------------------------------------------------------------
+
+def test_spread_takes_first_last_and_evenly_between():
+    axis = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+    assert sensitivity.spread(axis) == [1.0, 3.0, 5.0, 7.0]
+    assert sensitivity.spread(axis, 2) == [1.0, 7.0]
+    assert sensitivity.spread([1.0, 2.0]) == [1.0, 2.0]
+
+
+def test_spread_of_an_empty_axis_fails():
+    with pytest.raises(ErsaError, match="empty axis"):
+        sensitivity.spread([])
+
+
+def test_sigma_axes_come_from_the_base_axes_on_a_refined_grid(tt_conditions):
+    slews = sorted(tt_conditions.slew_axis + [0.2])
+    loads = sorted(tt_conditions.load_axis + [0.1])
+    task = make_task(tt_conditions, slews, loads)
+    got_slews, got_loads = sensitivity.sigma_axes(task)
+    assert got_slews == [0.01, 0.0531329, 0.282311, 1.5]
+    assert got_loads == [0.0005, 0.00356533, 0.0254232, 0.181284]
+
+
+def test_sigma_axes_off_the_grid_fail(tt_conditions):
+    task = make_task(tt_conditions, tt_conditions.slew_axis[:-1])
+    with pytest.raises(ErsaError, match="not on the group's grid"):
+        sensitivity.sigma_axes(task)
+
+
+# ---------------------------------------------------------------------------
+# Slowest side state
+# ---------------------------------------------------------------------------
+
+def entry(rise: float, fall: float) -> dict:
+    return {"cell_rise": rise, "cell_fall": fall, "rise_transition": 0.05, "fall_transition": 0.04}
+
+
+@pytest.mark.parametrize("first, second, rise_state", [
+    (entry(0.10, 0.20), entry(0.12, 0.18), "!B"),
+    (entry(0.12, 0.18), entry(0.10, 0.20), "B"),
+])
+def test_slowest_state_per_kind_in_both_orders(tt_conditions, first, second, rise_state):
+    task = make_task(tt_conditions)
+    point = (0.01, 0.0005)
+    task.measured = {"B": {point: first}, "!B": {point: second}}
+    chosen = sensitivity.slowest_states(task, [point])
+    assert "cell_rise" in chosen[rise_state][point]
+    fall_state = "B" if rise_state == "!B" else "!B"
+    assert "cell_fall" in chosen[fall_state][point]
+
+
+def test_slowest_state_missing_measurement_fails(tt_conditions):
+    task = make_task(tt_conditions)
+    point = (0.01, 0.0005)
+    task.measured = {"B": {point: entry(0.1, 0.2)}, "!B": {}}
+    with pytest.raises(ErsaError, match="not measured in side state"):
+        sensitivity.slowest_states(task, [point])
+
+
+# ---------------------------------------------------------------------------
+# Equation (4)
+# ---------------------------------------------------------------------------
+
+def test_half_difference_and_root_sum_by_hand():
+    point = (0.1, 0.01)
+    runs = {("mismatch", "XNA"): {1: {point: {"cell_fall": 0.106}}, -1: {point: {"cell_fall": 0.100}}},
+            ("mismatch", "XNB"): {1: {point: {"cell_fall": 0.101}}, -1: {point: {"cell_fall": 0.109}}}}
+    first = sensitivity.half_difference(runs, ("mismatch", "XNA"), point, "cell_fall")
+    second = sensitivity.half_difference(runs, ("mismatch", "XNB"), point, "cell_fall")
+    assert first == pytest.approx(0.003)
+    assert second == pytest.approx(-0.004)
+    # 3 and 4 ps give 5 ps: a sum of variances, never a sum of sigmas or a variance
+    assert sensitivity.root_sum({"XNA": first, "XNB": second}) == pytest.approx(0.005)
+
+
+def test_half_difference_without_one_sign_fails():
+    point = (0.1, 0.01)
+    runs = {("global", "sw_polycd"): {1: {point: {"cell_fall": 0.106}}}}
+    with pytest.raises(ErsaError, match="perturbed runs missing"):
+        sensitivity.half_difference(runs, ("global", "sw_polycd"), point, "cell_fall")
+
+
+def test_combine_builds_both_tables_and_keeps_them_apart(tt_conditions):
+    class Statistic:
+        name, distribution, std, percent, nominal, sigma, source = \
+            "sw_polycd", "gauss", 1.5e-9, False, 0.0, 1.5e-9, "parameters_fet_tt.spice"
+
+    task = make_task(tt_conditions, [0.1, 0.7], [0.01, 0.05])
+    task.conditions.slew_axis, task.conditions.load_axis = [0.1, 0.7], [0.01, 0.05]
+    points = [(slew, load) for slew in (0.1, 0.7) for load in (0.01, 0.05)]
+    task.measured = {"B": {point: entry(0.1, 0.2) for point in points}}
+    task.active = ["B"]
+    states = {"B": {point: list(task.kinds) for point in points}}
+    runs = {}
+    for point_number, point in enumerate(points):
+        base = entry(0.1, 0.2)
+        for key, step in ((("global", "sw_polycd"), 0.002 * (point_number + 1)), (("mismatch", "XNA"), 0.001)):
+            plus = {kind: value + step for kind, value in base.items()}
+            minus = {kind: value - step for kind, value in base.items()}
+            runs.setdefault(key, {}).setdefault(1, {})[point] = plus
+            runs[key].setdefault(-1, {})[point] = minus
+    sensitivity.combine(task, [Statistic()], {"XNA": 0.004}, [0.1, 0.7], [0.01, 0.05], states, {"B": runs})
+    flat = lambda table: [value for row in table.values for value in row]
+    assert flat(task.sigma["cell_rise"]) == pytest.approx([0.001, 0.001, 0.001, 0.001])
+    assert flat(task.global_sigma["cell_rise"]) == pytest.approx([0.002, 0.004, 0.006, 0.008])
+    assert task.global_sigma["cell_rise"].index_1 == [0.1, 0.7]
+    assert len(task.sensitivities) == 4 * len(task.kinds)
+    assert task.variation["mismatch_v"] == {"XNA": 0.004}
+
+
+# ---------------------------------------------------------------------------
+# Scope
+# ---------------------------------------------------------------------------
+
+def test_scope_file_garbled_line_fails(tmp_path):
+    path = tmp_path / "scope.txt"
+    path.write_text("nand A Y\n")
+    with pytest.raises(ErsaError, match=r"scope.txt:1: expected"):
+        sensitivity.read_scope(path)
+
+
+def test_scope_file_missing_fails(tmp_path):
+    with pytest.raises(ErsaError, match="not found"):
+        sensitivity.read_scope(tmp_path / "none.txt")
+
+
+def test_scope_entry_that_matches_no_group_fails(tmp_path, tt_conditions):
+    path = tmp_path / "scope.txt"
+    path.write_text("# groups\nnand B Y combinational\n")
+    with pytest.raises(ErsaError, match=r"scope.txt:2: no group B->Y"):
+        sensitivity.in_scope([make_task(tt_conditions)], path)
+
+
+def test_scope_all_none_and_file(tmp_path, tt_conditions):
+    task = make_task(tt_conditions)
+    path = tmp_path / "scope.txt"
+    path.write_text("nand A Y combinational\n")
+    assert sensitivity.in_scope([task], "all") == [task]
+    assert sensitivity.in_scope([task], "none") == []
+    assert sensitivity.in_scope([task], path) == [task]
+
+
+def test_committed_ci_scope_names_groups_of_the_ci_sample():
+    from ersa import flow
+    entries = sensitivity.read_scope(flow.DEFAULT_SCOPE)
+    sample = {entry.cell for entry in flow.read_sample(flow.DEFAULT_SAMPLE)}
+    assert {entry.cell for entry in entries} <= sample
+    assert {entry.timing for entry in entries} == {"combinational", "three_state_enable", "three_state_disable"}
+
+
+# ---------------------------------------------------------------------------
+# Copies that a mismatch deck alters
+# ---------------------------------------------------------------------------
+
+def test_copy_names_include_the_driven_copy_of_a_disable_deck():
+    plain = Job("deck", "", [], {"points": [(0.1, 0.01), (0.2, 0.01)]})
+    disable = Job("deck", "", [], {"points": [(0.1, 0.01)], "timing": "three_state_disable"})
+    assert sensitivity.copy_names(plain) == ["x0", "x1"]
+    assert sensitivity.copy_names(disable) == ["x0", "x_driven"]
