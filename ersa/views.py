@@ -9,10 +9,16 @@ behavioural module per cell for Yosys and the logic check. Both give text,
 which the flow commits as one set of files, and each also writes one file
 whole for tests and tools. The reader reads back what the writer wrote, for
 tests and later checks.
+
+Each timing group carries the mismatch sigma of its tables as LVF groups
+(ocv_sigma_cell_rise and so on). The global sigma goes to a companion CSV
+beside the library, one row per table entry.
 """
 
 from __future__ import annotations
 
+import csv
+import io
 import math
 import re
 from dataclasses import dataclass, field
@@ -225,6 +231,8 @@ def number_list(values: list[float]) -> str:
 
 TABLE_KINDS      = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DELAY_KINDS      = ("cell_rise", "cell_fall")
+SIGMA_PREFIX     = "ocv_sigma_"
+SIGMA_TYPE       = "early_and_late"
 TIMING_TYPES     = ("combinational", "combinational_rise", "combinational_fall",
                     "three_state_enable", "three_state_disable",
                     "three_state_enable_rise", "three_state_enable_fall",
@@ -283,6 +291,34 @@ def check_table(table: Table, where: str) -> None:
                 f"{where}: row {row_number} holds {len(row)} values for {len(table.index_2)} index_2 values")
         if not all(math.isfinite(value) for value in row):
             raise ErsaError(f"{where}: row {row_number} holds a value that is not finite: {row}")
+
+
+def check_sigma(tables: TimingTables, sigma: dict[str, Table], where: str, label: str) -> None:
+    """Check the sigma tables of one group against its written nominal tables.
+
+    A sigma table is a standard deviation in the library's time unit, so no
+    value is negative. Its axes are a subset of the nominal table's axes, as
+    written, so that every sigma entry stands at a nominal grid point.
+    """
+    written = [kind for kind in table_kinds(tables) if getattr(tables, kind) is not None]
+    for kind, table in sigma.items():
+        place = f"{where} {label} {kind}"
+        if kind not in TABLE_KINDS:
+            raise ErsaError(f"{where}: {label} table of unknown kind {kind!r}")
+        if kind not in written:
+            raise ErsaError(f"{place}: the group writes no nominal {kind} table for it")
+        check_table(table, place)
+        for row_number, row in enumerate(table.values):
+            negative = [value for value in row if value < 0.0]
+            if negative:
+                raise ErsaError(f"{place}: row {row_number} holds a negative sigma {negative[0]!r}")
+        nominal = getattr(tables, kind)
+        for axis_name in ("index_1", "index_2"):
+            points = {liberty_number(value) for value in getattr(nominal, axis_name)}
+            outside = [value for value in getattr(table, axis_name) if liberty_number(value) not in points]
+            if outside:
+                raise ErsaError(f"{place}: {axis_name} value {outside[0]!r} is not on the nominal "
+                                f"{kind} {axis_name}")
 
 
 def template_key(table: Table) -> tuple[str, str]:
@@ -347,8 +383,7 @@ def check_model(model: CellModel) -> dict[str, Function]:
         raise ErsaError(f"cell {cell.name}: no timing group")
     for tables in model.timing:
         group = tables.group
-        where = (f"cell {cell.name} pin {group.pin} related_pin {group.related_pin} "
-                 f"{group.timing_type} {group.timing_sense}")
+        where = group_place(cell, tables)
         if group.pin not in cell.outputs:
             raise ErsaError(f"{where}: {group.pin} is not an output")
         if group.related_pin not in cell.inputs:
@@ -366,7 +401,22 @@ def check_model(model: CellModel) -> dict[str, Function]:
             raise ErsaError(f"{where}: no table")
         for kind in written:
             check_table(getattr(tables, kind), f"{where} {kind}")
+        check_sigma(tables, tables.sigma, where, "ocv_sigma")
     return functions
+
+
+def group_place(cell: Cell, tables: TimingTables) -> str:
+    """A timing group named for messages."""
+    group = tables.group
+    place = (f"cell {cell.name} pin {group.pin} related_pin {group.related_pin} "
+             f"{group.timing_type} {group.timing_sense}")
+    return f"{place} when {group.when}" if group.when is not None else place
+
+
+def written_tables(tables: TimingTables) -> list[Table]:
+    """The nominal and sigma tables of a group that the writer writes, in order."""
+    nominal = [getattr(tables, kind) for kind in table_kinds(tables) if getattr(tables, kind) is not None]
+    return nominal + [tables.sigma[kind] for kind in TABLE_KINDS if kind in tables.sigma]
 
 
 def write_liberty(path, library_name: str, conditions: Conditions, models: list[CellModel],
@@ -394,9 +444,8 @@ def liberty_text(library_name: str, conditions: Conditions, models: list[CellMod
             raise ErsaError(f"library {library_name}: cell {model.cell.name} given twice")
         functions_by_cell[model.cell.name] = check_model(model)
         for tables in model.timing:
-            for kind in table_kinds(tables):
-                table = getattr(tables, kind)
-                if table is not None and template_key(table) not in templates:
+            for table in written_tables(tables):
+                if template_key(table) not in templates:
                     templates[template_key(table)] = (
                         f"ersa_{len(table.index_1)}x{len(table.index_2)}_{len(templates)}")
 
@@ -524,20 +573,8 @@ def write_timing(out: LibertyText, tables: TimingTables, cell: Cell,
         out.attribute("sdf_cond", sdf_condition(tree))
     for kind in table_kinds(tables):
         table = getattr(tables, kind)
-        if table is None:
-            continue
-        out.open(kind, templates[template_key(table)])
-        out.add(f'index_1 ("{number_list(table.index_1)}");')
-        out.add(f'index_2 ("{number_list(table.index_2)}");')
-        rows = [f'"{number_list(row)}"' for row in table.values]
-        if len(rows) == 1:
-            out.add(f"values ({rows[0]});")
-        else:
-            out.add(f"values ({rows[0]}, \\")
-            for row in rows[1:-1]:
-                out.add(f"    {row}, \\")
-            out.add(f"    {rows[-1]});")
-        out.close()
+        if table is not None:
+            write_table(out, kind, table, templates)
 
     # OpenSTA warns on a delay without its transition. An output that turns
     # off has no driven edge, so the disable group carries the scalar zero
@@ -548,7 +585,77 @@ def write_timing(out: LibertyText, tables: TimingTables, cell: Cell,
                 out.open(transition, "scalar")
                 out.add(f'values ("{liberty_number(0.0)}");')
                 out.close()
+
+    # LVF mismatch sigma
+    for kind in TABLE_KINDS:
+        if kind in tables.sigma:
+            write_table(out, SIGMA_PREFIX + kind, tables.sigma[kind], templates, sigma_type=SIGMA_TYPE)
     out.close()
+
+
+def write_table(out: LibertyText, kind: str, table: Table, templates: dict[tuple[str, str], str],
+                sigma_type: str | None = None) -> None:
+    out.open(kind, templates[template_key(table)])
+    if sigma_type is not None:
+        out.attribute("sigma_type", sigma_type)
+    out.add(f'index_1 ("{number_list(table.index_1)}");')
+    out.add(f'index_2 ("{number_list(table.index_2)}");')
+    rows = [f'"{number_list(row)}"' for row in table.values]
+    if len(rows) == 1:
+        out.add(f"values ({rows[0]});")
+    else:
+        out.add(f"values ({rows[0]}, \\")
+        for row in rows[1:-1]:
+            out.add(f"    {row}, \\")
+        out.add(f"    {rows[-1]});")
+    out.close()
+
+
+# ---------------------------------------------------------------------------
+# Global sigma CSV
+# ---------------------------------------------------------------------------
+
+SIGMA_COLUMNS = ("cell", "related_pin", "pin", "timing_type", "timing_sense", "when", "kind",
+                 "slew_ns", "load_pf", "sigma_global_ns", "sigma_mismatch_ns")
+
+
+def global_sigma_csv(models: list[CellModel]) -> str:
+    """One row per entry of every global sigma table, with the mismatch sigma where it exists.
+
+    Values are written in full precision. The mismatch column is empty where
+    the group has no mismatch table of that kind or that table has no entry
+    at the point. A model without global sigma gives no rows.
+    """
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(SIGMA_COLUMNS)
+    for model in models:
+        for tables in model.timing:
+            group = tables.group
+            where = group_place(model.cell, tables)
+            check_sigma(tables, tables.global_sigma, where, "global sigma")
+            check_sigma(tables, tables.sigma, where, "ocv_sigma")
+            for kind in TABLE_KINDS:
+                table = tables.global_sigma.get(kind)
+                if table is None:
+                    continue
+                mismatch = entries_by_point(tables.sigma.get(kind))
+                for slew, row in zip(table.index_1, table.values):
+                    for load, value in zip(table.index_2, row):
+                        other = mismatch.get((liberty_number(slew), liberty_number(load)))
+                        writer.writerow([model.cell.name, group.related_pin, group.pin, group.timing_type,
+                                         group.timing_sense, group.when or "", kind, repr(float(slew)),
+                                         repr(float(load)), repr(float(value)),
+                                         "" if other is None else repr(float(other))])
+    return buffer.getvalue()
+
+
+def entries_by_point(table: Table | None) -> dict[tuple[str, str], float]:
+    """The entries of a table by their grid point as the Liberty writes it."""
+    if table is None:
+        return {}
+    return {(liberty_number(slew), liberty_number(load)): value
+            for slew, row in zip(table.index_1, table.values) for load, value in zip(table.index_2, row)}
 
 
 # ---------------------------------------------------------------------------
@@ -911,6 +1018,23 @@ def read_table(path: str, group: Group, templates: dict[str, dict]) -> dict:
     return table
 
 
+def timing_tables(path: str, timing_group: Group, templates: dict[str, dict]) -> tuple[dict, dict]:
+    """The nominal tables and the LVF sigma tables of one timing group."""
+    tables: dict[str, dict] = {}
+    sigma: dict[str, dict] = {}
+    for group in timing_group.groups:
+        if group.kind.startswith(SIGMA_PREFIX):
+            found, kind = sigma, group.kind[len(SIGMA_PREFIX):]
+        else:
+            found, kind = tables, group.kind
+        if kind in found:
+            raise ErsaError(f"{path}:{group.line}: {group.kind} given twice in one timing group")
+        found[kind] = read_table(path, group, templates)
+        if found is sigma:
+            found[kind]["sigma_type"] = attribute_values(group).get("sigma_type")
+    return tables, sigma
+
+
 def read_liberty_tables(path) -> dict:
     """Read a Liberty file that ERSA wrote.
 
@@ -919,9 +1043,12 @@ def read_liberty_tables(path) -> dict:
     library group, such as capacitive_load_unit. A cell is
     {"area", "attributes", "pg_pins", "pins"}, a pin holds its simple
     attributes and a "timing" list, and a timing group holds its simple
-    attributes and "tables", each {"template", "index_1", "index_2",
-    "values"}. Unquoted numbers are floats, and a scalar table has empty
-    axes and one value.
+    attributes, "tables" and "sigma". Each table is {"template", "index_1",
+    "index_2", "values"}. "tables" holds the nominal tables by group name,
+    and "sigma" the LVF tables by the name of their nominal table (cell_rise
+    for ocv_sigma_cell_rise), each with its "sigma_type" as well, or None
+    where the group gives none. Unquoted numbers are floats, and a scalar
+    table has empty axes and one value.
     """
     path = str(path)
     try:
@@ -969,8 +1096,7 @@ def read_liberty_tables(path) -> dict:
                 if timing_group.kind != "timing":
                     continue
                 timing = attribute_values(timing_group)
-                timing["tables"] = {table.kind: read_table(path, table, templates)
-                                    for table in timing_group.groups}
+                timing["tables"], timing["sigma"] = timing_tables(path, timing_group, templates)
                 pin["timing"].append(timing)
             pins[pin_name] = pin
         cells[name] = {"area": attributes.get("area"), "attributes": attributes,

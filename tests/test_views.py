@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import copy
+import csv
+import io
 import itertools
 import math
 import re
@@ -13,8 +15,8 @@ import pytest
 
 from ersa.data import (Cell, CellModel, Conditions, ErsaError, Function, Table, TimingGroup,
                        TimingTables)
-from ersa.views import (ExpressionParser, PathDelay, evaluate_expression, liberty_number, read_liberty_tables,
-                        write_liberty, write_verilog)
+from ersa.views import (ExpressionParser, PathDelay, evaluate_expression, global_sigma_csv, liberty_number,
+                        liberty_text, read_liberty_tables, write_liberty, write_verilog)
 
 from filesystem import fail_writes
 
@@ -100,6 +102,44 @@ def tied_model() -> CellModel:
     model.cell.name = "own_aoi22_tied"
     model.cell.ports = [port for port in model.cell.ports if port not in ("VPB", "VNB")]
     model.cell.nwell = model.cell.pwell = None
+    return model
+
+
+def nand_model() -> CellModel:
+    cell = Cell(name="own_nand2", path="own_nand2.spice", ports=["A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"],
+                inputs=["A", "B"], outputs=["Y"], **supplies())
+    timing = [TimingTables(TimingGroup(pin, "Y", "combinational", "negative_unate"),
+                           made_up_table(7, 7, 0.1 + shift), made_up_table(7, 7, 0.2 + shift),
+                           made_up_table(7, 7, 0.3 + shift), made_up_table(7, 7, 0.4 + shift))
+              for pin, shift in (("A", 0.0), ("B", 0.01))]
+    capacitance = {"A": {"rise": 0.00232345, "fall": 0.00221234}, "B": {"rise": 0.00242345, "fall": 0.00231234}}
+    return CellModel(cell=cell, functions=[Function("Y", "!(A&B)")], timing=timing,
+                     capacitance=capacitance, area=3.7536)
+
+
+SIGMA_ROWS     = [1, 4]
+SIGMA_COLUMNS  = [0, 3, 6]
+SIGMA_SCALE    = {"cell_rise": 1.0, "cell_fall": 2.0, "rise_transition": 3.0, "fall_transition": 4.0}
+
+
+def sigma_subset(nominal: Table, kind: str, scale: float = 1.0, rows=None, columns=None) -> Table:
+    """Sigma on a subset of the nominal grid, every entry distinct and every kind apart."""
+    rows = SIGMA_ROWS if rows is None else rows
+    columns = SIGMA_COLUMNS if columns is None else columns
+    values = [[scale * SIGMA_SCALE[kind] * (0.0011 + 0.00037 * row + 0.000053 * column) for column in columns]
+              for row in rows]
+    return Table([nominal.index_1[row] for row in rows], [nominal.index_2[column] for column in columns], values)
+
+
+def with_sigma(model: CellModel) -> CellModel:
+    """Mismatch sigma on all four tables of the first group and on the delays of any disable group."""
+    for number, tables in enumerate(model.timing):
+        disable = tables.group.timing_type == "three_state_disable"
+        if number == 0 or disable:
+            kinds = ("cell_rise", "cell_fall") if disable else ("cell_rise", "cell_fall", "rise_transition",
+                                                               "fall_transition")
+            tables.sigma = {kind: sigma_subset(getattr(tables, kind), kind, 1.5 if disable else 1.0)
+                            for kind in kinds}
     return model
 
 
@@ -339,6 +379,238 @@ def test_writer_refuses_comment_breaker_and_duplicate_cells(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# LVF sigma tables
+# ---------------------------------------------------------------------------
+
+def test_sigma_tables_read_back_with_their_own_axes(tmp_path):
+    models = [with_sigma(nand_model()), with_sigma(tristate_model())]
+    library = read_liberty_tables(written_library(tmp_path, models))
+    compared = 0
+    for model in models:
+        for tables in model.timing:
+            group = tables.group
+            [timing] = [timing for timing in library["cells"][model.cell.name]["pins"][group.pin]["timing"]
+                        if (timing["related_pin"], timing["timing_type"]) == (group.related_pin, group.timing_type)]
+            assert sorted(timing["sigma"]) == sorted(tables.sigma)
+            assert not any(kind.startswith("ocv_sigma") for kind in timing["tables"])
+            for kind, table in tables.sigma.items():
+                read = timing["sigma"][kind]
+                assert read["sigma_type"] == "early_and_late"
+                assert read["index_1"] == [as_written(value) for value in table.index_1]
+                assert read["index_2"] == [as_written(value) for value in table.index_2]
+                assert read["values"] == [[as_written(value) for value in row] for row in table.values]
+                template = library["templates"][read["template"]]
+                assert read["template"].startswith("ersa_2x3_")
+                assert (template["index_1"], template["index_2"]) == (read["index_1"], read["index_2"])
+                compared += len(table.values) * len(table.values[0])
+    assert compared == 6 * (4 + 4 + 2)
+
+
+def test_sigma_is_written_as_a_standard_deviation(tmp_path):
+    model = with_sigma(nand_model())
+    table = model.timing[0].sigma["cell_fall"]
+    table.values[1][2] = 0.0123
+    library = read_liberty_tables(written_library(tmp_path, [model]))
+    timing = library["cells"]["own_nand2"]["pins"]["Y"]["timing"][0]
+    assert timing["sigma"]["cell_fall"]["values"][1][2] == 0.0123
+
+
+def test_sigma_groups_follow_the_nominal_tables(tmp_path):
+    text = written_library(tmp_path, [with_sigma(tristate_model())]).read_text()
+    disable = text[text.index('timing_type : "three_state_disable";'):]
+    disable = disable[:disable.index("timing ()") if "timing ()" in disable else len(disable)]
+    names = re.findall(r"^\s*(\w+) \(\"[^\"]*\"\) \{", disable, re.M)
+    assert names == ["cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                     "ocv_sigma_cell_rise", "ocv_sigma_cell_fall"]
+    assert disable.count('sigma_type : "early_and_late";') == 2
+
+
+def test_a_group_without_sigma_writes_no_sigma_group(tmp_path):
+    text = written_library(tmp_path, [tristate_model(), aoi_model()]).read_text()
+    assert "ocv_sigma" not in text and "sigma_type" not in text
+
+
+def test_zero_sigma_and_a_sigma_axis_equal_as_written_are_accepted(tmp_path):
+    model = with_sigma(nand_model())
+    table = model.timing[0].sigma["cell_rise"]
+    table.values[0][0] = 0.0
+    table.index_1[0] *= 1.0 + 1e-12
+    library = read_liberty_tables(written_library(tmp_path, [model]))
+    read = library["cells"]["own_nand2"]["pins"]["Y"]["timing"][0]["sigma"]["cell_rise"]
+    assert read["values"][0][0] == 0.0
+    assert read["index_1"][0] == as_written(model.timing[0].cell_rise.index_1[SIGMA_ROWS[0]])
+
+
+SIGMA_GROUP = "cell own_nand2 pin Y related_pin A combinational negative_unate ocv_sigma"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda sigma, model: sigma["cell_rise"].index_1.__setitem__(1, sigma["cell_rise"].index_1[1] * (1 + 1e-6)),
+     f"{SIGMA_GROUP} cell_rise: index_1 value .* is not on the nominal cell_rise index_1"),
+    (lambda sigma, model: sigma["fall_transition"].index_2.__setitem__(2, 0.0300),
+     f"{SIGMA_GROUP} fall_transition: index_2 value 0.03 is not on the nominal fall_transition index_2"),
+    (lambda sigma, model: sigma["cell_fall"].values[1].__setitem__(2, -1e-12),
+     f"{SIGMA_GROUP} cell_fall: row 1 holds a negative sigma -1e-12"),
+    (lambda sigma, model: sigma["rise_transition"].values[0].__setitem__(1, math.nan),
+     f"{SIGMA_GROUP} rise_transition: row 0 holds a value that is not finite"),
+    (lambda sigma, model: sigma["cell_rise"].values[0].__setitem__(0, math.inf),
+     f"{SIGMA_GROUP} cell_rise: row 0 holds a value that is not finite"),
+    (lambda sigma, model: setattr(model.timing[0], "rise_transition", None),
+     f"{SIGMA_GROUP} rise_transition: the group writes no nominal rise_transition table"),
+    (lambda sigma, model: sigma.__setitem__("cell_rise_late", sigma["cell_rise"]),
+     "cell own_nand2 pin Y related_pin A combinational negative_unate: ocv_sigma table of unknown kind "
+     "'cell_rise_late'"),
+    (lambda sigma, model: sigma["cell_fall"].values[1].pop(),
+     f"{SIGMA_GROUP} cell_fall: row 1 holds 2 values for 3 index_2 values"),
+    (lambda sigma, model: sigma["cell_fall"].index_2.reverse(),
+     f"{SIGMA_GROUP} cell_fall: index_2 does not rise strictly"),
+    (lambda sigma, model: setattr(sigma["cell_rise"], "values", []), f"{SIGMA_GROUP} cell_rise: empty table"),
+])
+def test_writer_refuses_bad_sigma(tmp_path, change, message):
+    model = with_sigma(nand_model())
+    change(model.timing[0].sigma, model)
+    path = tmp_path / "refused.lib"
+    with pytest.raises(ErsaError, match=f"^{message}"):
+        write_liberty(path, LIBRARY, made_up_conditions(), [model], HEADER)
+    assert not path.exists()
+
+
+def test_writer_refuses_transition_sigma_in_a_disable_group():
+    model = with_sigma(tristate_model())
+    disable = model.timing[2]
+    disable.rise_transition = made_up_table(9, 12, 0.07)
+    disable.sigma["rise_transition"] = sigma_subset(disable.rise_transition, "rise_transition")
+    with pytest.raises(ErsaError, match="three_state_disable positive_unate ocv_sigma rise_transition: "
+                                        "the group writes no nominal rise_transition table"):
+        liberty_text(LIBRARY, made_up_conditions(), [model], HEADER)
+
+
+def test_reader_keeps_a_missing_sigma_type_as_none(tmp_path):
+    path = written_library(tmp_path, [with_sigma(nand_model())])
+    text = path.read_text()
+    path.write_text(text.replace('sigma_type : "early_and_late";', "", 1))
+    timing = read_liberty_tables(path)["cells"]["own_nand2"]["pins"]["Y"]["timing"][0]
+    assert timing["sigma"]["cell_rise"]["sigma_type"] is None
+    assert timing["sigma"]["cell_fall"]["sigma_type"] == "early_and_late"
+
+
+def test_reader_refuses_a_sigma_group_given_twice(tmp_path):
+    path = written_library(tmp_path, [with_sigma(nand_model())])
+    text = path.read_text()
+    path.write_text(text.replace("ocv_sigma_cell_fall (", "ocv_sigma_cell_rise (", 1))
+    line = text[:text.index("ocv_sigma_cell_fall (")].count("\n") + 1
+    with pytest.raises(ErsaError, match=rf":{line}: ocv_sigma_cell_rise given twice in one timing group"):
+        read_liberty_tables(path)
+
+
+def test_reader_refuses_a_sigma_table_shorter_than_its_axes(tmp_path):
+    path = written_library(tmp_path, [with_sigma(nand_model())])
+    text = path.read_text()
+    start = text.index("ocv_sigma_cell_rise (")
+    end = text.index("}", start)
+    group = text[start:end]
+    path.write_text(text[:start] + re.sub(r', \\\n\s*"[^"]*"\);', ");", group) + text[end:])
+    with pytest.raises(ErsaError, match="ocv_sigma_cell_rise values are 1 rows"):
+        read_liberty_tables(path)
+
+
+# ---------------------------------------------------------------------------
+# Global sigma CSV
+# ---------------------------------------------------------------------------
+
+def global_sigma_model() -> CellModel:
+    """Global sigma on the whole 7 by 7 grid of A to Y, mismatch on a 2 by 3 subset of two kinds."""
+    model = nand_model()
+    first = model.timing[0]
+    first.global_sigma = {kind: sigma_subset(getattr(first, kind), kind, 2.0, range(7), range(7))
+                          for kind in ("cell_rise", "cell_fall")}
+    first.sigma = {kind: sigma_subset(getattr(first, kind), kind) for kind in ("cell_rise", "rise_transition")}
+    second = model.timing[1]
+    second.group.when = "A"
+    second.global_sigma = {"fall_transition": sigma_subset(second.fall_transition, "fall_transition", 3.0)}
+    return model
+
+
+def csv_rows(text: str) -> list[dict]:
+    return list(csv.DictReader(io.StringIO(text)))
+
+
+def test_global_sigma_csv_has_one_row_per_entry():
+    model = global_sigma_model()
+    text = global_sigma_csv([model, tristate_model()])
+    assert text.splitlines()[0] == ("cell,related_pin,pin,timing_type,timing_sense,when,kind,slew_ns,load_pf,"
+                                    "sigma_global_ns,sigma_mismatch_ns")
+    rows = csv_rows(text)
+    assert len(rows) == 2 * 49 + 6
+    first, second = model.timing
+    for row in rows:
+        assert (row["cell"], row["pin"], row["timing_type"], row["timing_sense"]) == \
+            ("own_nand2", "Y", "combinational", "negative_unate")
+        tables = first if row["related_pin"] == "A" else second
+        assert row["when"] == ("" if tables is first else "A")
+        table = tables.global_sigma[row["kind"]]
+        i = table.index_1.index(float(row["slew_ns"]))
+        j = table.index_2.index(float(row["load_pf"]))
+        assert float(row["sigma_global_ns"]) == table.values[i][j]
+
+
+def test_global_sigma_csv_carries_the_mismatch_entry_where_it_exists():
+    model = global_sigma_model()
+    rows = csv_rows(global_sigma_csv([model]))
+    first = model.timing[0]
+    paired = [row for row in rows if row["sigma_mismatch_ns"]]
+    assert len(paired) == 6
+    for row in rows:
+        if row["related_pin"] != "A" or row["kind"] != "cell_rise":
+            assert row["sigma_mismatch_ns"] == ""
+            continue
+        mismatch = first.sigma["cell_rise"]
+        point = (float(row["slew_ns"]), float(row["load_pf"]))
+        if point[0] in mismatch.index_1 and point[1] in mismatch.index_2:
+            expected = mismatch.values[mismatch.index_1.index(point[0])][mismatch.index_2.index(point[1])]
+            assert float(row["sigma_mismatch_ns"]) == expected
+            assert float(row["sigma_mismatch_ns"]) != float(row["sigma_global_ns"])
+        else:
+            assert row["sigma_mismatch_ns"] == ""
+
+
+def test_global_sigma_csv_writes_full_precision():
+    model = global_sigma_model()
+    model.timing[0].global_sigma["cell_rise"].values[2][5] = 0.0012345678901234567
+    rows = csv_rows(global_sigma_csv([model]))
+    slew = model.timing[0].cell_rise.index_1[2]
+    load = model.timing[0].cell_rise.index_2[5]
+    [row] = [row for row in rows if row["kind"] == "cell_rise" and row["related_pin"] == "A"
+             and float(row["slew_ns"]) == slew and float(row["load_pf"]) == load]
+    assert row["sigma_global_ns"] == repr(0.0012345678901234567)
+    assert row["slew_ns"] == repr(slew)
+
+
+def test_global_sigma_csv_of_models_without_sigma_is_the_header_alone():
+    assert global_sigma_csv([tristate_model(), with_sigma(aoi_model())]).splitlines() == [
+        "cell,related_pin,pin,timing_type,timing_sense,when,kind,slew_ns,load_pf,sigma_global_ns,sigma_mismatch_ns"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda model: model.timing[0].global_sigma["cell_fall"].values[3].__setitem__(3, -0.001),
+     "global sigma cell_fall: row 3 holds a negative sigma"),
+    (lambda model: model.timing[0].global_sigma["cell_rise"].values[6].__setitem__(0, math.nan),
+     "global sigma cell_rise: row 6 holds a value that is not finite"),
+    (lambda model: model.timing[1].global_sigma["fall_transition"].index_1.__setitem__(1, 0.5),
+     "related_pin B combinational negative_unate when A global sigma fall_transition: index_1 value 0.5"),
+    (lambda model: setattr(model.timing[0], "cell_fall", None),
+     "global sigma cell_fall: the group writes no nominal cell_fall table"),
+    (lambda model: model.timing[0].sigma["rise_transition"].values[0].__setitem__(0, -0.001),
+     "ocv_sigma rise_transition: row 0 holds a negative sigma"),
+])
+def test_global_sigma_csv_refuses_bad_sigma(change, message):
+    model = global_sigma_model()
+    change(model)
+    with pytest.raises(ErsaError, match=message):
+        global_sigma_csv([model])
+
+
+# ---------------------------------------------------------------------------
 # Reader refusals
 # ---------------------------------------------------------------------------
 
@@ -407,6 +679,51 @@ def test_opensta_reads_the_library_without_warning(tmp_path):
     output = run([sta, "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
     assert "Warning" not in output and "Error" not in output, output
     assert "ersa cells 3" in output, output
+
+
+def test_opensta_and_yosys_read_lvf_tables_without_warning(tmp_path):
+    sta, yosys = tool("sta"), tool("yosys")
+    path = written_library(tmp_path, [with_sigma(nand_model()), with_sigma(tristate_model())])
+    assert path.read_text().count("ocv_sigma_") == 4 + 4 + 2
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      f'puts "ersa cells [llength [get_lib_cells {LIBRARY}/*]]"\n'
+                      "exit\n")
+    output = run([sta, "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
+    assert "Warning" not in output and "Error" not in output, output
+    assert "ersa cells 2" in output, output
+    output = run([yosys, "-p", f"read_liberty -lib {path}"], tmp_path)
+    assert "Warning" not in output and "ERROR" not in output and "Error" not in output, output
+    assert "Imported 2 cell types from liberty file." in output, output
+
+
+def test_opensta_takes_the_sigma_of_each_edge_at_a_grid_point(tmp_path):
+    """OpenSTA's delay calculation in its normal-distribution mode prints the LVF sigma of the arc."""
+    sta = tool("sta")
+    model = with_sigma(nand_model())
+    path = written_library(tmp_path, [model])
+    tables = model.timing[0]
+    slew = tables.cell_rise.index_1[SIGMA_ROWS[1]]
+    load = tables.cell_rise.index_2[SIGMA_COLUMNS[1]]
+    (tmp_path / "top.v").write_text("module top (a, b, y);\n  input a, b;\n  output y;\n"
+                                    "  own_nand2 u1 (.A(a), .B(b), .Y(y));\nendmodule\n")
+    script = tmp_path / "dcalc.tcl"
+    script.write_text(f"read_liberty {path}\nread_verilog top.v\nlink_design top\n"
+                      "sta::set_pocv_mode normal\n"
+                      f"set_input_transition {liberty_number(slew)} [all_inputs]\n"
+                      f"set_load {liberty_number(load)} [get_ports y]\n"
+                      "report_dcalc -from [get_pins u1/A] -to [get_pins u1/Y] -digits 7\nexit\n")
+    output = run([sta, "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
+    assert "Warning" not in output and "Error" not in output, output
+
+    # Output fall first, then output rise
+    found = re.findall(r"^(Delay|Slew) sigma\((early|late)\) = ([-0-9.e]+)$", output, re.M)
+    assert len(found) == 8, output
+    row, column = 1, 1
+    expected = [tables.sigma[kind].values[row][column]
+                for kind in ("cell_fall", "fall_transition", "cell_rise", "rise_transition") for _ in range(2)]
+    for (_, _, printed), value in zip(found, expected):
+        assert math.isclose(float(printed), value, rel_tol=1e-5), (output, expected)
 
 
 def test_yosys_reads_the_library_without_warning(tmp_path):
