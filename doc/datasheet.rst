@@ -39,6 +39,17 @@ runs the stages over a sample of cells and writes the report,
 section 5, and `ersa/pending.py` enforces the rules of the open-items list. Stage 8
 (sigma) is not built yet.
 
+The Liberty writer already writes the LVF groups of the ERSA architecture,
+section 11, for every table that carries a mismatch sigma. Each
+`ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`
+or `ocv_sigma_fall_transition` group holds `sigma_type : "early_and_late"`
+and its own axes, which must be points of the nominal table's axes, under a
+template of its own size. A three_state_disable group carries delay sigma
+only. The global sigma goes to a companion CSV with one row per table
+entry, which also carries the mismatch sigma of the same entry where one
+exists. No run fills these tables until stage 8 is built, so the
+committed library holds none.
+
 
 2. Normal operation
 -------------------
