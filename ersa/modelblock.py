@@ -12,7 +12,9 @@ that the cell uses, cut verbatim from ``continuous/models_fet.spice``.
 The model cards read the poly CD, active CD and junction parameters when
 ``models_fet`` is parsed, so a later ``.param`` cannot move them.  Variation
 therefore enters through the rendered parameter values passed in
-``overrides``, never through ``alterparam``.
+``overrides``, never through ``alterparam``.  An override of one of the
+plain-number ``.param`` values of ``models_global.spice`` (the ``_mc``
+terms of oxide and threshold) replaces that file by a rendered copy.
 """
 
 from __future__ import annotations
@@ -22,6 +24,7 @@ import hashlib
 import operator
 import os
 import re
+from collections.abc import Callable, Mapping
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -106,8 +109,15 @@ OPERATORS = {
 }
 
 
-def evaluate(expression: str, names: dict[str, float]) -> float:
-    """Arithmetic over numbers and known names, nothing else."""
+def evaluate(expression: str, names: Mapping[str, float],
+             functions: Mapping[str, Callable[..., float]] | None = None) -> float:
+    """Arithmetic over numbers and known names, nothing else.
+
+    FUNCTIONS names the calls allowed, by lower-case name; any other call
+    is refused.
+    """
+    functions = functions or {}
+
     def walk(node):
         if isinstance(node, ast.Expression):
             return walk(node.body)
@@ -121,13 +131,29 @@ def evaluate(expression: str, names: dict[str, float]) -> float:
             return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
         if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
             return OPERATORS[type(node.op)](walk(node.operand))
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and not node.keywords:
+            return call(node)
         raise ErsaError(f"unsupported expression '{expression}'")
+
+    def call(node):
+        name = node.func.id
+        if name.lower() not in functions:
+            raise ErsaError(f"unsupported expression '{expression}': unknown function {name}")
+        arguments = [walk(argument) for argument in node.args]
+        try:
+            return float(functions[name.lower()](*arguments))
+        except (TypeError, ValueError, ZeroDivisionError) as error:
+            raise ErsaError(f"{name}({', '.join(f'{value:g}' for value in arguments)}) in '{expression}': "
+                            f"{error}") from None
 
     try:
         tree = ast.parse(expression.strip(), mode="eval")
     except SyntaxError as error:
         raise ErsaError(f"unparsed expression '{expression}'") from error
-    return walk(tree)
+    try:
+        return walk(tree)
+    except ZeroDivisionError:
+        raise ErsaError(f"division by zero in '{expression}'") from None
 
 
 PARAM_LINE = re.compile(r"\.param\s+(\w+)\s*=\s*\{([^}]*)\}\s*(.*)$", re.I)
@@ -158,6 +184,81 @@ def read_parameters(path: Path, section: Section) -> dict[str, float]:
         values[name] = value
         names[name] = value
     return values
+
+
+# ---------------------------------------------------------------------------
+# Global parameters
+# ---------------------------------------------------------------------------
+
+GLOBAL_FILE  = "continuous/models_global.spice"
+GLOBAL_VALUE = re.compile(r"\+\s*(\w+)\s*=\s*(\{[^{}]*\}|[^\s;{}]+)\s*(;.*)?$")
+
+
+@dataclass
+class GlobalParameter:
+    name:       str
+    expression: str            # without braces
+    line:       int
+    plain:      bool           # a number, not a function of other names
+
+
+def read_global(path: Path | None = None) -> dict[str, GlobalParameter]:
+    """The `.param` values of models_global.spice, in file order.
+
+    Each value sits on a `+ NAME = VALUE [; comment]` line under a `.param`
+    line.  Comment lines are skipped, and the `.option` lines of the scale
+    are the only other lines allowed.
+    """
+    path = path or combined_root() / GLOBAL_FILE
+    found: dict[str, GlobalParameter] = {}
+    seen: set[str] = set()
+    in_param = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        keyword = text.split()[0].lower()
+        if keyword == ".param" and text.lower() == ".param":
+            in_param = True
+        elif keyword in (".option", ".options"):
+            in_param = False
+        elif in_param and (match := GLOBAL_VALUE.fullmatch(text)):
+            name, value = match.group(1), match.group(2)
+            if name.lower() in seen:
+                raise ErsaError(f"{path}:{number}: {name} is defined a second time")
+            seen.add(name.lower())
+            braced = value.startswith("{")
+            plain = not braced and is_number(value)
+            if not braced and not plain:
+                raise ErsaError(f"{path}:{number}: value of {name} is neither a number nor {{expression}}: {text}")
+            found[name] = GlobalParameter(name, value.strip("{}"), number, plain)
+        else:
+            raise ErsaError(f"{path}:{number}: unparsed line in the global parameters: {text}")
+    return found
+
+
+def is_number(text: str) -> bool:
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def rendered_global(overrides: dict[str, float], path: Path | None = None) -> str:
+    """Text of models_global.spice with each overridden plain `.param` written as a number."""
+    path = path or combined_root() / GLOBAL_FILE
+    parameters = read_global(path)
+    lines = path.read_text().splitlines(keepends=True)
+    for name, value in overrides.items():
+        parameter = parameters[name]
+        if not parameter.plain:
+            raise ErsaError(f"{path}:{parameter.line}: {name} is {{{parameter.expression}}}, not a plain number, "
+                            f"so it cannot be overridden")
+        comment = GLOBAL_VALUE.fullmatch(lines[parameter.line - 1].strip()).group(3)
+        ending = "\n" if lines[parameter.line - 1].endswith("\n") else ""
+        lines[parameter.line - 1] = f"+ {name} = {value!r}" + (f" {comment}" if comment else "") + ending
+    return "".join(lines)
 
 
 # ---------------------------------------------------------------------------
@@ -198,10 +299,11 @@ def render(process: str, models: list[str], folder: Path,
            overrides: dict[str, float] | None = None) -> Path:
     """Write the model block for PROCESS into FOLDER and return its path.
 
-    `overrides` replaces rendered parameter values by name (a drawn global
-    sample or a +1 sigma edit); a name that no parameter file holds fails.
-    The files are named by the hash of their text, so a block is written
-    once and reused.
+    `overrides` replaces rendered values by name (a drawn global sample or a
+    +1 sigma edit): a parameter file's value, or a plain-number `.param` of
+    models_global.spice, which is then included as a rendered copy.  A name
+    that no file holds fails.  The files are named by the hash of their
+    text, so a block is written once and reused.
     """
     root = combined_root()
     section = read_section(process)
@@ -220,12 +322,21 @@ def render(process: str, models: list[str], folder: Path,
                 values[name] = overrides.pop(name)
         text = "".join(f".param {name} = {value!r}\n" for name, value in values.items())
         lines.append(f".include {store(folder, Path(include).name, text)}")
-    if overrides:
-        raise ErsaError(f"no parameter file of section {process} holds {', '.join(sorted(overrides))}")
 
-    if "continuous/models_global.spice" not in section.includes:
-        raise ErsaError(f"section {process} does not include continuous/models_global.spice")
-    lines.append(f".include {root / 'continuous' / 'models_global.spice'}")
+    # Global parameters
+    if GLOBAL_FILE not in section.includes:
+        raise ErsaError(f"section {process} does not include {GLOBAL_FILE}")
+    shipped = root / GLOBAL_FILE
+    parameters = read_global(shipped)
+    held = {name: overrides.pop(name) for name in list(overrides) if name in parameters}
+    if overrides:
+        raise ErsaError(f"no parameter file of section {process} holds {', '.join(sorted(overrides))}, "
+                        f"nor does {shipped.name}")
+    if held:
+        lines.append(f".include {store(folder, shipped.name, rendered_global(held, shipped))}")
+    else:
+        lines.append(f".include {shipped}")
+
     lines.append(f".include {store(folder, 'fets.spice', fet_subcircuits(models))}")
     return store(folder, f"block_{process}.spice", "\n".join(lines) + "\n")
 

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import hashlib
+import math
 import re
 from pathlib import Path
 
@@ -11,8 +12,8 @@ import pytest
 from ersa import simulation
 from ersa.data import ErsaError
 from ersa.decks import netlist_for_deck, table_jobs
-from ersa.modelblock import (SUPPORTED_MODELS, Section, evaluate, fet_subcircuits, read_parameters,
-                             read_section, render)
+from ersa.modelblock import (SUPPORTED_MODELS, Section, evaluate, fet_subcircuits, read_global,
+                             read_parameters, read_section, render)
 
 
 INVERTER_MODELS = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
@@ -123,6 +124,23 @@ def test_evaluate_unsupported_syntax_fails(expression, message):
         evaluate(expression, {})
 
 
+def test_evaluate_allowed_functions():
+    functions = {"sqrt": math.sqrt, "agauss": lambda mu, sigma, n: mu + sigma / n}
+    assert evaluate("2*SQRT(a) + AGAUSS(0, 1.5, 3)", {"a": 9.0}, functions) == 6.5
+
+
+@pytest.mark.parametrize("expression, message", [
+    ("exp(1)",           "unknown function exp"),
+    ("sqrt(1, 2)",       r"sqrt\(1, 2\) in 'sqrt\(1, 2\)'"),
+    ("sqrt(-4)",         r"sqrt\(-4\)"),
+    ("sqrt(a=4)",        "unsupported expression"),
+    ("1/(a-a)",          "division by zero"),
+])
+def test_evaluate_bad_call_fails(expression, message):
+    with pytest.raises(ErsaError, match=message):
+        evaluate(expression, {"a": 1.0}, {"sqrt": math.sqrt})
+
+
 # ---------------------------------------------------------------------------
 # Parameter files
 # ---------------------------------------------------------------------------
@@ -186,6 +204,32 @@ def test_parameters_garbled_line_fails(tmp_path, line, message):
 
 
 # ---------------------------------------------------------------------------
+# Global parameters
+# ---------------------------------------------------------------------------
+
+def test_read_global_plain_values_and_functions():
+    parameters = read_global()
+    assert parameters["sw_tox_lv_mc"].plain and parameters["sw_tox_lv_mc"].expression == "0"
+    assert parameters["sw_vth0_sky130_fd_pr__nfet_01v8_mc"].plain
+    assert not parameters["sw_tox_lv"].plain
+    assert parameters["sw_tox_lv"].expression == "sw_tox_lv_corner+sw_tox_lv_mc"
+    assert parameters["sw_mm_tox_lv"].expression == "3.443e-03*sw_tox_lv_nom"
+
+
+@pytest.mark.parametrize("line, message", [
+    ("+ sw_first = 1k2",                 "value of sw_first is neither a number nor {expression}"),
+    ("+ sw_first = 1 + 2",               "unparsed line in the global parameters"),
+    ("r1 a b 1k",                        "unparsed line in the global parameters"),
+    ("+ SW_ZERO_MC = 1",                 "SW_ZERO_MC is defined a second time"),
+])
+def test_read_global_garbled_line_fails(tmp_path, line, message):
+    path = tmp_path / "models_global.spice"
+    path.write_text(f"* written by the test\n.option scale=1.0u\n.param\n+ sw_zero_mc = 0\n{line}\n")
+    with pytest.raises(ErsaError, match=re.escape(f"{path}:5: ") + re.escape(message)):
+        read_global(path)
+
+
+# ---------------------------------------------------------------------------
 # FET subcircuits
 # ---------------------------------------------------------------------------
 
@@ -243,6 +287,50 @@ def test_render_override_changes_written_value(tmp_path, poly_cd_sigma):
     changed = [(old, new) for old, new in zip(nominal_lines, edited_lines) if old != new]
     assert len(nominal_lines) == len(edited_lines)
     assert changed == [(".param sw_polycd = 0.0", ".param sw_polycd = 1.5e-09")]
+
+
+# Content digests (simulation.content_digest, which keys the cache) of the
+# tt nominal block as rendered at commit b1ab62f, before overrides of
+# models_global existed: the nominal flow's cache keys must stay as they were.
+NOMINAL_BLOCK_DIGESTS = {
+    2: "fe943c708b7a0dda79b0652ca60f70874b012573b20960ab7efb87f881e7feda",
+    5: "6a863d23a901921a973f4e960c676dc968ddf211ff3023a140f3d0bd6cbab3b7",
+}
+
+
+@pytest.mark.parametrize("models", [INVERTER_MODELS, list(SUPPORTED_MODELS)], ids=["inverter", "all"])
+def test_render_without_override_keeps_the_nominal_block(tmp_path, pdk_root, models):
+    block = render("tt", models, tmp_path)
+    assert simulation.content_digest(block) == NOMINAL_BLOCK_DIGESTS[len(models)]
+    assert render("tt", models, tmp_path, {}) == block
+    assert combined(pdk_root) / "continuous" / "models_global.spice" in included(block)
+
+
+def test_render_override_of_a_global_value_writes_a_copy(tmp_path, pdk_root):
+    shipped = combined(pdk_root) / "continuous" / "models_global.spice"
+    block = render("tt", INVERTER_MODELS, tmp_path, {"sw_tox_lv_mc": 3.75e-11, "sw_polycd": 1.5e-9})
+    copy = parameter_file(block, "models_global")
+    assert shipped not in included(block)
+    assert copy.parent == tmp_path
+    assert re.fullmatch(r"models_global_[0-9a-f]{16}\.spice", copy.name)
+
+    old, new = shipped.read_text().splitlines(), copy.read_text().splitlines()
+    changed = [(before, after) for before, after in zip(old, new) if before != after]
+    assert len(old) == len(new)
+    assert changed == [("+ sw_tox_lv_mc = 0", "+ sw_tox_lv_mc = 3.75e-11")]
+    assert parameter_file(block, "parameters_fet_tt").read_text().count(".param sw_polycd = 1.5e-09\n") == 1
+
+
+def test_render_global_copy_keeps_the_inline_comment(tmp_path):
+    block = render("tt", INVERTER_MODELS, tmp_path, {"sw_mm_vth0_sky130_fd_pr__nfet_01v8": 4e-3})
+    lines = parameter_file(block, "models_global").read_text().splitlines()
+    assert "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 0.004 ;  Nmos VT" in lines
+
+
+def test_render_override_of_a_global_function_fails(tmp_path):
+    with pytest.raises(ErsaError, match=r"models_global.spice:40: sw_tox_lv is \{sw_tox_lv_corner\+sw_tox_lv_mc\}, "
+                                        "not a plain number"):
+        render("tt", INVERTER_MODELS, tmp_path, {"sw_tox_lv": 4.2e-9})
 
 
 def test_render_override_of_unknown_name_fails(tmp_path):
