@@ -36,8 +36,11 @@ runs the stages over a sample of cells and writes the report,
 `ersa/mapping.py` maps a design onto a written library with Yosys,
 `ersa/second.py` holds the second simulations of section 6,
 `ersa/steps.py` and `ersa/shares.py` hold the step and disable studies of
-section 5, and `ersa/pending.py` enforces the rules of the open-items list. Stage 8
-(sigma) is not built yet.
+section 5, and `ersa/pending.py` enforces the rules of the open-items list.
+`ersa/variation.py` holds the variation model of stage 8: the kit's global
+statistics, rendered draws, mismatch sigma per device, seeds and the
+`alter` blocks of mismatch decks. The sigma methods that use it are not
+built yet.
 
 
 2. Normal operation

@@ -46,7 +46,10 @@ The findings R1 to R12 of the ERSA design review are listed below.
      - Setting `delvto` by `alter` erased the global draw.
      - high
      - Read each device's current `delvto` and add the mismatch shift.
-     - Not built yet (issue 5).
+     - tests/test_variation.py: test_alter_adds_to_the_global_draw (a shift
+       by `alter` on a rendered global threshold draw gives the delays of
+       the summed draw). The combined variance check at one point follows
+       with Monte Carlo.
    * - R4
      - Three-state sensitising gave ebufn_1 an extra combinational TE_B arc
        and equal enable and disable senses.
