@@ -31,6 +31,7 @@ from string import Template
 from .data import Cell, Conditions, ErsaError, SideState
 from .modelblock import store
 from .simulation import MAX_COPIES, Job
+from .variation import insert_control
 
 TEMPLATES = Path(__file__).parent / "decks"
 
@@ -240,12 +241,10 @@ def with_control(job: Job, control: str, names: list[str]) -> Job:
     The block must end in `run` and `quit`: it replaces the batch run of
     the deck's `.tran` card.
     """
-    lines = job.deck.rstrip("\n").split("\n")
-    if lines[-1].strip().lower() != ".end":
-        raise ErsaError(f"{job.name}: deck does not end in .end")
-    if any(line.strip().lower().startswith(".control") for line in lines):
-        raise ErsaError(f"{job.name}: deck already holds a .control block")
-    deck = "\n".join(lines[:-1] + [control.rstrip("\n"), ".end"]) + "\n"
+    try:
+        deck = insert_control(job.deck, control)
+    except ErsaError as error:
+        raise ErsaError(f"{job.name}: {error}") from None
     return Job(name=job.name, deck=deck, measures=job.measures + list(names), meta=dict(job.meta))
 
 

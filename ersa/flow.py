@@ -23,6 +23,7 @@ PACKAGE = Path(__file__).parent
 DEFAULT_SAMPLE = PACKAGE / "samples" / "ci.txt"
 DEFAULT_SCOPE  = PACKAGE / "samples" / "sigma_ci.txt"
 KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SHARE_FLOOR_NS    = 0.010  # report: sigma over nominal only for entries of this size or more
 SIZING_LOADS      = [0.0005 * 2.0 ** step for step in range(11)]     # 0.5 fF to 512 fF
 SIZING_GROWTH     = 16.0   # an extended sweep reaches this many times further
 SIZING_EXTENSIONS = 2
@@ -481,8 +482,9 @@ def sigma_lines(outcome: Outcome) -> list[str]:
         return []
     lines = ["", "4. Sigma by sensitivity", "",
              f"Groups of sigma scope {Path(outcome.scope).name}. For each table, the range over its sigma points",
-             "of mismatch and global sigma in ps and as a share of the nominal entry, then the ngspice CPU",
-             "of the group's perturbed decks against that of its nominal decks (first runs, cache hits not counted).",
+             "of mismatch and global sigma in ps and as a share of the nominal entry (entries of 10 ps or more,",
+             "since a delay near zero at a slow ramp gives no useful share), then the ngspice CPU of the",
+             "group's perturbed decks against that of its nominal decks (first runs, cache hits not counted).",
              ""]
     by_group = simulation.TALLY.by_group
     for task in outcome.sigma:
@@ -500,7 +502,7 @@ def sigma_lines(outcome: Outcome) -> list[str]:
             mismatch = [sensitivity.root_sum(entry.mismatch) for entry in entries]
             global_ = [sensitivity.root_sum(entry.global_) for entry in entries]
             shares = lambda sigmas: [100 * sigma / abs(entry.nominal) for sigma, entry in zip(sigmas, entries)
-                                     if abs(entry.nominal) > 1e-6]
+                                     if abs(entry.nominal) >= SHARE_FLOOR_NS]
             mismatch_share, global_share = shares(mismatch), shares(global_)
             lines.append(f"    {kind:<16} mismatch {min(mismatch) * 1000:6.2f} to {max(mismatch) * 1000:6.2f} ps "
                          f"({min(mismatch_share, default=0):4.1f} to {max(mismatch_share, default=0):4.1f} %), "

@@ -177,9 +177,9 @@ def cases(document: dict, draws: int, seed: int) -> list[Case]:
         parameters = sorted(saved["variation"]["global"])
         devices = sorted(saved["variation"]["mismatch_v"])
         for draw in range(draws):
-            generator = variation.generator(seed, saved["cell"], draw)
-            global_z = variation.draw_global_names(parameters, generator)
-            mismatch_z = variation.draw_mismatch(devices, generator)
+            global_z = variation.standard_draws(
+                parameters, variation.generator(seed, saved["cell"], draw, stream="global"))
+            mismatch_z = variation.draw_mismatch(devices, variation.generator(seed, saved["cell"], draw))
             for entries in by_state.values():
                 found.append(Case(saved, draw, entries, global_z, mismatch_z))
     return found
@@ -211,7 +211,7 @@ def playback_command(liberty: str, sample: str, corner: str, build: str, command
         try:
             if isinstance(values, Exception):
                 raise values
-            variation.check_shifts(values, job.meta["shifts"], prepared.cells[case.group["cell"]])
+            variation.check_shifts(values, job.meta["shifts"])
             entry = point_results(job, values, prepared.conditions[case.group["cell"]])
         except (DeckError, ErsaError) as error:
             lines.append(f"  FAIL {where}: {error}")

@@ -252,7 +252,7 @@ def characterise(tasks: list[Task], build: str, process: str) -> None:
             if isinstance(values, Exception):
                 raise values
             if "shifts" in job.meta:
-                variation.check_shifts(values, job.meta["shifts"], task.cell)
+                variation.check_shifts(values, job.meta["shifts"])
             entries = point_results(job, values, task.conditions)
         except DeckError as error:
             task.failed = f"sigma: {error}"

@@ -184,3 +184,64 @@ def test_copy_names_include_the_driven_copy_of_a_disable_deck():
     disable = Job("deck", "", [], {"points": [(0.1, 0.01)], "timing": "three_state_disable"})
     assert sensitivity.copy_names(plain) == ["x0", "x1"]
     assert sensitivity.copy_names(disable) == ["x0", "x_driven"]
+
+
+# ---------------------------------------------------------------------------
+# Kit inverter in ngspice
+# ---------------------------------------------------------------------------
+
+def test_kit_inverter_sensitivities_have_the_devices_senses_and_size(tmp_path, kit_inverter, tt_conditions):
+    """Senses and one-sided differences of a real run.
+
+    A higher nfet threshold slows the output fall; a positive delvto on
+    the pfet lowers its threshold's magnitude and speeds the rise.  The
+    central difference must match the one-sided difference from nominal
+    within 25 %, which a missing halving or a sigma taken twice would fail.
+    """
+    from ersa import tables
+    from ersa.decks import netlist_for_deck
+    from ersa.modelblock import render
+
+    conditions = tt_conditions
+    conditions.slew_axis, conditions.load_axis = [0.05, 0.3], [0.005, 0.05]
+    block = render("tt", sorted({device.model for device in kit_inverter.devices}), tmp_path / "models")
+    netlist = netlist_for_deck(kit_inverter, tmp_path / "netlists")
+    group = TimingGroup("A", "Y", "combinational", "negative_unate", [SideState({}, "negative_unate", "")])
+    task = Task(kit_inverter, group, conditions, block, netlist, [0.05, 0.3], [0.005, 0.05])
+    tables.settle([task], str(tmp_path))
+    tables.measure([(task, task.grid())], str(tmp_path), "grid")
+    task.known = (list(task.slews), list(task.loads))
+    assert not task.failed
+
+    sensitivity.characterise([task], str(tmp_path), "tt")
+    assert not task.failed
+    kinds = {device.name: device.kind for device in kit_inverter.devices}
+    nfet = next(name for name, kind in kinds.items() if kind == "n")
+    pfet = next(name for name, kind in kinds.items() if kind == "p")
+    entries = {(entry.kind, entry.slew, entry.load): entry for entry in task.sensitivities}
+    assert len(entries) == 4 * 4
+    for (kind, slew, load), entry in entries.items():
+        if kind == "cell_fall":
+            assert entry.mismatch[nfet] > 0 and abs(entry.mismatch[nfet]) > abs(entry.mismatch[pfet])
+        if kind == "cell_rise":
+            assert entry.mismatch[pfet] < 0 and abs(entry.mismatch[pfet]) > abs(entry.mismatch[nfet])
+        assert "sw_polycd" in entry.global_
+    assert task.sigma["cell_fall"].index_1 == [0.05, 0.3]
+    fall = entries[("cell_fall", 0.3, 0.05)]
+    assert task.sigma["cell_fall"].values[1][1] == pytest.approx(math.hypot(*fall.mismatch.values()))
+
+    # one-sided difference of the nfet at one point, by a second run
+    from ersa.decks import with_control
+    from ersa import variation
+    from ersa.simulation import run_decks
+    from ersa.tables import point_results
+    sigma = variation.mismatch_sigmas(kit_inverter, "tt")[nfet]
+    arc = task.arcs()[0]
+    job = sensitivity.perturbed_jobs(task, arc, [(0.3, 0.05)], sensitivity.Variant("mismatch", nfet, 1),
+                                     block, sigma)[0]
+    nominal_job = sensitivity.perturbed_jobs(task, arc, [(0.3, 0.05)], sensitivity.Variant("global", "none", 1),
+                                             block, None)[0]
+    plus, nominal = run_decks([job, nominal_job], str(tmp_path))
+    one_sided = point_results(job, plus, conditions)[(0.3, 0.05)]["cell_fall"] - \
+        point_results(nominal_job, nominal, conditions)[(0.3, 0.05)]["cell_fall"]
+    assert fall.mismatch[nfet] == pytest.approx(one_sided, rel=0.25)
