@@ -278,6 +278,10 @@ def characterise(entries: list[Entry], corner: str, build: str,
     sigma_tasks = sensitivity.in_scope(all_tasks, scope)
     sensitivity.characterise([task for task in sigma_tasks if task.converged and not task.failed],
                              build, corner.split("_", 1)[0])
+    for task in sigma_tasks:
+        if task.sigma_failed and not task.failed:
+            misses.append({"cell": task.cell.name, "corner": corner, "group": f"{task.name} sigma",
+                           "reason": f"no LVF sigma written: {task.sigma_failed}"})
 
     # Three-state pins with the driver off
     pins, pin_failures = tables.pin_capacitance(
@@ -488,14 +492,15 @@ def sigma_lines(outcome: Outcome) -> list[str]:
              ""]
     by_group = simulation.TALLY.by_group
     for task in outcome.sigma:
-        if task.failed or not task.sigma:
-            lines.append(f"  {task.name}: no sigma, {task.failed or 'not converged'}")
+        if task.failed or task.sigma_failed or not task.sigma:
+            lines.append(f"  {task.name}: no sigma, {task.failed or task.sigma_failed or 'not converged'}")
             continue
         nominal = sum(seconds for (kind, group), seconds in by_group.items() if group == task.name and kind != "sigma")
         perturbed = by_group.get(("sigma", task.name), 0.0)
         ratio = f"{perturbed / nominal:5.1f} x" if nominal > 0 else "    -"
         lines.append(f"  {task.name}: {len(task.variation['global'])} global parameters, "
-                     f"{len(task.variation['mismatch_v'])} devices; CPU {perturbed:7.1f} s against "
+                     f"{len(task.variation['mismatch_v'])} devices, curvature at "
+                     f"{task.variation['curvature']['share']:.2f} of its bound; CPU {perturbed:7.1f} s against "
                      f"{nominal:7.1f} s nominal ({ratio})")
         for kind in task.sigma:
             entries = [entry for entry in task.sensitivities if entry.kind == kind]

@@ -8,11 +8,19 @@ linear model: an entry moves by the sum of each parameter's sensitivity
 times its draw in standard deviations.  Playback draws parameter sets that
 the fit never ran (every global parameter and every device threshold drawn
 at once, where the fit moved one at a time by exactly one sigma), renders
-each set into a deck, and compares ngspice with the model's prediction at
-one sigma point of every saved group, for every table kind there.
+each set into a deck, and compares ngspice with the model's prediction.
+Each draw runs every sigma point of a group in one deck, and every saved
+entry is compared.  The bound is the larger of 5 % and 2 ps.  Where the
+model's move from nominal is smaller than the bound, a model with no
+sensitivities would pass too, so the report counts the entries where the
+move exceeds it.
 
-The bound is the larger of 5 % and 2 ps.  A missing file, group or entry,
-or a deck that fails, fails the check.
+Before simulating, the written views are read back.  Every LVF entry of
+the Liberty must be the root sum of squares of the saved mismatch
+sensitivities of its entry, and every global sigma of the companion CSV
+that of the global ones, so that a sigma written as a variance, on the
+wrong edge or at the wrong point fails here.  A missing file, group or
+entry, or a deck that fails, fails the check.
 """
 
 from __future__ import annotations
@@ -31,11 +39,13 @@ from .sensitivity import copy_names
 from .simulation import DeckError, run_decks
 from .tables import point_results
 
-BOUND_PCT    = 5.0        # specification A3 and architecture section 13
-BOUND_NS     = 0.002
-STEP_PS      = 2.0        # playback decks' step bound
+BOUND_PCT     = 5.0       # specification A3 and architecture section 13
+BOUND_NS      = 0.002
+STEP_PS       = 2.0       # playback decks' step bound
 DEFAULT_DRAWS = 3
 DEFAULT_SEED  = 7         # playback's own seed, apart from any Monte Carlo run
+LIBERTY_DIGITS = 1.0e-6   # the Liberty writes seven significant digits
+CSV_DIGITS     = 1.0e-12  # the CSV writes full precision
 
 
 # ---------------------------------------------------------------------------
@@ -84,11 +94,121 @@ def within(simulated: float, model: float) -> bool:
     return abs(model - simulated) <= max(BOUND_PCT / 100.0 * abs(simulated), BOUND_NS)
 
 
-def middle_point(entries: list[dict]) -> tuple[float, float]:
-    """The sigma point nearest the middle of the saved grid, lower on an even axis."""
-    slews = sorted({entry["slew"] for entry in entries})
-    loads = sorted({entry["load"] for entry in entries})
-    return slews[(len(slews) - 1) // 2], loads[(len(loads) - 1) // 2]
+# ---------------------------------------------------------------------------
+# Readback of the written views
+# ---------------------------------------------------------------------------
+
+def root_sum(values: dict[str, float]) -> float:
+    return math.sqrt(sum(value * value for value in values.values()))
+
+
+def agrees(written: float, saved: float, digits: float) -> bool:
+    return abs(written - saved) <= digits * max(abs(saved), 1e-6)
+
+
+def liberty_group(library: dict, saved: dict) -> dict:
+    cell = library["cells"].get(saved["cell"])
+    if cell is None:
+        raise ErsaError("the Liberty holds no such cell")
+    pin = cell["pins"].get(saved["pin"])
+    if pin is None:
+        raise ErsaError(f"the Liberty's cell has no pin {saved['pin']}")
+    found = [timing for timing in pin.get("timing", [])
+             if (timing.get("related_pin"), timing.get("timing_type", "combinational"), timing.get("timing_sense"))
+             == (saved["related_pin"], saved["timing_type"], saved["timing_sense"])]
+    if len(found) != 1:
+        raise ErsaError(f"the Liberty holds {len(found)} timing groups of this arc, not one")
+    return found[0]
+
+
+def read_csv(path: Path) -> dict[tuple, float]:
+    """Global sigma by cell, related pin, pin, timing type, sense, kind, slew and load."""
+    import csv
+    if not path.is_file():
+        raise ErsaError(f"global sigma file {path} not found")
+    rows = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        for number, row in enumerate(reader, 2):
+            try:
+                key = (row["cell"], row["related_pin"], row["pin"], row["timing_type"], row["timing_sense"],
+                       row["kind"], float(row["slew_ns"]), float(row["load_pf"]))
+                rows[key] = float(row["sigma_global_ns"])
+            except (KeyError, TypeError, ValueError):
+                raise ErsaError(f"{path}:{number}: unparsed row") from None
+    if not rows:
+        raise ErsaError(f"{path}: no row")
+    return rows
+
+
+def readback(document: dict, library: dict, global_rows: dict[tuple, float], scale: float) -> tuple[list[str], bool]:
+    """Every written sigma against the saved sensitivities; SCALE is ns per library time unit."""
+    lines, passed, checked = [], True, 0
+    saved_groups = set()
+    for saved in document["groups"]:
+        where = f"{saved['cell']} {saved['related_pin']}->{saved['pin']} {saved['timing_type']} {saved['timing_sense']}"
+        saved_groups.add((saved["cell"], saved["pin"], saved["related_pin"], saved["timing_type"],
+                          saved["timing_sense"]))
+        try:
+            timing = liberty_group(library, saved)
+        except ErsaError as error:
+            lines.append(f"  FAIL {where}: {error}")
+            passed = False
+            continue
+        sigma = timing.get("sigma") or {}
+        kinds = sorted({entry["kind"] for entry in saved["entries"]})
+        for kind in sorted(set(sigma) - set(kinds)):
+            lines.append(f"  FAIL {where}: the Liberty holds ocv_sigma of {kind}, which no sensitivity gives")
+            passed = False
+        for kind in kinds:
+            table = sigma.get(kind)
+            if table is None:
+                lines.append(f"  FAIL {where}: no ocv_sigma table of {kind} in the Liberty")
+                passed = False
+                continue
+            if table.get("sigma_type") != "early_and_late":
+                lines.append(f"  FAIL {where}: {kind} sigma_type is {table.get('sigma_type')!r}, not early_and_late")
+                passed = False
+            written = {(slew, load): value * scale for slew, row in zip(table["index_1"], table["values"])
+                       for load, value in zip(table["index_2"], row)}
+            entries = [entry for entry in saved["entries"] if entry["kind"] == kind]
+            if len(written) != len(entries):
+                lines.append(f"  FAIL {where}: {kind} holds {len(written)} sigma entries, "
+                             f"{len(entries)} were saved")
+                passed = False
+            for entry in entries:
+                point = (entry["slew"], entry["load"])
+                value = next((value for (slew, load), value in written.items()
+                              if agrees(slew, point[0], LIBERTY_DIGITS) and agrees(load, point[1], LIBERTY_DIGITS)),
+                             None)
+                expected = root_sum(entry["mismatch"])
+                if value is None or not agrees(value, expected, LIBERTY_DIGITS):
+                    shown = "none" if value is None else f"{value * 1000:.4f} ps"
+                    lines.append(f"  FAIL {where}: {kind} at {point[0]:g} ns, {point[1]:g} pF: Liberty sigma "
+                                 f"{shown}, root sum of the saved mismatch sensitivities {expected * 1000:.4f} ps")
+                    passed = False
+                key = (saved["cell"], saved["related_pin"], saved["pin"], saved["timing_type"],
+                       saved["timing_sense"], kind, point[0], point[1])
+                expected_global = root_sum(entry["global_"])
+                if key not in global_rows or not agrees(global_rows[key], expected_global, CSV_DIGITS):
+                    shown = "none" if key not in global_rows else f"{global_rows[key] * 1000:.4f} ps"
+                    lines.append(f"  FAIL {where}: {kind} at {point[0]:g} ns, {point[1]:g} pF: CSV global sigma "
+                                 f"{shown}, root sum of the saved global sensitivities {expected_global * 1000:.4f} ps")
+                    passed = False
+                checked += 1
+
+    # sigma in the Liberty that no saved group accounts for
+    for name, cell in library["cells"].items():
+        for pin_name, pin in cell["pins"].items():
+            for timing in pin.get("timing", []):
+                key = (name, pin_name, timing.get("related_pin"), timing.get("timing_type", "combinational"),
+                       timing.get("timing_sense"))
+                if timing.get("sigma") and key not in saved_groups:
+                    lines.append(f"  FAIL {name} {key[2]}->{pin_name} {key[3]}: the Liberty holds ocv_sigma "
+                                 f"that the sensitivity file does not save")
+                    passed = False
+    lines.insert(0, f"  {checked} entries read back from the Liberty and the CSV")
+    return lines, passed
 
 
 # ---------------------------------------------------------------------------
@@ -128,7 +248,7 @@ def case_jobs(case: Case, prepared: flow.Prepared, process: str, build: str) -> 
     if state is None:
         raise ErsaError(f"{name}: side state {when!r} of the sensitivity file is not in the group")
     arc = Arc(group.related_pin, group.pin, state.sense, state, group.timing_type, driven.get(when))
-    point = (case.entries[0]["slew"], case.entries[0]["load"])
+    points = list(dict.fromkeys((entry["slew"], entry["load"]) for entry in case.entries))
 
     # Drawn global values into a rendered block
     models = sorted({device.model for device in cell.devices})
@@ -140,11 +260,11 @@ def case_jobs(case: Case, prepared: flow.Prepared, process: str, build: str) -> 
     block = variation.render_global(process, models, Path(build) / "models", values)
 
     if group.timing_type == "three_state_disable":
-        jobs = disable_jobs(cell, arc, condition, [point], block, prepared.netlists[name], kind="playback",
+        jobs = disable_jobs(cell, arc, condition, points, block, prepared.netlists[name], kind="playback",
                             step_ps=STEP_PS)
     else:
         make = enable_jobs if group.timing_type == "three_state_enable" else table_jobs
-        jobs = make(cell, arc, condition, [point], block, prepared.netlists[name], kind="playback",
+        jobs = make(cell, arc, condition, points, block, prepared.netlists[name], kind="playback",
                     step_ps=lambda point: STEP_PS)
 
     # Drawn thresholds by alter, the same in every copy of the cell
@@ -166,13 +286,11 @@ def case_jobs(case: Case, prepared: flow.Prepared, process: str, build: str) -> 
 # ---------------------------------------------------------------------------
 
 def cases(document: dict, draws: int, seed: int) -> list[Case]:
-    """One case a draw, group and side state, at the group's middle sigma point."""
+    """One case a draw, group and side state, holding every saved entry of that state."""
     found = []
     for saved in document["groups"]:
-        point = middle_point(saved["entries"])
-        at_point = [entry for entry in saved["entries"] if (entry["slew"], entry["load"]) == point]
         by_state: dict[str, list[dict]] = {}
-        for entry in at_point:
+        for entry in saved["entries"]:
             by_state.setdefault(entry["state"], []).append(entry)
         parameters = sorted(saved["variation"]["global"])
         devices = sorted(saved["variation"]["mismatch_v"])
@@ -185,17 +303,9 @@ def cases(document: dict, draws: int, seed: int) -> list[Case]:
     return found
 
 
-def playback_command(liberty: str, sample: str, corner: str, build: str, command: str,
-                     draws: int = DEFAULT_DRAWS, seed: int = DEFAULT_SEED, report: str | None = None) -> int:
-    if draws < 1:
-        raise ErsaError(f"--draws must be 1 or more, not {draws}")
-    model_path = Path(liberty).with_suffix(".sensitivity.json")
-    document = read_model(model_path)
-    if document["corner"] != corner:
-        raise ErsaError(f"{model_path}: corner {document['corner']}, not {corner}")
-    process = corner.split("_", 1)[0]
-    prepared = flow.prepare(flow.read_sample(Path(sample)), corner, build)
-
+def play(document: dict, prepared: flow.Prepared, process: str, build: str, draws: int,
+         seed: int) -> tuple[list[str], bool]:
+    """Simulate every case and compare it with the saved model: report lines and the verdict."""
     all_cases = cases(document, draws, seed)
     jobs, owners = [], []
     for case in all_cases:
@@ -205,6 +315,7 @@ def playback_command(liberty: str, sample: str, corner: str, build: str, command
     results = run_decks(jobs, build, label="playback ", keep_going=True)
 
     lines, passed = [], True
+    summary: dict[tuple[str, str], dict] = {}
     for job, values, case in zip(jobs, results, owners):
         where = f"{case.group['cell']} {case.group['related_pin']}->{case.group['pin']} " \
                 f"{case.group['timing_type']} draw {case.draw}"
@@ -217,31 +328,77 @@ def playback_command(liberty: str, sample: str, corner: str, build: str, command
             lines.append(f"  FAIL {where}: {error}")
             passed = False
             continue
-        simulated_point = next(iter(entry.values()))
         for saved in case.entries:
             kind = saved["kind"]
+            simulated_point = entry.get((saved["slew"], saved["load"]), {})
+            place = f"{kind} at {saved['slew']:g} ns, {saved['load'] * 1000:.3g} fF"
             if kind not in simulated_point:
-                lines.append(f"  FAIL {where}: {kind} not measured")
+                lines.append(f"  FAIL {where}: {place} not measured")
                 passed = False
                 continue
             simulated = simulated_point[kind]
             model = predicted(saved, case.global_z, case.mismatch_z)
-            ok = within(simulated, model)
-            passed &= ok
-            error_ps = (model - simulated) * 1000
-            share = abs(model - simulated) / max(BOUND_PCT / 100.0 * abs(simulated), BOUND_NS)
-            lines.append(f"  {'ok  ' if ok else 'FAIL'} {where:<52} {kind:<16} nominal {saved['nominal'] * 1000:8.2f}"
-                         f"  model {model * 1000:8.2f}  ngspice {simulated * 1000:8.2f} ps  "
-                         f"error {error_ps:+6.2f} ps  share of bound {share:4.2f}")
+            bound = max(BOUND_PCT / 100.0 * abs(simulated), BOUND_NS)
+            share, moved = abs(model - simulated) / bound, abs(model - saved["nominal"]) / bound
+            tally = summary.setdefault((where.rsplit(" draw", 1)[0], kind), {"entries": 0, "worst": (0.0, ""),
+                                                                             "moved": 0.0, "caught": 0})
+            tally["entries"] += 1
+            tally["worst"] = max(tally["worst"], (share, f"{place}, draw {case.draw}"), key=lambda item: item[0])
+            tally["moved"] = max(tally["moved"], moved)
+            tally["caught"] += moved > 1.0
+            if not within(simulated, model):
+                passed = False
+                lines.append(f"  FAIL {where}: {place}: nominal {saved['nominal'] * 1000:.2f}, model "
+                             f"{model * 1000:.2f}, ngspice {simulated * 1000:.2f} ps, {share:.2f} of the bound")
+    for (group, kind), tally in summary.items():
+        lines.append(f"  {group:<52} {kind:<16} {tally['entries']:3d} entries, worst {tally['worst'][0]:4.2f} of "
+                     f"the bound ({tally['worst'][1]}); largest move {tally['moved']:5.2f}, "
+                     f"{tally['caught']} moves past the bound")
+    if not jobs:
+        lines.append("  FAIL no case to play back")
+        passed = False
+    return lines, passed
+
+
+def playback_command(liberty: str, sample: str, corner: str, build: str, command: str,
+                     draws: int = DEFAULT_DRAWS, seed: int = DEFAULT_SEED, report: str | None = None) -> int:
+    if draws < 1:
+        raise ErsaError(f"--draws must be 1 or more, not {draws}")
+    from .second import time_scale
+    from .views import read_liberty_tables
+    model_path = Path(liberty).with_suffix(".sensitivity.json")
+    csv_path = Path(liberty).with_suffix(".sigma.csv")
+    document = read_model(model_path)
+    if document["corner"] != corner:
+        raise ErsaError(f"{model_path}: corner {document['corner']}, not {corner}")
+    library = read_liberty_tables(liberty)
+    try:
+        scale = time_scale(library)
+    except ErsaError as error:
+        raise ErsaError(f"{liberty}: {error}") from None
+    read_lines, read_passed = readback(document, library, read_csv(csv_path), scale)
+
+    process = corner.split("_", 1)[0]
+    prepared = flow.prepare(flow.read_sample(Path(sample)), corner, build)
+    play_lines, play_passed = play(document, prepared, process, build, draws, seed)
 
     header = ["ERSA linear model playback", "",
               f"Command   {command}", f"Commit    {flow.commit()}",
               f"Simulator {simulation.ngspice_version()}", f"Corner    {corner}",
-              f"Model     {model_path}", f"Draws     {draws} a group, seed {seed}", "",
-              "Every global parameter and device threshold of a group is drawn at once; the model's",
-              f"entry is compared with ngspice at the group's middle sigma point, bound {BOUND_PCT:g} % or "
-              f"{BOUND_NS * 1000:g} ps.", ""]
-    text = "\n".join(header + lines + ["", f"Result: {'every entry within the bound' if passed else 'a check failed'}"]) + "\n"
+              f"Model     {model_path}", f"Draws     {draws} a group, seed {seed}"]
+    sections = [
+        "", "1. Readback of the written sigma", "",
+        "Each ocv_sigma entry of the Liberty against the root sum of squares of the saved mismatch",
+        "sensitivities of its entry, and each global sigma of the CSV against the global ones.", "",
+        *read_lines, "", f"  {'pass' if read_passed else 'FAIL'}",
+        "", "2. Playback against ngspice", "",
+        "Every global parameter and device threshold of a group is drawn at once, and the model's entry",
+        f"is compared with ngspice at every sigma point, bound {BOUND_PCT:g} % or {BOUND_NS * 1000:g} ps. The move is the",
+        "model's move from nominal as a share of the bound; a model with no sensitivities at all would",
+        "be caught only where it exceeds 1.", "",
+        *play_lines, "", f"  {'pass' if play_passed else 'FAIL'}"]
+    passed = read_passed and play_passed
+    text = "\n".join(header + sections + ["", f"Result: {'every check passed' if passed else 'a check failed'}"]) + "\n"
     if report:
         from .outputs import write_file
         write_file(report, text)

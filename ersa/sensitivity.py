@@ -29,7 +29,7 @@ from . import variation
 from .data import ErsaError, Sensitivity, Table
 from .decks import Arc, disable_jobs, enable_jobs, table_jobs, with_control
 from .simulation import DeckError, Job, run_decks
-from .tables import Point, Task, point_results
+from .tables import REFINE_NS, REFINE_PCT, Point, Task, point_results
 
 SIGMA_AXIS_POINTS = 4      # values of each base axis that carry sigma
 SCOPE_ALL         = "all"
@@ -146,12 +146,14 @@ def slowest_states(task: Task, points: list[Point]) -> dict[str, dict[Point, lis
 
 @dataclass
 class Variant:
-    kind:  str          # "global" or "mismatch"
+    kind:  str          # "nominal", "global" or "mismatch"
     name:  str          # kit parameter or device name
-    sign:  int          # +1 or -1
+    sign:  int          # +1 or -1, 0 for the nominal run
 
     @property
     def label(self) -> str:
+        if self.kind == "nominal":
+            return "nominal"
         return f"{self.name}{'+' if self.sign > 0 else '-'}"
 
 
@@ -191,7 +193,8 @@ def perturbed_jobs(task: Task, arc: Arc, points: list[Point], variant: Variant, 
 
 
 def variants(statistics: list, sigmas: dict[str, float]) -> list[Variant]:
-    found = []
+    """The unperturbed run, then each parameter at plus and minus one sigma."""
+    found = [Variant("nominal", "", 0)]
     for statistic in statistics:
         found += [Variant("global", statistic.name, sign) for sign in (1, -1)]
     for device in sigmas:
@@ -207,13 +210,15 @@ def characterise(tasks: list[Task], build: str, process: str) -> None:
     """Sigma tables and sensitivities of every task, in one pool.
 
     Each task gets `sigma`, `global_sigma` and `sensitivities`.  A deck
-    that fails marks its task failed; no entry is filled in for it.
+    that fails, or an entry that the linear model does not hold, leaves
+    the group without sigma and names the reason in `sigma_failed`; its
+    nominal tables stand, and no sigma entry is filled in.
     """
     build_path = Path(build)
     jobs, owners = [], []
     plans = {}
     for task in tasks:
-        if task.failed:
+        if task.failed or task.sigma_failed:
             continue
         try:
             models = sorted({device.model for device in task.cell.devices})
@@ -223,7 +228,7 @@ def characterise(tasks: list[Task], build: str, process: str) -> None:
             points = [(slew, load) for slew in slews for load in loads]
             states = slowest_states(task, points)
         except ErsaError as error:
-            task.failed = f"sigma: {error}"
+            task.sigma_failed = str(error)
             continue
         plans[id(task)] = (statistics, sigmas, slews, loads, states)
         arcs = {arc.state.when: arc for arc in task.arcs()}
@@ -235,8 +240,10 @@ def characterise(tasks: list[Task], build: str, process: str) -> None:
                     block = variation.render_global(process, models, build_path / "models",
                                                     {variant.name: value})
                     shift = None
-                else:
+                elif variant.kind == "mismatch":
                     block, shift = task.block, variant.sign * sigmas[variant.name]
+                else:
+                    block, shift = task.block, None
                 for job in perturbed_jobs(task, arcs[when], list(chosen), variant, block, shift):
                     jobs.append(job)
                     owners.append((task, when, variant))
@@ -246,7 +253,7 @@ def characterise(tasks: list[Task], build: str, process: str) -> None:
 
     measured: dict[int, dict] = {}
     for job, values, (task, when, variant) in zip(jobs, results, owners):
-        if task.failed:
+        if task.sigma_failed:
             continue
         try:
             if isinstance(values, Exception):
@@ -255,40 +262,49 @@ def characterise(tasks: list[Task], build: str, process: str) -> None:
                 variation.check_shifts(values, job.meta["shifts"])
             entries = point_results(job, values, task.conditions)
         except DeckError as error:
-            task.failed = f"sigma: {error}"
+            task.sigma_failed = str(error)
             continue
         except ErsaError as error:
-            task.failed = f"sigma: {job.name}: {error}"
+            task.sigma_failed = f"{job.name}: {error}"
             continue
         store = measured.setdefault(id(task), {}).setdefault(when, {})
         for point, entry in entries.items():
             store.setdefault((variant.kind, variant.name), {}).setdefault(variant.sign, {})[point] = entry
 
     for task in tasks:
-        if task.failed or id(task) not in plans:
+        if task.sigma_failed or id(task) not in plans:
             continue
         statistics, sigmas, slews, loads, states = plans[id(task)]
         try:
             combine(task, statistics, sigmas, slews, loads, states, measured.get(id(task), {}))
         except ErsaError as error:
-            task.failed = f"sigma: {error}"
+            task.sigma_failed = str(error)
+            task.sigma, task.global_sigma, task.sensitivities = {}, {}, []
 
 
 def combine(task: Task, statistics: list, sigmas: dict[str, float], slews: list[float], loads: list[float],
             states: dict[str, dict[Point, list[str]]], measured: dict) -> None:
     """Sensitivities and the two sigma tables of each kind, from the perturbed entries."""
     entries: dict[tuple[str, Point], Sensitivity] = {}
+    worst: tuple[float, str] = (0.0, "")
     for when, chosen in states.items():
         runs = measured.get(when, {})
         for point, kinds in chosen.items():
             for kind in kinds:
                 record = Sensitivity(kind, point[0], point[1], when,
                                      task.measured[when][point][kind])
+                centre = unperturbed(runs, point, kind)
                 for statistic in statistics:
-                    record.global_[statistic.name] = half_difference(runs, ("global", statistic.name), point, kind)
+                    key = ("global", statistic.name)
+                    record.global_[statistic.name] = half_difference(runs, key, point, kind)
+                    worst = max(worst, curvature_share(runs, key, point, kind, centre), key=lambda item: item[0])
                 for device in sigmas:
-                    record.mismatch[device] = half_difference(runs, ("mismatch", device), point, kind)
+                    key = ("mismatch", device)
+                    record.mismatch[device] = half_difference(runs, key, point, kind)
+                    worst = max(worst, curvature_share(runs, key, point, kind, centre), key=lambda item: item[0])
                 entries[(kind, point)] = record
+    if worst[0] > 1.0:
+        raise ErsaError(f"the linear model does not hold: {worst[1]}, {worst[0]:.2f} times the refinement bound")
 
     task.sensitivities = [entries[key] for key in sorted(entries, key=lambda key: (key[0], key[1]))]
     task.variation = {
@@ -296,7 +312,8 @@ def combine(task: Task, statistics: list, sigmas: dict[str, float], slews: list[
                                     "percent": statistic.percent, "nominal": statistic.nominal,
                                     "sigma": statistic.sigma, "source": statistic.source}
                    for statistic in statistics},
-        "mismatch_v": dict(sigmas)}
+        "mismatch_v": dict(sigmas),
+        "curvature": {"share": round(worst[0], 4), "where": worst[1]}}
     for kind in task.kinds:
         rows_mismatch, rows_global = [], []
         for slew in slews:
@@ -315,6 +332,30 @@ def half_difference(runs: dict, key: tuple[str, str], point: Point, kind: str) -
     if plus is None or minus is None or kind not in plus or kind not in minus:
         raise ErsaError(f"{key[1]}: {kind} missing from a perturbed run at {point}")
     return (plus[kind] - minus[kind]) / 2.0
+
+
+def unperturbed(runs: dict, point: Point, kind: str) -> float:
+    found = runs.get(("nominal", ""), {}).get(0, {}).get(point)
+    if found is None or kind not in found:
+        raise ErsaError(f"unperturbed run missing at {point}")
+    return found[kind]
+
+
+def curvature_share(runs: dict, key: tuple[str, str], point: Point, kind: str, centre: float) -> tuple[float, str]:
+    """The quadratic term of an entry in one parameter, as a share of the refinement bound.
+
+    With f(z) = f0 + s z + c z^2 through the three runs, c is half of
+    f(+1) + f(-1) - 2 f(0), and it is the linear model's error at plus or
+    minus one sigma.  Both signs moving the entry the same way, as a
+    threshold measurement that jumps does, shows here.
+    """
+    signs = runs[key]
+    plus, minus = signs[1][point][kind], signs[-1][point][kind]
+    quadratic = (plus + minus - 2.0 * centre) / 2.0
+    bound = max(REFINE_PCT / 100.0 * abs(centre), REFINE_NS)
+    where = (f"{key[1]} on {kind} at {point[0]:g} ns, {point[1]:g} pF: {centre * 1000:.2f} ps unperturbed, "
+             f"{plus * 1000:.2f} and {minus * 1000:.2f} ps at plus and minus one sigma")
+    return abs(quadratic) / bound, where
 
 
 def root_sum(sensitivities: dict[str, float]) -> float:

@@ -267,6 +267,7 @@ class Task:
     global_sigma: dict = field(default_factory=dict)   # kind -> global sigma table
     sensitivities: list = field(default_factory=list)  # Sensitivity records of the sigma points
     variation:  dict = field(default_factory=dict)     # parameters perturbed, with their sigmas
+    sigma_failed: str = ""                             # why the group has no sigma, nominal kept
 
     @property
     def name(self) -> str:

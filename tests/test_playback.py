@@ -36,10 +36,109 @@ def test_bound_just_past_each_limit_on_both_sides(simulated, model, expected):
     assert playback.within(simulated, model) is expected
 
 
-def test_middle_point_of_a_four_by_four_grid():
-    entries = [dict(ENTRY, slew=slew, load=load) for slew in (0.01, 0.05, 0.3, 1.5)
-               for load in (0.0005, 0.004, 0.03, 0.18)]
-    assert playback.middle_point(entries) == (0.05, 0.004)
+# ---------------------------------------------------------------------------
+# Readback of the written sigma
+# ---------------------------------------------------------------------------
+
+def saved_group() -> dict:
+    entries = [dict(ENTRY, slew=slew, load=load, mismatch={"XNA": 0.003 * slew / 0.1, "XPA": 0.004 * slew / 0.1},
+                    global_={"sw_polycd": 0.006 * slew / 0.1, "sw_activecd": 0.008 * slew / 0.1})
+               for slew in (0.1, 0.7) for load in (0.01, 0.05)]
+    return {"cell": "nand", "related_pin": "A", "pin": "Y", "timing_type": "combinational",
+            "timing_sense": "negative_unate", "variation": {}, "entries": entries}
+
+
+def written(group: dict, scale: float = 1.0, sigma_type: str = "early_and_late") -> tuple[dict, dict]:
+    """A library and CSV rows as the writer gives them: 5 and 10 ps at slew 0.1, 35 and 70 ps at 0.7."""
+    values = [[playback.root_sum(entry["mismatch"]) * scale for entry in group["entries"][row * 2:row * 2 + 2]]
+              for row in range(2)]
+    table = {"index_1": [0.1, 0.7], "index_2": [0.01, 0.05], "values": values, "sigma_type": sigma_type}
+    timing = {"related_pin": "A", "timing_type": "combinational", "timing_sense": "negative_unate",
+              "sigma": {"cell_fall": table}}
+    library = {"cells": {"nand": {"pins": {"Y": {"timing": [timing]}, "A": {}}}}}
+    rows = {("nand", "A", "Y", "combinational", "negative_unate", "cell_fall", entry["slew"], entry["load"]):
+            playback.root_sum(entry["global_"]) for entry in group["entries"]}
+    return library, rows
+
+
+def test_readback_of_a_consistent_library_passes():
+    group = saved_group()
+    library, rows = written(group)
+    lines, passed = playback.readback({"groups": [group]}, library, rows, 1.0)
+    assert passed, lines
+    assert "4 entries read back" in lines[0]
+
+
+def test_readback_by_hand():
+    group = saved_group()
+    # 3 and 4 ps of mismatch give 5 ps at the first slew, ten times that at the last
+    library, _ = written(group)
+    assert library["cells"]["nand"]["pins"]["Y"]["timing"][0]["sigma"]["cell_fall"]["values"][0][0] == \
+        pytest.approx(0.005)
+
+
+def test_readback_fails_on_sigma_written_as_variance():
+    group = saved_group()
+    library, rows = written(group)
+    table = library["cells"]["nand"]["pins"]["Y"]["timing"][0]["sigma"]["cell_fall"]
+    table["values"] = [[value * value for value in row] for row in table["values"]]
+    lines, passed = playback.readback({"groups": [group]}, library, rows, 1.0)
+    assert not passed
+    assert any("Liberty sigma" in line for line in lines)
+
+
+def test_readback_fails_on_swapped_points():
+    group = saved_group()
+    library, rows = written(group)
+    table = library["cells"]["nand"]["pins"]["Y"]["timing"][0]["sigma"]["cell_fall"]
+    table["values"] = table["values"][::-1]
+    assert not playback.readback({"groups": [group]}, library, rows, 1.0)[1]
+
+
+def test_readback_fails_on_a_picosecond_library_read_as_nanoseconds():
+    group = saved_group()
+    library, rows = written(group, scale=1000.0)
+    assert not playback.readback({"groups": [group]}, library, rows, 1.0)[1]
+    assert playback.readback({"groups": [group]}, library, rows, 1.0e-3)[1]
+
+
+def test_readback_fails_on_a_wrong_sigma_type():
+    group = saved_group()
+    library, rows = written(group, sigma_type="early")
+    lines, passed = playback.readback({"groups": [group]}, library, rows, 1.0)
+    assert not passed and any("sigma_type" in line for line in lines)
+
+
+def test_readback_fails_on_a_global_sigma_off_the_saved_one():
+    group = saved_group()
+    library, rows = written(group)
+    key = next(iter(rows))
+    rows[key] *= 1.001
+    lines, passed = playback.readback({"groups": [group]}, library, rows, 1.0)
+    assert not passed and any("CSV global sigma" in line for line in lines)
+
+
+def test_readback_fails_on_missing_and_orphan_sigma():
+    group = saved_group()
+    library, rows = written(group)
+    timing = library["cells"]["nand"]["pins"]["Y"]["timing"][0]
+    orphan = dict(timing, related_pin="B")
+    library["cells"]["nand"]["pins"]["Y"]["timing"].append(orphan)
+    lines, passed = playback.readback({"groups": [group]}, library, rows, 1.0)
+    assert not passed and any("does not save" in line for line in lines)
+    timing["sigma"] = {}
+    lines, passed = playback.readback({"groups": [group]}, library, rows, 1.0)
+    assert any("no ocv_sigma table of cell_fall" in line for line in lines)
+
+
+def test_csv_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(ErsaError, match="not found"):
+        playback.read_csv(tmp_path / "none.csv")
+    path = tmp_path / "lib.sigma.csv"
+    path.write_text("cell,related_pin,pin,timing_type,timing_sense,when,kind,slew_ns,load_pf,sigma_global_ns\n"
+                    "nand,A,Y,combinational,negative_unate,,cell_fall,0.1,x,0.001\n")
+    with pytest.raises(ErsaError, match=r"lib.sigma.csv:2: unparsed row"):
+        playback.read_csv(path)
 
 
 def write(tmp_path, document) -> str:
@@ -73,3 +172,38 @@ def test_entry_without_its_sensitivities_fails(tmp_path):
              "timing_sense": "negative_unate", "variation": {}, "entries": [{"kind": "cell_fall"}]}
     with pytest.raises(ErsaError, match="has no 'slew'"):
         playback.read_model(write(tmp_path, {"corner": "tt_025C_1v80", "groups": [group]}))
+
+
+# ---------------------------------------------------------------------------
+# Kit inverter in ngspice
+# ---------------------------------------------------------------------------
+
+def test_playback_passes_the_fitted_model_and_fails_a_zeroed_one(tmp_path, kit_inverter, kit_spice, tt_conditions):
+    from pathlib import Path
+
+    from ersa import flow, sensitivity, tables
+    from ersa.data import SideState, TimingGroup
+
+    prepared = flow.prepare([flow.Entry(kit_inverter.name, kit_spice)], "tt_025C_1v80", str(tmp_path))
+    conditions = tt_conditions
+    conditions.slew_axis, conditions.load_axis = [0.05, 1.5], [0.005, 0.18]
+    group = TimingGroup("A", "Y", "combinational", "negative_unate", [SideState({}, "negative_unate", "")])
+    task = tables.Task(prepared.cells[kit_inverter.name], group, conditions, prepared.blocks[kit_inverter.name],
+                       prepared.netlists[kit_inverter.name], [0.05, 1.5], [0.005, 0.18])
+    tables.settle([task], str(tmp_path))
+    tables.measure([(task, task.grid())], str(tmp_path), "grid")
+    task.known = (list(task.slews), list(task.loads))
+    sensitivity.characterise([task], str(tmp_path), "tt")
+    assert not task.failed and not task.sigma_failed
+    document = json.loads(flow.sensitivity_text([task], "all", "test", "0", "tt_025C_1v80"))
+
+    lines, passed = playback.play(document, prepared, "tt", str(tmp_path), 2, 7)
+    assert passed, lines
+
+    for saved in document["groups"]:
+        for entry in saved["entries"]:
+            entry["global_"] = {name: 0.0 for name in entry["global_"]}
+            entry["mismatch"] = {name: 0.0 for name in entry["mismatch"]}
+    lines, passed = playback.play(document, prepared, "tt", str(tmp_path), 2, 7)
+    assert not passed
+    assert sum(line.lstrip().startswith("FAIL") for line in lines) >= 3

@@ -118,7 +118,7 @@ def test_combine_builds_both_tables_and_keeps_them_apart(tt_conditions):
     task.measured = {"B": {point: entry(0.1, 0.2) for point in points}}
     task.active = ["B"]
     states = {"B": {point: list(task.kinds) for point in points}}
-    runs = {}
+    runs = {("nominal", ""): {0: {point: entry(0.1, 0.2) for point in points}}}
     for point_number, point in enumerate(points):
         base = entry(0.1, 0.2)
         for key, step in ((("global", "sw_polycd"), 0.002 * (point_number + 1)), (("mismatch", "XNA"), 0.001)):
@@ -133,6 +133,51 @@ def test_combine_builds_both_tables_and_keeps_them_apart(tt_conditions):
     assert task.global_sigma["cell_rise"].index_1 == [0.1, 0.7]
     assert len(task.sensitivities) == 4 * len(task.kinds)
     assert task.variation["mismatch_v"] == {"XNA": 0.004}
+
+
+@pytest.mark.parametrize("plus, minus, share", [
+    (0.0230, 0.0170, 0.0),       # straight: no quadratic term
+    (0.0250, 0.0169, 0.95),      # c = 0.95 ps against the 1 ps floor of a 20 ps entry
+    (0.0250, 0.0171, 1.05),      # c = 1.05 ps, just past it
+    (0.0221, 0.0221, 2.1),       # both signs slower: a jump, not a slope
+])
+def test_curvature_share_against_the_refinement_bound(plus, minus, share):
+    point = (0.1, 0.01)
+    runs = {("mismatch", "XNA"): {1: {point: {"cell_fall": plus}}, -1: {point: {"cell_fall": minus}}}}
+    found, where = sensitivity.curvature_share(runs, ("mismatch", "XNA"), point, "cell_fall", 0.020)
+    assert found == pytest.approx(share, abs=1e-9)
+    assert "XNA on cell_fall" in where
+
+
+def test_curvature_bound_is_relative_on_large_entries():
+    point = (1.5, 0.1)
+    # 2.5 % of 2 ns is 50 ps; c = 40 ps is within it
+    runs = {("global", "sw_polycd"): {1: {point: {"cell_rise": 2.240}}, -1: {point: {"cell_rise": 1.840}}}}
+    found, _ = sensitivity.curvature_share(runs, ("global", "sw_polycd"), point, "cell_rise", 2.0)
+    assert found == pytest.approx(0.8)
+
+
+def test_combine_fails_where_the_linear_model_does_not_hold(tt_conditions):
+    task = make_task(tt_conditions, [0.1], [0.01])
+    task.conditions.slew_axis, task.conditions.load_axis = [0.1], [0.01]
+    point = (0.1, 0.01)
+    task.measured = {"B": {point: entry(0.1, 0.2)}}
+    task.active = ["B"]
+    jumped = {kind: value + 0.003 for kind, value in entry(0.1, 0.2).items()}
+    runs = {("nominal", ""): {0: {point: entry(0.1, 0.2)}},
+            ("mismatch", "XNA"): {1: {point: jumped}, -1: {point: dict(jumped)}}}
+    with pytest.raises(ErsaError, match=r"linear model does not hold: XNA on .* 3.00 times"):
+        sensitivity.combine(task, [], {"XNA": 0.02}, [0.1], [0.01], {"B": {point: list(task.kinds)}}, {"B": runs})
+
+
+def test_combine_without_the_unperturbed_run_fails(tt_conditions):
+    task = make_task(tt_conditions, [0.1], [0.01])
+    point = (0.1, 0.01)
+    task.measured = {"B": {point: entry(0.1, 0.2)}}
+    task.active = ["B"]
+    runs = {("mismatch", "XNA"): {1: {point: entry(0.1, 0.2)}, -1: {point: entry(0.1, 0.2)}}}
+    with pytest.raises(ErsaError, match="unperturbed run missing"):
+        sensitivity.combine(task, [], {"XNA": 0.02}, [0.1], [0.01], {"B": {point: list(task.kinds)}}, {"B": runs})
 
 
 # ---------------------------------------------------------------------------
