@@ -188,7 +188,7 @@ def test_failed_run_leaves_the_earlier_set_and_keeps_its_report(tmp_path, monkey
 
 
 def characterised(monkeypatch, result: flow.Outcome) -> None:
-    monkeypatch.setattr(flow, "characterise", lambda entries, corner, build: result)
+    monkeypatch.setattr(flow, "characterise", lambda entries, corner, build, scope=None: result)
 
 
 def test_failed_run_on_the_command_line_exits_1_and_says_so(tmp_path, monkeypatch, tt_conditions, capsys):

@@ -410,7 +410,7 @@ def test_file_system_error_in_a_worker_ends_in_one_error_line(tmp_path, monkeypa
     (build / "runs").write_text("a file where the run folders go\n")
     jobs = [Job(f"divider{index}", f"* runner fault test deck {index}\n.end\n", ["vmid"]) for index in range(2)]
 
-    status = run_command(monkeypatch, build, lambda entries, corner, folder: run_decks(jobs, folder, workers=2))
+    status = run_command(monkeypatch, build, lambda entries, corner, folder, scope=None: run_decks(jobs, folder, workers=2))
     lines = capsys.readouterr().err.splitlines()
     assert status == 2
     assert re.fullmatch(rf"ersa: error: {re.escape(str(build))}/runs/\w+(-\d+)?: Not a directory", lines[-1]), lines
@@ -430,7 +430,7 @@ def test_full_disk_ends_in_one_error_line(tmp_path, monkeypatch, capsys):
         return write_text(path, text, *arguments, **options)
 
     monkeypatch.setattr(Path, "write_text", full_disk)
-    status = run_command(monkeypatch, build, lambda entries, corner, folder: run_decks([job], folder, workers=1))
+    status = run_command(monkeypatch, build, lambda entries, corner, folder, scope=None: run_decks([job], folder, workers=1))
     lines = capsys.readouterr().err.splitlines()
     assert status == 2
     assert lines[-1] == f"ersa: error: {entry}.{os.getpid()}: No space left on device"
@@ -449,7 +449,7 @@ resource.setrlimit(resource.RLIMIT_FSIZE, (limit, limit))
 signal.signal(signal.SIGXFSZ, signal.SIG_IGN)
 names = [f"m{index:02d}" for index in range(30)]
 job = simulation.Job("large", "* runner fault test deck large\\n* fake many\\n.end\\n", names, {"kind": "grid"})
-flow.characterise = lambda entries, corner, build: simulation.run_decks([job], build, workers=1)
+flow.characterise = lambda entries, corner, build, scope=None: simulation.run_decks([job], build, workers=1)
 sys.exit(__main__.main(["cell", "nokit.spice", "nokit_cell", "--build", sys.argv[1], "--out", sys.argv[1] + "/out"]))
 """
 
@@ -524,7 +524,7 @@ import sys
 from ersa import __main__, flow, simulation
 jobs = [simulation.Job("dying", "* runner fault test deck dying\\n* fake kill-worker\\n.end\\n", ["vmid"]),
         simulation.Job("calm", "* runner fault test deck calm\\n* pause 1\\n* answer vmid = 1\\n.end\\n", ["vmid"])]
-flow.characterise = lambda entries, corner, build: simulation.run_decks(jobs, build, workers=2)
+flow.characterise = lambda entries, corner, build, scope=None: simulation.run_decks(jobs, build, workers=2)
 sys.exit(__main__.main(["cell", "nokit.spice", "nokit_cell", "--build", sys.argv[1], "--out", sys.argv[1] + "/out"]))
 """
 
