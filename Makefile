@@ -74,5 +74,9 @@ second: install
 playback: install
 	$(PYTHON) -m ersa playback --liberty build/liberty/ersa_$(CORNER).lib --corner $(CORNER)
 
+# Renderings of the variation model against the kit's own files, by hand; the report stays under build/
+renderings: install
+	$(PYTHON) -m ersa renderings --corner $(CORNER) --report build/renderings_$(CORNER).txt
+
 pending: install
 	$(PYTHON) -m ersa pending signoff/pending

@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
 # __main__.py : command line of ERSA
 # ---------------------------------------------------------------------------
-"""ersa run | cell | arcs | discover | complete | map | steps | shares | second | playback | compare | pending.
+"""ersa run | cell | arcs | discover | complete | map | steps | shares | second | playback | renderings | compare |
+pending.
 
 `python3 -m ersa run` characterises the CI sample.
 """
@@ -107,6 +108,12 @@ def parser() -> argparse.ArgumentParser:
     playback.add_argument("--draws", type=int, default=3, help="drawn parameter sets a group (default 3)")
     playback.add_argument("--seed", type=int, default=7, help="seed of the draws (default 7)")
     playback.add_argument("--report", default=None, help="write the report here too")
+
+    renderings = commands.add_parser("renderings",
+                                      help="check the variation renderings against the kit's own files")
+    renderings.add_argument("--corner", default="tt_025C_1v80")
+    renderings.add_argument("--build", default="build")
+    renderings.add_argument("--report", default=None, help="write the report here too")
 
     compared = commands.add_parser("compare", help="compare two written Liberty files at common grid points")
     compared.add_argument("before")
@@ -221,6 +228,10 @@ def run(arguments: argparse.Namespace, command: str) -> int:
         from . import playback
         return playback.playback_command(arguments.liberty, arguments.sample, arguments.corner, arguments.build,
                                          command, arguments.draws, arguments.seed, arguments.report)
+
+    if arguments.command == "renderings":
+        from . import renderings
+        return renderings.renderings_command(arguments.corner, arguments.build, command, arguments.report)
 
     if arguments.command == "compare":
         from . import compare

@@ -39,6 +39,9 @@ SETTLE_NS   = 1.0        # margin after the slowest ramp, before settling time
 MAX_STEP_PS = 5.0        # transient step bound where no finer one is asked for
 OPTIONS     = "reltol=1e-3"
 
+COPY_MEASURES       = ("d1", "s1", "d2", "s2", "e1", "e2", "v1", "v2")
+MAX_COPIES_AT_POINT = 100    # copies of one point a deck; 100 under the whole tt_mm section took 565 MB
+
 # Three-state decks
 SWITCH_OPEN_NS    = 0.1    # enable deck: the hold switch opens here, before every ramp
 SWITCH_OHMS       = 10.0   # enable deck: hold switch when closed
@@ -159,6 +162,43 @@ def port_nets(cell: Cell, arc: Arc, index, output: str = "out") -> str:
                        str(index), f"side state {arc.state.when!r}")
 
 
+def point_copy(cell: Cell, arc: Arc, conditions: Conditions, schedule: Schedule, index: int,
+               slew: float, load: float) -> tuple[str, str, list[str]]:
+    """Copy INDEX of the cell at SLEW (ns) and LOAD (pF): its lines, its measures and their names.
+
+    The input rises at t1 and falls at t2, so the output's first edge is
+    the rise of a positive_unate arc and the fall of a negative_unate one.
+    """
+    vdd = conditions.voltage
+    first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    level = functools.partial(supply_level, conditions)
+    output = {"rise": conditions.output_rise_pct, "fall": conditions.output_fall_pct}
+
+    def slew_levels(edge: str) -> tuple[str, str]:
+        if edge == "rise":
+            return level(conditions.slew_lower_rise_pct), level(conditions.slew_upper_rise_pct)
+        return level(conditions.slew_upper_fall_pct), level(conditions.slew_lower_fall_pct)
+
+    ramp = ramp_ns(slew, conditions)
+    copy = template("copy.sp").substitute(
+        index=index, slew=f"{slew:.7g}", load=f"{load:.7g}", capacitance=f"{load * 1000:.7g}f",
+        t1=f"{schedule.t1:.6g}n", t1end=f"{schedule.t1 + ramp:.9g}n",
+        t2=f"{schedule.t2:.6g}n", t2end=f"{schedule.t2 + ramp:.9g}n",
+        vdd=f"{vdd:g}", ports=port_nets(cell, arc, index), cell=cell.name)
+    first_from, first_to = slew_levels(first)
+    second_from, second_to = slew_levels(second)
+    measure = template("measure.sp").substitute(
+        index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n",
+        stop=f"{schedule.stop:.6g}n",
+        in_rise=level(conditions.input_rise_pct), in_fall=level(conditions.input_fall_pct),
+        out_first=level(output[first]), out_second=level(output[second]),
+        first=first, second=second, out_half=level(50.0),
+        slew_first_from=first_from, slew_first_to=first_to,
+        slew_second_from=second_from, slew_second_to=second_to)
+    names = [f"{prefix}_{index}" for prefix in COPY_MEASURES]
+    return copy, measure, names
+
+
 def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
                block: Path, netlist: Path, charge_point: tuple[float, float] | None = None,
                settle_ns=None, step_ps=None, kind: str = "table", options: str = OPTIONS) -> list[Job]:
@@ -176,42 +216,17 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
         settle_ns = 4 * conditions.default_max_transition
     settle_for = settle_ns if callable(settle_ns) else (lambda chunk: settle_ns)
     chunks = step_chunks(points, step_ps)
-    vdd = conditions.voltage
-    rising_output_first = arc.sense == "positive_unate"
-    first, second = ("rise", "fall") if rising_output_first else ("fall", "rise")
-    level = functools.partial(supply_level, conditions)
-
-    lower = {"rise": conditions.slew_lower_rise_pct, "fall": conditions.slew_lower_fall_pct}
-    upper = {"rise": conditions.slew_upper_rise_pct, "fall": conditions.slew_upper_fall_pct}
-    output = {"rise": conditions.output_rise_pct, "fall": conditions.output_fall_pct}
-
-    def slew_levels(edge: str) -> tuple[str, str]:
-        if edge == "rise":
-            return level(lower["rise"]), level(upper["rise"])
-        return level(upper["fall"]), level(lower["fall"])
+    first = "rise" if arc.sense == "positive_unate" else "fall"
 
     jobs = []
     for number, (bound, chunk) in enumerate(chunks):
         schedule = Schedule.for_slews([slew for slew, _ in chunk], conditions, settle_for(chunk))
         copies, measures, names = [], [], []
         for index, (slew, load) in enumerate(chunk):
-            ramp = ramp_ns(slew, conditions)
-            copies.append(template("copy.sp").substitute(
-                index=index, slew=f"{slew:.7g}", load=f"{load:.7g}", capacitance=f"{load * 1000:.7g}f",
-                t1=f"{schedule.t1:.6g}n", t1end=f"{schedule.t1 + ramp:.9g}n",
-                t2=f"{schedule.t2:.6g}n", t2end=f"{schedule.t2 + ramp:.9g}n",
-                vdd=f"{vdd:g}", ports=port_nets(cell, arc, index), cell=cell.name))
-            first_from, first_to = slew_levels(first)
-            second_from, second_to = slew_levels(second)
-            measures.append(template("measure.sp").substitute(
-                index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n",
-                stop=f"{schedule.stop:.6g}n",
-                in_rise=level(conditions.input_rise_pct), in_fall=level(conditions.input_fall_pct),
-                out_first=level(output[first]), out_second=level(output[second]),
-                first=first, second=second, out_half=level(50.0),
-                slew_first_from=first_from, slew_first_to=first_to,
-                slew_second_from=second_from, slew_second_to=second_to))
-            names += [f"{prefix}_{index}" for prefix in ("d1", "s1", "d2", "s2", "e1", "e2", "v1", "v2")]
+            copy, measure, measured = point_copy(cell, arc, conditions, schedule, index, slew, load)
+            copies.append(copy)
+            measures.append(measure)
+            names += measured
             if charge_point is not None and (slew, load) == charge_point:
                 measures.append(template("charge.sp").substitute(
                     index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n",
@@ -232,6 +247,39 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
                         meta={"kind": kind, "points": chunk, "schedule": schedule,
                               "first": first, "cell": cell.name, "work": work, "step": bound}))
     return jobs
+
+
+def copies_job(cell: Cell, arc: Arc, conditions: Conditions, point: tuple[float, float], count: int,
+               block: Path, netlist: Path, name: str, kind: str, settle_ns: float, step_ps: float,
+               options: str = OPTIONS) -> Job:
+    """One deck of COUNT copies of ARC at one POINT (slew ns, load pF), named x0 onwards.
+
+    table_jobs keeps one copy a point; a Monte Carlo deck needs many.  The
+    meta names the point once and the copy count.
+    """
+    if count < 1:
+        raise ErsaError(f"{name}: a deck needs at least one copy, not {count}")
+    if count > MAX_COPIES_AT_POINT:
+        raise ErsaError(f"{name}: {count} copies in one deck, more than {MAX_COPIES_AT_POINT}")
+    slew, load = point
+    schedule = Schedule.for_slews([slew], conditions, settle_ns)
+    copies, measures, names = [], [], []
+    for index in range(count):
+        copy, measure, measured = point_copy(cell, arc, conditions, schedule, index, slew, load)
+        copies.append(copy)
+        measures.append(measure)
+        names += measured
+    title = f"{cell.name} {arc.related}->{arc.pin} {arc.sense} when {arc.state.when or '1'}, " \
+            f"{count} copies at one point"
+    deck = template("table.sp").substitute(
+        title=title, block=block, netlist=netlist, temperature=f"{conditions.temperature:g}",
+        options=options, vdd=f"{conditions.voltage:g}",
+        copies="\n".join(copies), measures="\n".join(measures),
+        step="1p", stop=f"{schedule.stop + 0.1:.6g}n", maxstep=f"{step_ps:g}p")
+    first = "rise" if arc.sense == "positive_unate" else "fall"
+    return Job(name=name, deck=deck, measures=names,
+               meta={"kind": kind, "points": [point], "copies": count, "schedule": schedule, "first": first,
+                     "cell": cell.name, "work": count * schedule.stop * 1000.0 / step_ps, "step": step_ps})
 
 
 def with_control(job: Job, control: str, names: list[str]) -> Job:

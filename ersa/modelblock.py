@@ -265,26 +265,39 @@ def rendered_global(overrides: dict[str, float], path: Path | None = None) -> st
 # FET subcircuits
 # ---------------------------------------------------------------------------
 
+CUTS: dict[tuple[tuple[str, ...], str], str] = {}     # (models, digest of models_fet) -> subcircuits
+
+
 def fet_subcircuits(models: list[str], path: Path | None = None) -> str:
-    """The subcircuits of the given models, cut verbatim from models_fet."""
-    path = path or combined_root() / "continuous" / "models_fet.spice"
+    """The subcircuits of the given models, cut verbatim from models_fet.
+
+    A cut is kept by the digest of the file's content, since a Monte Carlo
+    run renders a block a sample from the same 2 MB file.
+    """
+    path = Path(path or combined_root() / "continuous" / "models_fet.spice")
     unknown = sorted(set(models) - set(SUPPORTED_MODELS))
     if unknown:
         raise ErsaError(f"the rendered model block does not define {', '.join(unknown)}")
-    wanted = set(models)
+    text = path.read_text()
+    key = (tuple(sorted(set(models))), hashlib.sha256(text.encode()).hexdigest())
+    if key not in CUTS:
+        CUTS[key] = cut_subcircuits(text, set(models), path)
+    return CUTS[key]
+
+
+def cut_subcircuits(text: str, wanted: set[str], path: Path) -> str:
     found: dict[str, list[str]] = {}
     current = None
-    with open(path) as handle:
-        for line in handle:
-            if current is None:
-                words = line.split()
-                if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in wanted:
-                    current = words[1]
-                    found[current] = [line]
-                continue
-            found[current].append(line)
-            if line.lower().startswith(".ends"):
-                current = None
+    for line in text.splitlines(keepends=True):
+        if current is None:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in wanted:
+                current = words[1]
+                found[current] = [line]
+            continue
+        found[current].append(line)
+        if line.lower().startswith(".ends"):
+            current = None
     missing = sorted(wanted - set(found))
     if missing:
         raise ErsaError(f"{path}: no subcircuit for {', '.join(missing)}")

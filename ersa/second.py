@@ -87,8 +87,8 @@ class Check:
         self.passed = False
 
 
-def report_text(checks: list[Check], header: list[str]) -> str:
-    lines = ["ERSA second simulations", ""] + header
+def report_text(checks: list[Check], header: list[str], title: str = "ERSA second simulations") -> str:
+    lines = [title, ""] + header
     for number, check in enumerate(checks, 1):
         lines += ["", f"{number}. {check.title}", ""] + check.intro + [""] + check.lines
         lines += ["", f"  {'pass' if check.passed else 'FAIL'}"]

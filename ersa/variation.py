@@ -15,6 +15,7 @@ seed, the cell name and the sample index.
 
 from __future__ import annotations
 
+import functools
 import hashlib
 import math
 import re
@@ -157,14 +158,15 @@ IDENTIFIER     = re.compile(r"(?<![\w.])[a-z_]\w*", re.I)
 INLINE_COMMENT = re.compile(r"(^|\s)[;$].*$")
 
 
-def referenced_names(text: str) -> set[str]:
+@functools.lru_cache(maxsize=8)
+def referenced_names(text: str) -> frozenset[str]:
     """Lower-case identifiers of the non-comment text of a SPICE file."""
     names = set()
     for line in text.splitlines():
         if line.lstrip().startswith("*"):
             continue
         names.update(name.lower() for name in IDENTIFIER.findall(INLINE_COMMENT.sub("", line)))
-    return names
+    return frozenset(names)
 
 
 def global_statistics(process: str, models: list[str]) -> list[Statistic]:

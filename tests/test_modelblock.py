@@ -258,6 +258,16 @@ def test_fet_subcircuits_missing_from_file_fails(tmp_path):
         fet_subcircuits(INVERTER_MODELS, path)
 
 
+def test_fet_subcircuits_read_an_edited_file_again(tmp_path):
+    path = tmp_path / "models_fet.spice"
+    path.write_text(".subckt sky130_fd_pr__nfet_01v8 d g s b mult=1\n.ends\n")
+    assert "mult=1" in fet_subcircuits(["sky130_fd_pr__nfet_01v8"], path)
+    path.write_text(".subckt sky130_fd_pr__nfet_01v8 d g s b mult=2\n.ends\n")
+    assert "mult=2" in fet_subcircuits(["sky130_fd_pr__nfet_01v8"], path)
+    path.write_text(".subckt sky130_fd_pr__nfet_01v8 d g s b mult=10\n.ends\n")
+    assert "mult=10" in fet_subcircuits(["sky130_fd_pr__nfet_01v8"], path)
+
+
 def test_supported_models_are_the_1v8_fets():
     assert all(re.fullmatch(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?", model) for model in SUPPORTED_MODELS)
 

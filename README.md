@@ -44,6 +44,7 @@ Other commands are listed below.
 | `make steps`                                     | step study of the last `make run` against a 0.5 ps reference |
 | `make second`                                    | pin capacitance and disable delays of the last `make run` against second simulations |
 | `make shares`                                    | disable study of the last `make run`, which chooses the disable rule |
+| `make renderings`                                | the variation model's renderings against the kit's own files, report in `build/` |
 | `build/venv/bin/python -m ersa compare OLD NEW`   | largest change between two written libraries |
 | `bash .ci/run`                                   | the whole CI run                             |
 
