@@ -40,7 +40,8 @@ section 5, and `ersa/pending.py` enforces the rules of the open-items list.
 `ersa/variation.py` holds the variation model of stage 8: the kit's global
 statistics, rendered draws, mismatch sigma per device, seeds and the
 `alter` blocks of mismatch decks. The sigma methods that use it are not
-built yet.
+built yet. `ersa/renderings.py` checks its renderings against the kit's
+own files (section 6.3).
 
 The Liberty writer already writes the LVF groups of the ERSA architecture,
 section 11, for every table that carries a mismatch sigma. Each
@@ -496,6 +497,55 @@ ebufn_1 TE_B to Z        cell_fall   20       0.01 ns, 2.76 fF   15.67 ps    16.
 ersa_einvn_1 TE_B to Z   cell_rise   20       1.5 ns, 0.5 fF     -1.71 ps    -1.02 ps    0.35
 ersa_einvn_1 TE_B to Z   cell_fall   20       0.467 ns, 0.5 fF   -32.59 ps   -31.39 ps   0.60
 =======================  ==========  =======  =================  ==========  ==========  ======
+
+
+6.3 Rendering checks of the variation model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`python3 -m ersa renderings` (`make renderings`, by hand, with its report
+under `build/`) sets the variation model against the kit's own files on
+one arc, A to Y of ersa_nand3_1 with B and C high, at a slew of 0.122474
+ns and a load of 8.354 fF, the middle of the cell's base grid. It fails
+when any check fails. It runs at tt only, where the file that the renderer
+draws around is tt's own, and refuses other corners.
+
+The mismatch check runs 800 copies under the kit's `tt_mm` section, 100 a
+deck, each deck with its own `.option seed`, against 800 copies on the
+nominal rendered block, each copy one sample of seed 1 whose devices are
+shifted by their mismatch sigma times the sample's draw through `alter`.
+The sample standard deviations of cell_rise and cell_fall must agree within
+15 %. The global check runs, for each of the seven global statistics that
+the cell's models read, a deck that loads a copy of the kit's tt section by
+`.lib` with the one file that holds the parameter swapped for a copy whose
+line of it is moved by +1 sigma, against ERSA's rendered +1 sigma block.
+Delays must be equal within 0.1 %, and +1 sigma of poly CD must move both
+delays by more than 0.5 %. The combined check runs 200 samples of seed 1
+global only, mismatch only and combined, with the global-only and combined
+copies of a sample in one deck, and the combined variance must lie within
+15 % of the sum of the parts. tests/test_renderings.py holds the statistics,
+the edited-file builder, each check just inside and just past its bound,
+and a test that ngspice draws anew for each device, copy and seed.
+
+The run of commit 232cc80 gave the figures below.
+
+==========================================  ================  ================  ========  =====
+Figure                                      Kit or parts      ERSA or combined  Off       Bound
+==========================================  ================  ================  ========  =====
+mismatch sigma of cell_rise                 2.254 ps          2.276 ps          +0.98 %   15 %
+mismatch sigma of cell_fall                 2.488 ps          2.496 ps          +0.35 %   15 %
+global +1 sigma delays, largest difference  8 decks           8 decks           0.0000 %  0.1 %
+variance of cell_rise, combined             26.16 ps2         27.79 ps2         +6.21 %   15 %
+variance of cell_fall, combined             13.05 ps2         12.62 ps2         -3.30 %   15 %
+==========================================  ================  ================  ========  =====
+
+Poly CD at +1 sigma moved cell_rise by 1.04 % and cell_fall by 1.17 %.
+Three statistics, sw_tox_lv_mc and the two junction terms, move both delays
+by less than 0.1 % at +1 sigma, so the equality of their decks cannot show
+a lost rendering. Their decks agreed with the kit's to the last printed
+digit all the same. Twice the sample covariance of the global-only and
+mismatch-only values was +4.89 % and -3.34 % of the sum of the parts, most
+of the combined check's difference. The kit's 800 threshold draws of each
+device lay within 3.7 % of ERSA's mismatch sigma.
 
 
 7. Departures from the architecture

@@ -40,16 +40,18 @@ The findings R1 to R12 of the ERSA design review are listed below.
      - The model block renders the corner's parameter files with numbers
        and cuts the FET subcircuits from models_fet.
      - tests/test_modelblock.py: the identity test against the plain `.lib`
-       line and the +1 sigma poly CD test. The edited-file equality of each
-       global parameter follows in issue 5.
+       line and the +1 sigma poly CD test. Check 2 of `python3 -m ersa
+       renderings` (by hand, not in CI yet): the edited-file equality of
+       each global parameter of the own NAND3; tests/test_renderings.py.
    * - R3
      - Setting `delvto` by `alter` erased the global draw.
      - high
      - Read each device's current `delvto` and add the mismatch shift.
      - tests/test_variation.py: test_alter_adds_to_the_global_draw (a shift
        by `alter` on a rendered global threshold draw gives the delays of
-       the summed draw). The combined variance check at one point follows
-       with Monte Carlo.
+       the summed draw). Check 3 of `python3 -m ersa renderings` (by hand,
+       not in CI yet): the combined variance at one point, 200 samples of
+       seed 1; tests/test_renderings.py.
    * - R4
      - Three-state sensitising gave ebufn_1 an extra combinational TE_B arc
        and equal enable and disable senses.
@@ -105,7 +107,9 @@ The findings R1 to R12 of the ERSA design review are listed below.
        fails correct renderings.
      - medium
      - 800 copies a side for mismatch, edited-file decks for global.
-     - Not built yet (issue 5).
+     - Check 1 of `python3 -m ersa renderings` (by hand, not in CI yet):
+       800 copies under `tt_mm` against 800 rendered draws;
+       tests/test_renderings.py.
    * - R12
      - A cache keyed on size and time returned stale values.
      - medium

@@ -162,3 +162,12 @@ the cache of a run of the CI sample started at commit 9fe9ea1) signed off with
 SIGNOFF PASS, 336 arcs items and a kit median error of 9.09 %. It ran 578
 decks afresh, 1577 s of ngspice CPU in 635 s on three workers. Its run
 report and the tail of its sign-off are in `reports/`.
+
+The rendering checks (`python3 -m ersa renderings` at commit 232cc80, an
+empty cache, three workers on cores 2 to 7 while other runs shared the
+machine) ran 232 decks, 800 s of ngspice CPU and 832 s for the whole
+command, in 324 s of wall time. The 16 decks of 100 copies took 713 s of
+that, and the largest process, a deck of 100 copies under the kit's
+`tt_mm` section, held 606 MB. On two cores this is about 7 minutes, more
+than the 3 minutes that the architecture's budget gives the renderings, so
+the command is not part of CI yet.
