@@ -2,8 +2,8 @@ ERSA datasheet
 ==============
 
 ERSA characterises sky130 cells from bare transistor netlists. This sheet
-describes the nominal flow as built so far, on the cells of the first
-release at tt_025C_1v80. The requirements are the ERSA
+describes the flow as built so far, nominal tables and sigma by
+sensitivity, on the cells of the first release at tt_025C_1v80. The requirements are the ERSA
 specification and the design is the ERSA architecture; where this sheet
 departs from the architecture, the departure is named in section 7.
 
@@ -26,7 +26,8 @@ No.    Stage        Module                  Output
 5      decks        ersa/decks.py           ngspice decks from ersa/decks/*.sp
 6      simulation   ersa/simulation.py      `.measure` values, cached by content
 7      tables       ersa/tables.py          NLDM tables on refined axes
-9      views        ersa/views.py           Liberty, Verilog
+8      sigma        ersa/sensitivity.py     sensitivities, LVF and global sigma tables
+9      views        ersa/views.py           Liberty, Verilog, global sigma CSV
 =====  ===========  ======================  ===============================================
 
 `ersa/modelblock.py` renders the model block of stage 6, `ersa/flow.py`
@@ -39,20 +40,10 @@ runs the stages over a sample of cells and writes the report,
 section 5, and `ersa/pending.py` enforces the rules of the open-items list.
 `ersa/variation.py` holds the variation model of stage 8: the kit's global
 statistics, rendered draws, mismatch sigma per device, seeds and the
-`alter` blocks of mismatch decks. The sigma methods that use it are not
-built yet. `ersa/renderings.py` checks its renderings against the kit's
-own files (section 6.3).
-
-The Liberty writer already writes the LVF groups of the ERSA architecture,
-section 11, for every table that carries a mismatch sigma. Each
-`ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`
-or `ocv_sigma_fall_transition` group holds `sigma_type : "early_and_late"`
-and its own axes, which must be points of the nominal table's axes, under a
-template of its own size. A three_state_disable group carries delay sigma
-only. The global sigma goes to a companion CSV with one row per table
-entry, which also carries the mismatch sigma of the same entry where one
-exists. No run fills these tables until stage 8 is built, so the
-committed library holds none.
+`alter` blocks of mismatch decks. `ersa/playback.py` plays the saved
+sensitivities back against ngspice and reads the written sigma back, and
+`ersa/renderings.py` checks the renderings against the kit's own files
+(section 6.3). Sigma by Monte Carlo is not built yet.
 
 
 2. Normal operation
@@ -230,6 +221,65 @@ points of section 4 simulate every state again. A dropped state that is
 slowest only in a small region of a cell, away from its centre and from
 the unseen points, can still escape both; that case is a listed miss in
 tests/test_tables.py.
+
+3.2 Sigma by sensitivity. Sigma is the root sum of squares of the paper's
+equation (4), with every parameter an independent Gaussian of one standard
+deviation. The parameters are the kit's global statistics that the cell's
+FET models read, and the threshold of each device for mismatch. Global and
+mismatch sigma are summed apart. The Liberty's LVF tables hold the
+mismatch sigma, and the global sigma goes to a companion CSV and to the
+report. The parameters are listed below.
+
+==========================  ====================================================================
+Parameter                   Source and rendering
+==========================  ====================================================================
+global statistics           the `vary` lines of the process block of models_global.spice whose
+                            parameter the cell's FET subcircuits read, directly or through
+                            models_global's functions, seven for a cell of nfet_01v8 and
+                            pfet_01v8_hvt; a moved or drawn value is written as a number into a
+                            rendered copy of the file that holds it, the parameter file or
+                            models_global.spice
+global sigma of a line      std, or std percent of the corner's nominal value with percent=yes
+mismatch sigma of a device  the device subcircuit's own delvto expression, with the device's l,
+                            w and mult, at the AGAUSS term's mean and at one standard deviation,
+                            with MC_MM_SWITCH and mismatch_factor at 1 as in the tt_mm section
+mismatch shift in a deck    a `.control` block reads each device's delvto, which holds any
+                            global draw, adds the shift with `alter` and prints the difference;
+                            a difference that is missing or off by more than 1 uV fails the deck
+seeds                       numpy PCG64 from the run seed, the cell, the sample index and the
+                            stream (global or mismatch); copies of a cell in one deck share draws
+==========================  ====================================================================
+
+The sigma points of a group are four values of each of its base axes,
+the first, the last and two spread evenly between, so that a 7 by 7 grid
+gives indices 0, 2, 4 and 6. At each point and table kind the slowest
+kept side state is the one perturbed, because the group holds that
+state's value. For each side state one deck holds every sigma point of
+that state as copies, with the settling and step bounds of the nominal
+decks: one unperturbed deck, and one deck for each parameter at plus and
+at minus one sigma. A sensitivity is half the difference of the two, in
+ns per standard deviation. The three runs also give the quadratic term of
+each entry, half of f(+1) + f(-1) - 2 f(0), which is the linear model's
+error at one sigma. Where it passes the refinement bound, the larger of
+2.5 % and 1 ps, the group gets no sigma, its nominal tables stand, and it
+is listed among the misses with the parameter and point. A deck that
+fails does the same.
+
+The LVF groups `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`,
+`ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` carry
+`sigma_type : "early_and_late"` and the 4 by 4 sigma points as their own
+axes, under a template of that size. A three_state_disable group carries
+delay sigma only. The sensitivities themselves, with each parameter's
+sigma and the side state of each entry, are saved as JSON beside the
+Liberty (`<library>.sensitivity.json`), and the global sigma as CSV
+(`<library>.sigma.csv`).
+
+The sigma scope of a run names its groups. `python3 -m ersa run` on the
+CI sample takes `ersa/samples/sigma_ci.txt`, one group for each class of
+arcs, A to Y of ersa_nand3_1 and TE_B to Z enable and disable of ebufn_1.
+`make lvf` takes every group of the first release (`--sigma-scope all`),
+and `--sigma-scope none` writes no LVF. The Liberty header names the
+scope.
 
 
 4. Settling, step and grid refinement

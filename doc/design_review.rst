@@ -659,3 +659,108 @@ Rows T1 to T5 have a test or run that failed before the fix.
      - low
      - The report is written again on the committed sample.
      - reports/second_tt_025C_1v80.txt.
+
+
+6. Sigma by sensitivity
+-----------------------
+
+The rows below come from a review of stage 8 as first built for issue 5,
+made by a separate run that was given the documents and the code and ran
+its own probes (the CI sigma scope, playback, a 7 by 7 sigma grid of
+ersa_nand3_1 A to Y, all 15 parameters of ebufn_1's disable group at three
+hold levels, and both kept side states of a22oi_1 A1 to Y). Its probe
+scripts were not committed. Rows V1, V3 and V7 got their tests with the
+fix. The zeroed-model test of V3 failed on a first version of the fix,
+which played back one point a table kind, and passes on every point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The disable sigma of ebufn_1 at a 0.01 ns slew was mostly an
+       artefact: X0 at minus and at plus one sigma both slowed 1 to Z
+       (18.44 and 15.96 ps against 15.67 ps), because the last fall of
+       the current under its share jumped, and the written sigma of 1.3
+       to 1.9 ps moved to 0.3 to 0.4 ps at other hold levels.
+     - high
+     - Each side state's sigma run holds an unperturbed deck, and an
+       entry whose quadratic term passes the refinement bound leaves the
+       group without sigma, listed with the parameter and point.
+     - tests/test_sensitivity.py (curvature just inside and past the
+       bound, both signs slower); the CI run's list of misses.
+   * - V2
+     - Transition sigma read between the 4 by 4 sigma points of ersa_nand3_1
+       A to Y errs by up to +81 % (rise_transition at 0.65 ns and 21 fF,
+       2.24 ps against 4.07 ps), and 4 of 33 off-grid points of rise and 2
+       of fall miss 20 % or 0.5 ps, because the PA sensitivity changes sign
+       across the grid. Delay sigma erred by at most +13 %.
+     - medium
+     - Not fixed. A refinement of the sigma grid, like the nominal one, is
+       not built. The Monte Carlo comparison of the next issue should take
+       points off the sigma grid.
+     - The review's probe, not committed.
+   * - V3
+     - Playback at one middle point could not tell a model from none: 22 of
+       30 entries would have passed with every sensitivity at zero.
+     - medium
+     - Every sigma point is played back, and the report counts the entries
+       whose predicted move passes the bound.
+     - tests/test_playback.py: a model of kit inv_1 with its sensitivities
+       zeroed fails.
+   * - V4
+     - A device with `mult=2 m=2` got mult 4 in its delvto expression, so
+       its mismatch sigma came out sqrt(2) low.
+     - medium
+     - See the row's test.
+     - tests/test_variation.py.
+   * - V5
+     - At ss and ff the sensitivities would perturb around the corner's own
+       parameter file, where the second review, case 4, centres global
+       variation on tt.
+     - medium
+     - Not fixed here. The corners are not built, and the row todo:review2-4
+       of the open-items list stands.
+     - None yet.
+   * - V6
+     - The deck builders make one deck a cell, arc and step class, and the
+       alter block ends the deck, so one Monte Carlo deck cannot yet carry
+       every arc of a sample.
+     - medium
+     - Not fixed here; it is the Monte Carlo issue's to build.
+     - None yet.
+   * - V7
+     - The LVF tables that CI writes were read by no check, so a sigma
+       written as a variance (fault F3) would have passed.
+     - medium
+     - `ersa playback` first reads every written sigma back against the
+       saved sensitivities, and fault F3 is a `[[fault]]` entry.
+     - tests/test_playback.py readback tests; signoff fault
+       sigma_as_variance.
+   * - V8
+     - The CI library carries LVF on 3 of its 28 groups.
+     - low
+     - Not fixed. CI's budget holds the sigma scope of one group a class
+       of arcs; `make lvf` writes every group.
+     - The Liberty header names the scope.
+   * - V9
+     - The kit's special devices keep their mismatch in model-card terms,
+       not in a delvto expression, and a hierarchical device name is not
+       a plain ngspice vector name.
+     - low
+     - Not fixed here. Both fail loudly today and belong to the netlist
+       issue.
+     - None yet.
+   * - V10
+     - A side state within a hair of the slowest is not perturbed, and
+       ties go to the first state.
+     - low
+     - Not fixed. On a22oi_1 the two nearly tied states were fully
+       correlated, and the 3-sigma point of their maximum lay within 2.3
+       ps of the slowest state's on about 2 ns.
+     - The review's probe, not committed.
