@@ -499,8 +499,8 @@ def sigma_lines(outcome: Outcome) -> list[str]:
         perturbed = by_group.get(("sigma", task.name), 0.0)
         ratio = f"{perturbed / nominal:5.1f} x" if nominal > 0 else "    -"
         lines.append(f"  {task.name}: {len(task.variation['global'])} global parameters, "
-                     f"{len(task.variation['mismatch_v'])} devices, curvature at "
-                     f"{task.variation['curvature']['share']:.2f} of its bound; CPU {perturbed:7.1f} s against "
+                     f"{len(task.variation['mismatch_v'])} devices, linearity at "
+                     f"{task.variation['linearity']['share']:.2f} of its bound; CPU {perturbed:7.1f} s against "
                      f"{nominal:7.1f} s nominal ({ratio})")
         for kind in task.sigma:
             entries = [entry for entry in task.sensitivities if entry.kind == kind]

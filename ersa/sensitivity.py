@@ -29,9 +29,11 @@ from . import variation
 from .data import ErsaError, Sensitivity, Table
 from .decks import Arc, disable_jobs, enable_jobs, table_jobs, with_control
 from .simulation import DeckError, Job, run_decks
-from .tables import REFINE_NS, REFINE_PCT, Point, Task, point_results
+from .tables import Point, Task, point_results
 
 SIGMA_AXIS_POINTS = 4      # values of each base axis that carry sigma
+LINEAR_PCT        = 10.0   # linearity bound, half of specification A5
+LINEAR_NS         = 0.00025
 SCOPE_ALL         = "all"
 SCOPE_NONE        = "none"
 
@@ -294,17 +296,18 @@ def combine(task: Task, statistics: list, sigmas: dict[str, float], slews: list[
                 record = Sensitivity(kind, point[0], point[1], when,
                                      task.measured[when][point][kind])
                 centre = unperturbed(runs, point, kind)
-                for statistic in statistics:
-                    key = ("global", statistic.name)
-                    record.global_[statistic.name] = half_difference(runs, key, point, kind)
-                    worst = max(worst, curvature_share(runs, key, point, kind, centre), key=lambda item: item[0])
-                for device in sigmas:
-                    key = ("mismatch", device)
-                    record.mismatch[device] = half_difference(runs, key, point, kind)
-                    worst = max(worst, curvature_share(runs, key, point, kind, centre), key=lambda item: item[0])
+                for part, names, slopes in (("global", [statistic.name for statistic in statistics], record.global_),
+                                            ("mismatch", list(sigmas), record.mismatch)):
+                    quadratics = {}
+                    for name in names:
+                        slopes[name] = half_difference(runs, (part, name), point, kind)
+                        quadratics[name] = quadratic_term(runs, (part, name), point, kind, centre)
+                    share = linearity_share(slopes, quadratics)
+                    if share > worst[0]:
+                        worst = (share, linearity_place(part, kind, point, slopes, quadratics, centre))
                 entries[(kind, point)] = record
     if worst[0] > 1.0:
-        raise ErsaError(f"the linear model does not hold: {worst[1]}, {worst[0]:.2f} times the refinement bound")
+        raise ErsaError(f"the linear model does not hold: {worst[1]}, {worst[0]:.2f} times the bound")
 
     task.sensitivities = [entries[key] for key in sorted(entries, key=lambda key: (key[0], key[1]))]
     task.variation = {
@@ -313,7 +316,7 @@ def combine(task: Task, statistics: list, sigmas: dict[str, float], slews: list[
                                     "sigma": statistic.sigma, "source": statistic.source}
                    for statistic in statistics},
         "mismatch_v": dict(sigmas),
-        "curvature": {"share": round(worst[0], 4), "where": worst[1]}}
+        "linearity": {"share": round(worst[0], 4), "where": worst[1]}}
     for kind in task.kinds:
         rows_mismatch, rows_global = [], []
         for slew in slews:
@@ -341,21 +344,34 @@ def unperturbed(runs: dict, point: Point, kind: str) -> float:
     return found[kind]
 
 
-def curvature_share(runs: dict, key: tuple[str, str], point: Point, kind: str, centre: float) -> tuple[float, str]:
-    """The quadratic term of an entry in one parameter, as a share of the refinement bound.
-
-    With f(z) = f0 + s z + c z^2 through the three runs, c is half of
-    f(+1) + f(-1) - 2 f(0), and it is the linear model's error at plus or
-    minus one sigma.  Both signs moving the entry the same way, as a
-    threshold measurement that jumps does, shows here.
-    """
+def quadratic_term(runs: dict, key: tuple[str, str], point: Point, kind: str, centre: float) -> float:
+    """c of f(z) = f0 + s z + c z^2 through the runs at minus one, zero and plus one sigma."""
     signs = runs[key]
-    plus, minus = signs[1][point][kind], signs[-1][point][kind]
-    quadratic = (plus + minus - 2.0 * centre) / 2.0
-    bound = max(REFINE_PCT / 100.0 * abs(centre), REFINE_NS)
-    where = (f"{key[1]} on {kind} at {point[0]:g} ns, {point[1]:g} pF: {centre * 1000:.2f} ps unperturbed, "
-             f"{plus * 1000:.2f} and {minus * 1000:.2f} ps at plus and minus one sigma")
-    return abs(quadratic) / bound, where
+    return (signs[1][point][kind] + signs[-1][point][kind] - 2.0 * centre) / 2.0
+
+
+def linearity_share(slopes: dict[str, float], quadratics: dict[str, float]) -> float:
+    """How far the linear sigma falls short of the quadratic fit's, as a share of the bound.
+
+    For a Gaussian z, s z + c z^2 has the variance s^2 + 2 c^2, so the
+    three runs of each parameter predict the sigma that the linear model
+    leaves out.  The bound is half that of specification A5, the larger of
+    10 % and 0.25 ps, so that the linearisation takes at most half of the
+    tolerance against Monte Carlo.  Both signs moving an entry the same
+    way, as a threshold measurement that jumps does, shows here.
+    """
+    linear = math.sqrt(sum(value * value for value in slopes.values()))
+    full = math.sqrt(sum(slopes[name] ** 2 + 2.0 * quadratics[name] ** 2 for name in slopes))
+    return (full - linear) / max(LINEAR_PCT / 100.0 * full, LINEAR_NS)
+
+
+def linearity_place(part: str, kind: str, point: Point, slopes: dict, quadratics: dict, centre: float) -> str:
+    name = max(quadratics, key=lambda key: abs(quadratics[key]), default="")
+    linear = math.sqrt(sum(value * value for value in slopes.values()))
+    full = math.sqrt(sum(slopes[key] ** 2 + 2.0 * quadratics[key] ** 2 for key in slopes))
+    return (f"{part} sigma of {kind} at {point[0]:g} ns, {point[1]:g} pF is {linear * 1000:.2f} ps linear and "
+            f"{full * 1000:.2f} ps with the quadratic terms ({centre * 1000:.2f} ps unperturbed; largest term "
+            f"{name}, {quadratics.get(name, 0.0) * 1000:+.2f} ps)")
 
 
 def root_sum(sensitivities: dict[str, float]) -> float:

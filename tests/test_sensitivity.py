@@ -135,26 +135,31 @@ def test_combine_builds_both_tables_and_keeps_them_apart(tt_conditions):
     assert task.variation["mismatch_v"] == {"XNA": 0.004}
 
 
-@pytest.mark.parametrize("plus, minus, share", [
-    (0.0230, 0.0170, 0.0),       # straight: no quadratic term
-    (0.0250, 0.0169, 0.95),      # c = 0.95 ps against the 1 ps floor of a 20 ps entry
-    (0.0250, 0.0171, 1.05),      # c = 1.05 ps, just past it
-    (0.0221, 0.0221, 2.1),       # both signs slower: a jump, not a slope
-])
-def test_curvature_share_against_the_refinement_bound(plus, minus, share):
+def test_quadratic_term_by_hand():
     point = (0.1, 0.01)
-    runs = {("mismatch", "XNA"): {1: {point: {"cell_fall": plus}}, -1: {point: {"cell_fall": minus}}}}
-    found, where = sensitivity.curvature_share(runs, ("mismatch", "XNA"), point, "cell_fall", 0.020)
-    assert found == pytest.approx(share, abs=1e-9)
-    assert "XNA on cell_fall" in where
+    runs = {("mismatch", "XNA"): {1: {point: {"cell_fall": 0.0250}}, -1: {point: {"cell_fall": 0.0170}}}}
+    # (25 + 17 - 2 * 20) / 2 = 1 ps
+    assert sensitivity.quadratic_term(runs, ("mismatch", "XNA"), point, "cell_fall", 0.020) == pytest.approx(0.001)
 
 
-def test_curvature_bound_is_relative_on_large_entries():
-    point = (1.5, 0.1)
-    # 2.5 % of 2 ns is 50 ps; c = 40 ps is within it
-    runs = {("global", "sw_polycd"): {1: {point: {"cell_rise": 2.240}}, -1: {point: {"cell_rise": 1.840}}}}
-    found, _ = sensitivity.curvature_share(runs, ("global", "sw_polycd"), point, "cell_rise", 2.0)
-    assert found == pytest.approx(0.8)
+@pytest.mark.parametrize("slopes, quadratics, share", [
+    ({"XNA": 0.003}, {"XNA": 0.0}, 0.0),                        # straight: nothing left out
+    ({"XNA": 0.010}, {"XNA": 0.00332}, 0.948),                  # 11.05 ps against 10 ps linear, bound 1.1 ps
+    ({"XNA": 0.010}, {"XNA": 0.00353}, 1.053),                  # just past it
+    ({"XNA": 0.0}, {"XNA": 0.000170}, 0.962),                   # all of it quadratic, 0.25 ps floor
+    ({"XNA": 0.0}, {"XNA": 0.000184}, 1.041),                   # just past the floor
+    ({"XNA": 0.0003, "XNB": 0.0}, {"XNA": 0.0, "XNB": 0.0015}, 7.370),   # both signs slower: a jump
+])
+def test_linearity_share_against_half_the_a5_bound(slopes, quadratics, share):
+    assert sensitivity.linearity_share(slopes, quadratics) == pytest.approx(share, abs=0.001)
+
+
+def test_linearity_share_is_the_same_in_either_order_of_parameters():
+    slopes = {"XNA": 0.004, "XNB": 0.001}
+    quadratics = {"XNA": 0.0005, "XNB": 0.002}
+    forward = sensitivity.linearity_share(slopes, quadratics)
+    backward = sensitivity.linearity_share(dict(reversed(slopes.items())), dict(reversed(quadratics.items())))
+    assert forward == pytest.approx(backward)
 
 
 def test_combine_fails_where_the_linear_model_does_not_hold(tt_conditions):
@@ -166,7 +171,7 @@ def test_combine_fails_where_the_linear_model_does_not_hold(tt_conditions):
     jumped = {kind: value + 0.003 for kind, value in entry(0.1, 0.2).items()}
     runs = {("nominal", ""): {0: {point: entry(0.1, 0.2)}},
             ("mismatch", "XNA"): {1: {point: jumped}, -1: {point: dict(jumped)}}}
-    with pytest.raises(ErsaError, match=r"linear model does not hold: XNA on .* 3.00 times"):
+    with pytest.raises(ErsaError, match=r"linear model does not hold: mismatch sigma of .* largest term XNA, \+3.00 ps"):
         sensitivity.combine(task, [], {"XNA": 0.02}, [0.1], [0.01], {"B": {point: list(task.kinds)}}, {"B": runs})
 
 
