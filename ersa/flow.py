@@ -280,7 +280,9 @@ def characterise(entries: list[Entry], corner: str, build: str,
                              build, corner.split("_", 1)[0])
     for task in sigma_tasks:
         if task.sigma_failed and not task.failed:
-            misses.append({"cell": task.cell.name, "corner": corner, "group": f"{task.name} sigma",
+            group = task.group
+            misses.append({"cell": task.cell.name, "corner": corner,
+                           "group": f"{group.related_pin}->{group.pin} {group.timing_type} {group.timing_sense} sigma",
                            "reason": f"no LVF sigma written: {task.sigma_failed}"})
 
     # Three-state pins with the driver off
