@@ -258,12 +258,17 @@ state's value. For each side state one deck holds every sigma point of
 that state as copies, with the settling and step bounds of the nominal
 decks: one unperturbed deck, and one deck for each parameter at plus and
 at minus one sigma. A sensitivity is half the difference of the two, in
-ns per standard deviation. The three runs also give the quadratic term of
-each entry, half of f(+1) + f(-1) - 2 f(0), which is the linear model's
-error at one sigma. Where it passes the refinement bound, the larger of
-2.5 % and 1 ps, the group gets no sigma, its nominal tables stand, and it
-is listed among the misses with the parameter and point. A deck that
-fails does the same.
+ns per standard deviation. The three runs of a parameter also give its
+quadratic term c, half of f(+1) + f(-1) - 2 f(0), and for a Gaussian
+parameter s z + c z^2 has the variance s^2 + 2 c^2. At every entry the
+linear sigma, global and mismatch apart, must lie within half of the A5
+bound, the larger of 10 % and 0.25 ps, of the sigma with the quadratic
+terms. Where it does not, the group gets no sigma, its nominal tables
+stand, and it is listed among the misses with the entry and its largest
+term. A deck that fails does the same. This catches a measurement that
+jumps, as the disable rule's last fall of the current does when both
+signs of a parameter slow it, and a delay at its extremum in a parameter,
+as poly CD is for the switching point of inv_1 at a slow ramp.
 
 The LVF groups `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`,
 `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` carry

@@ -689,11 +689,17 @@ which played back one point a table kind, and passes on every point.
        the current under its share jumped, and the written sigma of 1.3
        to 1.9 ps moved to 0.3 to 0.4 ps at other hold levels.
      - high
-     - Each side state's sigma run holds an unperturbed deck, and an
-       entry whose quadratic term passes the refinement bound leaves the
-       group without sigma, listed with the parameter and point.
-     - tests/test_sensitivity.py (curvature just inside and past the
-       bound, both signs slower); the CI run's list of misses.
+     - Each side state's sigma run holds an unperturbed deck. Where the
+       sigma that the quadratic terms add (variance s^2 + 2 c^2 a
+       parameter) moves an entry's linear sigma by more than half the A5
+       bound, the group gets no sigma and is listed. A first rule that
+       judged each parameter's quadratic term alone against the
+       refinement bound left 10 of 40 groups of the first release
+       without sigma, for terms of about 1.7 ps next to sigmas of 30 ps.
+     - tests/test_sensitivity.py (just inside and past the bound and its
+       floor, both signs slower, either order of parameters);
+       reports/lvf_tt_025C_1v80.txt, where ebufn_1's disable group and six
+       others carry no sigma (row spec:M7 of the open items).
    * - V2
      - Transition sigma read between the 4 by 4 sigma points of ersa_nand3_1
        A to Y errs by up to +81 % (rise_transition at 0.65 ns and 21 fF,

@@ -2,11 +2,11 @@ ERSA
 ====
 
 ERSA takes a bare sky130 transistor netlist and writes a Liberty file with
-the cell's function, every timing arc and nominal NLDM delay and slew
-tables, all from its own ngspice runs. LVF sigma tables by linear
-sensitivities (equation (4) of Forzan and Pandini, "Why We Need
-Statistical Static Timing Analysis") and by Monte Carlo follow in later
-issues. The design is described in doc/datasheet.rst.
+the cell's function, every timing arc, nominal NLDM delay and slew tables
+and LVF sigma tables by linear sensitivities (equation (4) of Forzan and
+Pandini, "Why We Need Statistical Static Timing Analysis"), all from its
+own ngspice runs. Sigma by Monte Carlo follows in a later issue. The
+design is described in doc/datasheet.rst.
 
 
 1. Set-up and use
@@ -24,7 +24,9 @@ tt_025C_1v80. The second runs the tests.
 
 `make run` writes `build/liberty/ersa_tt_025C_1v80.lib`, a Verilog model
 per cell under `build/liberty/verilog/`, a JSON summary and a short text
-report. Progress of every ngspice deck is printed as it finishes. The files
+report. The groups of the CI sigma scope (`ersa/samples/sigma_ci.txt`)
+carry LVF sigma tables, and their global sigma and saved sensitivities
+lie beside the Liberty as `.sigma.csv` and `.sensitivity.json`. Progress of every ngspice deck is printed as it finishes. The files
 of a run are renamed into place together, so the folder holds either the
 earlier set or the new one. An interrupted run resumes from the cache in
 `build/cache` when the same command is given again.
@@ -40,6 +42,8 @@ Other commands are listed below.
 | `make checks`                                    | discovery against the kit and arc completeness |
 | `make mapping`                                   | Yosys maps the test design onto the library `make run` wrote |
 | `make library`                                   | the whole first release, with its sign-off report in `reports/` |
+| `make lvf`                                       | the whole first release with LVF sigma on every group, report in `reports/` |
+| `make playback`                                  | the last `make run`'s written sigma read back, and its sensitivities played back in ngspice |
 | `make pending`                                   | check and print `signoff/pending`            |
 | `make steps`                                     | step study of the last `make run` against a 0.5 ps reference |
 | `make second`                                    | pin capacitance and disable delays of the last `make run` against second simulations |
@@ -67,8 +71,10 @@ packages, runs `make test` and `make checks`, characterises the CI sample
 afresh with an empty cache, maps the test design, logic and a three-state
 bus, onto the new library with Yosys (`make mapping`), checks the pin
 capacitance and the disable delays against second simulations
-(`make second`), runs `signoff run signoff/ersa.toml` whole and fails when
-it fails, and prints `signoff/pending` and the wall time of each step. The CI sample is a part of the first release chosen to fit the CI
+(`make second`), reads the written sigma back and plays the saved
+sensitivities back against ngspice (`make playback`), checks the variation
+renderings against the kit's own files (`make renderings`), runs
+`signoff run signoff/ersa.toml` whole and fails when it fails, and prints `signoff/pending` and the wall time of each step. The CI sample is a part of the first release chosen to fit the CI
 budget; `make library` builds and signs off the whole of it by hand.
 
 
@@ -169,5 +175,20 @@ machine) ran 232 decks, 800 s of ngspice CPU and 832 s for the whole
 command, in 324 s of wall time. The 16 decks of 100 copies took 713 s of
 that, and the largest process, a deck of 100 copies under the kit's
 `tt_mm` section, held 606 MB. On two cores this is about 7 minutes, more
-than the 3 minutes that the architecture's budget gives the renderings, so
-the command is not part of CI yet.
+than the 3 minutes that the architecture's budget gives the renderings.
+CI runs it all the same, because it is the one check of the mismatch
+rendering against the kit's own draws.
+
+The whole first release with LVF sigma on every group
+(`python3 -m ersa run --sample ersa/samples/first_release.txt
+--sigma-scope all`, as `make lvf` runs it) first ran at commit 9d3f6ef
+from an empty cache, four workers on cores 4 to 7 while other runs shared
+the machine: 8291 decks, 7788 s of ngspice CPU in 2461 s of wall time. By
+the per-deck lines of its log, the perturbed decks of the 34 arcs took
+5100 s against 2858 s for their nominal decks, 1.8 times, and from 0.64
+times (a22oi_1 B1 to Y) to 3.25 times (mux2_1 S to X) arc by arc, with a
+median of 1.38. The unperturbed sigma decks were added at commit fedeae5,
+and the report of commit cdfce61, whose 8499 decks all came from the cache
+of those two runs, is `reports/lvf_tt_025C_1v80.txt`. Seven of its 40
+groups carry no LVF because their linear model misses (`signoff/pending`,
+row spec:M7), and the other 33 of its 40 groups do. OpenSTA and Yosys read its Liberty with no message.
