@@ -695,7 +695,9 @@ which played back one point a table kind, and passes on every point.
        bound, the group gets no sigma and is listed. A first rule that
        judged each parameter's quadratic term alone against the
        refinement bound left 10 of 40 groups of the first release
-       without sigma, for terms of about 1.7 ps next to sigmas of 30 ps.
+       without sigma, among them nand3_1 A to Y for a poly CD term of
+       -1.05 ps on a cell_fall whose global sigma is 21.7 ps and mismatch
+       sigma 33.8 ps (1.5 ns, 0.5 fF).
      - tests/test_sensitivity.py (just inside and past the bound and its
        floor, both signs slower, either order of parameters);
        reports/lvf_tt_025C_1v80.txt, where ebufn_1's disable group and six
