@@ -603,6 +603,31 @@ of the combined check's difference. The kit's 800 threshold draws of each
 device lay within 3.7 % of ERSA's mismatch sigma.
 
 
+6.4 Readback and playback of the sigma
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`python3 -m ersa playback` (`make playback`, in CI) first reads the written
+views back. Every ocv_sigma entry of the Liberty must equal the root sum of
+squares of the saved mismatch sensitivities of its entry to the seven
+digits that the Liberty writes, with sigma_type early_and_late, and every
+global sigma of the CSV the root sum of the global ones. A group whose
+sigma the Liberty holds and the sensitivity file does not save fails, and
+so does the reverse. Fault F3, sigma written as a variance, is a
+`[[fault]]` entry of signoff/ersa.toml caught here.
+
+It then plays the linear model back. For each group, side state and draw,
+one deck holds every sigma point of that state, with every global
+parameter of the group drawn and rendered at once and every device's
+threshold shifted by its drawn mismatch. The model's entry, nominal plus
+each sensitivity times its draw, must lie within 5 % or 2 ps of ngspice.
+Three draws of seed 7 are taken a group, apart from any Monte Carlo seed.
+Where a draw moves the model by less than the bound, a model of no
+sensitivities would pass there too, so the report counts the entries
+whose move passes the bound. A test plays a model of kit inv_1 back and
+requires it to pass, and the same model with every sensitivity zeroed to
+fail.
+
+
 7. Departures from the architecture
 -----------------------------------
 
@@ -632,4 +657,16 @@ nand2_1                            a kit cell beyond the specification's set, be
                                    on an assertion without a two-input gate
 CI sample                          a part of the first release, because the whole of it took
                                    4123 s of ngspice CPU, about 35 minutes on 2 cores
+sensitivity decks                  one deck a side state, parameter and sign, holding every sigma
+                                   point as copies, where the architecture runs one ngspice
+                                   process an arc with an `alter` and a transient a parameter and
+                                   sign; the nominal deck builders, steps and checks serve
+                                   unchanged, and a rendered global block cannot be altered
+sigma points                       LVF on 4 by 4 points spread over the base axes instead of the
+                                   whole grid, at 1.8 times the nominal CPU for the whole first
+                                   release; transition sigma between the points can err by far
+                                   more than delay sigma (design review, row V2)
+linearity rule                     an unperturbed deck a side state and a bound on the sigma that
+                                   the quadratic terms add, which the architecture does not have
+                                   (section 3.2)
 =================================  ==============================================================
