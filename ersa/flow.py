@@ -276,8 +276,9 @@ def characterise(entries: list[Entry], corner: str, build: str,
 
     # Stage 8, sigma by sensitivity
     sigma_tasks = sensitivity.in_scope(all_tasks, scope)
-    sensitivity.characterise([task for task in sigma_tasks if task.converged and not task.failed],
-                             build, corner.split("_", 1)[0])
+    process = corner.split("_", 1)[0]
+    sensitivity.characterise([task for task in sigma_tasks if task.converged and not task.failed], build, process)
+    play_back([task for task in sigma_tasks if task.sigma], prepared, process, build, corner)
     for task in sigma_tasks:
         if task.sigma_failed and not task.failed:
             group = task.group
@@ -322,6 +323,26 @@ def characterise(entries: list[Entry], corner: str, build: str,
                                 capacitance, conditions.cell_area(cell)))
     return Outcome(models, misses, all_tasks, time.monotonic() - started,
                    {name: reference(name) for name in cells}, scope, sigma_tasks)
+
+
+def play_back(tasks: list[tables.Task], prepared: Prepared, process: str, build: str, corner: str) -> None:
+    """Leave out the sigma of every group whose linear model misses its playback.
+
+    The run plays back the model that it is about to save, with the seed
+    and draws of `ersa playback`, so that a written sigma model has passed
+    the check that the command later makes on the saved file.
+    """
+    if not tasks:
+        return
+    from . import playback
+    document = json.loads(sensitivity_text(tasks, "run", "", "", corner))
+    _, failures = playback.play(document, prepared, process, build, playback.DEFAULT_DRAWS, playback.DEFAULT_SEED)
+    for task in tasks:
+        group = task.group
+        miss = failures.get((task.cell.name, group.related_pin, group.pin, group.timing_type, group.timing_sense))
+        if miss is not None:
+            task.sigma_failed = f"the linear model misses its playback: {miss}"
+            task.sigma, task.global_sigma, task.sensitivities = {}, {}, []
 
 
 # ---------------------------------------------------------------------------

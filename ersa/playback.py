@@ -303,10 +303,20 @@ def cases(document: dict, draws: int, seed: int) -> list[Case]:
     return found
 
 
+def group_key(saved: dict) -> tuple[str, str, str, str, str]:
+    return (saved["cell"], saved["related_pin"], saved["pin"], saved["timing_type"], saved["timing_sense"])
+
+
 def play(document: dict, prepared: flow.Prepared, process: str, build: str, draws: int,
-         seed: int) -> tuple[list[str], bool]:
-    """Simulate every case and compare it with the saved model: report lines and the verdict."""
+         seed: int) -> tuple[list[str], dict[tuple, str]]:
+    """Simulate every case and compare it with the saved model.
+
+    Returns the report lines and, for each group that missed, its first
+    miss.  A model with no case to play fails.
+    """
     all_cases = cases(document, draws, seed)
+    if not all_cases:
+        raise ErsaError("no case to play back")
     jobs, owners = [], []
     for case in all_cases:
         for job in case_jobs(case, prepared, process, build):
@@ -314,7 +324,8 @@ def play(document: dict, prepared: flow.Prepared, process: str, build: str, draw
             owners.append(case)
     results = run_decks(jobs, build, label="playback ", keep_going=True)
 
-    lines, passed = [], True
+    lines: list[str] = []
+    failures: dict[tuple, str] = {}
     summary: dict[tuple[str, str], dict] = {}
     for job, values, case in zip(jobs, results, owners):
         where = f"{case.group['cell']} {case.group['related_pin']}->{case.group['pin']} " \
@@ -326,7 +337,7 @@ def play(document: dict, prepared: flow.Prepared, process: str, build: str, draw
             entry = point_results(job, values, prepared.conditions[case.group["cell"]])
         except (DeckError, ErsaError) as error:
             lines.append(f"  FAIL {where}: {error}")
-            passed = False
+            failures.setdefault(group_key(case.group), f"{where}: {error}")
             continue
         for saved in case.entries:
             kind = saved["kind"]
@@ -334,7 +345,7 @@ def play(document: dict, prepared: flow.Prepared, process: str, build: str, draw
             place = f"{kind} at {saved['slew']:g} ns, {saved['load'] * 1000:.3g} fF"
             if kind not in simulated_point:
                 lines.append(f"  FAIL {where}: {place} not measured")
-                passed = False
+                failures.setdefault(group_key(case.group), f"{where}: {place} not measured")
                 continue
             simulated = simulated_point[kind]
             model = predicted(saved, case.global_z, case.mismatch_z)
@@ -347,17 +358,15 @@ def play(document: dict, prepared: flow.Prepared, process: str, build: str, draw
             tally["moved"] = max(tally["moved"], moved)
             tally["caught"] += moved > 1.0
             if not within(simulated, model):
-                passed = False
-                lines.append(f"  FAIL {where}: {place}: nominal {saved['nominal'] * 1000:.2f}, model "
-                             f"{model * 1000:.2f}, ngspice {simulated * 1000:.2f} ps, {share:.2f} of the bound")
+                miss = (f"{where}: {place}: nominal {saved['nominal'] * 1000:.2f}, model {model * 1000:.2f}, "
+                        f"ngspice {simulated * 1000:.2f} ps, {share:.2f} of the bound")
+                lines.append(f"  FAIL {miss}")
+                failures.setdefault(group_key(case.group), miss)
     for (group, kind), tally in summary.items():
         lines.append(f"  {group:<52} {kind:<16} {tally['entries']:3d} entries, worst {tally['worst'][0]:4.2f} of "
                      f"the bound ({tally['worst'][1]}); largest move {tally['moved']:5.2f}, "
                      f"{tally['caught']} moves past the bound")
-    if not jobs:
-        lines.append("  FAIL no case to play back")
-        passed = False
-    return lines, passed
+    return lines, failures
 
 
 def playback_command(liberty: str, sample: str, corner: str, build: str, command: str,
@@ -380,7 +389,8 @@ def playback_command(liberty: str, sample: str, corner: str, build: str, command
 
     process = corner.split("_", 1)[0]
     prepared = flow.prepare(flow.read_sample(Path(sample)), corner, build)
-    play_lines, play_passed = play(document, prepared, process, build, draws, seed)
+    play_lines, failures = play(document, prepared, process, build, draws, seed)
+    play_passed = not failures
 
     header = ["ERSA linear model playback", "",
               f"Command   {command}", f"Commit    {flow.commit()}",

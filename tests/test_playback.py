@@ -197,13 +197,13 @@ def test_playback_passes_the_fitted_model_and_fails_a_zeroed_one(tmp_path, kit_i
     assert not task.failed and not task.sigma_failed
     document = json.loads(flow.sensitivity_text([task], "all", "test", "0", "tt_025C_1v80"))
 
-    lines, passed = playback.play(document, prepared, "tt", str(tmp_path), 2, 7)
-    assert passed, lines
+    lines, failures = playback.play(document, prepared, "tt", str(tmp_path), 2, 7)
+    assert not failures, lines
 
     for saved in document["groups"]:
         for entry in saved["entries"]:
             entry["global_"] = {name: 0.0 for name in entry["global_"]}
             entry["mismatch"] = {name: 0.0 for name in entry["mismatch"]}
-    lines, passed = playback.play(document, prepared, "tt", str(tmp_path), 2, 7)
-    assert not passed
+    lines, failures = playback.play(document, prepared, "tt", str(tmp_path), 2, 7)
+    assert list(failures) == [(kit_inverter.name, "A", "Y", "combinational", "negative_unate")]
     assert sum(line.lstrip().startswith("FAIL") for line in lines) >= 3
