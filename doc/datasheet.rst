@@ -53,6 +53,34 @@ entry, which also carries the mismatch sigma of the same entry where one
 exists. No run fills these tables until stage 8 is built, so the
 committed library holds none.
 
+1.1 Device multiplicity. An X line may give two counts, and the netlist
+reader keeps them apart. The X line's `m=` makes ngspice place m parallel
+copies of the kit subcircuit, which share one `delvto` and so one mismatch
+draw. It is the device's `copies`, and the area estimate of an own cell
+counts it. The X line's `mult=` is a parameter of the kit subcircuit that
+enters only the mismatch term `/sqrt(l*w*mult)` of `delvto` and adds no
+current. It is the device's `mult`, and the mismatch sigma takes it. The
+kit's xschem symbols write both with one value. A line whose two values
+differ is accepted, because the kit's sigma is then still that of its
+`mult=` alone, and ERSA computes that.
+
+The kit's spread over 2000 copies of each device of
+tests/cases/variation/multiplicity.spice under tt_mm is set beside ERSA's
+sigma below, from reports/multiplicity_tt_mm.txt. The product of the two
+counts, the rule of earlier builds, is in the last column. The standard error
+of each kit figure is 1.6 %.
+
+===============  ============  ===================  =========  ===============
+Device           X line        kit delvto std mV    ERSA mV    product rule mV
+===============  ============  ===================  =========  ===============
+nfet_01v8        none          32.66                32.19      32.19
+nfet_01v8        mult=2 m=2    22.93                22.76      16.10
+nfet_01v8        m=2           32.59                32.19      22.76
+nfet_01v8        mult=2        23.00                22.76      22.76
+nfet_01v8        mult=3 m=2    19.29                18.59      13.14
+pfet_01v8_hvt    mult=2 m=2    9.87                 10.04      7.10
+===============  ============  ===================  =========  ===============
+
 
 2. Normal operation
 -------------------

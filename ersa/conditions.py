@@ -472,12 +472,13 @@ def cell_area(cell: Cell) -> float:
             width, height = sizes[cell.name]
             return width * height
 
-    # Estimate in unithd sites, because the cell has no layout
+    # Estimate in unithd sites, because the cell has no layout.
+    # Count the m= copies and not mult=, which the kit subcircuit uses only in its mismatch term.
     columns = {"n": 0, "p": 0}
     for device in cell.devices:
         if device.kind not in columns:
             raise ErsaError(f"{cell.path}:{device.line}: device {device.name} has kind {device.kind!r}")
-        columns[device.kind] += device.fingers * device.mult
+        columns[device.kind] += device.fingers * device.copies
     if not cell.devices:
         raise ErsaError(f"{cell.path}: cell {cell.name} has no devices to estimate its area from")
     sites = max(columns.values()) + 1

@@ -33,7 +33,8 @@ class Device:
     width:  float          # um, per finger as written
     length: float          # um
     fingers: int = 1       # nf
-    mult:   int = 1
+    mult:   int = 1        # mult=, a parameter of the kit subcircuit's mismatch term
+    copies: int = 1        # m=, parallel copies of the subcircuit sharing one mismatch draw
     line:   int = 0        # line number in the source file
 
 

@@ -409,7 +409,8 @@ def _read_device(line: Line, parameters: Parameters, net_name) -> Device:
         width   = sizes["w"],
         length  = sizes["l"],
         fingers = counts["nf"],
-        mult    = counts["mult"] * counts["m"],
+        mult    = counts["mult"],
+        copies  = counts["m"],
         line    = line.number,
     )
 

@@ -376,7 +376,10 @@ def mismatch_sigma(device: Device, process: str, fets: Path | None = None) -> fl
     """One sigma of DEVICE's threshold mismatch in volts, from its subcircuit's delvto.
 
     The device's l, w, mult and nf are taken in um as the kit's subcircuits
-    see them under scale=1u.
+    see them under scale=1u.  mult is the X line's mult=, the subcircuit
+    parameter under the square root.  The m= copies that ngspice places in
+    parallel share one draw, so they leave the sigma as it is, even where m=
+    and mult= differ.
     """
     definitions, expression = delvto_definitions(device.model, fets)
     return delvto_sigma(device, corner_names(process), definitions, expression)

@@ -11,6 +11,7 @@ import pytest
 from ersa.conditions import (cell_area, conditions, kit_liberty, own_load_axis, parse_corner,
                              read_kit_liberty)
 from ersa.data import Cell, Device, ErsaError
+from ersa.netlist import read_cell
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 SMALL = CASES / "header_small.lib"
@@ -431,9 +432,10 @@ def test_own_load_axis_refuses_bad_maximum(bad):
 # Cell area
 # ---------------------------------------------------------------------------
 
-def device(name: str, kind: str, fingers: int = 1, mult: int = 1) -> Device:
+def device(name: str, kind: str, fingers: int = 1, mult: int = 1, copies: int = 1) -> Device:
     return Device(name=name, model=f"sky130_fd_pr__{kind}fet_01v8", kind=kind, drain="Y", gate="A",
-                  source="VGND", body="VNB", width=0.65, length=0.15, fingers=fingers, mult=mult)
+                  source="VGND", body="VNB", width=0.65, length=0.15, fingers=fingers, mult=mult,
+                  copies=copies)
 
 
 def own_cell(name: str, devices: list[Device]) -> Cell:
@@ -456,8 +458,20 @@ def test_own_three_input_estimate():
 @pytest.mark.parametrize("wider", ["n", "p"])
 def test_own_estimate_takes_the_wider_row_in_both_orders(wider):
     narrower = "p" if wider == "n" else "n"
-    devices = [device("W1", wider, fingers=2), device("W2", wider, mult=2), device("S1", narrower)]
+    devices = [device("W1", wider, fingers=2), device("W2", wider, copies=2), device("S1", narrower)]
     assert math.isclose(cell_area(own_cell("own_mixed", devices)), 5 * 0.46 * 2.72, abs_tol=1e-9)
+
+
+def test_own_estimate_counts_copies_and_not_the_mult_parameter():
+    # mult= enters only the kit's mismatch term, so one device of mult=3 is one column
+    devices = [device("N1", "n", mult=3), device("N2", "n", mult=2, copies=2), device("P1", "p")]
+    assert math.isclose(cell_area(own_cell("own_mult", devices)), 4 * 0.46 * 2.72, abs_tol=1e-9)
+
+
+def test_own_estimate_of_the_multiplicity_case():
+    # nfet columns 1 + 2 + 2 + 1 + 2 (the m= of XN1 to XN5), pfet 2, one site more
+    cell = read_cell(str(Path(__file__).parent / "cases" / "variation" / "multiplicity.spice"), "multiplicity_inv")
+    assert math.isclose(cell_area(cell), 9 * 0.46 * 2.72, abs_tol=1e-9)
 
 
 def test_own_cell_without_devices_fails():

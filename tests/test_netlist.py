@@ -2,11 +2,13 @@
 # test_netlist.py : tests of the SPICE subcircuit reader
 # ---------------------------------------------------------------------------
 
+import dataclasses
+import json
 from pathlib import Path
 
 import pytest
 
-from ersa.data import ErsaError
+from ersa.data import Device, ErsaError
 from ersa.netlist import SIZE_MAXIMUM, SIZE_MINIMUM, read_cell, spice_number
 
 from netlists import NFET, PFET, TG_MUX_BUFFERED, TG_MUX_BARE, PASS_XOR, BUFFERED_PASS_XOR
@@ -161,8 +163,20 @@ XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w = {{wp*2}} l=lp nf=2 mult=3
     assert nfet.line == 5
     assert pfet.width == pytest.approx(1.0)
     assert pfet.length == pytest.approx(0.15)
-    assert (pfet.fingers, pfet.mult) == (2, 3)
+    assert (pfet.fingers, pfet.mult, pfet.copies) == (2, 3, 1)
     assert (cell.inputs, cell.outputs) == (["A"], ["Y"])
+
+
+def test_multiplicity_keeps_m_and_mult_apart():
+    cell = read_cell(str(CASES / "variation" / "multiplicity.spice"), "multiplicity_inv")
+    found = {device.name: (device.mult, device.copies) for device in cell.devices}
+    assert found == {"N1": (1, 1), "N2": (2, 2), "N3": (1, 2), "N4": (2, 1), "N5": (3, 2), "P1": (2, 2)}
+
+
+def test_device_goes_to_json_and_back():
+    cell = read_cell(str(CASES / "variation" / "multiplicity.spice"), "multiplicity_inv")
+    for device in cell.devices:
+        assert Device(**json.loads(json.dumps(dataclasses.asdict(device)))) == device
 
 
 def test_subcircuit_parameters_and_lvt_models(tmp_path):
@@ -323,6 +337,7 @@ XP inner A VPWR VPB {PFET}
     ("XQ sky130_fd_pr__nfet_01v8 w=1 l=0.15",                "XQ", "too few fields"),
     ("XQ Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=0",   "XQ", "nf=0 is not a positive whole"),
     ("XQ Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1.5",  "XQ", "m=1.5 is not a positive whole"),
+    ("XQ Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=0", "XQ", "mult=0 is not a positive whole"),
     ("XQ Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15 Z",      "XQ", "cannot read 'Z' after"),
     ("XQ Y A VGND VNB sky130_fd_pr__nfet_01v8 w= l=0.15",         "XQ", "cannot read 'w='"),
     (".param first={second} second={first}\nXQ Y A VGND VNB sky130_fd_pr__nfet_01v8 w=first l=0.15",

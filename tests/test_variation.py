@@ -25,6 +25,7 @@ from ersa.variation import (Statistic, alter_control, check_shifts, delvto_defin
 
 INVERTER_MODELS = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
 NAND3           = Path(__file__).parent / "cases" / "ersa_nand3_1.spice"
+MULTIPLICITY    = Path(__file__).parent / "cases" / "variation" / "multiplicity.spice"
 NFET_MC         = "sw_vth0_sky130_fd_pr__nfet_01v8_mc"
 PFET_HVT_MC     = "sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc"
 
@@ -201,6 +202,32 @@ def test_mismatch_sigma_falls_with_mult():
     single = mismatch_sigma(device("sky130_fd_pr__nfet_01v8", 0.65, 0.15), "tt")
     double = mismatch_sigma(device("sky130_fd_pr__nfet_01v8", 0.65, 0.15, mult=2), "tt")
     assert double == pytest.approx(single / math.sqrt(2), rel=1e-12)
+
+
+# Multiplicity case, worked by hand from the subcircuits' sqrt(l*w*mult), where
+# mult is the X line's mult= and m= only places parallel copies of one draw
+#   nfet_01v8     w=0.65 l=0.15: 3.356e-3 / sqrt(0.15 * 0.65 * mult) * 2.995269
+#   pfet_01v8_hvt w=1.00 l=0.15: 5.5e-3 / sqrt(0.15 * 1.0 * mult)
+@pytest.mark.parametrize("name, written, sigma", [
+    ("N1", "",            0.03219256),      # 0.03219256 / sqrt(1)
+    ("N2", "mult=2 m=2",  0.02276358),      # 0.03219256 / sqrt(2)
+    ("N3", "m=2",         0.03219256),      # 0.03219256 / sqrt(1)
+    ("N4", "mult=2",      0.02276358),      # 0.03219256 / sqrt(2)
+    ("N5", "mult=3 m=2",  0.01858638),      # 0.03219256 / sqrt(3)
+    ("P1", "mult=2 m=2",  0.01004158),      # 5.5e-3 / sqrt(0.3)
+])
+def test_mismatch_sigma_takes_the_x_line_mult(name, written, sigma):
+    cell = read_cell(str(MULTIPLICITY), "multiplicity_inv")
+    device = next(device for device in cell.devices if device.name == name)
+    line = MULTIPLICITY.read_text().splitlines()[device.line - 1]
+    assert " ".join(line.split()[8:]) == written
+    assert mismatch_sigmas(cell, "tt")[name] == pytest.approx(sigma, rel=1e-6)
+
+
+def test_mismatch_sigma_does_not_fall_with_copies():
+    single = mismatch_sigma(device("sky130_fd_pr__nfet_01v8", 0.65, 0.15), "tt")
+    copied = dataclasses.replace(device("sky130_fd_pr__nfet_01v8", 0.65, 0.15), copies=2)
+    assert mismatch_sigma(copied, "tt") == single
 
 
 def test_mismatch_sigmas_of_the_kit_inverter(kit_inverter):
@@ -451,6 +478,41 @@ def test_alter_adds_to_the_global_draw(tmp_path, kit_inverter, tt_conditions):
     reference = inverter_run(tmp_path, kit_inverter, tt_conditions, summed)
     for name in ("d1_0", "d1_1"):
         assert both[name] == pytest.approx(reference[name], rel=1e-5), name
+
+
+def test_copies_carry_current_and_mult_does_not(tmp_path):
+    """Each nfet of the multiplicity case at tt, gate and drain at 1.8 V: m= copies, mult= does not."""
+    cell = read_cell(str(MULTIPLICITY), "multiplicity_inv")
+    lines = MULTIPLICITY.read_text().splitlines()
+    nfets = [device for device in cell.devices if device.kind == "n"]
+    block = render("tt", ["sky130_fd_pr__nfet_01v8"], tmp_path / "models")
+    deck = ["* multiplicity of the kit subcircuit", f'.include "{block}"', "Vsupply supply 0 1.8"]
+    for device in nfets:
+        written = " ".join(lines[device.line - 1].split()[6:])
+        deck += [f"V{device.name} supply drain{device.name} 0",
+                 f"X{device.name} drain{device.name} supply 0 0 {device.model} {written}"]
+    measures = [f"current_{device.name.lower()}" for device in nfets]
+    deck += [".control", "op"] + [f"let current_{device.name} = abs(i(V{device.name}))" for device in nfets]
+    deck += [f"print {' '.join(measures)}", "quit", ".endc", ".end"]
+    values = simulation.run_one(Job("multiplicity", "\n".join(deck) + "\n", measures), str(tmp_path))["values"]
+
+    single = values["current_n1"]
+    assert 1e-4 < single < 1e-3
+    for device, copies in zip(nfets, (1, 2, 2, 1, 2)):
+        assert values[f"current_{device.name.lower()}"] == pytest.approx(copies * single, rel=1e-6), device.name
+        assert device.copies == copies
+
+
+def test_alter_reaches_devices_with_multiplicity(tmp_path, tt_conditions):
+    cell = read_cell(str(MULTIPLICITY), "multiplicity_inv")
+    arc = Arc("A", "Y", "negative_unate", SideState({}, "negative_unate", ""))
+    block = render("tt", INVERTER_MODELS, tmp_path / "models")
+    job = table_jobs(cell, arc, tt_conditions, POINTS[:1], block, netlist_for_deck(cell, tmp_path / "netlists"))[0]
+    shifts = {"N2": 0.02, "N3": -0.01, "N4": 0.015, "N5": 0.005, "P1": -0.02}
+    control, names = alter_control({"x0": shifts}, cell)
+    values = simulation.run_one(Job("multiplicity", insert_control(job.deck, control), job.measures + names),
+                                str(tmp_path))["values"]
+    check_shifts(values, {"x0": shifts})
 
 
 def test_alter_reaches_an_own_cell_device(tmp_path, tt_conditions):
