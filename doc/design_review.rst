@@ -725,8 +725,13 @@ which played back one point a table kind, and passes on every point.
      - A device with `mult=2 m=2` got mult 4 in its delvto expression, so
        its mismatch sigma came out sqrt(2) low.
      - medium
-     - See the row's test.
-     - tests/test_variation.py.
+     - A device keeps the X line's `mult=` and `m=` apart. The delvto
+       expression takes `mult=`, and ngspice places `m=` copies in
+       parallel with one shared delvto, which a run of 2000 copies a
+       device under the kit's tt_mm section confirmed (22.93 mV against
+       22.76 mV for `mult=2 m=2`).
+     - tests/test_variation.py (each form against its hand figure; they
+       failed before the fix); reports/multiplicity_tt_mm.txt.
    * - V5
      - At ss and ff the sensitivities would perturb around the corner's own
        parameter file, where the second review, case 4, centres global
