@@ -234,13 +234,8 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
                     stop=f"{schedule.stop:.6g}n"))
                 names += [f"q1_{index}", f"q2_{index}"]
 
-        title = f"{cell.name} {arc.related}->{arc.pin} {arc.sense} when {arc.state.when or '1'}, " \
-                f"{len(chunk)} points"
-        deck = template("table.sp").substitute(
-            title=title, block=block, netlist=netlist, temperature=f"{conditions.temperature:g}",
-            options=options, vdd=f"{conditions.voltage:g}",
-            copies="\n".join(copies), measures="\n".join(measures),
-            step="1p", stop=f"{schedule.stop + 0.1:.6g}n", maxstep=f"{bound:g}p")
+        deck = table_deck(cell, arc, conditions, block, netlist, copies, measures, schedule, bound, options,
+                          f"{len(chunk)} points")
         name = f"{cell.name}/{arc.related}-{arc.pin}/{arc.state.when or 'all'}/{kind}-{number}"
         # Copies times steps at the bound, by which the pool orders its decks
         work = len(chunk) * schedule.stop * 1000.0 / bound
@@ -248,6 +243,17 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
                         meta={"kind": kind, "points": chunk, "schedule": schedule,
                               "first": first, "cell": cell.name, "work": work, "step": bound}))
     return jobs
+
+
+def table_deck(cell: Cell, arc: Arc, conditions: Conditions, block: Path, netlist: Path, copies: list[str],
+               measures: list[str], schedule: Schedule, bound: float, options: str, size: str) -> str:
+    """The text of a table deck of COPIES and MEASURES; SIZE ends its title."""
+    title = f"{cell.name} {arc.related}->{arc.pin} {arc.sense} when {arc.state.when or '1'}, {size}"
+    return template("table.sp").substitute(
+        title=title, block=block, netlist=netlist, temperature=f"{conditions.temperature:g}",
+        options=options, vdd=f"{conditions.voltage:g}",
+        copies="\n".join(copies), measures="\n".join(measures),
+        step="1p", stop=f"{schedule.stop + 0.1:.6g}n", maxstep=f"{bound:g}p")
 
 
 def copies_job(cell: Cell, arc: Arc, conditions: Conditions, point: tuple[float, float], count: int,
@@ -270,13 +276,8 @@ def copies_job(cell: Cell, arc: Arc, conditions: Conditions, point: tuple[float,
         copies.append(copy)
         measures.append(measure)
         names += measured
-    title = f"{cell.name} {arc.related}->{arc.pin} {arc.sense} when {arc.state.when or '1'}, " \
-            f"{count} copies at one point"
-    deck = template("table.sp").substitute(
-        title=title, block=block, netlist=netlist, temperature=f"{conditions.temperature:g}",
-        options=options, vdd=f"{conditions.voltage:g}",
-        copies="\n".join(copies), measures="\n".join(measures),
-        step="1p", stop=f"{schedule.stop + 0.1:.6g}n", maxstep=f"{step_ps:g}p")
+    deck = table_deck(cell, arc, conditions, block, netlist, copies, measures, schedule, step_ps, options,
+                      f"{count} copies at one point")
     first = "rise" if arc.sense == "positive_unate" else "fall"
     return Job(name=name, deck=deck, measures=names,
                meta={"kind": kind, "points": [point], "copies": count, "schedule": schedule, "first": first,
