@@ -188,7 +188,12 @@ the per-deck lines of its log, the perturbed decks of the 34 arcs took
 5100 s against 2858 s for their nominal decks, 1.8 times, and from 0.64
 times (a22oi_1 B1 to Y) to 3.25 times (mux2_1 S to X) arc by arc, with a
 median of 1.38. The unperturbed sigma decks were added at commit fedeae5,
-and the report of commit cdfce61, whose 8499 decks all came from the cache
-of those two runs, is `reports/lvf_tt_025C_1v80.txt`. Seven of its 40
-groups carry no LVF because their linear model misses (`signoff/pending`,
-row spec:M7), and the other 33 of its 40 groups do. OpenSTA and Yosys read its Liberty with no message.
+and the run plays each sigma model back before writing it since commit
+5e29d13. The report of that commit, `reports/lvf_tt_025C_1v80.txt`, ran
+8625 decks, of which 8499 came from the cache of the earlier runs and the
+126 playback decks took 2472 s of ngspice CPU. Sixteen of its 40 groups
+carry no LVF because their sigma model misses, seven by the linearity rule
+and nine by playback, the latter all at the 1.5 ns slew, where a draw moves
+a delay of a few ps by tens of ps (`signoff/pending`, row spec:M7). The
+other 24 carry LVF, and OpenSTA and Yosys read its Liberty with no
+message, as they read that of commit cdfce61 with 33 groups of LVF.
