@@ -296,7 +296,14 @@ stand, and it is listed among the misses with the entry and its largest
 term. A deck that fails does the same. This catches a measurement that
 jumps, as the disable rule's last fall of the current does when both
 signs of a parameter slow it, and a delay at its extremum in a parameter,
-as poly CD is for the switching point of inv_1 at a slow ramp.
+as poly CD is for the switching point of inv_1 at a slow ramp. The run
+then plays each group's model back as section 6.4 describes, with the
+command's seed and draws, and a group that misses gets no sigma either.
+In the whole first release (reports/lvf_tt_025C_1v80.txt) 7 of 40 groups
+missed the linearity rule and 9 the playback, all 9 at the 1.5 ns slew
+and light loads, where a draw of a few sigma moves a delay of a few ps by
+tens of ps and the 2 ps floor of the bound leaves the second-order terms
+no room.
 
 The LVF groups `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`,
 `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` carry
