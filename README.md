@@ -162,6 +162,36 @@ the eight cells of commit 19229f4. Its sign-off ended SIGNOFF PASS with
 | `signoff run`, faults included (175 s)              | 187 s                 |
 | pending list                                        | 2 s                   |
 
+A whole `.ci/run` of commit 83b05b0, the first with sigma by
+sensitivity, on a clean clone with an empty HOME pinned to the same two
+cores, was green in 2085 s while nothing else ran. Its characterisation
+ran 1555 decks, 2437 s of ngspice CPU in 1282 s of wall time: the nominal
+tables as before, 445 sensitivity decks of 357 s and 9 playback decks of
+78 s. The sensitivity decks of ersa_nand3_1 A to Y took 37.9 s against
+51.6 s for its nominal decks. Both ebufn_1 groups of the sigma scope were
+left without LVF (`signoff/pending`, row spec:M7). Its sign-off ended
+SIGNOFF PASS with 231 arcs items, the faults F1, F2 and F3 caught in 5 of 5
+fault items and a kit median error of 9.13 %. Its run report, the
+committed Liberty sample and reports/renderings_tt_025C_1v80.txt come
+from this run. The steps are listed below.
+
+| Step                                                | Wall time             |
+|-----------------------------------------------------|-----------------------|
+| install                                             | 44 s                  |
+| tests                                               | 157 s                 |
+| discovery and arc completeness                      | 5 s                   |
+| characterisation of the CI sample, with sigma       | 1284 s                |
+| Yosys mapping                                       | 3 s                   |
+| second simulations                                  | 18 s                  |
+| readback and playback of the sigma                  | 3 s                   |
+| rendering checks                                    | 321 s                 |
+| `signoff run`, faults included (235 s)              | 247 s                 |
+| pending list                                        | 3 s                   |
+
+The playback step takes 3 s because the run has already played the same
+decks back and the cache serves them. The rendering checks ran 232 decks,
+606 s of ngspice CPU.
+
 The whole first release (`make library` at commit 1dc696e, thirteen
 cells with both three-state cells, the decks of the CI sample served by
 the cache of a run of the CI sample started at commit 9fe9ea1) signed off with
@@ -177,7 +207,8 @@ that, and the largest process, a deck of 100 copies under the kit's
 `tt_mm` section, held 606 MB. On two cores this is about 7 minutes, more
 than the 3 minutes that the architecture's budget gives the renderings.
 CI runs it all the same, because it is the one check of the mismatch
-rendering against the kit's own draws.
+rendering against the kit's own draws. In the CI run of commit 83b05b0
+above it took 321 s on two cores.
 
 The whole first release with LVF sigma on every group
 (`python3 -m ersa run --sample ersa/samples/first_release.txt
