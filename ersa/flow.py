@@ -361,11 +361,12 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
         raise ErsaError(f"library name {library!r} is not a plain name")
     revision = commit()
     sigma_name, model_name = f"{library}.sigma.csv", f"{library}.sensitivity.json"
-    with_sigma = [task for task in outcome.sigma if task.sigma]
-    if with_sigma:
+    written = {model.cell.name for model in outcome.models}
+    sigma_written = [task for task in outcome.sigma if task.sigma and task.cell.name in written]
+    if sigma_written:
         lvf = (f"LVF ocv_sigma tables hold mismatch sigma by sensitivity (equation (4) of Forzan and "
                f"Pandini) at {sensitivity.SIGMA_AXIS_POINTS} x {sensitivity.SIGMA_AXIS_POINTS} points of "
-               f"the {len(with_sigma)} group(s) of sigma scope {Path(outcome.scope).name}; "
+               f"the {len(sigma_written)} group(s) of sigma scope {Path(outcome.scope).name}; "
                f"global sigma is in {sigma_name}")
     else:
         lvf = f"no LVF tables (sigma scope {Path(outcome.scope).name})"
@@ -383,8 +384,6 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
         corner_conditions = conditions_of(outcome, outcome.models[0].cell.name)
         paths["liberty"] = files.add(f"{library}.lib",
                                      views.liberty_text(library, corner_conditions, outcome.models, header))
-    written = {model.cell.name for model in outcome.models}
-    sigma_written = [task for task in with_sigma if task.cell.name in written]
     if sigma_written:
         paths["sigma"] = files.add(sigma_name, views.global_sigma_csv(outcome.models))
         paths["sensitivity"] = files.add(model_name, sensitivity_text(sigma_written, outcome.scope,

@@ -26,7 +26,6 @@ entry, or a deck that fails, fails the check.
 from __future__ import annotations
 
 import json
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -35,7 +34,7 @@ from . import flow, simulation, variation
 from .arcs import driven_levels
 from .data import ErsaError
 from .decks import Arc, disable_jobs, enable_jobs, table_jobs, with_control
-from .sensitivity import copy_names
+from .sensitivity import copy_names, root_sum
 from .simulation import DeckError, run_decks
 from .tables import point_results
 
@@ -97,10 +96,6 @@ def within(simulated: float, model: float) -> bool:
 # ---------------------------------------------------------------------------
 # Readback of the written views
 # ---------------------------------------------------------------------------
-
-def root_sum(values: dict[str, float]) -> float:
-    return math.sqrt(sum(value * value for value in values.values()))
-
 
 def agrees(written: float, saved: float, digits: float) -> bool:
     return abs(written - saved) <= digits * max(abs(saved), 1e-6)
