@@ -26,11 +26,13 @@ from ersa.data import Cell, Device, ErsaError
 # ---------------------------------------------------------------------------
 
 SUPPORTED_MODELS = {
-    "sky130_fd_pr__nfet_01v8":     "n",
-    "sky130_fd_pr__nfet_01v8_lvt": "n",
-    "sky130_fd_pr__pfet_01v8":     "p",
-    "sky130_fd_pr__pfet_01v8_hvt": "p",
-    "sky130_fd_pr__pfet_01v8_lvt": "p",
+    "sky130_fd_pr__nfet_01v8":             "n",
+    "sky130_fd_pr__nfet_01v8_lvt":         "n",
+    "sky130_fd_pr__pfet_01v8":             "p",
+    "sky130_fd_pr__pfet_01v8_hvt":         "p",
+    "sky130_fd_pr__pfet_01v8_lvt":         "p",
+    "sky130_fd_pr__special_nfet_01v8":     "n",
+    "sky130_fd_pr__special_pfet_01v8_hvt": "p",
 }
 
 POWER_NAMES  = ("VPWR", "VDD")
