@@ -50,6 +50,7 @@ class Cell:
     nwell:   str | None = None           # VPB
     pwell:   str | None = None           # VNB
     devices: list[Device] = field(default_factory=list)
+    flat:    str = ""                    # subcircuit text that decks include, when not cut verbatim
 
 
 # ---------------------------------------------------------------------------

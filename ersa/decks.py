@@ -103,8 +103,12 @@ def netlist_for_deck(cell: Cell, folder: Path) -> Path:
 
     A kit library file holds about 400 cells; a file of more than one
     subcircuit is cut to the asked one, verbatim, so that each run does not
-    parse all of them.  A file of one subcircuit is included as it is.
+    parse all of them.  A file of one subcircuit is included as it is.  A
+    cell that instantiates other subcircuits or computes its values from
+    parameters is written as the reader flattened it, every value a number.
     """
+    if cell.flat:
+        return store(folder, f"{cell.name}.spice", cell.flat).resolve()
     source = Path(cell.path)
     text = source.read_text(errors="replace")
     if len(re.findall(r"^\s*\.subckt\s", text, re.I | re.M)) <= 1:

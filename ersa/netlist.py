@@ -3,8 +3,11 @@
 # ---------------------------------------------------------------------------
 """Stage 1 of the flow reads one ``.subckt`` block into a Cell.
 
-The block holds ``X`` instances of sky130_fd_pr 1.8 V transistors. Sizes are
-returned in micrometres under the kit's ``.option scale=1.0u``, so the kit's
+The block holds ``X`` instances of sky130_fd_pr 1.8 V transistors, or of
+other subcircuits of the same file or its includes, which are flattened to
+any depth. A flattened device or net is named by its instance path
+(``Xstage.XN``, ``Xstage.mid``), as ngspice names it. Sizes are returned in
+micrometres under the kit's ``.option scale=1.0u``, so the kit's
 ``w=650000u`` and a plain ``w=0.65`` both give 0.65 um. Supplies are found by
 name and confirmed by the bodies that sit on them, and port directions are
 taken from the channel structure.
@@ -254,10 +257,11 @@ def _physical_to_logical(path: str) -> list[Line]:
     return lines
 
 
-def _expanded(path: str, stack: tuple[str, ...] = ()) -> list[Line]:
-    """Logical lines of a file with every .include read in place."""
+def _expanded(path: str, files: list[str], stack: tuple[str, ...] = ()) -> list[Line]:
+    """Logical lines of a file with every .include read in place; FILES gets each file read."""
 
     real = os.path.realpath(path)
+    files.append(real)
     lines = []
     for line in _physical_to_logical(path):
         first = line.text.split(None, 1)[0].lower()
@@ -272,7 +276,7 @@ def _expanded(path: str, stack: tuple[str, ...] = ()) -> list[Line]:
                 _fail(line, f"included file {target} does not exist")
             if os.path.realpath(target) in stack + (real,):
                 _fail(line, f"file {target} includes itself")
-            lines.extend(_expanded(target, stack + (real,)))
+            lines.extend(_expanded(target, files, stack + (real,)))
         elif first == ".end":
             break
         else:
@@ -281,62 +285,132 @@ def _expanded(path: str, stack: tuple[str, ...] = ()) -> list[Line]:
 
 
 # ---------------------------------------------------------------------------
-# Subcircuit search
+# Subcircuit library
 # ---------------------------------------------------------------------------
 
 @dataclass
 class Block:
-    header:     Line
-    body:       list[Line]
+    name:     str
+    header:   Line
+    body:     list[Line]
+    ports:    list[str]
+    defaults: list[tuple[str, str]]            # subcircuit parameters and their default expressions
+    problem:  str = ""                         # why the block cannot be used, said when it is
+    where:    Line | None = None               # the line of the problem
+
+
+@dataclass
+class Library:
+    """Every top-level subcircuit of a file and its includes, read once."""
+    path:       str
+    blocks:     dict[str, Block]               # by lower-case name
+    order:      list[str]                      # names as written, in file order
     parameters: Parameters
+    stamps:     tuple
+
+    def block(self, name: str, line: Line | None = None) -> Block:
+        block = self.blocks.get(name.lower())
+        if block is None:
+            listed = ", ".join(self.order) if self.order else "none"
+            message = f"subcircuit {name} not found; subcircuits found ({len(self.order)}): {listed}"
+            if line is not None:
+                _fail(line, message)
+            raise ErsaError(f"{self.path}: {message}")
+        if block.problem:
+            _fail(block.where or block.header, block.problem)
+        return block
 
 
-def _find_block(path: str, name: str) -> Block:
-    """The lines of subcircuit `name`, other subcircuits only skipped over."""
+LIBRARIES: dict[str, Library] = {}
 
-    global_parameters = Parameters()
-    found: list[str] = []
-    header = None
-    body: list[Line] = []
+
+def _stamps(files: list[str]) -> tuple:
+    stamps = []
+    for name in files:
+        status = os.stat(name)
+        stamps.append((name, status.st_mtime_ns, status.st_size))
+    return tuple(stamps)
+
+
+def read_library(path: str) -> Library:
+    """The subcircuits of PATH, kept while none of the files read has changed."""
+
+    real = os.path.realpath(path)
+    known = LIBRARIES.get(real)
+    if known is not None:
+        try:
+            if _stamps([name for name, _, _ in known.stamps]) == known.stamps:
+                return known
+        except OSError:
+            pass
+
+    files: list[str] = []
+    lines = _expanded(path, files)
+    library = Library(str(path), {}, [], Parameters(), ())
+    current: Block | None = None
     depth = 0
-    inside = False
 
-    for line in _expanded(path):
+    for line in lines:
         first = line.text.split(None, 1)[0].lower()
 
         if first == ".subckt":
-            fields = line.text.split()
+            fields = _fields(line.text)
             if len(fields) < 2:
                 _fail(line, ".subckt line without a name")
-            if inside:
-                _fail(line, f"nested .subckt inside {name} is not supported")
             depth += 1
-            found.append(fields[1])
-            if depth == 1 and fields[1].lower() == name.lower():
-                if header is not None:
-                    _fail(line, f"subcircuit {name} is defined a second time "
-                                f"(first at line {header.number} of {header.path})")
-                header, inside = line, True
+            if depth > 1:
+                if current is not None and not current.problem:
+                    current.problem = f"nested .subckt inside {current.name} is not supported"
+                    current.where = line
+                continue
+            current = Block(fields[1], line, [], *_header_fields(fields[2:], line))
+            earlier = library.blocks.get(current.name.lower())
+            if earlier is not None:
+                if not earlier.problem:
+                    earlier.problem = (f"subcircuit {current.name} is defined a second time "
+                                       f"(first at line {earlier.header.number} of {earlier.header.path})")
+                    earlier.where = line
+                current = earlier
+                continue
+            library.blocks[current.name.lower()] = current
+            library.order.append(current.name)
             continue
 
         if first == ".ends":
             if depth == 0:
                 _fail(line, ".ends without a matching .subckt")
             depth -= 1
-            inside = False
+            if depth == 0:
+                current = None
             continue
 
-        if inside:
-            body.append(line)
+        if depth == 1:
+            current.body.append(line)
         elif depth == 0 and first == ".param":
-            _define_parameters(global_parameters, line)
+            _define_parameters(library.parameters, line)
 
-    if inside:
-        _fail(header, f"subcircuit {name} has no .ends")
-    if header is None:
-        listed = ", ".join(found) if found else "none"
-        raise ErsaError(f"{path}: subcircuit {name} not found; subcircuits found ({len(found)}): {listed}")
-    return Block(header, body, global_parameters)
+    if current is not None and not current.problem:
+        current.problem = f"subcircuit {current.name} has no .ends"
+    library.stamps = _stamps(files)
+    LIBRARIES[real] = library
+    return library
+
+
+def _header_fields(fields: list[str], line: Line) -> tuple[list[str], list[tuple[str, str]]]:
+    """Ports and parameter defaults of a .subckt line after its name."""
+
+    ports, defaults = [], []
+    for field in fields:
+        if field.lower() == "params:":
+            continue
+        if "=" in field:
+            key, _, value = field.partition("=")
+            if not key or not value:
+                _fail(line, f"cannot read the parameter assignment {field!r}")
+            defaults.append((key, value))
+        else:
+            ports.append(field)
+    return ports, defaults
 
 
 def _define_parameters(scope: Parameters, line: Line):
@@ -351,19 +425,27 @@ def _define_parameters(scope: Parameters, line: Line):
 
 
 # ---------------------------------------------------------------------------
-# Devices
+# Instance lines
 # ---------------------------------------------------------------------------
 
-def _read_device(line: Line, parameters: Parameters, net_name) -> Device:
-    fields = _fields(line.text)
-    positional = []
-    keys: dict[str, str] = {}
-    for field in fields:
+@dataclass
+class Instance:
+    name:       str                            # as written, with its leading X
+    nets:       list[str]
+    model:      str                            # as written
+    keys:       list[tuple[str, str]]          # instance parameters in written order
+
+
+def _read_instance(line: Line) -> Instance:
+    positional, keys = [], []
+    for field in _fields(line.text):
+        if field.lower() == "params:":
+            continue
         if "=" in field:
             key, _, value = field.partition("=")
             if not key or not value:
                 _fail(line, f"cannot read {field!r}")
-            keys[key.lower()] = value
+            keys.append((key.lower(), value))
         elif keys:
             _fail(line, f"cannot read {field!r} after the instance parameters")
         else:
@@ -371,22 +453,36 @@ def _read_device(line: Line, parameters: Parameters, net_name) -> Device:
 
     if len(positional) < 3:
         _fail(line, "cannot read the instance line (too few fields)")
+    seen = set()
+    for key, _ in keys:
+        if key in seen:
+            _fail(line, f"{positional[0]} gives {key}= twice")
+        seen.add(key)
+    return Instance(positional[0], positional[1:-1], positional[-1], keys)
 
-    model = positional[-1].lower()
-    nets = positional[1:-1]
-    if model not in SUPPORTED_MODELS:
-        supported = ", ".join(SUPPORTED_MODELS)
-        _fail(line, f"model {positional[-1]} is not supported (supported: {supported})")
+
+def _read_device(line: Line, instance: Instance, parameters: Parameters, name: str,
+                 nets: list[str], copies: int) -> tuple[Device, str]:
+    """A transistor and its line as decks include it, every value a number.
+
+    NAME is the instance path without its leading X, NETS the nets it lands
+    on and COPIES the m= of the instances above it.  A value written as a
+    plain number keeps its text, so a flat netlist and its flattened twin
+    give the same deck lines.
+    """
+
+    model = instance.model.lower()
     if len(nets) != 4:
-        _fail(line, f"{positional[0]} has {len(nets)} nodes, a transistor needs 4 (d g s b)")
+        _fail(line, f"{instance.name} has {len(nets)} nodes, a transistor needs 4 (d g s b)")
+    keys = dict(instance.keys)
 
     sizes = {}
     for key in ("w", "l"):
         if key not in keys:
-            _fail(line, f"{positional[0]} has no {key}=")
+            _fail(line, f"{instance.name} has no {key}=")
         value = parameters.evaluate(keys[key], line)
         if not SIZE_MINIMUM <= value <= SIZE_MAXIMUM:
-            _fail(line, f"{positional[0]} {key}={keys[key]} is {value:g} um under the kit's "
+            _fail(line, f"{instance.name} {key}={keys[key]} is {value:g} um under the kit's "
                         f"scale=1.0u, outside {SIZE_MINIMUM:g} to {SIZE_MAXIMUM:g} um")
         sizes[key] = value
 
@@ -396,12 +492,27 @@ def _read_device(line: Line, parameters: Parameters, net_name) -> Device:
         if key in keys:
             value = parameters.evaluate(keys[key], line)
             if value < 1 or value != int(value):
-                _fail(line, f"{positional[0]} {key}={keys[key]} is not a positive whole number")
+                _fail(line, f"{instance.name} {key}={keys[key]} is not a positive whole number")
             counts[key] = int(value)
 
-    drain, gate, source, body = (net_name(net) for net in nets)
-    return Device(
-        name    = positional[0][1:],
+    # Deck line
+    written = []
+    for key, text in instance.keys:
+        if key == "m" and copies != 1:
+            written.append(f"m={counts['m'] * copies}")
+            continue
+        try:
+            spice_number(text)
+            written.append(f"{key}={text}")
+        except ValueError:
+            written.append(f"{key}={parameters.evaluate(text, line)!r}")
+    if copies != 1 and "m" not in keys:
+        written.append(f"m={copies}")
+    text = " ".join([f"X{name}", *nets, model, *written])
+
+    drain, gate, source, body = nets
+    device = Device(
+        name    = name,
         model   = model,
         kind    = SUPPORTED_MODELS[model],
         drain   = drain,
@@ -412,9 +523,126 @@ def _read_device(line: Line, parameters: Parameters, net_name) -> Device:
         length  = sizes["l"],
         fingers = counts["nf"],
         mult    = counts["mult"],
-        copies  = counts["m"],
+        copies  = counts["m"] * copies,
         line    = line.number,
     )
+    return device, text
+
+
+# ---------------------------------------------------------------------------
+# Flattening
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Flat:
+    devices:      list[Device]
+    lines:        dict[str, Line]              # device name -> its line
+    written:      list[str]                    # device lines as decks include them
+    hierarchical: bool = False
+    literal:      bool = True                  # every value a plain number
+
+
+def _body(block: Block, scope: Parameters) -> list[Line]:
+    """The instance lines of a block, its .param lines defined into SCOPE."""
+
+    instances = []
+    for line in block.body:
+        first = line.text.split(None, 1)[0]
+        if first.lower() == ".param":
+            _define_parameters(scope, line)
+        elif first[0] in "xX":
+            instances.append(line)
+        elif first.startswith("."):
+            _fail(line, f"{first} is not supported inside a cell subcircuit")
+        else:
+            _fail(line, f"cannot read {first}: only X instances of sky130_fd_pr transistors "
+                        f"or of other subcircuits are supported")
+    return instances
+
+
+def _flatten(library: Library, block: Block, scope: Parameters, path: str, net_name,
+             copies: int, chain: list[str], flat: Flat):
+    """Append the transistors of BLOCK under instance path PATH to FLAT.
+
+    NET_NAME maps a net as the block writes it to the flat net.  PATH is
+    empty for the cell itself and `Xa.Xb` for an instance two levels down,
+    the names ngspice gives the same devices when it expands the hierarchy.
+    """
+
+    seen: dict[str, Line] = {}
+    for line in _body(block, scope):
+        instance = _read_instance(line)
+        if instance.name.lower() in seen:
+            _fail(line, f"instance {instance.name} is defined a second time "
+                        f"(first at line {seen[instance.name.lower()].number})")
+        seen[instance.name.lower()] = line
+        model = instance.model.lower()
+        name = f"{path}.{instance.name}" if path else instance.name
+        nets = [net_name(net) for net in instance.nets]
+
+        # Transistor
+        if model in SUPPORTED_MODELS:
+            device, text = _read_device(line, instance, scope, name[1:], nets, copies)
+            if not all(_plain(value) for _, value in instance.keys):
+                flat.literal = False
+            flat.devices.append(device)
+            flat.lines[device.name] = line
+            flat.written.append(text)
+            continue
+
+        # Subcircuit instance
+        if model not in library.blocks:
+            supported = ", ".join(SUPPORTED_MODELS)
+            _fail(line, f"model {instance.model} is not supported and no subcircuit of that name "
+                        f"is defined (supported: {supported})")
+        child = library.block(model, line)
+        if child.name.lower() in chain:
+            loop = " -> ".join(chain[chain.index(child.name.lower()):] + [child.name.lower()])
+            _fail(line, f"subcircuit {child.name} instantiates itself ({loop})")
+        if len(nets) != len(child.ports):
+            _fail(line, f"{instance.name} has {len(nets)} nodes, subcircuit {child.name} has "
+                        f"{len(child.ports)} ports ({' '.join(child.ports)})")
+        flat.hierarchical = True
+
+        # Parameters of the child: its defaults, then the values on the X line
+        inner = Parameters(library.parameters)
+        for key, value in child.defaults:
+            inner.define(key, value, child.header)
+        declared = {key.lower() for key, _ in child.defaults}
+        multiplier = 1
+        for key, value in instance.keys:
+            number = scope.evaluate(value, line)
+            if key == "m" and "m" not in declared:
+                if number < 1 or number != int(number):
+                    _fail(line, f"{instance.name} m={value} is not a positive whole number")
+                multiplier = int(number)
+            elif key in declared:
+                inner.define(key, repr(number), line)
+            else:
+                listed = ", ".join(key for key, _ in child.defaults) or "none"
+                _fail(line, f"{instance.name} passes {key}=, which is no parameter of subcircuit "
+                            f"{child.name} (its parameters: {listed})")
+
+        # Nets of the child: its ports on the X line's nets, its own nets under the path
+        ports = {port.lower(): net for port, net in zip(child.ports, nets)}
+        spelling: dict[str, str] = {}
+
+        def child_net(net: str, ports=ports, spelling=spelling, prefix=name) -> str:
+            key = net.lower()
+            if key in ports:
+                return ports[key]
+            return f"{prefix}.{spelling.setdefault(key, net)}"
+
+        _flatten(library, child, inner, name, child_net, copies * multiplier,
+                 chain + [child.name.lower()], flat)
+
+
+def _plain(text: str) -> bool:
+    try:
+        spice_number(text)
+    except ValueError:
+        return False
+    return True
 
 
 # ---------------------------------------------------------------------------
@@ -548,21 +776,15 @@ def read_cell(path: str, name: str, outputs: list[str] | None = None) -> Cell:
     path = str(path)
     if not os.path.isfile(path):
         raise ErsaError(f"{path}: netlist file does not exist")
-    block = _find_block(path, name)
+    library = read_library(path)
+    block = library.block(name)
     header = block.header
 
     # Ports and subcircuit parameters
-    fields = _fields(header.text)[2:]
-    ports: list[str] = []
-    local = Parameters(block.parameters)
-    for field in fields:
-        if field.lower() == "params:":
-            continue
-        if "=" in field:
-            key, _, value = field.partition("=")
-            local.define(key, value, header)
-        else:
-            ports.append(field)
+    ports = block.ports
+    local = Parameters(library.parameters)
+    for key, value in block.defaults:
+        local.define(key, value, header)
     if not ports:
         _fail(header, f"subcircuit {name} has no ports")
     spelling: dict[str, str] = {}
@@ -574,29 +796,10 @@ def read_cell(path: str, name: str, outputs: list[str] | None = None) -> Cell:
     def net_name(net: str) -> str:
         return spelling.setdefault(net.lower(), net)
 
-    # Body lines
-    device_lines = []
-    for line in block.body:
-        first = line.text.split(None, 1)[0]
-        if first.lower() == ".param":
-            _define_parameters(local, line)
-        elif first[0] in "xX":
-            device_lines.append(line)
-        elif first.startswith("."):
-            _fail(line, f"{first} is not supported inside a cell subcircuit")
-        else:
-            _fail(line, f"cannot read {first}: only X instances of sky130_fd_pr transistors "
-                        f"are supported")
-
-    devices: list[Device] = []
-    lines: dict[str, Line] = {}
-    for line in device_lines:
-        device = _read_device(line, local, net_name)
-        if device.name in lines:
-            _fail(line, f"instance X{device.name} is defined a second time "
-                        f"(first at line {lines[device.name].number})")
-        devices.append(device)
-        lines[device.name] = line
+    # Transistors, with every subcircuit instance flattened
+    flat = Flat([], {}, [])
+    _flatten(library, block, local, "", net_name, 1, [block.name.lower()], flat)
+    devices, lines = flat.devices, flat.lines
     if not devices:
         _fail(header, f"subcircuit {name} holds no transistor")
 
@@ -635,4 +838,12 @@ def read_cell(path: str, name: str, outputs: list[str] | None = None) -> Cell:
         nwell   = nwell,
         pwell   = pwell,
         devices = devices,
+        flat    = "" if not flat.hierarchical and flat.literal else flat_text(block.name, ports, flat.written),
     )
+
+
+def flat_text(name: str, ports: list[str], written: list[str]) -> str:
+    """The flattened subcircuit as decks include it."""
+
+    return "\n".join([f"* {name} flattened by ERSA, every value a number",
+                      f".subckt {name} {' '.join(ports)}", *written, ".ends"]) + "\n"

@@ -451,7 +451,7 @@ def draw_mismatch(device_names: list[str], rng: numpy.random.Generator) -> dict[
 # ---------------------------------------------------------------------------
 
 COPY_NAME   = re.compile(r"x\w*", re.I)
-DEVICE_NAME = re.compile(r"\w+")
+DEVICE_NAME = re.compile(r"\w+(\.\w+)*")
 
 
 def device_path(copy: str, device: Device) -> str:
@@ -460,8 +460,12 @@ def device_path(copy: str, device: Device) -> str:
 
 
 def shift_name(copy: str, device: str) -> str:
-    """The name under which the control block prints a device's delvto difference."""
-    return f"dvto_{copy}_{device}".lower()
+    """The name under which the control block prints a device's delvto difference.
+
+    The dots of a flattened instance path become underscores, because
+    ngspice reads a dot in a vector name as a separator.
+    """
+    return f"dvto_{copy}_{device.replace('.', '_')}".lower()
 
 
 def alter_control(copies: dict[str, dict[str, float]], cell: Cell) -> tuple[str, list[str]]:
