@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt_025C_1v80
 
-.PHONY: install run test checks mapping signoff sample library lvf pending steps shares second playback renderings
+.PHONY: install run test checks discover-all mapping signoff sample library lvf pending steps shares second playback renderings
 
 # Set-up
 install: $(VENV)/.installed
@@ -28,7 +28,12 @@ test: install
 # Own checks that signoff does not make: discovery against the kit, arc completeness
 checks: install
 	$(PYTHON) -m ersa discover
+	$(PYTHON) -m ersa discover sky130_fd_sc_hd__mux4_2 sky130_fd_sc_hd__mux4_4 sky130_fd_sc_hd__fah_1
 	$(PYTHON) -m ersa complete --sample ersa/samples/first_release.txt
+
+# Discovery over every cell of the kit's Liberty, by hand, into a committed report
+discover-all: install
+	$(PYTHON) -m ersa discover --all --corner $(CORNER) --report reports/discover_all_$(CORNER).txt
 
 # Yosys mapping of the design onto the library that run wrote
 mapping: install

@@ -54,6 +54,9 @@ def parser() -> argparse.ArgumentParser:
     discover = commands.add_parser("discover", help="compare the arcs of kit cells with the shipped Liberty")
     discover.add_argument("cells", nargs="*", help="kit cell names (default: the five reference cells)")
     discover.add_argument("--corner", default="tt_025C_1v80")
+    discover.add_argument("--all", action="store_true", dest="every",
+                          help="every cell of the kit's Liberty, one table of equal, differs and refused")
+    discover.add_argument("--report", default=None, help="with --all, write the table here too")
     complete = commands.add_parser("complete", help="check that the written groups cover every sensitised state")
     complete.add_argument("netlist", nargs="?", help="netlist file, or kit for the shipped one")
     complete.add_argument("cell", nargs="?")
@@ -205,7 +208,8 @@ def run(arguments: argparse.Namespace, command: str) -> int:
     if arguments.command in ("discover", "complete"):
         from . import discovery
         if arguments.command == "discover":
-            return discovery.discover_command(arguments.cells, arguments.corner)
+            return discovery.discover_command(arguments.cells, arguments.corner, arguments.every, command,
+                                              arguments.report)
         return discovery.complete_command(arguments.netlist, arguments.cell, arguments.outputs,
                                           arguments.sample)
 

@@ -18,6 +18,7 @@ sense. A written group that covers no sensitised state fails as well.
 from __future__ import annotations
 
 import itertools
+import os
 import re
 from collections import Counter
 from dataclasses import dataclass, field
@@ -383,6 +384,143 @@ def discover(cell_names=DEFAULT_CELLS, corner: str = DEFAULT_CORNER,
 
 
 # ---------------------------------------------------------------------------
+# Discovery over the whole kit
+# ---------------------------------------------------------------------------
+
+# Refusals are grouped by the first pattern that their message matches,
+# with the pattern's groups filled into the label; any other message is a
+# group of its own.
+REFUSAL_CLASSES = (
+    (re.compile(r"sequential cells are not supported yet"),
+     "holds state (a latch, flip-flop or clock gate), sequential cells follow the first release"),
+    (re.compile(r"model (\S+) is not supported"),            "model {0} is not supported"),
+    (re.compile(r"has its body on (\S+), not on the"),      "a body on {0}, which is no supply port by name"),
+    (re.compile(r"port (\S+) reaches no device"),           "port {0} reaches no device"),
+    (re.compile(r"has no pin group"),                       "the kit's cell has no pin group"),
+    (re.compile(r"settle to no stable level"),              "a loop settles to no stable level"),
+    (re.compile(r"not in the kit netlist"),                 "not in the kit netlist"),
+)
+LOCATION = re.compile(r"^\S+?(?:, line \d+|:\d+)?: ")
+NAMES_PER_LINE = 5
+
+
+@dataclass
+class Sweep:
+    corner:  str
+    liberty: str
+    netlist: str
+    command: str
+    commit:  str
+    equal:   list[str]                    = field(default_factory=list)
+    differs: list[CellDiscovery]          = field(default_factory=list)
+    refused: list[tuple[str, str]]        = field(default_factory=list)   # cell, message
+
+    def groups(self) -> dict[str, list[tuple[str, str]]]:
+        """Refused cells by reason, largest group first, then by reason."""
+        found: dict[str, list[tuple[str, str]]] = {}
+        for cell, message in self.refused:
+            found.setdefault(refusal_class(message), []).append((cell, message))
+        return dict(sorted(found.items(), key=lambda item: (-len(item[1]), item[0])))
+
+    def text(self) -> str:
+        total = len(self.equal) + len(self.differs) + len(self.refused)
+        lines = ["Discovery of every cell of the kit's Liberty against the kit's netlist",
+                 "",
+                 f"command  {self.command}",
+                 f"commit   {self.commit}",
+                 f"corner   {self.corner}",
+                 f"liberty  {shown_path(self.liberty)}",
+                 f"netlist  {shown_path(self.netlist)}",
+                 "",
+                 "Each cell is equal to the kit, differs from it, or is refused by ERSA.",
+                 "",
+                 "result    cells",
+                 f"equal     {len(self.equal):5d}",
+                 f"differs   {len(self.differs):5d}",
+                 f"refused   {len(self.refused):5d}",
+                 f"total     {total:5d}",
+                 ""]
+
+        # Equal
+        prefix = conditions.KIT_PREFIX
+        cut = any(name.startswith(prefix) for name in self.equal + [cell for cell, _ in self.refused])
+        lines.append(f"Equal ({len(self.equal)})" + (f", names without the prefix {prefix}" if cut else ""))
+        lines += name_lines(self.equal, prefix) or ["  none"]
+        lines.append("")
+
+        # Differs
+        lines.append(f"Differs ({len(self.differs)}), every difference")
+        lines += [f"  {line}" for cell in self.differs for line in cell.differences()] or ["  none"]
+        lines.append("")
+
+        # Refused
+        lines.append(f"Refused ({len(self.refused)}), by reason, with the first cell's message")
+        for reason, members in self.groups().items():
+            lines.append(f"  {reason} ({len(members)})")
+            lines += ["  " + line for line in name_lines([cell for cell, _ in members], prefix)]
+            lines.append(f"      first: {members[0][0]}: {members[0][1]}")
+        if not self.refused:
+            lines.append("  none")
+        return "\n".join(lines) + "\n"
+
+
+def refusal_class(message: str) -> str:
+    for pattern, label in REFUSAL_CLASSES:
+        match = pattern.search(message)
+        if match:
+            return label.format(*match.groups())
+    return message
+
+
+def short_message(message: str, cell: str) -> str:
+    """A refusal without the file and line in front, and without the cell's name."""
+    message = LOCATION.sub("", message, count=1)
+    return message[len(cell) + 2:] if message.startswith(f"{cell}: ") else message
+
+
+def shown_path(path: str) -> str:
+    root = os.environ.get("PDK_ROOT")
+    if root and path.startswith(root.rstrip("/") + "/"):
+        return "$PDK_ROOT" + path[len(root.rstrip("/")):]
+    return path
+
+
+def name_lines(names: list[str], prefix: str) -> list[str]:
+    short = [name[len(prefix):] if name.startswith(prefix) else name for name in names]
+    width = max((len(name) for name in short), default=0) + 2
+    return ["  " + "".join(name.ljust(width) for name in short[start:start + NAMES_PER_LINE]).rstrip()
+            for start in range(0, len(short), NAMES_PER_LINE)]
+
+
+def discover_all(corner: str = DEFAULT_CORNER, liberty: str | None = None, netlist_path: str | None = None,
+                 command: str = "", commit: str = "") -> Sweep:
+    """Discovery on every cell of the kit's Liberty, the Liberty and netlist read once each."""
+
+    liberty = str(liberty) if liberty else conditions.kit_liberty(corner)
+    netlist_path = str(netlist_path) if netlist_path else kit_netlist()
+    names = list(conditions.read_kit_liberty(liberty).cells())
+    if not names:
+        raise ErsaError(f"{liberty}: no cell group found")
+    library = netlist.read_library(netlist_path)
+
+    sweep = Sweep(corner, liberty, netlist_path, command, commit)
+    for name in names:
+        if name.lower() not in library.blocks:
+            sweep.refused.append((name, "not in the kit netlist"))
+            continue
+        try:
+            found = discover_cell(name, liberty, netlist_path)
+        except ErsaError as error:
+            sweep.refused.append((name, short_message(str(error), name)))
+            continue
+        if found.equal:
+            sweep.equal.append(name)
+        else:
+            sweep.differs.append(found)
+    return sweep
+
+
+# ---------------------------------------------------------------------------
 # Arc completeness
 # ---------------------------------------------------------------------------
 
@@ -575,8 +713,26 @@ def resolve_netlist(source: str) -> str:
 # Commands
 # ---------------------------------------------------------------------------
 
-def discover_command(cell_names: list[str], corner: str) -> int:
-    """`ersa discover`: print the comparison, 0 when every cell equals the kit, else 1."""
+def discover_command(cell_names: list[str], corner: str, every: bool = False, command: str = "",
+                     report_path: str | None = None) -> int:
+    """`ersa discover`: print the comparison, 0 when every cell equals the kit, else 1.
+
+    With EVERY the whole kit is swept, and the command returns 0 once the
+    sweep has run, since its differences and refusals are listed misses.
+    """
+
+    if every:
+        if cell_names:
+            raise ErsaError("discover takes cell names or --all, not both")
+        from ersa import flow
+        text = discover_all(corner, command=command, commit=flow.commit()).text()
+        print(text, end="")
+        if report_path:
+            Path(report_path).parent.mkdir(parents=True, exist_ok=True)
+            Path(report_path).write_text(text)
+        return 0
+    if report_path:
+        raise ErsaError("--report goes with --all")
 
     report = discover(cell_names, corner)
     print(report.text(), end="")

@@ -335,6 +335,8 @@ def _stamps(files: list[str]) -> tuple:
 def read_library(path: str) -> Library:
     """The subcircuits of PATH, kept while none of the files read has changed."""
 
+    if not os.path.isfile(path):
+        raise ErsaError(f"{path}: netlist file does not exist")
     real = os.path.realpath(path)
     known = LIBRARIES.get(real)
     if known is not None:
@@ -774,8 +776,6 @@ def read_cell(path: str, name: str, outputs: list[str] | None = None) -> Cell:
     """
 
     path = str(path)
-    if not os.path.isfile(path):
-        raise ErsaError(f"{path}: netlist file does not exist")
     library = read_library(path)
     block = library.block(name)
     header = block.header

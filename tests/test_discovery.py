@@ -604,3 +604,107 @@ def test_discover_counts_a_group_written_twice(monkeypatch):
     assert not cell.equal
     assert [arc.related_pin for arc in cell.extra] == ["A"]
     assert cell.missing == []
+
+
+# ---------------------------------------------------------------------------
+# Discovery over the whole kit
+# ---------------------------------------------------------------------------
+
+SWEEP_LIBERTY = CASES / "sweep.lib"
+SWEEP_NETLIST = CASES / "sweep.spice"
+
+
+def sweep_cases(**arguments):
+    return discovery.discover_all(liberty=str(SWEEP_LIBERTY), netlist_path=str(SWEEP_NETLIST),
+                                  command="ersa discover --all", commit="0000000", **arguments)
+
+
+def test_sweep_sorts_each_cell_into_one_class():
+    sweep = sweep_cases()
+    assert sweep.equal == ["sweep_inv"]
+    assert [cell.cell for cell in sweep.differs] == ["sweep_nand2"]
+    assert [cell for cell, _ in sweep.refused] == ["sweep_resistor", "sweep_missing", "sweep_decap"]
+    assert list(sweep.groups()) == ["model sky130_fd_pr__res_generic_po is not supported",
+                                    "not in the kit netlist", "the kit's cell has no pin group"]
+
+
+def test_sweep_text_lists_every_difference_and_reason():
+    text = sweep_cases().text()
+    assert "equal         1\ndiffers       1\nrefused       3\ntotal         5" in text
+    assert "sweep_nand2: missing in ERSA: Y from B combinational positive_unate, no when" in text
+    assert "sweep_nand2: extra in ERSA: Y from B combinational negative_unate, no when" in text
+    assert "first: sweep_resistor: model sky130_fd_pr__res_generic_po is not supported" in text
+    assert "command  ersa discover --all\ncommit   0000000" in text
+    assert f"netlist  {SWEEP_NETLIST}" in text
+
+
+def test_sweep_reads_liberty_and_netlist_once(monkeypatch):
+    netlist.LIBRARIES.clear()
+    discovery.conditions.read_cached.cache_clear()
+    reads = Counter()
+    physical = netlist._physical_to_logical
+
+    def counted(path):
+        reads[Path(path).name] += 1
+        return physical(path)
+
+    monkeypatch.setattr(netlist, "_physical_to_logical", counted)
+    sweep_cases()
+    assert reads == Counter({"sweep.spice": 1})
+    assert discovery.conditions.read_cached.cache_info().misses == 1
+
+
+@pytest.mark.parametrize("message, reason", [
+    ("a.spice: cell: sequential cells are not supported yet (gate loop through n1, n2)",
+     "holds state (a latch, flip-flop or clock gate), sequential cells follow the first release"),
+    ("model sky130_fd_pr__diode_pw2nd_05v5 is not supported and no subcircuit", "model sky130_fd_pr__diode_pw2nd_05v5 is not supported"),
+    ("pfet X9 has its body on LOWLVPWR, not on the supply or n-well",
+     "a body on LOWLVPWR, which is no supply port by name"),
+    ("port VPWR reaches no device",                                  "port VPWR reaches no device"),
+    ("a_1_2# settle to no stable level at inputs A=0",               "a loop settles to no stable level"),
+    ("something no class names",                                     "something no class names"),
+])
+def test_refusal_classes(message, reason):
+    assert discovery.refusal_class(message) == reason
+
+
+def test_short_message_drops_file_line_and_cell():
+    assert discovery.short_message("/kit/x.spice, line 12: cell_a: model m is not supported", "cell_a") == \
+        "model m is not supported"
+    assert discovery.short_message("/kit/x.spice: cell_a: port VPWR reaches no device", "cell_a") == \
+        "port VPWR reaches no device"
+    assert discovery.short_message("/kit/x.lib:40: cannot read 'x'", "cell_a") == "cannot read 'x'"
+
+
+def test_sweep_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(ErsaError, match="cannot read the Liberty file"):
+        discovery.discover_all(liberty=str(tmp_path / "none.lib"), netlist_path=str(SWEEP_NETLIST))
+    with pytest.raises(ErsaError, match="netlist file does not exist"):
+        discovery.discover_all(liberty=str(SWEEP_LIBERTY), netlist_path=str(tmp_path / "none.spice"))
+    empty = tmp_path / "empty.lib"
+    empty.write_text('library ("empty") {\n    time_unit : "1ns";\n}\n')
+    with pytest.raises(ErsaError, match="no cell group found"):
+        discovery.discover_all(liberty=str(empty), netlist_path=str(SWEEP_NETLIST))
+
+
+def test_sweep_of_the_kit():
+    sweep = discovery.discover_all()
+    assert not sweep.differs
+    for name in ("sky130_fd_sc_hd__mux4_2", "sky130_fd_sc_hd__mux4_4", "sky130_fd_sc_hd__mux2_1"):
+        assert name in sweep.equal
+    refused = dict(sweep.refused)
+    assert "sequential cells are not supported yet" in refused["sky130_fd_sc_hd__dfxtp_1"]
+    assert len(sweep.equal) + len(sweep.refused) == len(discovery.conditions.read_kit_liberty(
+        discovery.conditions.kit_liberty("tt_025C_1v80")).cells())
+
+
+def test_command_discover_all_writes_the_report(capsys, tmp_path, monkeypatch):
+    made = sweep_cases()
+    monkeypatch.setattr(discovery, "discover_all", lambda corner, command, commit: made)
+    report = tmp_path / "reports" / "discover.txt"
+    assert main(["discover", "--all", "--report", str(report)]) == 0
+    assert capsys.readouterr().out == report.read_text()
+    assert main(["discover", "--all", XOR]) == 2
+    assert "cell names or --all, not both" in capsys.readouterr().err
+    assert main(["discover", XOR, "--report", str(report)]) == 2
+    assert "--report goes with --all" in capsys.readouterr().err
