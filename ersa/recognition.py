@@ -6,9 +6,11 @@
 Nets are nodes and channels are edges of a networkx graph. Supplies and
 input ports are terminals that do not join components, so each connected
 part of the rest is a channel-connected component (CCC). The CCCs are
-evaluated in topological order of their gate dependency for every input
-vector, and each output's truth table becomes a Liberty function string
-by a minimal sum of products.
+grouped into the strongly connected parts of their gate dependency, and
+the parts are evaluated in topological order for every input vector. A
+part with a gate loop is solved from both levels of each loop net and is
+combinational only if one combination of levels is stable. Each output's
+truth table becomes a Liberty function string by a minimal sum of products.
 """
 
 from __future__ import annotations
@@ -24,10 +26,12 @@ from sympy.logic import SOPform
 from ersa.data import Cell, Device, ErsaError, Function
 
 
-# A CCC whose own nets drive its own gates (the inverter of a pass-gate
-# XOR) is solved by trying every level of those nets and keeping the one
-# consistent state, so the count of such nets is bounded.
-FEEDBACK_LIMIT = 8
+# A part whose own nets drive its own gates (the inverter of a pass-gate
+# XOR, the loop of the kit's fah_1, a latch) is solved by trying every
+# combination of levels of those nets, so their count is bounded. The
+# kit's largest loops have 4 nets (fah_1 and the flip-flops), so 8 holds
+# them with room to spare at 256 trials a vector.
+LOOP_LIMIT = 8
 
 
 # ---------------------------------------------------------------------------
@@ -36,9 +40,16 @@ FEEDBACK_LIMIT = 8
 
 @dataclass
 class Component:
-    nets:     list[str]
-    devices:  list[Device]
-    feedback: list[str] = field(default_factory=list)   # own nets on own gates
+    nets:    list[str]
+    devices: list[Device]
+
+
+@dataclass
+class Part:
+    """CCCs that drive each other's gates, solved together."""
+
+    components: list[Component]
+    loop:       list[str] = field(default_factory=list)    # part nets on part gates
 
 
 def _terminals(cell: Cell) -> dict[str, str]:
@@ -58,8 +69,8 @@ def _where(cell: Cell, device: Device | None = None) -> str:
     return f"{cell.path}, line {device.line}: {cell.name}"
 
 
-def components(cell: Cell) -> list[Component]:
-    """The CCCs of a cell in evaluation order."""
+def parts(cell: Cell) -> list[Part]:
+    """The CCCs of a cell, grouped by gate loops, in evaluation order."""
 
     terminals = set(_terminals(cell)) | set(cell.inputs)
 
@@ -75,42 +86,37 @@ def components(cell: Cell) -> list[Component]:
 
     # Components of the non-terminal nets
     inner = graph.subgraph(net for net in graph.nodes if net not in terminals)
-    parts = sorted((sorted(part) for part in networkx.connected_components(inner)))
-    owner = {net: index for index, part in enumerate(parts) for net in part}
-    found = [Component(nets=part, devices=[]) for part in parts]
+    groups = sorted((sorted(group) for group in networkx.connected_components(inner)))
+    owner = {net: index for index, group in enumerate(groups) for net in group}
+    found = [Component(nets=group, devices=[]) for group in groups]
     for drain, source, data in graph.edges(data=True):
         net = drain if drain in owner else source
         found[owner[net]].devices.append(data["device"])
 
-    # Gate dependency
+    # Gate dependency, a component on its own gates included
     dependency = networkx.DiGraph()
     dependency.add_nodes_from(range(len(found)))
     for index, component in enumerate(found):
         component.devices.sort(key=lambda device: device.line)
         for device in component.devices:
-            source = owner.get(device.gate)
-            if source is None:
-                continue
-            if source == index:
-                if device.gate not in component.feedback:
-                    component.feedback.append(device.gate)
-            else:
-                dependency.add_edge(source, index)
+            if device.gate in owner:
+                dependency.add_edge(owner[device.gate], index)
 
-    try:
-        order = list(networkx.lexicographical_topological_sort(dependency))
-    except networkx.NetworkXUnfeasible:
-        loop = networkx.find_cycle(dependency)
-        nets = ", ".join(found[source].nets[0] for source, _ in loop)
-        raise ErsaError(f"{_where(cell)}: sequential cells are not supported yet "
-                        f"(gate loop through {nets})") from None
+    # Strongly connected parts, ordered by their first component
+    condensed = networkx.condensation(dependency)
+    members = {node: sorted(condensed.nodes[node]["members"]) for node in condensed.nodes}
+    order = networkx.lexicographical_topological_sort(condensed, key=lambda node: members[node][0])
 
-    for component in found:
-        component.feedback.sort()
-        if len(component.feedback) > FEEDBACK_LIMIT:
-            raise ErsaError(f"{_where(cell)}: a component drives {len(component.feedback)} of "
-                            f"its own gates, more than the {FEEDBACK_LIMIT} that are solved")
-    return [found[index] for index in order]
+    result = []
+    for node in order:
+        inside = members[node]
+        loop = sorted({device.gate for index in inside for device in found[index].devices
+                       if owner.get(device.gate) in inside})
+        if len(loop) > LOOP_LIMIT:
+            raise ErsaError(f"{_where(cell)}: a gate loop through {len(loop)} nets ({', '.join(loop)}) "
+                            f"is more than the {LOOP_LIMIT} that are solved")
+        result.append(Part(components=[found[index] for index in inside], loop=loop))
+    return result
 
 
 # ---------------------------------------------------------------------------
@@ -198,39 +204,53 @@ def _solve_once(component: Component, levels: dict[str, Level]) -> dict[str, Lev
     return result
 
 
-def _solve(cell: Cell, component: Component, levels: dict[str, Level], vector: str) -> dict[str, Level]:
-    if not component.feedback:
-        return _solve_once(component, levels)
+def _solve(cell: Cell, part: Part, levels: dict[str, Level], vector: str) -> dict[str, Level]:
+    """Levels of a part's nets, from every combination of levels of its loop nets."""
 
-    consistent = []
-    for guess in itertools.product("01", repeat=len(component.feedback)):
-        trial = dict(levels)
-        trial.update({net: Level(value) for net, value in zip(component.feedback, guess)})
-        result = _solve_once(component, trial)
-        if all(result[net].value == value for net, value in zip(component.feedback, guess)):
-            consistent.append(result)
+    # Solve each component once per combination of the loop nets on its own
+    # gates, because the other loop nets cannot change it.
+    seen = []
+    for component in part.components:
+        gates = {device.gate for device in component.devices}
+        seen.append([net for net in part.loop if net in gates])
+    solved: dict[tuple, dict[str, Level]] = {}
 
-    nets = ", ".join(component.feedback)
-    if len(consistent) > 1:
-        raise ErsaError(f"{_where(cell)}: sequential cells are not supported yet "
-                        f"({nets} can hold either level at inputs {vector})")
-    if not consistent:
-        raise ErsaError(f"{_where(cell)}: {nets} settle to no stable level at inputs {vector}")
-    return consistent[0]
+    stable = []
+    for guess in itertools.product("01", repeat=len(part.loop)):
+        chosen = dict(zip(part.loop, guess))
+        result = {}
+        for index, component in enumerate(part.components):
+            key = (index, *(chosen[net] for net in seen[index]))
+            if key not in solved:
+                trial = dict(levels)
+                trial.update({net: Level(chosen[net]) for net in seen[index]})
+                solved[key] = _solve_once(component, trial)
+            result.update(solved[key])
+        if all(result[net].value == value for net, value in chosen.items()):
+            stable.append(result)
+
+        if len(stable) > 1:
+            raise ErsaError(f"{_where(cell)}: sequential cells are not supported yet "
+                            f"({', '.join(part.loop)} can hold either level at inputs {vector})")
+
+    if not stable:
+        raise ErsaError(f"{_where(cell)}: {', '.join(part.loop)} settle to no stable level "
+                        f"at inputs {vector}")
+    return stable[0]
 
 
-def evaluate(cell: Cell, inputs: dict[str, int], order: list[Component] | None = None) -> dict[str, Level]:
+def evaluate(cell: Cell, inputs: dict[str, int], order: list[Part] | None = None) -> dict[str, Level]:
     """Switch-level levels of every net for one input vector."""
 
-    order = components(cell) if order is None else order
+    order = parts(cell) if order is None else order
     vector = _vector_text(cell, inputs)
     levels = {net: Level(value) for net, value in _terminals(cell).items()}
     for name in cell.inputs:
         if inputs.get(name) not in (0, 1):
             raise ErsaError(f"{_where(cell)}: input {name} needs a level of 0 or 1")
         levels[name] = Level(str(inputs[name]))
-    for component in order:
-        levels.update(_solve(cell, component, levels, vector))
+    for part in order:
+        levels.update(_solve(cell, part, levels, vector))
     return levels
 
 
@@ -275,7 +295,7 @@ def _sum_of_products(inputs: list[str], ones: list[str], dontcares: list[str]) -
 def functions(cell: Cell) -> list[Function]:
     """Each output's function, three-state condition and truth table."""
 
-    order = components(cell)
+    order = parts(cell)
     truths: dict[str, dict[str, str]] = {output: {} for output in cell.outputs}
 
     for bits in itertools.product((0, 1), repeat=len(cell.inputs)):

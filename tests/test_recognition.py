@@ -8,8 +8,7 @@ import pytest
 
 from ersa.data import ErsaError
 from ersa.netlist import read_cell
-from ersa.recognition import (FEEDBACK_LIMIT, components, evaluate, function_truth, functions,
-                              same_function)
+from ersa.recognition import LOOP_LIMIT, evaluate, function_truth, functions, parts, same_function
 
 from netlists import NFET, PFET, TG_MUX_BUFFERED, TG_MUX_BARE, PASS_XOR, TRISTATE_INVERTER, BUFFERED_PASS_XOR
 
@@ -97,8 +96,8 @@ def test_pass_gate_xor(tmp_path):
     assert not same_function(function.function, "!(A^B)", cell.inputs)
 
     # The inverter on B drives a gate of its own component
-    (own,) = [component for component in components(cell) if "X" in component.nets]
-    assert own.feedback == ["BN"]
+    (own,) = [part for part in parts(cell) if any("X" in component.nets for component in part.components)]
+    assert (len(own.components), own.loop) == (1, ["BN"])
 
 
 def test_buffered_pass_gate_xor(tmp_path):
@@ -191,11 +190,12 @@ def feedback_cell(count):
 
 
 def test_feedback_limit(tmp_path):
-    cell = inline(tmp_path, feedback_cell(FEEDBACK_LIMIT), "joined")
+    cell = inline(tmp_path, feedback_cell(LOOP_LIMIT), "joined")
     assert same_function(single(cell).function, "!A", cell.inputs)
 
-    cell = inline(tmp_path, feedback_cell(FEEDBACK_LIMIT + 1), "joined")
-    with pytest.raises(ErsaError, match=f"drives {FEEDBACK_LIMIT + 1} of its own gates"):
+    cell = inline(tmp_path, feedback_cell(LOOP_LIMIT + 1), "joined")
+    with pytest.raises(ErsaError, match=f"a gate loop through {LOOP_LIMIT + 1} nets .* is more than "
+                                        f"the {LOOP_LIMIT} that are solved"):
         functions(cell)
 
 
