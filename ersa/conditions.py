@@ -477,7 +477,7 @@ def cell_area(cell: Cell) -> float:
     columns = {"n": 0, "p": 0}
     for device in cell.devices:
         if device.kind not in columns:
-            raise ErsaError(f"{cell.path}:{device.line}: device {device.name} has kind {device.kind!r}")
+            raise ErsaError(f"{device.file or cell.path}:{device.line}: device {device.name} has kind {device.kind!r}")
         columns[device.kind] += device.fingers * device.copies
     if not cell.devices:
         raise ErsaError(f"{cell.path}: cell {cell.name} has no devices to estimate its area from")

@@ -36,6 +36,7 @@ class Device:
     mult:   int = 1        # mult=, a parameter of the kit subcircuit's mismatch term
     copies: int = 1        # m=, parallel copies of the subcircuit sharing one mismatch draw
     line:   int = 0        # line number in the source file
+    file:   str = ""       # file of that line, when it is not the cell's own file
 
 
 @dataclass

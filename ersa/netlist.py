@@ -800,6 +800,9 @@ def read_cell(path: str, name: str, outputs: list[str] | None = None) -> Cell:
     flat = Flat([], {}, [])
     _flatten(library, block, local, "", net_name, 1, [block.name.lower()], flat)
     devices, lines = flat.devices, flat.lines
+    for device in devices:
+        if lines[device.name].path != header.path:
+            device.file = lines[device.name].path
     if not devices:
         _fail(header, f"subcircuit {name} holds no transistor")
 

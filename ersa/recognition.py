@@ -66,7 +66,7 @@ def _terminals(cell: Cell) -> dict[str, str]:
 def _where(cell: Cell, device: Device | None = None) -> str:
     if device is None:
         return f"{cell.path}: {cell.name}"
-    return f"{cell.path}, line {device.line}: {cell.name}"
+    return f"{device.file or cell.path}, line {device.line}: {cell.name}"
 
 
 def parts(cell: Cell) -> list[Part]:

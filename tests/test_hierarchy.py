@@ -40,7 +40,7 @@ def refused(path, name, line, pattern):
 
 
 def unnamed(device):
-    return dataclasses.replace(device, name="", line=0)
+    return dataclasses.replace(device, name="", line=0, file="")
 
 
 # ---------------------------------------------------------------------------
@@ -127,6 +127,7 @@ def test_parameters_reach_the_child_three_levels_down():
         "last.Xsecond.XP": ("X",   "mid", "VPWR", pytest.approx(1.0),  2),
     }
     assert (cell.inputs, cell.outputs) == (["A"], ["X"])
+    assert {device.file for device in cell.devices} == {str(HIERARCHY / "inverters.spice")}
     assert "Xlast.Xsecond.XN X mid VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2" in cell.flat
 
 
@@ -266,3 +267,20 @@ Xhalf A Y VGND VNB VPB VPWR inner
 .ends
 """)
     refused(path, "outer", 2, "subcircuit outer holds no transistor")
+
+
+def test_recognition_error_names_the_included_file(tmp_path):
+    write(tmp_path, f"* joins two inputs\n.subckt joiner A C VGND VNB VPB VPWR\nXJ A C C VNB {NFET}\n.ends\n",
+          "joiner.spice")
+    path = write(tmp_path, f"""
+.include joiner.spice
+.subckt top A C VGND VNB VPB VPWR Y
+XN Y A VGND VNB {NFET}
+XP Y A VPWR VPB {PFET}
+XM Y C VGND VNB {NFET}
+Xjoin A C VGND VNB VPB VPWR joiner
+.ends
+""")
+    cell = read_cell(path, "top")
+    with pytest.raises(ErsaError, match=rf"{tmp_path / 'joiner.spice'}, line 3: top: Xjoin.XJ joins A and C"):
+        recognition.functions(cell)
