@@ -9,6 +9,15 @@ copies of the parameter files it includes (each value written as a number),
 ``continuous/models_global.spice`` as shipped, and only the FET subcircuits
 that the cell uses, cut verbatim from ``continuous/models_fet.spice``.
 
+The kit's special FETs are not in models_fet.  The section reaches them
+through ``corners/<corner>.spice``, which includes a discrete model file
+and a mismatch file of each from ``libs.ref/sky130_fd_pr``.  A block of a
+cell that holds them includes those two files as shipped, by absolute path.
+The model file reads MC_MM_SWITCH, one of the section's ``.param`` lines,
+and the slopes of the mismatch file, nothing else, so the rest of the
+corner file (all.spice and the corner's legacy, nonfet and rf files) is
+left out.
+
 The model cards read the poly CD, active CD and junction parameters when
 ``models_fet`` is parsed, so a later ``.param`` cannot move them.  Variation
 therefore enters through the rendered parameter values passed in
@@ -30,15 +39,21 @@ from pathlib import Path
 
 from .data import ErsaError
 
-SUPPORTED_MODELS = (
+CONTINUOUS_MODELS = (
     "sky130_fd_pr__nfet_01v8",
     "sky130_fd_pr__nfet_01v8_lvt",
     "sky130_fd_pr__pfet_01v8",
     "sky130_fd_pr__pfet_01v8_hvt",
     "sky130_fd_pr__pfet_01v8_lvt",
 )
+SPECIAL_MODELS = (
+    "sky130_fd_pr__special_nfet_01v8",
+    "sky130_fd_pr__special_pfet_01v8_hvt",
+)
+SUPPORTED_MODELS = CONTINUOUS_MODELS + SPECIAL_MODELS
 
 PARAMETER_FILE = re.compile(r"continuous/parameters_(fet|res|cap)_\w+\.spice$")
+CORNER_FILE    = re.compile(r"corners/\w+\.spice")
 
 
 # ---------------------------------------------------------------------------
@@ -278,6 +293,10 @@ def fet_subcircuits(models: list[str], path: Path | None = None) -> str:
     unknown = sorted(set(models) - set(SUPPORTED_MODELS))
     if unknown:
         raise ErsaError(f"the rendered model block does not define {', '.join(unknown)}")
+    special = sorted(set(models) & set(SPECIAL_MODELS))
+    if special:
+        raise ErsaError(f"{path} does not hold {', '.join(special)}; its model is a discrete file that "
+                        f"corners/<corner>.spice includes")
     text = path.read_text()
     key = (tuple(sorted(set(models))), hashlib.sha256(text.encode()).hexdigest())
     if key not in CUTS:
@@ -302,6 +321,67 @@ def cut_subcircuits(text: str, wanted: set[str], path: Path) -> str:
     if missing:
         raise ErsaError(f"{path}: no subcircuit for {', '.join(missing)}")
     return "".join("".join(found[name]) for name in sorted(found))
+
+
+# ---------------------------------------------------------------------------
+# Discrete files of the special FETs
+# ---------------------------------------------------------------------------
+
+def discrete_files(section: Section, models: list[str], root: Path | None = None) -> list[Path]:
+    """The model and mismatch file of each special model among MODELS, in the corner file's order.
+
+    They are read from the one ``corners/<corner>.spice`` that SECTION
+    includes: for a model M, exactly one ``M__<corner>.pm3.spice`` that
+    defines subcircuit M and exactly one ``M__mismatch.corner.spice``.  Any
+    other include of M there is refused, since the block would leave it out.
+    """
+    wanted = sorted(set(models) & set(SPECIAL_MODELS))
+    if not wanted:
+        return []
+    root = root or combined_root()
+    corners = [include for include in section.includes if CORNER_FILE.fullmatch(include)]
+    if len(corners) != 1:
+        raise ErsaError(f"section {section.name} includes {len(corners)} corners/<corner>.spice files, not one, "
+                        f"so the block has no discrete model file of {', '.join(wanted)}")
+    corner = root / corners[0]
+    if not corner.is_file():
+        raise ErsaError(f"{corner}: corner file of section {section.name} not found")
+
+    found: dict[tuple[str, str], list[tuple[int, Path]]] = {}
+    for number, line in enumerate(corner.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].lower() != ".include":
+            continue
+        if len(words) != 2:
+            raise ErsaError(f"{corner}:{number}: unparsed .include line: {line}")
+        name = words[1].strip("\"'")
+        model = next((model for model in wanted if Path(name).name.startswith(f"{model}__")), None)
+        if model is None:
+            continue
+        tail = Path(name).name[len(model) + 2:]
+        if tail == "mismatch.corner.spice":
+            kind = "mismatch"
+        elif re.fullmatch(r"\w+\.pm3\.spice", tail):
+            kind = "model"
+        else:
+            raise ErsaError(f"{corner}:{number}: {Path(name).name} is neither the model nor the mismatch file "
+                            f"of {model}, and the block would leave it out")
+        path = Path(os.path.normpath(corner.parent / name))
+        if not path.is_file():
+            raise ErsaError(f"{corner}:{number}: {path} not found")
+        found.setdefault((model, kind), []).append((number, path))
+
+    files = []
+    for model in wanted:
+        for kind in ("model", "mismatch"):
+            entries = found.get((model, kind), [])
+            if len(entries) != 1:
+                raise ErsaError(f"{corner}: {len(entries)} {kind} files of {model}, not one")
+            files.append(entries[0])
+        path = found[(model, "model")][0][1]
+        if not re.search(rf"^\.subckt\s+{model}\s", path.read_text(), re.I | re.M):
+            raise ErsaError(f"{path}: no subcircuit {model}")
+    return [path for _, path in sorted(files)]
 
 
 # ---------------------------------------------------------------------------
@@ -350,7 +430,9 @@ def render(process: str, models: list[str], folder: Path,
     else:
         lines.append(f".include {shipped}")
 
-    lines.append(f".include {store(folder, 'fets.spice', fet_subcircuits(models))}")
+    continuous = [model for model in models if model not in SPECIAL_MODELS]
+    lines.append(f".include {store(folder, 'fets.spice', fet_subcircuits(continuous))}")
+    lines += [f".include {path}" for path in discrete_files(section, models, root)]
     return store(folder, f"block_{process}.spice", "\n".join(lines) + "\n")
 
 

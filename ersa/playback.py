@@ -234,8 +234,10 @@ def find_group(prepared: flow.Prepared, saved: dict):
 def case_jobs(case: Case, prepared: flow.Prepared, process: str, build: str) -> list:
     saved = case.group
     name = saved["cell"]
-    cell, condition = prepared.cells[name], prepared.conditions[name]
     group = find_group(prepared, saved)
+    cell, condition = prepared.cells[name], prepared.conditions[name]
+    models = sorted({device.model for device in cell.devices})
+    variation.check_rule(models, name)
     function = next(function for function in prepared.functions[name] if function.output == group.pin)
     driven = driven_levels(cell, function, group)
     when = case.entries[0]["state"]
@@ -246,7 +248,6 @@ def case_jobs(case: Case, prepared: flow.Prepared, process: str, build: str) -> 
     points = list(dict.fromkeys((entry["slew"], entry["load"]) for entry in case.entries))
 
     # Drawn global values into a rendered block
-    models = sorted({device.model for device in cell.devices})
     statistics = {statistic.name: statistic for statistic in variation.global_statistics(process, models)}
     unknown = sorted(set(case.global_z) - set(statistics))
     if unknown:

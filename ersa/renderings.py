@@ -633,6 +633,7 @@ def tally(kind: str) -> tuple[int, float]:
 def renderings_command(corner: str, build: str, command: str, report: str | None = None,
                        netlist_path: Path = NETLIST, cell_name: str = CELL_NAME) -> int:
     setup = prepare(Path(netlist_path), cell_name, corner, Path(build))
+    variation.check_rule(setup.models, cell_name)
     statistics = variation.global_statistics(PROCESS, setup.models)
     sigmas = variation.mismatch_sigmas(setup.cell, PROCESS)
 

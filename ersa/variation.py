@@ -11,6 +11,12 @@ is found by evaluating that expression, and the drawn shift is added to
 each device's ``delvto`` by ``alter`` in the deck's ``.control`` block
 (`alter_control`).  Draws come from PCG64 generators seeded by the run
 seed, the cell name and the sample index.
+
+The kit's special FETs vary through AGAUSS terms of toxe, vth0 and voff
+(and nfactor in the pfet) in their discrete model files, not through the
+statistics and delvto read here.  That rule is not built, so these
+functions refuse a cell that holds them (`check_rule`), and such a cell
+gets nominal tables only.
 """
 
 from __future__ import annotations
@@ -19,7 +25,7 @@ import functools
 import hashlib
 import math
 import re
-from collections.abc import Iterator, Mapping
+from collections.abc import Iterable, Iterator, Mapping
 from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
@@ -27,14 +33,25 @@ from typing import NamedTuple
 import numpy
 
 from .data import Cell, Device, ErsaError
-from .modelblock import (GLOBAL_FILE, PARAMETER_FILE, combined_root, evaluate, fet_subcircuits,
-                         read_global, read_parameters, read_section, render)
+from .modelblock import (GLOBAL_FILE, PARAMETER_FILE, SPECIAL_MODELS, combined_root, evaluate,
+                         fet_subcircuits, read_global, read_parameters, read_section, render)
 
 DISTRIBUTIONS   = ("gauss", "lnorm")
 STREAMS         = ("global", "mismatch")
 SHIFT_TOLERANCE = 1e-6     # V, printed delvto difference against the asked shift
 
 MISMATCH_SWITCHES = {"mc_mm_switch": 1.0, "mismatch_factor": 1.0}     # as in section tt_mm
+
+
+# ---------------------------------------------------------------------------
+# Models without a variation rule
+# ---------------------------------------------------------------------------
+
+def check_rule(models: Iterable[str], cell: str = "") -> None:
+    """Fail on a cell whose MODELS include one of the kit's special FETs; CELL names it."""
+    held = sorted(set(models) & set(SPECIAL_MODELS))
+    if held:
+        raise ErsaError(f"{cell or 'the cell'} holds {', '.join(held)}, whose variation rule is not built")
 
 
 # ---------------------------------------------------------------------------
@@ -175,6 +192,7 @@ def global_statistics(process: str, models: list[str]) -> list[Statistic]:
     A parameter counts when the non-comment text of a subcircuit names it,
     directly or through the `.param` functions of models_global.spice.
     """
+    check_rule(models)
     root = combined_root()
     section = read_section(process)
     globals_ = read_global(root / GLOBAL_FILE)
@@ -383,14 +401,16 @@ def mismatch_sigma(device: Device, process: str, fets: Path | None = None) -> fl
     parallel share one draw, so they leave the sigma as it is, even where m=
     and mult= differ.
     """
+    check_rule([device.model])
     definitions, expression = delvto_definitions(device.model, fets)
     return delvto_sigma(device, corner_names(process), definitions, expression)
 
 
 def mismatch_sigmas(cell: Cell, process: str) -> dict[str, float]:
     """Mismatch sigma of every device of CELL, by device name."""
-    corner = corner_names(process)
     models = dict.fromkeys(device.model for device in cell.devices)
+    check_rule(models, cell.name)
+    corner = corner_names(process)
     subcircuits = {model: delvto_definitions(model) for model in models}
     return {device.name: delvto_sigma(device, corner, *subcircuits[device.model]) for device in cell.devices}
 

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from ersa import flow, tables
+from ersa import flow, sensitivity, tables, views
 from ersa.data import Cell, CellModel, ErsaError, Function, SideState, Table, TimingGroup, TimingTables
+from ersa.simulation import DeckError
 
 
 # ---------------------------------------------------------------------------
@@ -234,6 +235,79 @@ def test_report_shows_a_failed_group_as_miss_with_its_reason(tt_conditions):
     section = lines[lines.index("4. Left out of the library"):]
     assert f"  own {missed.name}: {reason}" in section
     assert f"  other {unsettled.name}: output does not settle at the corners of the grid" in section
+
+
+# ---------------------------------------------------------------------------
+# Sigma stage on a cell with the kit's special FETs
+# ---------------------------------------------------------------------------
+
+MUX4 = "sky130_fd_sc_hd__mux4_2"
+
+
+def made_up_tables(tasks, build):
+    """A stand-in for tables.characterise: every side state measured at every grid point, made up."""
+    for task in tasks:
+        for state in task.states():
+            task.measured[state.when] = {
+                (slew, load): {"cell_rise": 0.1 + slew + load, "cell_fall": 0.2 + slew + load,
+                               "rise_transition": 0.05 + 2 * load, "fall_transition": 0.04 + 2 * load,
+                               "capacitance": {"rise": 0.002, "fall": 0.0021}}
+                for slew, load in task.grid()}
+        task.transition = {(slew, load): 0.05 + 2 * load for slew, load in task.corners()}
+        task.known = (list(task.slews), list(task.loads))
+        task.converged = True
+
+
+def test_special_cell_gets_nominal_tables_and_no_sigma_decks(monkeypatch, tmp_path, kit_spice):
+    monkeypatch.setattr(tables, "characterise", made_up_tables)
+    monkeypatch.setattr(tables, "pin_capacitance", lambda *arguments: ({}, {}))
+    ran = []
+
+    def failing_decks(jobs, build, label="", keep_going=False):
+        ran.extend(jobs)
+        return [DeckError(f"{job.name}: made-up failure") for job in jobs]
+
+    monkeypatch.setattr(sensitivity, "run_decks", failing_decks)
+    entries = [flow.Entry(MUX4, kit_spice), flow.Entry("sky130_fd_sc_hd__inv_1", kit_spice)]
+    outcome = flow.characterise(entries, "tt_025C_1v80", str(tmp_path), "all")
+
+    special = [task for task in outcome.sigma if task.cell.name == MUX4]
+    assert len(special) == 8
+    assert {job.meta["cell"] for job in ran} == {"sky130_fd_sc_hd__inv_1"}
+    reason = "no LVF sigma written: the cell holds sky130_fd_pr__special_nfet_01v8, whose variation rule is not built"
+    misses = [miss for miss in outcome.misses if miss["cell"] == MUX4]
+    assert [miss["group"] for miss in misses] == [
+        f"{task.group.related_pin}->X combinational {task.group.timing_sense} sigma" for task in special]
+    assert "S0->X combinational negative_unate sigma" in [miss["group"] for miss in misses]
+    assert all(miss["reason"] == reason for miss in misses)
+    inverter, = [miss for miss in outcome.misses if miss["cell"] == "sky130_fd_sc_hd__inv_1"]
+    assert "made-up failure" in inverter["reason"]
+
+    model, = [model for model in outcome.models if model.cell.name == MUX4]
+    assert len(model.timing) == 8
+    assert all(timing.cell_rise is not None and not timing.sigma and not timing.global_sigma
+               for timing in model.timing)
+    assert all(task.sigma_failed and not task.sigma for task in special)
+    text = views.liberty_text("own", special[0].conditions, [model], ["test"])
+    assert "cell_rise" in text and "ocv_sigma" not in text
+
+
+def no_decks(jobs, build, label="", keep_going=False):
+    assert not jobs, [job.name for job in jobs]
+    return []
+
+
+def test_special_cell_in_a_scope_file_gets_the_same_miss(monkeypatch, tmp_path, kit_spice):
+    monkeypatch.setattr(tables, "characterise", made_up_tables)
+    monkeypatch.setattr(tables, "pin_capacitance", lambda *arguments: ({}, {}))
+    monkeypatch.setattr(sensitivity, "run_decks", no_decks)
+    scope = tmp_path / "scope.txt"
+    scope.write_text(f"{MUX4} S1 X combinational\n")
+    outcome = flow.characterise([flow.Entry(MUX4, kit_spice)], "tt_025C_1v80", str(tmp_path), str(scope))
+    reason = "no LVF sigma written: the cell holds sky130_fd_pr__special_nfet_01v8, whose variation rule is not built"
+    assert [(miss["group"], miss["reason"]) for miss in outcome.misses] == [
+        ("S1->X combinational positive_unate sigma", reason), ("S1->X combinational negative_unate sigma", reason)]
+    assert [model.cell.name for model in outcome.models] == [MUX4]
 
 
 # ---------------------------------------------------------------------------

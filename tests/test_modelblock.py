@@ -9,11 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from ersa import simulation
-from ersa.data import ErsaError
-from ersa.decks import netlist_for_deck, table_jobs
-from ersa.modelblock import (SUPPORTED_MODELS, Section, evaluate, fet_subcircuits, read_global,
-                             read_parameters, read_section, render)
+from ersa import arcs, recognition, simulation
+from ersa.data import ErsaError, SideState
+from ersa.decks import Arc, netlist_for_deck, table_jobs
+from ersa.modelblock import (CONTINUOUS_MODELS, SPECIAL_MODELS, SUPPORTED_MODELS, Section, discrete_files,
+                             evaluate, fet_subcircuits, read_global, read_parameters, read_section, render)
+from ersa.netlist import read_cell
 
 
 INVERTER_MODELS = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
@@ -268,8 +269,15 @@ def test_fet_subcircuits_read_an_edited_file_again(tmp_path):
     assert "mult=10" in fet_subcircuits(["sky130_fd_pr__nfet_01v8"], path)
 
 
+def test_fet_subcircuits_refuses_a_special_model():
+    with pytest.raises(ErsaError, match="models_fet.spice does not hold sky130_fd_pr__special_nfet_01v8"):
+        fet_subcircuits(["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8"])
+
+
 def test_supported_models_are_the_1v8_fets():
-    assert all(re.fullmatch(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?", model) for model in SUPPORTED_MODELS)
+    assert all(re.fullmatch(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?", model) for model in CONTINUOUS_MODELS)
+    assert SPECIAL_MODELS == ("sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__special_pfet_01v8_hvt")
+    assert SUPPORTED_MODELS == CONTINUOUS_MODELS + SPECIAL_MODELS
 
 
 # ---------------------------------------------------------------------------
@@ -308,7 +316,7 @@ NOMINAL_BLOCK_DIGESTS = {
 }
 
 
-@pytest.mark.parametrize("models", [INVERTER_MODELS, list(SUPPORTED_MODELS)], ids=["inverter", "all"])
+@pytest.mark.parametrize("models", [INVERTER_MODELS, list(CONTINUOUS_MODELS)], ids=["inverter", "continuous"])
 def test_render_without_override_keeps_the_nominal_block(tmp_path, pdk_root, models):
     block = render("tt", models, tmp_path)
     assert simulation.content_digest(block) == NOMINAL_BLOCK_DIGESTS[len(models)]
@@ -351,6 +359,114 @@ def test_render_override_of_unknown_name_fails(tmp_path):
 def test_render_refuses_unsupported_model(tmp_path):
     with pytest.raises(ErsaError, match="sky130_fd_pr__nfet_g5v0d10v5"):
         render("tt", ["sky130_fd_pr__nfet_g5v0d10v5"], tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Discrete files of the special FETs
+# ---------------------------------------------------------------------------
+
+def discrete_folder(pdk_root: Path) -> Path:
+    return pdk_root / "sky130A" / "libs.ref" / "sky130_fd_pr" / "spice"
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_special_block_includes_the_discrete_files_of_its_corner(tmp_path, pdk_root, process):
+    plain = render(process, INVERTER_MODELS, tmp_path).read_text()
+    block = render(process, INVERTER_MODELS + list(reversed(SPECIAL_MODELS)), tmp_path)
+    expected = [discrete_folder(pdk_root) / f"{model}__{name}.spice" for model in SPECIAL_MODELS
+                for name in (f"{process}.pm3", "mismatch.corner")]
+    assert included(block)[-4:] == expected
+    assert block.read_text().startswith(plain)
+    assert len(block.read_text().splitlines()) == len(plain.splitlines()) + 4
+
+
+def test_special_block_of_one_model_takes_its_files_only(tmp_path, pdk_root):
+    block = render("tt", ["sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__special_pfet_01v8_hvt"], tmp_path)
+    folder = discrete_folder(pdk_root)
+    assert included(block)[-2:] == [folder / f"sky130_fd_pr__special_pfet_01v8_hvt__{name}.spice"
+                                    for name in ("tt.pm3", "mismatch.corner")]
+    assert not any("special_nfet" in path.name for path in included(block))
+
+
+def test_discrete_files_read_only_the_names_that_the_section_and_mismatch_file_define(pdk_root):
+    # The model file reads MC_MM_SWITCH and the mismatch file's slopes; the
+    # rest of the corner file is left out of the block for that reason.
+    for process in ("tt", "ss", "ff"):
+        section = read_section(process)
+        paths = discrete_files(section, list(SPECIAL_MODELS))
+        for model_file, mismatch_file in zip(paths[0::2], paths[1::2]):
+            text = "\n".join(line for line in model_file.read_text().splitlines() if not line.startswith("*"))
+            header = re.search(r"^\.param\s+l\s*=.*$", text, re.M).group(0)
+            local = set(re.findall(r"(\w+)\s*=", header))
+            braced = " ".join(re.findall(r"\{([^{}]*)\}", text))
+            names = set(re.findall(r"(?<![\w.])[a-z_]\w*", braced, re.I))
+            defined = set(section.params) | set(re.findall(r"^\.param\s+(\w+)", mismatch_file.read_text(), re.M))
+            assert names - local - {"AGAUSS", "sqrt"} <= defined, (model_file, names - local - defined)
+            assert "MC_MM_SWITCH" in names
+
+
+SPECIAL_NFET = "sky130_fd_pr__special_nfet_01v8"
+
+
+def fake_corner(tmp_path: Path, includes: list[str], subcircuit: str = SPECIAL_NFET) -> tuple[Section, Path]:
+    """A kit tree with corners/tt.spice holding INCLUDES and the files that they name."""
+    root = tmp_path / "sky130A" / "libs.tech" / "combined"
+    spice = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_pr" / "spice"
+    (root / "corners").mkdir(parents=True)
+    spice.mkdir(parents=True)
+    (spice / f"{SPECIAL_NFET}__tt.pm3.spice").write_text(f".subckt {subcircuit} d g s b\n.ends\n")
+    for name in (f"{SPECIAL_NFET}__ss.pm3.spice", f"{SPECIAL_NFET}__tt.corner.spice",
+                 f"{SPECIAL_NFET}__mismatch.corner.spice"):
+        (spice / name).write_text(".param sky130_fd_pr__special_nfet_01v8__vth0_slope=0.003\n")
+    (root / "corners" / "tt.spice").write_text("* corner file written by the test\n"
+                                                + "".join(f"{line}\n" for line in includes))
+    return Section("tt", {"MC_MM_SWITCH": 0.0}, ["corners/tt.spice"]), root
+
+
+def kit_include(name: str) -> str:
+    return f'.include "../../../libs.ref/sky130_fd_pr/spice/{SPECIAL_NFET}__{name}.spice"'
+
+
+def test_discrete_files_keep_the_corner_file_order(tmp_path):
+    section, root = fake_corner(tmp_path, [kit_include("mismatch.corner"), '.include "all.spice"',
+                                           kit_include("tt.pm3")])
+    paths = discrete_files(section, [SPECIAL_NFET, "sky130_fd_pr__nfet_01v8"], root)
+    assert [path.name for path in paths] == [f"{SPECIAL_NFET}__mismatch.corner.spice", f"{SPECIAL_NFET}__tt.pm3.spice"]
+    assert all(path.is_absolute() and ".." not in path.parts for path in paths)
+    assert discrete_files(section, ["sky130_fd_pr__nfet_01v8"], root) == []
+
+
+@pytest.mark.parametrize("includes, message", [
+    ([kit_include("tt.pm3")],                                   "corners/tt.spice: 0 mismatch files of"),
+    ([kit_include("mismatch.corner")],                          "corners/tt.spice: 0 model files of"),
+    ([kit_include("tt.pm3"), kit_include("ss.pm3"), kit_include("mismatch.corner")],
+                                                                "corners/tt.spice: 2 model files of"),
+    ([kit_include("tt.pm3"), kit_include("tt.corner"), kit_include("mismatch.corner")],
+                                                                "tt.spice:3: .*__tt.corner.spice is neither"),
+    ([kit_include("tt.pm3"), kit_include("nokit.pm3")],         r"tt.spice:3: .*__nokit.pm3.spice not found"),
+    ([kit_include("tt.pm3") + " extra", kit_include("mismatch.corner")], "tt.spice:2: unparsed .include line"),
+    ([],                                                        "0 model files of"),
+], ids=["no_mismatch", "no_model", "two_models", "other_file", "missing_file", "garbled", "empty"])
+def test_corner_file_lacking_the_discrete_files_fails(tmp_path, includes, message):
+    section, root = fake_corner(tmp_path, includes)
+    with pytest.raises(ErsaError, match=message):
+        discrete_files(section, [SPECIAL_NFET], root)
+
+
+def test_discrete_model_file_without_its_subcircuit_fails(tmp_path):
+    section, root = fake_corner(tmp_path, [kit_include("tt.pm3"), kit_include("mismatch.corner")],
+                                subcircuit="sky130_fd_pr__special_nfet_01v8_nokit")
+    with pytest.raises(ErsaError, match=f"__tt.pm3.spice: no subcircuit {SPECIAL_NFET}"):
+        discrete_files(section, [SPECIAL_NFET], root)
+
+
+def test_section_without_a_corner_file_fails(tmp_path):
+    # The mc section includes parameters/critical.spice and montecarlo.spice instead, which name neither model
+    with pytest.raises(ErsaError, match="section mc includes 0 corners/<corner>.spice files"):
+        discrete_files(read_section("mc"), INVERTER_MODELS + [SPECIAL_NFET])
+    section, root = fake_corner(tmp_path, [])
+    with pytest.raises(ErsaError, match=r"corners/ff.spice: corner file of section ff not found"):
+        discrete_files(Section("ff", {}, ["corners/ff.spice"]), [SPECIAL_NFET], root)
 
 
 # ---------------------------------------------------------------------------
@@ -402,3 +518,48 @@ def test_poly_cd_sigma_moves_inverter_delay(tmp_path, kit_inverter, inverter_arc
                                             tmp_path), str(tmp_path))["values"]
     for name in ("d1_0", "d2_0"):
         assert abs(after[name] / before[name] - 1) > 0.001, (name, before[name], after[name])
+
+
+def mux4_arc(cell) -> Arc:
+    """A0 to X with every side input low: S0 low turns on the special nfet X9 in A0's pull-down path."""
+    group, = [group for group in arcs.timing_groups(cell, recognition.functions(cell)) if group.related_pin == "A0"]
+    state, = [state for state in group.states if state.when == "!A1&!A2&!A3&!S0&!S1"]
+    return Arc("A0", "X", state.sense, state)
+
+
+def latch_arc(cell) -> Arc:
+    """D to Q of the open latch: with GATE high the special pfet X7 carries D's rise to Q.
+
+    ERSA does not recognise latches yet, so the side state is written out.
+    """
+    return Arc("D", "Q", "positive_unate", SideState({"GATE": 1, "RESET_B": 1}, "positive_unate", "GATE&RESET_B"))
+
+
+@pytest.mark.parametrize("name, make_arc, special", [
+    ("sky130_fd_sc_hd__mux4_2",  mux4_arc,  "sky130_fd_pr__special_nfet_01v8"),
+    ("sky130_fd_sc_hd__dlrtp_1", latch_arc, "sky130_fd_pr__special_pfet_01v8_hvt"),
+], ids=["mux4_2", "dlrtp_1"])
+def test_special_block_equals_kit_lib_line(tmp_path, monkeypatch, pdk_root, kit_netlist, tt_conditions, name,
+                                           make_arc, special):
+    cell = read_cell(str(kit_netlist), name)
+    models = sorted({device.model for device in cell.devices})
+    assert special in models
+    block = render("tt", models, tmp_path / "models")
+    assert any(path.name.startswith(f"{special}__tt.pm3") for path in included(block))
+
+    points = [(0.0230506, 0.00133517), (0.650743, 0.0254232)]
+    rendered = inverter_job(cell, make_arc(cell), tt_conditions, points, block, tmp_path)
+    block_line = f'.include "{block}"'
+    assert rendered.deck.count(block_line) == 1
+    library = combined(pdk_root) / "sky130.lib.spice"
+    whole = simulation.Job(rendered.name + "/lib", rendered.deck.replace(block_line, f'.lib "{library}" tt'),
+                           rendered.measures)
+
+    first = simulation.run_one(rendered, str(tmp_path))
+    monkeypatch.setattr(simulation, "cache_key", lambda job: hashlib.sha256(job.deck.encode()).hexdigest())
+    second = simulation.run_one(whole, str(tmp_path))
+
+    assert not first["cached"] and not second["cached"]
+    assert first["values"] == second["values"]
+    assert len(first["values"]) == 8 * len(points)
+    assert all(first["values"][f"d{edge}_{index}"] > 0 for edge in (1, 2) for index in range(len(points)))

@@ -207,3 +207,53 @@ def test_playback_passes_the_fitted_model_and_fails_a_zeroed_one(tmp_path, kit_i
     lines, failures = playback.play(document, prepared, "tt", str(tmp_path), 2, 7)
     assert list(failures) == [(kit_inverter.name, "A", "Y", "combinational", "negative_unate")]
     assert sum(line.lstrip().startswith("FAIL") for line in lines) >= 3
+
+
+# ---------------------------------------------------------------------------
+# A cell with the kit's special FETs
+# ---------------------------------------------------------------------------
+
+MUX4 = "sky130_fd_sc_hd__mux4_2"
+MUX4_LIBERTY = """library (own) {
+    time_unit : "1ns";
+    cell (sky130_fd_sc_hd__mux4_2) {
+        pin (X) {
+            direction : output;
+        }
+    }
+}
+"""
+
+
+def mux4_model(tmp_path, sample_cell: str) -> list[str]:
+    """The playback command line of a saved mux4_2 group, made up, and a sample of SAMPLE_CELL."""
+    entry = {"kind": "cell_rise", "slew": 0.01, "load": 0.0005, "state": "!A1&!A2&!A3&!S0&!S1",
+             "nominal": 0.2, "global_": {"sw_polycd": 0.001}, "mismatch": {"9": 0.002}}
+    group = {"cell": MUX4, "related_pin": "A0", "pin": "X", "timing_type": "combinational",
+             "timing_sense": "positive_unate", "variation": {"global": {"sw_polycd": {}}, "mismatch_v": {"9": 0.01}},
+             "entries": [entry]}
+    liberty = tmp_path / "own.lib"
+    liberty.write_text(MUX4_LIBERTY)
+    liberty.with_suffix(".sensitivity.json").write_text(json.dumps({"corner": "tt_025C_1v80", "groups": [group]}))
+    liberty.with_suffix(".sigma.csv").write_text(
+        "cell,related_pin,pin,timing_type,timing_sense,kind,slew_ns,load_pf,sigma_global_ns\n"
+        f"{MUX4},A0,X,combinational,positive_unate,cell_rise,0.01,0.0005,0.001\n")
+    sample = tmp_path / "sample.txt"
+    sample.write_text(f"{sample_cell} kit\n")
+    return ["playback", "--liberty", str(liberty), "--sample", str(sample), "--build", str(tmp_path / "build"),
+            "--draws", "1"]
+
+
+@pytest.mark.parametrize("sample_cell, message", [
+    (MUX4, f"{MUX4} holds sky130_fd_pr__special_nfet_01v8, whose variation rule is not built"),
+    ("sky130_fd_sc_hd__inv_1", f"cell {MUX4} of the sensitivity file is not in the sample"),
+], ids=["special", "not_in_sample"])
+def test_playback_of_a_special_cell_ends_in_one_error_line(tmp_path, capsys, monkeypatch, sample_cell, message):
+    from ersa import playback as module
+    from ersa.__main__ import main
+
+    monkeypatch.setattr(module, "run_decks", lambda jobs, *arguments, **keywords: pytest.fail("a deck was run"))
+    assert main(mux4_model(tmp_path, sample_cell)) == 2
+    captured = capsys.readouterr()
+    assert "Traceback" not in captured.err and not captured.out
+    assert captured.err.splitlines()[-1] == f"ersa: error: {message}"

@@ -181,6 +181,29 @@ def test_cell_without_the_arc_fails(tmp_path):
         renderings.prepare(netlist, "own_inv", "tt_025C_1v80", tmp_path)
 
 
+def special_nand3(tmp_path) -> Path:
+    """The own NAND3 with its bottom nfet and C pfet swapped for the kit's special FETs, in their bins."""
+    text = renderings.NETLIST.read_text().replace("ersa_nand3_1", "ersa_nand3_special")
+    text = text.replace("XNC net_bc C VGND VNB sky130_fd_pr__nfet_01v8 w=1e+06u",
+                        "XNC net_bc C VGND VNB sky130_fd_pr__special_nfet_01v8 w=420000u")
+    text = text.replace("XPC Y C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u",
+                        "XPC Y C VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=420000u")
+    assert text.count("sky130_fd_pr__special") == 2
+    path = tmp_path / "ersa_nand3_special.spice"
+    path.write_text(text)
+    return path
+
+
+def test_cell_with_special_fets_ends_in_one_error_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(renderings, "run_decks", lambda jobs, *arguments, **keywords: pytest.fail("a deck was run"))
+    monkeypatch.setattr(renderings.renderings_command, "__defaults__",
+                        (None, special_nand3(tmp_path), "ersa_nand3_special"))
+    assert main(["renderings", "--build", str(tmp_path / "build")]) == 2
+    error = capsys.readouterr().err
+    assert error == ("ersa: error: ersa_nand3_special holds sky130_fd_pr__special_nfet_01v8, "
+                     "sky130_fd_pr__special_pfet_01v8_hvt, whose variation rule is not built\n")
+
+
 @pytest.mark.parametrize("corner, message", [("ss_100C_1v60", "run at tt only"), ("nokit", "does not parse")])
 def test_other_corner_fails_on_the_command_line(tmp_path, capsys, corner, message):
     assert main(["renderings", "--corner", corner, "--build", str(tmp_path)]) == 2

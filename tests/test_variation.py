@@ -15,12 +15,13 @@ import pytest
 from ersa import simulation
 from ersa.data import Device, ErsaError, SideState
 from ersa.decks import Arc, netlist_for_deck, table_jobs
-from ersa.modelblock import SUPPORTED_MODELS, render
+from ersa.modelblock import CONTINUOUS_MODELS, SPECIAL_MODELS, render
 from ersa.netlist import read_cell
 from ersa.simulation import Job, MissingError
-from ersa.variation import (Statistic, alter_control, check_shifts, delvto_definitions, device_path,
-                            draw_global, draw_mismatch, generator, global_statistics, insert_control,
-                            mismatch_sigma, mismatch_sigmas, read_vary, render_global, shift_name)
+from ersa.variation import (Statistic, alter_control, check_rule, check_shifts, delvto_definitions,
+                            device_path, draw_global, draw_mismatch, generator, global_statistics,
+                            insert_control, mismatch_sigma, mismatch_sigmas, read_vary, render_global,
+                            shift_name)
 
 
 INVERTER_MODELS = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
@@ -39,6 +40,47 @@ PFET_GEOMETRY = 2.2036667 * 1.1440000 * 1.2047667       # 3.037252
 def device(model: str, width: float, length: float, mult: int = 1, name: str = "M1") -> Device:
     kind = "n" if "__nfet" in model else "p"
     return Device(name, model, kind, "d", "g", "s", "b", width, length, 1, mult)
+
+
+# ---------------------------------------------------------------------------
+# Special FETs, whose variation rule is not built
+# ---------------------------------------------------------------------------
+
+RULE_MISSING = "whose variation rule is not built"
+
+
+def test_check_rule_passes_the_continuous_models():
+    check_rule(list(CONTINUOUS_MODELS), "own")
+
+
+@pytest.mark.parametrize("models", [
+    ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_pfet_01v8_hvt", "sky130_fd_pr__special_nfet_01v8"],
+    ["sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__special_pfet_01v8_hvt", "sky130_fd_pr__nfet_01v8"],
+], ids=["pfet_first", "nfet_first"])
+def test_check_rule_names_every_special_model_in_either_order(models):
+    with pytest.raises(ErsaError, match="^own holds sky130_fd_pr__special_nfet_01v8, "
+                                        f"sky130_fd_pr__special_pfet_01v8_hvt, {RULE_MISSING}$"):
+        check_rule(models, "own")
+
+
+@pytest.mark.parametrize("model", SPECIAL_MODELS)
+def test_variation_functions_refuse_a_special_model(tmp_path, model):
+    models = INVERTER_MODELS + [model]
+    message = f"^the cell holds {model}, {RULE_MISSING}$"
+    with pytest.raises(ErsaError, match=message):
+        global_statistics("tt", models)
+    with pytest.raises(ErsaError, match=message):
+        render_global("tt", models, tmp_path, {"sw_polycd": 1.5e-9})
+    with pytest.raises(ErsaError, match=message):
+        mismatch_sigma(device(model, 0.36, 0.15), "tt")
+    assert not list(tmp_path.iterdir())
+
+
+def test_mismatch_sigmas_of_a_kit_cell_with_a_special_fet_fail(kit_netlist):
+    cell = read_cell(str(kit_netlist), "sky130_fd_sc_hd__mux4_2")
+    with pytest.raises(ErsaError, match=f"^sky130_fd_sc_hd__mux4_2 holds sky130_fd_pr__special_nfet_01v8, "
+                                        f"{RULE_MISSING}$"):
+        mismatch_sigmas(cell, "tt")
 
 
 # ---------------------------------------------------------------------------
@@ -65,7 +107,7 @@ def test_global_statistics_of_the_inverter_models():
 
 
 def test_global_statistics_of_all_five_models():
-    names = [statistic.name for statistic in global_statistics("tt", list(SUPPORTED_MODELS))]
+    names = [statistic.name for statistic in global_statistics("tt", list(CONTINUOUS_MODELS))]
     assert names == [
         "sw_tox_lv_mc", "sw_polycd", "sw_activecd", "sw_nsd_pw_cj", "sw_psd_nw_cj",
         NFET_MC, "sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc", "sw_vth0_sky130_fd_pr__pfet_01v8_mc",
@@ -235,7 +277,7 @@ def test_mismatch_sigmas_of_the_kit_inverter(kit_inverter):
                                                    "1": pytest.approx(0.01420094, rel=1e-6)}
 
 
-@pytest.mark.parametrize("model", SUPPORTED_MODELS)
+@pytest.mark.parametrize("model", CONTINUOUS_MODELS)
 def test_mismatch_sigma_of_every_model_is_positive(model):
     assert 0.001 < mismatch_sigma(device(model, 1.0, 0.15), "tt") < 0.1
 
