@@ -149,6 +149,75 @@ cannot map onto a library without an inverter and a two-input NAND or AND,
 so the kit's inv_1 and nand2_1 are in both samples, and so are both
 three-state cells.
 
+2.1 Netlists. A cell's subcircuit may instantiate other subcircuits of
+its file or of the files that it includes. The reader flattens them to any
+depth before recognition. A flattened device or net is named by its
+instance path, `Xinput.XN1` for device XN1 of instance Xinput, the name
+that ngspice gives it apart from case. Parameters on the X line set the child's
+declared parameters, evaluated in the parent's scope, and an undeclared
+`m=` multiplies the copies of every device below it. A cell that
+instantiates subcircuits, or whose values use parameters, reaches its decks
+as the flattened subcircuit with every value a number. A plain number keeps
+its written text, so a flat netlist and its hierarchical twin give the same
+device lines. A missing child, a wrong number of nodes, a parameter that the
+child does not declare and a subcircuit that instantiates itself each end
+in an error that names the line, and the last names the chain.
+
+tests/cases/hierarchy/ersa_buf_4.spice writes the drive-4 buffer C6 as two
+inverter subcircuits. `python3 -m ersa cell` with `--sigma-scope all` on it
+and on the flat tests/cases/ersa_buf_4.spice, at commit b9d6b5c, wrote
+Liberty files that differ only in the comment that holds the command line.
+`ersa compare` found 360 entries and a largest change of 0.000 ps, and the
+global sigma CSV files are byte-identical.
+
+The kit's sky130_fd_pr__special_nfet_01v8 and
+sky130_fd_pr__special_pfet_01v8_hvt, which mux4_2, mux4_4 and most of the
+kit's latches and flip-flops use, are read like the other 1.8 V FETs. Their
+models are not in continuous/models_fet.spice. The model block of a cell
+that holds them includes, as shipped, the discrete model file and the
+mismatch file of each that the section's corners/<corner>.spice includes.
+Those files read only MC_MM_SWITCH of the section and the slopes of the
+mismatch file, so the rest of the corner file is left out. One arc of
+mux4_2 (special nfet) and one of dlrtp_1 (special pfet, with the latch held
+open) measure the same under the rendered block as under the kit's plain
+`.lib` line (tests/test_modelblock.py). These devices vary through terms of
+their own model cards, not through the statistics and `delvto` of section
+3.2, and that rule is not built. A cell that holds them therefore gets
+nominal tables only, each of its groups in the sigma scope is listed as a
+miss with that reason, and `signoff/pending` names it under spec:M7.
+
+A gate loop between channel-connected components is solved by
+switch-level evaluation from both levels of each loop net, at most 8 loop
+nets a loop. A loop that settles to one level for every input vector, as in
+the kit's full adder fah_1, is combinational. A loop that can hold either
+level at some vector is refused as sequential, naming its loop nets and that
+vector. Latches and flip-flops are refused in this way until the sequential
+phase.
+
+`python3 -m ersa discover --all` runs discovery on every cell of the kit's
+Liberty, reading the Liberty and the netlist once, and prints one table of
+the cells that are equal to the kit, that differ with every difference, and
+that are refused, grouped by reason. `make discover-all` writes it to
+reports/discover_all_tt_025C_1v80.txt. No count on it gates CI, and a cell
+that differs is a listed miss. The counts of that report are below, with
+mux4_2, mux4_4 and fah_1 among the equal cells.
+
+=====================================  =====
+Result                                 Cells
+=====================================  =====
+equal to the kit                       327
+differs                                0
+refused, holds state                   69
+refused, other reasons                 32
+=====================================  =====
+
+The 32 other refusals are the ten decap cells, which have no pin group,
+nineteen lpflow keep-alive, level-shifter, isolation and bleeder cells whose
+devices sit on a supply without a standard name (KAPWR, LOWLVPWR, VPWRIN)
+or leave a well port unused, and conb_1, macro_sparecell and diode_2,
+which are built on a resistor or a diode. Their classes are listed in the
+report.
+
 
 3. Measurement
 --------------

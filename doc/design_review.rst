@@ -766,9 +766,12 @@ which played back one point a table kind, and passes on every point.
        not in a delvto expression, and a hierarchical device name is not
        a plain ngspice vector name.
      - low
-     - Not fixed here. Both fail loudly today and belong to the netlist
-       issue.
-     - None yet.
+     - Hierarchical names fixed in section 7 (row N3). The special
+       devices' variation rule is not built, and a cell that holds them
+       gets nominal tables only (row N4).
+     - tests/test_hierarchy.py::test_alter_reaches_a_flattened_device;
+       tests/test_flow.py and tests/test_variation.py refusals of the
+       special devices.
    * - V10
      - A side state within a hair of the slowest is not perturbed, and
        ties go to the first state.
@@ -777,3 +780,106 @@ which played back one point a table kind, and passes on every point.
        correlated, and the 3-sigma point of their maximum lay within 2.3
        ps of the slowest state's on about 2 ns.
      - The review's probe, not committed.
+
+
+7. Netlists as contributors send them
+-------------------------------------
+
+The rows below were found while widening the netlist reader and
+recognition to hierarchical netlists, the kit's special devices and
+combinational loops. Rows N1 to N5 failed on the code before their fix,
+N2 in a deck run by hand and N3 in a call of the earlier control block on
+a flattened name. Row N6 is a weakness found by reasoning, with no test
+that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - A cell built from other subcircuits was refused with "model ... is
+       not supported".
+     - high
+     - The reader flattens subcircuit instances to any depth with
+       instance-path names, passes X-line parameters to the child's
+       declared ones and takes an undeclared `m=` as a multiplier. A
+       missing child, a wrong node count, an undeclared parameter and a
+       subcircuit that instantiates itself end in an error naming the
+       line, the last with its chain.
+     - tests/test_hierarchy.py. `python3 -m ersa cell` with
+       `--sigma-scope all` on tests/cases/hierarchy/ersa_buf_4.spice and
+       tests/cases/ersa_buf_4.spice at commit b9d6b5c: Liberty equal but
+       for the command comment, 360 entries equal, sigma CSV identical.
+   * - N2
+     - A flat file with a file-level `.param` and more than one
+       subcircuit reached its decks as a verbatim cut of the one
+       subcircuit, without the `.param` line, and ngspice stopped on
+       "Undefined parameter [wn]" (a deck run by hand at commit 059e50e).
+     - medium
+     - A cell whose values use parameters, or that instantiates
+       subcircuits, reaches its decks as the flattened subcircuit with
+       every value a number.
+     - tests/test_hierarchy.py::test_flat_netlist_with_file_parameters_is_written_as_numbers.
+   * - N3
+     - The mismatch `.control` block refused a flattened device name,
+       because a dot cannot stand in an ngspice vector name.
+     - medium
+     - The printed name takes underscores for the dots, and the device
+       path keeps them as ngspice names the device.
+     - tests/test_hierarchy.py::test_alter_reaches_a_flattened_device;
+       the LVF run of row N1.
+   * - N4
+     - sky130_fd_pr__special_nfet_01v8 and
+       sky130_fd_pr__special_pfet_01v8_hvt were refused, and with them
+       mux4_2, mux4_4 and most of the kit's sequential cells.
+     - high
+     - The reader takes them, and the model block includes their discrete
+       model and mismatch files from the corner file of the section. Their
+       variation rule is not built, so the sigma stage, playback and the
+       rendering checks refuse such a cell, which gets nominal tables
+       only and stands under spec:M7.
+     - tests/test_modelblock.py::test_special_block_equals_kit_lib_line
+       on mux4_2 and dlrtp_1; tests/test_flow.py, tests/test_playback.py,
+       tests/test_renderings.py, tests/test_variation.py.
+   * - N5
+     - fah_1 was refused as sequential because of a gate loop through two
+       channel-connected components.
+     - high
+     - Components are grouped into strongly connected parts of their
+       gate dependency, and each part is solved from both levels of each
+       loop net, at most 8. A part with more than one stable combination
+       at some vector is sequential, one with none is an error.
+     - tests/test_loops.py: fah_1 equal to the kit, two own latches and
+       the kit's dlxtp_1 and dfxtp_1 refused, a ring with no stable
+       level, the loop-net limit at 8 and 9; the whole-kit report.
+   * - N6
+     - A loop with one stable combination may still oscillate from some
+       start, and a loop net that holds state only by charge or through a
+       weak keeper that its write path overpowers is reported as settling
+       to no level rather than as sequential.
+     - low
+     - Not fixed. Each such cell is still refused, with a misleading
+       reason. No kit cell shows either.
+     - None.
+   * - N7
+     - A kit cell whose devices sit on a supply without a standard name
+       (KAPWR, LOWLVPWR, VPWRIN) is refused, and lpflow_isobufsrckapwr_16
+       is refused as a loop with no stable level because KAPWR is read as
+       an output.
+     - low
+     - Not fixed. Supplies are found by name, as architecture section 2
+       says.
+     - reports/discover_all_tt_025C_1v80.txt lists them.
+   * - N8
+     - Discovery read the kit netlist once a cell.
+     - low
+     - The reader keeps each file's subcircuits while none of its files
+       has changed, so the whole-kit sweep reads the Liberty and the
+       netlist once.
+     - tests/test_discovery.py::test_sweep_reads_liberty_and_netlist_once.
+

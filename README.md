@@ -31,6 +31,10 @@ of a run are renamed into place together, so the folder holds either the
 earlier set or the new one. An interrupted run resumes from the cache in
 `build/cache` when the same command is given again.
 
+A netlist may build its cell from other subcircuits of the same or an
+included file, which ERSA flattens, and may use the kit's special FETs,
+whose cells get nominal tables only (doc/datasheet.rst, section 2.1).
+
 Other commands are listed below.
 
 | Command                                          | Purpose                                      |
@@ -40,6 +44,7 @@ Other commands are listed below.
 | `make signoff`                                   | characterise, then `signoff run signoff/ersa.toml` |
 | `make sample`                                    | copy the last library into `liberty/`        |
 | `make checks`                                    | discovery against the kit and arc completeness |
+| `make discover-all`                              | discovery on every cell of the kit's Liberty, report in `reports/` |
 | `make mapping`                                   | Yosys maps the test design onto the library `make run` wrote |
 | `make library`                                   | the whole first release, with its sign-off report in `reports/` |
 | `make lvf`                                       | the whole first release with LVF sigma on every group, report in `reports/` |
