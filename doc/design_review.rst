@@ -882,4 +882,11 @@ that shows it.
        has changed, so the whole-kit sweep reads the Liberty and the
        netlist once.
      - tests/test_discovery.py::test_sweep_reads_liberty_and_netlist_once.
-
+   * - N9
+     - `ersa playback` of a sensitivity file whose cell is not in the
+       sample ended in a KeyError traceback.
+     - low
+     - The saved group is looked up before the cell, and a missing cell
+       ends in one `ersa: error:` line.
+     - tests/test_playback.py::test_playback_of_a_special_cell_ends_in_one_error_line
+       (case not_in_sample), which failed on the code before the fix.

@@ -483,10 +483,8 @@ def inverter_job(cell, arc, conditions, points, block, tmp_path):
     return jobs[0]
 
 
-def test_rendered_block_equals_kit_lib_line(tmp_path, monkeypatch, pdk_root, kit_inverter, inverter_arc,
-                                            tt_conditions):
-    block = render("tt", INVERTER_MODELS, tmp_path / "models")
-    rendered = inverter_job(kit_inverter, inverter_arc, tt_conditions, IDENTITY_POINTS, block, tmp_path)
+def under_block_and_lib_line(rendered, block, pdk_root, monkeypatch, tmp_path) -> tuple[dict, dict]:
+    """Measurements of a deck under the rendered BLOCK and under the kit's plain tt `.lib` line."""
     block_line = f'.include "{block}"'
     assert rendered.deck.count(block_line) == 1
 
@@ -501,8 +499,16 @@ def test_rendered_block_equals_kit_lib_line(tmp_path, monkeypatch, pdk_root, kit
     second = simulation.run_one(whole, str(tmp_path))
 
     assert not first["cached"] and not second["cached"]
-    assert first["values"] == second["values"]
-    assert len(first["values"]) == 8 * len(IDENTITY_POINTS)
+    return first["values"], second["values"]
+
+
+def test_rendered_block_equals_kit_lib_line(tmp_path, monkeypatch, pdk_root, kit_inverter, inverter_arc,
+                                            tt_conditions):
+    block = render("tt", INVERTER_MODELS, tmp_path / "models")
+    rendered = inverter_job(kit_inverter, inverter_arc, tt_conditions, IDENTITY_POINTS, block, tmp_path)
+    first, second = under_block_and_lib_line(rendered, block, pdk_root, monkeypatch, tmp_path)
+    assert first == second
+    assert len(first) == 8 * len(IDENTITY_POINTS)
 
 
 def test_poly_cd_sigma_moves_inverter_delay(tmp_path, kit_inverter, inverter_arc, tt_conditions,
@@ -549,17 +555,7 @@ def test_special_block_equals_kit_lib_line(tmp_path, monkeypatch, pdk_root, kit_
 
     points = [(0.0230506, 0.00133517), (0.650743, 0.0254232)]
     rendered = inverter_job(cell, make_arc(cell), tt_conditions, points, block, tmp_path)
-    block_line = f'.include "{block}"'
-    assert rendered.deck.count(block_line) == 1
-    library = combined(pdk_root) / "sky130.lib.spice"
-    whole = simulation.Job(rendered.name + "/lib", rendered.deck.replace(block_line, f'.lib "{library}" tt'),
-                           rendered.measures)
-
-    first = simulation.run_one(rendered, str(tmp_path))
-    monkeypatch.setattr(simulation, "cache_key", lambda job: hashlib.sha256(job.deck.encode()).hexdigest())
-    second = simulation.run_one(whole, str(tmp_path))
-
-    assert not first["cached"] and not second["cached"]
-    assert first["values"] == second["values"]
-    assert len(first["values"]) == 8 * len(points)
-    assert all(first["values"][f"d{edge}_{index}"] > 0 for edge in (1, 2) for index in range(len(points)))
+    first, second = under_block_and_lib_line(rendered, block, pdk_root, monkeypatch, tmp_path)
+    assert first == second
+    assert len(first) == 8 * len(points)
+    assert all(first[f"d{edge}_{index}"] > 0 for edge in (1, 2) for index in range(len(points)))
