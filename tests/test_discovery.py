@@ -708,3 +708,15 @@ def test_command_discover_all_writes_the_report(capsys, tmp_path, monkeypatch):
     assert "cell names or --all, not both" in capsys.readouterr().err
     assert main(["discover", XOR, "--report", str(report)]) == 2
     assert "--report goes with --all" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("refused, order", [
+    ([("a", "port VPWR reaches no device"), ("b", "model m is not supported"), ("c", "port VPWR reaches no device")],
+     ["port VPWR reaches no device", "model m is not supported"]),
+    ([("a", "model m is not supported"), ("b", "port VPWR reaches no device"), ("c", "model m is not supported")],
+     ["model m is not supported", "port VPWR reaches no device"]),
+], ids=["larger_second_alphabetically", "larger_first_alphabetically"])
+def test_sweep_groups_largest_first(refused, order):
+    sweep = discovery.Sweep("tt_025C_1v80", "kit.lib", "kit.spice", "", "", refused=refused)
+    assert list(sweep.groups()) == order
+    assert [cell for cell, _ in sweep.groups()[order[0]]] == ["a", "c"]
