@@ -19,7 +19,7 @@ import ast
 import os
 import re
 from collections import deque
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ersa.data import Cell, Device, ErsaError
 
@@ -167,7 +167,10 @@ class Parameters:
 
         try:
             tree = ast.parse(" ".join(pieces), mode="eval")
-            return float(_arithmetic(tree.body))
+            value = _arithmetic(tree.body)
+            if isinstance(value, complex):
+                raise ValueError("not a real number")
+            return float(value)
         except (SyntaxError, ValueError, ZeroDivisionError, OverflowError):
             _fail(line, f"cannot read the expression {text!r}")
 
@@ -390,6 +393,9 @@ def read_library(path: str) -> Library:
             current.body.append(line)
         elif depth == 0 and first == ".param":
             _define_parameters(library.parameters, line)
+        elif depth == 0 and first == ".global":
+            _fail(line, ".global is not supported, because it would tie nets of every subcircuit "
+                        "together; pass the supplies as ports")
 
     if current is not None and not current.problem:
         current.problem = f"subcircuit {current.name} has no .ends"
@@ -464,13 +470,12 @@ def _read_instance(line: Line) -> Instance:
 
 
 def _read_device(line: Line, instance: Instance, parameters: Parameters, name: str,
-                 nets: list[str], copies: int) -> tuple[Device, str]:
+                 nets: list[str]) -> tuple[Device, str]:
     """A transistor and its line as decks include it, every value a number.
 
-    NAME is the instance path without its leading X, NETS the nets it lands
-    on and COPIES the m= of the instances above it.  A value written as a
-    plain number keeps its text, so a flat netlist and its flattened twin
-    give the same deck lines.
+    NAME is the instance path without its leading X and NETS the nets it
+    lands on.  A value written as a plain number keeps its text, so a flat
+    netlist and its flattened twin give the same deck lines.
     """
 
     model = instance.model.lower()
@@ -498,18 +503,8 @@ def _read_device(line: Line, instance: Instance, parameters: Parameters, name: s
             counts[key] = int(value)
 
     # Deck line
-    written = []
-    for key, text in instance.keys:
-        if key == "m" and copies != 1:
-            written.append(f"m={counts['m'] * copies}")
-            continue
-        try:
-            spice_number(text)
-            written.append(f"{key}={text}")
-        except ValueError:
-            written.append(f"{key}={parameters.evaluate(text, line)!r}")
-    if copies != 1 and "m" not in keys:
-        written.append(f"m={copies}")
+    written = [f"{key}={text}" if _plain(text) else f"{key}={parameters.evaluate(text, line)!r}"
+               for key, text in instance.keys]
     text = " ".join([f"X{name}", *nets, model, *written])
 
     drain, gate, source, body = nets
@@ -525,7 +520,7 @@ def _read_device(line: Line, instance: Instance, parameters: Parameters, name: s
         length  = sizes["l"],
         fingers = counts["nf"],
         mult    = counts["mult"],
-        copies  = counts["m"] * copies,
+        copies  = counts["m"],
         line    = line.number,
     )
     return device, text
@@ -542,6 +537,7 @@ class Flat:
     written:      list[str]                    # device lines as decks include them
     hierarchical: bool = False
     literal:      bool = True                  # every value a plain number
+    names:        dict[str, str] = field(default_factory=dict)   # lower-case name -> name
 
 
 def _body(block: Block, scope: Parameters) -> list[Line]:
@@ -563,16 +559,23 @@ def _body(block: Block, scope: Parameters) -> list[Line]:
 
 
 def _flatten(library: Library, block: Block, scope: Parameters, path: str, net_name,
-             copies: int, chain: list[str], flat: Flat):
+             chain: list[str], flat: Flat, passed: list[tuple[str, float, Line]] = ()):
     """Append the transistors of BLOCK under instance path PATH to FLAT.
 
     NET_NAME maps a net as the block writes it to the flat net.  PATH is
     empty for the cell itself and `Xa.Xb` for an instance two levels down,
     the names ngspice gives the same devices when it expands the hierarchy.
+    SCOPE holds the block's parameter defaults over its caller's scope, and
+    PASSED the values of its X line, which win over the block's own .param
+    lines as they do in ngspice.
     """
 
+    instances = _body(block, scope)
+    for key, value, line in passed:
+        scope.define(key, repr(value), line)
+
     seen: dict[str, Line] = {}
-    for line in _body(block, scope):
+    for line in instances:
         instance = _read_instance(line)
         if instance.name.lower() in seen:
             _fail(line, f"instance {instance.name} is defined a second time "
@@ -584,7 +587,13 @@ def _flatten(library: Library, block: Block, scope: Parameters, path: str, net_n
 
         # Transistor
         if model in SUPPORTED_MODELS:
-            device, text = _read_device(line, instance, scope, name[1:], nets, copies)
+            device, text = _read_device(line, instance, scope, name[1:], nets)
+            known = flat.names.get(device.name.lower())
+            if known is not None:
+                first = flat.lines[known]
+                _fail(line, f"instance X{device.name} is defined a second time, as X{known} "
+                            f"(first at line {first.number} of {first.path})")
+            flat.names[device.name.lower()] = device.name
             if not all(_plain(value) for _, value in instance.keys):
                 flat.literal = False
             flat.devices.append(device)
@@ -606,24 +615,28 @@ def _flatten(library: Library, block: Block, scope: Parameters, path: str, net_n
                         f"{len(child.ports)} ports ({' '.join(child.ports)})")
         flat.hierarchical = True
 
-        # Parameters of the child: its defaults, then the values on the X line
-        inner = Parameters(library.parameters)
+        # Parameters of the child, over the caller's scope as ngspice resolves them
+        inner = Parameters(scope)
         for key, value in child.defaults:
             inner.define(key, value, child.header)
         declared = {key.lower() for key, _ in child.defaults}
-        multiplier = 1
+        passed = []
         for key, value in instance.keys:
-            number = scope.evaluate(value, line)
             if key == "m" and "m" not in declared:
-                if number < 1 or number != int(number):
-                    _fail(line, f"{instance.name} m={value} is not a positive whole number")
-                multiplier = int(number)
-            elif key in declared:
-                inner.define(key, repr(number), line)
-            else:
+                _fail(line, f"{instance.name} gives m= to subcircuit {child.name}, which ngspice does not "
+                            f"hand to the transistors below it; write m= on the transistor lines")
+            if key not in declared:
                 listed = ", ".join(key for key, _ in child.defaults) or "none"
                 _fail(line, f"{instance.name} passes {key}=, which is no parameter of subcircuit "
                             f"{child.name} (its parameters: {listed})")
+            passed.append((key, scope.evaluate(value, line), line))
+
+        # Ports of the child, each once
+        listed_ports: set[str] = set()
+        for port in child.ports:
+            if port.lower() in listed_ports:
+                _fail(child.header, f"port {port} of subcircuit {child.name} is listed twice")
+            listed_ports.add(port.lower())
 
         # Nets of the child: its ports on the X line's nets, its own nets under the path
         ports = {port.lower(): net for port, net in zip(child.ports, nets)}
@@ -635,8 +648,7 @@ def _flatten(library: Library, block: Block, scope: Parameters, path: str, net_n
                 return ports[key]
             return f"{prefix}.{spelling.setdefault(key, net)}"
 
-        _flatten(library, child, inner, name, child_net, copies * multiplier,
-                 chain + [child.name.lower()], flat)
+        _flatten(library, child, inner, name, child_net, chain + [child.name.lower()], flat, passed)
 
 
 def _plain(text: str) -> bool:
@@ -798,7 +810,7 @@ def read_cell(path: str, name: str, outputs: list[str] | None = None) -> Cell:
 
     # Transistors, with every subcircuit instance flattened
     flat = Flat([], {}, [])
-    _flatten(library, block, local, "", net_name, 1, [block.name.lower()], flat)
+    _flatten(library, block, local, "", net_name, [block.name.lower()], flat)
     devices, lines = flat.devices, flat.lines
     for device in devices:
         if lines[device.name].path != header.path:

@@ -9,7 +9,8 @@ part of the rest is a channel-connected component (CCC). The CCCs are
 grouped into the strongly connected parts of their gate dependency, and
 the parts are evaluated in topological order for every input vector. A
 part with a gate loop is solved from both levels of each loop net and is
-combinational only if one combination of levels is stable. Each output's
+combinational only if one combination of levels is stable. A loop net that
+floats keeps its level on its charge, so a dynamic latch holds state. Each output's
 truth table becomes a Liberty function string by a minimal sum of products.
 """
 
@@ -226,7 +227,10 @@ def _solve(cell: Cell, part: Part, levels: dict[str, Level], vector: str) -> dic
                 trial.update({net: Level(chosen[net]) for net in seen[index]})
                 solved[key] = _solve_once(component, trial)
             result.update(solved[key])
-        if all(result[net].value == value for net, value in chosen.items()):
+
+        # A loop net that floats keeps the guessed level on its charge
+        if all(result[net].value in (value, "Z") for net, value in chosen.items()):
+            result.update({net: Level(value) for net, value in chosen.items() if result[net].value == "Z"})
             stable.append(result)
 
         if len(stable) > 1:

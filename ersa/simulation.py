@@ -231,6 +231,17 @@ def end_group(process: subprocess.Popen) -> None:
         pass
 
 
+# ngspice's first complaint, for the message of a failed deck
+COMPLAINT = re.compile(r"^\s*(?!error on line)(?=.*\b(?:error|could not|cannot|undefined|unknown)\b)(.{1,160})",
+                       re.I | re.M)
+
+
+def first_error(log: str) -> str:
+    """`: ` and ngspice's first complaint in LOG, or nothing when none is found."""
+    match = COMPLAINT.search(log)
+    return f": {match.group(1).strip()}" if match else ""
+
+
 def checked(job: Job, returncode: int, log: str, folder: Path, retried: list[str]) -> dict[str, float]:
     """The measurements of a finished run, after its checks."""
     where = folder / "deck.log"
@@ -238,9 +249,9 @@ def checked(job: Job, returncode: int, log: str, folder: Path, retried: list[str
         again = " after one retry" if retried else ""
         raise DeckError(f"{job.name}: ngspice was killed by {signal_name(-returncode)}{again}; see {where}")
     if returncode != 0:
-        raise DeckError(f"{job.name}: ngspice exited {returncode}; see {where}")
+        raise DeckError(f"{job.name}: ngspice exited {returncode}{first_error(log)}; see {where}")
     if re.search(r"^\s*error", log, re.I | re.M) and "measure" not in log.lower():
-        raise DeckError(f"{job.name}: ngspice reported an error; see {where}")
+        raise DeckError(f"{job.name}: ngspice reported an error{first_error(log)}; see {where}")
 
     values, failed = parse_measures(log)
     wanted = [name.lower() for name in job.measures]

@@ -482,10 +482,11 @@ def device_path(copy: str, device: Device) -> str:
 def shift_name(copy: str, device: str) -> str:
     """The name under which the control block prints a device's delvto difference.
 
-    The dots of a flattened instance path become underscores, because
-    ngspice reads a dot in a vector name as a separator.
+    ngspice reads a dot in a vector name as a separator, so the dots of a
+    flattened instance path are written `_0` and underscores `_1`, which
+    keeps `a.XN` and `a_XN` apart.
     """
-    return f"dvto_{copy}_{device.replace('.', '_')}".lower()
+    return f"dvto_{copy}_{device.replace('_', '_1').replace('.', '_0')}".lower()
 
 
 def alter_control(copies: dict[str, dict[str, float]], cell: Cell) -> tuple[str, list[str]]:

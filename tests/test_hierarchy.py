@@ -13,7 +13,7 @@ from ersa.data import ErsaError, SideState
 from ersa.decks import Arc, netlist_for_deck, table_jobs
 from ersa.modelblock import render
 from ersa.netlist import read_cell
-from ersa.variation import alter_control, check_shifts, insert_control
+from ersa.variation import alter_control, check_shifts, insert_control, shift_name
 
 from netlists import NFET, PFET
 
@@ -109,7 +109,7 @@ def test_alter_reaches_a_flattened_device(tmp_path, buffers, tt_conditions):
     values = simulation.run_one(simulation.Job("tree", insert_control(job.deck, control), job.measures + names),
                                 str(tmp_path))["values"]
     check_shifts(values, {"x0": shifts})
-    assert names == ["dvto_x0_input_xn1", "dvto_x0_output_xpo3"]
+    assert names == ["dvto_x0_input_0xn1", "dvto_x0_output_0xpo3"]
 
 
 # ---------------------------------------------------------------------------
@@ -118,20 +118,31 @@ def test_alter_reaches_a_flattened_device(tmp_path, buffers, tt_conditions):
 
 def test_parameters_reach_the_child_three_levels_down():
     cell = read_cell(str(HIERARCHY / "parameters.spice"), "ersa_buf_2_param")
-    found = {device.name: (device.drain, device.gate, device.source, device.width, device.copies)
+    found = {device.name: (device.drain, device.gate, device.source, device.width)
              for device in cell.devices}
     assert found == {
-        "first.XN":        ("mid", "A",   "VGND", pytest.approx(0.42), 1),
-        "first.XP":        ("mid", "A",   "VPWR", pytest.approx(0.64), 1),
-        "last.Xsecond.XN": ("X",   "mid", "VGND", pytest.approx(0.65), 2),
-        "last.Xsecond.XP": ("X",   "mid", "VPWR", pytest.approx(1.0),  2),
+        "first.XN":        ("mid", "A",   "VGND", pytest.approx(0.42)),
+        "first.XP":        ("mid", "A",   "VPWR", pytest.approx(0.64)),
+        "last.Xsecond.XN": ("X",   "mid", "VGND", pytest.approx(0.975)),
+        "last.Xsecond.XP": ("X",   "mid", "VPWR", pytest.approx(1.0)),
     }
     assert (cell.inputs, cell.outputs) == (["A"], ["X"])
     assert {device.file for device in cell.devices} == {str(HIERARCHY / "inverters.spice")}
-    assert "Xlast.Xsecond.XN X mid VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2" in cell.flat
+    assert "Xlast.Xsecond.XN X mid VGND VNB sky130_fd_pr__nfet_01v8 w=0.9750000000000001 l=0.15" in cell.flat
 
 
-def test_copies_and_m_multiply(tmp_path):
+@pytest.mark.parametrize("name, width", [
+    ("scope_caller",  1.0),
+    ("scope_default", 0.8),
+    ("scope_passed",  0.65),
+    ("scope_body",    1.0),
+])
+def test_child_parameters_resolve_as_ngspice_does(name, width):
+    cell = read_cell(str(HIERARCHY / "scopes.spice"), name)
+    assert [device.width for device in cell.devices] == [pytest.approx(width), pytest.approx(0.64)]
+
+
+def test_m_on_a_subcircuit_instance_is_refused(tmp_path):
     path = write(tmp_path, f"""
 .subckt outer A VGND VNB VPB VPWR Y
 Xhalf A Y VGND VNB VPB VPWR inner m=3
@@ -141,10 +152,23 @@ XN Y A VGND VNB {NFET} m=2
 XP Y A VPWR VPB {PFET}
 .ends
 """)
+    refused(path, "outer", 3, "Xhalf gives m= to subcircuit inner, which ngspice does not hand to the "
+                              "transistors below it")
+
+
+def test_m_declared_by_the_child_is_a_parameter(tmp_path):
+    path = write(tmp_path, f"""
+.subckt outer A VGND VNB VPB VPWR Y
+Xhalf A Y VGND VNB VPB VPWR inner m=3
+.ends
+.subckt inner A Y VGND VNB VPB VPWR m=1
+XN Y A VGND VNB {NFET} m={{m}}
+XP Y A VPWR VPB {PFET}
+.ends
+""")
     cell = read_cell(path, "outer")
-    assert [(device.name, device.copies) for device in cell.devices] == [("half.XN", 6), ("half.XP", 3)]
-    assert f"Xhalf.XN Y A VGND VNB {NFET} m=6" in cell.flat
-    assert f"Xhalf.XP Y A VPWR VPB {PFET} m=3" in cell.flat
+    assert [(device.name, device.copies) for device in cell.devices] == [("half.XN", 3), ("half.XP", 1)]
+    assert f"Xhalf.XN Y A VGND VNB {NFET} m=3.0" in cell.flat
 
 
 def test_internal_nets_take_the_instance_path(tmp_path):
@@ -219,22 +243,61 @@ def test_unknown_parameter_names_the_line():
 
 
 @pytest.mark.parametrize("line, pattern", [
-    ("Xhalf A Y VGND VNB VPB VPWR inner m=0",       "m=0 is not a positive whole number"),
-    ("Xhalf A Y VGND VNB VPB VPWR inner m=1.5",     "m=1.5 is not a positive whole number"),
-    ("Xhalf A Y VGND VNB VPB VPWR inner m=1 m=2",   "gives m= twice"),
-    ("Xhalf A Y VGND VNB VPB VPWR inner m={nokit}", "parameter nokit is not defined"),
+    ("Xhalf A Y VGND VNB VPB VPWR inner m=0",             "gives m= to subcircuit inner"),
+    ("Xhalf A Y VGND VNB VPB VPWR inner wn=1 wn=2",       "gives wn= twice"),
+    ("Xhalf A Y VGND VNB VPB VPWR inner wn={nokit}",      "parameter nokit is not defined"),
+    ("Xhalf A Y VGND VNB VPB VPWR inner wn={(0-1)^0.5}",  "cannot read the expression"),
+    ("Xhalf A Y VGND VNB VPB VPWR inner wn=",             "cannot read 'wn='"),
 ])
 def test_garbled_instance_of_a_child(tmp_path, line, pattern):
     path = write(tmp_path, f"""
 .subckt outer A VGND VNB VPB VPWR Y
 {line}
 .ends
+.subckt inner A Y VGND VNB VPB VPWR wn=0.42
+XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w={{wn}} l=0.15
+XP Y A VPWR VPB {PFET}
+.ends
+""")
+    refused(path, "outer", 3, pattern)
+
+
+def test_flattened_name_written_twice_across_levels(tmp_path):
+    path = write(tmp_path, f"""
+.subckt outer A VGND VNB VPB VPWR Y
+Xa.XN Y A VGND VNB {NFET}
+Xa A Y VGND VNB VPB VPWR inner
+.ends
 .subckt inner A Y VGND VNB VPB VPWR
 XN Y A VGND VNB {NFET}
 XP Y A VPWR VPB {PFET}
 .ends
 """)
-    refused(path, "outer", 3, pattern)
+    refused(path, "outer", 7, r"instance Xa.XN is defined a second time, as Xa.XN \(first at line 3 of ")
+
+
+def test_child_port_listed_twice(tmp_path):
+    path = write(tmp_path, f"""
+.subckt outer A VGND VNB VPB VPWR Y
+Xa A A Y VGND VNB VPB VPWR inner
+.ends
+.subckt inner A A Y VGND VNB VPB VPWR
+XN Y A VGND VNB {NFET}
+XP Y A VPWR VPB {PFET}
+.ends
+""")
+    refused(path, "outer", 5, "port A of subcircuit inner is listed twice")
+
+
+def test_global_line_is_refused(tmp_path):
+    path = write(tmp_path, f"""
+.global VPWR VGND
+.subckt outer A VGND VNB VPB VPWR Y
+XN Y A VGND VNB {NFET}
+XP Y A VPWR VPB {PFET}
+.ends
+""")
+    refused(path, "outer", 2, r"\.global is not supported")
 
 
 def test_duplicate_child_instance(tmp_path):
@@ -284,3 +347,63 @@ Xjoin A C VGND VNB VPB VPWR joiner
     cell = read_cell(path, "top")
     with pytest.raises(ErsaError, match=rf"{tmp_path / 'joiner.spice'}, line 3: top: Xjoin.XJ joins A and C"):
         recognition.functions(cell)
+
+
+def test_printed_names_keep_dots_and_underscores_apart():
+    assert shift_name("x0", "a.XN") == "dvto_x0_a_0xn"
+    assert shift_name("x0", "a_XN") == "dvto_x0_a_1xn"
+    assert shift_name("x0", "NA") == "dvto_x0_na"
+
+
+# ---------------------------------------------------------------------------
+# Flattened text against ngspice's own expansion
+# ---------------------------------------------------------------------------
+
+def sizes_run(tmp_path, label, include, cells) -> dict[str, float]:
+    """w, l and m of every device of CELLS, as ngspice sets them with INCLUDE holding the subcircuits."""
+    models = sorted({device.model for cell in cells for device in cell.devices})
+    block = render("tt", models, tmp_path / "models")
+    lines = [f"* sizes of {label}", f'.include "{block}"', f'.include "{include}"', "vsupply vpwr 0 1.8"]
+    for index, cell in enumerate(cells):
+        nets = []
+        for port in cell.ports:
+            if port in (cell.power, cell.nwell):
+                nets.append("vpwr")
+            elif port in (cell.ground, cell.pwell):
+                nets.append("0")
+            else:
+                nets.append(f"s{index}_{port}")
+                lines.append(f"v{index}_{port} s{index}_{port} 0 0")
+        lines.append(f"x{index} {' '.join(nets)} {cell.name}")
+
+    measures = []
+    lines += [".control", "op"]
+    for index, cell in enumerate(cells):
+        for number, device in enumerate(cell.devices):
+            for size in ("w", "l", "m"):
+                name = f"{size}_{index}_{number}"
+                path = f"@m.x{index}.x{device.name.lower()}.m{device.model}[{size}]"
+                lines += [f"let {name} = {path}", f"print {name}"]
+                measures.append(name)
+    lines += ["quit", ".endc", ".end"]
+    job = simulation.Job(f"sizes/{label}", "\n".join(lines) + "\n", measures)
+    return simulation.run_one(job, str(tmp_path))["values"]
+
+
+@pytest.mark.parametrize("file, names", [
+    ("parameters.spice", ["ersa_buf_2_param"]),
+    ("scopes.spice",     ["scope_caller", "scope_default", "scope_passed", "scope_body"]),
+])
+def test_flattened_sizes_equal_ngspice_expansion(tmp_path, file, names):
+    cells = [read_cell(str(HIERARCHY / file), name) for name in names]
+    flattened = tmp_path / "flattened.spice"
+    flattened.write_text("".join(cell.flat for cell in cells))
+
+    expanded = sizes_run(tmp_path, "expanded", HIERARCHY / file, cells)
+    written = sizes_run(tmp_path, "written", flattened, cells)
+    assert expanded == written
+    for index, cell in enumerate(cells):
+        for number, device in enumerate(cell.devices):
+            assert expanded[f"w_{index}_{number}"] == pytest.approx(device.width * 1e-6, rel=1e-9)
+            assert expanded[f"l_{index}_{number}"] == pytest.approx(device.length * 1e-6, rel=1e-9)
+            assert expanded[f"m_{index}_{number}"] == device.copies

@@ -76,8 +76,9 @@ def test_kit_latch_and_flip_flop_refused(kit_spice, name, nets, vector):
 
 
 @pytest.mark.parametrize("name, nets, vector", [
-    ("ersa_dlatch_1",  "net_m, net_mn", "D=0 GATE=0"),
-    ("ersa_srlatch_1", "Q, Q_N",        "S_B=1 R_B=1"),
+    ("ersa_dlatch_1",     "net_m, net_mn", "D=0 GATE=0"),
+    ("ersa_srlatch_1",    "Q, Q_N",        "S_B=1 R_B=1"),
+    ("ersa_halfkeeper_1", "Y, net_n",      "A=0 S=0"),
 ])
 def test_own_latches_refused(name, nets, vector):
     cell = case(name)

@@ -216,3 +216,33 @@ def test_pool_hands_out_the_largest_deck_first(monkeypatch, tmp_path, works, ord
     results = run_decks(jobs, build=str(tmp_path), workers=1)
     assert started == order
     assert results == [{"name": f"deck{index}"} for index in range(len(works))]
+
+
+# ---------------------------------------------------------------------------
+# Messages of a failed deck
+# ---------------------------------------------------------------------------
+
+MODEL_BIN_LOG = """Note: No compatibility mode selected!
+Circuit: * ersa table deck
+Error on line 31 or its substitute:
+  m.x0.xn.msky130_fd_pr__special_nfet_01v8 out0 in0 0 0 x0.xn:sky130_fd_pr__special_nfet_01v8__model l= 0.15 w= 1.0
+could not find a valid modelname
+    Simulation interrupted due to error!
+Error: incomplete or empty netlist
+"""
+
+
+def test_failed_deck_names_ngspice_first_complaint(tmp_path):
+    from ersa.simulation import checked
+    job = Job("wide/A-Y/all/settle1-0", "* deck\n.end\n", ["d1_0"])
+    with pytest.raises(DeckError, match=r"ngspice exited 1: could not find a valid modelname; see "):
+        checked(job, 1, MODEL_BIN_LOG, tmp_path, [])
+    with pytest.raises(DeckError, match=r"ngspice reported an error: Error: unknown subckt: x1 a b foo; see "):
+        checked(job, 0, "Error: unknown subckt: x1 a b foo\n", tmp_path, [])
+
+
+def test_failed_deck_without_a_complaint_keeps_the_short_message(tmp_path):
+    from ersa.simulation import checked
+    job = Job("quiet", "* deck\n.end\n", ["d1_0"])
+    with pytest.raises(DeckError, match=r"^quiet: ngspice exited 3; see "):
+        checked(job, 3, "Note: nothing to say\n", tmp_path, [])
