@@ -153,15 +153,21 @@ three-state cells.
 its file or of the files that it includes. The reader flattens them to any
 depth before recognition. A flattened device or net is named by its
 instance path, `Xinput.XN1` for device XN1 of instance Xinput, the name
-that ngspice gives it apart from case. Parameters on the X line set the child's
-declared parameters, evaluated in the parent's scope, and an undeclared
-`m=` multiplies the copies of every device below it. A cell that
-instantiates subcircuits, or whose values use parameters, reaches its decks
-as the flattened subcircuit with every value a number. A plain number keeps
-its written text, so a flat netlist and its hierarchical twin give the same
-device lines. A missing child, a wrong number of nodes, a parameter that the
-child does not declare and a subcircuit that instantiates itself each end
-in an error that names the line, and the last names the chain.
+that ngspice gives it apart from case. Parameters resolve as ngspice
+resolves them. Values on the X line set the child's declared parameters
+and win over the child's own `.param` lines, and a name that the child
+does not declare is looked up in its caller's scope. An `m=` on a
+subcircuit instance is refused, because ngspice 45 does not hand it to the
+transistors below. A cell that instantiates subcircuits, or whose values
+use parameters, reaches its decks as the flattened subcircuit with every
+value a number. A plain number keeps its written text, so a flat netlist
+and its hierarchical twin give the same device lines. A test prints the
+width, length and multiplier of every device of the own hierarchical cases
+under ngspice's expansion of the hierarchy and under the flattened text,
+and requires them equal. A missing child, a wrong number of nodes, a
+parameter that the child does not declare, a `.global` line and a
+subcircuit that instantiates itself each end in an error that names the
+line, and the last names the chain.
 
 tests/cases/hierarchy/ersa_buf_4.spice writes the drive-4 buffer C6 as two
 inverter subcircuits. `python3 -m ersa cell` with `--sigma-scope all` on it
@@ -188,11 +194,12 @@ miss with that reason, and `signoff/pending` names it under spec:M7.
 
 A gate loop between channel-connected components is solved by
 switch-level evaluation from both levels of each loop net, at most 8 loop
-nets a loop. A loop that settles to one level for every input vector, as in
-the kit's full adder fah_1, is combinational. A loop that can hold either
-level at some vector is refused as sequential, naming its loop nets and that
-vector. Latches and flip-flops are refused in this way until the sequential
-phase.
+nets a loop. A loop net that floats keeps its level on its charge. A loop
+that settles to one level for every input vector, as in the kit's full
+adder fah_1, is combinational. A loop that can hold either level at some
+vector is refused as sequential, naming its loop nets and that vector.
+Latches, flip-flops and dynamic latches are refused in this way until the
+sequential phase.
 
 `python3 -m ersa discover --all` runs discovery on every cell of the kit's
 Liberty, reading the Liberty and the netlist once, and prints one table of
@@ -207,16 +214,18 @@ Result                                 Cells
 =====================================  =====
 equal to the kit                       327
 differs                                0
-refused, holds state                   69
-refused, other reasons                 32
+refused, holds state                   70
+refused, other reasons                 31
 =====================================  =====
 
-The 32 other refusals are the ten decap cells, which have no pin group,
-nineteen lpflow keep-alive, level-shifter, isolation and bleeder cells whose
-devices sit on a supply without a standard name (KAPWR, LOWLVPWR, VPWRIN)
-or leave a well port unused, and conb_1, macro_sparecell and diode_2,
-which are built on a resistor or a diode. Their classes are listed in the
-report.
+The 70 cells that hold state are the kit's 69 latches, flip-flops and
+clock gates and lpflow_isobufsrckapwr_16, whose KAPWR supply is read as an
+output because supplies are found by name. The 31 other refusals are the
+ten decap cells, which have no pin group, eighteen lpflow keep-alive,
+level-shifter and bleeder cells whose devices sit on a supply without a
+standard name (KAPWR, LOWLVPWR, VPWRIN) or leave a well port unused, and
+conb_1, macro_sparecell and diode_2, which are built on a resistor or a
+diode. Their classes are listed in the report.
 
 
 3. Measurement

@@ -785,12 +785,14 @@ which played back one point a table kind, and passes on every point.
 7. Netlists as contributors send them
 -------------------------------------
 
-The rows below were found while widening the netlist reader and
+Rows N1 to N9 were found while widening the netlist reader and
 recognition to hierarchical netlists, the kit's special devices and
-combinational loops. Rows N1 to N5 failed on the code before their fix,
-N2 in a deck run by hand and N3 in a call of the earlier control block on
-a flattened name. Row N6 is a weakness found by reasoning, with no test
-that shows it.
+combinational loops. Rows N10 to N17 are the findings of a review of that
+work by a separate run, given the documents and the code, which ran its
+own netlists and ngspice decks against the flattened text. Its probe files
+were not committed. Every row marked fixed has a test that failed on the
+code before the fix, except N2, shown by a deck run by hand at commit
+059e50e. Row N6 is a weakness with no test that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -806,11 +808,10 @@ that shows it.
        not supported".
      - high
      - The reader flattens subcircuit instances to any depth with
-       instance-path names, passes X-line parameters to the child's
-       declared ones and takes an undeclared `m=` as a multiplier. A
-       missing child, a wrong node count, an undeclared parameter and a
-       subcircuit that instantiates itself end in an error naming the
-       line, the last with its chain.
+       instance-path names and passes X-line values to the child's
+       declared parameters. A missing child, a wrong node count, an
+       undeclared parameter and a subcircuit that instantiates itself end
+       in an error naming the line, the last with its chain.
      - tests/test_hierarchy.py. `python3 -m ersa cell` with
        `--sigma-scope all` on tests/cases/hierarchy/ersa_buf_4.spice and
        tests/cases/ersa_buf_4.spice at commit b9d6b5c: Liberty equal but
@@ -819,7 +820,7 @@ that shows it.
      - A flat file with a file-level `.param` and more than one
        subcircuit reached its decks as a verbatim cut of the one
        subcircuit, without the `.param` line, and ngspice stopped on
-       "Undefined parameter [wn]" (a deck run by hand at commit 059e50e).
+       "Undefined parameter [wn]".
      - medium
      - A cell whose values use parameters, or that instantiates
        subcircuits, reaches its decks as the flattened subcircuit with
@@ -829,8 +830,8 @@ that shows it.
      - The mismatch `.control` block refused a flattened device name,
        because a dot cannot stand in an ngspice vector name.
      - medium
-     - The printed name takes underscores for the dots, and the device
-       path keeps them as ngspice names the device.
+     - The printed name escapes the dots, and the device path keeps them
+       as ngspice names the device.
      - tests/test_hierarchy.py::test_alter_reaches_a_flattened_device;
        the LVF run of row N1.
    * - N4
@@ -854,23 +855,24 @@ that shows it.
        gate dependency, and each part is solved from both levels of each
        loop net, at most 8. A part with more than one stable combination
        at some vector is sequential, one with none is an error.
-     - tests/test_loops.py: fah_1 equal to the kit, two own latches and
+     - tests/test_loops.py: fah_1 equal to the kit, three own latches and
        the kit's dlxtp_1 and dfxtp_1 refused, a ring with no stable
        level, the loop-net limit at 8 and 9; the whole-kit report.
    * - N6
-     - A loop with one stable combination may still oscillate from some
-       start, and a loop net that holds state only by charge or through a
-       weak keeper that its write path overpowers is reported as settling
-       to no level rather than as sequential.
+     - One stable combination of a loop's nets does not prove that the
+       loop settles there from every start. A loop whose only binary fixed
+       point is unstable would be taken for combinational, and a weak
+       keeper that its write path overpowers shows as a conflict rather
+       than as state.
      - low
-     - Not fixed. Each such cell is still refused, with a misleading
-       reason. No kit cell shows either.
+     - Not fixed. No kit cell shows either, and the review's only case,
+       an XOR of a net with its own buffered copy, is contrived.
      - None.
    * - N7
      - A kit cell whose devices sit on a supply without a standard name
        (KAPWR, LOWLVPWR, VPWRIN) is refused, and lpflow_isobufsrckapwr_16
-       is refused as a loop with no stable level because KAPWR is read as
-       an output.
+       is counted as holding state because its KAPWR port is read as an
+       output.
      - low
      - Not fixed. Supplies are found by name, as architecture section 2
        says.
@@ -889,4 +891,75 @@ that shows it.
      - The saved group is looked up before the cell, and a missing cell
        ends in one `ersa: error:` line.
      - tests/test_playback.py::test_playback_of_a_special_cell_ends_in_one_error_line
-       (case not_in_sample), which failed on the code before the fix.
+       (case not_in_sample).
+   * - N10
+     - An `m=` on a subcircuit's X line multiplied the copies of every
+       transistor below it, where ngspice 45 hands it to none of the kit
+       FET lines below and lets it replace an inner `m=`. The own case
+       tests/cases/hierarchy/parameters.spice then measured 203.4 ps
+       flattened against 207.1 ps from its hierarchy.
+     - high
+     - An undeclared `m=` on a subcircuit instance is refused with a
+       message that asks for it on the transistor lines. A child that
+       declares `m` takes it as a parameter.
+     - tests/test_hierarchy.py::test_m_on_a_subcircuit_instance_is_refused
+       and test_m_declared_by_the_child_is_a_parameter.
+   * - N11
+     - A name that a child reads but does not declare, and a child's
+       default, resolved over the file's parameters, where ngspice
+       resolves them over the caller's scope: 0.42 um flattened against
+       1.0 um and 0.8 um from the hierarchy.
+     - medium
+     - The child's scope lies over its caller's.
+     - tests/test_hierarchy.py::test_child_parameters_resolve_as_ngspice_does
+       and test_flattened_sizes_equal_ngspice_expansion, which prints w,
+       l and m of every device under the hierarchy and under the
+       flattened text and requires them equal.
+   * - N12
+     - A child's own `.param` line won over the value of the X line, where
+       ngspice takes the X line's (1.0 um flattened against 0.65 um).
+     - medium
+     - The X line's values are set after the child's `.param` lines.
+     - tests/cases/hierarchy/scopes.spice case scope_passed, in the two
+       tests of row N11.
+   * - N13
+     - A dynamic latch of a pass gate and a half-keeper was taken for the
+       combinational Y = A&S, because a loop net that floats never counted
+       as stable. An ngspice run of the review held Y at 1.8 V for 48 ns
+       after S fell.
+     - medium
+     - A loop net that floats keeps the guessed level on its charge.
+     - tests/test_loops.py::test_own_latches_refused on
+       tests/cases/loops/ersa_halfkeeper_1.spice.
+   * - N14
+     - A top-level `Xa.XN` beside device XN of instance Xa gave two
+       devices of one name, which both decks then refused.
+     - low
+     - Flattened names are unique across levels, ignoring case.
+     - tests/test_hierarchy.py::test_flattened_name_written_twice_across_levels.
+   * - N15
+     - Devices `a.XN` and `a_XN` printed their delvto difference under one
+       name.
+     - low
+     - Dots are written `_0` and underscores `_1` in the printed name.
+     - tests/test_hierarchy.py::test_printed_names_keep_dots_and_underscores_apart.
+   * - N16
+     - A value such as `{(0-1)^0.5}` ended the reader, and with it the
+       whole-kit sweep, in a TypeError traceback.
+     - low
+     - A value that is not a real number is refused, naming the line.
+     - tests/test_hierarchy.py::test_garbled_instance_of_a_child.
+   * - N17
+     - A `.global` line was ignored, a child that lists a port twice was
+       reported as "port A reaches no device", and a special FET outside
+       the widths of its model bins failed its decks with only "ngspice
+       exited 1".
+     - low
+     - `.global` and a doubled child port are refused, naming the line. A
+       failed deck's message carries ngspice's first complaint, such as
+       "could not find a valid modelname". The sizes are not checked
+       against the bins when the netlist is read, because ngspice 45 took
+       w=0.421 um against a largest bin edge of 0.42 um and refused
+       w=0.359 um against 0.36 um.
+     - tests/test_hierarchy.py::test_global_line_is_refused and
+       test_child_port_listed_twice; tests/test_simulation.py::test_failed_deck_names_ngspice_first_complaint.
