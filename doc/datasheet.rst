@@ -171,7 +171,7 @@ line, and the last names the chain.
 
 tests/cases/hierarchy/ersa_buf_4.spice writes the drive-4 buffer C6 as two
 inverter subcircuits. `python3 -m ersa cell` with `--sigma-scope all` on it
-and on the flat tests/cases/ersa_buf_4.spice, at commit b9d6b5c, wrote
+and on the flat tests/cases/ersa_buf_4.spice, at commit bde192c, wrote
 Liberty files that differ only in the comment that holds the command line.
 `ersa compare` found 360 entries and a largest change of 0.000 ps, and the
 global sigma CSV files are byte-identical.

@@ -814,7 +814,7 @@ code before the fix, except N2, shown by a deck run by hand at commit
        in an error naming the line, the last with its chain.
      - tests/test_hierarchy.py. `python3 -m ersa cell` with
        `--sigma-scope all` on tests/cases/hierarchy/ersa_buf_4.spice and
-       tests/cases/ersa_buf_4.spice at commit b9d6b5c: Liberty equal but
+       tests/cases/ersa_buf_4.spice at commit bde192c: Liberty equal but
        for the command comment, 360 entries equal, sigma CSV identical.
    * - N2
      - A flat file with a file-level `.param` and more than one
