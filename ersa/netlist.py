@@ -368,7 +368,7 @@ def read_library(path: str) -> Library:
                     current.problem = f"nested .subckt inside {current.name} is not supported"
                     current.where = line
                 continue
-            current = Block(fields[1], line, [], *_header_fields(fields[2:], line))
+            current = Block(fields[1], line, [], *_split(fields[2:], line))
             earlier = library.blocks.get(current.name.lower())
             if earlier is not None:
                 if not earlier.problem:
@@ -404,21 +404,23 @@ def read_library(path: str) -> Library:
     return library
 
 
-def _header_fields(fields: list[str], line: Line) -> tuple[list[str], list[tuple[str, str]]]:
-    """Ports and parameter defaults of a .subckt line after its name."""
+def _split(fields: list[str], line: Line) -> tuple[list[str], list[tuple[str, str]]]:
+    """Names and then key=value pairs of a .subckt or X line, `params:` skipped."""
 
-    ports, defaults = [], []
+    names, pairs = [], []
     for field in fields:
         if field.lower() == "params:":
             continue
         if "=" in field:
             key, _, value = field.partition("=")
             if not key or not value:
-                _fail(line, f"cannot read the parameter assignment {field!r}")
-            defaults.append((key, value))
+                _fail(line, f"cannot read {field!r}")
+            pairs.append((key, value))
+        elif pairs:
+            _fail(line, f"cannot read {field!r} after the parameters")
         else:
-            ports.append(field)
-    return ports, defaults
+            names.append(field)
+    return names, pairs
 
 
 def _define_parameters(scope: Parameters, line: Line):
@@ -445,19 +447,8 @@ class Instance:
 
 
 def _read_instance(line: Line) -> Instance:
-    positional, keys = [], []
-    for field in _fields(line.text):
-        if field.lower() == "params:":
-            continue
-        if "=" in field:
-            key, _, value = field.partition("=")
-            if not key or not value:
-                _fail(line, f"cannot read {field!r}")
-            keys.append((key.lower(), value))
-        elif keys:
-            _fail(line, f"cannot read {field!r} after the instance parameters")
-        else:
-            positional.append(field)
+    positional, pairs = _split(_fields(line.text), line)
+    keys = [(key.lower(), value) for key, value in pairs]
 
     if len(positional) < 3:
         _fail(line, "cannot read the instance line (too few fields)")
