@@ -299,7 +299,7 @@ class Block:
     ports:    list[str]
     defaults: list[tuple[str, str]]            # subcircuit parameters and their default expressions
     problem:  str = ""                         # why the block cannot be used, said when it is
-    where:    Line | None = None               # the line of the problem
+    where:    Line | None = None               # the line of the problem, when not in the text
 
 
 @dataclass
@@ -319,8 +319,10 @@ class Library:
             if line is not None:
                 _fail(line, message)
             raise ErsaError(f"{self.path}: {message}")
+        if block.problem and block.where is None:
+            raise ErsaError(block.problem)
         if block.problem:
-            _fail(block.where or block.header, block.problem)
+            _fail(block.where, block.problem)
         return block
 
 
@@ -368,7 +370,11 @@ def read_library(path: str) -> Library:
                     current.problem = f"nested .subckt inside {current.name} is not supported"
                     current.where = line
                 continue
-            current = Block(fields[1], line, [], *_split(fields[2:], line))
+            # A garbled header stops only the cells that use this subcircuit
+            try:
+                current = Block(fields[1], line, [], *_split(fields[2:], line))
+            except ErsaError as error:
+                current = Block(fields[1], line, [], [], [], problem=str(error))
             earlier = library.blocks.get(current.name.lower())
             if earlier is not None:
                 if not earlier.problem:
@@ -399,6 +405,7 @@ def read_library(path: str) -> Library:
 
     if current is not None and not current.problem:
         current.problem = f"subcircuit {current.name} has no .ends"
+        current.where = current.header
     library.stamps = _stamps(files)
     LIBRARIES[real] = library
     return library

@@ -407,3 +407,21 @@ def test_flattened_sizes_equal_ngspice_expansion(tmp_path, file, names):
             assert expanded[f"w_{index}_{number}"] == pytest.approx(device.width * 1e-6, rel=1e-9)
             assert expanded[f"l_{index}_{number}"] == pytest.approx(device.length * 1e-6, rel=1e-9)
             assert expanded[f"m_{index}_{number}"] == device.copies
+
+
+def test_garbled_header_stops_only_the_cells_that_use_it(tmp_path):
+    path = write(tmp_path, f"""
+.subckt good A VGND VNB VPB VPWR Y
+XN Y A VGND VNB {NFET}
+XP Y A VPWR VPB {PFET}
+.ends
+.subckt broken A Y VGND VNB VPB VPWR wn= 
+XN Y A VGND VNB {NFET}
+.ends
+.subckt user A VGND VNB VPB VPWR Y
+Xb A Y VGND VNB VPB VPWR broken
+.ends
+""")
+    assert read_cell(path, "good").outputs == ["Y"]
+    refused(path, "broken", 6, "cannot read 'wn='")
+    refused(path, "user", 6, "cannot read 'wn='")
