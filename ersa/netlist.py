@@ -375,6 +375,11 @@ def read_library(path: str) -> Library:
                 current = Block(fields[1], line, [], *_split(fields[2:], line))
             except ErsaError as error:
                 current = Block(fields[1], line, [], [], [], problem=str(error))
+            doubled = [port for index, port in enumerate(current.ports)
+                       if port.lower() in (other.lower() for other in current.ports[:index])]
+            if doubled and not current.problem:
+                current.problem = f"port {doubled[0]} of subcircuit {current.name} is listed twice"
+                current.where = line
             earlier = library.blocks.get(current.name.lower())
             if earlier is not None:
                 if not earlier.problem:
@@ -629,13 +634,6 @@ def _flatten(library: Library, block: Block, scope: Parameters, path: str, net_n
                             f"{child.name} (its parameters: {listed})")
             passed.append((key, scope.evaluate(value, line), line))
 
-        # Ports of the child, each once
-        listed_ports: set[str] = set()
-        for port in child.ports:
-            if port.lower() in listed_ports:
-                _fail(child.header, f"port {port} of subcircuit {child.name} is listed twice")
-            listed_ports.add(port.lower())
-
         # Nets of the child: its ports on the X line's nets, its own nets under the path
         ports = {port.lower(): net for port, net in zip(child.ports, nets)}
         spelling: dict[str, str] = {}
@@ -797,11 +795,7 @@ def read_cell(path: str, name: str, outputs: list[str] | None = None) -> Cell:
         local.define(key, value, header)
     if not ports:
         _fail(header, f"subcircuit {name} has no ports")
-    spelling: dict[str, str] = {}
-    for port in ports:
-        if port.lower() in spelling:
-            _fail(header, f"port {port} is listed twice")
-        spelling[port.lower()] = port
+    spelling = {port.lower(): port for port in ports}
 
     def net_name(net: str) -> str:
         return spelling.setdefault(net.lower(), net)

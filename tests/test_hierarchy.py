@@ -425,3 +425,13 @@ Xb A Y VGND VNB VPB VPWR broken
     assert read_cell(path, "good").outputs == ["Y"]
     refused(path, "broken", 6, "cannot read 'wn='")
     refused(path, "user", 6, "cannot read 'wn='")
+
+
+def test_cell_port_listed_twice(tmp_path):
+    path = write(tmp_path, f"""
+.subckt twice A A VGND VNB VPB VPWR Y
+XN Y A VGND VNB {NFET}
+XP Y A VPWR VPB {PFET}
+.ends
+""")
+    refused(path, "twice", 2, "port A of subcircuit twice is listed twice")
