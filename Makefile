@@ -6,7 +6,8 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt_025C_1v80
 
-.PHONY: install run test checks discover-all mapping signoff sample library lvf pending steps shares second playback renderings
+.PHONY: install run test checks discover-all mapping signoff sample library lvf lvf-montecarlo pending steps shares second \
+        playback montecarlo renderings
 
 # Set-up
 install: $(VENV)/.installed
@@ -63,6 +64,12 @@ lvf: install
 	  --out build/lvf
 	cp build/lvf/ersa_$(CORNER).report.txt reports/lvf_$(CORNER).txt
 
+# CI sigma scope with LVF from Monte Carlo at every sigma point, by hand
+lvf-montecarlo: install
+	$(PYTHON) -m ersa run --corner $(CORNER) --sigma montecarlo --sigma-scope ersa/samples/sigma_ci.txt \
+	  --out build/lvf_montecarlo
+	cp build/lvf_montecarlo/ersa_$(CORNER).report.txt reports/lvf_montecarlo_$(CORNER).txt
+
 # Step study of the CI sample against a 0.5 ps reference, by hand after `make run`
 steps: install
 	$(PYTHON) -m ersa steps --liberty build/liberty/ersa_$(CORNER).lib --report reports/steps_$(CORNER).txt
@@ -78,6 +85,11 @@ second: install
 # Saved sensitivities of the last run against ngspice at drawn parameter sets
 playback: install
 	$(PYTHON) -m ersa playback --liberty build/liberty/ersa_$(CORNER).lib --corner $(CORNER)
+
+# Written sensitivity sigma against the Monte Carlo runs of the last run (A5)
+montecarlo: install
+	$(PYTHON) -m ersa montecarlo --liberty build/liberty/ersa_$(CORNER).lib --corner $(CORNER) \
+	  --report build/montecarlo_$(CORNER).txt
 
 # Renderings of the variation model against the kit's own files, by hand; the report stays under build/
 renderings: install

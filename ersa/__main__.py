@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
 # __main__.py : command line of ERSA
 # ---------------------------------------------------------------------------
-"""ersa run | cell | arcs | discover | complete | map | steps | shares | second | playback | renderings | compare |
-pending.
+"""ersa run | cell | arcs | discover | complete | map | steps | shares | second | playback | montecarlo |
+renderings | compare | pending.
 
 `python3 -m ersa run` characterises the CI sample.
 """
@@ -15,7 +15,7 @@ import signal
 import sys
 from pathlib import Path
 
-from . import arcs, flow, netlist, pending, recognition
+from . import arcs, flow, montecarlo, netlist, pending, recognition
 from .data import ErsaError
 
 
@@ -33,6 +33,14 @@ def parser() -> argparse.ArgumentParser:
     run.add_argument("--sigma-scope", default=None, metavar="FILE|all|none",
                      help="groups whose sigma is computed by sensitivity: a scope file, all or none "
                           "(default: the CI scope with the CI sample, else none)")
+    run.add_argument("--sigma", default="sensitivity", choices=["sensitivity", "montecarlo"],
+                     help="method of the LVF tables: sensitivity, checked against Monte Carlo at the compared "
+                          "points, or Monte Carlo at every sigma point (default sensitivity)")
+    run.add_argument("--samples", type=int, default=montecarlo.SAMPLES,
+                     help=f"samples of each Monte Carlo run, {montecarlo.MIN_SAMPLES} to {montecarlo.MAX_SAMPLES} "
+                          f"(default {montecarlo.SAMPLES})")
+    run.add_argument("--seed", type=int, default=montecarlo.SEED,
+                     help=f"seed of the Monte Carlo runs (default {montecarlo.SEED})")
 
     cell = commands.add_parser("cell", help="characterise one cell")
     cell.add_argument("netlist")
@@ -111,6 +119,15 @@ def parser() -> argparse.ArgumentParser:
     playback.add_argument("--draws", type=int, default=3, help="drawn parameter sets a group (default 3)")
     playback.add_argument("--seed", type=int, default=7, help="seed of the draws (default 7)")
     playback.add_argument("--report", default=None, help="write the report here too")
+
+    checked = commands.add_parser("montecarlo", help="check the written sensitivity sigma against Monte Carlo (A5)")
+    checked.add_argument("--liberty", default="build/liberty/ersa_tt_025C_1v80.lib",
+                         help="Liberty written by a run with sigma; its .montecarlo.json, .sensitivity.json "
+                              "and .sigma.csv lie beside it")
+    checked.add_argument("--corner", default="tt_025C_1v80")
+    checked.add_argument("--pending", default="signoff/pending",
+                         help="pending list that must name each group left out for a miss")
+    checked.add_argument("--report", default=None, help="write the report here too")
 
     renderings = commands.add_parser("renderings",
                                       help="check the variation renderings against the kit's own files")
@@ -233,6 +250,10 @@ def run(arguments: argparse.Namespace, command: str) -> int:
         return playback.playback_command(arguments.liberty, arguments.sample, arguments.corner, arguments.build,
                                          command, arguments.draws, arguments.seed, arguments.report)
 
+    if arguments.command == "montecarlo":
+        return montecarlo.check_command(arguments.liberty, arguments.corner, command, arguments.report,
+                                        arguments.pending)
+
     if arguments.command == "renderings":
         from . import renderings
         return renderings.renderings_command(arguments.corner, arguments.build, command, arguments.report)
@@ -256,7 +277,10 @@ def run(arguments: argparse.Namespace, command: str) -> int:
         scope = arguments.sigma_scope
         if scope not in ("all", "none"):
             raise ErsaError(f"--sigma-scope of one cell is all or none, not {scope!r}")
-    outcome = flow.characterise(entries, arguments.corner, arguments.build, scope)
+    method = getattr(arguments, "sigma", montecarlo.SENSITIVITY)
+    samples = getattr(arguments, "samples", montecarlo.SAMPLES)
+    seed = getattr(arguments, "seed", montecarlo.SEED)
+    outcome = flow.characterise(entries, arguments.corner, arguments.build, scope, method, samples, seed)
     paths = flow.write_outputs(outcome, arguments.corner, Path(arguments.out), library, command,
                                build=Path(arguments.build))
     for miss in outcome.misses:

@@ -167,6 +167,16 @@ def port_nets(cell: Cell, arc: Arc, index, output: str = "out") -> str:
                        str(index), f"side state {arc.state.when!r}")
 
 
+def labels(prefix: str, count: int) -> list[str]:
+    """The copy labels of a part: 0, 1, ... or, in a shared deck, PREFIX0, PREFIX1, ...
+
+    A prefix must end in a letter, so that no two parts' labels meet.
+    """
+    if prefix and not re.fullmatch(r"[a-z]\w*[a-z]", prefix):
+        raise ErsaError(f"copy prefix {prefix!r} must start and end with a lower-case letter")
+    return [f"{prefix}{index}" for index in range(count)]
+
+
 def point_copy(cell: Cell, arc: Arc, conditions: Conditions, schedule: Schedule, index: int,
                slew: float, load: float) -> tuple[str, str, list[str]]:
     """Copy INDEX of the cell at SLEW (ns) and LOAD (pF): its lines, its measures and their names.
@@ -204,14 +214,102 @@ def point_copy(cell: Cell, arc: Arc, conditions: Conditions, schedule: Schedule,
     return copy, measure, names
 
 
-def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
-               block: Path, netlist: Path, charge_point: tuple[float, float] | None = None,
-               settle_ns=None, step_ps=None, kind: str = "table", options: str = OPTIONS) -> list[Job]:
-    """Jobs measuring ARC at POINTS (slew ns, load pF), MAX_COPIES a deck.
+# ---------------------------------------------------------------------------
+# Parts
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Part:
+    """Copies of one arc that share a schedule and a step bound, before they become a deck.
+
+    The meta is that of the job that the part makes.  A part built with a
+    prefix labels its copies and nets PREFIX0, PREFIX1 and so on, so that
+    parts of several arcs and cells can share one deck (`shared_deck`).
+    """
+    cell:     Cell
+    arc:      Arc
+    netlist:  Path
+    fixture:  list[str]
+    copies:   list[str]
+    measures: list[str]
+    names:    list[str]
+    schedule: Schedule
+    bound:    float
+    meta:     dict
+
+    @property
+    def copy_names(self) -> list[str]:
+        """Instance names of the cell copies, the driven reference copy of a disable part included."""
+        names = [f"x{label}" for label in labels(self.meta["prefix"], len(self.meta["points"]))]
+        if self.meta.get("timing") == "three_state_disable":
+            names.append(f"x_driven{self.meta['prefix']}")
+        return names
+
+    def work(self) -> float:
+        """Copies times steps at the bound, by which the pool orders its decks."""
+        return len(self.copies) * self.schedule.stop * 1000.0 / self.bound
+
+
+def part_job(part: Part, name: str, deck: str, kind: str) -> Job:
+    return Job(name=name, deck=deck, measures=list(part.names),
+               meta=dict(part.meta, kind=kind, work=part.work()))
+
+
+def shared_deck(parts: list[Part], block: Path, conditions: Conditions, title: str,
+                options: str = OPTIONS) -> tuple[str, list[str]]:
+    """One deck holding every part, and the names that it measures.
+
+    The transient runs to the latest stop of any part at the finest step
+    bound of any part; each measurement keeps its own part's times.
+    Fixture lines that parts share, such as the enable hold switch, are
+    written once.
+    """
+    if not parts:
+        raise ErsaError("a shared deck needs at least one part")
+    prefixes = [part.meta["prefix"] for part in parts]
+    if "" in prefixes or len(set(prefixes)) != len(prefixes):
+        raise ErsaError(f"parts of a shared deck need distinct prefixes, not {prefixes}")
+    names = [name for part in parts for name in part.names]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ErsaError(f"measurements {', '.join(repeated[:5])} are named twice in one shared deck")
+    netlists = dict.fromkeys(str(part.netlist) for part in parts)
+    fixture = dict.fromkeys(line for part in parts for line in part.fixture)
+    deck = template("sample.sp").substitute(
+        title=title, block=block, netlists="\n".join(f'.include "{netlist}"' for netlist in netlists),
+        temperature=f"{conditions.temperature:g}", options=options, vdd=f"{conditions.voltage:g}",
+        fixture="\n".join(fixture), copies="\n".join(copy for part in parts for copy in part.copies),
+        measures="\n".join(measure for part in parts for measure in part.measures),
+        step="1p", stop=f"{max(part.schedule.stop for part in parts) + 0.1:.6g}n",
+        maxstep=f"{min(part.bound for part in parts):g}p")
+    return deck, names
+
+
+def unprefixed(part: Part, values: dict[str, float]) -> dict[str, float]:
+    """The values of PART's measurements under the names of a deck of its own (d1_0 for d1_g2p0).
+
+    A name that the part measures and the deck did not print fails.
+    """
+    prefix = part.meta["prefix"]
+    found = {}
+    for name in part.names:
+        if name not in values:
+            raise ErsaError(f"{part.cell.name} {part.arc.related}->{part.arc.pin}: {name} was not measured")
+        measure, _, label = name.rpartition("_")
+        if not label.startswith(prefix):
+            raise ErsaError(f"measurement {name} does not carry the part's prefix {prefix!r}")
+        found[f"{measure}_{label[len(prefix):]}"] = values[name]
+    return found
+
+
+def table_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
+                netlist: Path, charge_point: tuple[float, float] | None = None, settle_ns=None,
+                step_ps=None, prefix: str = "") -> list[Part]:
+    """Parts measuring ARC at POINTS (slew ns, load pF), MAX_COPIES a part.
 
     SETTLE_NS is the settling time after each ramp, a number or a function
-    of a deck's points.  STEP_PS gives each point its transient step bound;
-    points of one bound share decks.  Within a bound points are sorted by
+    of a part's points.  STEP_PS gives each point its transient step bound;
+    points of one bound share parts.  Within a bound points are sorted by
     load, so that a deck of light loads runs a short transient.
     """
     points = list(dict.fromkeys(points))
@@ -220,14 +318,13 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
     if settle_ns is None:
         settle_ns = 4 * conditions.default_max_transition
     settle_for = settle_ns if callable(settle_ns) else (lambda chunk: settle_ns)
-    chunks = step_chunks(points, step_ps)
     first = "rise" if arc.sense == "positive_unate" else "fall"
 
-    jobs = []
-    for number, (bound, chunk) in enumerate(chunks):
+    parts = []
+    for bound, chunk in step_chunks(points, step_ps):
         schedule = Schedule.for_slews([slew for slew, _ in chunk], conditions, settle_for(chunk))
         copies, measures, names = [], [], []
-        for index, (slew, load) in enumerate(chunk):
+        for index, (slew, load) in zip(labels(prefix, len(chunk)), chunk):
             copy, measure, measured = point_copy(cell, arc, conditions, schedule, index, slew, load)
             copies.append(copy)
             measures.append(measure)
@@ -237,15 +334,23 @@ def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
                     index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n",
                     stop=f"{schedule.stop:.6g}n"))
                 names += [f"q1_{index}", f"q2_{index}"]
+        parts.append(Part(cell, arc, netlist, [], copies, measures, names, schedule, bound,
+                          {"points": chunk, "schedule": schedule, "first": first, "cell": cell.name,
+                           "step": bound, "prefix": prefix}))
+    return parts
 
-        deck = table_deck(cell, arc, conditions, block, netlist, copies, measures, schedule, bound, options,
-                          f"{len(chunk)} points")
+
+def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
+               block: Path, netlist: Path, charge_point: tuple[float, float] | None = None,
+               settle_ns=None, step_ps=None, kind: str = "table", options: str = OPTIONS) -> list[Job]:
+    """Jobs measuring ARC at POINTS (slew ns, load pF), one deck a part of `table_parts`."""
+    jobs = []
+    for number, part in enumerate(table_parts(cell, arc, conditions, points, netlist, charge_point,
+                                              settle_ns, step_ps)):
+        deck = table_deck(cell, arc, conditions, block, netlist, part.copies, part.measures, part.schedule,
+                          part.bound, options, f"{len(part.meta['points'])} points")
         name = f"{cell.name}/{arc.related}-{arc.pin}/{arc.state.when or 'all'}/{kind}-{number}"
-        # Copies times steps at the bound, by which the pool orders its decks
-        work = len(chunk) * schedule.stop * 1000.0 / bound
-        jobs.append(Job(name=name, deck=deck, measures=names,
-                        meta={"kind": kind, "points": chunk, "schedule": schedule,
-                              "first": first, "cell": cell.name, "work": work, "step": bound}))
+        jobs.append(part_job(part, name, deck, kind))
     return jobs
 
 
@@ -359,10 +464,10 @@ def three_state_deck(cell: Cell, arc: Arc, conditions: Conditions, block: Path, 
         step="1p", stop=f"{schedule.stop + 0.1:.6g}n", maxstep=f"{bound:g}p")
 
 
-def enable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
-                block: Path, netlist: Path, charge_point: tuple[float, float] | None = None,
-                settle_ns=None, step_ps=None, kind: str = "table", options: str = OPTIONS) -> list[Job]:
-    """Jobs measuring a three_state_enable ARC at POINTS (slew ns, load pF).
+def enable_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
+                 netlist: Path, charge_point: tuple[float, float] | None = None, settle_ns=None,
+                 step_ps=None, prefix: str = "") -> list[Part]:
+    """Parts measuring a three_state_enable ARC at POINTS (slew ns, load pF).
 
     Each output is held at the other rail until SWITCH_OPEN_NS, then the
     input enables the driver at t1 and disables it again at t2.  Only the
@@ -384,15 +489,14 @@ def enable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple
         slew_from, slew_to = level(conditions.slew_lower_rise_pct), level(conditions.slew_upper_rise_pct)
     else:
         slew_from, slew_to = level(conditions.slew_upper_fall_pct), level(conditions.slew_lower_fall_pct)
-    fixture = "\n".join([
-        f".model hold_switch sw vt={vdd / 2:g} vh=0 ron={SWITCH_OHMS:g} roff=1e12",
-        f"vrelease release 0 pwl(0 {vdd:g} {SWITCH_OPEN_NS:g}n {vdd:g} {SWITCH_OPEN_NS + 0.001:g}n 0)"])
+    fixture = [f".model hold_switch sw vt={vdd / 2:g} vh=0 ron={SWITCH_OHMS:g} roff=1e12",
+               f"vrelease release 0 pwl(0 {vdd:g} {SWITCH_OPEN_NS:g}n {vdd:g} {SWITCH_OPEN_NS + 0.001:g}n 0)"]
 
-    jobs = []
-    for number, (bound, chunk) in enumerate(step_chunks(points, step_ps)):
+    parts = []
+    for bound, chunk in step_chunks(points, step_ps):
         schedule = Schedule.for_slews([slew for slew, _ in chunk], conditions, settle_for(chunk))
         copies, measures, names = [], [], []
-        for index, (slew, load) in enumerate(chunk):
+        for index, (slew, load) in zip(labels(prefix, len(chunk)), chunk):
             ramp = ramp_ns(slew, conditions)
             copies.append(template("enable.sp").substitute(
                 index=index, slew=f"{slew:.7g}", load=f"{load:.7g}", capacitance=f"{load * 1000:.7g}f",
@@ -405,36 +509,46 @@ def enable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple
                 index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n",
                 in_level=in_level, in_edge=in_edge, out_level=out_level, out_edge=out_edge,
                 slew_from=slew_from, slew_to=slew_to, out_half=level(50.0)))
-            names += [f"{prefix}_{index}" for prefix in ("d1", "s1", "e1", "v0", "v1")]
+            names += [f"{name}_{index}" for name in ("d1", "s1", "e1", "v0", "v1")]
             if charge_point is not None and (slew, load) == charge_point:
                 measures.append(template("charge.sp").substitute(
                     index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n",
                     stop=f"{schedule.stop:.6g}n"))
                 names += [f"q1_{index}", f"q2_{index}"]
+        parts.append(Part(cell, arc, netlist, fixture, copies, measures, names, schedule, bound,
+                          {"points": chunk, "schedule": schedule, "timing": arc.timing, "in_edge": in_edge,
+                           "out_edge": out_edge, "driven": arc.driven, "cell": cell.name, "step": bound,
+                           "prefix": prefix}))
+    return parts
 
-        deck = three_state_deck(cell, arc, conditions, block, netlist, fixture, copies, measures,
-                                schedule, bound, options, len(chunk))
+
+def enable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
+                block: Path, netlist: Path, charge_point: tuple[float, float] | None = None,
+                settle_ns=None, step_ps=None, kind: str = "table", options: str = OPTIONS) -> list[Job]:
+    """Jobs measuring a three_state_enable ARC at POINTS, one deck a part of `enable_parts`."""
+    jobs = []
+    for number, part in enumerate(enable_parts(cell, arc, conditions, points, netlist, charge_point,
+                                               settle_ns, step_ps)):
+        deck = three_state_deck(cell, arc, conditions, block, netlist, "\n".join(part.fixture), part.copies,
+                                part.measures, part.schedule, part.bound, options, len(part.meta["points"]))
         name = f"{cell.name}/{arc.related}-{arc.pin}/enable-{arc.state.when or 'all'}/{kind}-{number}"
-        work = len(chunk) * schedule.stop * 1000.0 / bound
-        jobs.append(Job(name=name, deck=deck, measures=names,
-                        meta={"kind": kind, "points": chunk, "schedule": schedule, "timing": arc.timing,
-                              "in_edge": in_edge, "out_edge": out_edge, "driven": arc.driven,
-                              "cell": cell.name, "work": work, "step": bound}))
+        jobs.append(part_job(part, name, deck, kind))
     return jobs
 
 
-def disable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
-                 block: Path, netlist: Path, resistance: float = HOLD_OHMS, kind: str = "table",
-                 options: str = OPTIONS, step_ps: float = DISABLE_STEP_PS, share: float = DISABLE_SHARE,
-                 first: bool = False, hold_share: float = HOLD_SHARE) -> list[Job]:
-    """Jobs measuring a three_state_disable ARC at POINTS (slew ns, load pF).
+def disable_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
+                  netlist: Path, resistance: float = HOLD_OHMS, step_ps: float = DISABLE_STEP_PS,
+                  share: float = DISABLE_SHARE, first: bool = False, hold_share: float = HOLD_SHARE,
+                  prefix: str = "") -> list[Part]:
+    """Parts measuring a three_state_disable ARC at POINTS (slew ns, load pF).
 
     Each output is held HOLD_SHARE of the swing off its driven rail through
     RESISTANCE, so that the driver carries a current, and the load sits on
     the held node.  A copy whose input stays enabling gives the driven
     current; the disable ends when the current of a switching copy last
     falls under SHARE of it.  FIRST adds the first such fall, ``f1_K``, for
-    the disable study.
+    the disable study.  The hold source and the driven copy carry the
+    prefix too, so that each part in a shared deck has its own.
     """
     points = list(dict.fromkeys(points))
     if not points:
@@ -444,41 +558,51 @@ def disable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tupl
     idle, active, in_level = input_levels(conditions, in_edge)
     held = vdd * (1 - hold_share) if arc.driven else vdd * hold_share
     enabling = dict(arc.state.values, **{arc.related: 0 if in_edge == "rise" else 1})
-    fixture = "\n".join([
-        f"vhold hold 0 {held:.6g}",
-        f"x_driven {fixed_ports(cell, enabling, {arc.pin: 'pin_driven'}, '_driven')} {cell.name}",
-        "vsense_driven pin_driven out_driven 0",
-        f"rhold_driven out_driven hold {resistance:g}"])
+    fixture = [
+        f"vhold{prefix} hold{prefix} 0 {held:.6g}",
+        f"x_driven{prefix} {fixed_ports(cell, enabling, {arc.pin: f'pin_driven{prefix}'}, f'_driven{prefix}')} "
+        f"{cell.name}",
+        f"vsense_driven{prefix} pin_driven{prefix} out_driven{prefix} 0",
+        f"rhold_driven{prefix} out_driven{prefix} hold{prefix} {resistance:g}"]
 
-    jobs = []
-    for number, (bound, chunk) in enumerate(step_chunks(points, lambda point: step_ps)):
+    parts = []
+    for bound, chunk in step_chunks(points, lambda point: step_ps):
         ramp = max(ramp_ns(slew, conditions) for slew, _ in chunk)
         schedule = Schedule(START_NS, START_NS + ramp + DISABLE_SETTLE_NS, START_NS + ramp + DISABLE_SETTLE_NS)
         copies, measures, names = [], [], []
-        for index, (slew, load) in enumerate(chunk):
+        for index, (slew, load) in zip(labels(prefix, len(chunk)), chunk):
             copies.append(template("disable.sp").substitute(
-                index=index, slew=f"{slew:.7g}", load=f"{load:.7g}", capacitance=f"{load * 1000:.7g}f",
-                idle=idle, active=active, resistance=f"{resistance:g}",
+                index=index, prefix=prefix, slew=f"{slew:.7g}", load=f"{load:.7g}",
+                capacitance=f"{load * 1000:.7g}f", idle=idle, active=active, resistance=f"{resistance:g}",
                 t1=f"{schedule.t1:.6g}n", t1end=f"{schedule.t1 + ramp_ns(slew, conditions):.9g}n",
                 ports=port_nets(cell, arc, index, output="pin"), cell=cell.name))
             measures.append(template("disable_measure.sp").substitute(
                 index=index, t1=f"{schedule.t1:.6g}n", stop=f"{schedule.stop:.6g}n",
                 in_level=in_level, in_edge=in_edge, share=f"{share:g}"))
-            names += [f"{prefix}_{index}" for prefix in ("a1", "z1", "r0", "r1")]
+            names += [f"{name}_{index}" for name in ("a1", "z1", "r0", "r1")]
             if first:
                 measures.append(f".measure tran f1_{index} when v(share{index})={share:g} fall=1 "
                                 f"td={schedule.t1:.6g}n")
                 names.append(f"f1_{index}")
+        parts.append(Part(cell, arc, netlist, fixture, copies, measures, names, schedule, bound,
+                          {"points": chunk, "schedule": schedule, "timing": arc.timing, "in_edge": in_edge,
+                           "out_edge": out_edge, "driven": arc.driven, "resistance": resistance,
+                           "share": share, "cell": cell.name, "step": bound, "prefix": prefix}))
+    return parts
 
-        deck = three_state_deck(cell, arc, conditions, block, netlist, fixture, copies, measures,
-                                schedule, bound, options, len(chunk))
+
+def disable_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
+                 block: Path, netlist: Path, resistance: float = HOLD_OHMS, kind: str = "table",
+                 options: str = OPTIONS, step_ps: float = DISABLE_STEP_PS, share: float = DISABLE_SHARE,
+                 first: bool = False, hold_share: float = HOLD_SHARE) -> list[Job]:
+    """Jobs measuring a three_state_disable ARC at POINTS, one deck a part of `disable_parts`."""
+    jobs = []
+    for number, part in enumerate(disable_parts(cell, arc, conditions, points, netlist, resistance, step_ps,
+                                                share, first, hold_share)):
+        deck = three_state_deck(cell, arc, conditions, block, netlist, "\n".join(part.fixture), part.copies,
+                                part.measures, part.schedule, part.bound, options, len(part.meta["points"]))
         name = f"{cell.name}/{arc.related}-{arc.pin}/disable-{arc.state.when or 'all'}/{kind}-{number}"
-        work = len(chunk) * schedule.stop * 1000.0 / bound
-        jobs.append(Job(name=name, deck=deck, measures=names,
-                        meta={"kind": kind, "points": chunk, "schedule": schedule, "timing": arc.timing,
-                              "in_edge": in_edge, "out_edge": out_edge, "driven": arc.driven,
-                              "resistance": resistance, "share": share, "cell": cell.name, "work": work,
-                              "step": bound}))
+        jobs.append(part_job(part, name, deck, kind))
     return jobs
 
 

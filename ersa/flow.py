@@ -15,8 +15,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import (arcs, conditions, decks, modelblock, netlist, outputs, recognition, sensitivity, simulation,
-               tables, views)
+from . import (arcs, conditions, decks, modelblock, montecarlo, netlist, outputs, recognition, sensitivity,
+               simulation, tables, views)
 from .data import Cell, CellModel, ErsaError, to_dict
 
 PACKAGE = Path(__file__).parent
@@ -184,6 +184,8 @@ class Outcome:
     references: dict[str, tuple[float, float]] = field(default_factory=dict)
     scope:      str = sensitivity.SCOPE_NONE
     sigma:      list[tables.Task] = field(default_factory=list)      # groups in the sigma scope
+    method:     str = montecarlo.SENSITIVITY
+    montecarlo: montecarlo.Outcome | None = None
 
 
 @dataclass
@@ -221,9 +223,19 @@ def prepare(entries: list[Entry], corner: str, build: str) -> Prepared:
     return Prepared(cells, functions, groups, conditions_by_cell, blocks, netlists)
 
 
-def characterise(entries: list[Entry], corner: str, build: str,
-                 scope: str = sensitivity.SCOPE_NONE) -> Outcome:
-    """Stages 1 to 8 of every cell of a sample; SCOPE names the groups that get sigma."""
+def characterise(entries: list[Entry], corner: str, build: str, scope: str = sensitivity.SCOPE_NONE,
+                 method: str = montecarlo.SENSITIVITY, samples: int = montecarlo.SAMPLES,
+                 seed: int = montecarlo.SEED) -> Outcome:
+    """Stages 1 to 8 of every cell of a sample; SCOPE names the groups that get sigma.
+
+    With METHOD sensitivity the sigma is equation (4), checked against
+    Monte Carlo runs of SAMPLES samples at the compared points.  With
+    METHOD montecarlo the sigma is that of the Monte Carlo runs at every
+    sigma point.
+    """
+    if method not in montecarlo.METHODS:
+        raise ErsaError(f"unknown sigma method '{method}' (known: {', '.join(montecarlo.METHODS)})")
+    montecarlo.check_samples(samples)
     started = time.monotonic()
     prepared = prepare(entries, corner, build)
     cells, functions, groups = prepared.cells, prepared.functions, prepared.groups
@@ -274,11 +286,16 @@ def characterise(entries: list[Entry], corner: str, build: str,
     all_tasks = [task for name in ready for task in make_tasks(name)]
     tables.characterise(all_tasks, build)
 
-    # Stage 8, sigma by sensitivity
+    # Stage 8, sigma by sensitivity, checked against Monte Carlo
     sigma_tasks = sensitivity.in_scope(all_tasks, scope)
     process = corner.split("_", 1)[0]
-    sensitivity.characterise([task for task in sigma_tasks if task.converged and not task.failed], build, process)
-    play_back([task for task in sigma_tasks if task.sigma], prepared, process, build, corner)
+    if method == montecarlo.SENSITIVITY:
+        sensitivity.characterise([task for task in sigma_tasks if task.converged and not task.failed], build,
+                                 process)
+        play_back([task for task in sigma_tasks if task.sigma], prepared, process, build, corner)
+        checked = montecarlo.judge_run(sigma_tasks, process, build, samples, seed)
+    else:
+        checked = montecarlo.sigma_run(sigma_tasks, process, build, samples, seed)
     for task in sigma_tasks:
         if task.sigma_failed and not task.failed:
             group = task.group
@@ -322,7 +339,7 @@ def characterise(entries: list[Entry], corner: str, build: str,
         models.append(CellModel(cell, functions[name], [task.tables() for task in tasks],
                                 capacitance, conditions.cell_area(cell)))
     return Outcome(models, misses, all_tasks, time.monotonic() - started,
-                   {name: reference(name) for name in cells}, scope, sigma_tasks)
+                   {name: reference(name) for name in cells}, scope, sigma_tasks, method, checked)
 
 
 def play_back(tasks: list[tables.Task], prepared: Prepared, process: str, build: str, corner: str) -> None:
@@ -370,9 +387,16 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
                f"global sigma is in {sigma_name}")
     else:
         lvf = f"no LVF tables (sigma scope {Path(outcome.scope).name})"
+    checked = outcome.montecarlo
+    if sigma_written and outcome.method == montecarlo.MONTECARLO:
+        lvf = (f"LVF ocv_sigma tables hold mismatch sigma by Monte Carlo at {sensitivity.SIGMA_AXIS_POINTS} x "
+               f"{sensitivity.SIGMA_AXIS_POINTS} points of the {len(sigma_written)} group(s) of sigma scope "
+               f"{Path(outcome.scope).name}; global sigma is in {sigma_name}")
     header = [f"command: {command}", f"commit: {revision}", f"corner: {corner}",
               f"simulator: {simulation.ngspice_version()}",
               "tables: NLDM from ERSA's own ngspice runs", lvf]
+    if checked is not None:
+        header.append(montecarlo.header_line(outcome.method, checked))
     failed = not outcome.models
     folder = Path(build or "build") / "failed" if failed else Path(out)
     summary_name, report_name = f"{library}.json", f"{library}.report.txt"
@@ -388,6 +412,9 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
         paths["sigma"] = files.add(sigma_name, views.global_sigma_csv(outcome.models))
         paths["sensitivity"] = files.add(model_name, sensitivity_text(sigma_written, outcome.scope,
                                                                       command, revision, corner))
+    if checked is not None and checked.runs:
+        paths["montecarlo"] = files.add(f"{library}.montecarlo.json", json.dumps(
+            montecarlo.runs_document(checked.runs, checked.points, corner, command, revision)) + "\n")
     for model in outcome.models:
         delays, reference = specify_delays(model, outcome.references[model.cell.name])
         files.add(f"verilog/{model.cell.name}.v",
@@ -495,8 +522,13 @@ def report_text(summary: dict, outcome: Outcome) -> str:
         lines.append(f"  {kind:<28} {entry['cpu_seconds']:8.1f} s in {entry['decks']:3d} decks, "
                      f"{per_deck:5.1f} s a deck")
     lines += sigma_lines(outcome)
+    number = 5 if outcome.sigma else 4
+    if outcome.montecarlo is not None:
+        lines += ["", f"{number}. Sigma by Monte Carlo", ""] + montecarlo.report_lines(outcome.montecarlo,
+                                                                                        outcome.method)
+        number += 1
     if outcome.misses:
-        lines += ["", f"{5 if outcome.sigma else 4}. Left out of the library", ""]
+        lines += ["", f"{number}. Left out of the library", ""]
         for miss in outcome.misses:
             lines.append(f"  {miss['cell']} {miss['group']}: {miss['reason']}")
     return "\n".join(lines) + "\n"

@@ -499,36 +499,50 @@ def alter_control(copies: dict[str, dict[str, float]], cell: Cell) -> tuple[str,
     path gives a missing value and the deck fails.  It returns the text
     and the printed names.
     """
-    devices = {device.name: device for device in cell.devices}
-    if not any(copies.values()):
-        raise ErsaError(f"{cell.name}: no device to alter")
+    return cells_alter_control([(cell, copies)])
+
+
+def cells_alter_control(groups: list[tuple[Cell, dict[str, dict[str, float]]]]) -> tuple[str, list[str]]:
+    """One `.control` block of `alter_control` for copies of several cells in one deck.
+
+    GROUPS pairs each cell with its copies, whose names must differ
+    across the cells.
+    """
+    if not any(shifts for _, copies in groups for shifts in copies.values()):
+        names = ", ".join(cell.name for cell, _ in groups)
+        raise ErsaError(f"{names or 'no cell'}: no device to alter")
     lines = [".control"]
     names: list[str] = []
-    for copy, shifts in copies.items():
-        if not COPY_NAME.fullmatch(copy):
-            raise ErsaError(f"{cell.name}: copy name '{copy}' is not a subcircuit instance name (x...)")
-        for name, shift in shifts.items():
-            if name not in devices:
-                raise ErsaError(f"{cell.name}: no device {name} to alter in copy {copy} "
-                                f"(devices: {', '.join(devices)})")
-            if not DEVICE_NAME.fullmatch(name):
-                raise ErsaError(f"{cell.name}: device name '{name}' cannot name an ngspice vector")
-            if not math.isfinite(shift):
-                raise ErsaError(f"{cell.name}: shift of {name} in copy {copy} is not a finite number")
-            printed = shift_name(copy, name)
-            if printed in names:
-                raise ErsaError(f"{cell.name}: two devices print under the name {printed}")
-            path = device_path(copy, devices[name])
-            index = len(names)
-            sign = "-" if shift < 0 else "+"
-            lines += [
-                f"let ersa_before_{index} = {path}",
-                f"alter {path} = ersa_before_{index} {sign} {abs(float(shift))!r}",
-                f"let ersa_after_{index} = {path}",
-                f"let {printed} = ersa_after_{index} - ersa_before_{index}",
-                f"print {printed}",
-            ]
-            names.append(printed)
+    seen: dict[str, str] = {}
+    for cell, copies in groups:
+        devices = {device.name: device for device in cell.devices}
+        for copy, shifts in copies.items():
+            if not COPY_NAME.fullmatch(copy):
+                raise ErsaError(f"{cell.name}: copy name '{copy}' is not a subcircuit instance name (x...)")
+            if seen.setdefault(copy, cell.name) != cell.name:
+                raise ErsaError(f"{cell.name}: copy name '{copy}' is taken by a copy of {seen[copy]}")
+            for name, shift in shifts.items():
+                if name not in devices:
+                    raise ErsaError(f"{cell.name}: no device {name} to alter in copy {copy} "
+                                    f"(devices: {', '.join(devices)})")
+                if not DEVICE_NAME.fullmatch(name):
+                    raise ErsaError(f"{cell.name}: device name '{name}' cannot name an ngspice vector")
+                if not math.isfinite(shift):
+                    raise ErsaError(f"{cell.name}: shift of {name} in copy {copy} is not a finite number")
+                printed = shift_name(copy, name)
+                if printed in names:
+                    raise ErsaError(f"{cell.name}: two devices print under the name {printed}")
+                path = device_path(copy, devices[name])
+                index = len(names)
+                sign = "-" if shift < 0 else "+"
+                lines += [
+                    f"let ersa_before_{index} = {path}",
+                    f"alter {path} = ersa_before_{index} {sign} {abs(float(shift))!r}",
+                    f"let ersa_after_{index} = {path}",
+                    f"let {printed} = ersa_after_{index} - ersa_before_{index}",
+                    f"print {printed}",
+                ]
+                names.append(printed)
 
     # One transient, then stop before batch mode runs the deck again
     lines += ["run", "quit", ".endc"]

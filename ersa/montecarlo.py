@@ -1,0 +1,728 @@
+# ---------------------------------------------------------------------------
+# montecarlo.py : per-sample decks and sigma against sensitivity
+# ---------------------------------------------------------------------------
+"""Sigma by Monte Carlo, architecture section 10, and specification A5.
+
+A run draws SAMPLES samples with a fixed seed.  One deck is one sample and
+carries every measurement of it: every group in the run's scope at its
+slowest side state, at every point in scope, each group's copies a part
+of the shared deck (decks.shared_deck).  Runs are global only (the
+sample's drawn values rendered into the parameter files), mismatch only
+(the nominal block and each device's threshold shift by `alter`) or
+combined (both).
+
+Draws.  A global parameter's draw of a sample comes from a generator of
+the run seed, the die, the sample and the parameter's name, so that one
+draw is shared by every cell of the sample and adding a cell to the scope
+leaves the other parameters' draws as they were.  A device's mismatch
+draw comes from the generator of the run seed, its cell and the sample,
+as in the playback and rendering checks, and every copy of the cell in the
+deck takes the same draws.
+
+A sample whose deck or measurement fails fails the whole run and is
+listed.  It is never dropped, since the samples that fail are likely the
+slow tail, and dropping them would bias sigma low.
+
+A5.  For each class of arcs (one timing_type and one table kind, which
+names the edge), at the compared points, the sensitivity sigma of each
+group in scope is set against the sample standard deviation of the
+Monte Carlo run, global and mismatch apart, within BOUND_PCT or BOUND_NS,
+whichever is larger.  The run applies it to the sigma that it is about
+to write, and leaves out of the library every group of a class that
+misses.  `ersa montecarlo` applies it to what was written: the mismatch
+sigma from the Liberty's LVF tables, the global sigma from the CSV beside
+it, and a group that the library left out from the sensitivities saved
+for it.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import modelblock, moments, simulation, variation
+from .data import Cell, Conditions, ErsaError
+from .decks import Arc, Part, disable_parts, enable_parts, shared_deck, table_parts, unprefixed, with_control
+from .sensitivity import root_sum, sigma_axes, slowest_states
+from .simulation import DeckError, Job, run_decks
+from .tables import Point, Task, point_results
+
+SAMPLES     = 200            # a run, specification A5
+MIN_SAMPLES = 50             # specification M8
+MAX_SAMPLES = 200
+SEED        = 11             # run seed of the runs that CI and `make` make
+RUNS        = ("global", "mismatch", "combined")
+COMPARED    = ((0, 3), (1, 2), (2, 1), (3, 0))     # positions on the 4 x 4 sigma axes
+STEP_PS     = 2.0            # every part of a sample deck
+DIE         = "die"          # generator name of the draws that every cell of a sample shares
+KIND        = "montecarlo"
+
+BOUND_PCT   = 20.0           # specification A5
+BOUND_NS    = 0.0005
+
+SENSITIVITY = "sensitivity"
+MONTECARLO  = "montecarlo"
+METHODS     = (SENSITIVITY, MONTECARLO)
+
+
+# ---------------------------------------------------------------------------
+# Scope
+# ---------------------------------------------------------------------------
+
+def compared_points(task: Task) -> list[Point]:
+    """The compared points of a group: four sigma points that differ in both slew and load.
+
+    They run along the anti-diagonal of the 4 x 4 sigma points, from the
+    fastest slew at the heaviest load to the slowest slew at the lightest,
+    so that a table written transposed, or with its axes swapped, reads
+    other values there.
+    """
+    slews, loads = sigma_axes(task)
+    size = max(max(position) for position in COMPARED) + 1
+    if len(slews) < size or len(loads) < size:
+        raise ErsaError(f"{task.name}: {len(slews)} x {len(loads)} sigma points, the compared points need "
+                        f"{size} x {size}")
+    return [(slews[row], loads[column]) for row, column in COMPARED]
+
+
+def all_sigma_points(task: Task) -> list[Point]:
+    slews, loads = sigma_axes(task)
+    return [(slew, load) for slew in slews for load in loads]
+
+
+def check_samples(samples: int) -> None:
+    if isinstance(samples, bool) or not isinstance(samples, int) or not MIN_SAMPLES <= samples <= MAX_SAMPLES:
+        raise ErsaError(f"{samples!r} samples: a Monte Carlo run takes {MIN_SAMPLES} to {MAX_SAMPLES}")
+
+
+# ---------------------------------------------------------------------------
+# Plan
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Member:
+    """One side state of one group in a sample deck: its parts and the kinds that it gives."""
+    task:  Task
+    when:  str
+    kinds: dict[Point, list[str]]
+    parts: list[Part]
+
+
+@dataclass
+class Plan:
+    members:    list[Member]
+    cells:      dict[str, Cell]
+    models:     list[str]
+    statistics: list
+    sigmas:     dict[str, dict[str, float]]      # cell -> device -> V
+    conditions: Conditions
+    nominal:    Path
+    process:    str
+    folder:     Path
+
+    @property
+    def parts(self) -> list[Part]:
+        return [part for member in self.members for part in member.parts]
+
+
+def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str) -> list[Part]:
+    """The parts of one side state, every one at STEP_PS, labelled PREFIX0p0 onwards."""
+    step = lambda point: STEP_PS
+    if task.disable:
+        found = disable_parts(task.cell, arc, task.conditions, points, task.netlist, step_ps=STEP_PS,
+                              prefix=f"{prefix}a")
+    elif task.group.timing_type == "three_state_enable":
+        found = enable_parts(task.cell, arc, task.conditions, points, task.netlist, settle_ns=task.settle_ns,
+                             step_ps=step, prefix=f"{prefix}a")
+    else:
+        found = table_parts(task.cell, arc, task.conditions, points, task.netlist, settle_ns=task.settle_ns,
+                            step_ps=step, prefix=f"{prefix}a")
+    if len(found) != 1:
+        raise ErsaError(f"{task.name}: {len(points)} points give {len(found)} parts at one step bound, not one")
+    return found
+
+
+def make_plan(tasks: list[Task], points_of, process: str, build: str) -> Plan:
+    """Every member of a sample deck, with the cells' statistics, sigmas and nominal block.
+
+    POINTS_OF gives each task its points in scope.  Tasks must share the
+    corner's voltage and temperature, and hold no device without a
+    variation rule.
+    """
+    if not tasks:
+        raise ErsaError("no group in the Monte Carlo scope")
+    members, cells = [], {}
+    for number, task in enumerate(tasks):
+        points = points_of(task)
+        states = slowest_states(task, points)
+        arcs = {arc.state.when: arc for arc in task.arcs()}
+        for order, (when, chosen) in enumerate(states.items()):
+            prefix = f"g{number}s{order}"
+            members.append(Member(task, when, chosen, member_parts(task, arcs[when], list(chosen), prefix)))
+        cells.setdefault(task.cell.name, task.cell)
+
+    first = tasks[0].conditions
+    for task in tasks:
+        if (task.conditions.voltage, task.conditions.temperature) != (first.voltage, first.temperature):
+            raise ErsaError(f"{task.name}: {task.conditions.voltage:g} V, {task.conditions.temperature:g} C, where "
+                            f"the other groups of the run are at {first.voltage:g} V, {first.temperature:g} C")
+    models = sorted({device.model for cell in cells.values() for device in cell.devices})
+    variation.check_rule(models, ", ".join(cells))
+    statistics = variation.global_statistics(process, models)
+    sigmas = {name: variation.mismatch_sigmas(cell, process) for name, cell in cells.items()}
+    folder = Path(build) / "models"
+    return Plan(members, cells, models, statistics, sigmas, first, modelblock.render(process, models, folder),
+                process, folder)
+
+
+# ---------------------------------------------------------------------------
+# Draws and decks
+# ---------------------------------------------------------------------------
+
+def global_draws(statistics: list, seed: int, sample: int) -> dict[str, float]:
+    """One standard normal z for each global parameter of a sample, shared by every cell."""
+    return {statistic.name: float(variation.generator(seed, DIE, sample, "global", statistic.name)
+                                  .standard_normal())
+            for statistic in statistics}
+
+
+def mismatch_shifts(plan: Plan, seed: int, sample: int) -> dict[str, dict[str, float]]:
+    """Each device's threshold shift in volts, by cell: its sigma times the sample's draw."""
+    shifts = {}
+    for name, cell in plan.cells.items():
+        draws = variation.draw_mismatch([device.name for device in cell.devices],
+                                        variation.generator(seed, name, sample, "mismatch"))
+        shifts[name] = {device: plan.sigmas[name][device] * z for device, z in draws.items()}
+    return shifts
+
+
+def sample_job(plan: Plan, run: str, seed: int, sample: int) -> Job:
+    """The deck of one sample of RUN, with every part of the plan."""
+    if run not in RUNS:
+        raise ErsaError(f"unknown Monte Carlo run '{run}' (known: {', '.join(RUNS)})")
+    block = plan.nominal
+    if run in ("global", "combined"):
+        draws = global_draws(plan.statistics, seed, sample)
+        values = {statistic.name: statistic.value(draws[statistic.name]) for statistic in plan.statistics}
+        block = variation.render_global(plan.process, plan.models, plan.folder, values)
+    title = f"Monte Carlo {run} run, seed {seed}, sample {sample}, {len(plan.parts)} parts"
+    deck, names = shared_deck(plan.parts, block, plan.conditions, title)
+    work = sum(part.work() for part in plan.parts)
+    job = Job(name=f"montecarlo/{run}/seed-{seed}/sample-{sample}", deck=deck, measures=names,
+              meta={"kind": KIND, "run": run, "sample": sample, "work": work, "step": STEP_PS})
+    if run in ("mismatch", "combined"):
+        shifts = mismatch_shifts(plan, seed, sample)
+        groups, every = [], {}
+        for name, cell in plan.cells.items():
+            copies = {copy: dict(shifts[name]) for member in plan.members if member.task.cell.name == name
+                      for part in member.parts for copy in part.copy_names}
+            groups.append((cell, copies))
+            every.update(copies)
+        control, printed = variation.cells_alter_control(groups)
+        job = with_control(job, control, printed)
+        job.meta["shifts"] = every
+    return job
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def entry_key(task: Task, kind: str, point: Point, when: str) -> tuple:
+    group = task.group
+    return (task.cell.name, group.related_pin, group.pin, group.timing_type, group.timing_sense, kind,
+            point[0], point[1], when)
+
+
+KEY_FIELDS = ("cell", "related_pin", "pin", "timing_type", "timing_sense", "kind", "slew", "load", "state")
+
+
+@dataclass
+class Run:
+    """The values of one run: each entry's value in ns for each sample, in sample order."""
+    name:     str
+    seed:     int
+    samples:  int
+    values:   dict[tuple, list[float]] = field(default_factory=dict)
+    failures: list[str] = field(default_factory=list)
+
+
+def sample_entries(plan: Plan, job: Job, values: dict[str, float]) -> dict[tuple, float]:
+    """Every entry in scope of one sample deck, after the table decks' own checks."""
+    if "shifts" in job.meta:
+        variation.check_shifts(values, job.meta["shifts"])
+    found = {}
+    for member in plan.members:
+        for part in member.parts:
+            single = Job(f"{job.name} {member.task.name} when {member.when or '1'}", "", [], part.meta)
+            entries = point_results(single, unprefixed(part, values), member.task.conditions)
+            for point in part.meta["points"]:
+                for kind in member.kinds[point]:
+                    if kind not in entries.get(point, {}):
+                        raise ErsaError(f"{single.name}: {kind} at {point} not measured")
+                    found[entry_key(member.task, kind, point, member.when)] = entries[point][kind]
+    return found
+
+
+def run_samples(plan: Plan, runs: list[str], samples: int, seed: int, build: str) -> dict[str, Run]:
+    """Every sample of each of RUNS, in one pool; a failed sample fails its run."""
+    check_samples(samples)
+    jobs = [sample_job(plan, run, seed, sample) for run in runs for sample in range(samples)]
+    print(f"montecarlo: {len(jobs)} sample deck(s) of {len(plan.parts)} part(s), "
+          f"{sum(len(part.copies) for part in plan.parts)} cell copies a deck", file=sys.stderr, flush=True)
+    results = run_decks(jobs, build, label="montecarlo ", keep_going=True)
+
+    found = {run: Run(run, seed, samples) for run in runs}
+    for job, values in zip(jobs, results):
+        run = found[job.meta["run"]]
+        try:
+            if isinstance(values, Exception):
+                raise values
+            entries = sample_entries(plan, job, values)
+        except (DeckError, ErsaError) as error:
+            run.failures.append(f"sample {job.meta['sample']}: {error}")
+            continue
+        for key, value in entries.items():
+            run.values.setdefault(key, [math.nan] * samples)[job.meta["sample"]] = value
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Saved runs
+# ---------------------------------------------------------------------------
+
+def runs_document(runs: dict[str, Run], compared: str, corner: str, command: str, revision: str) -> dict:
+    document = {"command": command, "commit": revision, "corner": corner, "points": compared,
+                "units": {"time": "ns", "load": "pF"}, "runs": {}}
+    for name, run in runs.items():
+        document["runs"][name] = {
+            "seed": run.seed, "samples": run.samples, "failures": list(run.failures),
+            "entries": [dict(zip(KEY_FIELDS, key), values=list(values)) for key, values in run.values.items()]}
+    return document
+
+
+def read_runs(path: Path) -> tuple[dict, dict[str, Run]]:
+    """The saved runs of a Liberty, with every section and entry checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise ErsaError(f"Monte Carlo file {path} not found")
+    try:
+        document = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ErsaError(f"{path}: not JSON: {error}") from None
+    for key in ("corner", "runs"):
+        if key not in document:
+            raise ErsaError(f"{path}: no '{key}' section")
+    if not document["runs"]:
+        raise ErsaError(f"{path}: no run saved")
+    runs = {}
+    for name, saved in document["runs"].items():
+        for key in ("seed", "samples", "failures", "entries"):
+            if key not in saved:
+                raise ErsaError(f"{path}: run {name} has no '{key}'")
+        run = Run(name, saved["seed"], saved["samples"], failures=list(saved["failures"]))
+        for number, entry in enumerate(saved["entries"]):
+            missing = [key for key in (*KEY_FIELDS, "values") if key not in entry]
+            if missing:
+                raise ErsaError(f"{path}: entry {number} of run {name} has no {', '.join(missing)}")
+            if len(entry["values"]) != run.samples:
+                raise ErsaError(f"{path}: entry {number} of run {name} holds {len(entry['values'])} values "
+                                f"for {run.samples} samples")
+            run.values[tuple(entry[key] for key in KEY_FIELDS)] = [float(value) for value in entry["values"]]
+        runs[name] = run
+    return document, runs
+
+
+# ---------------------------------------------------------------------------
+# Comparison with sensitivity (A5)
+# ---------------------------------------------------------------------------
+
+def bound(reference: float) -> float:
+    return max(BOUND_PCT / 100.0 * abs(reference), BOUND_NS)
+
+
+def share_of_bound(sensitivity: float, montecarlo: float) -> float:
+    """|sensitivity - Monte Carlo| as a share of the A5 bound, taken on the Monte Carlo sigma."""
+    for value in (sensitivity, montecarlo):
+        if not math.isfinite(value) or value < 0:
+            raise ErsaError(f"sigma {value!r} is not a finite number of 0 or more")
+    return abs(sensitivity - montecarlo) / bound(montecarlo)
+
+
+@dataclass
+class Row:
+    """One compared entry of one part: the two sigmas in ns and the share of the bound."""
+    key:         tuple
+    part:        str          # global or mismatch
+    sensitivity: float
+    montecarlo:  float
+    share:       float
+    source:      str          # where the sensitivity sigma was read
+
+    @property
+    def group(self) -> tuple:
+        return self.key[:5]
+
+    @property
+    def arc_class(self) -> tuple[str, str]:
+        return (self.key[3], self.key[5])
+
+
+def class_worst(rows: list[Row]) -> dict[tuple[str, str], Row]:
+    """The row of largest share in each class of arcs; the first of equal shares stands."""
+    worst: dict[tuple[str, str], Row] = {}
+    for row in rows:
+        known = worst.get(row.arc_class)
+        if known is None or row.share > known.share:
+            worst[row.arc_class] = row
+    return worst
+
+
+def compare(runs: dict[str, Run], sensitivity_of) -> tuple[list[Row], list[str]]:
+    """Rows of every compared entry of the global and mismatch runs.
+
+    SENSITIVITY_OF(key, part) gives the sensitivity sigma in ns and where it
+    was read, or raises ErsaError.  A run that failed, or an entry with no
+    sensitivity sigma, gives a failure line in place of rows.
+    """
+    rows, failures = [], []
+    for part in ("global", "mismatch"):
+        run = runs.get(part)
+        if run is None:
+            failures.append(f"no {part} run")
+            continue
+        if run.failures:
+            failures += [f"{part} run, {failure}" for failure in run.failures]
+            continue
+        if run.samples < SAMPLES:
+            failures.append(f"{part} run of {run.samples} samples; A5 compares with {SAMPLES}")
+            continue
+        for key, values in run.values.items():
+            try:
+                found = moments.moments(values)
+                sensitivity, source = sensitivity_of(key, part)
+                rows.append(Row(key, part, sensitivity, found.sigma, share_of_bound(sensitivity, found.sigma),
+                                source))
+            except ErsaError as error:
+                failures.append(f"{part} {place(key)}: {error}")
+    return rows, failures
+
+
+def place(key: tuple) -> str:
+    cell, related, pin, timing, sense, kind, slew, load, when = key
+    return f"{cell} {related}->{pin} {timing} {sense} {kind} at {slew:g} ns, {load * 1000:.4g} fF"
+
+
+def task_sigma(tasks: list[Task]):
+    """SENSITIVITY_OF over the in-memory sigma tables of TASKS."""
+    by_group = {entry_key(task, "", (0.0, 0.0), "")[:5]: task for task in tasks}
+
+    def sensitivity_of(key: tuple, part: str) -> tuple[float, str]:
+        task = by_group.get(key[:5])
+        if task is None:
+            raise ErsaError("no such group in the run")
+        tables = task.sigma if part == "mismatch" else task.global_sigma
+        table = tables.get(key[5])
+        if table is None:
+            raise ErsaError(f"no {part} sigma table of {key[5]}")
+        return table_value(table, key[6], key[7]), "run"
+    return sensitivity_of
+
+
+def table_value(table, slew: float, load: float) -> float:
+    """The entry of TABLE at a point of its index; a point off the index fails."""
+    if slew not in table.index_1 or load not in table.index_2:
+        raise ErsaError(f"{slew:g} ns, {load:g} pF is not a point of the sigma table")
+    return table.values[table.index_1.index(slew)][table.index_2.index(load)]
+
+
+# ---------------------------------------------------------------------------
+# Stage 8 of a run
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Outcome:
+    runs:    dict[str, Run]
+    rows:    list[Row]
+    failures: list[str]
+    seconds: float
+    cpu:     float
+    decks:   int
+    points:  str
+
+
+def judge_run(tasks: list[Task], process: str, build: str, samples: int = SAMPLES,
+              seed: int = SEED) -> Outcome | None:
+    """The global and mismatch runs at the compared points, and A5 on the sigma about to be written.
+
+    Every group of a class that misses, and every group when a run
+    fails, loses its written sigma with the measured error as its reason.
+    Groups that the run already left out keep their reason.
+    """
+    carried = [task for task in tasks if task.sensitivities]
+    if not carried:
+        return None
+    started = time.monotonic()
+    before = tally()
+    try:
+        plan = make_plan(carried, compared_points, process, build)
+        runs = run_samples(plan, ["global", "mismatch"], samples, seed, build)
+    except ErsaError as error:
+        for task in carried:
+            task.sigma_failed = task.sigma_failed or f"no Monte Carlo run to check the sigma against: {error}"
+        return Outcome({}, [], [str(error)], time.monotonic() - started, 0.0, 0, "compared")
+    rows, failures = compare(runs, task_sigma(carried))
+    worst = class_worst(rows)
+    for task in carried:
+        if task.sigma_failed:
+            continue
+        if failures:
+            task.sigma_failed = f"the Monte Carlo check could not run: {failures[0]}"
+            continue
+        missed = [row for row in worst.values() if row.arc_class[0] == task.group.timing_type and row.share > 1.0]
+        if missed:
+            row = max(missed, key=lambda row: row.share)
+            task.sigma_failed = (f"sensitivity sigma misses Monte Carlo (A5), class {row.arc_class[0]} "
+                                 f"{row.arc_class[1]}: {row_text(row)}")
+    decks, cpu = (now - earlier for now, earlier in zip(tally(), before))
+    return Outcome(runs, rows, failures, time.monotonic() - started, cpu, decks, "compared")
+
+
+def row_text(row: Row) -> str:
+    return (f"{row.part} sigma at {row.key[6]:g} ns, {row.key[7] * 1000:.4g} fF is "
+            f"{row.sensitivity * 1000:.3f} ps by sensitivity and {row.montecarlo * 1000:.3f} ps by Monte Carlo, "
+            f"{row.share:.2f} of the bound")
+
+
+def sigma_run(tasks: list[Task], process: str, build: str, samples: int = SAMPLES,
+              seed: int = SEED) -> Outcome | None:
+    """LVF from Monte Carlo: the sample sigmas at every sigma point replace the sensitivity tables."""
+    from .data import Table
+    ready = [task for task in tasks if task.converged and not task.failed]
+    if not ready:
+        return None
+    started = time.monotonic()
+    before = tally()
+    try:
+        plan = make_plan(ready, all_sigma_points, process, build)
+        runs = run_samples(plan, ["global", "mismatch"], samples, seed, build)
+    except ErsaError as error:
+        for task in ready:
+            task.sigma_failed = f"no Monte Carlo run: {error}"
+        return Outcome({}, [], [str(error)], time.monotonic() - started, 0.0, 0, "all")
+    failures = [f"{name} run, {failure}" for name, run in runs.items() for failure in run.failures]
+    for task in ready:
+        if failures:
+            task.sigma_failed = f"a Monte Carlo sample failed: {failures[0]}"
+            continue
+        slews, loads = sigma_axes(task)
+        sigma: dict[str, dict[str, list[list[float]]]] = {"global": {}, "mismatch": {}}
+        for part in ("global", "mismatch"):
+            values = {key: moments.moments(found).sigma for key, found in runs[part].values.items()
+                      if key[:5] == entry_key(task, "", (0.0, 0.0), "")[:5]}
+            by_point = {(key[5], key[6], key[7]): value for key, value in values.items()}
+            for kind in task.kinds:
+                sigma[part][kind] = [[by_point[(kind, slew, load)] for load in loads] for slew in slews]
+        task.sigma = {kind: Table(list(slews), list(loads), rows) for kind, rows in sigma["mismatch"].items()}
+        task.global_sigma = {kind: Table(list(slews), list(loads), rows) for kind, rows in sigma["global"].items()}
+    decks, cpu = (now - earlier for now, earlier in zip(tally(), before))
+    return Outcome(runs, [], failures, time.monotonic() - started, cpu, decks, "all")
+
+
+def tally() -> tuple[int, float]:
+    found = simulation.TALLY.by_kind.get(KIND, [])
+    return len(found), sum(found)
+
+
+# ---------------------------------------------------------------------------
+# Header and report
+# ---------------------------------------------------------------------------
+
+def header_line(method: str, outcome: Outcome) -> str:
+    if not outcome.runs:
+        return f"Monte Carlo: no run ({outcome.failures[0] if outcome.failures else 'no group in scope'})"
+    first = next(iter(outcome.runs.values()))
+    runs = " and ".join(outcome.runs)
+    where = ("at every sigma point, giving the LVF and global sigma" if method == MONTECARLO
+             else "at the compared points, against which the sensitivity sigma was checked (A5)")
+    return f"Monte Carlo: {runs} runs of {first.samples} samples each, seed {first.seed}, {where}"
+
+
+def report_lines(outcome: Outcome, method: str) -> list[str]:
+    lines = [header_line(method, outcome) + ".", ""]
+    samples = sum(run.samples for run in outcome.runs.values())
+    if samples:
+        lines.append(f"  {outcome.decks} deck(s) run ({samples - outcome.decks} from the cache), "
+                     f"{outcome.cpu:.0f} s of ngspice CPU, {outcome.seconds:.0f} s wall, "
+                     f"{outcome.cpu / max(outcome.decks, 1):.2f} s of CPU a sample deck run")
+    for failure in outcome.failures:
+        lines.append(f"  FAIL {failure}")
+    if method == MONTECARLO or not outcome.rows:
+        return lines
+    lines += ["", f"  Worst share of the A5 bound ({BOUND_PCT:g} % or {BOUND_NS * 1000:g} ps of the Monte Carlo sigma) "
+                  f"in each class of arcs", ""]
+    for arc_class, row in sorted(class_worst(outcome.rows).items()):
+        verdict = "ok" if row.share <= 1.0 else "MISS"
+        lines.append(f"  {arc_class[0]:<20} {arc_class[1]:<16} {row.share:5.2f}  {verdict:<4}  "
+                     f"{row.key[0]} {row.key[1]}->{row.key[2]}, {row_text(row)}")
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Check of the written library (ersa montecarlo)
+# ---------------------------------------------------------------------------
+
+def group_of(saved: dict) -> tuple:
+    return (saved["cell"], saved["related_pin"], saved["pin"], saved["timing_type"], saved["timing_sense"])
+
+
+def written_sigma(model: dict, library: dict, global_rows: dict[tuple, float], scale: float):
+    """SENSITIVITY_OF over what a run wrote.
+
+    A group that the library carries is read from its LVF table (mismatch,
+    in the library's time unit times SCALE ns) and from the CSV (global).
+    A group saved as left out is the root sum of its saved sensitivities.
+    """
+    from .playback import LIBERTY_DIGITS, agrees, liberty_group
+    saved_groups = {group_of(saved): saved for saved in model["groups"]}
+
+    def sensitivity_of(key: tuple, part: str) -> tuple[float, str]:
+        saved = saved_groups.get(key[:5])
+        if saved is None:
+            raise ErsaError("the sensitivity file saves no such group")
+        kind, slew, load = key[5], key[6], key[7]
+        if not saved["written"]:
+            entries = [entry for entry in saved["entries"]
+                       if entry["kind"] == kind and (entry["slew"], entry["load"]) == (slew, load)]
+            if len(entries) != 1:
+                raise ErsaError(f"the sensitivity file saves {len(entries)} entries of {kind} here, not one")
+            return root_sum(entries[0]["mismatch" if part == "mismatch" else "global_"]), "saved model, left out"
+        if part == "global":
+            row = key[:8]
+            if row not in global_rows:
+                raise ErsaError("the global sigma CSV has no row here")
+            return global_rows[row], "CSV"
+        table = (liberty_group(library, saved).get("sigma") or {}).get(kind)
+        if table is None:
+            raise ErsaError(f"the Liberty has no ocv_sigma table of {kind} in this group")
+        found = [value for row_slew, row in zip(table["index_1"], table["values"])
+                 for row_load, value in zip(table["index_2"], row)
+                 if agrees(row_slew, slew, LIBERTY_DIGITS) and agrees(row_load, load, LIBERTY_DIGITS)]
+        if len(found) != 1:
+            raise ErsaError(f"the Liberty's ocv_sigma table of {kind} has {len(found)} entries here, not one")
+        return found[0] * scale, "Liberty"
+    return sensitivity_of
+
+
+def listed(rows: list, key: tuple) -> bool:
+    """Whether a pending row names the group KEY: its cell, with or without the kit's prefix, and arc."""
+    cell, related, pin, timing = key[:4]
+    short = cell.split("__", 1)[-1]
+    arc = f"{related}->{pin} {timing}"
+    return any(arc in row.reason and (f"{cell} " in row.reason or f"{short} " in row.reason) for row in rows)
+
+
+def verdicts(rows: list[Row], pending_rows: list) -> tuple[list[str], bool]:
+    """One line a class of arcs, and whether the check passes.
+
+    A class within its bound passes.  A class that misses passes only
+    where every group that misses is left out of the library and the
+    pending list names it; a group that the library carries fails.
+    """
+    lines, passed = [], True
+    worst = class_worst(rows)
+    for arc_class in sorted(worst):
+        row = worst[arc_class]
+        missed = [found for found in rows if found.arc_class == arc_class and found.share > 1.0]
+        carried = sorted({found.group for found in missed if found.source != "saved model, left out"})
+        unlisted = sorted({found.group for found in missed if found.group not in carried
+                           and not listed(pending_rows, found.key)})
+        if not missed:
+            verdict = "ok"
+        elif carried:
+            verdict = "FAIL, written in the library"
+        elif unlisted:
+            verdict = "FAIL, left out but not named in the pending list"
+        else:
+            verdict = "MISS, left out of the library and listed"
+        passed &= verdict.startswith(("ok", "MISS"))
+        lines.append(f"  {arc_class[0]:<20} {arc_class[1]:<16} {row.share:5.2f}  {verdict}")
+        lines.append(f"      worst {row.key[0]} {row.key[1]}->{row.key[2]} {row.key[4]}, {row_text(row)} "
+                     f"(sensitivity sigma from the {row.source})")
+    return lines, passed
+
+
+def entry_lines(runs: dict[str, Run], rows: list[Row]) -> list[str]:
+    """Every compared entry: both sigmas and the moments of each run."""
+    lines = []
+    by_key = {(row.key, row.part): row for row in rows}
+    for key in sorted({row.key for row in rows}):
+        lines.append(f"  {place(key)}, side state {key[8] or '1'}")
+        for part in ("mismatch", "global"):
+            row = by_key.get((key, part))
+            if row is None:
+                continue
+            lines.append(f"    {part:<8} sensitivity {row.sensitivity * 1000:8.3f} ps, Monte Carlo "
+                         f"{row.montecarlo * 1000:8.3f} ps, {row.share:4.2f} of the bound")
+            lines.append(f"    {'':<8} {moments.shown(moments.moments(runs[part].values[key]))}")
+    return lines
+
+
+def check_command(liberty: str, corner: str, command: str, report: str | None = None,
+                  pending_path: str = "signoff/pending") -> int:
+    from . import flow, pending, playback
+    from .second import time_scale
+    from .views import read_liberty_tables
+    liberty_path = Path(liberty)
+    runs_path = liberty_path.with_suffix(".montecarlo.json")
+    document, runs = read_runs(runs_path)
+    if document["corner"] != corner:
+        raise ErsaError(f"{runs_path}: corner {document['corner']}, not {corner}")
+    model = playback.read_model(liberty_path.with_suffix(".sensitivity.json"))
+    library = read_liberty_tables(liberty_path)
+    try:
+        scale = time_scale(library)
+    except ErsaError as error:
+        raise ErsaError(f"{liberty}: {error}") from None
+    global_rows = playback.read_csv(liberty_path.with_suffix(".sigma.csv"))
+    pending_rows = pending.read(Path(pending_path))
+
+    rows, failures = compare(runs, written_sigma(model, library, global_rows, scale))
+    class_lines, passed = verdicts(rows, pending_rows)
+    if not rows:
+        failures.append("no entry was compared")
+    passed = passed and not failures
+
+    header = ["ERSA sensitivity sigma against Monte Carlo (specification A5)", "",
+              f"Command   {command}", f"Commit    {flow.commit()}",
+              f"Simulator {simulation.ngspice_version()}", f"Corner    {corner}",
+              f"Liberty   {liberty}", f"Runs      {runs_path} (made by {document.get('command', 'an unnamed command')} "
+              f"at commit {document.get('commit', 'unknown')})"]
+    for name, run in runs.items():
+        header.append(f"          {name}: {run.samples} samples, seed {run.seed}, {len(run.failures)} failed")
+    sections = [
+        "", "1. Classes of arcs", "",
+        "For each class of arcs (timing type and table kind), the worst share of the bound over the",
+        f"compared points and groups, global and mismatch apart. The bound is {BOUND_PCT:g} % of the",
+        f"Monte Carlo sample sigma or {BOUND_NS * 1000:g} ps, whichever is larger. Mismatch sigma is read",
+        "from the Liberty's LVF tables and global sigma from the CSV beside it, or from the saved",
+        "sensitivities of a group that the library leaves out.", "",
+        *class_lines,
+        *[f"  FAIL {failure}" for failure in failures],
+        "", "2. Compared entries", "",
+        "Each entry's sigma by both methods, then the Monte Carlo moments in ps: the mean, the sample",
+        "standard deviation (N - 1), the skewness, and the 0.135 % and 99.865 % points from mean, sigma",
+        "and skewness (Cornish-Fisher) beside the empirical ones with the order statistics they lie",
+        "between.", "",
+        *entry_lines(runs, rows)]
+    text = "\n".join(header + sections + ["", f"Result: {'A5 passed' if passed else 'A5 FAILED'}"]) + "\n"
+    if report:
+        from .outputs import write_file
+        write_file(report, text)
+    print(text, end="")
+    sys.stdout.flush()
+    return 0 if passed else 1

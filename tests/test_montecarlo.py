@@ -1,0 +1,463 @@
+# ---------------------------------------------------------------------------
+# test_montecarlo.py : sample decks, draws and the A5 comparison
+# ---------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy
+import pytest
+
+from ersa import arcs, decks, montecarlo, netlist, pending, recognition
+from ersa.data import ErsaError, Table
+from ersa.decks import Arc
+from ersa.montecarlo import Row, Run
+from ersa.tables import Task
+
+NAND3 = Path(__file__).parent / "cases" / "ersa_nand3_1.spice"
+SLEWS = [0.01, 0.0531329, 0.282311, 1.5]
+LOADS = [0.0005, 0.00356533, 0.0254232, 0.181284]
+GROUP = ("ersa_nand3_1", "A", "Y", "combinational", "negative_unate")
+
+
+# ---------------------------------------------------------------------------
+# Scope and samples
+# ---------------------------------------------------------------------------
+
+def axes_task(slews, loads):
+    conditions = SimpleNamespace(slew_axis=list(slews), load_axis=list(loads))
+    return SimpleNamespace(conditions=conditions, slews=list(slews), loads=list(loads), name="nand A->Y")
+
+
+def test_compared_points_run_along_the_anti_diagonal():
+    points = montecarlo.compared_points(axes_task(SLEWS, LOADS))
+    assert points == [(SLEWS[0], LOADS[3]), (SLEWS[1], LOADS[2]), (SLEWS[2], LOADS[1]), (SLEWS[3], LOADS[0])]
+    assert len({slew for slew, _ in points}) == 4 and len({load for _, load in points}) == 4
+
+
+def test_compared_points_need_four_sigma_points_on_each_axis():
+    with pytest.raises(ErsaError, match="3 x 4 sigma points"):
+        montecarlo.compared_points(axes_task(SLEWS[:3], LOADS))
+
+
+@pytest.mark.parametrize("samples", [49, 201, 0, True, 100.0])
+def test_sample_counts_outside_50_to_200_fail(samples):
+    with pytest.raises(ErsaError, match="50 to 200"):
+        montecarlo.check_samples(samples)
+
+
+@pytest.mark.parametrize("samples", [50, 200])
+def test_sample_counts_at_the_limits_pass(samples):
+    montecarlo.check_samples(samples)
+
+
+# ---------------------------------------------------------------------------
+# Draws
+# ---------------------------------------------------------------------------
+
+STATISTICS = [SimpleNamespace(name=name) for name in ("sw_polycd", "sw_vth0_nfet", "sw_tox")]
+
+
+def test_global_draws_repeat_for_one_seed_and_differ_between_samples():
+    first = montecarlo.global_draws(STATISTICS, 11, 0)
+    assert first == montecarlo.global_draws(STATISTICS, 11, 0)
+    assert first != montecarlo.global_draws(STATISTICS, 11, 1)
+    assert first != montecarlo.global_draws(STATISTICS, 12, 0)
+
+
+def test_a_parameter_keeps_its_draw_when_the_scope_adds_another():
+    fewer = montecarlo.global_draws(STATISTICS[:2], 11, 5)
+    more = montecarlo.global_draws(STATISTICS, 11, 5)
+    assert all(more[name] == value for name, value in fewer.items())
+
+
+def test_global_draws_are_standard_normal_over_many_samples():
+    values = [montecarlo.global_draws(STATISTICS[:1], 3, sample)["sw_polycd"] for sample in range(2000)]
+    assert abs(numpy.mean(values)) < 0.1
+    assert abs(numpy.std(values, ddof=1) - 1.0) < 0.05
+
+
+# ---------------------------------------------------------------------------
+# Sample decks
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def nand3_task(pdk_root):
+    """The own NAND3's A to Y group, measured at the compared points as if by a run."""
+    from ersa import conditions
+    cell = netlist.read_cell(str(NAND3), "ersa_nand3_1")
+    group = next(group for group in arcs.timing_groups(cell, recognition.functions(cell))
+                 if (group.related_pin, group.timing_type) == ("A", "combinational"))
+    found = conditions.conditions("tt_025C_1v80", cell.name)
+    found.load_axis = list(LOADS)
+    task = Task(cell, group, found, Path("block.spice"), NAND3, list(SLEWS), list(LOADS))
+    entry = {"cell_rise": 0.1, "cell_fall": 0.08, "rise_transition": 0.2, "fall_transition": 0.1}
+    task.measured = {state.when: {(slew, load): dict(entry) for slew in SLEWS for load in LOADS}
+                     for state in group.states}
+    task.settle_ns = lambda points: 1.0
+    return task
+
+
+@pytest.fixture
+def plan(nand3_task, tmp_path):
+    return montecarlo.make_plan([nand3_task], montecarlo.compared_points, "tt", str(tmp_path))
+
+
+def test_one_seed_gives_the_same_deck_bytes(plan):
+    for run in ("global", "mismatch", "combined"):
+        first = montecarlo.sample_job(plan, run, 11, 3)
+        again = montecarlo.sample_job(plan, run, 11, 3)
+        assert first.deck == again.deck
+        assert first.deck != montecarlo.sample_job(plan, run, 11, 4).deck
+
+
+def test_a_global_sample_renders_its_own_block_and_alters_nothing(plan):
+    job = montecarlo.sample_job(plan, "global", 11, 0)
+    assert ".control" not in job.deck
+    assert str(plan.nominal) not in job.deck
+    assert "shifts" not in job.meta
+
+
+def test_a_mismatch_sample_shifts_every_copy_of_a_cell_alike(plan):
+    job = montecarlo.sample_job(plan, "mismatch", 11, 0)
+    assert str(plan.nominal) in job.deck
+    shifts = job.meta["shifts"]
+    assert len(shifts) == 4
+    first = next(iter(shifts.values()))
+    assert all(copy == first for copy in shifts.values())
+    assert set(first) == {device.name for device in plan.cells["ersa_nand3_1"].devices}
+
+
+def test_a_combined_sample_has_both_the_drawn_block_and_the_shifts(plan):
+    job = montecarlo.sample_job(plan, "combined", 11, 0)
+    assert str(plan.nominal) not in job.deck and ".control" in job.deck
+    assert job.meta["shifts"] == montecarlo.sample_job(plan, "mismatch", 11, 0).meta["shifts"]
+
+
+def test_an_unknown_run_fails(plan):
+    with pytest.raises(ErsaError, match="unknown Monte Carlo run"):
+        montecarlo.sample_job(plan, "corner", 11, 0)
+
+
+def test_a_sample_deck_runs_every_part_at_the_finest_step_to_the_latest_stop(plan):
+    job = montecarlo.sample_job(plan, "mismatch", 11, 0)
+    stop = max(part.schedule.stop for part in plan.parts)
+    assert f".tran 1p {stop + 0.1:.6g}n 0 {montecarlo.STEP_PS:g}p" in job.deck
+
+
+def test_sample_entries_read_each_kind_at_each_point(plan):
+    job = montecarlo.sample_job(plan, "global", 11, 0)
+    part = plan.parts[0]
+    values = {}
+    for label, (slew, load) in zip(decks.labels(part.meta["prefix"], 4), part.meta["points"]):
+        schedule = part.schedule
+        values.update({f"d1_{label}": 0.05e-9 + slew * 1e-9, f"s1_{label}": 0.04e-9, f"d2_{label}": 0.06e-9,
+                       f"s2_{label}": 0.05e-9, f"e1_{label}": (schedule.t1 + 0.01) * 1e-9,
+                       f"e2_{label}": (schedule.t2 + 0.01) * 1e-9, f"v1_{label}": 0.0, f"v2_{label}": 1.8})
+    found = montecarlo.sample_entries(plan, job, values)
+    assert len(found) == 16
+    key = (*GROUP, "cell_fall", SLEWS[3], LOADS[0], plan.members[0].when)
+    assert found[key] == pytest.approx(0.05 + 1.5)
+
+
+def test_a_sample_missing_a_measurement_fails(plan):
+    job = montecarlo.sample_job(plan, "global", 11, 0)
+    with pytest.raises(ErsaError, match="was not measured"):
+        montecarlo.sample_entries(plan, job, {})
+
+
+# ---------------------------------------------------------------------------
+# Shared decks
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def nand3_arc():
+    cell = netlist.read_cell(str(NAND3), "ersa_nand3_1")
+    group = next(group for group in arcs.timing_groups(cell, recognition.functions(cell))
+                 if group.related_pin == "A")
+    state = group.states[0]
+    return cell, Arc("A", "Y", state.sense, state)
+
+
+def test_shared_deck_needs_distinct_prefixes(nand3_arc, tt_conditions):
+    cell, arc = nand3_arc
+    first = decks.table_parts(cell, arc, tt_conditions, [(0.1, 0.001)], NAND3, settle_ns=1.0, prefix="ga")
+    second = decks.table_parts(cell, arc, tt_conditions, [(0.2, 0.002)], NAND3, settle_ns=1.0, prefix="ga")
+    with pytest.raises(ErsaError, match="distinct prefixes"):
+        decks.shared_deck(first + second, Path("block.spice"), tt_conditions, "test")
+    plain = decks.table_parts(cell, arc, tt_conditions, [(0.1, 0.001)], NAND3, settle_ns=1.0)
+    with pytest.raises(ErsaError, match="distinct prefixes"):
+        decks.shared_deck(plain, Path("block.spice"), tt_conditions, "test")
+
+
+def test_shared_deck_includes_each_netlist_once_and_takes_both_limits(nand3_arc, tt_conditions):
+    cell, arc = nand3_arc
+    slow = decks.table_parts(cell, arc, tt_conditions, [(1.5, 0.001)], NAND3, settle_ns=1.0,
+                             step_ps=lambda point: 5.0, prefix="ga")
+    fast = decks.table_parts(cell, arc, tt_conditions, [(0.01, 0.001)], NAND3, settle_ns=1.0,
+                             step_ps=lambda point: 2.0, prefix="gb")
+    for order in ([slow[0], fast[0]], [fast[0], slow[0]]):
+        deck, names = decks.shared_deck(order, Path("block.spice"), tt_conditions, "test")
+        assert deck.count(f'.include "{NAND3}"') == 1
+        assert f".tran 1p {slow[0].schedule.stop + 0.1:.6g}n 0 2p" in deck
+        assert "d1_ga0" in names and "d1_gb0" in names
+
+
+def test_prefix_must_start_and_end_with_a_letter():
+    assert decks.labels("g0s1a", 2) == ["g0s1a0", "g0s1a1"]
+    for prefix in ("g1", "1g", "G"):
+        with pytest.raises(ErsaError, match="lower-case letter"):
+            decks.labels(prefix, 1)
+
+
+def test_unprefixed_names_the_values_as_a_deck_of_its_own(nand3_arc, tt_conditions):
+    cell, arc = nand3_arc
+    part, = decks.table_parts(cell, arc, tt_conditions, [(0.1, 0.001)], NAND3, settle_ns=1.0, prefix="ga")
+    values = {name: float(number) for number, name in enumerate(part.names)}
+    renamed = decks.unprefixed(part, values)
+    assert renamed["d1_0"] == values["d1_ga0"]
+    del values["v2_ga0"]
+    with pytest.raises(ErsaError, match="v2_ga0 was not measured"):
+        decks.unprefixed(part, values)
+
+
+# ---------------------------------------------------------------------------
+# A5 bound and worst class
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sensitivity, montecarlo_sigma, passes", [
+    (0.0119, 0.0100, True),       # 19 % over
+    (0.0121, 0.0100, False),      # 21 % over
+    (0.0081, 0.0100, True),       # 19 % under
+    (0.0079, 0.0100, False),      # 21 % under
+    (0.00149, 0.0010, True),      # 0.49 ps apart, under the floor
+    (0.00151, 0.0010, False),     # 0.51 ps apart
+])
+def test_share_of_the_bound_just_inside_and_past_each_limit(sensitivity, montecarlo_sigma, passes):
+    assert (montecarlo.share_of_bound(sensitivity, montecarlo_sigma) <= 1.0) is passes
+
+
+@pytest.mark.parametrize("value", [math.nan, -0.001, math.inf])
+def test_a_garbled_sigma_fails(value):
+    with pytest.raises(ErsaError, match="finite number"):
+        montecarlo.share_of_bound(value, 0.01)
+
+
+def row(kind: str, share: float, cell: str = "ersa_nand3_1", part: str = "mismatch") -> Row:
+    return Row((cell, "A", "Y", "combinational", "negative_unate", kind, 0.01, 0.0005, ""), part,
+               0.01, 0.01, share, "Liberty")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_worst_row_of_a_class_stands_in_both_orders(order):
+    rows = [row("cell_rise", 0.3, "a"), row("cell_rise", 0.7, "b")]
+    rows = [rows[index] for index in order]
+    worst = montecarlo.class_worst(rows + [row("cell_fall", 0.1)])
+    assert worst[("combinational", "cell_rise")].key[0] == "b"
+    assert worst[("combinational", "cell_fall")].share == 0.1
+
+
+# ---------------------------------------------------------------------------
+# A5 on a written library
+# ---------------------------------------------------------------------------
+
+KINDS = ("cell_rise", "cell_fall")
+POINTS = [(SLEWS[0], LOADS[3]), (SLEWS[1], LOADS[2]), (SLEWS[2], LOADS[1]), (SLEWS[3], LOADS[0])]
+
+
+def sigma_of(kind: str, slew: float, load: float, part: str) -> float:
+    """A sigma in ns that differs at every point, edge and part."""
+    base = 0.004 if kind == "cell_rise" else 0.007
+    scale = 1.0 if part == "mismatch" else 1.6
+    return scale * base * (1.0 + 2.0 * SLEWS.index(slew) + 5.0 * LOADS.index(load))
+
+
+def drawn_runs(samples: int = 200) -> dict[str, Run]:
+    """Runs whose sample sigma is sigma_of at each entry, drawn normal and rescaled exactly."""
+    generator = numpy.random.Generator(numpy.random.PCG64(5))
+    runs = {}
+    for part in ("global", "mismatch"):
+        run = Run(part, 11, samples)
+        for kind in KINDS:
+            for slew, load in POINTS:
+                draws = generator.standard_normal(samples)
+                draws = (draws - draws.mean()) / draws.std(ddof=1)
+                values = 0.1 + sigma_of(kind, slew, load, part) * draws
+                run.values[(*GROUP, kind, slew, load, "B&C")] = [float(value) for value in values]
+        runs[part] = run
+    return runs
+
+
+def written_library(transform=None, unit: str = "1ns") -> dict:
+    """A library as views.read_liberty_tables gives it, with LVF at every sigma point."""
+    sigma = {}
+    for kind in KINDS:
+        values = [[sigma_of(kind, slew, load, "mismatch") for load in LOADS] for slew in SLEWS]
+        sigma[kind] = {"index_1": list(SLEWS), "index_2": list(LOADS), "values": values,
+                       "sigma_type": "early_and_late"}
+    if transform:
+        sigma = transform(sigma)
+    timing = {"related_pin": "A", "timing_type": "combinational", "timing_sense": "negative_unate",
+              "sigma": sigma}
+    return {"attributes": {"time_unit": unit},
+            "cells": {"ersa_nand3_1": {"pins": {"Y": {"timing": [timing]}}}}}
+
+
+def saved_model(written: bool = True) -> dict:
+    entries = []
+    for kind in KINDS:
+        for slew in SLEWS:
+            for load in LOADS:
+                entries.append({"kind": kind, "slew": slew, "load": load, "state": "B&C", "nominal": 0.1,
+                                "global_": {"p": sigma_of(kind, slew, load, "global")},
+                                "mismatch": {"m": sigma_of(kind, slew, load, "mismatch")}})
+    return {"corner": "tt_025C_1v80", "groups": [dict(zip(("cell", "related_pin", "pin", "timing_type",
+                                                           "timing_sense"), GROUP),
+                                                      written=written, left_out="" if written else "a miss",
+                                                      variation={}, entries=entries)]}
+
+
+def global_rows() -> dict:
+    return {(*GROUP, kind, slew, load): sigma_of(kind, slew, load, "global")
+            for kind in KINDS for slew in SLEWS for load in LOADS}
+
+
+def judged(library: dict, model: dict | None = None, pending_rows=None) -> tuple[list[str], bool, list[str]]:
+    from ersa.second import time_scale
+    sensitivity_of = montecarlo.written_sigma(model or saved_model(), library, global_rows(),
+                                              time_scale(library))
+    rows, failures = montecarlo.compare(drawn_runs(), sensitivity_of)
+    lines, passed = montecarlo.verdicts(rows, pending_rows or [])
+    return lines, passed and not failures, failures
+
+
+def test_the_written_sigma_passes():
+    lines, passed, failures = judged(written_library())
+    assert passed, lines + failures
+
+
+def squared(sigma):
+    return {kind: dict(table, values=[[value * value for value in row] for row in table["values"]])
+            for kind, table in sigma.items()}
+
+
+def exchanged(sigma):
+    return {"cell_rise": sigma["cell_fall"], "cell_fall": sigma["cell_rise"]}
+
+
+def transposed(sigma):
+    return {kind: dict(table, values=[list(column) for column in zip(*table["values"])])
+            for kind, table in sigma.items()}
+
+
+def in_ps(sigma):
+    return {kind: dict(table, values=[[value * 1000 for value in row] for row in table["values"]])
+            for kind, table in sigma.items()}
+
+
+@pytest.mark.parametrize("transform", [squared, exchanged, transposed, in_ps],
+                         ids=["variance", "rise and fall exchanged", "axes transposed", "ps in an ns library"])
+def test_a_garbled_lvf_table_fails_a5(transform):
+    lines, passed, failures = judged(written_library(transform))
+    assert not passed
+    assert any("FAIL, written in the library" in line for line in lines)
+
+
+def test_the_same_values_in_ps_pass_in_a_ps_library():
+    lines, passed, failures = judged(written_library(in_ps, unit="1ps"))
+    assert passed, lines + failures
+
+
+def test_a_global_sigma_missing_from_the_csv_fails():
+    from ersa.second import time_scale
+    library = written_library()
+    rows_by_key = global_rows()
+    del rows_by_key[(*GROUP, "cell_rise", POINTS[0][0], POINTS[0][1])]
+    rows, failures = montecarlo.compare(drawn_runs(), montecarlo.written_sigma(saved_model(), library,
+                                                                                rows_by_key, time_scale(library)))
+    assert any("no row here" in failure for failure in failures)
+
+
+def test_a_group_without_its_lvf_table_fails():
+    lines, passed, failures = judged(written_library(lambda sigma: {"cell_fall": sigma["cell_fall"]}))
+    assert not passed
+    assert any("no ocv_sigma table of cell_rise" in failure for failure in failures)
+
+
+def test_a_left_out_group_is_judged_from_its_saved_sensitivities():
+    library = written_library(lambda sigma: {})
+    lines, passed, failures = judged(library, saved_model(written=False))
+    assert passed, lines + failures
+    assert "saved model, left out" in " ".join(lines)
+
+
+def test_a_left_out_group_that_misses_passes_only_when_listed():
+    model = saved_model(written=False)
+    for entry in model["groups"][0]["entries"]:
+        entry["mismatch"] = {"m": 2.0 * entry["mismatch"]["m"]}
+    library = written_library(lambda sigma: {})
+    lines, passed, _ = judged(library, model)
+    assert not passed and any("not named in the pending list" in line for line in lines)
+    row = pending.Row("spec:M7", "groups without LVF: ersa_nand3_1 A->Y combinational (2.0 times)", 3)
+    lines, passed, _ = judged(library, model, [row])
+    assert passed and any("MISS, left out of the library and listed" in line for line in lines)
+
+
+def test_a_failed_sample_fails_the_comparison():
+    runs = drawn_runs()
+    runs["mismatch"].failures.append("sample 17: output ends at 0.900 V")
+    rows, failures = montecarlo.compare(runs, lambda key, part: (0.01, "Liberty"))
+    assert not [row for row in rows if row.part == "mismatch"]
+    assert failures == ["mismatch run, sample 17: output ends at 0.900 V"]
+
+
+def test_a_run_of_fewer_than_200_samples_does_not_judge_a5():
+    runs = drawn_runs(samples=199)
+    rows, failures = montecarlo.compare(runs, lambda key, part: (0.01, "Liberty"))
+    assert not rows and len(failures) == 2
+
+
+def test_a_missing_run_fails():
+    runs = drawn_runs()
+    del runs["global"]
+    rows, failures = montecarlo.compare(runs, lambda key, part: (0.01, "Liberty"))
+    assert "no global run" in failures
+
+
+# ---------------------------------------------------------------------------
+# Saved runs
+# ---------------------------------------------------------------------------
+
+def test_saved_runs_read_back_as_written(tmp_path):
+    import json
+    runs = drawn_runs()
+    path = tmp_path / "ersa.montecarlo.json"
+    path.write_text(json.dumps(montecarlo.runs_document(runs, "compared", "tt_025C_1v80", "run", "abc")))
+    document, found = montecarlo.read_runs(path)
+    assert document["corner"] == "tt_025C_1v80"
+    assert found["mismatch"].values == runs["mismatch"].values
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda document: document.pop("runs"), "no 'runs' section"),
+    (lambda document: document["runs"]["global"].pop("seed"), "has no 'seed'"),
+    (lambda document: document["runs"]["global"]["entries"][0].pop("kind"), "has no kind"),
+    (lambda document: document["runs"]["global"]["entries"][0]["values"].pop(), "holds 199 values"),
+])
+def test_garbled_saved_runs_fail(tmp_path, garble, message):
+    import json
+    document = montecarlo.runs_document(drawn_runs(), "compared", "tt_025C_1v80", "run", "abc")
+    garble(document)
+    path = tmp_path / "ersa.montecarlo.json"
+    path.write_text(json.dumps(document))
+    with pytest.raises(ErsaError, match=message):
+        montecarlo.read_runs(path)
+
+
+def test_missing_saved_runs_fail(tmp_path):
+    with pytest.raises(ErsaError, match="not found"):
+        montecarlo.read_runs(tmp_path / "none.montecarlo.json")
+    (tmp_path / "bad.montecarlo.json").write_text("{")
+    with pytest.raises(ErsaError, match="not JSON"):
+        montecarlo.read_runs(tmp_path / "bad.montecarlo.json")
