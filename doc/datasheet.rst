@@ -369,14 +369,16 @@ quadratic term c, half of f(+1) + f(-1) - 2 f(0), and for a Gaussian
 parameter s z + c z^2 has the variance s^2 + 2 c^2. At every entry the
 linear sigma, global and mismatch apart, must lie within half of the A5
 bound, the larger of 10 % and 0.25 ps, of the sigma with the quadratic
-terms. Where it does not, the group gets no sigma, its nominal tables
-stand, and it is listed among the misses with the entry and its largest
-term. A deck that fails does the same. This catches a measurement that
-jumps, as the disable rule's last fall of the current does when both
-signs of a parameter slow it, and a delay at its extremum in a parameter,
-as poly CD is for the switching point of inv_1 at a slow ramp. The run
+terms. Where it does not, the group's sigma is left out of the Liberty,
+its nominal tables stand, and it is listed among the misses with the
+entry and its largest term. A deck that fails does the same. This
+catches a measurement that jumps, as the disable rule's last fall of the
+current does when both signs of a parameter slow it, and a delay at its
+extremum in a parameter, as poly CD is for the switching point of inv_1
+at a slow ramp. The run
 then plays each group's model back as section 6.4 describes, with the
-command's seed and draws, and a group that misses gets no sigma either.
+command's seed and draws, and the sigma of a group that misses is left
+out too.
 In the whole first release (reports/lvf_tt_025C_1v80.txt) 7 of 40 groups
 missed the linearity rule and 9 the playback, all 9 at the 1.5 ns slew
 and light loads, where a draw of a few sigma moves a delay of a few ps by
@@ -390,7 +392,10 @@ axes, under a template of that size. A three_state_disable group carries
 delay sigma only. The sensitivities themselves, with each parameter's
 sigma and the side state of each entry, are saved as JSON beside the
 Liberty (`<library>.sensitivity.json`), and the global sigma as CSV
-(`<library>.sigma.csv`).
+(`<library>.sigma.csv`). The JSON also keeps the groups left out by the
+linearity rule or the playback, each with `"written": false` and its
+reason in `left_out`, so that the comparison with Monte Carlo can judge
+them. The Liberty and the CSV carry no sigma of such a group.
 
 The sigma scope of a run names its groups. `python3 -m ersa run` on the
 CI sample takes `ersa/samples/sigma_ci.txt`, one group for each class of
@@ -725,7 +730,8 @@ squares of the saved mismatch sensitivities of its entry to the seven
 digits that the Liberty writes, with sigma_type early_and_late, and every
 global sigma of the CSV the root sum of the global ones. A group whose
 sigma the Liberty holds and the sensitivity file does not save fails, and
-so does the reverse. Fault F3, sigma written as a variance, is a
+so does the reverse. A group saved as left out must have no ocv_sigma in
+the Liberty and no row in the CSV, and is not played back. Fault F3, sigma written as a variance, is a
 `[[fault]]` entry of signoff/ersa.toml caught here.
 
 It then plays the linear model back. For each group, side state and draw,

@@ -278,7 +278,8 @@ def characterise(entries: list[Entry], corner: str, build: str,
     sigma_tasks = sensitivity.in_scope(all_tasks, scope)
     process = corner.split("_", 1)[0]
     sensitivity.characterise([task for task in sigma_tasks if task.converged and not task.failed], build, process)
-    play_back([task for task in sigma_tasks if task.sigma], prepared, process, build, corner)
+    play_back([task for task in sigma_tasks if task.sigma and not task.sigma_failed], prepared, process, build,
+              corner)
     for task in sigma_tasks:
         if task.sigma_failed and not task.failed:
             group = task.group
@@ -326,11 +327,13 @@ def characterise(entries: list[Entry], corner: str, build: str,
 
 
 def play_back(tasks: list[tables.Task], prepared: Prepared, process: str, build: str, corner: str) -> None:
-    """Leave out the sigma of every group whose linear model misses its playback.
+    """Leave out of the views the sigma of every group whose linear model misses its playback.
 
     The run plays back the model that it is about to save, with the seed
     and draws of `ersa playback`, so that a written sigma model has passed
-    the check that the command later makes on the saved file.
+    the check that the command later makes on the saved file.  A group
+    that misses keeps its sensitivities, which the saved model holds as
+    left out.
     """
     if not tasks:
         return
@@ -342,7 +345,6 @@ def play_back(tasks: list[tables.Task], prepared: Prepared, process: str, build:
         miss = failures.get((task.cell.name, group.related_pin, group.pin, group.timing_type, group.timing_sense))
         if miss is not None:
             task.sigma_failed = f"the linear model misses its playback: {miss}"
-            task.sigma, task.global_sigma, task.sensitivities = {}, {}, []
 
 
 # ---------------------------------------------------------------------------
@@ -362,7 +364,8 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
     revision = commit()
     sigma_name, model_name = f"{library}.sigma.csv", f"{library}.sensitivity.json"
     written = {model.cell.name for model in outcome.models}
-    sigma_written = [task for task in outcome.sigma if task.sigma and task.cell.name in written]
+    saved = [task for task in outcome.sigma if task.sensitivities and task.cell.name in written]
+    sigma_written = [task for task in saved if not task.sigma_failed]
     if sigma_written:
         lvf = (f"LVF ocv_sigma tables hold mismatch sigma by sensitivity (equation (4) of Forzan and "
                f"Pandini) at {sensitivity.SIGMA_AXIS_POINTS} x {sensitivity.SIGMA_AXIS_POINTS} points of "
@@ -386,8 +389,9 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
                                      views.liberty_text(library, corner_conditions, outcome.models, header))
     if sigma_written:
         paths["sigma"] = files.add(sigma_name, views.global_sigma_csv(outcome.models))
-        paths["sensitivity"] = files.add(model_name, sensitivity_text(sigma_written, outcome.scope,
-                                                                      command, revision, corner))
+    if saved:
+        paths["sensitivity"] = files.add(model_name, sensitivity_text(saved, outcome.scope, command, revision,
+                                                                      corner))
     for model in outcome.models:
         delays, reference = specify_delays(model, outcome.references[model.cell.name])
         files.add(f"verilog/{model.cell.name}.v",
@@ -431,12 +435,17 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
 
 
 def sensitivity_text(tasks: list[tables.Task], scope: str, command: str, revision: str, corner: str) -> str:
-    """The saved linear model: every sensitivity of every group in the sigma scope, as JSON."""
+    """The saved linear model: every sensitivity of each of TASKS, as JSON.
+
+    Each group says whether the views carry its sigma, and if not, why it
+    was left out.
+    """
     groups = []
     for task in tasks:
         group = task.group
         groups.append({"cell": task.cell.name, "netlist": task.cell.path, "related_pin": group.related_pin,
                        "pin": group.pin, "timing_type": group.timing_type, "timing_sense": group.timing_sense,
+                       "written": not task.sigma_failed, "left_out": task.sigma_failed,
                        "variation": task.variation,
                        "entries": [dataclasses.asdict(entry) for entry in task.sensitivities]})
     document = {"command": command, "commit": revision, "corner": corner, "scope": str(scope),
@@ -511,10 +520,11 @@ def sigma_lines(outcome: Outcome) -> list[str]:
              "of mismatch and global sigma in ps and as a share of the nominal entry (entries of 10 ps or more,",
              "since a delay near zero at a slow ramp gives no useful share), then the ngspice CPU of the",
              "group's perturbed decks against that of its nominal decks (first runs, cache hits not counted).",
+             "A group left out of the library is shown too, with the reason it was left out.",
              ""]
     by_group = simulation.TALLY.by_group
     for task in outcome.sigma:
-        if task.failed or task.sigma_failed or not task.sigma:
+        if task.failed or not task.sigma:
             lines.append(f"  {task.name}: no sigma, {task.failed or task.sigma_failed or 'not converged'}")
             continue
         nominal = sum(seconds for (kind, group), seconds in by_group.items() if group == task.name and kind != "sigma")
@@ -524,6 +534,8 @@ def sigma_lines(outcome: Outcome) -> list[str]:
                      f"{len(task.variation['mismatch_v'])} devices, linearity at "
                      f"{task.variation['linearity']['share']:.2f} of its bound; CPU {perturbed:7.1f} s against "
                      f"{nominal:7.1f} s nominal ({ratio})")
+        if task.sigma_failed:
+            lines.append(f"    left out of the library: {task.sigma_failed}")
         for kind in task.sigma:
             entries = [entry for entry in task.sensitivities if entry.kind == kind]
             mismatch = [sensitivity.root_sum(entry.mismatch) for entry in entries]

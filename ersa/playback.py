@@ -21,6 +21,10 @@ sensitivities of its entry, and every global sigma of the companion CSV
 that of the global ones, so that a sigma written as a variance, on the
 wrong edge or at the wrong point fails here.  A missing file, group or
 entry, or a deck that fails, fails the check.
+
+The file also saves the groups whose sigma the run left out of the views,
+for the comparison with Monte Carlo.  Such a group must have no sigma in
+the Liberty or the CSV, and is not played back.
 """
 
 from __future__ import annotations
@@ -66,9 +70,14 @@ def read_model(path: Path) -> dict:
     if not document["groups"]:
         raise ErsaError(f"{path}: no group saved")
     for number, group in enumerate(document["groups"]):
-        for key in ("cell", "related_pin", "pin", "timing_type", "timing_sense", "variation", "entries"):
+        for key in ("cell", "related_pin", "pin", "timing_type", "timing_sense", "written", "left_out",
+                    "variation", "entries"):
             if key not in group:
                 raise ErsaError(f"{path}: group {number} has no '{key}'")
+        written, reason = group["written"], group["left_out"]
+        if not isinstance(written, bool) or not isinstance(reason, str) or written != (reason == ""):
+            raise ErsaError(f"{path}: group {number} ({group['cell']}) has written {written!r} "
+                            f"and left_out {reason!r}")
         if not group["entries"]:
             raise ErsaError(f"{path}: group {number} ({group['cell']}) has no entry")
         for entry in group["entries"]:
@@ -137,8 +146,11 @@ def read_csv(path: Path) -> dict[tuple, float]:
 
 
 def readback(document: dict, library: dict, global_rows: dict[tuple, float], scale: float) -> tuple[list[str], bool]:
-    """Every written sigma against the saved sensitivities; SCALE is ns per library time unit."""
-    lines, passed, checked = [], True, 0
+    """Every written sigma against the saved sensitivities; SCALE is ns per library time unit.
+
+    A group saved as left out must have no sigma in either view.
+    """
+    lines, passed, checked, left_out = [], True, 0, 0
     saved_groups = set()
     for saved in document["groups"]:
         where = f"{saved['cell']} {saved['related_pin']}->{saved['pin']} {saved['timing_type']} {saved['timing_sense']}"
@@ -151,6 +163,19 @@ def readback(document: dict, library: dict, global_rows: dict[tuple, float], sca
             passed = False
             continue
         sigma = timing.get("sigma") or {}
+
+        # group left out of the views
+        if not saved["written"]:
+            if sigma:
+                lines.append(f"  FAIL {where}: saved as left out, yet the Liberty holds ocv_sigma of "
+                             f"{', '.join(sorted(sigma))}")
+                passed = False
+            if any(key[:5] == group_key(saved) for key in global_rows):
+                lines.append(f"  FAIL {where}: saved as left out, yet the CSV holds its global sigma")
+                passed = False
+            left_out += 1
+            continue
+
         kinds = sorted({entry["kind"] for entry in saved["entries"]})
         for kind in sorted(set(sigma) - set(kinds)):
             lines.append(f"  FAIL {where}: the Liberty holds ocv_sigma of {kind}, which no sensitivity gives")
@@ -202,7 +227,8 @@ def readback(document: dict, library: dict, global_rows: dict[tuple, float], sca
                     lines.append(f"  FAIL {name} {key[2]}->{pin_name} {key[3]}: the Liberty holds ocv_sigma "
                                  f"that the sensitivity file does not save")
                     passed = False
-    lines.insert(0, f"  {checked} entries read back from the Liberty and the CSV")
+    lines.insert(0, f"  {checked} entries read back from the Liberty and the CSV, and {left_out} left-out "
+                    f"group(s) checked to have none")
     return lines, passed
 
 
@@ -282,9 +308,15 @@ def case_jobs(case: Case, prepared: flow.Prepared, process: str, build: str) -> 
 # ---------------------------------------------------------------------------
 
 def cases(document: dict, draws: int, seed: int) -> list[Case]:
-    """One case a draw, group and side state, holding every saved entry of that state."""
+    """One case a draw, written group and side state, holding every saved entry of that state.
+
+    A group left out of the views has already missed the run's own
+    playback or its linearity check, so it is not played again.
+    """
     found = []
     for saved in document["groups"]:
+        if not saved["written"]:
+            continue
         by_state: dict[str, list[dict]] = {}
         for entry in saved["entries"]:
             by_state.setdefault(entry["state"], []).append(entry)
@@ -312,7 +344,7 @@ def play(document: dict, prepared: flow.Prepared, process: str, build: str, draw
     """
     all_cases = cases(document, draws, seed)
     if not all_cases:
-        raise ErsaError("no case to play back")
+        raise ErsaError("no case to play back: no group of the sensitivity file is saved as written")
     jobs, owners = [], []
     for case in all_cases:
         for job in case_jobs(case, prepared, process, build):
@@ -381,7 +413,9 @@ def playback_command(liberty: str, sample: str, corner: str, build: str, command
         scale = time_scale(library)
     except ErsaError as error:
         raise ErsaError(f"{liberty}: {error}") from None
-    read_lines, read_passed = readback(document, library, read_csv(csv_path), scale)
+    # A run that left out every group writes no CSV, and play fails on it below.
+    written = any(saved["written"] for saved in document["groups"])
+    read_lines, read_passed = readback(document, library, read_csv(csv_path) if written else {}, scale)
 
     process = corner.split("_", 1)[0]
     prepared = flow.prepare(flow.read_sample(Path(sample)), corner, build)
@@ -395,7 +429,8 @@ def playback_command(liberty: str, sample: str, corner: str, build: str, command
     sections = [
         "", "1. Readback of the written sigma", "",
         "Each ocv_sigma entry of the Liberty against the root sum of squares of the saved mismatch",
-        "sensitivities of its entry, and each global sigma of the CSV against the global ones.", "",
+        "sensitivities of its entry, and each global sigma of the CSV against the global ones. A group",
+        "saved as left out must have neither, and is not played back.", "",
         *read_lines, "", f"  {'pass' if read_passed else 'FAIL'}",
         "", "2. Playback against ngspice", "",
         "Every global parameter and device threshold of a group is drawn at once, and the model's entry",

@@ -212,9 +212,10 @@ def characterise(tasks: list[Task], build: str, process: str) -> None:
     """Sigma tables and sensitivities of every task, in one pool.
 
     Each task gets `sigma`, `global_sigma` and `sensitivities`.  A deck
-    that fails, or an entry that the linear model does not hold, leaves
-    the group without sigma and names the reason in `sigma_failed`; its
-    nominal tables stand, and no sigma entry is filled in.
+    that fails leaves the group without them.  An entry that the linear
+    model does not hold leaves them on the task for the saved model, and
+    the views leave them out.  Either names the reason in `sigma_failed`,
+    the nominal tables stand, and no sigma entry is filled in.
     """
     build_path = Path(build)
     jobs, owners = [], []
@@ -281,12 +282,15 @@ def characterise(tasks: list[Task], build: str, process: str) -> None:
             combine(task, statistics, sigmas, slews, loads, states, measured.get(id(task), {}))
         except ErsaError as error:
             task.sigma_failed = str(error)
-            task.sigma, task.global_sigma, task.sensitivities = {}, {}, []
 
 
 def combine(task: Task, statistics: list, sigmas: dict[str, float], slews: list[float], loads: list[float],
             states: dict[str, dict[Point, list[str]]], measured: dict) -> None:
-    """Sensitivities and the two sigma tables of each kind, from the perturbed entries."""
+    """Sensitivities and the two sigma tables of each kind, from the perturbed entries.
+
+    The linearity check fails only after every sensitivity and table is
+    stored, so that the saved model keeps the group.
+    """
     entries: dict[tuple[str, Point], Sensitivity] = {}
     worst: tuple[float, str] = (0.0, "")
     for when, chosen in states.items():
@@ -306,8 +310,6 @@ def combine(task: Task, statistics: list, sigmas: dict[str, float], slews: list[
                     if share > worst[0]:
                         worst = (share, linearity_place(part, kind, point, slopes, quadratics, centre))
                 entries[(kind, point)] = record
-    if worst[0] > 1.0:
-        raise ErsaError(f"the linear model does not hold: {worst[1]}, {worst[0]:.2f} times the bound")
 
     task.sensitivities = [entries[key] for key in sorted(entries, key=lambda key: (key[0], key[1]))]
     task.variation = {
@@ -324,6 +326,8 @@ def combine(task: Task, statistics: list, sigmas: dict[str, float], slews: list[
             rows_global.append([root_sum(entries[(kind, (slew, load))].global_) for load in loads])
         task.sigma[kind] = Table(list(slews), list(loads), rows_mismatch)
         task.global_sigma[kind] = Table(list(slews), list(loads), rows_global)
+    if worst[0] > 1.0:
+        raise ErsaError(f"the linear model does not hold: {worst[1]}, {worst[0]:.2f} times the bound")
 
 
 def half_difference(runs: dict, key: tuple[str, str], point: Point, kind: str) -> float:

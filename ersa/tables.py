@@ -267,7 +267,7 @@ class Task:
     global_sigma: dict = field(default_factory=dict)   # kind -> global sigma table
     sensitivities: list = field(default_factory=list)  # Sensitivity records of the sigma points
     variation:  dict = field(default_factory=dict)     # parameters perturbed, with their sigmas
-    sigma_failed: str = ""                             # why the group has no sigma, nominal kept
+    sigma_failed: str = ""                             # why the group's sigma is not written, nominal kept
 
     @property
     def name(self) -> str:
@@ -316,8 +316,11 @@ class Task:
                      [[self.value((slew, load), kind) for load in self.loads] for slew in self.slews])
 
     def tables(self) -> TimingTables:
+        """The tables that the views write. A group left out keeps its sigma on the task only."""
+        written = not self.sigma_failed
         return TimingTables(self.group, **{kind: self.table(kind) for kind in self.kinds},
-                            sigma=dict(self.sigma), global_sigma=dict(self.global_sigma))
+                            sigma=dict(self.sigma) if written else {},
+                            global_sigma=dict(self.global_sigma) if written else {})
 
     def capacitance(self) -> dict[str, float] | None:
         """Input capacitance at the charge point, the largest over every side state."""

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ersa import flow, sensitivity, tables, views
+from ersa import flow, sensitivity, tables, variation, views
 from ersa.data import Cell, CellModel, ErsaError, Function, SideState, Table, TimingGroup, TimingTables
 from ersa.simulation import DeckError
 
@@ -308,6 +308,82 @@ def test_special_cell_in_a_scope_file_gets_the_same_miss(monkeypatch, tmp_path, 
     assert [(miss["group"], miss["reason"]) for miss in outcome.misses] == [
         ("S1->X combinational positive_unate sigma", reason), ("S1->X combinational negative_unate sigma", reason)]
     assert [model.cell.name for model in outcome.models] == [MUX4]
+
+
+# ---------------------------------------------------------------------------
+# Sigma left out of the library
+# ---------------------------------------------------------------------------
+
+NAND3 = "sky130_fd_sc_hd__nand3_1"
+
+
+def perturbed_decks(jobs, build, label="", keep_going=False):
+    """A stand-in for the sigma decks: each delvto shift printed as asked."""
+    return [{variation.shift_name(copy, name): shift for copy, shifts in job.meta.get("shifts", {}).items()
+             for name, shift in shifts.items()} for job in jobs]
+
+
+def perturbed_entries(job, values, conditions):
+    """Made-up entries of a sigma deck: 1 ps a sigma, and for related pin B 3 ps slower at both signs."""
+    label = job.name.rsplit(" ", 1)[1]
+    step = 0.0 if label == "nominal" else 0.001 if label.endswith("+") else -0.001
+    if step and " B->Y " in job.meta["group"]:
+        step = 0.003
+    return {point: {kind: 0.1 + step for kind in tables.KINDS} for point in job.meta["points"]}
+
+
+def left_out_run(monkeypatch, tmp_path, kit_spice):
+    """NAND3 with sigma: A written, B left out by the linearity check and C by a made-up playback miss."""
+    from ersa import playback, simulation
+
+    played = []
+
+    def playback_miss(document, *arguments):
+        played.append([saved["related_pin"] for saved in document["groups"]])
+        return [], {(NAND3, "C", "Y", "combinational", "negative_unate"): "made-up miss"}
+
+    monkeypatch.setattr(tables, "characterise", made_up_tables)
+    monkeypatch.setattr(tables, "pin_capacitance", lambda *arguments: ({}, {}))
+    monkeypatch.setattr(sensitivity, "run_decks", perturbed_decks)
+    monkeypatch.setattr(sensitivity, "point_results", perturbed_entries)
+    monkeypatch.setattr(playback, "play", playback_miss)
+    monkeypatch.setattr(simulation, "ngspice_version", lambda: "ngspice-45 (test)")
+    monkeypatch.setattr(flow, "commit", lambda: "0123456789ab")
+    outcome = flow.characterise([flow.Entry(NAND3, kit_spice)], "tt_025C_1v80", str(tmp_path / "build"), "all")
+    assert played == [["A", "C"]]
+    paths = flow.write_outputs(outcome, "tt_025C_1v80", tmp_path / "out", "ersa_test", "ersa run")
+    return {task.group.related_pin: task for task in outcome.sigma}, paths
+
+
+def test_groups_left_out_keep_their_sensitivities_and_are_saved_as_left_out(monkeypatch, tmp_path, kit_spice):
+    from ersa import playback
+
+    by_pin, paths = left_out_run(monkeypatch, tmp_path, kit_spice)
+    assert by_pin["B"].sigma_failed.startswith("the linear model does not hold: ")
+    assert by_pin["C"].sigma_failed == "the linear model misses its playback: made-up miss"
+    assert all(task.sensitivities and task.sigma and task.global_sigma and task.variation
+               for task in by_pin.values())
+
+    document = playback.read_model(paths["sensitivity"])
+    assert [(saved["related_pin"], saved["written"], saved["left_out"]) for saved in document["groups"]] == [
+        ("A", True, ""), ("B", False, by_pin["B"].sigma_failed), ("C", False, by_pin["C"].sigma_failed)]
+    assert all(saved["entries"] for saved in document["groups"])
+    report = Path(paths["report"]).read_text()
+    assert "    left out of the library: the linear model misses its playback: made-up miss" in report
+
+
+def test_written_liberty_and_csv_carry_nothing_of_a_left_out_group(monkeypatch, tmp_path, kit_spice):
+    from ersa import playback
+
+    _, paths = left_out_run(monkeypatch, tmp_path, kit_spice)
+    library = views.read_liberty_tables(paths["liberty"])
+    timing = {found["related_pin"]: found for found in library["cells"][NAND3]["pins"]["Y"]["timing"]}
+    assert timing["A"]["sigma"] and not timing["B"]["sigma"] and not timing["C"]["sigma"]
+    assert "of the 1 group(s) of sigma scope all" in Path(paths["liberty"]).read_text()
+    rows = playback.read_csv(Path(paths["sigma"]))
+    assert {key[1] for key in rows} == {"A"}
+    lines, passed = playback.readback(playback.read_model(paths["sensitivity"]), library, rows, 1.0)
+    assert passed, lines
 
 
 # ---------------------------------------------------------------------------

@@ -45,7 +45,7 @@ def saved_group() -> dict:
                     global_={"sw_polycd": 0.006 * slew / 0.1, "sw_activecd": 0.008 * slew / 0.1})
                for slew in (0.1, 0.7) for load in (0.01, 0.05)]
     return {"cell": "nand", "related_pin": "A", "pin": "Y", "timing_type": "combinational",
-            "timing_sense": "negative_unate", "variation": {}, "entries": entries}
+            "timing_sense": "negative_unate", "written": True, "left_out": "", "variation": {}, "entries": entries}
 
 
 def written(group: dict, scale: float = 1.0, sigma_type: str = "early_and_late") -> tuple[dict, dict]:
@@ -131,6 +131,36 @@ def test_readback_fails_on_missing_and_orphan_sigma():
     assert any("no ocv_sigma table of cell_fall" in line for line in lines)
 
 
+def left_out(group: dict) -> dict:
+    return dict(group, written=False, left_out="the linear model misses its playback: made up")
+
+
+def test_readback_of_a_left_out_group_without_sigma_passes():
+    group = saved_group()
+    library, _ = written(group)
+    library["cells"]["nand"]["pins"]["Y"]["timing"][0]["sigma"] = {}
+    lines, passed = playback.readback({"groups": [left_out(group)]}, library, {}, 1.0)
+    assert passed, lines
+    assert "0 entries read back" in lines[0] and "1 left-out group(s)" in lines[0]
+
+
+def test_readback_fails_on_a_left_out_group_in_the_liberty():
+    group = saved_group()
+    library, _ = written(group)
+    lines, passed = playback.readback({"groups": [left_out(group)]}, library, {}, 1.0)
+    assert not passed
+    assert any("saved as left out, yet the Liberty holds ocv_sigma of cell_fall" in line for line in lines)
+
+
+def test_readback_fails_on_a_left_out_group_in_the_csv():
+    group = saved_group()
+    library, rows = written(group)
+    library["cells"]["nand"]["pins"]["Y"]["timing"][0]["sigma"] = {}
+    lines, passed = playback.readback({"groups": [left_out(group)]}, library, dict([next(iter(rows.items()))]), 1.0)
+    assert not passed
+    assert any("saved as left out, yet the CSV holds its global sigma" in line for line in lines)
+
+
 def test_csv_missing_or_garbled_fails(tmp_path):
     with pytest.raises(ErsaError, match="not found"):
         playback.read_csv(tmp_path / "none.csv")
@@ -167,11 +197,44 @@ def test_model_file_without_a_section_fails(tmp_path, document, message):
         playback.read_model(write(tmp_path, document))
 
 
+@pytest.mark.parametrize("key", ["written", "left_out"])
+def test_group_without_its_written_or_left_out_key_fails(tmp_path, key):
+    group = saved_group()
+    del group[key]
+    with pytest.raises(ErsaError, match=f"group 0 has no '{key}'"):
+        playback.read_model(write(tmp_path, {"corner": "tt_025C_1v80", "groups": [group]}))
+
+
+@pytest.mark.parametrize("written, reason", [(True, "made up"), (False, ""), (1, ""), (False, None)])
+def test_group_with_a_garbled_written_or_left_out_fails(tmp_path, written, reason):
+    group = dict(saved_group(), written=written, left_out=reason)
+    with pytest.raises(ErsaError, match="group 0 \\(nand\\) has written"):
+        playback.read_model(write(tmp_path, {"corner": "tt_025C_1v80", "groups": [group]}))
+
+
 def test_entry_without_its_sensitivities_fails(tmp_path):
-    group = {"cell": "nand", "related_pin": "A", "pin": "Y", "timing_type": "combinational",
-             "timing_sense": "negative_unate", "variation": {}, "entries": [{"kind": "cell_fall"}]}
+    group = dict(saved_group(), entries=[{"kind": "cell_fall"}])
     with pytest.raises(ErsaError, match="has no 'slew'"):
         playback.read_model(write(tmp_path, {"corner": "tt_025C_1v80", "groups": [group]}))
+
+
+# ---------------------------------------------------------------------------
+# Groups played back
+# ---------------------------------------------------------------------------
+
+def test_play_takes_only_the_written_groups(monkeypatch):
+    played = []
+    monkeypatch.setattr(playback, "case_jobs", lambda case, *arguments: played.append(case.group["cell"]) or [])
+    monkeypatch.setattr(playback, "run_decks", lambda jobs, *arguments, **keywords: [])
+    drawn = {"global": {"sw_polycd": {}}, "mismatch_v": {"XNA": 0.01}}
+    document = {"groups": [left_out(dict(saved_group(), cell="first", variation=drawn)),
+                           dict(saved_group(), cell="second", variation=drawn)]}
+    assert playback.play(document, None, "tt", "build", 2, 7) == ([], {})
+    assert played == ["second", "second"]
+
+    document["groups"].pop()
+    with pytest.raises(ErsaError, match="no case to play back: no group of the sensitivity file is saved as written"):
+        playback.play(document, None, "tt", "build", 2, 7)
 
 
 # ---------------------------------------------------------------------------
@@ -230,8 +293,8 @@ def mux4_model(tmp_path, sample_cell: str) -> list[str]:
     entry = {"kind": "cell_rise", "slew": 0.01, "load": 0.0005, "state": "!A1&!A2&!A3&!S0&!S1",
              "nominal": 0.2, "global_": {"sw_polycd": 0.001}, "mismatch": {"9": 0.002}}
     group = {"cell": MUX4, "related_pin": "A0", "pin": "X", "timing_type": "combinational",
-             "timing_sense": "positive_unate", "variation": {"global": {"sw_polycd": {}}, "mismatch_v": {"9": 0.01}},
-             "entries": [entry]}
+             "timing_sense": "positive_unate", "written": True, "left_out": "",
+             "variation": {"global": {"sw_polycd": {}}, "mismatch_v": {"9": 0.01}}, "entries": [entry]}
     liberty = tmp_path / "own.lib"
     liberty.write_text(MUX4_LIBERTY)
     liberty.with_suffix(".sensitivity.json").write_text(json.dumps({"corner": "tt_025C_1v80", "groups": [group]}))
@@ -257,3 +320,17 @@ def test_playback_of_a_special_cell_ends_in_one_error_line(tmp_path, capsys, mon
     captured = capsys.readouterr()
     assert "Traceback" not in captured.err and not captured.out
     assert captured.err.splitlines()[-1] == f"ersa: error: {message}"
+
+
+def test_playback_of_a_model_with_every_group_left_out_fails(tmp_path, capsys):
+    from ersa.__main__ import main
+
+    command = mux4_model(tmp_path, MUX4)
+    model_path = tmp_path / "own.sensitivity.json"
+    document = json.loads(model_path.read_text())
+    document["groups"] = [left_out(saved) for saved in document["groups"]]
+    model_path.write_text(json.dumps(document))
+    (tmp_path / "own.sigma.csv").unlink()
+    assert main(command) == 2
+    assert capsys.readouterr().err.splitlines()[-1] == \
+        "ersa: error: no case to play back: no group of the sensitivity file is saved as written"

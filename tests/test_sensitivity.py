@@ -174,6 +174,11 @@ def test_combine_fails_where_the_linear_model_does_not_hold(tt_conditions):
     with pytest.raises(ErsaError, match=r"linear model does not hold: mismatch sigma of .* largest term XNA, \+3.00 ps"):
         sensitivity.combine(task, [], {"XNA": 0.02}, [0.1], [0.01], {"B": {point: list(task.kinds)}}, {"B": runs})
 
+    # kept for the saved model, which holds the group as left out
+    assert len(task.sensitivities) == len(task.kinds)
+    assert task.sigma["cell_fall"].values == [[0.0]] and set(task.global_sigma) == set(task.kinds)
+    assert task.variation["linearity"]["share"] > 1.0
+
 
 def test_combine_without_the_unperturbed_run_fails(tt_conditions):
     task = make_task(tt_conditions, [0.1], [0.01])
