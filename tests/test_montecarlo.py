@@ -461,3 +461,64 @@ def test_missing_saved_runs_fail(tmp_path):
     (tmp_path / "bad.montecarlo.json").write_text("{")
     with pytest.raises(ErsaError, match="not JSON"):
         montecarlo.read_runs(tmp_path / "bad.montecarlo.json")
+
+
+# ---------------------------------------------------------------------------
+# A5 in the run
+# ---------------------------------------------------------------------------
+
+def sigma_task(cell: str, factor: float, failed: str = ""):
+    """A group with sigma tables FACTOR times those that drawn_runs gives, as a run holds them."""
+    tables = {part: {kind: Table(list(SLEWS), list(LOADS),
+                                 [[factor * sigma_of(kind, slew, load, part) for load in LOADS] for slew in SLEWS])
+                     for kind in KINDS}
+              for part in ("global", "mismatch")}
+    group = SimpleNamespace(related_pin="A", pin="Y", timing_type="combinational", timing_sense="negative_unate")
+    return SimpleNamespace(cell=SimpleNamespace(name=cell), group=group, name=f"{cell} A->Y",
+                           sensitivities=["saved"], sigma=tables["mismatch"], global_sigma=tables["global"],
+                           sigma_failed=failed)
+
+
+def judge(monkeypatch, tasks, runs):
+    monkeypatch.setattr(montecarlo, "make_plan", lambda *arguments: None)
+    monkeypatch.setattr(montecarlo, "run_samples", lambda *arguments: runs)
+    return montecarlo.judge_run(tasks, "tt", "build")
+
+
+def test_the_run_keeps_sigma_that_agrees_with_monte_carlo(monkeypatch):
+    task = sigma_task("ersa_nand3_1", 1.0)
+    outcome = judge(monkeypatch, [task], drawn_runs())
+    assert not task.sigma_failed and not outcome.failures
+    assert max(row.share for row in outcome.rows) < 0.01
+
+
+@pytest.mark.parametrize("factor", [1.25, 0.75])
+def test_the_run_leaves_out_every_group_of_a_class_that_misses(monkeypatch, factor):
+    runs = drawn_runs()
+    for run in runs.values():
+        run.values.update({("other", *key[1:]): values for key, values in run.values.items()})
+    missing, agreeing = sigma_task("ersa_nand3_1", factor), sigma_task("other", 1.0)
+    judge(monkeypatch, [agreeing, missing], runs)
+    for task in (missing, agreeing):
+        assert task.sigma_failed.startswith("sensitivity sigma misses Monte Carlo (A5), class combinational")
+
+
+def test_a_group_already_left_out_keeps_its_reason(monkeypatch):
+    task = sigma_task("ersa_nand3_1", 2.0, failed="the linear model misses its playback: made-up miss")
+    judge(monkeypatch, [task], drawn_runs())
+    assert task.sigma_failed == "the linear model misses its playback: made-up miss"
+
+
+def test_a_failed_sample_leaves_out_every_group(monkeypatch):
+    runs = drawn_runs()
+    runs["global"].failures.append("sample 3: output ends at 0.900 V")
+    task = sigma_task("ersa_nand3_1", 1.0)
+    outcome = judge(monkeypatch, [task], runs)
+    assert task.sigma_failed == "the Monte Carlo check could not run: global run, sample 3: output ends at 0.900 V"
+    assert outcome.failures
+
+
+def test_a_run_without_sensitivities_makes_no_monte_carlo_run():
+    task = sigma_task("ersa_nand3_1", 1.0)
+    task.sensitivities = []
+    assert montecarlo.judge_run([task], "tt", "build") is None
