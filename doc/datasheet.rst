@@ -27,6 +27,7 @@ No.    Stage        Module                  Output
 6      simulation   ersa/simulation.py      `.measure` values, cached by content
 7      tables       ersa/tables.py          NLDM tables on refined axes
 8      sigma        ersa/sensitivity.py     sensitivities, LVF and global sigma tables
+8      sigma        ersa/montecarlo.py      Monte Carlo samples, their check of sigma
 9      views        ersa/views.py           Liberty, Verilog, global sigma CSV
 =====  ===========  ======================  ===============================================
 
@@ -43,7 +44,9 @@ statistics, rendered draws, mismatch sigma per device, seeds and the
 `alter` blocks of mismatch decks. `ersa/playback.py` plays the saved
 sensitivities back against ngspice and reads the written sigma back, and
 `ersa/renderings.py` checks the renderings against the kit's own files
-(section 6.3). Sigma by Monte Carlo is not built yet.
+(section 6.3). `ersa/montecarlo.py` runs the Monte Carlo samples of stage 8
+and compares them with the sensitivity sigma, and `ersa/moments.py` holds
+the moments and tail points of a sample.
 
 1.1 Device multiplicity. An X line may give two counts, and the netlist
 reader keeps them apart. The X line's `m=` makes ngspice place m parallel
@@ -404,6 +407,64 @@ arcs, A to Y of ersa_nand3_1 and TE_B to Z enable and disable of ebufn_1.
 and `--sigma-scope none` writes no LVF. The Liberty header names the
 scope.
 
+3.3 Sigma by Monte Carlo. After the sensitivities, the run draws 200
+samples of global variation and 200 of mismatch with seed 11
+(`--samples`, 50 to 200, and `--seed` set them) and checks the sigma that
+it is about to write against them. One deck is one sample and holds every
+group of the sigma scope that has sensitivities, at its compared points,
+each point in the side state that is slowest there for each table kind.
+The global draws are rendered into the sample's parameter files, and the
+mismatch draws are added to each device's delvto by `alter`, the same in
+every copy of a cell. A combined run does both. The rules of a run are
+listed below.
+
+==========================  ====================================================================
+Item                        Rule
+==========================  ====================================================================
+compared points             four sigma points along the anti-diagonal of the 4 by 4 sigma
+                            points, from the fastest slew at the heaviest load to the slowest
+                            slew at the lightest, so that all four slews and all four loads
+                            appear and a table written transposed reads other values there
+global draws                numpy PCG64 from the run seed, the die, the sample and the
+                            parameter's name, so that every cell of a sample shares one draw
+                            and a parameter keeps its draw when the scope grows
+mismatch draws              numpy PCG64 from the run seed, the cell and the sample, as in the
+                            playback and the rendering checks
+parts of a deck             each point of a combinational or enable group with its own
+                            schedule, an enable point ending at its timed edge, and the points
+                            of a disable side state together with their one driven copy
+step bound                  2 ps for the whole deck, the finest class of section 4
+a failed sample             fails the run and is listed; it is never dropped, since the
+                            samples that fail are likely the slow tail
+statistics                  mean, sample standard deviation (N - 1), adjusted skewness, and the
+                            0.135 % and 99.865 % points from mean, sigma and skewness
+                            (Cornish-Fisher) beside the empirical points and the order
+                            statistics that they lie between
+==========================  ====================================================================
+
+With 200 samples only 0.27 of a sample is expected beyond the 99.865 %
+point, so the empirical point reads low. Over 1000 draws of 200 normal
+samples the Cornish-Fisher point averaged 3.00 sigma and the empirical
+point 2.68 (2.25 at 50 samples), by tests/test_moments.py. A single draw
+scatters, because the skewness of 200 normal samples varies by about 0.17,
+which moves the Cornish-Fisher point by about 0.23 sigma. The 3-sigma delay
+of the report is therefore the mean plus three standard deviations.
+
+For each class of arcs, one timing type and one table kind, every
+compared entry's sensitivity sigma must lie within 20 % or 0.5 ps,
+whichever is larger, of the Monte Carlo sample sigma, global and mismatch
+apart (specification A5). Every group of a class that misses, and every
+group when a sample failed, loses its sigma in the written library, and the
+run report names the entry. A group left out already keeps its reason.
+The Liberty header gives the runs, their sample count and seed, and the
+per-sample values are saved beside the Liberty as
+`<library>.montecarlo.json`.
+
+`python3 -m ersa run --sigma montecarlo` (`make lvf-montecarlo` on the CI
+sigma scope) writes the LVF and global sigma from the Monte Carlo runs at
+every sigma point of a group, in place of sensitivities, and saves no
+sensitivities.
+
 
 4. Settling, step and grid refinement
 -------------------------------------
@@ -747,6 +808,28 @@ requires it to pass, and the same model with every sensitivity zeroed to
 fail.
 
 
+6.5 Sensitivity against Monte Carlo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`python3 -m ersa montecarlo` (`make montecarlo`, in CI) judges specification
+A5 on what the run wrote. The mismatch sigma is read from the Liberty's LVF
+tables at the compared points, scaled by the library's time unit, and the
+global sigma from the CSV. A group that the library leaves out is judged
+from the sensitivities saved for it. The Monte Carlo sigma comes from the
+saved per-sample values. A class within its bound passes. A class that
+misses passes only where each group that misses is left out of the library
+and a row of `signoff/pending` names it. A missing file, run, group, table or
+entry, a failed sample, or a run of fewer than 200 samples fails. The
+report prints each class's worst share of the bound, and each compared
+entry with both sigmas and the Monte Carlo moments.
+
+Fault F3, sigma written as a variance, has a second `[[fault]]` entry that
+runs this check on the patched copy. Tests show that LVF tables squared,
+with rise and fall exchanged, with the axes transposed, or in ps in a
+library whose time unit is ns fail the check, and that the same values
+in ps pass in a library whose unit is ps.
+
+
 7. Departures from the architecture
 -----------------------------------
 
@@ -788,4 +871,12 @@ sigma points                       LVF on 4 by 4 points spread over the base axe
 linearity rule                     an unperturbed deck a side state and a bound on the sigma that
                                    the quadratic terms add, which the architecture does not have
                                    (section 3.2)
+A5 in the run                      the run compares the sigma that it is about to write with the
+                                   Monte Carlo runs and leaves out a group whose class misses,
+                                   so that a written sigma has passed the check that
+                                   `ersa montecarlo` later makes; a miss leaves out the whole
+                                   group's LVF, not only the table of the class
+Monte Carlo parts                  one part a point with its own schedule where the architecture
+                                   puts every point of a deck on one schedule, because a deck
+                                   costs its copies times its transient (section 3.3)
 =================================  ==============================================================

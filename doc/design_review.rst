@@ -530,8 +530,18 @@ whose part is not built yet name the issue that builds it.
        low and would look like skew.
      - medium
      - Mean plus three standard deviations, with the Cornish-Fisher point
-       and the empirical point printed beside it.
-     - Not built yet (issue 12).
+       and the empirical point printed beside it. ersa/moments.py keeps the
+       mean, the sample sigma, the adjusted skewness, both Cornish-Fisher
+       points and both empirical points with their order statistics, and
+       `ersa montecarlo` prints them for every compared entry. Over 1000
+       draws of 200 normal samples the Cornish-Fisher point averages 3.00
+       sigma and the empirical one 2.68. A single draw scatters by about
+       0.23 sigma through its skewness, so not every draw reaches 2.9
+       sigma; that is a listed miss. The 3-sigma delay of the report
+       follows in issue 12.
+     - tests/test_moments.py: test_cornish_fisher_reaches_2_9_sigma_on_200_normal_draws,
+       test_empirical_points_read_low_over_1000_normal_draws, and the
+       listed miss test_cornish_fisher_reaches_2_9_sigma_on_every_normal_draw.
 
 
 5. Three-state cells

@@ -466,14 +466,17 @@ def three_state_deck(cell: Cell, arc: Arc, conditions: Conditions, block: Path, 
 
 def enable_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
                  netlist: Path, charge_point: tuple[float, float] | None = None, settle_ns=None,
-                 step_ps=None, prefix: str = "") -> list[Part]:
+                 step_ps=None, prefix: str = "", timed_edge_only: bool = False) -> list[Part]:
     """Parts measuring a three_state_enable ARC at POINTS (slew ns, load pF).
 
     Each output is held at the other rail until SWITCH_OPEN_NS, then the
     input enables the driver at t1 and disables it again at t2.  Only the
     first edge is timed; the second gives the input charge of the other
-    input edge.
+    input edge.  TIMED_EDGE_ONLY ends the part at t2, for a deck that
+    measures no charge.
     """
+    if timed_edge_only and charge_point is not None:
+        raise ErsaError("an enable part that ends at its timed edge measures no input charge")
     points = list(dict.fromkeys(points))
     if not points:
         return []
@@ -495,6 +498,8 @@ def enable_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tupl
     parts = []
     for bound, chunk in step_chunks(points, step_ps):
         schedule = Schedule.for_slews([slew for slew, _ in chunk], conditions, settle_for(chunk))
+        if timed_edge_only:
+            schedule = Schedule(schedule.t1, schedule.t2, schedule.t2)
         copies, measures, names = [], [], []
         for index, (slew, load) in zip(labels(prefix, len(chunk)), chunk):
             ramp = ramp_ns(slew, conditions)

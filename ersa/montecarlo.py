@@ -130,20 +130,29 @@ class Plan:
 
 
 def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str) -> list[Part]:
-    """The parts of one side state, every one at STEP_PS, labelled PREFIX0p0 onwards."""
+    """The parts of one side state, one a point at STEP_PS, labelled PREFIXp0a0 onwards.
+
+    Each point gets its own schedule, so that the deck ends when its
+    slowest point has settled rather than after the longest ramp plus the
+    longest settling of any point.  An enable part ends at its timed edge.
+    The points of a disable side state stay in one part, which ends within
+    4 ns, so that they share its one driven reference copy.
+    """
     step = lambda point: STEP_PS
     if task.disable:
-        found = disable_parts(task.cell, arc, task.conditions, points, task.netlist, step_ps=STEP_PS,
-                              prefix=f"{prefix}a")
-    elif task.group.timing_type == "three_state_enable":
-        found = enable_parts(task.cell, arc, task.conditions, points, task.netlist, settle_ns=task.settle_ns,
-                             step_ps=step, prefix=f"{prefix}a")
-    else:
-        found = table_parts(task.cell, arc, task.conditions, points, task.netlist, settle_ns=task.settle_ns,
-                            step_ps=step, prefix=f"{prefix}a")
-    if len(found) != 1:
-        raise ErsaError(f"{task.name}: {len(points)} points give {len(found)} parts at one step bound, not one")
-    return found
+        return disable_parts(task.cell, arc, task.conditions, points, task.netlist, step_ps=STEP_PS,
+                             prefix=f"{prefix}a")
+    parts = []
+    for number, point in enumerate(points):
+        label = f"{prefix}p{number}a"
+        if task.group.timing_type == "three_state_enable":
+            found = enable_parts(task.cell, arc, task.conditions, [point], task.netlist,
+                                 settle_ns=task.settle_ns, step_ps=step, prefix=label, timed_edge_only=True)
+        else:
+            found = table_parts(task.cell, arc, task.conditions, [point], task.netlist, settle_ns=task.settle_ns,
+                                step_ps=step, prefix=label)
+        parts += found
+    return parts
 
 
 def make_plan(tasks: list[Task], points_of, process: str, build: str) -> Plan:

@@ -148,9 +148,11 @@ def test_a_sample_deck_runs_every_part_at_the_finest_step_to_the_latest_stop(pla
 
 def test_sample_entries_read_each_kind_at_each_point(plan):
     job = montecarlo.sample_job(plan, "global", 11, 0)
-    part = plan.parts[0]
+    assert len(plan.parts) == 4
     values = {}
-    for label, (slew, load) in zip(decks.labels(part.meta["prefix"], 4), part.meta["points"]):
+    for part in plan.parts:
+        (slew, load), = part.meta["points"]
+        label, = decks.labels(part.meta["prefix"], 1)
         schedule = part.schedule
         values.update({f"d1_{label}": 0.05e-9 + slew * 1e-9, f"s1_{label}": 0.04e-9, f"d2_{label}": 0.06e-9,
                        f"s2_{label}": 0.05e-9, f"e1_{label}": (schedule.t1 + 0.01) * 1e-9,
@@ -522,3 +524,22 @@ def test_a_run_without_sensitivities_makes_no_monte_carlo_run():
     task = sigma_task("ersa_nand3_1", 1.0)
     task.sensitivities = []
     assert montecarlo.judge_run([task], "tt", "build") is None
+
+
+def test_each_point_of_a_table_group_gets_its_own_schedule(plan):
+    stops = {part.meta["points"][0]: part.schedule.stop for part in plan.parts}
+    assert stops[(SLEWS[3], LOADS[0])] > stops[(SLEWS[0], LOADS[3])]
+    assert len({part.meta["prefix"] for part in plan.parts}) == 4
+
+
+def test_an_enable_part_can_end_at_its_timed_edge(nand3_arc, tt_conditions):
+    cell, arc = nand3_arc
+    enable = Arc(arc.related, arc.pin, arc.sense, arc.state, "three_state_enable", 1)
+    whole, = decks.enable_parts(cell, enable, tt_conditions, [(0.1, 0.001)], NAND3, settle_ns=1.0)
+    short, = decks.enable_parts(cell, enable, tt_conditions, [(0.1, 0.001)], NAND3, settle_ns=1.0,
+                                timed_edge_only=True)
+    assert short.schedule.stop == whole.schedule.t2 < whole.schedule.stop
+    assert short.copies == whole.copies and short.names == whole.names
+    with pytest.raises(ErsaError, match="measures no input charge"):
+        decks.enable_parts(cell, enable, tt_conditions, [(0.1, 0.001)], NAND3, charge_point=(0.1, 0.001),
+                           settle_ns=1.0, timed_edge_only=True)

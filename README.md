@@ -26,7 +26,9 @@ tt_025C_1v80. The second runs the tests.
 per cell under `build/liberty/verilog/`, a JSON summary and a short text
 report. The groups of the CI sigma scope (`ersa/samples/sigma_ci.txt`)
 carry LVF sigma tables, and their global sigma and saved sensitivities
-lie beside the Liberty as `.sigma.csv` and `.sensitivity.json`. Progress of every ngspice deck is printed as it finishes. The files
+lie beside the Liberty as `.sigma.csv` and `.sensitivity.json`. The run
+checks that sigma against 200 Monte Carlo samples of global variation and
+200 of mismatch, and saves their values as `.montecarlo.json`. Progress of every ngspice deck is printed as it finishes. The files
 of a run are renamed into place together, so the folder holds either the
 earlier set or the new one. An interrupted run resumes from the cache in
 `build/cache` when the same command is given again.
@@ -49,6 +51,8 @@ Other commands are listed below.
 | `make library`                                   | the whole first release, with its sign-off report in `reports/` |
 | `make lvf`                                       | the whole first release with LVF sigma on every group, report in `reports/` |
 | `make playback`                                  | the last `make run`'s written sigma read back, and its sensitivities played back in ngspice |
+| `make montecarlo`                                | the last `make run`'s written sigma against its Monte Carlo runs (A5), report in `build/` |
+| `make lvf-montecarlo`                            | the CI sample with LVF from Monte Carlo at every sigma point, report in `reports/` |
 | `make pending`                                   | check and print `signoff/pending`            |
 | `make steps`                                     | step study of the last `make run` against a 0.5 ps reference |
 | `make second`                                    | pin capacitance and disable delays of the last `make run` against second simulations |
@@ -77,7 +81,8 @@ afresh with an empty cache, maps the test design, logic and a three-state
 bus, onto the new library with Yosys (`make mapping`), checks the pin
 capacitance and the disable delays against second simulations
 (`make second`), reads the written sigma back and plays the saved
-sensitivities back against ngspice (`make playback`), checks the variation
+sensitivities back against ngspice (`make playback`), checks the written
+sigma against the run's Monte Carlo samples (`make montecarlo`), checks the variation
 renderings against the kit's own files (`make renderings`), runs
 `signoff run signoff/ersa.toml` whole and fails when it fails, and prints `signoff/pending` and the wall time of each step. The CI sample is a part of the first release chosen to fit the CI
 budget; `make library` builds and signs off the whole of it by hand.
