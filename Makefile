@@ -61,7 +61,7 @@ library: install
 # Whole first release with LVF sigma on every group, by hand
 lvf: install
 	$(PYTHON) -m ersa run --corner $(CORNER) --sample ersa/samples/first_release.txt --sigma-scope all \
-	  --out build/lvf
+	  --montecarlo-scope ersa/samples/sigma_ci.txt --out build/lvf
 	cp build/lvf/ersa_$(CORNER).report.txt reports/lvf_$(CORNER).txt
 
 # CI sigma scope with LVF from Monte Carlo at every sigma point, by hand

@@ -408,23 +408,27 @@ and `--sigma-scope none` writes no LVF. The Liberty header names the
 scope.
 
 3.3 Sigma by Monte Carlo. After the sensitivities, the run draws 200
-samples of global variation and 200 of mismatch with seed 11
-(`--samples`, 50 to 200, and `--seed` set them) and checks the sigma that
-it is about to write against them. One deck is one sample and holds every
-group of the sigma scope that has sensitivities, at its compared points,
-each point in the side state that is slowest there for each table kind.
-The global draws are rendered into the sample's parameter files, and the
-mismatch draws are added to each device's delvto by `alter`, the same in
-every copy of a cell. A combined run does both. The rules of a run are
-listed below.
+samples of global variation and 200 of mismatch with seed 11 (`--seed`
+sets it) and checks the sigma that it is about to write against them. One
+deck is one sample and holds every group of the Monte Carlo scope that
+has sensitivities, at its compared points, each point in the side state
+that is slowest there for each table kind. The Monte Carlo scope is the
+sigma scope unless `--montecarlo-scope` names a smaller one, as `make lvf`
+does with the CI scope, and a deck of more than 200 cell copies is
+refused. The global draws are rendered into the sample's parameter files,
+and the mismatch draws are added to each device's delvto by `alter`, the
+same in every copy of a cell. The same code builds a combined sample,
+both at once, but no command runs one yet. The rules of a run are listed
+below.
 
 ==========================  ====================================================================
 Item                        Rule
 ==========================  ====================================================================
-compared points             four sigma points along the anti-diagonal of the 4 by 4 sigma
-                            points, from the fastest slew at the heaviest load to the slowest
-                            slew at the lightest, so that all four slews and all four loads
-                            appear and a table written transposed reads other values there
+compared points             four of the 4 by 4 sigma points, at positions (0, 2), (1, 3),
+                            (2, 1) and (3, 0) of slew and load, so that every slew and every
+                            load appears, the slowest slew at the lightest load among them,
+                            and no point's mirror across the diagonal is in the set, so that
+                            a table written transposed reads other points' values
 global draws                numpy PCG64 from the run seed, the die, the sample and the
                             parameter's name, so that every cell of a sample shares one draw
                             and a parameter keeps its draw when the scope grows
@@ -447,8 +451,9 @@ point, so the empirical point reads low. Over 1000 draws of 200 normal
 samples the Cornish-Fisher point averaged 3.00 sigma and the empirical
 point 2.68 (2.25 at 50 samples), by tests/test_moments.py. A single draw
 scatters, because the skewness of 200 normal samples varies by about 0.17,
-which moves the Cornish-Fisher point by about 0.23 sigma. The 3-sigma delay
-of the report is therefore the mean plus three standard deviations.
+which moves the Cornish-Fisher point by about 0.23 sigma. A 3-sigma delay
+is therefore taken as the mean plus three standard deviations, with the
+tail points printed beside it.
 
 For each class of arcs, one timing type and one table kind, every
 compared entry's sensitivity sigma must lie within 20 % or 0.5 ps,
@@ -463,7 +468,9 @@ per-sample values are saved beside the Liberty as
 `python3 -m ersa run --sigma montecarlo` (`make lvf-montecarlo` on the CI
 sigma scope) writes the LVF and global sigma from the Monte Carlo runs at
 every sigma point of a group, in place of sensitivities, and saves no
-sensitivities.
+sensitivities. It alone takes another sample count (`--samples`, 50 to
+200). A sensitivity run refuses any count but 200, and any seed that is
+not a whole number of 0 or more, before it simulates.
 
 
 4. Settling, step and grid refinement

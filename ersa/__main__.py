@@ -41,6 +41,9 @@ def parser() -> argparse.ArgumentParser:
                           f"(default {montecarlo.SAMPLES})")
     run.add_argument("--seed", type=int, default=montecarlo.SEED,
                      help=f"seed of the Monte Carlo runs (default {montecarlo.SEED})")
+    run.add_argument("--montecarlo-scope", default=None, metavar="FILE|all",
+                     help="groups whose Monte Carlo runs judge the sensitivity sigma of their classes of arcs "
+                          "(default: the sigma scope)")
 
     cell = commands.add_parser("cell", help="characterise one cell")
     cell.add_argument("netlist")
@@ -280,7 +283,9 @@ def run(arguments: argparse.Namespace, command: str) -> int:
     method = getattr(arguments, "sigma", montecarlo.SENSITIVITY)
     samples = getattr(arguments, "samples", montecarlo.SAMPLES)
     seed = getattr(arguments, "seed", montecarlo.SEED)
-    outcome = flow.characterise(entries, arguments.corner, arguments.build, scope, method, samples, seed)
+    montecarlo.check_run(method, samples, seed)
+    outcome = flow.characterise(entries, arguments.corner, arguments.build, scope, method, samples, seed,
+                                getattr(arguments, "montecarlo_scope", None))
     paths = flow.write_outputs(outcome, arguments.corner, Path(arguments.out), library, command,
                                build=Path(arguments.build))
     for miss in outcome.misses:

@@ -225,17 +225,16 @@ def prepare(entries: list[Entry], corner: str, build: str) -> Prepared:
 
 def characterise(entries: list[Entry], corner: str, build: str, scope: str = sensitivity.SCOPE_NONE,
                  method: str = montecarlo.SENSITIVITY, samples: int = montecarlo.SAMPLES,
-                 seed: int = montecarlo.SEED) -> Outcome:
+                 seed: int = montecarlo.SEED, montecarlo_scope: str | None = None) -> Outcome:
     """Stages 1 to 8 of every cell of a sample; SCOPE names the groups that get sigma.
 
     With METHOD sensitivity the sigma is equation (4), checked against
-    Monte Carlo runs of SAMPLES samples at the compared points.  With
-    METHOD montecarlo the sigma is that of the Monte Carlo runs at every
-    sigma point.
+    Monte Carlo runs of SAMPLES samples at the compared points of the
+    groups of MONTECARLO_SCOPE (by default SCOPE), each class of arcs by
+    its groups there.  With METHOD montecarlo the sigma is that of the
+    Monte Carlo runs at every sigma point of SCOPE.
     """
-    if method not in montecarlo.METHODS:
-        raise ErsaError(f"unknown sigma method '{method}' (known: {', '.join(montecarlo.METHODS)})")
-    montecarlo.check_samples(samples)
+    montecarlo.check_run(method, samples, seed)
     started = time.monotonic()
     prepared = prepare(entries, corner, build)
     cells, functions, groups = prepared.cells, prepared.functions, prepared.groups
@@ -294,7 +293,8 @@ def characterise(entries: list[Entry], corner: str, build: str, scope: str = sen
                                  process)
         play_back([task for task in sigma_tasks if task.sigma and not task.sigma_failed], prepared, process,
                   build, corner)
-        checked = montecarlo.judge_run(sigma_tasks, process, build, samples, seed)
+        judged = sigma_tasks if montecarlo_scope is None else sensitivity.in_scope(all_tasks, montecarlo_scope)
+        checked = montecarlo.judge_run(sigma_tasks, process, build, samples, seed, judged)
     else:
         checked = montecarlo.sigma_run(sigma_tasks, process, build, samples, seed)
     for task in sigma_tasks:

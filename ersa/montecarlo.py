@@ -39,6 +39,7 @@ from __future__ import annotations
 
 import json
 import math
+import re
 import sys
 import time
 from dataclasses import dataclass, field
@@ -56,8 +57,9 @@ MIN_SAMPLES = 50             # specification M8
 MAX_SAMPLES = 200
 SEED        = 11             # run seed of the runs that CI and `make` make
 RUNS        = ("global", "mismatch", "combined")
-COMPARED    = ((0, 3), (1, 2), (2, 1), (3, 0))     # positions on the 4 x 4 sigma axes
+COMPARED    = ((0, 2), (1, 3), (2, 1), (3, 0))     # positions on the 4 x 4 sigma axes
 STEP_PS     = 2.0            # every part of a sample deck
+MAX_COPIES  = 200            # cell copies in one sample deck, architecture section 14
 DIE         = "die"          # generator name of the draws that every cell of a sample shares
 KIND        = "montecarlo"
 
@@ -76,10 +78,10 @@ METHODS     = (SENSITIVITY, MONTECARLO)
 def compared_points(task: Task) -> list[Point]:
     """The compared points of a group: four sigma points that differ in both slew and load.
 
-    They run along the anti-diagonal of the 4 x 4 sigma points, from the
-    fastest slew at the heaviest load to the slowest slew at the lightest,
-    so that a table written transposed, or with its axes swapped, reads
-    other values there.
+    Every slew and every load of the 4 x 4 sigma points appears once, the
+    slowest slew at the lightest load among them.  No point's mirror
+    across the diagonal is in the set, so that a table written transposed
+    reads other points' values at all four.
     """
     slews, loads = sigma_axes(task)
     size = max(max(position) for position in COMPARED) + 1
@@ -97,6 +99,23 @@ def all_sigma_points(task: Task) -> list[Point]:
 def check_samples(samples: int) -> None:
     if isinstance(samples, bool) or not isinstance(samples, int) or not MIN_SAMPLES <= samples <= MAX_SAMPLES:
         raise ErsaError(f"{samples!r} samples: a Monte Carlo run takes {MIN_SAMPLES} to {MAX_SAMPLES}")
+
+
+def check_run(method: str, samples: int, seed: int) -> None:
+    """Refuse a run's Monte Carlo settings before any work is done.
+
+    The sensitivity sigma is written only once it has passed A5, which
+    compares with SAMPLES samples, so another count is for --sigma
+    montecarlo alone.
+    """
+    if method not in METHODS:
+        raise ErsaError(f"unknown sigma method '{method}' (known: {', '.join(METHODS)})")
+    check_samples(samples)
+    if method == SENSITIVITY and samples != SAMPLES:
+        raise ErsaError(f"{samples} samples: the sensitivity sigma is checked against {SAMPLES} (specification "
+                        f"A5); another count needs --sigma {MONTECARLO}")
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise ErsaError(f"seed {seed!r} is not a whole number of 0 or more")
 
 
 # ---------------------------------------------------------------------------
@@ -183,6 +202,10 @@ def make_plan(tasks: list[Task], points_of, process: str, build: str) -> Plan:
     variation.check_rule(models, ", ".join(cells))
     statistics = variation.global_statistics(process, models)
     sigmas = {name: variation.mismatch_sigmas(cell, process) for name, cell in cells.items()}
+    copies = sum(len(part.copy_names) for member in members for part in member.parts)
+    if copies > MAX_COPIES:
+        raise ErsaError(f"a sample deck of these {len(tasks)} groups would hold {copies} cell copies, more than "
+                        f"{MAX_COPIES}; give a Monte Carlo scope of fewer groups (--montecarlo-scope)")
     folder = Path(build) / "models"
     return Plan(members, cells, models, statistics, sigmas, first, modelblock.render(process, models, folder),
                 process, folder)
@@ -333,14 +356,23 @@ def read_runs(path: Path) -> tuple[dict, dict[str, Run]]:
         for key in ("seed", "samples", "failures", "entries"):
             if key not in saved:
                 raise ErsaError(f"{path}: run {name} has no '{key}'")
-        run = Run(name, saved["seed"], saved["samples"], failures=list(saved["failures"]))
+        for key in ("seed", "samples"):
+            if isinstance(saved[key], bool) or not isinstance(saved[key], int) or saved[key] < 0:
+                raise ErsaError(f"{path}: run {name} has {key} {saved[key]!r}, not a whole number")
+        if not isinstance(saved["failures"], list) or not isinstance(saved["entries"], list):
+            raise ErsaError(f"{path}: run {name} has failures or entries that are not lists")
+        run = Run(name, saved["seed"], saved["samples"], failures=[str(failure) for failure in saved["failures"]])
         for number, entry in enumerate(saved["entries"]):
+            where = f"{path}: entry {number} of run {name}"
             missing = [key for key in (*KEY_FIELDS, "values") if key not in entry]
             if missing:
-                raise ErsaError(f"{path}: entry {number} of run {name} has no {', '.join(missing)}")
-            if len(entry["values"]) != run.samples:
-                raise ErsaError(f"{path}: entry {number} of run {name} holds {len(entry['values'])} values "
-                                f"for {run.samples} samples")
+                raise ErsaError(f"{where} has no {', '.join(missing)}")
+            if not isinstance(entry["values"], list) or len(entry["values"]) != run.samples:
+                raise ErsaError(f"{where} holds {len(entry['values']) if isinstance(entry['values'], list) else 'no'} "
+                                f"values for {run.samples} samples")
+            numbers = [entry["values"][index] for index in range(run.samples)] + [entry["slew"], entry["load"]]
+            if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in numbers):
+                raise ErsaError(f"{where} holds a value that is not a number")
             run.values[tuple(entry[key] for key in KEY_FIELDS)] = [float(value) for value in entry["values"]]
         runs[name] = run
     return document, runs
@@ -465,32 +497,45 @@ class Outcome:
 
 
 def judge_run(tasks: list[Task], process: str, build: str, samples: int = SAMPLES,
-              seed: int = SEED) -> Outcome | None:
+              seed: int = SEED, judged: list[Task] | None = None) -> Outcome | None:
     """The global and mismatch runs at the compared points, and A5 on the sigma about to be written.
 
-    Every group of a class that misses, and every group when a run
-    fails, loses its written sigma with the measured error as its reason.
-    Groups that the run already left out keep their reason.
+    JUDGED (by default TASKS) are the groups that carry the runs; each
+    class of arcs is judged by those of its groups.  Every group of TASKS
+    in a class that misses, and every group when a run fails, loses its
+    written sigma with the measured error as its reason.  Groups that the
+    run already left out keep their reason.
     """
-    carried = [task for task in tasks if task.sensitivities]
-    if not carried:
+    with_sigma = [task for task in tasks if task.sensitivities]
+    carried = [task for task in (tasks if judged is None else judged) if task.sensitivities]
+    if not with_sigma:
         return None
     started = time.monotonic()
+    if not carried:
+        reason = "no group of the Monte Carlo scope has sensitivities"
+        for task in with_sigma:
+            task.sigma_failed = task.sigma_failed or f"no class is judged against Monte Carlo (A5): {reason}"
+        return Outcome({}, [], [reason], 0.0, 0.0, 0, "compared")
     before = tally()
     try:
         plan = make_plan(carried, compared_points, process, build)
         runs = run_samples(plan, ["global", "mismatch"], samples, seed, build)
     except ErsaError as error:
-        for task in carried:
+        for task in tasks:
             task.sigma_failed = task.sigma_failed or f"no Monte Carlo run to check the sigma against: {error}"
         return Outcome({}, [], [str(error)], time.monotonic() - started, 0.0, 0, "compared")
     rows, failures = compare(runs, task_sigma(carried))
     worst = class_worst(rows)
-    for task in carried:
+    for task in with_sigma:
         if task.sigma_failed:
             continue
         if failures:
             task.sigma_failed = f"the Monte Carlo check could not run: {failures[0]}"
+            continue
+        unjudged = [kind for kind in task.sigma if (task.group.timing_type, kind) not in worst]
+        if unjudged:
+            task.sigma_failed = (f"class {task.group.timing_type} {', '.join(unjudged)} is not judged against "
+                                 f"Monte Carlo (A5): no group of the Monte Carlo scope carries it")
             continue
         missed = [row for row in worst.values() if row.arc_class[0] == task.group.timing_type and row.share > 1.0]
         if missed:
@@ -628,11 +673,56 @@ def written_sigma(model: dict, library: dict, global_rows: dict[tuple, float], s
 
 
 def listed(rows: list, key: tuple) -> bool:
-    """Whether a pending row names the group KEY: its cell, with or without the kit's prefix, and arc."""
-    cell, related, pin, timing = key[:4]
-    short = cell.split("__", 1)[-1]
-    arc = f"{related}->{pin} {timing}"
-    return any(arc in row.reason and (f"{cell} " in row.reason or f"{short} " in row.reason) for row in rows)
+    """Whether a row of a built item names the group KEY with its A5 figure.
+
+    The row must say A5 and name the cell, with or without the kit's
+    prefix, then the arc, its timing type and its sense, as whole words.
+    A `todo:` row names nothing built, so it never lists a miss.
+    """
+    cell, related, pin, timing, sense = key[:5]
+    names = "|".join(re.escape(name) for name in dict.fromkeys((cell, cell.split("__", 1)[-1])))
+    pattern = re.compile(rf"(?<![\w.>-])(?:{names}) {re.escape(related)}->{re.escape(pin)} {timing} {sense}(?!\w)")
+    return any(not row.key.startswith("todo:") and "A5" in row.reason and pattern.search(row.reason)
+               for row in rows)
+
+
+def coverage(model: dict, library: dict, runs: dict[str, Run]) -> list[str]:
+    """A failure for each entry that A5 must judge and the runs do not hold.
+
+    Every group that the Liberty gives LVF must be saved, and every saved
+    group needs both runs at each of its kinds and compared points.
+    """
+    failures = []
+    saved_groups = {group_of(saved): saved for saved in model["groups"]}
+    for name, cell in library["cells"].items():
+        for pin_name, pin in cell["pins"].items():
+            for timing in pin.get("timing", []):
+                key = (name, timing.get("related_pin"), pin_name, timing.get("timing_type", "combinational"),
+                       timing.get("timing_sense"))
+                if timing.get("sigma") and key not in saved_groups:
+                    failures.append(f"{name} {key[1]}->{pin_name} {key[3]} {key[4]}: the Liberty holds LVF that "
+                                    f"the sensitivity file does not save")
+    for key, saved in saved_groups.items():
+        slews = sorted({entry["slew"] for entry in saved["entries"]})
+        loads = sorted({entry["load"] for entry in saved["entries"]})
+        where = f"{key[0]} {key[1]}->{key[2]} {key[3]} {key[4]}"
+        size = max(max(position) for position in COMPARED) + 1
+        if len(slews) < size or len(loads) < size:
+            failures.append(f"{where}: {len(slews)} x {len(loads)} sigma points saved, the compared points need "
+                            f"{size} x {size}")
+            continue
+        points = [(slews[row], loads[column]) for row, column in COMPARED]
+        kinds = sorted({entry["kind"] for entry in saved["entries"]})
+        for part in ("global", "mismatch"):
+            run = runs.get(part)
+            if run is None:
+                continue
+            held = {(found[5], found[6], found[7]) for found in run.values if found[:5] == key}
+            missing = [f"{kind} at {slew:g} ns, {load * 1000:.4g} fF" for kind in kinds for slew, load in points
+                       if (kind, slew, load) not in held]
+            if missing:
+                failures.append(f"{where}: the {part} run holds no {', '.join(missing)}")
+    return failures
 
 
 def verdicts(rows: list[Row], pending_rows: list) -> tuple[list[str], bool]:
@@ -691,6 +781,9 @@ def check_command(liberty: str, corner: str, command: str, report: str | None = 
     document, runs = read_runs(runs_path)
     if document["corner"] != corner:
         raise ErsaError(f"{runs_path}: corner {document['corner']}, not {corner}")
+    if document.get("points") != "compared":
+        raise ErsaError(f"{runs_path}: Monte Carlo at every sigma point (--sigma {MONTECARLO}) wrote this "
+                        f"library's sigma; A5 judges a library of sensitivity sigma")
     model = playback.read_model(liberty_path.with_suffix(".sensitivity.json"))
     library = read_liberty_tables(liberty_path)
     try:
@@ -701,6 +794,7 @@ def check_command(liberty: str, corner: str, command: str, report: str | None = 
     pending_rows = pending.read(Path(pending_path))
 
     rows, failures = compare(runs, written_sigma(model, library, global_rows, scale))
+    failures += coverage(model, library, runs)
     class_lines, passed = verdicts(rows, pending_rows)
     if not rows:
         failures.append("no entry was compared")

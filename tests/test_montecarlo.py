@@ -30,10 +30,12 @@ def axes_task(slews, loads):
     return SimpleNamespace(conditions=conditions, slews=list(slews), loads=list(loads), name="nand A->Y")
 
 
-def test_compared_points_run_along_the_anti_diagonal():
+def test_compared_points_span_both_axes_and_hold_no_mirror():
     points = montecarlo.compared_points(axes_task(SLEWS, LOADS))
-    assert points == [(SLEWS[0], LOADS[3]), (SLEWS[1], LOADS[2]), (SLEWS[2], LOADS[1]), (SLEWS[3], LOADS[0])]
+    assert points == [(SLEWS[0], LOADS[2]), (SLEWS[1], LOADS[3]), (SLEWS[2], LOADS[1]), (SLEWS[3], LOADS[0])]
     assert len({slew for slew, _ in points}) == 4 and len({load for _, load in points}) == 4
+    positions = set(montecarlo.COMPARED)
+    assert not {(column, row) for row, column in positions} & positions
 
 
 def test_compared_points_need_four_sigma_points_on_each_axis():
@@ -265,7 +267,7 @@ def test_the_worst_row_of_a_class_stands_in_both_orders(order):
 # ---------------------------------------------------------------------------
 
 KINDS = ("cell_rise", "cell_fall")
-POINTS = [(SLEWS[0], LOADS[3]), (SLEWS[1], LOADS[2]), (SLEWS[2], LOADS[1]), (SLEWS[3], LOADS[0])]
+POINTS = [(SLEWS[row], LOADS[column]) for row, column in montecarlo.COMPARED]
 
 
 def sigma_of(kind: str, slew: float, load: float, part: str) -> float:
@@ -401,7 +403,8 @@ def test_a_left_out_group_that_misses_passes_only_when_listed():
     library = written_library(lambda sigma: {})
     lines, passed, _ = judged(library, model)
     assert not passed and any("not named in the pending list" in line for line in lines)
-    row = pending.Row("spec:M7", "groups without LVF: ersa_nand3_1 A->Y combinational (2.0 times)", 3)
+    row = pending.Row("spec:M7", "groups without LVF: ersa_nand3_1 A->Y combinational negative_unate (A5, 2.0 "
+                                 "times)", 3)
     lines, passed, _ = judged(library, model, [row])
     assert passed and any("MISS, left out of the library and listed" in line for line in lines)
 
@@ -528,7 +531,7 @@ def test_a_run_without_sensitivities_makes_no_monte_carlo_run():
 
 def test_each_point_of_a_table_group_gets_its_own_schedule(plan):
     stops = {part.meta["points"][0]: part.schedule.stop for part in plan.parts}
-    assert stops[(SLEWS[3], LOADS[0])] > stops[(SLEWS[0], LOADS[3])]
+    assert stops[(SLEWS[3], LOADS[0])] > stops[(SLEWS[0], LOADS[2])]
     assert len({part.meta["prefix"] for part in plan.parts}) == 4
 
 
@@ -543,3 +546,105 @@ def test_an_enable_part_can_end_at_its_timed_edge(nand3_arc, tt_conditions):
     with pytest.raises(ErsaError, match="measures no input charge"):
         decks.enable_parts(cell, enable, tt_conditions, [(0.1, 0.001)], NAND3, charge_point=(0.1, 0.001),
                            settle_ns=1.0, timed_edge_only=True)
+
+
+# ---------------------------------------------------------------------------
+# Pending rows, coverage and settings
+# ---------------------------------------------------------------------------
+
+KEY = ("sky130_fd_sc_hd__ebufn_1", "TE_B", "Z", "three_state_disable", "positive_unate")
+
+
+@pytest.mark.parametrize("key, reason, found", [
+    (KEY, "ebufn_1 TE_B->Z three_state_disable positive_unate (A5, 1.75 times)", True),
+    (KEY, "sky130_fd_sc_hd__ebufn_1 TE_B->Z three_state_disable positive_unate, A5 1.75 times", True),
+    (KEY, "ebufn_1 TE_B->Z three_state_disable positive_unate (playback misses)", False),
+    (KEY, "ebufn_1 TE_B->Z three_state_disable negative_unate (A5, 1.75 times)", False),
+    (KEY, "ebufn_1 TE_B->Z three_state_enable positive_unate (A5, 1.75 times)", False),
+    (("sky130_fd_sc_hd__ebufn_1", "B", "Z", "three_state_disable", "positive_unate"),
+     "ebufn_1 TE_B->Z three_state_disable positive_unate (A5)", False),
+    (("sky130_fd_sc_hd__nand3_1", "A", "Y", "combinational", "negative_unate"),
+     "ersa_nand3_1 A->Y combinational negative_unate (A5)", False),
+])
+def test_a_pending_row_lists_a_group_only_by_its_whole_name_and_a5(key, reason, found):
+    assert montecarlo.listed([pending.Row("spec:M7", reason, 1)], key) is found
+
+
+def test_a_todo_row_lists_no_miss():
+    row = pending.Row("todo:A5", "ebufn_1 TE_B->Z three_state_disable positive_unate (A5)", 1)
+    assert not montecarlo.listed([row], KEY)
+
+
+def test_coverage_needs_every_kind_and_compared_point_of_both_runs():
+    runs = drawn_runs()
+    assert montecarlo.coverage(saved_model(), written_library(), runs) == []
+    del runs["mismatch"].values[(*GROUP, "cell_rise", POINTS[2][0], POINTS[2][1], "B&C")]
+    failures = montecarlo.coverage(saved_model(), written_library(), runs)
+    assert len(failures) == 1 and "the mismatch run holds no cell_rise at 0.282311 ns" in failures[0]
+
+
+def test_coverage_fails_on_lvf_that_the_sensitivity_file_does_not_save():
+    model = saved_model()
+    model["groups"] = []
+    failures = montecarlo.coverage(model, written_library(), drawn_runs())
+    assert failures == ["ersa_nand3_1 A->Y combinational negative_unate: the Liberty holds LVF that the "
+                        "sensitivity file does not save"]
+
+
+def test_a_sensitivity_run_takes_200_samples_and_a_whole_seed():
+    montecarlo.check_run("sensitivity", 200, 0)
+    montecarlo.check_run("montecarlo", 50, 11)
+    with pytest.raises(ErsaError, match="another count needs --sigma montecarlo"):
+        montecarlo.check_run("sensitivity", 199, 11)
+    with pytest.raises(ErsaError, match="seed -3"):
+        montecarlo.check_run("sensitivity", 200, -3)
+    with pytest.raises(ErsaError, match="unknown sigma method"):
+        montecarlo.check_run("corner", 200, 11)
+
+
+def test_a_plan_of_too_many_copies_fails(nand3_task, tmp_path, monkeypatch):
+    monkeypatch.setattr(montecarlo, "MAX_COPIES", 3)
+    with pytest.raises(ErsaError, match="would hold 4 cell copies, more than 3"):
+        montecarlo.make_plan([nand3_task], montecarlo.compared_points, "tt", str(tmp_path))
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda run: run["entries"][0]["values"].__setitem__(3, "0.1"), "not a number"),
+    (lambda run: run.__setitem__("samples", "200"), "not a whole number"),
+    (lambda run: run["entries"][0].__setitem__("slew", None), "not a number"),
+])
+def test_saved_runs_of_the_wrong_type_fail(tmp_path, garble, message):
+    import json
+    document = montecarlo.runs_document(drawn_runs(), "compared", "tt_025C_1v80", "run", "abc")
+    garble(document["runs"]["mismatch"])
+    path = tmp_path / "ersa.montecarlo.json"
+    path.write_text(json.dumps(document))
+    with pytest.raises(ErsaError, match=message):
+        montecarlo.read_runs(path)
+
+
+def test_a_class_judged_by_one_group_leaves_out_the_others_of_its_class(monkeypatch):
+    judged, other = sigma_task("ersa_nand3_1", 1.5), sigma_task("other", 1.0)
+    monkeypatch.setattr(montecarlo, "make_plan", lambda *arguments: None)
+    monkeypatch.setattr(montecarlo, "run_samples", lambda *arguments: drawn_runs())
+    montecarlo.judge_run([judged, other], "tt", "build", judged=[judged])
+    assert other.sigma_failed.startswith("sensitivity sigma misses Monte Carlo (A5)")
+
+
+def test_a_group_of_a_class_that_no_judged_group_carries_is_left_out(monkeypatch):
+    judged, other = sigma_task("ersa_nand3_1", 1.0), sigma_task("other", 1.0)
+    other.sigma["rise_transition"] = other.sigma["cell_rise"]
+    monkeypatch.setattr(montecarlo, "make_plan", lambda *arguments: None)
+    monkeypatch.setattr(montecarlo, "run_samples", lambda *arguments: drawn_runs())
+    montecarlo.judge_run([judged, other], "tt", "build", judged=[judged])
+    assert not judged.sigma_failed
+    assert other.sigma_failed == ("class combinational rise_transition is not judged against Monte Carlo (A5): "
+                                  "no group of the Monte Carlo scope carries it")
+
+
+def test_a_monte_carlo_scope_without_sensitivities_leaves_out_every_group():
+    task, judged = sigma_task("ersa_nand3_1", 1.0), sigma_task("other", 1.0)
+    judged.sensitivities = []
+    outcome = montecarlo.judge_run([task], "tt", "build", judged=[judged])
+    assert task.sigma_failed.startswith("no class is judged against Monte Carlo (A5)")
+    assert outcome.failures == ["no group of the Monte Carlo scope has sensitivities"]

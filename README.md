@@ -5,8 +5,9 @@ ERSA takes a bare sky130 transistor netlist and writes a Liberty file with
 the cell's function, every timing arc, nominal NLDM delay and slew tables
 and LVF sigma tables by linear sensitivities (equation (4) of Forzan and
 Pandini, "Why We Need Statistical Static Timing Analysis"), all from its
-own ngspice runs. Sigma by Monte Carlo follows in a later issue. The
-design is described in doc/datasheet.rst.
+own ngspice runs. The same runs give sigma by Monte Carlo, against which
+the sensitivity sigma is checked before it is written, or which writes the
+LVF tables itself. The design is described in doc/datasheet.rst.
 
 
 1. Set-up and use
