@@ -689,8 +689,11 @@ def listed(rows: list, key: tuple) -> bool:
 def coverage(model: dict, library: dict, runs: dict[str, Run]) -> list[str]:
     """A failure for each entry that A5 must judge and the runs do not hold.
 
-    Every group that the Liberty gives LVF must be saved, and every saved
-    group needs both runs at each of its kinds and compared points.
+    Every group that the Liberty gives LVF must be saved, every class of
+    the saved groups needs a group in the runs, and a group in the runs
+    needs both runs at each of its kinds and compared points.  A saved
+    group outside the runs is judged through its class, as a run with a
+    smaller Monte Carlo scope leaves it.
     """
     failures = []
     saved_groups = {group_of(saved): saved for saved in model["groups"]}
@@ -702,11 +705,21 @@ def coverage(model: dict, library: dict, runs: dict[str, Run]) -> list[str]:
                 if timing.get("sigma") and key not in saved_groups:
                     failures.append(f"{name} {key[1]}->{pin_name} {key[3]} {key[4]}: the Liberty holds LVF that "
                                     f"the sensitivity file does not save")
+
+    in_runs = {found[:5] for run in runs.values() for found in run.values}
+    classes = {(key[3], entry["kind"]) for key, saved in saved_groups.items() for entry in saved["entries"]}
+    carried = {(key[3], entry["kind"]) for key, saved in saved_groups.items() if key in in_runs
+               for entry in saved["entries"]}
+    for timing, kind in sorted(classes - carried):
+        failures.append(f"class {timing} {kind}: no group of the Monte Carlo runs carries it")
+
+    size = max(max(position) for position in COMPARED) + 1
     for key, saved in saved_groups.items():
+        if key not in in_runs:
+            continue
         slews = sorted({entry["slew"] for entry in saved["entries"]})
         loads = sorted({entry["load"] for entry in saved["entries"]})
         where = f"{key[0]} {key[1]}->{key[2]} {key[3]} {key[4]}"
-        size = max(max(position) for position in COMPARED) + 1
         if len(slews) < size or len(loads) < size:
             failures.append(f"{where}: {len(slews)} x {len(loads)} sigma points saved, the compared points need "
                             f"{size} x {size}")

@@ -648,3 +648,20 @@ def test_a_monte_carlo_scope_without_sensitivities_leaves_out_every_group():
     outcome = montecarlo.judge_run([task], "tt", "build", judged=[judged])
     assert task.sigma_failed.startswith("no class is judged against Monte Carlo (A5)")
     assert outcome.failures == ["no group of the Monte Carlo scope has sensitivities"]
+
+
+def test_coverage_fails_on_a_kind_that_a_group_of_the_runs_lacks():
+    runs = drawn_runs()
+    for run in runs.values():
+        run.values = {key: values for key, values in run.values.items() if key[5] != "cell_fall"}
+    failures = montecarlo.coverage(saved_model(), written_library(), runs)
+    assert len(failures) == 2 and all("run holds no cell_fall at" in failure for failure in failures)
+
+
+def test_coverage_fails_when_the_runs_hold_no_group_at_all():
+    runs = drawn_runs()
+    for run in runs.values():
+        run.values = {}
+    failures = montecarlo.coverage(saved_model(), written_library(), runs)
+    assert failures == ["class combinational cell_fall: no group of the Monte Carlo runs carries it",
+                        "class combinational cell_rise: no group of the Monte Carlo runs carries it"]
