@@ -973,3 +973,102 @@ code before the fix, except N2, shown by a deck run by hand at commit
        w=0.359 um against 0.36 um.
      - tests/test_hierarchy.py::test_global_line_is_refused and
        test_child_port_listed_twice; tests/test_simulation.py::test_failed_deck_names_ngspice_first_complaint.
+
+
+8. Sigma by Monte Carlo
+-----------------------
+
+Rows M1 to M8 are the findings of a review of the Monte Carlo runs and
+the A5 check of issue 11 by a separate run, given the documents, the code
+and a run of the CI sigma scope. It ran its own probes: cost of sample
+decks, each part of a sample deck alone against the shared deck (three
+samples of both runs, 90 decks), fault F3 on a patched copy with the
+run's cache, garbled saved runs and pending rows. Its probe files were
+not committed. Each row marked fixed names its test, and M8 has none.
+M1 is a measured budget that is not met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The Monte Carlo step of CI needs about 20 minutes on 2 cores
+       against the 6 of its share (row R13). A sample deck of the CI
+       scope holds 20 cell copies plus two driven copies and runs about
+       11 ns at a 2 ps step bound, 5.8 s of ngspice CPU, and its cost is
+       its copies times its transient.
+     - high
+     - Not met. The compared points are at the minimum of four and the
+       arcs at one a class, which the issue allows to reduce, and the
+       sample count stays 200. Each point now has its own schedule and an
+       enable point ends at its timed edge, which took a deck from 7.8 s
+       to 5.8 s. The step bound stays 2 ps, because the disable parts
+       and the fast edges need it and one deck has one bound. Levers left:
+       single-edge copies for the combinational points, which would end a
+       deck at about 6 ns.
+     - The wall time of the run's Monte Carlo stage, in the run report
+       and the README.
+   * - M2
+     - A run with fewer than 200 samples, or a negative seed, wrote no
+       LVF at all and exited 0, after the whole characterisation.
+     - medium
+     - Fixed. A sensitivity run refuses any count but 200 and a seed
+       that is not a whole number of 0 or more before it simulates.
+     - tests/test_montecarlo.py::test_a_sensitivity_run_takes_200_samples_and_a_whole_seed.
+   * - M3
+     - The A5 check judged only what the saved runs held. With every
+       entry of the one LVF group deleted from them, it passed.
+     - medium
+     - Fixed. Every class of the saved groups needs a group in the runs,
+       and a group in the runs needs both runs at every kind and compared
+       point. Every group that the Liberty gives LVF must be saved.
+     - tests/test_montecarlo.py::test_coverage_fails_when_the_runs_hold_no_group_at_all
+       and the other coverage tests.
+   * - M4
+     - A pending row named a group too loosely: kit nand3_1 matched
+       ersa_nand3_1, B->Z matched TE_B->Z, a todo row counted, a row
+       without an A5 figure counted, and the sense was ignored.
+     - medium
+     - Fixed. A row other than todo must say A5 and name the cell, arc,
+       timing type and sense as whole words.
+     - tests/test_montecarlo.py::test_a_pending_row_lists_a_group_only_by_its_whole_name_and_a5.
+   * - M5
+     - A sample deck had no limit on copies. `make lvf` would have put
+       about 160 copies of every group of the first release into each of
+       400 decks.
+     - medium
+     - Fixed. A deck of more than 200 copies is refused, and
+       `--montecarlo-scope` names the groups that carry the runs, each
+       class judged by its groups there. `make lvf` takes the CI scope. A
+       group whose class no carried group judges is left out.
+     - tests/test_montecarlo.py::test_a_plan_of_too_many_copies_fails,
+       test_a_class_judged_by_one_group_leaves_out_the_others_of_its_class,
+       test_a_group_of_a_class_that_no_judged_group_carries_is_left_out.
+   * - M6
+     - A value that is not a number in the saved runs ended in a
+       traceback.
+     - low
+     - Fixed. Types are checked when the file is read.
+     - tests/test_montecarlo.py::test_saved_runs_of_the_wrong_type_fail.
+   * - M7
+     - The compared points lay on the anti-diagonal, which maps onto
+       itself when a table is transposed. A transposed global table of
+       the NAND3 reached only 0.93 of the bound.
+     - low
+     - Fixed. The points sit at positions (0, 2), (1, 3), (2, 1) and
+       (3, 0), none of whose mirrors is in the set.
+     - tests/test_montecarlo.py::test_compared_points_span_both_axes_and_hold_no_mirror.
+   * - M8
+     - The README still said that Monte Carlo follows later, and the
+       datasheet said that a combined run is made and that the report
+       prints a 3-sigma delay.
+     - low
+     - Fixed. The combined sample is built by the code and run by no
+       command yet, and the 3-sigma delay of the report follows in issue
+       12.
+     - None.

@@ -548,6 +548,8 @@ def sigma_lines(outcome: Outcome) -> list[str]:
     """Report section of the sigma scope: sigma over nominal and the CPU against nominal."""
     if not outcome.sigma:
         return []
+    if outcome.method == montecarlo.MONTECARLO:
+        return montecarlo_table_lines(outcome)
     lines = ["", "4. Sigma by sensitivity", "",
              f"Groups of sigma scope {Path(outcome.scope).name}. For each table, the range over its sigma points",
              "of mismatch and global sigma in ps and as a share of the nominal entry (entries of 10 ps or more,",
@@ -580,6 +582,24 @@ def sigma_lines(outcome: Outcome) -> list[str]:
                          f"({min(mismatch_share, default=0):4.1f} to {max(mismatch_share, default=0):4.1f} %), "
                          f"global {min(global_) * 1000:6.2f} to {max(global_) * 1000:6.2f} ps "
                          f"({min(global_share, default=0):4.1f} to {max(global_share, default=0):4.1f} %)")
+    return lines
+
+
+def montecarlo_table_lines(outcome: Outcome) -> list[str]:
+    """Report section of a run whose LVF and global sigma come from Monte Carlo."""
+    lines = ["", "4. Sigma tables by Monte Carlo", "",
+             f"Groups of sigma scope {Path(outcome.scope).name}. For each table, the range over its sigma points",
+             "of the mismatch and global sample sigma in ps, from the runs of the next section.", ""]
+    for task in outcome.sigma:
+        if task.failed or task.sigma_failed or not task.sigma:
+            lines.append(f"  {task.name}: no sigma, {task.failed or task.sigma_failed or 'not converged'}")
+            continue
+        lines.append(f"  {task.name}")
+        for kind, table in task.sigma.items():
+            mismatch = [value for row in table.values for value in row]
+            global_ = [value for row in task.global_sigma[kind].values for value in row]
+            lines.append(f"    {kind:<16} mismatch {min(mismatch) * 1000:6.2f} to {max(mismatch) * 1000:6.2f} ps, "
+                         f"global {min(global_) * 1000:6.2f} to {max(global_) * 1000:6.2f} ps")
     return lines
 
 

@@ -387,6 +387,40 @@ def test_written_liberty_and_csv_carry_nothing_of_a_left_out_group(monkeypatch, 
     assert passed, lines
 
 
+def test_a_monte_carlo_sigma_run_writes_its_tables_and_no_sensitivities(monkeypatch, tmp_path, kit_spice):
+    """`--sigma montecarlo`: the LVF and CSV hold the sample sigmas, and no sensitivity file is written."""
+    from ersa import simulation
+
+    def made_up_runs(tasks, process, build, samples, seed):
+        for task in tasks:
+            slews, loads = sensitivity.sigma_axes(task)
+            task.sigma = {kind: Table(slews, loads, [[0.003 + slew for _ in loads] for slew in slews])
+                          for kind in task.kinds}
+            task.global_sigma = {kind: Table(slews, loads, [[0.005 + load for load in loads] for _ in slews])
+                                 for kind in task.kinds}
+        runs = {part: montecarlo.Run(part, seed, samples) for part in ("global", "mismatch")}
+        return montecarlo.Outcome(runs, [], [], 1.0, 2.0, 100, "all")
+
+    def no_sensitivity(*arguments):
+        raise AssertionError("a Monte Carlo sigma run computed sensitivities")
+
+    monkeypatch.setattr(tables, "characterise", made_up_tables)
+    monkeypatch.setattr(tables, "pin_capacitance", lambda *arguments: ({}, {}))
+    monkeypatch.setattr(sensitivity, "characterise", no_sensitivity)
+    monkeypatch.setattr(montecarlo, "sigma_run", made_up_runs)
+    monkeypatch.setattr(simulation, "ngspice_version", lambda: "ngspice-45 (test)")
+    outcome = flow.characterise([flow.Entry(NAND3, kit_spice)], "tt_025C_1v80", str(tmp_path / "build"), "all",
+                                "montecarlo", 50, 11)
+    paths = flow.write_outputs(outcome, "tt_025C_1v80", tmp_path / "out", "ersa_test", "ersa run")
+    assert "sensitivity" not in paths and "montecarlo" in paths
+    text = Path(paths["liberty"]).read_text()
+    assert "hold mismatch sigma by Monte Carlo" in text
+    assert "global and mismatch runs of 50 samples each, seed 11, at every sigma point" in text
+    assert text.count("ocv_sigma_cell_rise") == 3
+    report = Path(paths["report"]).read_text()
+    assert "4. Sigma tables by Monte Carlo" in report and "5. Sigma by Monte Carlo" in report
+
+
 # ---------------------------------------------------------------------------
 # Specify entries
 # ---------------------------------------------------------------------------
