@@ -434,9 +434,11 @@ global draws                numpy PCG64 from the run seed, the die, the sample a
                             and a parameter keeps its draw when the scope grows
 mismatch draws              numpy PCG64 from the run seed, the cell and the sample, as in the
                             playback and the rendering checks
-parts of a deck             each point of a combinational or enable group with its own
-                            schedule, an enable point ending at its timed edge, and the points
-                            of a disable side state together with their one driven copy
+parts of a deck             each point with its own schedule; a combinational point as two
+                            copies of one input edge each, starting from the operating point
+                            of the level before it, and an enable point ending at its timed
+                            edge; the points of a disable side state together, with their one
+                            driven copy
 step bound                  2 ps for the whole deck, the finest class of section 4
 a failed sample             fails the run and is listed; it is never dropped, since the
                             samples that fail are likely the slow tail
@@ -884,6 +886,10 @@ A5 in the run                      the run compares the sigma that it is about t
                                    `ersa montecarlo` later makes; a miss leaves out the whole
                                    group's LVF, not only the table of the class
 Monte Carlo parts                  one part a point with its own schedule where the architecture
-                                   puts every point of a deck on one schedule, because a deck
-                                   costs its copies times its transient (section 3.3)
+                                   puts every point of a deck on one schedule, and a combinational
+                                   point as two copies of one edge each where the nominal decks
+                                   take both edges from one copy, because a deck costs its copies
+                                   times its transient (section 3.3); on the CI scope the two
+                                   copies gave the delays and transitions of the two-edge copy
+                                   within 0.03 ps
 =================================  ==============================================================

@@ -997,20 +997,22 @@ M1 is a measured budget that is not met.
      - Fix
      - Test or run
    * - M1
-     - The Monte Carlo step of CI needs about 20 minutes on 2 cores
+     - The Monte Carlo step of CI needed about 20 minutes on 2 cores
        against the 6 of its share (row R13). A sample deck of the CI
-       scope holds 20 cell copies plus two driven copies and runs about
+       scope held 20 cell copies plus two driven copies and ran about
        11 ns at a 2 ps step bound, 5.8 s of ngspice CPU, and its cost is
        its copies times its transient.
      - high
      - Not met. The compared points are at the minimum of four and the
        arcs at one a class, which the issue allows to reduce, and the
-       sample count stays 200. Each point now has its own schedule and an
-       enable point ends at its timed edge, which took a deck from 7.8 s
-       to 5.8 s. The step bound stays 2 ps, because the disable parts
-       and the fast edges need it and one deck has one bound. Levers left:
-       single-edge copies for the combinational points, which would end a
-       deck at about 6 ns.
+       sample count stays 200. Each point now has its own schedule, an
+       enable point ends at its timed edge, and a combinational point is
+       two copies of one edge each, so that a deck ends at 6.2 ns. In
+       probes of one sample deck on this machine, under other load, the
+       deck took 7.8 s of CPU with one schedule a side state, 5.8 s with
+       one a point and 4.2 s with single-edge copies. The step bound stays
+       2 ps, because the disable parts and the fast edges need it and one
+       deck has one bound.
      - The wall time of the run's Monte Carlo stage, in the run report
        and the README.
    * - M2

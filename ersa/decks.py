@@ -340,6 +340,57 @@ def table_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple
     return parts
 
 
+def edge_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
+               netlist: Path, edge: str, settle_ns=None, step_ps=None, prefix: str = "") -> list[Part]:
+    """Parts measuring one output EDGE, first or second, of a combinational ARC at POINTS.
+
+    Each copy starts from the operating point of the input's level before
+    that edge and ends once the output has settled, half the transient of
+    a table part, which gives both edges.  The measurements are those of
+    an enable part, and so are the checks that read them.
+    """
+    if edge not in ("first", "second"):
+        raise ErsaError(f"edge '{edge}' is neither first nor second")
+    points = list(dict.fromkeys(points))
+    if not points:
+        return []
+    if settle_ns is None:
+        settle_ns = 4 * conditions.default_max_transition
+    settle_for = settle_ns if callable(settle_ns) else (lambda chunk: settle_ns)
+    in_edge = "rise" if edge == "first" else "fall"
+    rising = (arc.sense == "positive_unate") == (edge == "first")
+    out_edge = "rise" if rising else "fall"
+    level = functools.partial(supply_level, conditions)
+    idle, active, in_level = input_levels(conditions, in_edge)
+    out_level = level(conditions.output_rise_pct if rising else conditions.output_fall_pct)
+    if rising:
+        slew_from, slew_to = level(conditions.slew_lower_rise_pct), level(conditions.slew_upper_rise_pct)
+    else:
+        slew_from, slew_to = level(conditions.slew_upper_fall_pct), level(conditions.slew_lower_fall_pct)
+
+    parts = []
+    for bound, chunk in step_chunks(points, step_ps):
+        whole = Schedule.for_slews([slew for slew, _ in chunk], conditions, settle_for(chunk))
+        schedule = Schedule(whole.t1, whole.t2, whole.t2)
+        copies, measures, names = [], [], []
+        for index, (slew, load) in zip(labels(prefix, len(chunk)), chunk):
+            copies.append(template("edge.sp").substitute(
+                index=index, slew=f"{slew:.7g}", load=f"{load:.7g}", capacitance=f"{load * 1000:.7g}f",
+                idle=idle, active=active, t1=f"{schedule.t1:.6g}n",
+                t1end=f"{schedule.t1 + ramp_ns(slew, conditions):.9g}n", ports=port_nets(cell, arc, index),
+                cell=cell.name))
+            measures.append(template("enable_measure.sp").substitute(
+                index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n",
+                in_level=in_level, in_edge=in_edge, out_level=out_level, out_edge=out_edge,
+                slew_from=slew_from, slew_to=slew_to, out_half=level(50.0)))
+            names += [f"{name}_{index}" for name in ("d1", "s1", "e1", "v0", "v1")]
+        parts.append(Part(cell, arc, netlist, [], copies, measures, names, schedule, bound,
+                          {"points": chunk, "schedule": schedule, "timing": "edge", "in_edge": in_edge,
+                           "out_edge": out_edge, "driven": 1 if rising else 0, "cell": cell.name, "step": bound,
+                           "prefix": prefix}))
+    return parts
+
+
 def table_jobs(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
                block: Path, netlist: Path, charge_point: tuple[float, float] | None = None,
                settle_ns=None, step_ps=None, kind: str = "table", options: str = OPTIONS) -> list[Job]:

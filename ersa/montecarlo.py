@@ -47,7 +47,7 @@ from pathlib import Path
 
 from . import modelblock, moments, simulation, variation
 from .data import Cell, Conditions, ErsaError
-from .decks import Arc, Part, disable_parts, enable_parts, shared_deck, table_parts, unprefixed, with_control
+from .decks import Arc, Part, disable_parts, edge_parts, enable_parts, shared_deck, unprefixed, with_control
 from .sensitivity import root_sum, sigma_axes, slowest_states
 from .simulation import DeckError, Job, run_decks
 from .tables import Point, Task, point_results
@@ -153,9 +153,13 @@ def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str) -> list
 
     Each point gets its own schedule, so that the deck ends when its
     slowest point has settled rather than after the longest ramp plus the
-    longest settling of any point.  An enable part ends at its timed edge.
-    The points of a disable side state stay in one part, which ends within
-    4 ns, so that they share its one driven reference copy.
+    longest settling of any point.  An enable part ends at its timed edge,
+    and a combinational point takes two parts of one edge each, so that no
+    copy waits for its output to settle before a second edge.  A deck
+    costs its copies times its transient, and halving the longest
+    transient saves more than the extra copies cost.  The points of a
+    disable side state stay in one part, which ends within 4 ns, so that
+    they share its one driven reference copy.
     """
     step = lambda point: STEP_PS
     if task.disable:
@@ -168,8 +172,9 @@ def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str) -> list
             found = enable_parts(task.cell, arc, task.conditions, [point], task.netlist,
                                  settle_ns=task.settle_ns, step_ps=step, prefix=label, timed_edge_only=True)
         else:
-            found = table_parts(task.cell, arc, task.conditions, [point], task.netlist, settle_ns=task.settle_ns,
-                                step_ps=step, prefix=label)
+            found = [part for number, edge in enumerate(("first", "second"))
+                     for part in edge_parts(task.cell, arc, task.conditions, [point], task.netlist, edge,
+                                            settle_ns=task.settle_ns, step_ps=step, prefix=f"{label}e{number}a")]
         parts += found
     return parts
 
@@ -289,14 +294,18 @@ def sample_entries(plan: Plan, job: Job, values: dict[str, float]) -> dict[tuple
         variation.check_shifts(values, job.meta["shifts"])
     found = {}
     for member in plan.members:
+        name = f"{job.name} {member.task.name} when {member.when or '1'}"
         for part in member.parts:
-            single = Job(f"{job.name} {member.task.name} when {member.when or '1'}", "", [], part.meta)
+            single = Job(name, "", [], part.meta)
             entries = point_results(single, unprefixed(part, values), member.task.conditions)
             for point in part.meta["points"]:
                 for kind in member.kinds[point]:
-                    if kind not in entries.get(point, {}):
-                        raise ErsaError(f"{single.name}: {kind} at {point} not measured")
-                    found[entry_key(member.task, kind, point, member.when)] = entries[point][kind]
+                    if kind in entries.get(point, {}):
+                        found[entry_key(member.task, kind, point, member.when)] = entries[point][kind]
+        for point, kinds in member.kinds.items():
+            for kind in kinds:
+                if entry_key(member.task, kind, point, member.when) not in found:
+                    raise ErsaError(f"{name}: {kind} at {point} not measured")
     return found
 
 

@@ -118,7 +118,7 @@ def state_kinds(timing: str, driven: int | None) -> tuple[str, ...]:
 def point_results(job: Job, values: dict[str, float], conditions: Conditions) -> dict:
     """Table entries of every point of JOB, in ns, after the deck's checks."""
     timing = job.meta.get("timing", "combinational")
-    if timing == "three_state_enable":
+    if timing in ("three_state_enable", "edge"):
         return enable_results(job, values, conditions)
     if timing == "three_state_disable":
         return disable_results(job, values, conditions)
@@ -176,7 +176,7 @@ def input_charge(job: Job, values: dict[str, float], index: int, first: str, vdd
 
 
 def enable_results(job: Job, values: dict[str, float], conditions: Conditions) -> dict:
-    """Table entries of an enable deck: the edge to the driven level of each point."""
+    """Table entries of an enable deck, or of one edge of a combinational arc: the edge to its level."""
     schedule: Schedule = job.meta["schedule"]
     vdd = conditions.voltage
     edge, driven = job.meta["out_edge"], job.meta["driven"]

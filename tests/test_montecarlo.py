@@ -125,7 +125,7 @@ def test_a_mismatch_sample_shifts_every_copy_of_a_cell_alike(plan):
     job = montecarlo.sample_job(plan, "mismatch", 11, 0)
     assert str(plan.nominal) in job.deck
     shifts = job.meta["shifts"]
-    assert len(shifts) == 4
+    assert len(shifts) == 8
     first = next(iter(shifts.values()))
     assert all(copy == first for copy in shifts.values())
     assert set(first) == {device.name for device in plan.cells["ersa_nand3_1"].devices}
@@ -150,19 +150,21 @@ def test_a_sample_deck_runs_every_part_at_the_finest_step_to_the_latest_stop(pla
 
 def test_sample_entries_read_each_kind_at_each_point(plan):
     job = montecarlo.sample_job(plan, "global", 11, 0)
-    assert len(plan.parts) == 4
+    assert len(plan.parts) == 8
     values = {}
     for part in plan.parts:
         (slew, load), = part.meta["points"]
         label, = decks.labels(part.meta["prefix"], 1)
-        schedule = part.schedule
-        values.update({f"d1_{label}": 0.05e-9 + slew * 1e-9, f"s1_{label}": 0.04e-9, f"d2_{label}": 0.06e-9,
-                       f"s2_{label}": 0.05e-9, f"e1_{label}": (schedule.t1 + 0.01) * 1e-9,
-                       f"e2_{label}": (schedule.t2 + 0.01) * 1e-9, f"v1_{label}": 0.0, f"v2_{label}": 1.8})
+        rising = part.meta["out_edge"] == "rise"
+        values.update({f"d1_{label}": (0.06e-9 if rising else 0.05e-9) + slew * 1e-9, f"s1_{label}": 0.04e-9,
+                       f"e1_{label}": (part.schedule.t1 + 0.01) * 1e-9, f"v0_{label}": 0.0 if rising else 1.8,
+                       f"v1_{label}": 1.8 if rising else 0.0})
     found = montecarlo.sample_entries(plan, job, values)
     assert len(found) == 16
     key = (*GROUP, "cell_fall", SLEWS[3], LOADS[0], plan.members[0].when)
     assert found[key] == pytest.approx(0.05 + 1.5)
+    key = (*GROUP, "cell_rise", SLEWS[3], LOADS[0], plan.members[0].when)
+    assert found[key] == pytest.approx(0.06 + 1.5)
 
 
 def test_a_sample_missing_a_measurement_fails(plan):
@@ -529,10 +531,12 @@ def test_a_run_without_sensitivities_makes_no_monte_carlo_run():
     assert montecarlo.judge_run([task], "tt", "build") is None
 
 
-def test_each_point_of_a_table_group_gets_its_own_schedule(plan):
+def test_each_point_of_a_table_group_gets_its_own_schedule_and_one_part_an_edge(plan):
     stops = {part.meta["points"][0]: part.schedule.stop for part in plan.parts}
     assert stops[(SLEWS[3], LOADS[0])] > stops[(SLEWS[0], LOADS[2])]
-    assert len({part.meta["prefix"] for part in plan.parts}) == 4
+    assert len({part.meta["prefix"] for part in plan.parts}) == 8
+    edges = sorted((part.meta["in_edge"], part.meta["out_edge"]) for part in plan.parts)
+    assert edges == [("fall", "rise")] * 4 + [("rise", "fall")] * 4
 
 
 def test_an_enable_part_can_end_at_its_timed_edge(nand3_arc, tt_conditions):
@@ -604,7 +608,7 @@ def test_a_sensitivity_run_takes_200_samples_and_a_whole_seed():
 
 def test_a_plan_of_too_many_copies_fails(nand3_task, tmp_path, monkeypatch):
     monkeypatch.setattr(montecarlo, "MAX_COPIES", 3)
-    with pytest.raises(ErsaError, match="would hold 4 cell copies, more than 3"):
+    with pytest.raises(ErsaError, match="would hold 8 cell copies, more than 3"):
         montecarlo.make_plan([nand3_task], montecarlo.compared_points, "tt", str(tmp_path))
 
 
@@ -665,3 +669,33 @@ def test_coverage_fails_when_the_runs_hold_no_group_at_all():
     failures = montecarlo.coverage(saved_model(), written_library(), runs)
     assert failures == ["class combinational cell_fall: no group of the Monte Carlo runs carries it",
                         "class combinational cell_rise: no group of the Monte Carlo runs carries it"]
+
+
+@pytest.mark.parametrize("sense, first, second", [("negative_unate", "fall", "rise"),
+                                                  ("positive_unate", "rise", "fall")])
+def test_an_edge_part_times_one_output_edge_from_its_operating_point(nand3_arc, tt_conditions, sense, first,
+                                                                     second):
+    cell, arc = nand3_arc
+    arc = Arc(arc.related, arc.pin, sense, arc.state)
+    whole, = decks.table_parts(cell, arc, tt_conditions, [(0.1, 0.001)], NAND3, settle_ns=1.0)
+    for edge, out_edge, in_edge in (("first", first, "rise"), ("second", second, "fall")):
+        part, = decks.edge_parts(cell, arc, tt_conditions, [(0.1, 0.001)], NAND3, edge, settle_ns=1.0,
+                                 prefix="ga")
+        assert (part.meta["in_edge"], part.meta["out_edge"]) == (in_edge, out_edge)
+        assert part.meta["driven"] == (out_edge == "rise")
+        assert part.schedule.stop == whole.schedule.t2
+        assert f"val=0.9 {out_edge}=1" in part.measures[0]
+    with pytest.raises(ErsaError, match="neither first nor second"):
+        decks.edge_parts(cell, arc, tt_conditions, [(0.1, 0.001)], NAND3, "both")
+
+
+def test_an_edge_part_that_starts_away_from_its_rail_fails(nand3_arc, tt_conditions):
+    from ersa.simulation import DeckError
+    from ersa.tables import point_results
+    cell, arc = nand3_arc
+    part, = decks.edge_parts(cell, arc, tt_conditions, [(0.1, 0.001)], NAND3, "first", settle_ns=1.0)
+    values = {"d1_0": 5e-11, "s1_0": 4e-11, "e1_0": (part.schedule.t1 + 0.05) * 1e-9, "v0_0": 1.8, "v1_0": 0.0}
+    job = decks.part_job(part, "edge", "", "montecarlo")
+    assert point_results(job, values, tt_conditions)[(0.1, 0.001)]["cell_fall"] == pytest.approx(0.05)
+    with pytest.raises(DeckError, match="not held within 10 %"):
+        point_results(job, dict(values, v0_0=0.9), tt_conditions)
