@@ -340,6 +340,28 @@ def table_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple
     return parts
 
 
+def edge_measures(conditions: Conditions, schedule: Schedule, index: str, in_edge: str,
+                  out_edge: str) -> tuple[str, list[str]]:
+    """The measurements of one timed output edge of copy INDEX, and their names.
+
+    The input crosses its threshold on IN_EDGE after t1, and the output
+    moves to the level of OUT_EDGE, where it must be by t2.
+    """
+    level = functools.partial(supply_level, conditions)
+    _, _, in_level = input_levels(conditions, in_edge)
+    if out_edge == "rise":
+        out_level = level(conditions.output_rise_pct)
+        slew_from, slew_to = level(conditions.slew_lower_rise_pct), level(conditions.slew_upper_rise_pct)
+    else:
+        out_level = level(conditions.output_fall_pct)
+        slew_from, slew_to = level(conditions.slew_upper_fall_pct), level(conditions.slew_lower_fall_pct)
+    text = template("enable_measure.sp").substitute(
+        index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n",
+        in_level=in_level, in_edge=in_edge, out_level=out_level, out_edge=out_edge,
+        slew_from=slew_from, slew_to=slew_to, out_half=level(50.0))
+    return text, [f"{name}_{index}" for name in ("d1", "s1", "e1", "v0", "v1")]
+
+
 def edge_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[float, float]],
                netlist: Path, edge: str, settle_ns=None, step_ps=None, prefix: str = "") -> list[Part]:
     """Parts measuring one output EDGE, first or second, of a combinational ARC at POINTS.
@@ -360,13 +382,7 @@ def edge_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
     in_edge = "rise" if edge == "first" else "fall"
     rising = (arc.sense == "positive_unate") == (edge == "first")
     out_edge = "rise" if rising else "fall"
-    level = functools.partial(supply_level, conditions)
-    idle, active, in_level = input_levels(conditions, in_edge)
-    out_level = level(conditions.output_rise_pct if rising else conditions.output_fall_pct)
-    if rising:
-        slew_from, slew_to = level(conditions.slew_lower_rise_pct), level(conditions.slew_upper_rise_pct)
-    else:
-        slew_from, slew_to = level(conditions.slew_upper_fall_pct), level(conditions.slew_lower_fall_pct)
+    idle, active, _ = input_levels(conditions, in_edge)
 
     parts = []
     for bound, chunk in step_chunks(points, step_ps):
@@ -379,11 +395,9 @@ def edge_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
                 idle=idle, active=active, t1=f"{schedule.t1:.6g}n",
                 t1end=f"{schedule.t1 + ramp_ns(slew, conditions):.9g}n", ports=port_nets(cell, arc, index),
                 cell=cell.name))
-            measures.append(template("enable_measure.sp").substitute(
-                index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n",
-                in_level=in_level, in_edge=in_edge, out_level=out_level, out_edge=out_edge,
-                slew_from=slew_from, slew_to=slew_to, out_half=level(50.0)))
-            names += [f"{name}_{index}" for name in ("d1", "s1", "e1", "v0", "v1")]
+            measure, measured = edge_measures(conditions, schedule, index, in_edge, out_edge)
+            measures.append(measure)
+            names += measured
         parts.append(Part(cell, arc, netlist, [], copies, measures, names, schedule, bound,
                           {"points": chunk, "schedule": schedule, "timing": "edge", "in_edge": in_edge,
                            "out_edge": out_edge, "driven": 1 if rising else 0, "cell": cell.name, "step": bound,
@@ -536,13 +550,7 @@ def enable_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tupl
     settle_for = settle_ns if callable(settle_ns) else (lambda chunk: settle_ns)
     in_edge, out_edge = three_state_edges(arc)
     vdd = conditions.voltage
-    level = functools.partial(supply_level, conditions)
-    idle, active, in_level = input_levels(conditions, in_edge)
-    out_level = level(conditions.output_rise_pct if out_edge == "rise" else conditions.output_fall_pct)
-    if out_edge == "rise":
-        slew_from, slew_to = level(conditions.slew_lower_rise_pct), level(conditions.slew_upper_rise_pct)
-    else:
-        slew_from, slew_to = level(conditions.slew_upper_fall_pct), level(conditions.slew_lower_fall_pct)
+    idle, active, _ = input_levels(conditions, in_edge)
     fixture = [f".model hold_switch sw vt={vdd / 2:g} vh=0 ron={SWITCH_OHMS:g} roff=1e12",
                f"vrelease release 0 pwl(0 {vdd:g} {SWITCH_OPEN_NS:g}n {vdd:g} {SWITCH_OPEN_NS + 0.001:g}n 0)"]
 
@@ -561,11 +569,9 @@ def enable_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tupl
                 t2=f"{schedule.t2:.6g}n", t2end=f"{schedule.t2 + ramp:.9g}n",
                 ports=port_nets(cell, arc, index), cell=cell.name,
                 other="0" if arc.driven else "vpwr"))
-            measures.append(template("enable_measure.sp").substitute(
-                index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n",
-                in_level=in_level, in_edge=in_edge, out_level=out_level, out_edge=out_edge,
-                slew_from=slew_from, slew_to=slew_to, out_half=level(50.0)))
-            names += [f"{name}_{index}" for name in ("d1", "s1", "e1", "v0", "v1")]
+            measure, measured = edge_measures(conditions, schedule, index, in_edge, out_edge)
+            measures.append(measure)
+            names += measured
             if charge_point is not None and (slew, load) == charge_point:
                 measures.append(template("charge.sp").substitute(
                     index=index, t1=f"{schedule.t1:.6g}n", t2=f"{schedule.t2:.6g}n",

@@ -37,7 +37,6 @@ for it.
 
 from __future__ import annotations
 
-import json
 import math
 import re
 import sys
@@ -46,8 +45,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import modelblock, moments, simulation, variation
-from .data import Cell, Conditions, ErsaError
+from .data import Cell, Conditions, ErsaError, Table
 from .decks import Arc, Part, disable_parts, edge_parts, enable_parts, shared_deck, unprefixed, with_control
+from .outputs import read_document
 from .sensitivity import root_sum, sigma_axes, slowest_states
 from .simulation import DeckError, Job, run_decks
 from .tables import Point, Task, point_results
@@ -269,10 +269,13 @@ def sample_job(plan: Plan, run: str, seed: int, sample: int) -> Job:
 # Runs
 # ---------------------------------------------------------------------------
 
-def entry_key(task: Task, kind: str, point: Point, when: str) -> tuple:
+def group_key(task: Task) -> tuple:
     group = task.group
-    return (task.cell.name, group.related_pin, group.pin, group.timing_type, group.timing_sense, kind,
-            point[0], point[1], when)
+    return (task.cell.name, group.related_pin, group.pin, group.timing_type, group.timing_sense)
+
+
+def entry_key(task: Task, kind: str, point: Point, when: str) -> tuple:
+    return (*group_key(task), kind, point[0], point[1], when)
 
 
 KEY_FIELDS = ("cell", "related_pin", "pin", "timing_type", "timing_sense", "kind", "slew", "load", "state")
@@ -307,6 +310,13 @@ def sample_entries(plan: Plan, job: Job, values: dict[str, float]) -> dict[tuple
                 if entry_key(member.task, kind, point, member.when) not in found:
                     raise ErsaError(f"{name}: {kind} at {point} not measured")
     return found
+
+
+def global_and_mismatch(tasks: list[Task], points_of, process: str, build: str, samples: int,
+                        seed: int) -> dict[str, Run]:
+    """The global and the mismatch run of TASKS at the points that POINTS_OF gives each."""
+    plan = make_plan(tasks, points_of, process, build)
+    return run_samples(plan, ["global", "mismatch"], samples, seed, build)
 
 
 def run_samples(plan: Plan, runs: list[str], samples: int, seed: int, build: str) -> dict[str, Run]:
@@ -349,15 +359,7 @@ def runs_document(runs: dict[str, Run], compared: str, corner: str, command: str
 def read_runs(path: Path) -> tuple[dict, dict[str, Run]]:
     """The saved runs of a Liberty, with every section and entry checked."""
     path = Path(path)
-    if not path.is_file():
-        raise ErsaError(f"Monte Carlo file {path} not found")
-    try:
-        document = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ErsaError(f"{path}: not JSON: {error}") from None
-    for key in ("corner", "runs"):
-        if key not in document:
-            raise ErsaError(f"{path}: no '{key}' section")
+    document = read_document(path, "Monte Carlo file", ("corner", "runs"))
     if not document["runs"]:
         raise ErsaError(f"{path}: no run saved")
     runs = {}
@@ -469,7 +471,7 @@ def place(key: tuple) -> str:
 
 def task_sigma(tasks: list[Task]):
     """SENSITIVITY_OF over the in-memory sigma tables of TASKS."""
-    by_group = {entry_key(task, "", (0.0, 0.0), "")[:5]: task for task in tasks}
+    by_group = {group_key(task): task for task in tasks}
 
     def sensitivity_of(key: tuple, part: str) -> tuple[float, str]:
         task = by_group.get(key[:5])
@@ -527,8 +529,7 @@ def judge_run(tasks: list[Task], process: str, build: str, samples: int = SAMPLE
         return Outcome({}, [], [reason], 0.0, 0.0, 0, "compared")
     before = tally()
     try:
-        plan = make_plan(carried, compared_points, process, build)
-        runs = run_samples(plan, ["global", "mismatch"], samples, seed, build)
+        runs = global_and_mismatch(carried, compared_points, process, build, samples, seed)
     except ErsaError as error:
         for task in tasks:
             task.sigma_failed = task.sigma_failed or f"no Monte Carlo run to check the sigma against: {error}"
@@ -564,15 +565,13 @@ def row_text(row: Row) -> str:
 def sigma_run(tasks: list[Task], process: str, build: str, samples: int = SAMPLES,
               seed: int = SEED) -> Outcome | None:
     """LVF from Monte Carlo: the sample sigmas at every sigma point replace the sensitivity tables."""
-    from .data import Table
     ready = [task for task in tasks if task.converged and not task.failed]
     if not ready:
         return None
     started = time.monotonic()
     before = tally()
     try:
-        plan = make_plan(ready, all_sigma_points, process, build)
-        runs = run_samples(plan, ["global", "mismatch"], samples, seed, build)
+        runs = global_and_mismatch(ready, all_sigma_points, process, build, samples, seed)
     except ErsaError as error:
         for task in ready:
             task.sigma_failed = f"no Monte Carlo run: {error}"
@@ -586,7 +585,7 @@ def sigma_run(tasks: list[Task], process: str, build: str, samples: int = SAMPLE
         sigma: dict[str, dict[str, list[list[float]]]] = {"global": {}, "mismatch": {}}
         for part in ("global", "mismatch"):
             values = {key: moments.moments(found).sigma for key, found in runs[part].values.items()
-                      if key[:5] == entry_key(task, "", (0.0, 0.0), "")[:5]}
+                      if key[:5] == group_key(task)}
             by_point = {(key[5], key[6], key[7]): value for key, value in values.items()}
             for kind in task.kinds:
                 sigma[part][kind] = [[by_point[(kind, slew, load)] for load in loads] for slew in slews]

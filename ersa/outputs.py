@@ -56,6 +56,22 @@ def write_temporary(path: Path, text: str) -> Path:
     return temporary
 
 
+def read_document(path: Path, label: str, sections: tuple[str, ...]) -> dict:
+    """The JSON object in PATH, which must hold SECTIONS; LABEL names the file in an error."""
+    if not path.is_file():
+        raise ErsaError(f"{label} {path} not found")
+    try:
+        document = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ErsaError(f"{path}: not JSON: {error}") from None
+    if not isinstance(document, dict):
+        raise ErsaError(f"{path}: not a JSON object")
+    for key in sections:
+        if key not in document:
+            raise ErsaError(f"{path}: no '{key}' section")
+    return document
+
+
 def write_file(path, text: str) -> None:
     """Replace PATH by TEXT whole; on any error the earlier file stays as it was."""
     path = Path(path)

@@ -29,7 +29,6 @@ the Liberty or the CSV, and is not played back.
 
 from __future__ import annotations
 
-import json
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -38,6 +37,7 @@ from . import flow, simulation, variation
 from .arcs import driven_levels
 from .data import ErsaError
 from .decks import Arc, disable_jobs, enable_jobs, table_jobs, with_control
+from .outputs import read_document
 from .sensitivity import copy_names, root_sum
 from .simulation import DeckError, run_decks
 from .tables import point_results
@@ -58,15 +58,7 @@ CSV_DIGITS     = 1.0e-12  # the CSV writes full precision
 def read_model(path: Path) -> dict:
     """The saved sensitivities of a run, with their sections checked."""
     path = Path(path)
-    if not path.is_file():
-        raise ErsaError(f"sensitivity file {path} not found")
-    try:
-        document = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ErsaError(f"{path}: not JSON: {error}") from None
-    for key in ("corner", "groups"):
-        if key not in document:
-            raise ErsaError(f"{path}: no '{key}' section")
+    document = read_document(path, "sensitivity file", ("corner", "groups"))
     if not document["groups"]:
         raise ErsaError(f"{path}: no group saved")
     for number, group in enumerate(document["groups"]):
