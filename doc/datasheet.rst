@@ -437,8 +437,9 @@ mismatch draws              numpy PCG64 from the run seed, the cell and the samp
 parts of a deck             each point with its own schedule; a combinational point as two
                             copies of one input edge each, starting from the operating point
                             of the level before it, and an enable point ending at its timed
-                            edge; the points of a disable side state together, with their one
-                            driven copy
+                            edge, both settling for 1.5 output transitions where the table
+                            decks take three; the points of a disable side state together,
+                            with their one driven copy
 step bound                  2 ps for the whole deck, the finest class of section 4
 a failed sample             fails the run and is listed; it is never dropped, since the
                             samples that fail are likely the slow tail

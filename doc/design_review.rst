@@ -1006,13 +1006,16 @@ M1 is a measured budget that is not met.
      - Not met. The compared points are at the minimum of four and the
        arcs at one a class, which the issue allows to reduce, and the
        sample count stays 200. Each point now has its own schedule, an
-       enable point ends at its timed edge, and a combinational point is
-       two copies of one edge each, so that a deck ends at 6.2 ns. In
+       enable point ends at its timed edge, a combinational point is two
+       copies of one edge each, and a single edge settles for 1.5 output
+       transitions instead of three, so that a deck ends at 4.2 ns. In
        probes of one sample deck on this machine, under other load, the
        deck took 7.8 s of CPU with one schedule a side state, 5.8 s with
-       one a point and 4.2 s with single-edge copies. The step bound stays
-       2 ps, because the disable parts and the fast edges need it and one
-       deck has one bound.
+       one a point, 5.1 s with single-edge copies and 4.0 s with the
+       shorter settling; the measurements moved by 0.03 ps at most, and
+       the output stood within 0.06 V of its rail at t2, where the check
+       allows 0.18 V. The step bound stays 2 ps, because the disable
+       parts and the fast edges need it and one deck has one bound.
      - The wall time of the run's Monte Carlo stage, in the run report
        and the README.
    * - M2

@@ -50,7 +50,7 @@ from .decks import Arc, Part, disable_parts, edge_parts, enable_parts, shared_de
 from .outputs import read_document
 from .sensitivity import root_sum, sigma_axes, slowest_states
 from .simulation import DeckError, Job, run_decks
-from .tables import Point, Task, point_results
+from .tables import SETTLE_FLOOR_NS, Point, Task, point_results
 
 SAMPLES     = 200            # a run, specification A5
 MIN_SAMPLES = 50             # specification M8
@@ -60,6 +60,7 @@ RUNS        = ("global", "mismatch", "combined")
 COMPARED    = ((0, 2), (1, 3), (2, 1), (3, 0))     # positions on the 4 x 4 sigma axes
 STEP_PS     = 2.0            # every part of a sample deck
 MAX_COPIES  = 200            # cell copies in one sample deck, architecture section 14
+SETTLE_TRANSITIONS = 1.5     # settling after a single timed edge, in output transitions
 DIE         = "die"          # generator name of the draws that every cell of a sample shares
 KIND        = "montecarlo"
 
@@ -160,8 +161,15 @@ def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str) -> list
     transient saves more than the extra copies cost.  The points of a
     disable side state stay in one part, which ends within 4 ns, so that
     they share its one driven reference copy.
+
+    A single edge needs its output within 10 % of the rail only at t2,
+    not settled for a second edge, so these parts settle for
+    SETTLE_TRANSITIONS output transitions where the table decks take
+    three.  The part's own check of that level still fails a sample that
+    has not got there.
     """
     step = lambda point: STEP_PS
+    settle = lambda chunk: max(SETTLE_FLOOR_NS, SETTLE_TRANSITIONS * max(map(task.transition_estimate, chunk)))
     if task.disable:
         return disable_parts(task.cell, arc, task.conditions, points, task.netlist, step_ps=STEP_PS,
                              prefix=f"{prefix}a")
@@ -170,11 +178,11 @@ def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str) -> list
         label = f"{prefix}p{number}a"
         if task.group.timing_type == "three_state_enable":
             found = enable_parts(task.cell, arc, task.conditions, [point], task.netlist,
-                                 settle_ns=task.settle_ns, step_ps=step, prefix=label, timed_edge_only=True)
+                                 settle_ns=settle, step_ps=step, prefix=label, timed_edge_only=True)
         else:
             found = [part for number, edge in enumerate(("first", "second"))
                      for part in edge_parts(task.cell, arc, task.conditions, [point], task.netlist, edge,
-                                            settle_ns=task.settle_ns, step_ps=step, prefix=f"{label}e{number}a")]
+                                            settle_ns=settle, step_ps=step, prefix=f"{label}e{number}a")]
         parts += found
     return parts
 
@@ -250,7 +258,8 @@ def sample_job(plan: Plan, run: str, seed: int, sample: int) -> Job:
     deck, names = shared_deck(plan.parts, block, plan.conditions, title)
     work = sum(part.work() for part in plan.parts)
     job = Job(name=f"montecarlo/{run}/seed-{seed}/sample-{sample}", deck=deck, measures=names,
-              meta={"kind": KIND, "run": run, "sample": sample, "work": work, "step": STEP_PS})
+              meta={"kind": KIND, "run": run, "sample": sample, "work": work, "step": STEP_PS,
+                    "cell": "Monte Carlo samples"})
     if run in ("mismatch", "combined"):
         shifts = mismatch_shifts(plan, seed, sample)
         groups, every = [], {}

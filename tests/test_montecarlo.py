@@ -97,7 +97,7 @@ def nand3_task(pdk_root):
     entry = {"cell_rise": 0.1, "cell_fall": 0.08, "rise_transition": 0.2, "fall_transition": 0.1}
     task.measured = {state.when: {(slew, load): dict(entry) for slew in SLEWS for load in LOADS}
                      for state in group.states}
-    task.settle_ns = lambda points: 1.0
+    task.transition = {corner: 0.05 + 2.0 * corner[1] for corner in task.corners()}
     return task
 
 
@@ -699,3 +699,14 @@ def test_an_edge_part_that_starts_away_from_its_rail_fails(nand3_arc, tt_conditi
     assert point_results(job, values, tt_conditions)[(0.1, 0.001)]["cell_fall"] == pytest.approx(0.05)
     with pytest.raises(DeckError, match="not held within 10 %"):
         point_results(job, dict(values, v0_0=0.9), tt_conditions)
+
+
+def test_a_single_edge_settles_for_one_and_a_half_output_transitions(plan, nand3_task):
+    from ersa.decks import SETTLE_NS, START_NS, ramp_ns
+    point = (SLEWS[1], LOADS[3])
+    transition = nand3_task.transition_estimate(point)
+    assert 1.5 * transition > 0.5
+    for part in plan.parts:
+        if part.meta["points"] == [point]:
+            expected = START_NS + ramp_ns(point[0], nand3_task.conditions) + SETTLE_NS + 1.5 * transition
+            assert part.schedule.stop == pytest.approx(expected)
