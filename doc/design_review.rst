@@ -500,7 +500,9 @@ whose part is not built yet name the issue that builds it.
        comes down by step classes chosen from a study (row R14).
      - .ci/run prints the wall time of each step; the README gives the
        characterisation of the CI sample pinned to 2 cores, before and
-       after the new classes.
+       after the new classes. The Monte Carlo share was measured in the
+       CI run of commit c64ad11: 848 s of wall time on 2 cores against
+       its 6 minutes, not met (row M1); the whole run took 2326 s.
    * - R14
      - A step error limit of a quarter of the 1 ps floor ruled out any
        saving from larger steps.
@@ -1016,8 +1018,8 @@ M1 is a measured budget that is not met.
        the output stood within 0.06 V of its rail at t2, where the check
        allows 0.18 V. The step bound stays 2 ps, because the disable
        parts and the fast edges need it and one deck has one bound.
-     - The wall time of the run's Monte Carlo stage, in the run report
-       and the README.
+     - The CI run of commit c64ad11: 400 sample decks, 1608 s of CPU in
+       848 s of wall time on 2 cores (README, section 4).
    * - M2
      - A run with fewer than 200 samples, or a negative seed, wrote no
        LVF at all and exited 0, after the whole characterisation.

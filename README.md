@@ -182,9 +182,9 @@ tables as before, 445 sensitivity decks of 357 s and 9 playback decks of
 51.6 s for its nominal decks. Both ebufn_1 groups of the sigma scope were
 left without LVF (`signoff/pending`, row spec:M7). Its sign-off ended
 SIGNOFF PASS with 231 arcs items, the faults F1, F2 and F3 caught in 5 of 5
-fault items and a kit median error of 9.13 %. Its run report, the
-committed Liberty sample and reports/renderings_tt_025C_1v80.txt come
-from this run. The steps are listed below.
+fault items and a kit median error of 9.13 %. Its
+reports/renderings_tt_025C_1v80.txt comes from this run. The steps are
+listed below.
 
 | Step                                                | Wall time             |
 |-----------------------------------------------------|-----------------------|
@@ -202,6 +202,53 @@ from this run. The steps are listed below.
 The playback step takes 3 s because the run has already played the same
 decks back and the cache serves them. The rendering checks ran 232 decks,
 606 s of ngspice CPU.
+
+A whole `.ci/run` of commit c64ad11, the first with Monte Carlo, on a clean
+clone with an empty HOME pinned to the same two cores, was green in
+2326 s while nothing else ran. Its characterisation ran 1955 decks, 3176 s
+of ngspice CPU in 1707 s of wall time. Of that, 400 Monte Carlo sample
+decks of 24 cell copies took 1608 s of CPU in 848 s of wall time, 4.0 s a
+sample deck, or 1.3 s a sample and group of the three in the CI sigma
+scope. The 445 sensitivity decks took 288 s and the 9 playback decks
+65 s, so the statistical decks took 1961 s against 1215 s for the nominal
+ones, 1.6 times. The Monte Carlo stage lies inside the characterisation
+step, and its 14 minutes pass the 6 minutes of its share (design review,
+rows R13 and M1). `make montecarlo` then judges A5 from the saved runs in
+2 s, and every class of arcs of the CI sample passed but the disable
+group's cell_fall, which is left out of the library and listed
+(reports/montecarlo_tt_025C_1v80.txt, `signoff/pending` row spec:M7). Its
+sign-off ended SIGNOFF PASS with 231 arcs items, the faults F1, F2 and F3
+caught in 6 of 6 fault items, F3 by both the readback and A5, and a kit
+median error of 9.13 %. Its run report, reports/montecarlo_tt_025C_1v80.txt
+and the committed Liberty sample come from this run. The steps are listed
+below.
+
+| Step                                                | Wall time             |
+|-----------------------------------------------------|-----------------------|
+| install                                             | 32 s                  |
+| tests                                               | 124 s                 |
+| discovery and arc completeness                      | 4 s                   |
+| characterisation of the CI sample, with sigma and Monte Carlo (848 s) | 1707 s |
+| Yosys mapping                                       | 3 s                   |
+| second simulations                                  | 15 s                  |
+| readback and playback of the sigma                  | 2 s                   |
+| sensitivity against Monte Carlo                     | 2 s                   |
+| rendering checks                                    | 204 s                 |
+| `signoff run`, faults included (221 s)              | 231 s                 |
+| pending list                                        | 2 s                   |
+
+An earlier `.ci/run` of commit 718d4bd, while a `make lvf-montecarlo` run
+held the other six cores, was green but took 3856 s, more than the 60
+minutes of the specification. Its sign-off took 864 s, because the copy
+of fault F1 ran the 400 Monte Carlo decks again (625 s), the patch having
+changed every one of them. The copy of F1 has since written no sigma.
+
+The CI sigma scope with LVF from Monte Carlo at every sigma point
+(`make lvf-montecarlo` at commit 14f0a0f, an empty cache, six workers on
+cores 2 to 7 while the CI run of commit 718d4bd held cores 0 and 1) ran 400 sample
+decks of 80 cell copies, 13217 s of ngspice CPU in 2276 s of wall time,
+33 s a deck. OpenSTA and Yosys read its Liberty with no message. Its
+report is reports/lvf_montecarlo_tt_025C_1v80.txt.
 
 The whole first release (`make library` at commit 1dc696e, thirteen
 cells with both three-state cells, the decks of the CI sample served by
