@@ -833,6 +833,15 @@ entry, a failed sample, or a run of fewer than 200 samples fails. The
 report prints each class's worst share of the bound, and each compared
 entry with both sigmas and the Monte Carlo moments.
 
+In the CI run of commit c64ad11 (reports/montecarlo_tt_025C_1v80.txt)
+nine of the ten classes of the CI sample passed, the worst at 0.49 of the
+bound (combinational cell_rise, mismatch sigma of 3.14 ps against 2.85 ps
+at 0.28 ns and 3.3 fF). The disable group's cell_fall missed at 1.32 of the
+bound, a global sigma of 0.62 ps by sensitivity against 1.28 ps by Monte
+Carlo at 0.01 ns and 16.5 fF, where the 200 samples have a skewness of
+2.0. That group was already left out by the linearity rule and
+stands on the pending list with this figure.
+
 Fault F3, sigma written as a variance, has a second `[[fault]]` entry that
 runs this check on the patched copy. Tests show that LVF tables squared,
 with rise and fall exchanged, with the axes transposed, or in ps in a
