@@ -47,7 +47,7 @@ from pathlib import Path
 from . import modelblock, moments, simulation, variation
 from .data import Cell, Conditions, ErsaError, Table
 from .decks import Arc, Part, disable_parts, edge_parts, enable_parts, shared_deck, unprefixed, with_control
-from .outputs import read_document
+from .outputs import read_document, show_report
 from .sensitivity import root_sum, sigma_axes, slowest_states
 from .simulation import DeckError, Job, run_decks
 from .tables import SETTLE_FLOOR_NS, Point, Task, point_results
@@ -853,9 +853,5 @@ def check_command(liberty: str, corner: str, command: str, report: str | None = 
         "between.", "",
         *entry_lines(runs, rows)]
     text = "\n".join(header + sections + ["", f"Result: {'A5 passed' if passed else 'A5 FAILED'}"]) + "\n"
-    if report:
-        from .outputs import write_file
-        write_file(report, text)
-    print(text, end="")
-    sys.stdout.flush()
+    show_report(text, report)
     return 0 if passed else 1

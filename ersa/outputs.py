@@ -56,6 +56,15 @@ def write_temporary(path: Path, text: str) -> Path:
     return temporary
 
 
+def show_report(text: str, report: str | None) -> None:
+    """Print a command's report, and write it to REPORT first when one is named."""
+    if report:
+        Path(report).parent.mkdir(parents=True, exist_ok=True)
+        write_file(report, text)
+    print(text, end="")
+    sys.stdout.flush()
+
+
 def read_document(path: Path, label: str, sections: tuple[str, ...]) -> dict:
     """The JSON object in PATH, which must hold SECTIONS; LABEL names the file in an error."""
     if not path.is_file():

@@ -29,7 +29,6 @@ the Liberty or the CSV, and is not played back.
 
 from __future__ import annotations
 
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -37,7 +36,7 @@ from . import flow, simulation, variation
 from .arcs import driven_levels
 from .data import ErsaError
 from .decks import Arc, disable_jobs, enable_jobs, table_jobs, with_control
-from .outputs import read_document
+from .outputs import read_document, show_report
 from .sensitivity import copy_names, root_sum
 from .simulation import DeckError, run_decks
 from .tables import point_results
@@ -432,9 +431,5 @@ def playback_command(liberty: str, sample: str, corner: str, build: str, command
         *play_lines, "", f"  {'pass' if play_passed else 'FAIL'}"]
     passed = read_passed and play_passed
     text = "\n".join(header + sections + ["", f"Result: {'every check passed' if passed else 'a check failed'}"]) + "\n"
-    if report:
-        from .outputs import write_file
-        write_file(report, text)
-    print(text, end="")
-    sys.stdout.flush()
+    show_report(text, report)
     return 0 if passed else 1

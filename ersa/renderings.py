@@ -42,6 +42,7 @@ from . import arcs, conditions, flow, netlist, recognition, simulation, variatio
 from .data import Cell, Conditions, ErsaError
 from .decks import COPY_MEASURES, MAX_COPIES_AT_POINT, OPTIONS, Arc, copies_job, netlist_for_deck, with_control
 from .modelblock import GATED_TAIL, combined_root, read_section, render, store
+from .outputs import show_report
 from .second import Check, report_text, shown
 from .simulation import Job, run_decks
 from .tables import point_results
@@ -668,10 +669,5 @@ def renderings_command(corner: str, build: str, command: str, report: str | None
               f"Decks     {len(jobs)}, step bound {STEP_PS:g} ps, at most {DECK_COPIES} copies a deck",
               f"CPU       {total:.0f} s of ngspice in this run (a cached deck counts zero)"]
     text = report_text(checks, header, "ERSA rendering checks")
-    if report:
-        from .outputs import write_file
-        Path(report).parent.mkdir(parents=True, exist_ok=True)
-        write_file(report, text)
-    print(text, end="")
-    sys.stdout.flush()
+    show_report(text, report)
     return 0 if all(check.passed for check in checks) else 1

@@ -32,7 +32,6 @@ must lie within DISABLE_PCT or DISABLE_NS of the written table.
 from __future__ import annotations
 
 import math
-import sys
 import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -41,6 +40,7 @@ from . import conditions, flow, simulation, tables, views
 from .arcs import driven_levels
 from .data import Cell, ErsaError, TimingGroup
 from .decks import HOLD_OHMS, OPTIONS, Arc, disable_jobs, fixed_ports, template
+from .outputs import show_report
 from .simulation import MAX_COPIES, Job, run_decks
 
 BOUND_PCT      = 10.0      # the ERSA architecture, section 13
@@ -651,9 +651,5 @@ def second_command(liberty: str, sample: str, corner: str, build: str, command: 
               f"Simulator {simulation.ngspice_version()}", f"Corner    {corner}",
               f"Liberty   {shown(liberty)}", f"Sample    {shown(sample)}"]
     text = report_text(checks, header)
-    if report:
-        from .outputs import write_file
-        write_file(report, text)
-    print(text, end="")
-    sys.stdout.flush()
+    show_report(text, report)
     return 0 if all(check.passed for check in checks) else 1

@@ -37,6 +37,7 @@ from . import flow, simulation, tables, views
 from .arcs import driven_levels
 from .data import ErsaError
 from .decks import DISABLE_SHARE, DISABLE_STEP_PS, HOLD_OHMS, HOLD_SHARE, OPTIONS, disable_jobs
+from .outputs import show_report
 from .simulation import DeckError, run_decks
 from .steps import REFERENCE_OPTIONS, REFERENCE_PS, written_tables
 
@@ -190,10 +191,7 @@ def shares_command(sample: str, liberty: str, corner: str, build: str, report: s
               f"Corner    {corner}", f"Liberty   {liberty}, whose disable tables gave the points"]
     text, passed = report_text(list(figures.values()), header,
                                sorted({label for label, _ in measured}))
-    if report:
-        from .outputs import write_file
-        write_file(report, text)
-    print(text, end="")
+    show_report(text, report)
     return 0 if passed else 1
 
 

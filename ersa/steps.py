@@ -33,6 +33,7 @@ from .compare import grid_values
 from .data import ErsaError
 from .arcs import driven_levels
 from .decks import OPTIONS, enable_jobs, table_jobs
+from .outputs import show_report
 from .simulation import MAX_COPIES, run_decks
 
 REFERENCE_PS = 0.5
@@ -428,8 +429,5 @@ def steps_command(sample: str, liberty: str, corner: str, build: str, report: st
               f"Corner    {corner}", f"Liberty   {liberty}, whose grids gave the points",
               f"Summary   {summary}, whose steps were run"]
     text, passed = report_text(decks, cpu, header)
-    if report:
-        from .outputs import write_file
-        write_file(report, text)
-    print(text, end="")
+    show_report(text, report)
     return 0 if passed else 1
