@@ -239,15 +239,27 @@ class Part:
 
     @property
     def copy_names(self) -> list[str]:
-        """Instance names of the cell copies, the driven reference copy of a disable part included."""
-        names = [f"x{label}" for label in labels(self.meta["prefix"], len(self.meta["points"]))]
-        if self.meta.get("timing") == "three_state_disable":
-            names.append(f"x_driven{self.meta['prefix']}")
-        return names
+        return copy_names(self.meta)
 
     def work(self) -> float:
         """Copies times steps at the bound, by which the pool orders its decks."""
         return len(self.copies) * self.schedule.stop * 1000.0 / self.bound
+
+
+def copy_names(meta: dict) -> list[str]:
+    """Instance names of the cell copies of a part or job, the driven reference copy of a disable included."""
+    prefix = meta.get("prefix", "")
+    names = [f"x{label}" for label in labels(prefix, len(meta["points"]))]
+    if meta.get("timing") == "three_state_disable":
+        names.append(f"x_driven{prefix}")
+    return names
+
+
+def settle_function(settle_ns, conditions: Conditions):
+    """SETTLE_NS as a function of a part's points: given as one, a number, or four default transitions."""
+    if settle_ns is None:
+        settle_ns = 4 * conditions.default_max_transition
+    return settle_ns if callable(settle_ns) else (lambda chunk: settle_ns)
 
 
 def part_job(part: Part, name: str, deck: str, kind: str) -> Job:
@@ -315,9 +327,7 @@ def table_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple
     points = list(dict.fromkeys(points))
     if not points:
         return []
-    if settle_ns is None:
-        settle_ns = 4 * conditions.default_max_transition
-    settle_for = settle_ns if callable(settle_ns) else (lambda chunk: settle_ns)
+    settle_for = settle_function(settle_ns, conditions)
     first = "rise" if arc.sense == "positive_unate" else "fall"
 
     parts = []
@@ -376,9 +386,7 @@ def edge_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tuple[
     points = list(dict.fromkeys(points))
     if not points:
         return []
-    if settle_ns is None:
-        settle_ns = 4 * conditions.default_max_transition
-    settle_for = settle_ns if callable(settle_ns) else (lambda chunk: settle_ns)
+    settle_for = settle_function(settle_ns, conditions)
     in_edge = "rise" if edge == "first" else "fall"
     rising = (arc.sense == "positive_unate") == (edge == "first")
     out_edge = "rise" if rising else "fall"
@@ -545,9 +553,7 @@ def enable_parts(cell: Cell, arc: Arc, conditions: Conditions, points: list[tupl
     points = list(dict.fromkeys(points))
     if not points:
         return []
-    if settle_ns is None:
-        settle_ns = 4 * conditions.default_max_transition
-    settle_for = settle_ns if callable(settle_ns) else (lambda chunk: settle_ns)
+    settle_for = settle_function(settle_ns, conditions)
     in_edge, out_edge = three_state_edges(arc)
     vdd = conditions.voltage
     idle, active, _ = input_levels(conditions, in_edge)

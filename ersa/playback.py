@@ -35,9 +35,9 @@ from pathlib import Path
 from . import flow, simulation, variation
 from .arcs import driven_levels
 from .data import ErsaError
-from .decks import Arc, disable_jobs, enable_jobs, table_jobs, with_control
+from .decks import Arc, copy_names, disable_jobs, enable_jobs, table_jobs, with_control
 from .outputs import read_document, show_report
-from .sensitivity import copy_names, root_sum
+from .sensitivity import root_sum
 from .simulation import DeckError, run_decks
 from .tables import point_results
 
@@ -285,7 +285,7 @@ def case_jobs(case: Case, prepared: flow.Prepared, process: str, build: str) -> 
     shifts = {device: sigmas[device] * z for device, z in case.mismatch_z.items()}
     built = []
     for job in jobs:
-        copies = {copy: dict(shifts) for copy in copy_names(job)}
+        copies = {copy: dict(shifts) for copy in copy_names(job.meta)}
         text, names = variation.alter_control(copies, cell)
         job = with_control(job, text, names)
         job.name = f"{job.name} draw {case.draw}"

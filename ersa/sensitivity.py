@@ -27,7 +27,7 @@ from pathlib import Path
 
 from . import variation
 from .data import ErsaError, Sensitivity, Table
-from .decks import Arc, disable_jobs, enable_jobs, table_jobs, with_control
+from .decks import Arc, copy_names, disable_jobs, enable_jobs, table_jobs, with_control
 from .simulation import DeckError, Job, run_decks
 from .tables import Point, Task, point_results
 
@@ -159,14 +159,6 @@ class Variant:
         return f"{self.name}{'+' if self.sign > 0 else '-'}"
 
 
-def copy_names(job: Job) -> list[str]:
-    """Instance names of the cell copies in a deck, the driven reference copy included."""
-    names = [f"x{index}" for index in range(len(job.meta["points"]))]
-    if job.meta.get("timing") == "three_state_disable":
-        names.append("x_driven")
-    return names
-
-
 def perturbed_jobs(task: Task, arc: Arc, points: list[Point], variant: Variant, block: Path,
                    shift: float | None) -> list[Job]:
     """Decks of ARC at POINTS under one VARIANT.
@@ -186,7 +178,7 @@ def perturbed_jobs(task: Task, arc: Arc, points: list[Point], variant: Variant, 
         job.name = f"{job.name} {variant.label}"
         job.meta["group"] = task.name
         if variant.kind == "mismatch":
-            copies = {name: {variant.name: shift} for name in copy_names(job)}
+            copies = {name: {variant.name: shift} for name in copy_names(job.meta)}
             text, names = variation.alter_control(copies, task.cell)
             job = with_control(job, text, names)
             job.meta["shifts"] = copies

@@ -9,6 +9,7 @@ import pytest
 
 from ersa import sensitivity
 from ersa.data import Cell, ErsaError, SideState, TimingGroup
+from ersa.decks import copy_names
 from ersa.simulation import Job
 from ersa.tables import Task
 
@@ -237,8 +238,8 @@ def test_committed_ci_scope_names_groups_of_the_ci_sample():
 def test_copy_names_include_the_driven_copy_of_a_disable_deck():
     plain = Job("deck", "", [], {"points": [(0.1, 0.01), (0.2, 0.01)]})
     disable = Job("deck", "", [], {"points": [(0.1, 0.01)], "timing": "three_state_disable"})
-    assert sensitivity.copy_names(plain) == ["x0", "x1"]
-    assert sensitivity.copy_names(disable) == ["x0", "x_driven"]
+    assert copy_names(plain.meta) == ["x0", "x1"]
+    assert copy_names(disable.meta) == ["x0", "x_driven"]
 
 
 # ---------------------------------------------------------------------------
