@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt_025C_1v80
 
 .PHONY: install run test checks discover-all mapping signoff sample library lvf lvf-montecarlo pending steps shares second \
-        playback montecarlo renderings
+        playback montecarlo renderings figure1 figure1-ci
 
 # Set-up
 install: $(VENV)/.installed
@@ -94,6 +94,16 @@ montecarlo: install
 # Renderings of the variation model against the kit's own files, by hand; the report stays under build/
 renderings: install
 	$(PYTHON) -m ersa renderings --corner $(CORNER) --report build/renderings_$(CORNER).txt
+
+# Figure 1 of every CI run: the own NAND3 A to Y arc at the 4 x 4 sigma points, after `make run`
+figure1-ci: install
+	$(PYTHON) -m ersa figure1 --sample ersa/samples/figure1_ci.txt --scope ersa/samples/figure1_ci_scope.txt \
+	  --grid sigma --corner $(CORNER) --out build/figure1_ci --report build/figure1_ci_$(CORNER).txt
+
+# Figure 1 on every arc of the own NAND3 and the kit's nand3_1 on the 7 x 7 grid, by hand
+figure1: install
+	$(PYTHON) -m ersa figure1 --sample ersa/samples/figure1.txt --grid grid --corner $(CORNER) \
+	  --out build/figure1 --report reports/figure1_$(CORNER).txt
 
 pending: install
 	$(PYTHON) -m ersa pending signoff/pending

@@ -2,7 +2,7 @@
 # __main__.py : command line of ERSA
 # ---------------------------------------------------------------------------
 """ersa run | cell | arcs | discover | complete | map | steps | shares | second | playback | montecarlo |
-renderings | compare | pending.
+renderings | figure1 | compare | pending.
 
 `python3 -m ersa run` characterises the CI sample.
 """
@@ -138,6 +138,22 @@ def parser() -> argparse.ArgumentParser:
     renderings.add_argument("--build", default="build")
     renderings.add_argument("--report", default=None, help="write the report here too")
 
+    figure = commands.add_parser("figure1", help="Monte Carlo 3-sigma delay against the ss process at each grid "
+                                                 "point (specification M10)")
+    figure.add_argument("--sample", required=True, help="sample file of the cells, one 'CELL NETLIST' a line")
+    figure.add_argument("--scope", default="all", metavar="FILE|all",
+                        help="combinational groups of the sample in the report (default all)")
+    figure.add_argument("--grid", default="sigma", choices=["sigma", "grid"],
+                        help="the 4 x 4 sigma points spanning the base grid, or the whole base grid (default sigma)")
+    figure.add_argument("--corner", default="tt_025C_1v80")
+    figure.add_argument("--build", default="build", help="cache and run folders")
+    figure.add_argument("--out", default="build/figure1", help="JSON of every entry and the histogram PNGs")
+    figure.add_argument("--report", default=None, help="also write the report here")
+    figure.add_argument("--samples", type=int, default=montecarlo.SAMPLES,
+                        help=f"samples of the combined Monte Carlo run (default {montecarlo.SAMPLES})")
+    figure.add_argument("--seed", type=int, default=montecarlo.SEED,
+                        help=f"seed of the Monte Carlo run (default {montecarlo.SEED})")
+
     compared = commands.add_parser("compare", help="compare two written Liberty files at common grid points")
     compared.add_argument("before")
     compared.add_argument("after")
@@ -260,6 +276,12 @@ def run(arguments: argparse.Namespace, command: str) -> int:
     if arguments.command == "renderings":
         from . import renderings
         return renderings.renderings_command(arguments.corner, arguments.build, command, arguments.report)
+
+    if arguments.command == "figure1":
+        from . import figure
+        return figure.figure_command(arguments.sample, arguments.scope, arguments.grid, arguments.corner,
+                                     arguments.build, arguments.out, command, arguments.report,
+                                     arguments.samples, arguments.seed)
 
     if arguments.command == "compare":
         from . import compare

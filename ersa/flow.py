@@ -223,37 +223,36 @@ def prepare(entries: list[Entry], corner: str, build: str) -> Prepared:
     return Prepared(cells, functions, groups, conditions_by_cell, blocks, netlists)
 
 
-def characterise(entries: list[Entry], corner: str, build: str, scope: str = sensitivity.SCOPE_NONE,
-                 method: str = montecarlo.SENSITIVITY, samples: int = montecarlo.SAMPLES,
-                 seed: int = montecarlo.SEED, montecarlo_scope: str | None = None) -> Outcome:
-    """Stages 1 to 8 of every cell of a sample; SCOPE names the groups that get sigma.
+def reference_point(condition) -> tuple[float, float] | None:
+    """Middle of a cell's first grid: input capacitance and specify delays.
 
-    With METHOD sensitivity the sigma is equation (4), checked against
-    Monte Carlo runs of SAMPLES samples at the compared points of the
-    groups of MONTECARLO_SCOPE (by default SCOPE), each class of arcs by
-    its groups there.  With METHOD montecarlo the sigma is that of the
-    Monte Carlo runs at every sigma point of SCOPE.
+    Input capacitance is the largest over every group and side state of the
+    pin there, since a pass-gate input loads its driver more in some states
+    than in others.
     """
-    montecarlo.check_run(method, samples, seed)
-    started = time.monotonic()
+    slews, loads = condition.slew_axis, condition.load_axis
+    return (slews[len(slews) // 2], loads[len(loads) // 2]) if loads else None
+
+
+@dataclass
+class Nominal:
+    """Stages 1 to 7 of a sample: every group's tables, and the cells that got a load axis."""
+    prepared: Prepared
+    tasks:    list[tables.Task]
+    ready:    list[str]
+    misses:   list[dict]
+
+
+def nominal(entries: list[Entry], corner: str, build: str) -> Nominal:
+    """Stages 1 to 7 of every cell of a sample: own load axes, then the refined tables."""
     prepared = prepare(entries, corner, build)
     cells, functions, groups = prepared.cells, prepared.functions, prepared.groups
     conditions_by_cell, blocks, netlists = prepared.conditions, prepared.blocks, prepared.netlists
 
-    def reference(name: str) -> tuple[float, float] | None:
-        """Middle of the cell's first grid: input capacitance and specify delays.
-
-        Input capacitance is the largest over every group and side state of
-        the pin there, since a pass-gate input loads its driver more in some
-        states than in others.
-        """
-        slews, loads = conditions_by_cell[name].slew_axis, conditions_by_cell[name].load_axis
-        return (slews[len(slews) // 2], loads[len(loads) // 2]) if loads else None
-
     def make_tasks(name: str) -> list[tables.Task]:
         cell, condition = cells[name], conditions_by_cell[name]
         slews, loads = condition.slew_axis, condition.load_axis
-        middle = reference(name)
+        middle = reference_point(condition)
         by_output = {function.output: function for function in functions[name]}
         made = []
         for group in groups[name]:
@@ -282,8 +281,28 @@ def characterise(entries: list[Entry], corner: str, build: str, scope: str = sen
 
     # Stage 7
     ready = [name for name in cells if conditions_by_cell[name].load_axis]
-    all_tasks = [task for name in ready for task in make_tasks(name)]
-    tables.characterise(all_tasks, build)
+    tasks = [task for name in ready for task in make_tasks(name)]
+    tables.characterise(tasks, build)
+    return Nominal(prepared, tasks, ready, misses)
+
+
+def characterise(entries: list[Entry], corner: str, build: str, scope: str = sensitivity.SCOPE_NONE,
+                 method: str = montecarlo.SENSITIVITY, samples: int = montecarlo.SAMPLES,
+                 seed: int = montecarlo.SEED, montecarlo_scope: str | None = None) -> Outcome:
+    """Stages 1 to 8 of every cell of a sample; SCOPE names the groups that get sigma.
+
+    With METHOD sensitivity the sigma is equation (4), checked against
+    Monte Carlo runs of SAMPLES samples at the compared points of the
+    groups of MONTECARLO_SCOPE (by default SCOPE), each class of arcs by
+    its groups there.  With METHOD montecarlo the sigma is that of the
+    Monte Carlo runs at every sigma point of SCOPE.
+    """
+    montecarlo.check_run(method, samples, seed)
+    started = time.monotonic()
+    found = nominal(entries, corner, build)
+    prepared, all_tasks, ready, misses = found.prepared, found.tasks, found.ready, found.misses
+    cells, functions = prepared.cells, prepared.functions
+    conditions_by_cell, blocks, netlists = prepared.conditions, prepared.blocks, prepared.netlists
 
     # Stage 8, sigma by sensitivity, checked against Monte Carlo
     sigma_tasks = sensitivity.in_scope(all_tasks, scope)
@@ -307,7 +326,8 @@ def characterise(entries: list[Entry], corner: str, build: str, scope: str = sen
     # Three-state pins with the driver off
     pins, pin_failures = tables.pin_capacitance(
         {name: cells[name] for name in ready}, {name: functions[name] for name in ready},
-        {name: conditions_by_cell[name] for name in ready}, {name: reference(name)[0] for name in ready},
+        {name: conditions_by_cell[name] for name in ready},
+        {name: reference_point(conditions_by_cell[name])[0] for name in ready},
         blocks, netlists, build)
 
     # Models and misses
@@ -340,7 +360,7 @@ def characterise(entries: list[Entry], corner: str, build: str, scope: str = sen
         models.append(CellModel(cell, functions[name], [task.tables() for task in tasks],
                                 capacitance, conditions.cell_area(cell)))
     return Outcome(models, misses, all_tasks, time.monotonic() - started,
-                   {name: reference(name) for name in cells}, scope, sigma_tasks, method, checked)
+                   {name: reference_point(conditions_by_cell[name]) for name in cells}, scope, sigma_tasks, method, checked)
 
 
 def play_back(tasks: list[tables.Task], prepared: Prepared, process: str, build: str, corner: str) -> None:

@@ -143,13 +143,14 @@ class Plan:
     nominal:    Path
     process:    str
     folder:     Path
+    label:      str = ""                        # names the plan's decks where a run has several plans
 
     @property
     def parts(self) -> list[Part]:
         return [part for member in self.members for part in member.parts]
 
 
-def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str) -> list[Part]:
+def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str, step_ps: float = STEP_PS) -> list[Part]:
     """The parts of one side state, one a point at STEP_PS, labelled PREFIXp0a0 onwards.
 
     Each point gets its own schedule, so that the deck ends when its
@@ -168,10 +169,10 @@ def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str) -> list
     three.  The part's own check of that level still fails a sample that
     has not got there.
     """
-    step = lambda point: STEP_PS
+    step = lambda point: step_ps
     settle = lambda chunk: max(SETTLE_FLOOR_NS, SETTLE_TRANSITIONS * max(map(task.transition_estimate, chunk)))
     if task.disable:
-        return disable_parts(task.cell, arc, task.conditions, points, task.netlist, step_ps=STEP_PS,
+        return disable_parts(task.cell, arc, task.conditions, points, task.netlist, step_ps=step_ps,
                              prefix=f"{prefix}a")
     parts = []
     for number, point in enumerate(points):
@@ -187,12 +188,13 @@ def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str) -> list
     return parts
 
 
-def make_plan(tasks: list[Task], points_of, process: str, build: str) -> Plan:
+def make_plan(tasks: list[Task], points_of, process: str, build: str, step_ps: float = STEP_PS,
+              label: str = "") -> Plan:
     """Every member of a sample deck, with the cells' statistics, sigmas and nominal block.
 
-    POINTS_OF gives each task its points in scope.  Tasks must share the
-    corner's voltage and temperature, and hold no device without a
-    variation rule.
+    POINTS_OF gives each task its points in scope, and every part of the
+    deck takes the step bound STEP_PS.  Tasks must share the corner's
+    voltage and temperature, and hold no device without a variation rule.
     """
     if not tasks:
         raise ErsaError("no group in the Monte Carlo scope")
@@ -203,7 +205,8 @@ def make_plan(tasks: list[Task], points_of, process: str, build: str) -> Plan:
         arcs = {arc.state.when: arc for arc in task.arcs()}
         for order, (when, chosen) in enumerate(states.items()):
             prefix = f"g{number}s{order}"
-            members.append(Member(task, when, chosen, member_parts(task, arcs[when], list(chosen), prefix)))
+            members.append(Member(task, when, chosen, member_parts(task, arcs[when], list(chosen), prefix,
+                                                                   step_ps)))
         cells.setdefault(task.cell.name, task.cell)
 
     first = tasks[0].conditions
@@ -221,7 +224,7 @@ def make_plan(tasks: list[Task], points_of, process: str, build: str) -> Plan:
                         f"{MAX_COPIES}; give a Monte Carlo scope of fewer groups (--montecarlo-scope)")
     folder = Path(build) / "models"
     return Plan(members, cells, models, statistics, sigmas, first, modelblock.render(process, models, folder),
-                process, folder)
+                process, folder, label)
 
 
 # ---------------------------------------------------------------------------
@@ -257,7 +260,8 @@ def sample_job(plan: Plan, run: str, seed: int, sample: int) -> Job:
     title = f"Monte Carlo {run} run, seed {seed}, sample {sample}, {len(plan.parts)} parts"
     deck, names = shared_deck(plan.parts, block, plan.conditions, title)
     work = sum(part.work() for part in plan.parts)
-    job = Job(name=f"montecarlo/{run}/seed-{seed}/sample-{sample}", deck=deck, measures=names,
+    folder = f"{plan.label}/{run}" if plan.label else run
+    job = Job(name=f"montecarlo/{folder}/seed-{seed}/sample-{sample}", deck=deck, measures=names,
               meta={"kind": KIND, "run": run, "sample": sample, "work": work, "step": STEP_PS,
                     "cell": "Monte Carlo samples"})
     if run in ("mismatch", "combined"):
@@ -330,24 +334,47 @@ def global_and_mismatch(tasks: list[Task], points_of, process: str, build: str, 
 
 def run_samples(plan: Plan, runs: list[str], samples: int, seed: int, build: str) -> dict[str, Run]:
     """Every sample of each of RUNS, in one pool; a failed sample fails its run."""
+    return run_plans([plan], runs, samples, seed, build)
+
+
+def run_plans(plans: list[Plan], runs: list[str], samples: int, seed: int, build: str) -> dict[str, Run]:
+    """Every sample of each of RUNS, one deck a plan and sample, in one pool.
+
+    The plans of one run share each sample's draws, so that a sample split
+    over several decks is still one die.  A sample that fails in any of
+    its decks fails the run.
+    """
     check_samples(samples)
-    jobs = [sample_job(plan, run, seed, sample) for run in runs for sample in range(samples)]
-    print(f"montecarlo: {len(jobs)} sample deck(s) of {len(plan.parts)} part(s), "
-          f"{sum(len(part.copies) for part in plan.parts)} cell copies a deck", file=sys.stderr, flush=True)
+    labels = [plan.label for plan in plans]
+    if len(set(labels)) != len(labels):
+        raise ErsaError(f"plans of one run need distinct labels, not {labels}")
+    jobs, owners = [], []
+    for plan in plans:
+        for run in runs:
+            for sample in range(samples):
+                jobs.append(sample_job(plan, run, seed, sample))
+                owners.append(plan)
+        print(f"montecarlo: {len(runs) * samples} sample deck(s) of {len(plan.parts)} part(s), "
+              f"{sum(len(part.copies) for part in plan.parts)} cell copies a deck"
+              + (f", plan {plan.label}" if plan.label else ""), file=sys.stderr, flush=True)
     results = run_decks(jobs, build, label="montecarlo ", keep_going=True)
 
     found = {run: Run(run, seed, samples) for run in runs}
-    for job, values in zip(jobs, results):
+    for job, values, plan in zip(jobs, results, owners):
         run = found[job.meta["run"]]
         try:
             if isinstance(values, Exception):
                 raise values
             entries = sample_entries(plan, job, values)
         except (DeckError, ErsaError) as error:
-            run.failures.append(f"sample {job.meta['sample']}: {error}")
+            where = f", plan {plan.label}" if plan.label else ""
+            run.failures.append(f"sample {job.meta['sample']}{where}: {error}")
             continue
         for key, value in entries.items():
-            run.values.setdefault(key, [math.nan] * samples)[job.meta["sample"]] = value
+            column = run.values.setdefault(key, [math.nan] * samples)
+            if not math.isnan(column[job.meta["sample"]]):
+                raise ErsaError(f"{place(key)} is measured by two plans of sample {job.meta['sample']}")
+            column[job.meta["sample"]] = value
     return found
 
 
