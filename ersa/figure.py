@@ -357,6 +357,8 @@ def region(chosen: list[Entry], every: list[Entry]) -> str:
 
 def report_text(header: list[str], scope_lines: list[str], second: Second, entries: list[Entry],
                 folder: Path | None) -> str:
+    if not entries:
+        raise ErsaError("no delay in the Figure 1 report")
     difference = Histogram("ss against Monte Carlo 3-sigma delay", "%")
     margin = Histogram("ss less Monte Carlo 3-sigma delay", "ps")
     for entry in entries:

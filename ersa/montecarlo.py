@@ -248,15 +248,25 @@ def mismatch_shifts(plan: Plan, seed: int, sample: int) -> dict[str, dict[str, f
     return shifts
 
 
-def sample_job(plan: Plan, run: str, seed: int, sample: int) -> Job:
-    """The deck of one sample of RUN, with every part of the plan."""
+def global_block(plan: Plan, seed: int, sample: int) -> Path:
+    """The model block of one sample's global draws."""
+    draws = global_draws(plan.statistics, seed, sample)
+    values = {statistic.name: statistic.value(draws[statistic.name]) for statistic in plan.statistics}
+    return variation.render_global(plan.process, plan.models, plan.folder, values)
+
+
+def sample_job(plan: Plan, run: str, seed: int, sample: int, block: Path | None = None) -> Job:
+    """The deck of one sample of RUN, with every part of the plan.
+
+    BLOCK, when given, is the sample's global block that another plan of
+    the same models already rendered.
+    """
     if run not in RUNS:
         raise ErsaError(f"unknown Monte Carlo run '{run}' (known: {', '.join(RUNS)})")
-    block = plan.nominal
     if run in ("global", "combined"):
-        draws = global_draws(plan.statistics, seed, sample)
-        values = {statistic.name: statistic.value(draws[statistic.name]) for statistic in plan.statistics}
-        block = variation.render_global(plan.process, plan.models, plan.folder, values)
+        block = block or global_block(plan, seed, sample)
+    else:
+        block = plan.nominal
     title = f"Monte Carlo {run} run, seed {seed}, sample {sample}, {len(plan.parts)} parts"
     deck, names = shared_deck(plan.parts, block, plan.conditions, title)
     work = sum(part.work() for part in plan.parts)
@@ -348,11 +358,14 @@ def run_plans(plans: list[Plan], runs: list[str], samples: int, seed: int, build
     labels = [plan.label for plan in plans]
     if len(set(labels)) != len(labels):
         raise ErsaError(f"plans of one run need distinct labels, not {labels}")
-    jobs, owners = [], []
+    jobs, owners, blocks = [], [], {}
     for plan in plans:
         for run in runs:
             for sample in range(samples):
-                jobs.append(sample_job(plan, run, seed, sample))
+                key = (plan.process, tuple(plan.models), plan.folder, sample)
+                if run in ("global", "combined") and key not in blocks:
+                    blocks[key] = global_block(plan, seed, sample)
+                jobs.append(sample_job(plan, run, seed, sample, blocks.get(key)))
                 owners.append(plan)
         print(f"montecarlo: {len(runs) * samples} sample deck(s) of {len(plan.parts)} part(s), "
               f"{sum(len(part.copies) for part in plan.parts)} cell copies a deck"
