@@ -235,6 +235,12 @@ def characterise(entries: list[Entry], corner: str, build: str, scope: str = sen
     Monte Carlo runs at every sigma point of SCOPE.
     """
     montecarlo.check_run(method, samples, seed)
+
+    # Playback of a sensitivity sigma runs at tt only, so another corner is refused before any deck runs
+    if method == montecarlo.SENSITIVITY and scope != sensitivity.SCOPE_NONE:
+        from . import playback
+        playback.check_process(conditions.parse_corner(corner)[0])
+
     started = time.monotonic()
     prepared = prepare(entries, corner, build)
     cells, functions, groups = prepared.cells, prepared.functions, prepared.groups

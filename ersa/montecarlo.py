@@ -9,7 +9,9 @@ slowest side state, at every point in scope, each group's copies a part
 of the shared deck (decks.shared_deck).  Runs are global only (the
 sample's drawn values rendered into the parameter files), mismatch only
 (the nominal block and each device's threshold shift by `alter`) or
-combined (both).
+combined (both).  The global draws are rendered around tt at every
+corner (variation.GLOBAL_SECTION); the nominal block and the mismatch
+sigma are the corner's own.
 
 Draws.  A global parameter's draw of a sample comes from a generator of
 the run seed, the die, the sample and the parameter's name, so that one

@@ -25,6 +25,11 @@ entry, or a deck that fails, fails the check.
 The file also saves the groups whose sigma the run left out of the views,
 for the comparison with Monte Carlo.  Such a group must have no sigma in
 the Liberty or the CSV, and is not played back.
+
+A draw's global values are rendered around tt at every corner, while each
+saved entry's nominal is the corner's own.  At a corner of another process
+the model therefore cannot predict a draw, and playback refuses it until
+the corners work saves the centre that the draws move around.
 """
 
 from __future__ import annotations
@@ -248,6 +253,15 @@ def find_group(prepared: flow.Prepared, saved: dict):
                     f"{saved['timing_sense']} in this netlist")
 
 
+def check_process(process: str) -> None:
+    """Fail unless PROCESS is the section that global draws are rendered around."""
+    centre = variation.global_section(process)
+    if process != centre:
+        raise ErsaError(f"process {process}: playback renders a draw's global values around {centre}, and the "
+                        f"saved model holds only the corner's own nominal, so it cannot predict the draw; "
+                        f"playback at this corner waits for the corners work (open item todo:review2-4)")
+
+
 def case_jobs(case: Case, prepared: flow.Prepared, process: str, build: str) -> list:
     saved = case.group
     name = saved["cell"]
@@ -331,8 +345,10 @@ def play(document: dict, prepared: flow.Prepared, process: str, build: str, draw
     """Simulate every case and compare it with the saved model.
 
     Returns the report lines and, for each group that missed, its first
-    miss.  A model with no case to play fails.
+    miss.  A model with no case to play fails, and so does a corner
+    whose process is not tt (`check_process`).
     """
+    check_process(process)
     all_cases = cases(document, draws, seed)
     if not all_cases:
         raise ErsaError("no case to play back: no group of the sensitivity file is saved as written")

@@ -18,10 +18,11 @@ Global.  For each global statistic of the cell's models, a deck on a copy
 of the kit's tt section in which the one file that holds the parameter is
 swapped for a copy whose line of that parameter is moved by one sigma,
 against ERSA's rendered +1 sigma block.  The edited file is the one that
-the renderer draws around, which at tt is tt's own (design review R16);
-other corners are refused until the renderer draws around tt there.  Delays must be equal
-within EQUAL_PCT, and +1 sigma of poly CD must move both delays by more
-than MOVE_PCT, so that the equality can see a parameter that is lost.
+the renderer draws around, tt's at every corner (design review R16).  The
+checks run at tt only, and other corners are refused until the corners
+item brings their own limits.  Delays must be equal within EQUAL_PCT, and
++1 sigma of poly CD must move both delays by more than MOVE_PCT, so that
+the equality can see a parameter that is lost.
 
 Combined.  SAMPLES samples with the same draws run global only (drawn
 block), mismatch only (nominal block and alters) and both (drawn block
@@ -278,8 +279,8 @@ class Setup:
 def prepare(netlist_path: Path, cell_name: str, corner: str, build: Path) -> Setup:
     process, _, _ = conditions.parse_corner(corner)
     if process != PROCESS:
-        raise ErsaError(f"corner {corner}: the rendering checks run at {PROCESS} only; at another corner the "
-                        f"renderer must first draw around {PROCESS} (ERSA design review, R16)")
+        raise ErsaError(f"corner {corner}: the rendering checks run at {PROCESS} only; another corner needs the "
+                        f"corners item and its own limits (ERSA design review, R16)")
     cell = netlist.read_cell(str(netlist_path), cell_name)
     groups = arcs.timing_groups(cell, recognition.functions(cell))
     group = next((group for group in groups if (group.related_pin, group.pin, group.timing_type)
@@ -467,18 +468,23 @@ class GlobalRow:
 
 
 def global_jobs(setup: Setup, statistics: list) -> list[GlobalRow]:
-    """The nominal pair and, for each statistic, the edited-file deck and ERSA's rendered +1 sigma deck."""
-    rows = [GlobalRow("", "", math.nan, setup.job(kit_block(PROCESS, setup.runs), 1, "global/kit-nominal",
+    """The nominal pair and, for each statistic, the edited-file deck and ERSA's rendered +1 sigma deck.
+
+    The kit decks load the section that the renderer draws around, and
+    ERSA's nominal deck is the centre of its draws.
+    """
+    section = variation.global_section(PROCESS)
+    rows = [GlobalRow("", "", math.nan, setup.job(kit_block(section, setup.runs), 1, "global/kit-nominal",
                                                   GLOBAL_KIND),
-                      setup.job(render(PROCESS, setup.models, setup.blocks), 1, "global/ersa-nominal",
-                                GLOBAL_KIND))]
+                      setup.job(variation.render_global(PROCESS, setup.models, setup.blocks, {}), 1,
+                                "global/ersa-nominal", GLOBAL_KIND))]
     root = combined_root()
     for statistic in statistics:
         value = statistic.value(1.0)
-        include = source_include(PROCESS, statistic.source)
+        include = source_include(section, statistic.source)
         edited = store(setup.runs, statistic.source,
                        edited_text(root / include, statistic.name, value))
-        kit = setup.job(kit_block(PROCESS, setup.runs, {include: edited}), 1,
+        kit = setup.job(kit_block(section, setup.runs, {include: edited}), 1,
                         f"global/kit-{statistic.name}", GLOBAL_KIND)
         rendered = setup.job(variation.render_global(PROCESS, setup.models, setup.blocks, {statistic.name: value}),
                              1, f"global/ersa-{statistic.name}", GLOBAL_KIND)
@@ -490,11 +496,11 @@ def global_check(setup: Setup, rows: list[GlobalRow], results: dict) -> Check:
     check = Check("Global +1 sigma decks against edited copies of the kit's files (ERSA design review, R2)",
                   wrapped(
                       f"For each global statistic that the cell's models read, a deck loads a copy of the kit's "
-                      f"{PROCESS} section by .lib, with the file that holds the parameter swapped for a copy whose "
-                      f"line of that parameter alone is moved by +1 sigma. Against it runs ERSA's rendered block of "
-                      f"the same +1 sigma. Delays must be equal within {EQUAL_PCT:g} %, in percent of the kit "
-                      f"deck's. The first row holds both decks unedited. 'moved' is ERSA's +1 sigma deck against "
-                      f"ERSA's nominal deck."))
+                      f"{variation.GLOBAL_SECTION} section by .lib, with the file that holds the parameter swapped "
+                      f"for a copy whose line of that parameter alone is moved by +1 sigma. Against it runs ERSA's "
+                      f"rendered block of the same +1 sigma. Delays must be equal within {EQUAL_PCT:g} %, in percent "
+                      f"of the kit deck's. The first row holds both decks unedited. 'moved' is ERSA's +1 sigma deck "
+                      f"against ERSA's nominal deck."))
     entries = {}
     for row in rows:
         try:

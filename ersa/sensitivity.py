@@ -13,6 +13,12 @@ independent Gaussian parameters, equation (4) of Forzan and Pandini gives
 sigma as the root sum of squares of the sensitivities, summed apart for
 global parameters and for mismatch.
 
+Global parameters move around the block that the renderer draws around,
+the tt section at the corner's voltage and temperature, and mismatch
+around the corner's own nominal block.  Where the two blocks differ, each
+side state gets a second unperturbed deck on the tt block, the centre of
+the global part's quadratic check.
+
 The sigma points are a few values of each base axis, spread from its first
 to its last.  The LVF tables carry these points as their own index, and a
 timer interpolates between them as in any table.
@@ -149,14 +155,20 @@ def slowest_states(task: Task, points: list[Point]) -> dict[str, dict[Point, lis
 @dataclass
 class Variant:
     kind:  str          # "nominal", "global" or "mismatch"
-    name:  str          # kit parameter or device name
-    sign:  int          # +1 or -1, 0 for the nominal run
+    name:  str          # kit parameter or device name, "" for an unperturbed run
+    sign:  int          # +1 or -1, 0 for an unperturbed run
 
     @property
     def label(self) -> str:
         if self.kind == "nominal":
             return "nominal"
+        if self.sign == 0:
+            return f"{self.kind} centre"
         return f"{self.name}{'+' if self.sign > 0 else '-'}"
+
+
+NOMINAL_RUN   = ("nominal", "")
+GLOBAL_CENTRE = ("global", "")      # unperturbed run on the block of the global draws
 
 
 def perturbed_jobs(task: Task, arc: Arc, points: list[Point], variant: Variant, block: Path,
@@ -186,9 +198,15 @@ def perturbed_jobs(task: Task, arc: Arc, points: list[Point], variant: Variant, 
     return perturbed
 
 
-def variants(statistics: list, sigmas: dict[str, float]) -> list[Variant]:
-    """The unperturbed run, then each parameter at plus and minus one sigma."""
-    found = [Variant("nominal", "", 0)]
+def variants(statistics: list, sigmas: dict[str, float], centred: bool = False) -> list[Variant]:
+    """The unperturbed run, then each parameter at plus and minus one sigma.
+
+    With CENTRED the global parameters get an unperturbed run of their own,
+    on the block that they move around.
+    """
+    found = [Variant(*NOMINAL_RUN, 0)]
+    if centred:
+        found.append(Variant(*GLOBAL_CENTRE, 0))
     for statistic in statistics:
         found += [Variant("global", statistic.name, sign) for sign in (1, -1)]
     for device in sigmas:
@@ -222,18 +240,18 @@ def characterise(tasks: list[Task], build: str, process: str) -> None:
             slews, loads = sigma_axes(task)
             points = [(slew, load) for slew in slews for load in loads]
             states = slowest_states(task, points)
+            centred = variation.render_global(process, models, build_path / "models", {}) != task.block
         except ErsaError as error:
             task.sigma_failed = str(error)
             continue
-        plans[id(task)] = (statistics, sigmas, slews, loads, states)
+        plans[id(task)] = (statistics, sigmas, slews, loads, states, GLOBAL_CENTRE if centred else NOMINAL_RUN)
         arcs = {arc.state.when: arc for arc in task.arcs()}
         by_name = {statistic.name: statistic for statistic in statistics}
         for when, chosen in states.items():
-            for variant in variants(statistics, sigmas):
+            for variant in variants(statistics, sigmas, centred):
                 if variant.kind == "global":
-                    value = by_name[variant.name].value(variant.sign)
-                    block = variation.render_global(process, models, build_path / "models",
-                                                    {variant.name: value})
+                    values = {variant.name: by_name[variant.name].value(variant.sign)} if variant.sign else {}
+                    block = variation.render_global(process, models, build_path / "models", values)
                     shift = None
                 elif variant.kind == "mismatch":
                     block, shift = task.block, variant.sign * sigmas[variant.name]
@@ -269,19 +287,22 @@ def characterise(tasks: list[Task], build: str, process: str) -> None:
     for task in tasks:
         if task.sigma_failed or id(task) not in plans:
             continue
-        statistics, sigmas, slews, loads, states = plans[id(task)]
+        statistics, sigmas, slews, loads, states, centre = plans[id(task)]
         try:
-            combine(task, statistics, sigmas, slews, loads, states, measured.get(id(task), {}))
+            combine(task, statistics, sigmas, slews, loads, states, measured.get(id(task), {}), centre)
         except ErsaError as error:
             task.sigma_failed = str(error)
 
 
 def combine(task: Task, statistics: list, sigmas: dict[str, float], slews: list[float], loads: list[float],
-            states: dict[str, dict[Point, list[str]]], measured: dict) -> None:
+            states: dict[str, dict[Point, list[str]]], measured: dict,
+            global_centre: tuple[str, str] = NOMINAL_RUN) -> None:
     """Sensitivities and the two sigma tables of each kind, from the perturbed entries.
 
-    The linearity check fails only after every sensitivity and table is
-    stored, so that the saved model keeps the group.
+    GLOBAL_CENTRE names the unperturbed run of the global part's quadratic
+    check; mismatch takes the nominal run.  The linearity check fails only
+    after every sensitivity and table is stored, so that the saved model
+    keeps the group.
     """
     entries: dict[tuple[str, Point], Sensitivity] = {}
     worst: tuple[float, str] = (0.0, "")
@@ -291,9 +312,10 @@ def combine(task: Task, statistics: list, sigmas: dict[str, float], slews: list[
             for kind in kinds:
                 record = Sensitivity(kind, point[0], point[1], when,
                                      task.measured[when][point][kind])
-                centre = unperturbed(runs, point, kind)
-                for part, names, slopes in (("global", [statistic.name for statistic in statistics], record.global_),
-                                            ("mismatch", list(sigmas), record.mismatch)):
+                for part, names, slopes, centre in (
+                        ("global", [statistic.name for statistic in statistics], record.global_,
+                         unperturbed(runs, point, kind, global_centre)),
+                        ("mismatch", list(sigmas), record.mismatch, unperturbed(runs, point, kind))):
                     quadratics = {}
                     for name in names:
                         slopes[name] = half_difference(runs, (part, name), point, kind)
@@ -333,10 +355,11 @@ def half_difference(runs: dict, key: tuple[str, str], point: Point, kind: str) -
     return (plus[kind] - minus[kind]) / 2.0
 
 
-def unperturbed(runs: dict, point: Point, kind: str) -> float:
-    found = runs.get(("nominal", ""), {}).get(0, {}).get(point)
+def unperturbed(runs: dict, point: Point, kind: str, key: tuple[str, str] = NOMINAL_RUN) -> float:
+    found = runs.get(key, {}).get(0, {}).get(point)
     if found is None or kind not in found:
-        raise ErsaError(f"unperturbed run missing at {point}")
+        label = "unperturbed run" if key == NOMINAL_RUN else f"unperturbed {key[0]} centre run"
+        raise ErsaError(f"{label} missing at {point}")
     return found[kind]
 
 

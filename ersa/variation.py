@@ -12,6 +12,12 @@ each device's ``delvto`` by ``alter`` in the deck's ``.control`` block
 (`alter_control`).  Draws come from PCG64 generators seeded by the run
 seed, the cell name and the sample index.
 
+Global and combined draws are always rendered around the parameter files
+of section tt (GLOBAL_SECTION), at the corner's voltage and temperature,
+so that a corner's Monte Carlo does not count die-to-die spread twice
+(ERSA design review table, section 2, case 4).  The corner's own process
+gives only its nominal block and its mismatch sigma.
+
 The kit's special FETs vary through AGAUSS terms of toxe, vth0 and voff
 (and nfactor in the pfet) in their discrete model files, not through the
 statistics and delvto read here.  That rule is not built, so these
@@ -36,6 +42,7 @@ from .data import Cell, Device, ErsaError
 from .modelblock import (GLOBAL_FILE, PARAMETER_FILE, SPECIAL_MODELS, combined_root, evaluate,
                          fet_subcircuits, read_global, read_parameters, read_section, render)
 
+GLOBAL_SECTION  = "tt"     # section that global draws are rendered around, at every corner
 DISTRIBUTIONS   = ("gauss", "lnorm")
 STREAMS         = ("global", "mismatch")
 SHIFT_TOLERANCE = 1e-6     # V, printed delvto difference against the asked shift
@@ -186,15 +193,27 @@ def referenced_names(text: str) -> frozenset[str]:
     return frozenset(names)
 
 
+def global_section(process: str) -> str:
+    """The section that the global draws of a corner of PROCESS are rendered around.
+
+    It is GLOBAL_SECTION whatever PROCESS is, but PROCESS must still name a
+    section of the kit, so that a garbled corner fails here.
+    """
+    read_section(process)
+    return GLOBAL_SECTION
+
+
 def global_statistics(process: str, models: list[str]) -> list[Statistic]:
     """The process statistics that the subcircuits of MODELS depend on, in file order.
 
     A parameter counts when the non-comment text of a subcircuit names it,
     directly or through the `.param` functions of models_global.spice.
+    Nominal values come from the section of `global_section`, not from
+    PROCESS's own parameter files.
     """
     check_rule(models)
     root = combined_root()
-    section = read_section(process)
+    section = read_section(global_section(process))
     globals_ = read_global(root / GLOBAL_FILE)
     expressions = {name.lower(): parameter.expression for name, parameter in globals_.items()}
 
@@ -228,7 +247,7 @@ def global_statistics(process: str, models: list[str]) -> list[Statistic]:
         if key not in held:
             parameter = next((item for name, item in globals_.items() if name.lower() == key), None)
             if parameter is None:
-                raise ErsaError(f"{where}: {vary.name} is held by no parameter file of section {process} "
+                raise ErsaError(f"{where}: {vary.name} is held by no parameter file of section {section.name} "
                                 f"nor by {Path(GLOBAL_FILE).name}")
             if not parameter.plain:
                 raise ErsaError(f"{where}: {vary.name} is {{{parameter.expression}}} in {Path(GLOBAL_FILE).name}, "
@@ -254,20 +273,23 @@ def parameter_lines(path: Path) -> dict[str, int]:
 # ---------------------------------------------------------------------------
 
 def render_global(process: str, models: list[str], folder: Path, values: dict[str, float]) -> Path:
-    """The model block with VALUES (drawn or +1 sigma) in place of the nominal ones.
+    """The block that global draws move around, with VALUES (drawn or +1 sigma) in place of its own.
 
-    Each name must be a global statistic of MODELS; its value is written as
-    a number into the rendered parameter file or models_global copy.
+    The block is that of `global_section`, whatever PROCESS is.  Each name
+    must be a global statistic of MODELS; its value is written as a number
+    into the rendered parameter file or models_global copy.  With no VALUES
+    the block is the centre of the draws, which at tt is tt's nominal block.
     """
     known = {statistic.name for statistic in global_statistics(process, models)}
     unknown = sorted(set(values) - known)
     if unknown:
         raise ErsaError(f"{', '.join(unknown)}: not a global statistic of {', '.join(sorted(models))} "
-                        f"in section {process}")
+                        f"in section {GLOBAL_SECTION}")
     bad = sorted(name for name, value in values.items() if not math.isfinite(value))
     if bad:
         raise ErsaError(f"value of {', '.join(bad)} is not a finite number")
-    return render(process, models, folder, {name: float(value) for name, value in values.items()})
+    section = global_section(process)
+    return render(section, models, folder, {name: float(value) for name, value in values.items()})
 
 
 # ---------------------------------------------------------------------------

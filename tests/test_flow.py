@@ -258,6 +258,24 @@ def made_up_tables(tasks, build):
         task.converged = True
 
 
+@pytest.mark.parametrize("corner, scope, method, refused", [
+    ("ss_100C_1v60", "all",  montecarlo.SENSITIVITY, True),
+    ("ff_n40C_1v95", "all",  montecarlo.SENSITIVITY, True),
+    ("ss_100C_1v60", "none", montecarlo.SENSITIVITY, False),
+    ("ss_100C_1v60", "all",  montecarlo.MONTECARLO,  False),
+    ("tt_025C_1v80", "all",  montecarlo.SENSITIVITY, False),
+])
+def test_sensitivity_sigma_at_another_process_is_refused_before_any_deck(monkeypatch, tmp_path, kit_spice, corner,
+                                                                          scope, method, refused):
+    def prepared(*arguments):
+        raise ErsaError("reached the first stage")
+
+    monkeypatch.setattr(flow, "prepare", prepared)
+    message = "playback renders a draw's global values around tt" if refused else "reached the first stage"
+    with pytest.raises(ErsaError, match=message):
+        flow.characterise([flow.Entry("sky130_fd_sc_hd__inv_1", kit_spice)], corner, str(tmp_path), scope, method)
+
+
 def test_special_cell_gets_nominal_tables_and_no_sigma_decks(monkeypatch, tmp_path, kit_spice):
     monkeypatch.setattr(tables, "characterise", made_up_tables)
     monkeypatch.setattr(tables, "pin_capacitance", lambda *arguments: ({}, {}))

@@ -137,6 +137,20 @@ def test_a_combined_sample_has_both_the_drawn_block_and_the_shifts(plan):
     assert job.meta["shifts"] == montecarlo.sample_job(plan, "mismatch", 11, 0).meta["shifts"]
 
 
+def test_at_another_process_global_draws_are_rendered_around_tt(nand3_task, tmp_path, plan):
+    at_ss = montecarlo.make_plan([nand3_task], montecarlo.compared_points, "ss", str(tmp_path))
+    assert at_ss.nominal.name.startswith("block_ss_") and plan.nominal.name.startswith("block_tt_")
+    assert at_ss.statistics == plan.statistics
+    assert montecarlo.sample_job(at_ss, "global", 11, 0).deck == montecarlo.sample_job(plan, "global", 11, 0).deck
+
+    # combined: the same drawn block, and shifts of the corner's own mismatch sigma
+    blocks = lambda job: [line for line in job.deck.splitlines() if "/block_" in line]
+    combined, mismatch = (montecarlo.sample_job(at_ss, run, 11, 0) for run in ("combined", "mismatch"))
+    assert blocks(combined) == blocks(montecarlo.sample_job(plan, "global", 11, 0))
+    assert blocks(mismatch) == [f'.include "{at_ss.nominal}"']
+    assert combined.meta["shifts"] == mismatch.meta["shifts"]
+
+
 def test_an_unknown_run_fails(plan):
     with pytest.raises(ErsaError, match="unknown Monte Carlo run"):
         montecarlo.sample_job(plan, "corner", 11, 0)

@@ -237,6 +237,27 @@ def test_play_takes_only_the_written_groups(monkeypatch):
         playback.play(document, None, "tt", "build", 2, 7)
 
 
+@pytest.mark.parametrize("process", ["ss", "ff"])
+def test_play_refuses_a_corner_whose_draws_move_around_another_block(monkeypatch, process):
+    monkeypatch.setattr(playback, "case_jobs", lambda *arguments: pytest.fail("a deck was built"))
+    monkeypatch.setattr(playback, "run_decks", lambda *arguments, **keywords: pytest.fail("a deck was run"))
+    drawn = {"global": {"sw_polycd": {}}, "mismatch_v": {"XNA": 0.01}}
+    document = {"groups": [dict(saved_group(), variation=drawn)]}
+    with pytest.raises(ErsaError, match=f"^process {process}: playback renders a draw's global values around tt, "
+                                        f"and the saved model holds only the corner's own nominal"):
+        playback.play(document, None, process, "build", 2, 7)
+
+
+@pytest.mark.parametrize("process", ["xx", "nokit"])
+def test_check_process_refuses_a_garbled_process(process):
+    with pytest.raises(ErsaError, match=f"no section '.lib {process}'"):
+        playback.check_process(process)
+
+
+def test_check_process_passes_tt():
+    playback.check_process("tt")
+
+
 # ---------------------------------------------------------------------------
 # Kit inverter in ngspice
 # ---------------------------------------------------------------------------

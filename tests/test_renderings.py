@@ -298,6 +298,22 @@ def test_global_check_just_past_a_tenth_of_a_percent(setup, ours, passed):
     assert check.passed is passed
 
 
+def test_global_decks_edit_the_file_that_the_renderer_draws_around(setup):
+    rows = renderings.global_jobs(setup, variation.global_statistics("tt", setup.models))
+    centre = variation.render_global(renderings.PROCESS, setup.models, setup.blocks, {})
+    assert f'.include "{centre}"' in rows[0].rendered.deck
+    sections = {}
+    for row in rows:
+        (line,) = [line for line in row.kit.deck.splitlines() if line.startswith(".include") and "/kit_" in line]
+        kit = Path(line.split(None, 1)[1].strip('"')).read_text()
+        assert kit.startswith('.lib "') and kit.endswith(f'" {variation.GLOBAL_SECTION}\n')
+        sections[row.name] = Path(kit[len('.lib "'):kit.rindex('"')]).read_text()
+
+    # the poly CD deck swaps tt's parameter file for its edited copy
+    edited = f'.include "{setup.runs.resolve()}/parameters_fet_tt_'
+    assert edited in sections[renderings.POLY_CD] and edited not in sections[""]
+
+
 @pytest.mark.parametrize("polycd, passed", [(0.09 * 1.00501, True), (0.09 * 1.00499, False),
                                             (0.09 * 0.99499, True), (0.09 * 0.99501, False)])
 def test_global_check_needs_poly_cd_to_move(setup, polycd, passed):

@@ -191,6 +191,137 @@ def test_combine_without_the_unperturbed_run_fails(tt_conditions):
         sensitivity.combine(task, [], {"XNA": 0.02}, [0.1], [0.01], {"B": {point: list(task.kinds)}}, {"B": runs})
 
 
+def centred_runs(point, nominal: dict, centre: dict, global_step: float, mismatch_step: float,
+                 mismatch_about: dict | None = None) -> dict:
+    """Runs whose global parameter moves evenly about CENTRE and whose device moves evenly about NOMINAL."""
+    runs = {("nominal", ""): {0: {point: nominal}}, ("global", ""): {0: {point: centre}}}
+    for key, base, step in ((("global", "sw_polycd"), centre, global_step),
+                            (("mismatch", "XNA"), mismatch_about or nominal, mismatch_step)):
+        runs[key] = {sign: {point: {kind: value + sign * step for kind, value in base.items()}} for sign in (1, -1)}
+    return runs
+
+
+class PolyCD:
+    name, distribution, std, percent, nominal, sigma, source = \
+        "sw_polycd", "gauss", 1.5e-9, False, 0.0, 1.5e-9, "parameters_fet_tt.spice"
+
+
+def one_point_task(conditions):
+    task = make_task(conditions, [0.1], [0.01])
+    task.conditions.slew_axis, task.conditions.load_axis = [0.1], [0.01]
+    task.measured = {"B": {(0.1, 0.01): entry(0.1, 0.2)}}
+    task.active = ["B"]
+    return task
+
+
+def test_combine_centres_the_global_part_on_its_own_run(tt_conditions):
+    """At a corner other than tt the nominal run is 5 ps off the centre of the global decks."""
+    point = (0.1, 0.01)
+    nominal, centre = entry(0.1, 0.2), entry(0.095, 0.195)
+    runs = centred_runs(point, nominal, centre, 0.002, 0.001)
+    states = {"B": {point: list(make_task(tt_conditions).kinds)}}
+
+    task = one_point_task(tt_conditions)
+    sensitivity.combine(task, [PolyCD()], {"XNA": 0.004}, [0.1], [0.01], states, {"B": runs},
+                        sensitivity.GLOBAL_CENTRE)
+    assert task.variation["linearity"]["share"] == pytest.approx(0.0, abs=1e-9)
+    assert task.global_sigma["cell_fall"].values == [[pytest.approx(0.002)]]
+    assert task.sigma["cell_fall"].values == [[pytest.approx(0.001)]]
+    assert task.sensitivities[0].nominal == 0.2
+
+    # the global part against the nominal run, or the mismatch part against the centre, reads 5 ps as curvature
+    with pytest.raises(ErsaError, match=r"linear model does not hold: global sigma .* largest term sw_polycd, -5.00 ps"):
+        sensitivity.combine(one_point_task(tt_conditions), [PolyCD()], {"XNA": 0.004}, [0.1], [0.01], states,
+                            {"B": runs})
+    about_centre = centred_runs(point, nominal, centre, 0.002, 0.001, mismatch_about=centre)
+    with pytest.raises(ErsaError, match=r"linear model does not hold: mismatch sigma .* largest term XNA, -5.00 ps"):
+        sensitivity.combine(one_point_task(tt_conditions), [PolyCD()], {"XNA": 0.004}, [0.1], [0.01], states,
+                            {"B": about_centre}, sensitivity.GLOBAL_CENTRE)
+
+
+def test_combine_without_the_global_centre_run_fails(tt_conditions):
+    point = (0.1, 0.01)
+    runs = centred_runs(point, entry(0.1, 0.2), entry(0.095, 0.195), 0.002, 0.001)
+    del runs[("global", "")]
+    with pytest.raises(ErsaError, match=r"unperturbed global centre run missing at \(0.1, 0.01\)"):
+        sensitivity.combine(one_point_task(tt_conditions), [PolyCD()], {"XNA": 0.004}, [0.1], [0.01],
+                            {"B": {point: ["cell_fall"]}}, {"B": runs}, sensitivity.GLOBAL_CENTRE)
+
+
+def test_variants_hold_a_global_centre_only_when_asked():
+    plain = [variant.label for variant in sensitivity.variants([PolyCD()], {"XNA": 0.004})]
+    centred = [variant.label for variant in sensitivity.variants([PolyCD()], {"XNA": 0.004}, True)]
+    assert plain == ["nominal", "sw_polycd+", "sw_polycd-", "XNA+", "XNA-"]
+    assert centred == ["nominal", "global centre", "sw_polycd+", "sw_polycd-", "XNA+", "XNA-"]
+
+
+# ---------------------------------------------------------------------------
+# Decks of each part at tt and at another corner
+# ---------------------------------------------------------------------------
+
+def included_blocks(deck: str) -> list[str]:
+    return [Path(line.split(None, 1)[1].strip('"')).name for line in deck.splitlines()
+            if line.startswith(".include") and "/block_" in line]
+
+
+def captured_decks(monkeypatch, tmp_path, cell, conditions, process: str) -> tuple[dict[str, str], Path]:
+    """The sensitivity decks of CELL's first group at PROCESS, built but not run, by variant label."""
+    from ersa import arcs, recognition
+    from ersa.decks import netlist_for_deck
+    from ersa.modelblock import render
+
+    models = sorted({device.model for device in cell.devices})
+    block = render(process, models, tmp_path / "models")
+    group = arcs.timing_groups(cell, recognition.functions(cell))[0]
+    slews, loads = conditions.slew_axis, conditions.load_axis
+    task = Task(cell, group, conditions, block, netlist_for_deck(cell, tmp_path / "netlists"), list(slews),
+                list(loads))
+    task.measured = {state.when: {(slew, load): entry(0.1, 0.2) for slew in slews for load in loads}
+                     for state in group.states}
+    task.transition = {corner: 0.05 for corner in task.corners()}
+    task.known = (list(slews), list(loads))
+    jobs = []
+    monkeypatch.setattr(sensitivity, "run_decks",
+                        lambda found, *arguments, **keywords: jobs.extend(found) or [ErsaError("not run")] * len(found))
+    sensitivity.characterise([task], str(tmp_path), process)
+    assert task.sigma_failed.endswith("not run")
+    return {job.name.rsplit(" ", 1)[-1] if "centre" not in job.name else "global centre": job.deck
+            for job in jobs if job.meta["points"][0] == (slews[0], loads[0])}, block
+
+
+def test_sensitivity_decks_move_global_parameters_around_tt_at_another_corner(monkeypatch, tmp_path, kit_inverter,
+                                                                              tt_conditions):
+    import dataclasses
+    from ersa import variation
+    from ersa.modelblock import render
+
+    ss = dataclasses.replace(tt_conditions, corner="ss_100C_1v60", process="ss", voltage=1.6, temperature=100.0)
+    decks, nominal = captured_decks(monkeypatch, tmp_path, kit_inverter, ss, "ss")
+    models = sorted({device.model for device in kit_inverter.devices})
+    centre = render("tt", models, tmp_path / "models")
+    assert nominal.name.startswith("block_ss_") and centre.name.startswith("block_tt_")
+
+    statistics = variation.global_statistics("ss", models)
+    assert set(decks) == {"nominal", "global centre"} | {f"{statistic.name}{sign}" for statistic in statistics
+                                                          for sign in "+-"} | {"0+", "0-", "1+", "1-"}
+    for label, deck in decks.items():
+        (block,) = included_blocks(deck)
+        if label in ("nominal", "0+", "0-", "1+", "1-"):
+            assert block == nominal.name, label
+        elif label == "global centre":
+            assert block == centre.name
+        else:
+            assert block.startswith("block_tt_") and block != centre.name, label
+        assert ".temp 100\n" in deck
+    assert decks["global centre"].replace(centre.name, nominal.name) == decks["nominal"]
+
+
+def test_sensitivity_decks_at_tt_hold_no_second_centre(monkeypatch, tmp_path, kit_inverter, tt_conditions):
+    decks, nominal = captured_decks(monkeypatch, tmp_path, kit_inverter, tt_conditions, "tt")
+    assert "global centre" not in decks
+    assert all(included_blocks(decks[label]) == [nominal.name] for label in ("nominal", "0+", "1-"))
+
+
 # ---------------------------------------------------------------------------
 # Scope
 # ---------------------------------------------------------------------------

@@ -15,13 +15,13 @@ import pytest
 from ersa import simulation
 from ersa.data import Device, ErsaError, SideState
 from ersa.decks import Arc, netlist_for_deck, table_jobs
-from ersa.modelblock import CONTINUOUS_MODELS, SPECIAL_MODELS, render
+from ersa.modelblock import CONTINUOUS_MODELS, SPECIAL_MODELS, read_parameters, read_section, render
 from ersa.netlist import read_cell
 from ersa.simulation import Job, MissingError
-from ersa.variation import (Statistic, alter_control, check_rule, check_shifts, delvto_definitions,
-                            device_path, draw_global, draw_mismatch, generator, global_statistics,
-                            insert_control, mismatch_sigma, mismatch_sigmas, read_vary, render_global,
-                            shift_name)
+from ersa.variation import (GLOBAL_SECTION, Statistic, alter_control, check_rule, check_shifts,
+                            delvto_definitions, device_path, draw_global, draw_mismatch, generator,
+                            global_section, global_statistics, insert_control, mismatch_sigma, mismatch_sigmas,
+                            read_vary, render_global, shift_name)
 
 
 INVERTER_MODELS = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
@@ -114,10 +114,17 @@ def test_global_statistics_of_all_five_models():
         "sw_vth0_sky130_fd_pr__pfet_01v8_lvt_mc", PFET_HVT_MC]
 
 
-def test_global_statistics_nominal_of_the_corner():
-    junction = {statistic.name: statistic for statistic in global_statistics("ss", INVERTER_MODELS)}["sw_nsd_pw_cj"]
-    assert junction.source == "parameters_fet_ss.spice"
-    assert junction.sigma == pytest.approx(0.025 * junction.nominal, rel=1e-12)
+@pytest.mark.parametrize("process", ["ss", "ff"])
+def test_global_statistics_take_the_tt_nominal_at_every_corner(process, pdk_root):
+    junction = {statistic.name: statistic for statistic in global_statistics(process, INVERTER_MODELS)}["sw_nsd_pw_cj"]
+    assert (junction.source, junction.nominal) == ("parameters_fet_tt.spice", 0.00135)
+    assert junction.sigma == pytest.approx(0.025 * 0.00135, rel=1e-12)
+    assert global_statistics(process, INVERTER_MODELS) == global_statistics("tt", INVERTER_MODELS)
+
+    # the corner's own file holds another value
+    combined = pdk_root / "sky130A" / "libs.tech" / "combined"
+    own = read_parameters(combined / f"continuous/parameters_fet_{process}.spice", read_section(process))
+    assert own["sw_nsd_pw_cj"] != 0.00135
 
 
 def test_global_statistics_refuses_unsupported_model():
@@ -210,6 +217,64 @@ def test_render_global_writes_threshold_into_global_copy(tmp_path, pdk_root):
     assert ".param sw_polycd = 1.5e-09\n" in fets[0].read_text()
 
 
+def parameter_file(block: Path) -> Path:
+    found = [Path(line.split(None, 1)[1]) for line in block.read_text().splitlines()
+             if line.startswith(".include") and "parameters_fet_" in line]
+    assert len(found) == 1
+    return found[0]
+
+
+DRAWN = {NFET_MC: 0.006, "sw_polycd": 1.5e-9, "sw_nsd_pw_cj": 0.0014}
+
+
+@pytest.mark.parametrize("process", ["ss", "ff"])
+def test_render_global_draws_around_tt_at_every_corner(tmp_path, pdk_root, process):
+    at_tt = render_global("tt", INVERTER_MODELS, tmp_path, DRAWN)
+    at_corner = render_global(process, INVERTER_MODELS, tmp_path, DRAWN)
+    assert at_corner == at_tt
+    assert at_corner.read_text().startswith("* ERSA model block, section tt of sky130.lib.spice\n")
+    assert parameter_file(at_corner).name.startswith("parameters_fet_tt_")
+
+    # an undrawn parameter keeps the tt file's value, not the corner's
+    combined = pdk_root / "sky130A" / "libs.tech" / "combined"
+    tt = read_parameters(combined / "continuous/parameters_fet_tt.spice", read_section("tt"))
+    own = read_parameters(combined / f"continuous/parameters_fet_{process}.spice", read_section(process))
+    undrawn = "sw_vth0_sky130_fd_pr__nfet_01v8"
+    assert tt[undrawn] != own[undrawn]
+    text = parameter_file(at_corner).read_text()
+    assert f".param {undrawn} = {tt[undrawn]!r}\n" in text
+    assert f".param {undrawn} = {own[undrawn]!r}\n" not in text
+    assert ".param sw_polycd = 1.5e-09\n" in text and ".param sw_nsd_pw_cj = 0.0014\n" in text
+
+    # the corner's nominal block keeps its own process
+    nominal = render(process, INVERTER_MODELS, tmp_path)
+    assert parameter_file(nominal).name.startswith(f"parameters_fet_{process}_")
+
+
+def test_render_global_without_values_is_the_tt_nominal_block(tmp_path):
+    assert render_global("ss", INVERTER_MODELS, tmp_path, {}) == render("tt", INVERTER_MODELS, tmp_path)
+    assert render_global("tt", INVERTER_MODELS, tmp_path, {}) == render("tt", INVERTER_MODELS, tmp_path)
+    assert render("ss", INVERTER_MODELS, tmp_path) != render("tt", INVERTER_MODELS, tmp_path)
+
+
+def test_global_section_is_tt_for_every_kit_process():
+    assert [global_section(process) for process in ("tt", "ss", "ff")] == [GLOBAL_SECTION] * 3 == ["tt"] * 3
+
+
+@pytest.mark.parametrize("process", ["xx", "nokit", "tt_mm_nokit", ""])
+def test_a_garbled_process_fails_though_draws_are_rendered_around_tt(tmp_path, process):
+    message = f"no section '.lib {process}'"
+    with pytest.raises(ErsaError, match=message):
+        global_section(process)
+    with pytest.raises(ErsaError, match=message):
+        global_statistics(process, INVERTER_MODELS)
+    with pytest.raises(ErsaError, match=message):
+        render_global(process, INVERTER_MODELS, tmp_path, DRAWN)
+    with pytest.raises(ErsaError, match=message):
+        mismatch_sigma(device("sky130_fd_pr__nfet_01v8", 0.65, 0.15), process)
+    assert not list(tmp_path.iterdir())
+
+
 def test_render_global_refuses_a_name_that_is_no_statistic(tmp_path):
     with pytest.raises(ErsaError, match="sw_mm_vth0_sky130_fd_pr__nfet_01v8: not a global statistic"):
         render_global("tt", INVERTER_MODELS, tmp_path, {"sw_mm_vth0_sky130_fd_pr__nfet_01v8": 0.004})
@@ -238,6 +303,29 @@ def test_mismatch_sigma_nfet_by_hand():
 def test_mismatch_sigma_pfet_hvt_by_hand():
     # added after the geometry factor: sw_mm_vth0 5.5e-3 / sqrt(0.15 * 1.0 * 1)
     assert mismatch_sigma(device("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15), "tt") == pytest.approx(0.01420094, rel=1e-6)
+
+
+@pytest.mark.parametrize("process", ["ss", "ff"])
+def test_mismatch_sigma_of_the_kit_is_the_same_at_every_corner(process):
+    # The kit's mismatch slopes sit in models_global and the subcircuits, which every section shares.
+    for model, width in (("sky130_fd_pr__nfet_01v8", 0.65), ("sky130_fd_pr__pfet_01v8_hvt", 1.0)):
+        at_tt = mismatch_sigma(device(model, width, 0.15), "tt")
+        assert mismatch_sigma(device(model, width, 0.15), process) == pytest.approx(at_tt, rel=1e-12)
+
+
+@pytest.mark.parametrize("process", ["ss", "ff"])
+def test_mismatch_sigma_reads_the_corner_own_parameter_file(tmp_path, pdk_root, process):
+    """A subcircuit whose mismatch term reads a parameter of the corner's file takes the corner's value."""
+    scale = "sw_vsat_sky130_fd_pr__nfet_01v8"
+    path = write_fets(tmp_path, "Mnfet d g s b nmodel l = {l} w = {w}",
+                      f"+ delvto = {{{scale}*0.01*MC_MM_SWITCH*AGAUSS(0,1.0,1)}}")
+    combined = pdk_root / "sky130A" / "libs.tech" / "combined"
+    values = {name: read_parameters(combined / f"continuous/parameters_fet_{name}.spice", read_section(name))[scale]
+              for name in ("tt", process)}
+    assert values["tt"] != values[process]
+    for name in ("tt", process):
+        found = mismatch_sigma(device("sky130_fd_pr__nfet_01v8", 0.65, 0.15), name, path)
+        assert found == pytest.approx(0.01 * values[name], rel=1e-12)
 
 
 def test_mismatch_sigma_falls_with_mult():
