@@ -347,8 +347,8 @@ global statistics           the `vary` lines of the process block of models_glob
                             models_global's functions, seven for a cell of nfet_01v8 and
                             pfet_01v8_hvt; a moved or drawn value is written as a number into a
                             rendered copy of the file that holds it, the parameter file or
-                            models_global.spice
-global sigma of a line      std, or std percent of the corner's nominal value with percent=yes
+                            models_global.spice, of section tt at every corner
+global sigma of a line      std, or std percent of the tt nominal value with percent=yes
 mismatch sigma of a device  the device subcircuit's own delvto expression, with the device's l,
                             w and mult, at the AGAUSS term's mean and at one standard deviation,
                             with MC_MM_SWITCH and mismatch_factor at 1 as in the tt_mm section
@@ -416,10 +416,10 @@ that is slowest there for each table kind. The Monte Carlo scope is the
 sigma scope unless `--montecarlo-scope` names a smaller one, as `make lvf`
 does with the CI scope, and a deck of more than 200 cell copies is
 refused. The global draws are rendered into the sample's parameter files,
-and the mismatch draws are added to each device's delvto by `alter`, the
-same in every copy of a cell. The same code builds a combined sample,
-both at once, but no command runs one yet. The rules of a run are listed
-below.
+tt's at every corner, and the mismatch draws are added to each device's
+delvto by `alter`, the same in every copy of a cell. The same code builds
+a combined sample, both at once, but no command runs one yet. The rules
+of a run are listed below.
 
 ==========================  ====================================================================
 Item                        Rule

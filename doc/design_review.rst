@@ -176,7 +176,11 @@ whose part is not built stands on `signoff/pending` as `todo:review2-N`.
      - Global and combined runs draw around the tt parameter file at the
        corner's voltage and temperature. The corner's own process is kept
        for its nominal tables and mismatch LVF.
-     - Holds for the plan by reading. Not built yet (issue 5).
+     - Holds for the plan by reading. The rule is in the renderer
+       (`variation.GLOBAL_SECTION`): tests/test_variation.py renders a
+       global draw at ss and at ff into the same parameter file as at tt,
+       with tt's values where nothing is drawn. The ss and ff corners that
+       use it are not built (row todo:review2-4 of the open items).
 
 
 3. Changes made while building
@@ -749,9 +753,15 @@ which played back one point a table kind, and passes on every point.
        parameter file, where the second review, case 4, centres global
        variation on tt.
      - medium
-     - Not fixed here. The corners are not built, and the row todo:review2-4
-       of the open-items list stands.
-     - None yet.
+     - The global decks are rendered around tt at every corner, and where
+       the corner's block is not tt's, each side state gets an unperturbed
+       deck on the tt block that centres the global part's quadratic
+       check. Playback, whose saved nominal is the corner's own, is refused
+       at such a corner, and so is a run that would write its sensitivity
+       sigma (row todo:review2-4 of the open items).
+     - tests/test_sensitivity.py: the decks of an ss run and the global
+       part centred on its own run; tests/test_playback.py and
+       tests/test_flow.py: the refusals at ss and ff.
    * - V6
      - The deck builders make one deck a cell, arc and step class, and the
        alter block ends the deck, so one Monte Carlo deck cannot yet carry
