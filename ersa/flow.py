@@ -9,14 +9,15 @@ import dataclasses
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import (arcs, conditions, decks, modelblock, montecarlo, netlist, outputs, recognition, sensitivity,
-               simulation, tables, views)
+from . import (arcs, conditions, decks, histograms, modelblock, montecarlo, netlist, outputs, recognition,
+               sensitivity, simulation, tables, views)
 from .data import Cell, CellModel, ErsaError, to_dict
 
 PACKAGE = Path(__file__).parent
@@ -27,6 +28,7 @@ SHARE_FLOOR_NS    = 0.010  # report: sigma over nominal only for entries of this
 SIZING_LOADS      = [0.0005 * 2.0 ** step for step in range(11)]     # 0.5 fF to 512 fF
 SIZING_GROWTH     = 16.0   # an extended sweep reaches this many times further
 SIZING_EXTENSIONS = 2
+HISTOGRAM_STEMS   = ("interpolation", "montecarlo")     # PNG names of a run, after the library's name
 
 
 # ---------------------------------------------------------------------------
@@ -108,7 +110,7 @@ def own_load_limits(tasks_by_cell: dict[str, list[tables.Task]], build: str) -> 
             middle = task.slews[len(task.slews) // 2]
             probes.append((name, dataclasses.replace(
                 task, slews=[middle], loads=[SIZING_LOADS[0], SIZING_LOADS[-1]], charge=None,
-                measured={}, rounds=[], worst={}, unseen={}, failed="")))
+                measured={}, rounds=[], worst={}, unseen={}, failed="", errors=[])))
 
     limits: dict[str, list[float]] = {name: [] for name in tasks_by_cell}
     failures: dict[str, str] = {}
@@ -451,7 +453,9 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
         "files": sorted(files.names() + [summary_name, report_name]),
     }
     paths["summary"] = files.add(summary_name, json.dumps(summary, indent=1, default=str) + "\n")
-    paths["report"] = files.add(report_name, report_text(summary, outcome))
+    pictures = folder / "histograms"
+    clear_histograms(pictures, library)
+    paths["report"] = files.add(report_name, report_text(summary, outcome, pictures, library))
     files.commit()
 
     if failed:
@@ -483,8 +487,30 @@ def sensitivity_text(tasks: list[tables.Task], scope: str, command: str, revisio
     return json.dumps(document, indent=1) + "\n"
 
 
-def report_text(summary: dict, outcome: Outcome) -> str:
-    """Short committed report of one run."""
+def clear_histograms(folder: Path, library: str) -> None:
+    """Remove the PNGs of LIBRARY's earlier run, so that the folder holds only those this run draws."""
+    if not folder.is_dir():
+        return
+    pattern = re.compile(rf"{re.escape(library)}_(?:{'|'.join(HISTOGRAM_STEMS)})_[0-9]+\.png")
+    for path in folder.iterdir():
+        if pattern.fullmatch(path.name):
+            path.unlink()
+
+
+def interpolation_histograms(tasks: list[tables.Task]) -> list[histograms.Histogram]:
+    """The interpolation error of every group in percent, at its confirmed centres and at its unseen points."""
+    found = {"refine": histograms.Histogram("interpolation error at confirmed centres", "%"),
+             "unseen": histograms.Histogram("interpolation error at unseen points", "%")}
+    for task in tasks:
+        for entry in task.errors:
+            slew, load = entry.point
+            found[entry.stage].add(entry.percent, f"{task.name} {entry.kind} at {slew:g} ns, {load * 1000:.4g} fF "
+                                                  f"({entry.simulated * 1000:.2f} ps simulated)")
+    return list(found.values())
+
+
+def report_text(summary: dict, outcome: Outcome, folder: Path | None = None, library: str = "run") -> str:
+    """Short committed report of one run; with FOLDER its histograms are drawn there as PNGs."""
     lines = [f"ERSA run report, corner {summary['corner']}",
              "",
              f"Command   {summary['command']}",
@@ -534,13 +560,20 @@ def report_text(summary: dict, outcome: Outcome) -> str:
     lines += sigma_lines(outcome)
     number = 5 if outcome.sigma else 4
     if outcome.montecarlo is not None:
-        lines += ["", f"{number}. Sigma by Monte Carlo", ""] + montecarlo.report_lines(outcome.montecarlo,
-                                                                                        outcome.method)
+        lines += ["", f"{number}. Sigma by Monte Carlo", ""] + montecarlo.report_lines(
+            outcome.montecarlo, outcome.method, folder, f"{library}_montecarlo")
         number += 1
     if outcome.misses:
         lines += ["", f"{number}. Left out of the library", ""]
         for miss in outcome.misses:
             lines.append(f"  {miss['cell']} {miss['group']}: {miss['reason']}")
+        number += 1
+    lines += ["", f"{number}. Histograms", "",
+              "The interpolation error of every table of every group, (table - ngspice) / ngspice in percent,",
+              "at each centre that confirmed a cell of the grid and at each unseen point of the A3 check,",
+              "groups left out of the library included. Each histogram is also drawn as a PNG in the",
+              "histograms folder of the run's outputs, which is not committed.", ""]
+    lines += histograms.shown(lambda: interpolation_histograms(outcome.tasks), folder, f"{library}_interpolation")
     return "\n".join(lines) + "\n"
 
 

@@ -103,7 +103,7 @@ def text(histogram: Histogram, bins: int = BINS) -> list[str]:
     lines = [f"  {summary(histogram)}"]
     for number, count in enumerate(found):
         bar = "#" * math.ceil(BAR_WIDTH * count / largest) if count else ""
-        lines.append(f"    {bounds[number]:>10.3g} to {bounds[number + 1]:>10.3g}  {count:>6d}  {bar}")
+        lines.append(f"    {bounds[number]:>10.3g} to {bounds[number + 1]:>10.3g}  {count:>6d}  {bar}".rstrip())
     return lines
 
 
@@ -129,6 +129,11 @@ def draw(histogram: Histogram, path: Path, bins: int = BINS) -> Path:
     return path
 
 
+def folder_of(report: str | None) -> Path:
+    """The PNG folder of a command: histograms beside its REPORT, or build/histograms without one."""
+    return (Path(report).parent if report else Path("build")) / "histograms"
+
+
 def section(histograms: list[Histogram], folder: Path | None, stem: str) -> list[str]:
     """Text lines of each histogram; with FOLDER also a PNG each, named STEM_<number>.png."""
     if not histograms:
@@ -142,3 +147,16 @@ def section(histograms: list[Histogram], folder: Path | None, stem: str) -> list
             path = draw(histogram, Path(folder) / f"{stem}_{number}.png")
             lines.append(f"    drawn in {path.name}")
     return lines
+
+
+def shown(build, folder: Path | None, stem: str) -> list[str]:
+    """The section of the histograms that BUILD() returns, or one line with the reason there is none.
+
+    A report shows its histograms beside figures that it judges, so a
+    value that can't be drawn names itself in the report rather than end
+    the command that measured it.
+    """
+    try:
+        return section(build(), folder, stem)
+    except ErsaError as error:
+        return [f"  no histogram: {error}"]

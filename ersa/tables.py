@@ -8,7 +8,9 @@ refined in rounds (architecture section 6).  The bound is the larger of
 2.5 % and 1 ps, half of the sign-off bound.  After three rounds of
 insertion one more probe must find no miss, or the group fails.  Last,
 each group is compared with ngspice at points that no probe used, against
-the sign-off bound of 5 % or 2 ps (specification A3).
+the sign-off bound of 5 % or 2 ps (specification A3).  The signed error of
+every table at every confirmed centre and every unseen point is kept on
+the group for the run report's histograms.
 """
 
 from __future__ import annotations
@@ -240,6 +242,21 @@ Box   = tuple[float, float, float, float]
 
 
 @dataclass
+class PointError:
+    """One table's bilinear value against ngspice at one point, in ns."""
+    stage:     str          # refine at a confirmed centre, unseen at an A3 point
+    kind:      str
+    point:     Point
+    error:     float        # table less simulated
+    simulated: float
+
+    @property
+    def percent(self) -> float:
+        """The error in percent of the simulated value; infinite at a simulated 0."""
+        return 100 * self.error / abs(self.simulated) if self.simulated else math.copysign(math.inf, self.error)
+
+
+@dataclass
 class Task:
     """One timing group of one cell, with its grid and every point measured."""
     cell:       Cell
@@ -268,6 +285,7 @@ class Task:
     sensitivities: list = field(default_factory=list)  # Sensitivity records of the sigma points
     variation:  dict = field(default_factory=dict)     # parameters perturbed, with their sigmas
     sigma_failed: str = ""                             # why the group's sigma is not written, nominal kept
+    errors:     list = field(default_factory=list)     # PointError of every confirmed centre and unseen point
 
     @property
     def name(self) -> str:
@@ -572,8 +590,8 @@ def inside(box: Box, outer: Box) -> bool:
     return outer[0] <= box[0] and box[1] <= outer[1] and outer[2] <= box[2] and box[3] <= outer[3]
 
 
-def errors_at(task: Task, point: Point, every: bool = False) -> dict[str, tuple[float, float]]:
-    """Each table's interpolation error at POINT and its simulated value.
+def estimates_at(task: Task, point: Point, every: bool = False) -> dict[str, tuple[float, float]]:
+    """Each table's bilinear value at POINT and its simulated value.
 
     With EVERY the simulated value is the slowest of all side states, not
     only of those kept.
@@ -581,10 +599,23 @@ def errors_at(task: Task, point: Point, every: bool = False) -> dict[str, tuple[
     found = {}
     for kind in task.kinds:
         table = task.table(kind)
-        simulated = task.value(point, kind, every)
-        found[kind] = (abs(interpolate(table.index_1, table.index_2, table.values, *point) - simulated),
-                       simulated)
+        found[kind] = (interpolate(table.index_1, table.index_2, table.values, *point),
+                       task.value(point, kind, every))
     return found
+
+
+def absolute(estimates: dict[str, tuple[float, float]]) -> dict[str, tuple[float, float]]:
+    """Each table's interpolation error, its magnitude, and its simulated value."""
+    return {kind: (abs(table - simulated), simulated) for kind, (table, simulated) in estimates.items()}
+
+
+def errors_at(task: Task, point: Point, every: bool = False) -> dict[str, tuple[float, float]]:
+    return absolute(estimates_at(task, point, every))
+
+
+def record_errors(task: Task, stage: str, point: Point, estimates: dict[str, tuple[float, float]]) -> None:
+    task.errors += [PointError(stage, kind, point, table - simulated, simulated)
+                    for kind, (table, simulated) in estimates.items()]
 
 
 def errors_miss(errors: dict[str, tuple[float, float]]) -> bool:
@@ -706,12 +737,14 @@ def characterise(tasks: list[Task], build: str = "build") -> None:
             if task.failed:
                 continue
             for box in boxes[id(task)]:
-                errors = errors_at(task, centre(box))
+                estimates = estimates_at(task, centre(box))
+                errors = absolute(estimates)
                 if errors_miss(errors):
                     missed[id(task)].append(box)
                 else:
                     confirmed[id(task)].append(box)
                     record_worst(task.worst, centre(box), errors)
+                    record_errors(task, "refine", centre(box), estimates)
         if not last:
             measure([(task, [point for box in missed[id(task)] for side in edges(box).values() for point in side])
                      for task in open_tasks if missed[id(task)]], build, f"edge{round_number}")
@@ -811,8 +844,10 @@ def unseen(tasks: list[Task], build: str) -> None:
             continue
         worst, missed = {}, []
         for point in chosen[id(task)]:
-            errors = errors_at(task, point, every=True)
+            estimates = estimates_at(task, point, every=True)
+            errors = absolute(estimates)
             record_worst(worst, point, errors)
+            record_errors(task, "unseen", point, estimates)
             missed += [f"{kind} at {point}: {error * 1000:.2f} ps against {simulated * 1000:.2f} ps"
                        for kind, (error, simulated) in errors.items() if unseen_miss(error, simulated)]
         task.unseen = {"points": len(chosen[id(task)]), "worst": worst, "misses": missed}

@@ -232,9 +232,45 @@ def test_report_shows_a_failed_group_as_miss_with_its_reason(tt_conditions):
     assert row(good)[3:] == ["ok", "1/1", "3", "x", "3", "4/1", "2/0", "0.40", "0.20"]
     assert row(missed)[3:] == ["MISS", "1/1", "3", "x", "3", "4/0", "0.50", "1.50"]
     assert row(unsettled)[3:] == ["MISS", "1/1", "3", "x", "3", "-", "-"]
-    section = lines[lines.index("4. Left out of the library"):]
+    section = lines[lines.index("4. Left out of the library"):lines.index("5. Histograms")]
     assert f"  own {missed.name}: {reason}" in section
     assert f"  other {unsettled.name}: output does not settle at the corners of the grid" in section
+    assert lines[-1] == "  no histogram: interpolation error at confirmed centres: no value to draw"
+
+
+REPORT_SUMMARY = {"corner": "tt_025C_1v80", "command": "ersa run", "commit": "0123456789ab", "decks": 3, "cached": 0,
+                  "cpu_seconds": 4.0, "seconds": 12.0, "cpu_by_cell": {}, "cpu_by_kind": {}, "retries": 0,
+                  "retried": []}
+
+
+def test_report_draws_every_recorded_error(tmp_path, tt_conditions):
+    first = reported_task(tt_conditions, "own", "A", converged=True, errors=[
+        tables.PointError("refine", "cell_rise", (0.1, 0.01), 0.0002, 0.1),
+        tables.PointError("refine", "cell_fall", (0.1, 0.01), -0.0005, 0.1),
+        tables.PointError("unseen", "cell_rise", (0.04, 0.007), 0.003, 0.02)])
+    second = reported_task(tt_conditions, "own", "B", converged=True, failed="unseen points miss", errors=[
+        tables.PointError("refine", "cell_rise", (0.1, 0.01), 0.001, 0.1),
+        tables.PointError("unseen", "fall_transition", (0.3, 0.001), -0.004, 0.02)])
+    outcome = flow.Outcome(models=[], tasks=[first, second], seconds=12.0, misses=[])
+    lines = flow.report_text(REPORT_SUMMARY, outcome, tmp_path, "own_tt").splitlines()
+
+    section = lines[lines.index("4. Histograms"):]
+    assert ("  interpolation error at confirmed centres: count 3, median 0.2 %, worst 1 % at "
+            "own B->Y negative_unate cell_rise at 0.1 ns, 10 fF (100.00 ps simulated)") in section
+    assert ("  interpolation error at unseen points: count 2, median -2.5 %, worst -20 % at "
+            "own B->Y negative_unate fall_transition at 0.3 ns, 1 fF (20.00 ps simulated)") in section
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["own_tt_interpolation_1.png",
+                                                                "own_tt_interpolation_2.png"]
+
+
+def test_earlier_pngs_of_the_library_alone_are_cleared(tmp_path):
+    names = ["own_tt_interpolation_1.png", "own_tt_montecarlo_2.png", "own_tt_x_interpolation_1.png",
+             "other_interpolation_1.png", "own_tt_interpolation_1.txt"]
+    for name in names:
+        (tmp_path / name).write_text("")
+    flow.clear_histograms(tmp_path, "own_tt")
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(names[2:])
+    flow.clear_histograms(tmp_path / "absent", "own_tt")
 
 
 # ---------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -78,3 +79,23 @@ def test_png_is_written(tmp_path):
         path = tmp_path / f"errors_{number}.png"
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert f"    drawn in errors_{number}.png" in lines
+
+
+# ---------------------------------------------------------------------------
+# Folders and reports
+# ---------------------------------------------------------------------------
+
+def test_pngs_go_beside_the_report_or_under_build():
+    assert histograms.folder_of(None) == Path("build") / "histograms"
+    assert histograms.folder_of("reports/errors.txt") == Path("reports") / "histograms"
+
+
+def test_a_histogram_that_cannot_be_built_names_its_reason(tmp_path):
+    def garbled():
+        return [filled([1.0, math.inf])]
+    assert histograms.shown(garbled, tmp_path, "errors") == ["  no histogram: error: value inf at p1 is not a "
+                                                             "finite number"]
+    assert histograms.shown(lambda: [Histogram("error", "%")], tmp_path, "errors") == [
+        "  no histogram: error: no value to draw"]
+    assert not list(tmp_path.iterdir())
+    assert histograms.shown(lambda: [filled([1.0])], None, "errors") == histograms.text(filled([1.0]))

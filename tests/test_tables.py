@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import math
 from pathlib import Path
 
 import pytest
@@ -267,6 +268,40 @@ def test_refinement_inserts_slews_in_curved_interval(monkeypatch, tmp_path, tt_c
     table = task.table("cell_fall")
     assert table.index_1 == task.slews
     assert table.values[task.slews.index(1.0)][0] == pytest.approx(curved_in_last_slew_interval(1.0, 0.001))
+
+
+def test_every_confirmed_centre_and_unseen_point_is_recorded(monkeypatch, tmp_path, tt_conditions):
+    task = refined(monkeypatch, tmp_path, tt_conditions, curved_in_last_slew_interval)
+    assert task.converged and not task.failed
+    confirmed = sum(entry["probed"] - entry["missed"] for entry in task.rounds)
+    refine = [entry for entry in task.errors if entry.stage == "refine"]
+    unseen = [entry for entry in task.errors if entry.stage == "unseen"]
+    assert len(refine) == confirmed * len(tables.KINDS) and confirmed == 11
+    assert len(unseen) == task.unseen["points"] * len(tables.KINDS)
+    assert len({entry.point for entry in unseen}) == task.unseen["points"] == 18
+    assert not {entry.point for entry in refine} & {entry.point for entry in unseen}
+    assert {entry.kind for entry in task.errors} == set(tables.KINDS)
+
+    # the worst that the report prints is the largest magnitude of those recorded
+    for kind in tables.KINDS:
+        for stage, worst in (("refine", task.worst), ("unseen", task.unseen["worst"])):
+            found = max(abs(entry.error) for entry in task.errors if (entry.stage, entry.kind) == (stage, kind))
+            assert worst[kind]["error_ns"] == pytest.approx(found, rel=1e-12, abs=1e-15)
+            surface = curved_in_last_slew_interval(*worst[kind]["point"])
+            assert worst[kind]["simulated_ns"] == pytest.approx(surface)
+
+
+@pytest.mark.parametrize("error, simulated, percent", [
+    (0.001,  0.1,  1.0),
+    (-0.001, 0.1,  -1.0),
+    (0.001,  -0.1, 1.0),         # a negative delay: the share keeps the sign of the error
+    (-0.001, -0.1, -1.0),
+    (0.001,  0.0,  math.inf),
+    (-0.001, 0.0,  -math.inf),
+])
+def test_point_error_in_percent_of_the_simulated_value(error, simulated, percent):
+    entry = tables.PointError("refine", "cell_rise", (0.1, 0.01), error, simulated)
+    assert entry.percent == pytest.approx(percent)
 
 
 def near_zero(slew, load):
@@ -974,6 +1009,11 @@ def test_unseen_compares_table_with_ngspice(monkeypatch, tmp_path, tt_conditions
 
     assert task.unseen["points"] == 12
     assert task.unseen["worst"]["cell_rise"]["error_ns"] == pytest.approx(abs(table_value - simulated), rel=1e-9)
+    assert len(task.errors) == 12 * len(tables.KINDS)
+    for entry in task.errors:
+        assert entry.stage == "unseen" and entry.simulated == simulated
+        assert entry.error == pytest.approx(table_value - simulated, rel=1e-9)
+        assert entry.percent == pytest.approx(100 * (table_value - simulated) / simulated, rel=1e-9)
     assert tuple(task.unseen["worst"]["cell_rise"]["point"]) in chosen
     assert bool(task.failed) is fails
     assert len(task.unseen["misses"]) == (48 if fails else 0)
