@@ -44,7 +44,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import modelblock, moments, simulation, variation
+from . import histograms, modelblock, moments, simulation, variation
 from .data import Cell, Conditions, ErsaError, Table
 from .decks import Arc, Part, disable_parts, edge_parts, enable_parts, shared_deck, unprefixed, with_control
 from .outputs import read_document, show_report
@@ -623,7 +623,27 @@ def header_line(method: str, outcome: Outcome) -> str:
     return f"Monte Carlo: {runs} runs of {first.samples} samples each, seed {first.seed}, {where}"
 
 
-def report_lines(outcome: Outcome, method: str) -> list[str]:
+def sigma_histograms(rows: list[Row]) -> list[histograms.Histogram]:
+    """Sensitivity sigma against Monte Carlo sigma in percent, global and mismatch apart."""
+    found = {part: histograms.Histogram(f"{part} sigma, sensitivity against Monte Carlo", "%")
+             for part in ("global", "mismatch")}
+    for row in rows:
+        if row.montecarlo > 0:
+            value = 100 * (row.sensitivity / row.montecarlo - 1)
+        else:
+            value = math.inf
+        found[row.part].add(value, f"{place(row.key)}, side state {row.key[8] or '1'}")
+    return list(found.values())
+
+
+def histogram_text(where: str) -> list[str]:
+    return ["Each compared entry's sensitivity sigma against its Monte Carlo sample sigma in percent,",
+            "(sensitivity / Monte Carlo - 1) x 100, global and mismatch apart. Each histogram is also",
+            f"drawn as a PNG in {where}, which is not committed."]
+
+
+def report_lines(outcome: Outcome, method: str, folder: Path | None = None, stem: str = "montecarlo") -> list[str]:
+    """The Monte Carlo section of a run's report; with FOLDER the A5 histograms are drawn there too."""
     lines = [header_line(method, outcome) + ".", ""]
     samples = sum(run.samples for run in outcome.runs.values())
     if samples:
@@ -640,6 +660,8 @@ def report_lines(outcome: Outcome, method: str) -> list[str]:
         verdict = "ok" if row.share <= 1.0 else "MISS"
         lines.append(f"  {arc_class[0]:<20} {arc_class[1]:<16} {row.share:5.2f}  {verdict:<4}  "
                      f"{row.key[0]} {row.key[1]}->{row.key[2]}, {row_text(row)}")
+    lines += ["", *(f"  {line}" for line in histogram_text("the histograms folder of the run's outputs")), ""]
+    lines += histograms.shown(lambda: sigma_histograms(outcome.rows), folder, stem)
     return lines
 
 
@@ -830,6 +852,7 @@ def check_command(liberty: str, corner: str, command: str, report: str | None = 
         failures.append("no entry was compared")
     passed = passed and not failures
 
+    pictures = histograms.folder_of(report)
     header = ["ERSA sensitivity sigma against Monte Carlo (specification A5)", "",
               f"Command   {command}", f"Commit    {flow.commit()}",
               f"Simulator {simulation.ngspice_version()}", f"Corner    {corner}",
@@ -851,7 +874,11 @@ def check_command(liberty: str, corner: str, command: str, report: str | None = 
         "standard deviation (N - 1), the skewness, and the 0.135 % and 99.865 % points from mean, sigma",
         "and skewness (Cornish-Fisher) beside the empirical ones with the order statistics they lie",
         "between.", "",
-        *entry_lines(runs, rows)]
+        *entry_lines(runs, rows),
+        "", "3. Histograms", "",
+        *histogram_text(str(pictures)), "",
+        *histograms.shown(lambda: sigma_histograms(rows), pictures,
+                          Path(report).stem if report else f"montecarlo_{corner}")]
     text = "\n".join(header + sections + ["", f"Result: {'A5 passed' if passed else 'A5 FAILED'}"]) + "\n"
     show_report(text, report)
     return 0 if passed else 1

@@ -264,6 +264,38 @@ def test_the_worst_row_of_a_class_stands_in_both_orders(order):
     assert worst[("combinational", "cell_fall")].share == 0.1
 
 
+def sigma_row(part: str, sensitivity: float, montecarlo_sigma: float, slew: float = 0.01) -> Row:
+    key = ("ersa_nand3_1", "A", "Y", "combinational", "negative_unate", "cell_rise", slew, 0.0005, "B&C")
+    return Row(key, part, sensitivity, montecarlo_sigma, montecarlo.share_of_bound(sensitivity, montecarlo_sigma),
+               "Liberty")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_sigma_histograms_hold_each_part_in_percent_of_monte_carlo(order):
+    rows = [sigma_row("mismatch", 0.0110, 0.0100), sigma_row("mismatch", 0.0085, 0.0100, slew=0.1),
+            sigma_row("global", 0.0200, 0.0250)]
+    global_, mismatch = montecarlo.sigma_histograms([rows[index] for index in order] + rows[2:])
+    assert global_.values == [pytest.approx(-20.0)]
+    assert sorted(mismatch.values) == [pytest.approx(-15.0), pytest.approx(10.0)]
+    value, place = mismatch.worst
+    assert value == pytest.approx(-15.0)
+    assert place == "ersa_nand3_1 A->Y combinational negative_unate cell_rise at 0.1 ns, 0.5 fF, side state B&C"
+
+
+def test_a_monte_carlo_sigma_of_zero_has_no_share():
+    with pytest.raises(ErsaError, match="value inf .* is not a finite number"):
+        montecarlo.sigma_histograms([sigma_row("global", 0.0001, 0.0)])
+
+
+def test_the_run_report_draws_both_sigma_histograms(tmp_path):
+    outcome = montecarlo.Outcome({}, [sigma_row("mismatch", 0.011, 0.010), sigma_row("global", 0.02, 0.025)], [],
+                                 1.0, 2.0, 0, "compared")
+    lines = montecarlo.report_lines(outcome, montecarlo.SENSITIVITY, tmp_path, "own_montecarlo")
+    assert any(line.startswith("  global sigma, sensitivity against Monte Carlo: count 1, median -20 %")
+               for line in lines)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["own_montecarlo_1.png", "own_montecarlo_2.png"]
+
+
 # ---------------------------------------------------------------------------
 # A5 on a written library
 # ---------------------------------------------------------------------------
@@ -341,6 +373,26 @@ def judged(library: dict, model: dict | None = None, pending_rows=None) -> tuple
 def test_the_written_sigma_passes():
     lines, passed, failures = judged(written_library())
     assert passed, lines + failures
+
+
+def test_the_check_report_ends_with_both_sigma_histograms(monkeypatch, tmp_path, capsys):
+    from ersa import playback, views
+    monkeypatch.setattr(montecarlo, "read_runs", lambda path: ({"corner": "tt_025C_1v80", "points": "compared"},
+                                                               drawn_runs()))
+    monkeypatch.setattr(playback, "read_model", lambda path: saved_model())
+    monkeypatch.setattr(playback, "read_csv", lambda path: global_rows())
+    monkeypatch.setattr(views, "read_liberty_tables", lambda path: written_library())
+    monkeypatch.setattr(pending, "read", lambda path: [])
+    report = tmp_path / "montecarlo_tt_025C_1v80.txt"
+    assert montecarlo.check_command("own.lib", "tt_025C_1v80", "test", str(report)) == 0
+
+    lines = report.read_text().splitlines()
+    section = lines[lines.index("3. Histograms"):]
+    for part in ("global", "mismatch"):
+        assert any(line.startswith(f"  {part} sigma, sensitivity against Monte Carlo: count 8,") for line in section)
+    assert lines[-1] == "Result: A5 passed"
+    assert sorted(path.name for path in (tmp_path / "histograms").iterdir()) == [
+        "montecarlo_tt_025C_1v80_1.png", "montecarlo_tt_025C_1v80_2.png"]
 
 
 def squared(sigma):
