@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CORNER  ?= tt_025C_1v80
 
 .PHONY: install run test checks discover-all mapping signoff sample library lvf lvf-montecarlo pending steps shares second \
-        playback montecarlo renderings
+        playback montecarlo renderings kit-errors
 
 # Set-up
 install: $(VENV)/.installed
@@ -90,6 +90,10 @@ playback: install
 montecarlo: install
 	$(PYTHON) -m ersa montecarlo --liberty build/liberty/ersa_$(CORNER).lib --corner $(CORNER) \
 	  --report build/montecarlo_$(CORNER).txt
+
+# Errors that the last sign-off run measured against the kit and ngspice, as histograms; PNGs in build/histograms
+kit-errors: install
+	$(PYTHON) -m ersa kit-errors --corner $(CORNER) --report build/kit_errors_$(CORNER).txt
 
 # Renderings of the variation model against the kit's own files, by hand; the report stays under build/
 renderings: install

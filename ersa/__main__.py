@@ -2,7 +2,7 @@
 # __main__.py : command line of ERSA
 # ---------------------------------------------------------------------------
 """ersa run | cell | arcs | discover | complete | map | steps | shares | second | playback | montecarlo |
-renderings | compare | pending.
+renderings | compare | kit-errors | pending.
 
 `python3 -m ersa run` characterises the CI sample.
 """
@@ -138,6 +138,16 @@ def parser() -> argparse.ArgumentParser:
     renderings.add_argument("--build", default="build")
     renderings.add_argument("--report", default=None, help="write the report here too")
 
+    kit = commands.add_parser("kit-errors", help="print the errors that signoff measured against the kit and "
+                                                 "ngspice as histograms")
+    kit.add_argument("--corner", default="tt_025C_1v80")
+    kit.add_argument("--csv", default=None,
+                     help="signoff's kit comparison (default build/signoff/ersa/models/reference.CORNER.csv)")
+    kit.add_argument("--signoff-report", default=None,
+                     help="signoff's report.json, whose arcs items give table and ngspice "
+                          "(default build/signoff/ersa/report.json)")
+    kit.add_argument("--report", default=None, help="write the report here too; PNGs go to histograms/ beside it")
+
     compared = commands.add_parser("compare", help="compare two written Liberty files at common grid points")
     compared.add_argument("before")
     compared.add_argument("after")
@@ -265,6 +275,11 @@ def run(arguments: argparse.Namespace, command: str) -> int:
         from . import compare
         return compare.compare_command(arguments.before, arguments.after, arguments.percent,
                                        arguments.floor_ps / 1000)
+
+    if arguments.command == "kit-errors":
+        from . import kit_errors
+        return kit_errors.kit_errors_command(arguments.corner, arguments.csv, arguments.signoff_report, command,
+                                             arguments.report)
 
     if arguments.command == "map":
         from . import mapping

@@ -59,6 +59,7 @@ Other commands are listed below.
 | `make second`                                    | pin capacitance and disable delays of the last `make run` against second simulations |
 | `make shares`                                    | disable study of the last `make run`, which chooses the disable rule |
 | `make renderings`                                | the variation model's renderings against the kit's own files, report in `build/` |
+| `make kit-errors`                                | the errors of the last sign-off run against the kit and ngspice as histograms, report in `build/` |
 | `build/venv/bin/python -m ersa compare OLD NEW`   | largest change between two written libraries |
 | `bash .ci/run`                                   | the whole CI run                             |
 
@@ -85,7 +86,8 @@ capacitance and the disable delays against second simulations
 sensitivities back against ngspice (`make playback`), checks the written
 sigma against the run's Monte Carlo samples (`make montecarlo`), checks the variation
 renderings against the kit's own files (`make renderings`), runs
-`signoff run signoff/ersa.toml` whole and fails when it fails, and prints `signoff/pending` and the wall time of each step. The CI sample is a part of the first release chosen to fit the CI
+`signoff run signoff/ersa.toml` whole and fails when it fails, prints the errors that the sign-off
+measured against the kit and ngspice as histograms (`make kit-errors`), and prints `signoff/pending` and the wall time of each step. The CI sample is a part of the first release chosen to fit the CI
 budget; `make library` builds and signs off the whole of it by hand.
 
 
