@@ -97,6 +97,16 @@ earlier set listed and the new one does not hold are removed, unless the
 summary of another library in the folder lists them. A file-system error
 ends in one `ersa: error:` line that names the file, with exit status 2.
 
+The text report numbers its sections. The timing groups, the input
+capacitance and the simulation time come first. Sigma by sensitivity or
+by Monte Carlo and the Monte Carlo runs follow when the run has a sigma
+scope, then the groups left out of the library when there are any, and
+last the histograms of section 6.6. The PNGs of the histograms go to
+`histograms/` in the output folder (`build/liberty/histograms` for
+`make run`). They lie outside the set that the summary lists and are not
+committed. Before it draws its own, a run removes the PNGs that the
+earlier run of its library drew there.
+
 A run in which no cell passed has no Liberty to write, so it leaves the
 earlier set as it was and says so. Its summary and report go to
 `build/failed/`, and it exits with status 1.
@@ -847,6 +857,65 @@ runs this check on the patched copy. Tests show that LVF tables squared,
 with rise and fall exchanged, with the axes transposed, or in ps in a
 library whose time unit is ns fail the check, and that the same values
 in ps pass in a library whose unit is ps.
+
+
+6.6 Error histograms
+~~~~~~~~~~~~~~~~~~~~
+
+Three of the errors that specification M10 lists are printed in their
+reports as text histograms of 12 bins and drawn as PNGs with labelled
+axes (`ersa/histograms.py`). Monte Carlo 3-sigma against ss and the
+timed paths are not among them, and the second simulations, playback and
+the step and disable studies print no histogram. Each histogram gives its
+count, its median and its worst value, the one of largest magnitude,
+with the place it came from. The PNGs are not committed. A value that is
+not a finite number, such as an error in percent of a simulated 0, or a
+histogram of no value puts one line with the reason in the report in
+place of the histogram. The three are the following.
+
+- The last section of the run report holds the interpolation error of
+  every table of every group in percent of the simulated value, (table -
+  ngspice) / ngspice, at each centre that confirmed a cell of the grid
+  and at each unseen point of the A3 check, groups left out of the
+  library included. The refinement keeps each signed error where it
+  takes the worst, so nothing more is simulated. A delay near zero gives
+  a large share where its error in ps lies within the absolute floor of
+  its bound, so the worst place also names the simulated value.
+- The Monte Carlo section of the run report and section 3 of the report
+  of `python3 -m ersa montecarlo` hold each compared entry's sensitivity
+  sigma against its Monte Carlo sigma, (sensitivity / Monte Carlo - 1) x
+  100, global and mismatch apart. The command draws its PNGs in
+  `histograms/` beside its report, `build/histograms` for
+  `make montecarlo`.
+- `python3 -m ersa kit-errors` (`make kit-errors`, a step of `.ci/run`
+  after the sign-off, report in `build/kit_errors_tt_025C_1v80.txt`,
+  PNGs in `build/histograms`) reads what `signoff run` wrote. From
+  `models/reference.CORNER.csv` it prints (own - kit) / kit in percent,
+  delays and transitions apart, and the median of the magnitudes beside
+  signoff's kit median figure. From the arcs items of `report.json` it
+  prints (table - ngspice) / ngspice, where `ngspice_ps` holds the least
+  and greatest value over the side states that the arc's `when` allows,
+  and the table is set against the greatest, the slowest state. It
+  judges nothing, since signoff's reference and arcs checks give the
+  verdict. A missing file, section or column, an unparsed row or item, a
+  kit or ngspice value of 0 or a file of no rows fails it.
+
+A run of kit inv_1 alone with sigma scope all (`python3 -m ersa run
+--sample` of that one cell at commit a423939, its decks from the cache)
+gave 552 errors at confirmed centres with a median of -0.34 % and a worst
+of -88 %, a cell_fall of -0.28 ps simulated, and 180 at unseen points
+with a median of -0.09 % and a worst of +6.1 %, a fall_transition of
+5.66 ps that the table gives 0.34 ps high. Its 16 compared entries of
+each Monte Carlo part had a median of -3.2 % (global) and -3.6 %
+(mismatch), the worst -9.1 % and -8.3 %. Its LVF was left out by the
+linearity rule. `kit-errors` at commit a423939 on the output of `signoff
+run signoff/ersa.toml` in the CI run of commit db67ca2 read 8424 entries.
+The delays had a median of -4.42 % and a worst of -298 %, an own
+cell_fall of inv_1 of -62.9 ps at index 15 0 of its table against the
+kit's 31.7 ps. The transitions had a median of -4.25 % and a worst of
+-43.5 %. The median of the magnitudes was 9.128 %, as in signoff's
+figure. The 208 items of the arcs check had a median of -0.16 % and a
+worst of +2.83 %.
 
 
 7. Departures from the architecture
