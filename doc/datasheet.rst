@@ -428,8 +428,8 @@ does with the CI scope, and a deck of more than 200 cell copies is
 refused. The global draws are rendered into the sample's parameter files,
 tt's at every corner, and the mismatch draws are added to each device's
 delvto by `alter`, the same in every copy of a cell. The same code builds
-a combined sample, both at once, but no command runs one yet. The rules
-of a run are listed below.
+a combined sample, both at once, which the Figure 1 report of section 3.4
+runs. The rules of a run are listed below.
 
 ==========================  ====================================================================
 Item                        Rule
@@ -862,11 +862,11 @@ in ps pass in a library whose unit is ps.
 6.6 Error histograms
 ~~~~~~~~~~~~~~~~~~~~
 
-Three of the errors that specification M10 lists are printed in their
+Four of the errors that specification M10 lists are printed in their
 reports as text histograms of 12 bins and drawn as PNGs with labelled
-axes (`ersa/histograms.py`). Monte Carlo 3-sigma against ss and the
-timed paths are not among them, and the second simulations, playback and
-the step and disable studies print no histogram. Each histogram gives its
+axes (`ersa/histograms.py`). The timed paths, the fifth, are not built
+yet, and the second simulations, playback and the step and disable
+studies print no histogram. Each histogram gives its
 count, its median and its worst value, the one of largest magnitude,
 with the place it came from. The PNGs are not committed. A value that is
 not a finite number, such as an error in percent of a simulated 0, or a
@@ -899,6 +899,10 @@ place of the histogram. The three are the following.
   judges nothing, since signoff's reference and arcs checks give the
   verdict. A missing file, section or column, an unparsed row or item, a
   kit or ngspice value of 0 or a file of no rows fails it.
+- Section 5 of the Figure 1 report (section 3.4) holds ss against the
+  Monte Carlo 3-sigma delay at every point, in percent and in ps. A value
+  that is not a number fails that command, since its report must hold
+  every section.
 
 A run of kit inv_1 alone with sigma scope all (`python3 -m ersa run
 --sample` of that one cell at commit a423939, its decks from the cache)

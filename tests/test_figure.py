@@ -9,8 +9,10 @@ import pytest
 
 from ersa import figure, montecarlo
 from ersa.data import ErsaError
+from ersa.simulation import DeckError
 from ersa.figure import Entry, Second
 from ersa.moments import moments
+from tests.test_montecarlo import LOADS as SIGMA_LOADS, SLEWS as SIGMA_SLEWS, nand3_task  # noqa: F401
 
 SLEWS = [0.01, 0.02, 0.05, 0.1, 0.3, 0.7, 1.5]
 LOADS = [0.0005, 0.001, 0.003, 0.008, 0.02, 0.06, 0.18]
@@ -182,3 +184,26 @@ def test_plans_of_one_run_need_distinct_labels():
     plan = SimpleNamespace(label="g0-step2", parts=[])
     with pytest.raises(ErsaError, match="distinct labels"):
         montecarlo.run_plans([plan, plan], ["combined"], 50, 11, "build")
+
+
+def test_plans_of_one_sample_share_its_global_block_and_mismatch_draws(nand3_task, tmp_path, monkeypatch):
+    fine = montecarlo.make_plan([nand3_task], lambda task: [(SIGMA_SLEWS[0], SIGMA_LOADS[0])], "tt", str(tmp_path),
+                                step_ps=2.0, label="fine")
+    coarse = montecarlo.make_plan([nand3_task], lambda task: [(SIGMA_SLEWS[3], SIGMA_LOADS[3])], "tt",
+                                  str(tmp_path), step_ps=20.0, label="coarse")
+    made = []
+
+    def fail_every_deck(jobs, *arguments, **options):
+        made.extend(jobs)
+        return [DeckError("not run")] * len(jobs)
+
+    monkeypatch.setattr(montecarlo, "run_decks", fail_every_deck)
+    runs = montecarlo.run_plans([fine, coarse], ["combined"], 50, 11, str(tmp_path))
+    jobs = {(job.name.split("/")[1], job.meta["sample"]): job for job in made}
+    block = lambda job: next(line for line in job.deck.splitlines() if "block_tt" in line)
+    for sample in (0, 7):
+        assert block(jobs[("fine", sample)]) == block(jobs[("coarse", sample)])
+        shifts = [next(iter(jobs[(label, sample)].meta["shifts"].values())) for label in ("fine", "coarse")]
+        assert shifts[0] == shifts[1]
+    assert block(jobs[("fine", 0)]) != block(jobs[("fine", 7)])
+    assert len(runs["combined"].failures) == 100

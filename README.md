@@ -60,6 +60,8 @@ Other commands are listed below.
 | `make shares`                                    | disable study of the last `make run`, which chooses the disable rule |
 | `make renderings`                                | the variation model's renderings against the kit's own files, report in `build/` |
 | `make kit-errors`                                | the errors of the last sign-off run against the kit and ngspice as histograms, report in `build/` |
+| `make figure1-ci`                                | Monte Carlo 3-sigma delay against ss on the own NAND3 A to Y arc, after `make run`, report in `build/` |
+| `make figure1`                                   | the same on every arc of the own NAND3 and the kit's nand3_1 on the 7 by 7 grid, report in `reports/` |
 | `build/venv/bin/python -m ersa compare OLD NEW`   | largest change between two written libraries |
 | `bash .ci/run`                                   | the whole CI run                             |
 
@@ -84,7 +86,8 @@ bus, onto the new library with Yosys (`make mapping`), checks the pin
 capacitance and the disable delays against second simulations
 (`make second`), reads the written sigma back and plays the saved
 sensitivities back against ngspice (`make playback`), checks the written
-sigma against the run's Monte Carlo samples (`make montecarlo`), checks the variation
+sigma against the run's Monte Carlo samples (`make montecarlo`), sets the Monte Carlo 3-sigma
+delay of the own NAND3 A to Y arc against the ss process at 16 grid points (`make figure1-ci`), checks the variation
 renderings against the kit's own files (`make renderings`), runs
 `signoff run signoff/ersa.toml` whole and fails when it fails, prints the errors that the sign-off
 measured against the kit and ngspice as histograms (`make kit-errors`), and prints `signoff/pending` and the wall time of each step. The CI sample is a part of the first release chosen to fit the CI
