@@ -142,7 +142,16 @@ class Entry:
     @property
     def difference(self) -> float:
         """ss against the Monte Carlo 3-sigma delay, in percent of the 3-sigma delay."""
+        if self.found.three_sigma == 0:
+            raise ErsaError(f"{self.place}: the Monte Carlo 3-sigma delay is 0, so no percent can be taken")
         return 100.0 * self.margin / abs(self.found.three_sigma)
+
+    @property
+    def sigmas(self) -> float:
+        """ss above the Monte Carlo mean, in Monte Carlo sigmas; above 3 ss is pessimistic."""
+        if self.found.sigma == 0:
+            raise ErsaError(f"{self.place}: the Monte Carlo sigma is 0, so ss cannot be put in sigmas")
+        return (self.ss - self.found.mean) / self.found.sigma
 
 
 def ss_block(task: Task, build: str) -> Path:
@@ -196,6 +205,8 @@ class Second:
     plain:    dict[str, float]
 
     def share(self, kind: str) -> float:
+        if self.plain[kind] == 0:
+            raise ErsaError(f"{self.place}: the plain .lib deck gives a {kind} of 0, so no percent can be taken")
         return 100.0 * abs(self.rendered[kind] - self.plain[kind]) / abs(self.plain[kind])
 
     @property
@@ -282,21 +293,25 @@ def picoseconds(value: float) -> str:
 def point_lines(entries: list[Entry]) -> list[str]:
     lines = ["Each delay at each point, in ps: the tt table, the Monte Carlo mean, sigma and skewness, the",
              "3-sigma delay (mean plus three sigma), the 99.865 % point by Cornish-Fisher, the empirical",
-             "99.865 % point (between the order statistics named), the ss delay, and ss less the 3-sigma",
-             "delay in ps and in percent of it.  Above 0 ss is pessimistic, below 0 optimistic.  Where a",
-             "delay lies near zero or below, as a falling output under a slow input and a light load can,",
-             "the difference in ps is the figure to read.", ""]
+             "99.865 % point (between the order statistics named), the ss delay, ss less the 3-sigma delay",
+             "in ps and in percent of it, and ss above the Monte Carlo mean in sigmas.  Above 0 (above 3",
+             "sigmas) ss is pessimistic, below it optimistic.  Where a delay lies near zero or below, as a",
+             "falling output under a slow input and a light load can, the figures in ps and in sigmas are",
+             "the ones to read.  The state is the side state slowest there in the tt tables.", ""]
     width = max(len(entry.task.name) for entry in entries)
-    lines.append(f"  {'group':<{width}}  {'kind':<9}  slew ns  load fF        tt      mean   sigma   skew"
-                 f"   3-sigma  CF 99.865  empirical  order      ss     ss-3s     ss %")
+    states = max(len(entry.when or "1") for entry in entries)
+    lines.append(f"  {'group':<{width}}  {'kind':<9}  {'state':<{states}}  slew ns  load fF        tt      mean"
+                 f"   sigma   skew   3-sigma  CF 99.865  empirical  order      ss     ss-3s     ss %  sigmas")
     for entry in entries:
         found = entry.found
         order = f"{found.high_between[0]}-{found.high_between[1]}"
-        lines.append(f"  {entry.task.name:<{width}}  {entry.kind:<9}  {entry.point[0]:7.4g}  "
+        lines.append(f"  {entry.task.name:<{width}}  {entry.kind:<9}  {entry.when or '1':<{states}}  "
+                     f"{entry.point[0]:7.4g}  "
                      f"{entry.point[1] * 1000:7.4g}  {picoseconds(entry.tt)}  {picoseconds(found.mean)}  "
                      f"{found.sigma * 1000:6.2f}  {found.skewness:5.2f}  {picoseconds(found.three_sigma)}  "
                      f"{picoseconds(found.high)}   {picoseconds(found.empirical_high)}  {order:<7}  "
-                     f"{picoseconds(entry.ss)}  {entry.margin * 1000:+8.2f}  {entry.difference:+7.2f}")
+                     f"{picoseconds(entry.ss)}  {entry.margin * 1000:+8.2f}  {entry.difference:+7.2f}  "
+                     f"{entry.sigmas:+6.2f}")
     return lines
 
 
@@ -319,7 +334,7 @@ def map_lines(entries: list[Entry]) -> list[str]:
             lines.append(f"    {slew:>8.4g}{cells}")
         optimistic = [entry for entry in found if entry.margin < 0]
         lines.append(f"    optimistic at {len(optimistic)} of {len(found)} points" +
-                     (f", {region(optimistic, found)}" if optimistic else ""))
+                     (f": {optimistic_points(optimistic)}" if optimistic else ""))
         lines.append("")
 
     optimistic = sum(entry.margin < 0 for entry in entries)
@@ -327,32 +342,37 @@ def map_lines(entries: list[Entry]) -> list[str]:
                  f"{len(entries) - optimistic}.")
     lines += extreme_lines(entries, "percent", lambda entry: entry.difference, "%")
     lines += extreme_lines(entries, "ps", lambda entry: entry.margin * 1000, "ps")
+    lines += extreme_lines(entries, "sigmas", lambda entry: entry.sigmas - 3.0, "sigma", "3 sigmas")
     return lines
 
 
-def extreme_lines(entries: list[Entry], measure: str, value, unit: str) -> list[str]:
-    """The worst optimism and the worst pessimism by VALUE; of equal values the first in ENTRIES."""
+def extreme_lines(entries: list[Entry], measure: str, value, unit: str, origin: str = "") -> list[str]:
+    """The worst optimism and the worst pessimism by VALUE; of equal values the first in ENTRIES.
+
+    VALUE is 0 where ss equals the 3-sigma delay; ORIGIN names that level
+    where VALUE is counted from it.
+    """
     low, high = min(entries, key=value), max(entries, key=value)
     lines = []
+    if origin:
+        measure = f"{measure} from {origin}"
     if value(low) < 0:
-        lines.append(f"  Worst optimism in {measure:<8} {value(low):+8.2f} {unit:<2} at {low.place}")
+        lines.append(f"  {'Worst optimism':<15}  in {measure:<18} {value(low):+8.2f} {unit:<5} at {low.place}")
     else:
         lines.append(f"  No optimism; the least pessimism in {measure} is {value(low):+.2f} {unit} at {low.place}")
     if value(high) > 0:
-        lines.append(f"  Worst pessimism in {measure:<7} {value(high):+8.2f} {unit:<2} at {high.place}")
+        lines.append(f"  {'Worst pessimism':<15}  in {measure:<18} {value(high):+8.2f} {unit:<5} at {high.place}")
     else:
         lines.append(f"  No pessimism; the least optimism in {measure} is {value(high):+.2f} {unit} at {high.place}")
     return lines
 
 
-def region(chosen: list[Entry], every: list[Entry]) -> str:
-    """The slews and loads that CHOSEN spans, as shares of the group's axes."""
-    slews = sorted({entry.point[0] for entry in every})
-    loads = sorted({entry.point[1] for entry in every})
-    used_slews = sorted({entry.point[0] for entry in chosen})
-    used_loads = sorted({entry.point[1] for entry in chosen})
-    return (f"slews {used_slews[0]:g} to {used_slews[-1]:g} ns ({len(used_slews)} of {len(slews)}), "
-            f"loads {used_loads[0] * 1000:.4g} to {used_loads[-1] * 1000:.4g} fF ({len(used_loads)} of {len(loads)})")
+def optimistic_points(chosen: list[Entry]) -> str:
+    """The points of CHOSEN, each slew with its loads."""
+    loads_at = {}
+    for entry in sorted(chosen, key=lambda entry: entry.point):
+        loads_at.setdefault(entry.point[0], []).append(f"{entry.point[1] * 1000:.4g}")
+    return "; ".join(f"{slew:g} ns at {', '.join(loads)} fF" for slew, loads in loads_at.items())
 
 
 def report_text(header: list[str], scope_lines: list[str], second: Second, entries: list[Entry],
@@ -381,10 +401,21 @@ def report_text(header: list[str], scope_lines: list[str], second: Second, entri
 
 
 HEADING = re.compile(r"^(\d+)\. \S")
+CONTENT = (                                          # a line that each section must hold, by section
+    re.compile(r"^Monte Carlo \w+ run .* \d+ samples, seed \d+"),
+    re.compile(r"^    cell_(rise|fall) +rendered .* (pass|FAIL)$"),
+    re.compile(r"^  \S.* cell_(rise|fall) .*[+-]\d+\.\d\d +[+-]\d+\.\d\d$"),
+    re.compile(r"^  Over all \d+ delays ss is optimistic at \d+"),
+    re.compile(r"^  ss .*: count \d+, median "),
+)
 
 
 def check_sections(text: str) -> None:
-    """Every section of SECTIONS stands in TEXT, in order, with at least one line of its own."""
+    """Every section of SECTIONS stands in TEXT, in order, and holds the lines that make it.
+
+    A section needs at least one line of the kind that only its figures
+    give, so that a heading over prose alone fails.
+    """
     lines = text.splitlines()
     starts = [number for number, line in enumerate(lines) if HEADING.match(line)]
     titles = [lines[number] for number in starts]
@@ -394,8 +425,11 @@ def check_sections(text: str) -> None:
                         + (f"; missing {missing}" if missing else ""))
     for index, start in enumerate(starts):
         end = starts[index + 1] if index + 1 < len(starts) else len(lines)
-        if not any(line.strip() for line in lines[start + 1:end]):
+        body = lines[start + 1:end]
+        if not any(line.strip() for line in body):
             raise ErsaError(f"section '{lines[start]}' of the Figure 1 report is empty")
+        if not any(CONTENT[index].match(line) for line in body):
+            raise ErsaError(f"section '{lines[start]}' of the Figure 1 report holds none of its figures")
 
 
 def document(entries: list[Entry], second: Second, run: montecarlo.Run, header: dict) -> dict:
@@ -426,9 +460,14 @@ def figure_command(sample: str, scope: str, grid: str, corner: str, build: str, 
     montecarlo.check_samples(samples)
     started = time.monotonic()
     before = simulation.TALLY.cpu
+    tally = simulation.TALLY
+    counts = (tally.decks, tally.cached)
 
     # tt tables, from the cache where a run made them
     found = flow.nominal(flow.read_sample(Path(sample)), corner, build)
+    if found.misses:
+        raise ErsaError("; ".join(f"{miss['cell']} {miss['group']}: {miss['reason']}" for miss in found.misses)
+                        + ", so the Figure 1 report would lack its groups")
     tasks = figure_tasks(found.tasks, scope)
 
     # Entries at the slowest tt side states
@@ -446,15 +485,20 @@ def figure_command(sample: str, scope: str, grid: str, corner: str, build: str, 
     second = second_simulation(tasks[0], states_of[id(tasks[0])], points_of[id(tasks[0])], build)
 
     # Combined Monte Carlo at tt
-    tables_cpu = simulation.TALLY.cpu - before
+    tables_cpu = tally.cpu - before
+    tables_decks = (tally.decks - counts[0], tally.cached - counts[1])
     run = run_montecarlo(entries, tasks, points_of, build, samples, seed)
-    montecarlo_cpu = simulation.TALLY.cpu - before - tables_cpu
+    montecarlo_cpu = tally.cpu - before - tables_cpu
+    montecarlo_decks = (tally.decks - counts[0] - tables_decks[0], tally.cached - counts[1] - tables_decks[1])
 
     conditions = tasks[0].conditions
     revision = flow.commit()
     header = [f"Command   {command}", f"Commit    {revision}", f"Simulator {simulation.ngspice_version()}",
-              f"Time      {time.monotonic() - started:.0f} s wall, {tables_cpu:.0f} s of ngspice CPU for the "
-              f"tables and the second simulation, {montecarlo_cpu:.0f} s for Monte Carlo"]
+              f"Time      {time.monotonic() - started:.0f} s wall",
+              f"Tables    {tables_decks[0]} decks of the tt and ss tables and the second simulation "
+              f"({tables_decks[1]} from the cache), {tables_cpu:.0f} s of ngspice CPU",
+              f"Samples   {montecarlo_decks[0]} Monte Carlo decks ({montecarlo_decks[1]} from the cache), "
+              f"{montecarlo_cpu:.0f} s of ngspice CPU"]
     sizes = ", ".join(f"{task.name} {len(points_of[id(task)])}" for task in tasks)
     scope_lines = [
         f"Monte Carlo {RUN} run (global and mismatch) at {PROCESS}, {samples} samples, seed {seed}, at "

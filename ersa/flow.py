@@ -597,7 +597,10 @@ def report_text(summary: dict, outcome: Outcome, folder: Path | None = None, lib
     lines += ["", f"{number}. Histograms", "",
               "The interpolation error of every table of every group, (table - ngspice) / ngspice in percent,",
               "at each centre that confirmed a cell of the grid and at each unseen point of the A3 check,",
-              "groups left out of the library included. Each histogram is also drawn as a PNG in the",
+              "groups left out of the library included. A centre's error is taken against the grid of the",
+              "round that confirmed it, which later insertions may refine, and a centre that missed is not",
+              "among them, so that histogram lies within the refinement bound by its making. The unseen",
+              "points are taken on the final grid. Each histogram is also drawn as a PNG in the",
               "histograms folder of the run's outputs, which is not committed.", ""]
     lines += histograms.shown(lambda: interpolation_histograms(outcome.tasks), folder, f"{library}_interpolation")
     return "\n".join(lines) + "\n"

@@ -174,10 +174,10 @@ def kit_errors_command(corner: str, reference: str | None, signoff_report: str |
              "2. Tables against ngspice", "",
              "Each delay and slew that signoff's arcs check simulated, on a grid point and between points,",
              "(table - ngspice) / ngspice in percent, against the slowest side state that ngspice ran.", ""]
-    if simulated.values:
-        lines += histograms.section([simulated], folder, f"{stem}_ngspice")
-    else:
-        lines.append("  no arcs item carries table_ps and ngspice_ps, so there is no histogram")
+    if not simulated.values:
+        raise ErsaError(f"{signoff_path}: no arcs item carries table_ps and ngspice_ps, so the errors "
+                        f"against ngspice cannot be drawn")
+    lines += histograms.section([simulated], folder, f"{stem}_ngspice")
     if others:
         lines.append("  arcs items without a table value: "
                      + ", ".join(f"{kind} {count}" for kind, count in sorted(others.items())))

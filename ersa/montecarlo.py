@@ -272,9 +272,10 @@ def sample_job(plan: Plan, run: str, seed: int, sample: int, block: Path | None 
     title = f"Monte Carlo {run} run, seed {seed}, sample {sample}, {len(plan.parts)} parts"
     deck, names = shared_deck(plan.parts, block, plan.conditions, title)
     work = sum(part.work() for part in plan.parts)
+    step = min(part.bound for part in plan.parts)
     folder = f"{plan.label}/{run}" if plan.label else run
     job = Job(name=f"montecarlo/{folder}/seed-{seed}/sample-{sample}", deck=deck, measures=names,
-              meta={"kind": KIND, "run": run, "sample": sample, "work": work, "step": STEP_PS,
+              meta={"kind": KIND, "run": run, "sample": sample, "work": work, "step": step,
                     "cell": "Monte Carlo samples"})
     if run in ("mismatch", "combined"):
         shifts = mismatch_shifts(plan, seed, sample)

@@ -93,6 +93,31 @@ def test_difference_by_hand():
     assert found.difference == pytest.approx(-5.0)
 
 
+def test_sigmas_by_hand():
+    # ss 0.1235 ns against mean 0.100 ns and sigma 0.010 ns is 2.35 sigmas, under the 3 of the 3-sigma delay
+    assert entry(0.1235, [0.09, 0.10, 0.11]).sigmas == pytest.approx(2.35)
+
+
+def test_zero_denominators_fail_with_the_place():
+    found = entry(0.01, [0.09, 0.10, 0.11])
+    found.found = SimpleNamespace(mean=-0.03, sigma=0.0, three_sigma=0.0)
+    with pytest.raises(ErsaError, match="3-sigma delay is 0"):
+        found.difference
+    with pytest.raises(ErsaError, match="sigma is 0"):
+        found.sigmas
+    with pytest.raises(ErsaError, match="gives a cell_rise of 0"):
+        Second("nand", {"cell_rise": 0.1, "cell_fall": 0.05}, {"cell_rise": 0.0, "cell_fall": 0.05}).passed
+
+
+def test_a_cell_that_the_nominal_stage_missed_fails_the_report(monkeypatch):
+    missed = SimpleNamespace(misses=[{"cell": "ersa_nand3_1", "group": "load axis", "reason": "no crossing"}],
+                             tasks=[])
+    monkeypatch.setattr(figure.flow, "read_sample", lambda path: [])
+    monkeypatch.setattr(figure.flow, "nominal", lambda entries, corner, build: missed)
+    with pytest.raises(ErsaError, match="ersa_nand3_1 load axis: no crossing"):
+        figure.figure_command("sample.txt", "all", "sigma", "tt_025C_1v80", "build", "out", "test")
+
+
 def test_ss_above_the_3_sigma_delay_is_pessimistic():
     assert entry(0.1365, [0.09, 0.10, 0.11]).difference == pytest.approx(5.0)
 
@@ -143,11 +168,14 @@ def test_plain_deck_needs_one_block_include(monkeypatch, tmp_path, deck):
 # Report
 # ---------------------------------------------------------------------------
 
+SCOPE_LINE = "Monte Carlo combined run (global and mismatch) at tt, 200 samples, seed 11, at 1.8 V and 25 C."
+
+
 def report(entries=None):
     entries = entries or [entry(0.120, [0.09, 0.10, 0.11], (0.1, 0.001)),
                           entry(0.140, [0.09, 0.10, 0.11], (0.3, 0.02))]
     second = Second("nand at 0.1 ns", {"cell_rise": 0.1, "cell_fall": 0.05}, {"cell_rise": 0.1, "cell_fall": 0.05})
-    return figure.report_text(["Command   test"], ["scope line"], second, entries, None)
+    return figure.report_text(["Command   test"], [SCOPE_LINE], second, entries, None)
 
 
 def test_report_holds_every_section():
@@ -170,10 +198,25 @@ def test_report_with_an_empty_section_fails():
         figure.check_sections(text[:start] + "1. Scope and runs\n\n" + text[end:])
 
 
+@pytest.mark.parametrize("section", range(5))
+def test_a_section_of_prose_alone_fails(section):
+    text = report()
+    titles = list(figure.SECTIONS)
+    start = text.index(titles[section])
+    end = text.index(titles[section + 1]) if section < 4 else len(text)
+    with pytest.raises(ErsaError, match="holds none of its figures"):
+        figure.check_sections(text[:start] + titles[section] + "\n\nSome words.\n\n" + text[end:])
+
+
+def test_optimistic_points_are_listed_by_slew():
+    found = [entry(0.120, [0.09, 0.10, 0.11], point) for point in ((0.3, 0.02), (0.1, 0.001), (0.1, 0.008))]
+    assert figure.optimistic_points(found) == "0.1 ns at 1, 8 fF; 0.3 ns at 20 fF"
+
+
 def test_report_of_no_entry_fails():
     second = Second("nand at 0.1 ns", {"cell_rise": 0.1, "cell_fall": 0.05}, {"cell_rise": 0.1, "cell_fall": 0.05})
     with pytest.raises(ErsaError, match="no delay"):
-        figure.report_text(["Command   test"], ["scope line"], second, [], None)
+        figure.report_text(["Command   test"], [SCOPE_LINE], second, [], None)
 
 
 # ---------------------------------------------------------------------------

@@ -137,13 +137,11 @@ def test_command_prints_three_histograms_and_draws_them(tmp_path, capsys):
                      "kit_errors_tt_025C_1v80_ngspice_1.png"]
 
 
-def test_command_without_table_values_says_so(tmp_path, capsys, monkeypatch):
+def test_command_without_table_values_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(tmp_path)
     path = signoff_report(tmp_path, [{"name": "c/tt/capacitance/A", "status": "pass"}])
-    assert main(["kit-errors", "--csv", str(REFERENCE), "--signoff-report", str(path)]) == 0
-    assert "no arcs item carries table_ps and ngspice_ps" in capsys.readouterr().out
-    assert sorted(path.name for path in (tmp_path / "build" / "histograms").iterdir()) == [
-        "kit_errors_tt_025C_1v80_kit_1.png", "kit_errors_tt_025C_1v80_kit_2.png"]
+    assert main(["kit-errors", "--csv", str(REFERENCE), "--signoff-report", str(path)]) == 2
+    assert "no arcs item carries table_ps and ngspice_ps" in capsys.readouterr().err
 
 
 def test_command_with_a_missing_file_fails(tmp_path, capsys):
