@@ -1089,3 +1089,104 @@ M1 is a measured budget that is not met.
        command yet, and the 3-sigma delay of the report follows in issue
        12.
      - None.
+
+
+9. Figure 1 and the error histograms
+------------------------------------
+
+Rows G1 to G10 are the findings of a review of issue 12 by a separate
+run, given the documents, the code at commit 972cf2b and a 50-sample
+Figure 1 report of the CI scope. It ran its own probes on one core: a
+50-sample Figure 1 run of seed 12, five decks of the nominal block
+against the tt tables (within 0.9 ps at all 32 delays), one sample's
+decks for one die, a failed load axis, a report of headings and prose,
+and zero denominators. Its probe files were not committed. It did not
+read signoff, nor decks.py beyond the step chunks and table jobs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The CI part of Figure 1 runs 1000 decks, five step classes a
+       sample, and its probe estimated about 3.7 minutes on 2 cores
+       against the 3 of its share (row R13).
+     - high
+     - GONE_MEASURE
+     - GONE_RUN
+   * - G2
+     - Playback, the second simulations, the renderings and the step
+       study print no histogram.
+     - medium
+     - None. Issue 12 names the errors that get histograms: the kit
+       comparison per entry, the refinement and unseen-point errors,
+       sensitivity against Monte Carlo, Monte Carlo 3-sigma against ss
+       and the timed paths. The other checks print every value they
+       judge, a few points each.
+     - None.
+   * - G3
+     - A cell whose own load axis failed left `make figure1` with the
+       other cell's groups only, and exit 0.
+     - medium
+     - Fixed. A cell that the nominal stage misses fails the report.
+     - tests/test_figure.py::test_a_cell_that_the_nominal_stage_missed_fails_the_report.
+   * - G4
+     - `ersa kit-errors` passed when no arcs item of signoff's report
+       carried table and ngspice values.
+     - medium
+     - Fixed. It fails then.
+     - tests/test_kit_errors.py::test_command_without_table_values_fails.
+   * - G5
+     - A delay whose Monte Carlo spread crosses zero (mean -46 ps, sigma
+       28.5 ps) gave ss against the 3-sigma delay as -124.6 % and became
+       the worst optimism in percent.
+     - medium
+     - Partly fixed. The report also gives ss less the 3-sigma delay in
+       ps and ss above the mean in Monte Carlo sigmas, with the extremes
+       of each, and the table says which figures to read near zero. The
+       interpolation and A5 histograms stay in percent, and their worst
+       place names the simulated value.
+     - tests/test_figure.py::test_sigmas_by_hand and the extremes tests.
+   * - G6
+     - The interpolation histogram at confirmed centres holds only the
+       centres that passed, each against the grid of its round.
+     - low
+     - Stated in the run report. The unseen points, on the final grid,
+       are the measure of the written tables (A3).
+     - None.
+   * - G7
+     - The report of `make figure1` was not committed and row todo:M10
+       still stood.
+     - low
+     - Fixed. reports/figure1_tt_025C_1v80.txt is committed and the row
+       is gone. CI writes its own report afresh and checks its sections.
+     - The `figure1` step of `.ci/run`.
+   * - G8
+     - A report of the five headings, each over one line of prose,
+       passed the section check.
+     - low
+     - Fixed. Each section must hold a line of its own figures.
+     - tests/test_figure.py::test_a_section_of_prose_alone_fails.
+   * - G9
+     - A 3-sigma delay, a sigma or a plain `.lib` delay of 0 ended in a
+       traceback.
+     - low
+     - Fixed. Each fails with the place named.
+     - tests/test_figure.py::test_zero_denominators_fail_with_the_place.
+   * - G10
+     - The optimistic region was given as a box that held pessimistic
+       points, the table did not name the side state, and the sample
+       decks' step in their metadata was always 2 ps.
+     - low
+     - Fixed. The optimistic points are listed by slew, the table has a
+       state column, and a deck's metadata gives its own step bound.
+     - tests/test_figure.py::test_optimistic_points_are_listed_by_slew.
+
+The review also found, by its probe, that every sample is one die over
+its split decks. A test now holds it:
+tests/test_figure.py::test_plans_of_one_sample_share_its_global_block_and_mismatch_draws.

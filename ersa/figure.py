@@ -499,16 +499,17 @@ def figure_command(sample: str, scope: str, grid: str, corner: str, build: str, 
               f"({tables_decks[1]} from the cache), {tables_cpu:.0f} s of ngspice CPU",
               f"Samples   {montecarlo_decks[0]} Monte Carlo decks ({montecarlo_decks[1]} from the cache), "
               f"{montecarlo_cpu:.0f} s of ngspice CPU"]
-    sizes = ", ".join(f"{task.name} {len(points_of[id(task)])}" for task in tasks)
+    points = "the 4 x 4 sigma points, which span the base grid" if grid == "sigma" else "the base grid"
     scope_lines = [
         f"Monte Carlo {RUN} run (global and mismatch) at {PROCESS}, {samples} samples, seed {seed}, at "
         f"{conditions.voltage:g} V and {conditions.temperature:g} C.",
         f"ss tables from section {CORNER} of the kit's model library at the same voltage and temperature.",
-        f"Grid points of each group ({'4 x 4 sigma points spanning the base grid' if grid == 'sigma' else 'the base grid'}): "
-        f"{sizes}.",
         "The delay of the whole ss_100C_1v60 corner is not printed, because that corner is not built",
-        "yet (specification P2).",
-    ]
+        f"yet (specification P2).  The groups and their grid points, {points}, are listed below.", ""]
+    for task in tasks:
+        chosen = points_of[id(task)]
+        slews, loads = len({point[0] for point in chosen}), len({point[1] for point in chosen})
+        scope_lines.append(f"  {task.name:<44} {slews} slews x {loads} loads, {len(chosen)} points")
     out_path = Path(out)
     text = report_text(header, scope_lines, second, entries, out_path / "histograms")
     check_sections(text)
