@@ -486,6 +486,71 @@ sensitivities. It alone takes another sample count (`--samples`, 50 to
 not a whole number of 0 or more, before it simulates.
 
 
+3.4 Monte Carlo 3-sigma against the ss process. `python3 -m ersa
+figure1` prints Figure 1 of Forzan and Pandini ("Why We Need Statistical
+Static Timing Analysis", section 2.1) for ERSA's cells, with process as
+the only difference (specification M10). It characterises its sample at
+tt, where the cache serves the decks that a run already made, and then
+measures ss tables and a combined Monte Carlo run of 200 samples at tt,
+global and mismatch at once, seed 11. The ss tables come from the same
+table decks as the tt tables, with the model block rendered from section
+ss in place of tt's, at the corner's voltage and temperature (1.8 V and
+25 C). At each point and delay both take the side state that is slowest
+there in the tt tables. Each Monte Carlo copy is the table decks' copy
+of both edges at its point, at the step bound that the point's table
+decks take (section 4), so that neither the step nor the schedule can
+pass for a difference between ss and Monte Carlo. A sample is therefore
+one deck a step class, and every deck of a sample holds the same global
+block and the same mismatch draws. ngspice spends about 20 ms setting up
+each copy of the NAND3, most of a short deck's cost, so one copy of two
+edges costs less here than the two single-edge copies of the A5 decks
+(section 3.3). The rules are listed below.
+
+==========================  ====================================================================
+Item                        Rule
+==========================  ====================================================================
+points in CI                the own NAND3 A to Y arc at its 16 sigma points, the 4 by 4 spread
+                            of section 3.2 that holds the grid's four corners
+                            (`make figure1-ci`, report in `build/`)
+points by hand              every arc of the own NAND3 and of the kit's nand3_1 at the 49
+                            points of the 7 by 7 base grid (`make figure1`, report in
+                            `reports/`)
+3-sigma delay               the mean plus three sample standard deviations, printed beside the
+                            Cornish-Fisher 99.865 % point and the empirical point with the
+                            order statistics it lies between
+difference                  ss less the 3-sigma delay in ps, in percent of the 3-sigma delay
+                            and as ss above the mean in Monte Carlo sigmas; above 0 (above 3
+                            sigmas) ss is pessimistic
+second simulation           the middle point of the first group, its ss delays from the
+                            rendered block against a deck whose block include is replaced by
+                            the kit's plain `.lib` line of section ss, within 0.1 %, or the
+                            command exits 1
+report                      scope, second simulation, each point, a map of the difference on
+                            each group's grid with the optimistic points listed and the
+                            extremes, and the histograms; a section that is missing or holds
+                            none of its figures fails the command
+whole corner                ss_100C_1v60 is not printed, because that corner is not built
+                            (row todo:P2 of `signoff/pending`)
+==========================  ====================================================================
+
+`make figure1` at commit 4c27309 with an empty cache ran 280 table decks
+in 178 s of ngspice CPU and 6000 sample decks in 5565 s, 788 s of wall
+time on eight workers. The committed report,
+reports/figure1_tt_025C_1v80.txt, is its rerun at commit 291516b from the
+cache. The second simulation gave the same delays to 0.001 ps. ss was
+pessimistic at 467 of the 588 delays and optimistic at 121, nearly all of
+them cell_fall (52 of 147 on the own NAND3, 63 on the kit's nand3_1), at
+slow input slews and light loads. There the falling output starts before
+the input crosses its threshold, the delay is small or negative, and the
+Monte Carlo sigma is large against it. On the own NAND3 the worst optimism
+was -52.1 ps (-122.7 %, ss 1.78 sigmas under the 3-sigma delay), A to Y
+cell_fall at 1.5 ns and 0.5 fF, and the worst pessimism in percent was
++6.6 %, C to Y cell_fall at 0.01 ns and 54.6 fF. In ps the worst
+pessimism was +68.7 ps (+3.5 %), B to Y cell_rise at 1.5 ns and 139.6 fF,
+against a 3-sigma delay of 1969 ps. The median of the difference over all
+588 delays was +3.2 %.
+
+
 4. Settling, step and grid refinement
 -------------------------------------
 

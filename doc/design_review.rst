@@ -543,11 +543,14 @@ whose part is not built yet name the issue that builds it.
        draws of 200 normal samples the Cornish-Fisher point averages 3.00
        sigma and the empirical one 2.68. A single draw scatters by about
        0.23 sigma through its skewness, so not every draw reaches 2.9
-       sigma; that is a listed miss. The 3-sigma delay of the report
-       follows in issue 12.
+       sigma; that is a listed miss. The Figure 1 report takes the
+       3-sigma delay as the mean plus three sigma and prints both points
+       and the sample count beside it at every grid point (section 9).
      - tests/test_moments.py: test_cornish_fisher_reaches_2_9_sigma_on_200_normal_draws,
        test_empirical_points_read_low_over_1000_normal_draws, and the
-       listed miss test_cornish_fisher_reaches_2_9_sigma_on_every_normal_draw.
+       listed miss test_cornish_fisher_reaches_2_9_sigma_on_every_normal_draw;
+       tests/test_figure.py::test_difference_by_hand; section 3 of
+       reports/figure1_tt_025C_1v80.txt.
 
 
 5. Three-state cells

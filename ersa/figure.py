@@ -264,7 +264,7 @@ def plans(tasks: list[Task], points_of: dict[int, list[Point]], build: str) -> l
             if any(plan.label == label for plan in found):
                 label = f"{label}-{len(found)}"
             found.append(montecarlo.make_plan([task], lambda _, chunk=chunk: chunk, PROCESS, build,
-                                              step_ps=step, label=label))
+                                              step_ps=step, label=label, two_edge=True))
     return found
 
 

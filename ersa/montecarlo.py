@@ -48,7 +48,8 @@ from pathlib import Path
 
 from . import histograms, modelblock, moments, simulation, variation
 from .data import Cell, Conditions, ErsaError, Table
-from .decks import Arc, Part, disable_parts, edge_parts, enable_parts, shared_deck, unprefixed, with_control
+from .decks import (Arc, Part, disable_parts, edge_parts, enable_parts, shared_deck, table_parts, unprefixed,
+                    with_control)
 from .outputs import read_document, show_report
 from .sensitivity import root_sum, sigma_axes, slowest_states
 from .simulation import DeckError, Job, run_decks
@@ -152,7 +153,8 @@ class Plan:
         return [part for member in self.members for part in member.parts]
 
 
-def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str, step_ps: float = STEP_PS) -> list[Part]:
+def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str, step_ps: float = STEP_PS,
+                 two_edge: bool = False) -> list[Part]:
     """The parts of one side state, one a point at STEP_PS, labelled PREFIXp0a0 onwards.
 
     Each point gets its own schedule, so that the deck ends when its
@@ -170,6 +172,12 @@ def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str, step_ps
     SETTLE_TRANSITIONS output transitions where the table decks take
     three.  The part's own check of that level still fails a sample that
     has not got there.
+
+    With TWO_EDGE a combinational point is one copy of both edges, as in
+    the table decks, settling for the tables' three output transitions.
+    ngspice spends about 20 ms setting up each copy of a NAND3, which is
+    most of the cost of a short deck, so halving the copies pays more
+    than the longer transient costs there.
     """
     step = lambda point: step_ps
     settle = lambda chunk: max(SETTLE_FLOOR_NS, SETTLE_TRANSITIONS * max(map(task.transition_estimate, chunk)))
@@ -182,6 +190,9 @@ def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str, step_ps
         if task.group.timing_type == "three_state_enable":
             found = enable_parts(task.cell, arc, task.conditions, [point], task.netlist,
                                  settle_ns=settle, step_ps=step, prefix=label, timed_edge_only=True)
+        elif two_edge:
+            found = table_parts(task.cell, arc, task.conditions, [point], task.netlist, settle_ns=task.settle_ns,
+                                step_ps=step, prefix=label)
         else:
             found = [part for number, edge in enumerate(("first", "second"))
                      for part in edge_parts(task.cell, arc, task.conditions, [point], task.netlist, edge,
@@ -191,7 +202,7 @@ def member_parts(task: Task, arc: Arc, points: list[Point], prefix: str, step_ps
 
 
 def make_plan(tasks: list[Task], points_of, process: str, build: str, step_ps: float = STEP_PS,
-              label: str = "") -> Plan:
+              label: str = "", two_edge: bool = False) -> Plan:
     """Every member of a sample deck, with the cells' statistics, sigmas and nominal block.
 
     POINTS_OF gives each task its points in scope, and every part of the
@@ -208,7 +219,7 @@ def make_plan(tasks: list[Task], points_of, process: str, build: str, step_ps: f
         for order, (when, chosen) in enumerate(states.items()):
             prefix = f"g{number}s{order}"
             members.append(Member(task, when, chosen, member_parts(task, arcs[when], list(chosen), prefix,
-                                                                   step_ps)))
+                                                                   step_ps, two_edge)))
         cells.setdefault(task.cell.name, task.cell)
 
     first = tasks[0].conditions

@@ -250,3 +250,17 @@ def test_plans_of_one_sample_share_its_global_block_and_mismatch_draws(nand3_tas
         assert shifts[0] == shifts[1]
     assert block(jobs[("fine", 0)]) != block(jobs[("fine", 7)])
     assert len(runs["combined"].failures) == 100
+
+
+def test_figure_plans_take_one_two_edge_copy_a_point_at_its_table_step(nand3_task, tmp_path):
+    points = [(SIGMA_SLEWS[0], SIGMA_LOADS[0]), (SIGMA_SLEWS[3], SIGMA_LOADS[3])]
+    nand3_task.step_ps = lambda point: 2.0 if point == points[0] else 20.0
+    try:
+        found = figure.plans([nand3_task], {id(nand3_task): points}, str(tmp_path))
+    finally:
+        del nand3_task.step_ps
+    assert [(plan.label, [part.bound for part in plan.parts]) for plan in found] == [
+        ("g0-step20", [20.0]), ("g0-step2", [2.0])]
+    for plan, point in zip(found, reversed(points)):
+        (part,) = plan.parts
+        assert part.meta["points"] == [point] and len(part.copies) == 1 and "first" in part.meta
