@@ -533,11 +533,15 @@ whole corner                ss_100C_1v60 is not printed, because that corner is 
                             (row todo:P2 of `signoff/pending`)
 ==========================  ====================================================================
 
-`make figure1` at commit 4c27309 with an empty cache ran 280 table decks
-in 178 s of ngspice CPU and 6000 sample decks in 5565 s, 788 s of wall
-time on eight workers. The committed report,
-reports/figure1_tt_025C_1v80.txt, is its rerun at commit 291516b from the
-cache. The second simulation gave the same delays to 0.001 ps. ss was
+`make figure1` at commit b65dd31 ran 6000 sample decks in 4228 s of
+ngspice CPU, 620 s of wall time on eight workers, its 280 table decks
+from the cache of a run at commit 4c27309 that simulated them in 178 s of
+CPU. That earlier run, with two single-edge copies a point, took 5565 s
+for the same samples. On the CI points at 50 samples the two kinds of
+copy gave Monte Carlo means within 1.1 ps (0.1 %) and sigmas within
+0.05 ps of each other. The committed report,
+reports/figure1_tt_025C_1v80.txt, comes from the run at b65dd31. The
+second simulation gave the same delays to 0.001 ps. ss was
 pessimistic at 467 of the 588 delays and optimistic at 121, nearly all of
 them cell_fall (52 of 147 on the own NAND3, 63 on the kit's nand3_1), at
 slow input slews and light loads. There the falling output starts before
