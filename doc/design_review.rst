@@ -506,7 +506,9 @@ whose part is not built yet name the issue that builds it.
        characterisation of the CI sample pinned to 2 cores, before and
        after the new classes. The Monte Carlo share was measured in the
        CI run of commit c64ad11: 848 s of wall time on 2 cores against
-       its 6 minutes, not met (row M1); the whole run took 2326 s.
+       its 6 minutes, not met (row M1); the whole run took 2326 s. The
+       Figure 1 share was measured in the CI run of commit b0cc74b: 146 s
+       against its 3 minutes (row G1); that whole run took 2290 s.
    * - R14
      - A step error limit of a quarter of the 1 ps floor ruled out any
        saving from larger steps.
@@ -1120,8 +1122,16 @@ read signoff, nor decks.py beyond the step chunks and table jobs.
        sample, and its probe estimated about 3.7 minutes on 2 cores
        against the 3 of its share (row R13).
      - high
-     - GONE_MEASURE
-     - GONE_RUN
+     - Fixed. ngspice spends about 20 ms setting up each copy of the
+       NAND3, most of a short deck's cost, so each point is now one
+       copy of both edges, the table decks' own copy at the point's
+       table step, in place of two single-edge copies. One sample's
+       five decks went from 1.5 s to 0.9 s of CPU in a probe on one
+       core, and the Monte Carlo means moved by 1.1 ps (0.1 %) at most
+       over the 32 CI delays at 50 samples.
+     - The CI run of commit 87d036c, with single-edge copies: 184 s, 1000
+       sample decks of 307 s of CPU. The CI run of commit b0cc74b:
+       146 s, 234 s of CPU (README, section 4).
    * - G2
      - Playback, the second simulations, the renderings and the step
        study print no histogram.

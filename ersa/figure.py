@@ -34,7 +34,7 @@ import math
 import re
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import flow, histograms, modelblock, moments, montecarlo, simulation

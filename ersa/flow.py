@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import (arcs, conditions, decks, histograms, modelblock, montecarlo, netlist, outputs, recognition,
                sensitivity, simulation, tables, views)
-from .data import Cell, CellModel, ErsaError, to_dict
+from .data import Cell, CellModel, ErsaError
 
 PACKAGE = Path(__file__).parent
 DEFAULT_SAMPLE = PACKAGE / "samples" / "ci.txt"

@@ -466,6 +466,23 @@ def workers_default() -> int:
         return os.cpu_count() or 1
 
 
+TRACKER_WARNINGS = "ignore:resource_tracker:UserWarning"
+
+
+def quiet_resource_tracker() -> None:
+    """Keep loky's resource tracker from warning after ERSA's last line.
+
+    When a worker is killed, the tracker later unlinks the semaphores that
+    the worker had registered, finds them gone already and warns on the
+    shared stderr after ERSA has printed its error.  The tracker is a child
+    process that takes its warning filters from the environment, so the
+    filter goes there before the first pool starts it.
+    """
+    filters = [entry for entry in os.environ.get("PYTHONWARNINGS", "").split(",") if entry]
+    if TRACKER_WARNINGS not in filters:
+        os.environ["PYTHONWARNINGS"] = ",".join(filters + [TRACKER_WARNINGS])
+
+
 def run_decks(jobs: list[Job], build: str = "build", workers: int | None = None,
               label: str = "", keep_going: bool = False) -> list:
     """Run JOBS in a joblib pool and return their measurements in order.
@@ -481,6 +498,7 @@ def run_decks(jobs: list[Job], build: str = "build", workers: int | None = None,
         return []
     workers = workers or workers_default()
     from joblib import Parallel, delayed
+    quiet_resource_tracker()
 
     started = time.monotonic()
     results: list = [None] * len(jobs)

@@ -565,3 +565,10 @@ def test_garbled_worker_count_fails(monkeypatch, given):
 def test_worker_count(monkeypatch, given, workers):
     monkeypatch.setenv("ERSA_WORKERS", given)
     assert simulation.workers_default() == (workers or len(os.sched_getaffinity(0)))
+
+
+def test_resource_tracker_filter_is_added_once_beside_the_user_s(monkeypatch):
+    monkeypatch.setenv("PYTHONWARNINGS", "error::DeprecationWarning")
+    simulation.quiet_resource_tracker()
+    simulation.quiet_resource_tracker()
+    assert os.environ["PYTHONWARNINGS"] == "error::DeprecationWarning,ignore:resource_tracker:UserWarning"

@@ -224,9 +224,7 @@ group's cell_fall, which is left out of the library and listed
 (reports/montecarlo_tt_025C_1v80.txt, `signoff/pending` row spec:M7). Its
 sign-off ended SIGNOFF PASS with 231 arcs items, the faults F1, F2 and F3
 caught in 6 of 6 fault items, F3 by both the readback and A5, and a kit
-median error of 9.13 %. Its run report, reports/montecarlo_tt_025C_1v80.txt
-and the committed Liberty sample come from this run. The steps are listed
-below.
+median error of 9.13 %. The steps are listed below.
 
 | Step                                                | Wall time             |
 |-----------------------------------------------------|-----------------------|
@@ -241,6 +239,37 @@ below.
 | rendering checks                                    | 204 s                 |
 | `signoff run`, faults included (221 s)              | 231 s                 |
 | pending list                                        | 2 s                   |
+
+A whole `.ci/run` of commit b0cc74b, with the Figure 1 step and the
+error histograms, on a clean clone with an empty HOME pinned to the same
+two cores while only short test runs used others, took 2290 s. Every
+step passed but the tests, where test_killed_worker_ends_in_one_error_line
+failed once: loky's resource tracker warned after ERSA's error line. The
+next commit keeps that warning out of the tracker. The sign-off ended
+SIGNOFF PASS with 231 arcs items and the faults caught in 6 of 6 items.
+The Figure 1 step took 146 s of its 3 minutes, 1000 sample decks of
+234 s of ngspice CPU in 130 s of wall time. The committed run report,
+reports/ci_tt_025C_1v80.txt, the A5 report
+reports/montecarlo_tt_025C_1v80.txt, the Figure 1 report
+reports/figure1_ci_tt_025C_1v80.txt, the kit comparison histograms
+reports/kit_errors_tt_025C_1v80.txt and the Liberty sample come from this
+run. The steps are listed below.
+
+| Step                                                | Wall time             |
+|-----------------------------------------------------|-----------------------|
+| install                                             | 43 s                  |
+| tests (one failure, named above)                    | 140 s                 |
+| discovery and arc completeness                      | 4 s                   |
+| characterisation of the CI sample, with sigma and Monte Carlo | 1533 s      |
+| Yosys mapping                                       | 2 s                   |
+| second simulations                                  | 16 s                  |
+| readback and playback of the sigma                  | 2 s                   |
+| sensitivity against Monte Carlo                     | 3 s                   |
+| Figure 1 of the own NAND3 A to Y arc                | 146 s                 |
+| rendering checks                                    | 192 s                 |
+| `signoff run`, faults included (196 s)              | 205 s                 |
+| kit comparison histograms                           | 3 s                   |
+| pending list                                        | 1 s                   |
 
 An earlier `.ci/run` of commit 718d4bd, while a `make lvf-montecarlo` run
 held the other six cores, was green but took 3856 s, more than the 60
