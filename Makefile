@@ -89,7 +89,7 @@ playback: install
 # Written sensitivity sigma against the Monte Carlo runs of the last run (A5)
 montecarlo: install
 	$(PYTHON) -m ersa montecarlo --liberty build/liberty/ersa_$(CORNER).lib --corner $(CORNER) \
-	  --report build/montecarlo_$(CORNER).txt
+	  --between ersa/samples/sigma_between_ci.txt --report build/montecarlo_$(CORNER).txt
 
 # Errors that the last sign-off run measured against the kit and ngspice, as histograms; PNGs in build/histograms
 kit-errors: install

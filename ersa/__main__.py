@@ -44,6 +44,9 @@ def parser() -> argparse.ArgumentParser:
     run.add_argument("--montecarlo-scope", default=None, metavar="FILE|all",
                      help="groups whose Monte Carlo runs judge the sensitivity sigma of their classes of arcs "
                           "(default: the sigma scope)")
+    run.add_argument("--between", default=None, metavar="FILE|none",
+                     help="points off the sigma points at which the Monte Carlo runs judge the written sigma too "
+                          "(default: the CI file with the CI sample, else none)")
 
     cell = commands.add_parser("cell", help="characterise one cell")
     cell.add_argument("netlist")
@@ -130,6 +133,8 @@ def parser() -> argparse.ArgumentParser:
     checked.add_argument("--corner", default="tt_025C_1v80")
     checked.add_argument("--pending", default="signoff/pending",
                          help="pending list that must name each group left out for a miss")
+    checked.add_argument("--between", default=None, metavar="FILE",
+                         help="points off the sigma points that the runs must hold (default none)")
     checked.add_argument("--report", default=None, help="write the report here too")
 
     renderings = commands.add_parser("renderings",
@@ -281,7 +286,7 @@ def run(arguments: argparse.Namespace, command: str) -> int:
 
     if arguments.command == "montecarlo":
         return montecarlo.check_command(arguments.liberty, arguments.corner, command, arguments.report,
-                                        arguments.pending)
+                                        arguments.pending, arguments.between)
 
     if arguments.command == "renderings":
         from . import renderings
@@ -311,18 +316,21 @@ def run(arguments: argparse.Namespace, command: str) -> int:
         entries = flow.read_sample(Path(arguments.sample))
         library = arguments.library or f"ersa_{arguments.corner}"
         scope = arguments.sigma_scope or flow.default_scope(Path(arguments.sample))
+        between = arguments.between or flow.default_between(Path(arguments.sample))
     else:
         entries = [flow.Entry(arguments.cell, arguments.netlist, arguments.outputs)]
         library = f"{arguments.cell}_{arguments.corner}"
         scope = arguments.sigma_scope
         if scope not in ("all", "none"):
             raise ErsaError(f"--sigma-scope of one cell is all or none, not {scope!r}")
+        between = "none"
     method = getattr(arguments, "sigma", montecarlo.SENSITIVITY)
     samples = getattr(arguments, "samples", montecarlo.SAMPLES)
     seed = getattr(arguments, "seed", montecarlo.SEED)
     montecarlo.check_run(method, samples, seed)
     outcome = flow.characterise(entries, arguments.corner, arguments.build, scope, method, samples, seed,
-                                getattr(arguments, "montecarlo_scope", None))
+                                getattr(arguments, "montecarlo_scope", None),
+                                None if between == "none" else between)
     paths = flow.write_outputs(outcome, arguments.corner, Path(arguments.out), library, command,
                                build=Path(arguments.build))
     for miss in outcome.misses:

@@ -23,6 +23,7 @@ from .data import Cell, CellModel, ErsaError
 PACKAGE = Path(__file__).parent
 DEFAULT_SAMPLE = PACKAGE / "samples" / "ci.txt"
 DEFAULT_SCOPE  = PACKAGE / "samples" / "sigma_ci.txt"
+DEFAULT_BETWEEN = PACKAGE / "samples" / "sigma_between_ci.txt"
 KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SHARE_FLOOR_NS    = 0.010  # report: sigma over nominal only for entries of this size or more
 SIZING_LOADS      = [0.0005 * 2.0 ** step for step in range(11)]     # 0.5 fF to 512 fF
@@ -47,6 +48,13 @@ def default_scope(sample: Path) -> str:
     if Path(sample).resolve() == DEFAULT_SAMPLE.resolve():
         return str(DEFAULT_SCOPE)
     return sensitivity.SCOPE_NONE
+
+
+def default_between(sample: Path) -> str:
+    """Points off the sigma points of a run that names none: the CI file for the CI sample, else none."""
+    if Path(sample).resolve() == DEFAULT_SAMPLE.resolve():
+        return str(DEFAULT_BETWEEN)
+    return "none"
 
 
 def read_sample(path: Path) -> list[Entry]:
@@ -290,16 +298,27 @@ def nominal(entries: list[Entry], corner: str, build: str) -> Nominal:
 
 def characterise(entries: list[Entry], corner: str, build: str, scope: str = sensitivity.SCOPE_NONE,
                  method: str = montecarlo.SENSITIVITY, samples: int = montecarlo.SAMPLES,
-                 seed: int = montecarlo.SEED, montecarlo_scope: str | None = None) -> Outcome:
+                 seed: int = montecarlo.SEED, montecarlo_scope: str | None = None,
+                 between: str | None = None) -> Outcome:
     """Stages 1 to 8 of every cell of a sample; SCOPE names the groups that get sigma.
 
     With METHOD sensitivity the sigma is equation (4), checked against
     Monte Carlo runs of SAMPLES samples at the compared points of the
     groups of MONTECARLO_SCOPE (by default SCOPE), each class of arcs by
-    its groups there.  With METHOD montecarlo the sigma is that of the
+    its groups there, and at the points that the file BETWEEN lists off
+    the sigma points.  With METHOD montecarlo the sigma is that of the
     Monte Carlo runs at every sigma point of SCOPE.
     """
     montecarlo.check_run(method, samples, seed)
+
+    # Points off the sigma points, read before any deck runs and used where a run checks sensitivity sigma
+    between_rows = None
+    if between is not None:
+        between_rows = (between, montecarlo.read_between(Path(between)))
+        names = {entry.cell for entry in entries}
+        for row in between_rows[1]:
+            if row.cell not in names:
+                raise ErsaError(f"{between}:{row.line}: cell {row.cell} is not in the sample")
 
     # Playback of a sensitivity sigma runs at tt only, so another corner is refused before any deck runs
     if method == montecarlo.SENSITIVITY and scope != sensitivity.SCOPE_NONE:
@@ -321,7 +340,7 @@ def characterise(entries: list[Entry], corner: str, build: str, scope: str = sen
         play_back([task for task in sigma_tasks if task.sigma and not task.sigma_failed], prepared, process,
                   build, corner)
         judged = sigma_tasks if montecarlo_scope is None else sensitivity.in_scope(all_tasks, montecarlo_scope)
-        checked = montecarlo.judge_run(sigma_tasks, process, build, samples, seed, judged)
+        checked = montecarlo.judge_run(sigma_tasks, process, build, samples, seed, judged, between_rows)
     else:
         checked = montecarlo.sigma_run(sigma_tasks, process, build, samples, seed)
     for task in sigma_tasks:

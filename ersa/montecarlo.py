@@ -26,10 +26,12 @@ listed.  It is never dropped, since the samples that fail are likely the
 slow tail, and dropping them would bias sigma low.
 
 A5.  For each class of arcs (one timing_type and one table kind, which
-names the edge), at the compared points, the sensitivity sigma of each
+names the edge), at the compared points and at the points that a between
+file lists off the sigma points, the sensitivity sigma of each
 group in scope is set against the sample standard deviation of the
 Monte Carlo run, global and mismatch apart, within BOUND_PCT or BOUND_NS,
-whichever is larger.  The run applies it to the sigma that it is about
+whichever is larger.  Off the sigma points the sensitivity sigma is the
+bilinear reading of the table, as a timer reads it.  The run applies it to the sigma that it is about
 to write, and leaves out of the library every group of a class that
 misses.  `ersa montecarlo` applies it to what was written: the mismatch
 sigma from the Liberty's LVF tables, the global sigma from the CSV beside
@@ -51,9 +53,9 @@ from .data import Cell, Conditions, ErsaError, Table
 from .decks import (Arc, Part, disable_parts, edge_parts, enable_parts, shared_deck, table_parts, unprefixed,
                     with_control)
 from .outputs import read_document, show_report
-from .sensitivity import root_sum, sigma_axes, slowest_states
+from .sensitivity import nominal_runs, root_sum, sigma_axes, slowest_states
 from .simulation import DeckError, Job, run_decks
-from .tables import SETTLE_FLOOR_NS, Point, Task, point_results
+from .tables import SETTLE_FLOOR_NS, Point, Task, interpolate, point_results
 
 SAMPLES     = 200            # a run, specification A5
 MIN_SAMPLES = 50             # specification M8
@@ -98,6 +100,68 @@ def compared_points(task: Task) -> list[Point]:
 def all_sigma_points(task: Task) -> list[Point]:
     slews, loads = sigma_axes(task)
     return [(slew, load) for slew in slews for load in loads]
+
+
+@dataclass
+class BetweenRow:
+    """A point off the sigma points of one group, at which A5 is judged too."""
+    cell:    str
+    related: str
+    pin:     str
+    timing:  str
+    slew:    float         # ns
+    load:    float         # pF
+    line:    int
+
+    @property
+    def point(self) -> Point:
+        return self.slew, self.load
+
+    def names(self, task: Task) -> bool:
+        return (task.cell.name, task.group.related_pin, task.group.pin, task.group.timing_type) == \
+            (self.cell, self.related, self.pin, self.timing)
+
+
+def read_between(path: Path) -> list[BetweenRow]:
+    """Points between the sigma points: `CELL RELATED_PIN PIN TIMING_TYPE SLEW_NS LOAD_PF` a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ErsaError(f"between file {path} not found")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        try:
+            if len(words) != 6:
+                raise ValueError
+            slew, load = float(words[4]), float(words[5])
+        except ValueError:
+            raise ErsaError(f"{path}:{number}: expected 'CELL RELATED_PIN PIN TIMING_TYPE SLEW_NS LOAD_PF', "
+                            f"got {line.strip()!r}") from None
+        if not (math.isfinite(slew) and math.isfinite(load) and slew > 0 and load > 0):
+            raise ErsaError(f"{path}:{number}: slew {words[4]} ns and load {words[5]} pF must be positive numbers")
+        rows.append(BetweenRow(*words[:4], slew, load, number))
+    if not rows:
+        raise ErsaError(f"{path}: no point listed")
+    return rows
+
+
+def between_points(tasks: list[Task], rows: list[BetweenRow], where: str = "") -> dict[int, list[Point]]:
+    """The listed points of each task, by id; a row that names no group of TASKS fails."""
+    found: dict[int, list[Point]] = {}
+    for row in rows:
+        named = [task for task in tasks if row.names(task)]
+        if not named:
+            raise ErsaError(f"{where}:{row.line}: no group {row.related}->{row.pin} {row.timing} of {row.cell} "
+                            f"in the Monte Carlo scope")
+        for task in named:
+            slews, loads = sigma_axes(task)
+            if not (slews[0] <= row.slew <= slews[-1] and loads[0] <= row.load <= loads[-1]):
+                raise ErsaError(f"{where}:{row.line}: {row.slew:g} ns, {row.load:g} pF lies outside the sigma "
+                                f"points of {task.name}")
+            found.setdefault(id(task), []).append(row.point)
+    return found
 
 
 def check_samples(samples: int) -> None:
@@ -549,10 +613,21 @@ def task_sigma(tasks: list[Task]):
 
 
 def table_value(table, slew: float, load: float) -> float:
-    """The entry of TABLE at a point of its index; a point off the index fails."""
-    if slew not in table.index_1 or load not in table.index_2:
-        raise ErsaError(f"{slew:g} ns, {load:g} pF is not a point of the sigma table")
-    return table.values[table.index_1.index(slew)][table.index_2.index(load)]
+    """TABLE at a point of its index, or its bilinear reading between them; a point outside it fails."""
+    if slew in table.index_1 and load in table.index_2:
+        return table.values[table.index_1.index(slew)][table.index_2.index(load)]
+    if not (table.index_1[0] <= slew <= table.index_1[-1] and table.index_2[0] <= load <= table.index_2[-1]):
+        raise ErsaError(f"{slew:g} ns, {load:g} pF lies outside the sigma table")
+    return interpolate(table.index_1, table.index_2, table.values, slew, load)
+
+
+def grid_table(entries: dict[Point, float], what: str) -> Table:
+    """A table from values at points that must fill a whole grid."""
+    slews = sorted({point[0] for point in entries})
+    loads = sorted({point[1] for point in entries})
+    if len(entries) != len(slews) * len(loads) or len(slews) < 2 or len(loads) < 2:
+        raise ErsaError(f"{what} holds {len(entries)} entries, not a whole grid of two or more points an axis")
+    return Table(slews, loads, [[entries[(slew, load)] for load in loads] for slew in slews])
 
 
 # ---------------------------------------------------------------------------
@@ -571,11 +646,15 @@ class Outcome:
 
 
 def judge_run(tasks: list[Task], process: str, build: str, samples: int = SAMPLES,
-              seed: int = SEED, judged: list[Task] | None = None) -> Outcome | None:
+              seed: int = SEED, judged: list[Task] | None = None,
+              between: tuple[str, list[BetweenRow]] | None = None) -> Outcome | None:
     """The global and mismatch runs at the compared points, and A5 on the sigma about to be written.
 
     JUDGED (by default TASKS) are the groups that carry the runs; each
-    class of arcs is judged by those of its groups.  Every group of TASKS
+    class of arcs is judged by those of its groups.  BETWEEN, a file's
+    name and its rows, adds points off the sigma points to the runs of
+    the groups that it names, each first simulated at nominal so that its
+    slowest side state is known.  Every group of TASKS
     in a class that misses, and every group when a run fails, loses its
     written sigma with the measured error as its reason.  Groups that the
     run already left out keep their reason.
@@ -592,7 +671,13 @@ def judge_run(tasks: list[Task], process: str, build: str, samples: int = SAMPLE
         return Outcome({}, [], [reason], 0.0, 0.0, 0, "compared")
     before = tally()
     try:
-        runs = global_and_mismatch(carried, compared_points, process, build, samples, seed)
+        extra = between_points(carried, between[1], between[0]) if between else {}
+        nominal_runs([(task, extra[id(task)]) for task in carried if id(task) in extra], build, "sigma-between")
+        failed = [task.sigma_failed for task in carried if id(task) in extra and task.sigma_failed]
+        if failed:
+            raise ErsaError(failed[0])
+        runs = global_and_mismatch(carried, lambda task: compared_points(task) + extra.get(id(task), []),
+                                   process, build, samples, seed)
     except ErsaError as error:
         for task in tasks:
             task.sigma_failed = task.sigma_failed or f"no Monte Carlo run to check the sigma against: {error}"
@@ -733,6 +818,8 @@ def written_sigma(model: dict, library: dict, global_rows: dict[tuple, float], s
     A group that the library carries is read from its LVF table (mismatch,
     in the library's time unit times SCALE ns) and from the CSV (global).
     A group saved as left out is the root sum of its saved sensitivities.
+    Between the points of a table its bilinear reading is taken, as a
+    timer takes it.
     """
     from .playback import LIBERTY_DIGITS, agrees, liberty_group
     saved_groups = {group_of(saved): saved for saved in model["groups"]}
@@ -743,25 +830,33 @@ def written_sigma(model: dict, library: dict, global_rows: dict[tuple, float], s
             raise ErsaError("the sensitivity file saves no such group")
         kind, slew, load = key[5], key[6], key[7]
         if not saved["written"]:
-            entries = [entry for entry in saved["entries"]
-                       if entry["kind"] == kind and (entry["slew"], entry["load"]) == (slew, load)]
-            if len(entries) != 1:
-                raise ErsaError(f"the sensitivity file saves {len(entries)} entries of {kind} here, not one")
-            return root_sum(entries[0]["mismatch" if part == "mismatch" else "global_"]), "saved model, left out"
+            field_name = "mismatch" if part == "mismatch" else "global_"
+            entries = {(entry["slew"], entry["load"]): root_sum(entry[field_name])
+                       for entry in saved["entries"] if entry["kind"] == kind}
+            if (slew, load) in entries:
+                return entries[(slew, load)], "saved model, left out"
+            table = grid_table(entries, f"the sensitivity file's {kind} of this group")
+            return table_value(table, slew, load), "saved model, left out"
         if part == "global":
             row = key[:8]
-            if row not in global_rows:
-                raise ErsaError("the global sigma CSV has no row here")
-            return global_rows[row], "CSV"
+            if row in global_rows:
+                return global_rows[row], "CSV"
+            entries = {(found[6], found[7]): value for found, value in global_rows.items()
+                       if found[:6] == key[:6]}
+            table = grid_table(entries, f"the global sigma CSV's {kind} of this group")
+            return table_value(table, slew, load), "CSV"
         table = (liberty_group(library, saved).get("sigma") or {}).get(kind)
         if table is None:
             raise ErsaError(f"the Liberty has no ocv_sigma table of {kind} in this group")
         found = [value for row_slew, row in zip(table["index_1"], table["values"])
                  for row_load, value in zip(table["index_2"], row)
                  if agrees(row_slew, slew, LIBERTY_DIGITS) and agrees(row_load, load, LIBERTY_DIGITS)]
-        if len(found) != 1:
+        if len(found) > 1:
             raise ErsaError(f"the Liberty's ocv_sigma table of {kind} has {len(found)} entries here, not one")
-        return found[0] * scale, "Liberty"
+        if found:
+            return found[0] * scale, "Liberty"
+        read = Table(list(table["index_1"]), list(table["index_2"]), [list(row) for row in table["values"]])
+        return table_value(read, slew, load) * scale, "Liberty"
     return sensitivity_of
 
 
@@ -779,14 +874,15 @@ def listed(rows: list, key: tuple) -> bool:
                for row in rows)
 
 
-def coverage(model: dict, library: dict, runs: dict[str, Run]) -> list[str]:
+def coverage(model: dict, library: dict, runs: dict[str, Run],
+             between: tuple[str, list[BetweenRow]] | None = None) -> list[str]:
     """A failure for each entry that A5 must judge and the runs do not hold.
 
     Every group that the Liberty gives LVF must be saved, every class of
     the saved groups needs a group in the runs, and a group in the runs
-    needs both runs at each of its kinds and compared points.  A saved
-    group outside the runs is judged through its class, as a run with a
-    smaller Monte Carlo scope leaves it.
+    needs both runs at each of its kinds and compared points, and at each
+    point that BETWEEN lists for it.  A saved group outside the runs is judged
+    through its class, as a run with a smaller Monte Carlo scope leaves it.
     """
     failures = []
     saved_groups = {group_of(saved): saved for saved in model["groups"]}
@@ -807,6 +903,10 @@ def coverage(model: dict, library: dict, runs: dict[str, Run]) -> list[str]:
         failures.append(f"class {timing} {kind}: no group of the Monte Carlo runs carries it")
 
     size = max(max(position) for position in COMPARED) + 1
+    for row in between[1] if between else []:
+        if not any(key[:4] == (row.cell, row.related, row.pin, row.timing) for key in in_runs):
+            failures.append(f"{between[0]}:{row.line}: the runs hold no group {row.related}->{row.pin} "
+                            f"{row.timing} of {row.cell}")
     for key, saved in saved_groups.items():
         if key not in in_runs:
             continue
@@ -818,6 +918,8 @@ def coverage(model: dict, library: dict, runs: dict[str, Run]) -> list[str]:
                             f"{size} x {size}")
             continue
         points = [(slews[row], loads[column]) for row, column in COMPARED]
+        points += [row.point for row in (between[1] if between else [])
+                   if key[:4] == (row.cell, row.related, row.pin, row.timing)]
         kinds = sorted({entry["kind"] for entry in saved["entries"]})
         for part in ("global", "mismatch"):
             run = runs.get(part)
@@ -878,7 +980,7 @@ def entry_lines(runs: dict[str, Run], rows: list[Row]) -> list[str]:
 
 
 def check_command(liberty: str, corner: str, command: str, report: str | None = None,
-                  pending_path: str = "signoff/pending") -> int:
+                  pending_path: str = "signoff/pending", between_path: str | None = None) -> int:
     from . import flow, pending, playback
     from .second import time_scale
     from .views import read_liberty_tables
@@ -899,8 +1001,10 @@ def check_command(liberty: str, corner: str, command: str, report: str | None = 
     global_rows = playback.read_csv(liberty_path.with_suffix(".sigma.csv"))
     pending_rows = pending.read(Path(pending_path))
 
+    between = (between_path, read_between(Path(between_path))) if between_path else None
+
     rows, failures = compare(runs, written_sigma(model, library, global_rows, scale))
-    failures += coverage(model, library, runs)
+    failures += coverage(model, library, runs, between)
     class_lines, passed = verdicts(rows, pending_rows)
     if not rows:
         failures.append("no entry was compared")
@@ -914,6 +1018,8 @@ def check_command(liberty: str, corner: str, command: str, report: str | None = 
               f"at commit {document.get('commit', 'unknown')})"]
     for name, run in runs.items():
         header.append(f"          {name}: {run.samples} samples, seed {run.seed}, {len(run.failures)} failed")
+    if between:
+        header.append(f"Between   {between[0]}, {len(between[1])} point(s) off the sigma points that the runs must hold")
     sections = [
         "", "1. Classes of arcs", "",
         "For each class of arcs (timing type and table kind), the worst share of the bound over the",

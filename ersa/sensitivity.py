@@ -31,7 +31,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import variation
+from . import tables, variation
 from .data import ErsaError, Sensitivity, Table
 from .decks import Arc, copy_names, disable_jobs, enable_jobs, table_jobs, with_control
 from .simulation import DeckError, Job, run_decks
@@ -342,6 +342,20 @@ def combine(task: Task, statistics: list, sigmas: dict[str, float], slews: list[
         task.global_sigma[kind] = Table(list(slews), list(loads), rows_global)
     if worst[0] > 1.0:
         raise ErsaError(f"the linear model does not hold: {worst[1]}, {worst[0]:.2f} times the bound")
+
+
+def nominal_runs(tasks: list[tuple[Task, list[Point]]], build: str, label: str) -> None:
+    """Nominal runs at new points, so that each point's slowest side state is known.
+
+    A failed deck there leaves the group's sigma out, not its nominal tables.
+    """
+    before = {id(task): (task.failed, task.unsettled) for task, _ in tasks}
+    tables.measure([(task, points) for task, points in tasks if points and not task.sigma_failed], build, label)
+    for task, _ in tasks:
+        failed, unsettled = before[id(task)]
+        if task.failed != failed:
+            task.sigma_failed = f"nominal run at a sigma or check point failed: {task.failed}"
+            task.failed, task.unsettled = failed, unsettled
 
 
 def half_difference(runs: dict, key: tuple[str, str], point: Point, kind: str) -> float:

@@ -448,7 +448,7 @@ def test_a_global_sigma_missing_from_the_csv_fails():
     del rows_by_key[(*GROUP, "cell_rise", POINTS[0][0], POINTS[0][1])]
     rows, failures = montecarlo.compare(drawn_runs(), montecarlo.written_sigma(saved_model(), library,
                                                                                 rows_by_key, time_scale(library)))
-    assert any("no row here" in failure for failure in failures)
+    assert any("global sigma CSV" in failure and "not a whole grid" in failure for failure in failures)
 
 
 def test_a_group_without_its_lvf_table_fails():
