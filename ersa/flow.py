@@ -336,7 +336,7 @@ def characterise(entries: list[Entry], corner: str, build: str, scope: str = sen
     process = corner.split("_", 1)[0]
     if method == montecarlo.SENSITIVITY:
         sensitivity.characterise([task for task in sigma_tasks if task.converged and not task.failed], build,
-                                 process)
+                                 process, lambda ready: play_back(ready, prepared, process, build, corner))
         play_back([task for task in sigma_tasks if task.sigma and not task.sigma_failed], prepared, process,
                   build, corner)
         judged = sigma_tasks if montecarlo_scope is None else sensitivity.in_scope(all_tasks, montecarlo_scope)
@@ -432,10 +432,13 @@ def write_outputs(outcome: Outcome, corner: str, out: Path, library: str, comman
     sigma_written = [task for task in outcome.sigma
                      if task.sigma and not task.sigma_failed and task.cell.name in written]
     if sigma_written:
+        sizes = sorted({f"{len(table.index_1)} x {len(table.index_2)}" for task in sigma_written
+                        for table in task.sigma.values()})
         lvf = (f"LVF ocv_sigma tables hold mismatch sigma by sensitivity (equation (4) of Forzan and "
-               f"Pandini) at {sensitivity.SIGMA_AXIS_POINTS} x {sensitivity.SIGMA_AXIS_POINTS} points of "
-               f"the {len(sigma_written)} group(s) of sigma scope {Path(outcome.scope).name}; "
-               f"global sigma is in {sigma_name}")
+               f"Pandini) at {', '.join(sizes)} points of the {len(sigma_written)} group(s) of sigma scope "
+               f"{Path(outcome.scope).name}, refined from {sensitivity.SIGMA_AXIS_POINTS} x "
+               f"{sensitivity.SIGMA_AXIS_POINTS} until the model's sigma at each cell centre is read within "
+               f"{sensitivity.CHECK_PCT:g} % or {sensitivity.CHECK_NS * 1000:g} ps; global sigma is in {sigma_name}")
     else:
         lvf = f"no LVF tables (sigma scope {Path(outcome.scope).name})"
     checked = outcome.montecarlo
@@ -515,7 +518,9 @@ def sensitivity_text(tasks: list[tables.Task], scope: str, command: str, revisio
     """The saved linear model: every sensitivity of each of TASKS, as JSON.
 
     Each group says whether the views carry its sigma, and if not, why it
-    was left out.
+    was left out.  It keeps its first sigma points, from which the compared
+    points of A5 come, and the sensitivities at its check points between
+    the sigma points.
     """
     groups = []
     for task in tasks:
@@ -524,7 +529,9 @@ def sensitivity_text(tasks: list[tables.Task], scope: str, command: str, revisio
                        "pin": group.pin, "timing_type": group.timing_type, "timing_sense": group.timing_sense,
                        "written": not task.sigma_failed, "left_out": task.sigma_failed,
                        "variation": task.variation,
-                       "entries": [dataclasses.asdict(entry) for entry in task.sensitivities]})
+                       "base": dict(zip(("slews", "loads"), sensitivity.sigma_axes(task))),
+                       "entries": [dataclasses.asdict(entry) for entry in task.sensitivities],
+                       "checks": [dataclasses.asdict(entry) for entry in task.sigma_checks]})
     document = {"command": command, "commit": revision, "corner": corner, "scope": str(scope),
                 "units": {"time": "ns", "load": "pF", "sensitivity": "ns per standard deviation",
                           "mismatch_v": "V, one standard deviation of delvto"},
@@ -632,24 +639,36 @@ def sigma_lines(outcome: Outcome) -> list[str]:
     if outcome.method == montecarlo.MONTECARLO:
         return montecarlo_table_lines(outcome)
     lines = ["", "4. Sigma by sensitivity", "",
-             f"Groups of sigma scope {Path(outcome.scope).name}. For each table, the range over its sigma points",
-             "of mismatch and global sigma in ps and as a share of the nominal entry (entries of 10 ps or more,",
-             "since a delay near zero at a slow ramp gives no useful share), then the ngspice CPU of the",
-             "group's perturbed decks against that of its nominal decks (first runs, cache hits not counted).",
-             "A group left out of the library is shown too, with the reason it was left out.",
+             f"Groups of sigma scope {Path(outcome.scope).name}. For each group, its sigma points after",
+             "refinement, the rounds, the check points between them and the worst check as a share of its",
+             f"bound ({sensitivity.CHECK_PCT:g} % or {sensitivity.CHECK_NS * 1000:g} ps of the model's sigma), "
+             "then the ngspice CPU of the group's",
+             "sigma decks, perturbed and nominal at new points, against that of its table decks (first runs,",
+             "cache hits not counted). For each table, the range over its sigma points of mismatch and global",
+             "sigma in ps and as a share of the nominal entry (entries of 10 ps or more, since a delay near",
+             "zero at a slow ramp gives no useful share). A group left out of the library is shown too, with",
+             "the reason it was left out.",
              ""]
     by_group = simulation.TALLY.by_group
     for task in outcome.sigma:
         if task.failed or not task.sigma:
             lines.append(f"  {task.name}: no sigma, {task.failed or task.sigma_failed or 'not converged'}")
             continue
-        nominal = sum(seconds for (kind, group), seconds in by_group.items() if group == task.name and kind != "sigma")
-        perturbed = by_group.get(("sigma", task.name), 0.0)
+        perturbed = sum(seconds for (kind, group), seconds in by_group.items()
+                        if group == task.name and sigma_kind(kind))
+        nominal = sum(seconds for (kind, group), seconds in by_group.items()
+                      if group == task.name and not sigma_kind(kind))
         ratio = f"{perturbed / nominal:5.1f} x" if nominal > 0 else "    -"
         lines.append(f"  {task.name}: {len(task.variation['global'])} global parameters, "
                      f"{len(task.variation['mismatch_v'])} devices, linearity at "
                      f"{task.variation['linearity']['share']:.2f} of its bound; CPU {perturbed:7.1f} s against "
                      f"{nominal:7.1f} s nominal ({ratio})")
+        between = task.variation.get("between")
+        first = next(iter(task.sigma.values()))
+        if between:
+            lines.append(f"    sigma points {len(first.index_1)} x {len(first.index_2)} after "
+                         f"{len(between['rounds'])} round(s), {between['checks']} check points, worst check at "
+                         f"{between['share']:.2f} of its bound: {between['where']}")
         if task.sigma_failed:
             lines.append(f"    left out of the library: {task.sigma_failed}")
         for kind in task.sigma:
@@ -664,6 +683,11 @@ def sigma_lines(outcome: Outcome) -> list[str]:
                          f"global {min(global_) * 1000:6.2f} to {max(global_) * 1000:6.2f} ps "
                          f"({min(global_share, default=0):4.1f} to {max(global_share, default=0):4.1f} %)")
     return lines
+
+
+def sigma_kind(kind: str) -> bool:
+    """Deck kinds of the sigma stage: perturbed decks, check points and nominal runs at new points."""
+    return kind.startswith(("sigma", "check"))
 
 
 def montecarlo_table_lines(outcome: Outcome) -> list[str]:

@@ -53,7 +53,8 @@ from .data import Cell, Conditions, ErsaError, Table
 from .decks import (Arc, Part, disable_parts, edge_parts, enable_parts, shared_deck, table_parts, unprefixed,
                     with_control)
 from .outputs import read_document, show_report
-from .sensitivity import nominal_runs, root_sum, sigma_axes, slowest_states
+from .sensitivity import (BETWEEN_MISS, CHECK_NS, CHECK_PCT, check_share, nominal_runs, root_sum, sigma_axes,
+                          slowest_states)
 from .simulation import DeckError, Job, run_decks
 from .tables import SETTLE_FLOOR_NS, Point, Task, interpolate, point_results
 
@@ -837,17 +838,23 @@ def written_sigma(model: dict, library: dict, global_rows: dict[tuple, float], s
                 return entries[(slew, load)], "saved model, left out"
             table = grid_table(entries, f"the sensitivity file's {kind} of this group")
             return table_value(table, slew, load), "saved model, left out"
+        table = (liberty_group(library, saved).get("sigma") or {}).get(kind)
+        if table is None:
+            raise ErsaError(f"the Liberty has no ocv_sigma table of {kind} in this group")
         if part == "global":
             row = key[:8]
             if row in global_rows:
                 return global_rows[row], "CSV"
             entries = {(found[6], found[7]): value for found, value in global_rows.items()
                        if found[:6] == key[:6]}
-            table = grid_table(entries, f"the global sigma CSV's {kind} of this group")
-            return table_value(table, slew, load), "CSV"
-        table = (liberty_group(library, saved).get("sigma") or {}).get(kind)
-        if table is None:
-            raise ErsaError(f"the Liberty has no ocv_sigma table of {kind} in this group")
+            found_table = grid_table(entries, f"the global sigma CSV's {kind} of this group")
+
+            # The CSV's grid must be the LVF table's, so that a lost row cannot pass as a coarser grid
+            for axis, written_axis in ((found_table.index_1, table["index_1"]), (found_table.index_2, table["index_2"])):
+                if len(axis) != len(written_axis) or not all(agrees(written, value, LIBERTY_DIGITS)
+                                                             for written, value in zip(written_axis, axis)):
+                    raise ErsaError(f"the global sigma CSV's {kind} points are not those of the ocv_sigma table")
+            return table_value(found_table, slew, load), "CSV"
         found = [value for row_slew, row in zip(table["index_1"], table["values"])
                  for row_load, value in zip(table["index_2"], row)
                  if agrees(row_slew, slew, LIBERTY_DIGITS) and agrees(row_load, load, LIBERTY_DIGITS)]
@@ -880,8 +887,9 @@ def coverage(model: dict, library: dict, runs: dict[str, Run],
 
     Every group that the Liberty gives LVF must be saved, every class of
     the saved groups needs a group in the runs, and a group in the runs
-    needs both runs at each of its kinds and compared points, and at each
-    point that BETWEEN lists for it.  A saved group outside the runs is judged
+    needs both runs at each of its kinds and compared points, which come
+    from the first sigma points saved with it, and at each point that
+    BETWEEN lists for it.  A saved group outside the runs is judged
     through its class, as a run with a smaller Monte Carlo scope leaves it.
     """
     failures = []
@@ -910,12 +918,11 @@ def coverage(model: dict, library: dict, runs: dict[str, Run],
     for key, saved in saved_groups.items():
         if key not in in_runs:
             continue
-        slews = sorted({entry["slew"] for entry in saved["entries"]})
-        loads = sorted({entry["load"] for entry in saved["entries"]})
+        slews, loads = saved["base"]["slews"], saved["base"]["loads"]
         where = f"{key[0]} {key[1]}->{key[2]} {key[3]} {key[4]}"
         if len(slews) < size or len(loads) < size:
-            failures.append(f"{where}: {len(slews)} x {len(loads)} sigma points saved, the compared points need "
-                            f"{size} x {size}")
+            failures.append(f"{where}: {len(slews)} x {len(loads)} first sigma points saved, the compared points "
+                            f"need {size} x {size}")
             continue
         points = [(slews[row], loads[column]) for row, column in COMPARED]
         points += [row.point for row in (between[1] if between else [])
@@ -931,6 +938,55 @@ def coverage(model: dict, library: dict, runs: dict[str, Run],
             if missing:
                 failures.append(f"{where}: the {part} run holds no {', '.join(missing)}")
     return failures
+
+
+def between_lines(model: dict, library: dict, global_rows: dict[tuple, float], scale: float,
+                  pending_rows: list) -> tuple[list[str], bool]:
+    """Each saved check point between the sigma points against the written tables' bilinear reading.
+
+    A written group passes where the reading at every check point lies
+    within the A5 bound of the model's sigma there, as the run refined its
+    sigma points to hold.  A group that the run left out
+    because a check still missed must be named in the pending list.
+    """
+    sensitivity_of = written_sigma(model, library, global_rows, scale)
+    lines, passed = [], True
+    for saved in model["groups"]:
+        key = group_of(saved)
+        where = f"{key[0]} {key[1]}->{key[2]} {key[3]} {key[4]}"
+        if not saved["written"]:
+            if saved["left_out"].startswith(BETWEEN_MISS) and not listed(pending_rows, key):
+                lines.append(f"  FAIL {where}: left out for a check between its sigma points, but not named in "
+                             f"the pending list")
+                passed = False
+            continue
+        if not saved["checks"]:
+            lines.append(f"  FAIL {where}: no check point between the sigma points is saved")
+            passed = False
+            continue
+        worst, count, failed = (-1.0, ""), 0, False
+        for entry in saved["checks"]:
+            for part, field_name in (("mismatch", "mismatch"), ("global", "global_")):
+                place_text = f"{part} {entry['kind']} at {entry['slew']:g} ns, {entry['load'] * 1000:.4g} fF"
+                try:
+                    reading, source = sensitivity_of((*key, entry["kind"], entry["slew"], entry["load"],
+                                                      entry["state"]), part)
+                    model_sigma = root_sum(entry[field_name])
+                    share = check_share(reading, model_sigma)
+                except ErsaError as error:
+                    lines.append(f"  FAIL {where}: {place_text}: {error}")
+                    passed, failed = False, True
+                    continue
+                count += 1
+                if share > worst[0]:
+                    worst = (share, f"{place_text} reads {reading * 1000:.3f} ps from the {source} against "
+                                    f"{model_sigma * 1000:.3f} ps by the saved model")
+        if count:
+            verdict = "ok" if worst[0] <= 1.0 and not failed else "FAIL"
+            passed &= verdict == "ok"
+            lines.append(f"  {where}: {count} readings, worst {worst[0]:.2f} of the bound  {verdict}")
+            lines.append(f"      {worst[1]}")
+    return lines, passed
 
 
 def verdicts(rows: list[Row], pending_rows: list) -> tuple[list[str], bool]:
@@ -1006,9 +1062,10 @@ def check_command(liberty: str, corner: str, command: str, report: str | None = 
     rows, failures = compare(runs, written_sigma(model, library, global_rows, scale))
     failures += coverage(model, library, runs, between)
     class_lines, passed = verdicts(rows, pending_rows)
+    check_lines, checks_passed = between_lines(model, library, global_rows, scale, pending_rows)
     if not rows:
         failures.append("no entry was compared")
-    passed = passed and not failures
+    passed = passed and checks_passed and not failures
 
     pictures = histograms.folder_of(report)
     header = ["ERSA sensitivity sigma against Monte Carlo (specification A5)", "",
@@ -1029,13 +1086,20 @@ def check_command(liberty: str, corner: str, command: str, report: str | None = 
         "sensitivities of a group that the library leaves out.", "",
         *class_lines,
         *[f"  FAIL {failure}" for failure in failures],
-        "", "2. Compared entries", "",
+        "", "2. Between the sigma points", "",
+        "For each group, the written sigma read bilinearly at each check point that the run saved, the",
+        "centres of the cells of its sigma grid, against the saved model's sigma there, global and",
+        f"mismatch apart. The bound is that of A5, {CHECK_PCT:g} % of the model's sigma or "
+        f"{CHECK_NS * 1000:g} ps, as the run",
+        "refined the sigma points to hold. Groups left out are not read.", "",
+        *check_lines,
+        "", "3. Compared entries", "",
         "Each entry's sigma by both methods, then the Monte Carlo moments in ps: the mean, the sample",
         "standard deviation (N - 1), the skewness, and the 0.135 % and 99.865 % points from mean, sigma",
         "and skewness (Cornish-Fisher) beside the empirical ones with the order statistics they lie",
         "between.", "",
         *entry_lines(runs, rows),
-        "", "3. Histograms", "",
+        "", "4. Histograms", "",
         *histogram_text(str(pictures)), "",
         *histograms.shown(lambda: sigma_histograms(rows), pictures,
                           Path(report).stem if report else f"montecarlo_{corner}")]

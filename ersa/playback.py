@@ -67,19 +67,35 @@ def read_model(path: Path) -> dict:
         raise ErsaError(f"{path}: no group saved")
     for number, group in enumerate(document["groups"]):
         for key in ("cell", "related_pin", "pin", "timing_type", "timing_sense", "written", "left_out",
-                    "variation", "entries"):
+                    "variation", "base", "entries", "checks"):
             if key not in group:
                 raise ErsaError(f"{path}: group {number} has no '{key}'")
+        base = group["base"]
+        if not isinstance(base, dict) or not all(
+                isinstance(base.get(axis), list) and base[axis]
+                and all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in base[axis])
+                for axis in ("slews", "loads")):
+            raise ErsaError(f"{path}: group {number} ({group['cell']}) has no first sigma points as two lists "
+                            f"of numbers")
         written, reason = group["written"], group["left_out"]
         if not isinstance(written, bool) or not isinstance(reason, str) or written != (reason == ""):
             raise ErsaError(f"{path}: group {number} ({group['cell']}) has written {written!r} "
                             f"and left_out {reason!r}")
         if not group["entries"]:
             raise ErsaError(f"{path}: group {number} ({group['cell']}) has no entry")
-        for entry in group["entries"]:
+        for entry in group["entries"] + group["checks"]:
             for key in ("kind", "slew", "load", "state", "nominal", "global_", "mismatch"):
                 if key not in entry:
                     raise ErsaError(f"{path}: an entry of group {number} ({group['cell']}) has no '{key}'")
+            numbers = [entry["slew"], entry["load"], entry["nominal"]]
+            for key in ("global_", "mismatch"):
+                if not isinstance(entry[key], dict):
+                    raise ErsaError(f"{path}: an entry of group {number} ({group['cell']}) has '{key}' that is "
+                                    f"not a table of sensitivities")
+                numbers += list(entry[key].values())
+            if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in numbers):
+                raise ErsaError(f"{path}: an entry of group {number} ({group['cell']}) holds a value that is "
+                                f"not a number")
     return document
 
 
@@ -362,18 +378,31 @@ def play(document: dict, prepared: flow.Prepared, process: str, build: str, draw
     lines: list[str] = []
     failures: dict[tuple, str] = {}
     summary: dict[tuple[str, str], dict] = {}
+
+    # A case's points may span several decks, so its entries are gathered first
+    gathered: dict[int, dict | None] = {}
     for job, values, case in zip(jobs, results, owners):
         where = f"{case.group['cell']} {case.group['related_pin']}->{case.group['pin']} " \
                 f"{case.group['timing_type']} draw {case.draw}"
+        if id(case) in gathered and gathered[id(case)] is None:
+            continue
         try:
             if isinstance(values, Exception):
                 raise values
             variation.check_shifts(values, job.meta["shifts"])
-            entry = point_results(job, values, prepared.conditions[case.group["cell"]])
+            gathered.setdefault(id(case), {}).update(
+                point_results(job, values, prepared.conditions[case.group["cell"]]))
         except (DeckError, ErsaError) as error:
             lines.append(f"  FAIL {where}: {error}")
             failures.setdefault(group_key(case.group), f"{where}: {error}")
+            gathered[id(case)] = None
+
+    for case in all_cases:
+        entry = gathered.get(id(case))
+        if entry is None:
             continue
+        where = f"{case.group['cell']} {case.group['related_pin']}->{case.group['pin']} " \
+                f"{case.group['timing_type']} draw {case.draw}"
         for saved in case.entries:
             kind = saved["kind"]
             simulated_point = entry.get((saved["slew"], saved["load"]), {})

@@ -19,27 +19,35 @@ around the corner's own nominal block.  Where the two blocks differ, each
 side state gets a second unperturbed deck on the tt block, the centre of
 the global part's quadratic check.
 
-The sigma points are a few values of each base axis, spread from its first
-to its last.  The LVF tables carry these points as their own index, and a
-timer interpolates between them as in any table.
+The sigma points start as a few values of each base axis, spread from its
+first to its last.  The LVF tables carry them as their own index, and a
+timer reads them bilinearly, so the model's sigma is also simulated at a
+check point, the centre of each cell of the sigma grid, and compared with
+that reading.  A cell whose check misses is split at its centre in both
+axes, and the new points are simulated, as the nominal grid is refined.
 """
 
 from __future__ import annotations
 
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import tables, variation
 from .data import ErsaError, Sensitivity, Table
 from .decks import Arc, copy_names, disable_jobs, enable_jobs, table_jobs, with_control
 from .simulation import DeckError, Job, run_decks
-from .tables import Point, Task, point_results
+from .tables import Box, Point, Task, bound_ns, interpolate, interval, midpoint, point_results
 
-SIGMA_AXIS_POINTS = 4      # values of each base axis that carry sigma
+SIGMA_AXIS_POINTS = 4      # values of each base axis that carry sigma first
 LINEAR_PCT        = 10.0   # linearity bound, half of specification A5
 LINEAR_NS         = 0.00025
+CHECK_PCT         = 20.0   # table between its points against the model, specification A5
+CHECK_NS          = 0.0005
+SIGMA_ROUNDS      = 4      # rounds that may insert sigma points
+MAX_SIGMA_POINTS  = 12     # a sigma axis that would grow past this leaves the group's sigma out
+BETWEEN_MISS      = "sigma between the sigma points misses the A5 bound"
 SCOPE_ALL         = "all"
 SCOPE_NONE        = "none"
 
@@ -112,7 +120,11 @@ def spread(axis: list[float], count: int = SIGMA_AXIS_POINTS) -> list[float]:
 
 
 def sigma_axes(task: Task) -> tuple[list[float], list[float]]:
-    """Sigma points of a group, spread over its base axes (before refinement)."""
+    """The first sigma points of a group, spread over its base axes.
+
+    Refinement only adds points, so these stay on the written sigma axes,
+    and the Monte Carlo comparison takes its compared points from them.
+    """
     slews = spread(task.conditions.slew_axis)
     loads = spread(task.conditions.load_axis)
     missing = [value for value in slews if value not in task.slews] + \
@@ -172,13 +184,12 @@ GLOBAL_CENTRE = ("global", "")      # unperturbed run on the block of the global
 
 
 def perturbed_jobs(task: Task, arc: Arc, points: list[Point], variant: Variant, block: Path,
-                   shift: float | None) -> list[Job]:
-    """Decks of ARC at POINTS under one VARIANT.
+                   shift: float | None, label: str = "sigma") -> list[Job]:
+    """Decks of ARC at POINTS under one VARIANT, of kind LABEL.
 
     They keep the nominal decks' settling and step bounds, so the two
     signs of a parameter differ in that parameter alone.
     """
-    label = "sigma"
     if task.disable:
         jobs = disable_jobs(task.cell, arc, task.conditions, points, block, task.netlist, kind=label)
     else:
@@ -218,18 +229,62 @@ def variants(statistics: list, sigmas: dict[str, float], centred: bool = False) 
 # Run
 # ---------------------------------------------------------------------------
 
-def characterise(tasks: list[Task], build: str, process: str) -> None:
-    """Sigma tables and sensitivities of every task, in one pool.
+@dataclass
+class SigmaGrid:
+    """The sigma points of one group as refinement grows them, and its check points."""
+    statistics: list
+    sigmas:     dict[str, float]
+    models:     list[str]
+    centre:     tuple[str, str]             # unperturbed run of the global part's quadratic check
+    slews:      list[float]
+    loads:      list[float]
+    checks:     list[Point] = field(default_factory=list)
+    confirmed:  list[Box] = field(default_factory=list)
+    done:       set = field(default_factory=set)          # points whose perturbed runs are made
+    rounds:     list[dict] = field(default_factory=list)
+    converged:  bool = False
 
-    Each task gets `sigma`, `global_sigma` and `sensitivities`.  A deck
-    that fails leaves the group without them.  An entry that the linear
-    model does not hold leaves them on the task for the saved model, and
-    the views leave them out.  Either names the reason in `sigma_failed`,
-    the nominal tables stand, and no sigma entry is filled in.
+    def points(self) -> list[Point]:
+        return [(slew, load) for slew in self.slews for load in self.loads]
+
+    def cells(self) -> list[Box]:
+        return [(s0, s1, c0, c1) for s0, s1 in zip(self.slews, self.slews[1:])
+                for c0, c1 in zip(self.loads, self.loads[1:])]
+
+    def open_cells(self) -> list[Box]:
+        """Cells that no confirmed cell holds and that hold no check point."""
+        return [box for box in self.cells() if not any(tables.inside(box, outer) for outer in self.confirmed)
+                and not any(strictly_inside(point, box) for point in self.checks)]
+
+
+def strictly_inside(point: Point, box: Box) -> bool:
+    return box[0] < point[0] < box[1] and box[2] < point[1] < box[3]
+
+
+def closed_inside(point: Point, box: Box) -> bool:
+    return box[0] <= point[0] <= box[1] and box[2] <= point[1] <= box[3]
+
+
+def characterise(tasks: list[Task], build: str, process: str, screen=None) -> None:
+    """Sigma tables and sensitivities of every task, refined between their points.
+
+    Each task gets `sigma`, `global_sigma`, `sensitivities` and
+    `sigma_checks`.  The first sigma points are simulated first, and
+    SCREEN, when given, is called with the groups whose linear model holds
+    there, so that the playback can leave groups out before their grids
+    grow.  A round then simulates the new sigma points and the centre of
+    every cell that holds no check point and lies in no confirmed cell.
+    At every check point so far the model's sigma, global and mismatch
+    apart, is compared with the bilinear reading of the tables, within the
+    A5 bound.  A cell whose checks all hold is confirmed, and a cell
+    holding a check that misses is split at its centre in both axes.  The
+    last round only confirms.  A deck that fails, a linear model that does
+    not hold, or a check that still misses leaves the group's sigma out
+    with the reason in `sigma_failed`; the nominal tables stand and the
+    sensitivities stay on the task for the saved model.
     """
     build_path = Path(build)
-    jobs, owners = [], []
-    plans = {}
+    grids: dict[int, SigmaGrid] = {}
     for task in tasks:
         if task.failed or task.sigma_failed:
             continue
@@ -238,34 +293,166 @@ def characterise(tasks: list[Task], build: str, process: str) -> None:
             statistics = variation.global_statistics(process, models)
             sigmas = variation.mismatch_sigmas(task.cell, process)
             slews, loads = sigma_axes(task)
-            points = [(slew, load) for slew in slews for load in loads]
-            states = slowest_states(task, points)
             centred = variation.render_global(process, models, build_path / "models", {}) != task.block
         except ErsaError as error:
             task.sigma_failed = str(error)
             continue
-        plans[id(task)] = (statistics, sigmas, slews, loads, states, GLOBAL_CENTRE if centred else NOMINAL_RUN)
-        arcs = {arc.state.when: arc for arc in task.arcs()}
-        by_name = {statistic.name: statistic for statistic in statistics}
-        for when, chosen in states.items():
-            for variant in variants(statistics, sigmas, centred):
-                if variant.kind == "global":
-                    values = {variant.name: by_name[variant.name].value(variant.sign)} if variant.sign else {}
-                    block = variation.render_global(process, models, build_path / "models", values)
-                    shift = None
-                elif variant.kind == "mismatch":
-                    block, shift = task.block, variant.sign * sigmas[variant.name]
-                else:
-                    block, shift = task.block, None
-                for job in perturbed_jobs(task, arcs[when], list(chosen), variant, block, shift):
-                    jobs.append(job)
-                    owners.append((task, when, variant))
-
-    print(f"sigma: {len(jobs)} perturbed deck(s) for {len(plans)} group(s)", file=sys.stderr, flush=True)
-    results = run_decks(jobs, build, label="sigma ", keep_going=True)
-
+        grids[id(task)] = SigmaGrid(statistics, sigmas, models, GLOBAL_CENTRE if centred else NOMINAL_RUN,
+                                    slews, loads)
     measured: dict[int, dict] = {}
-    for job, values, (task, when, variant) in zip(jobs, results, owners):
+
+    # First sigma points
+    ready = [task for task in tasks if id(task) in grids]
+    perturb({id(task): (grids[id(task)].points(), []) for task in ready}, ready, grids, measured, build_path,
+            process, "sigma", "")
+    for task in ready:
+        if not task.sigma_failed:
+            grid = grids[id(task)]
+            try:
+                combine(task, grid.statistics, grid.sigmas, grid.slews, grid.loads,
+                        slowest_states(task, grid.points()), measured.get(id(task), {}), grid.centre)
+            except ErsaError as error:
+                task.sigma_failed = str(error)
+    if screen is not None:
+        screen([task for task in ready if not task.sigma_failed])
+
+    # Refinement between the sigma points
+    for round_number in range(1, SIGMA_ROUNDS + 2):
+        open_tasks = [task for task in ready if not task.sigma_failed and not grids[id(task)].converged]
+        if not open_tasks:
+            break
+        last = round_number > SIGMA_ROUNDS
+        wanted = {}
+        for task in open_tasks:
+            grid = grids[id(task)]
+            centres = [tables.centre(box) for box in grid.open_cells()]
+            grid.checks += centres
+            wanted[id(task)] = ([point for point in grid.points() if point not in grid.done], centres)
+        nominal_runs([(task, wanted[id(task)][0] + wanted[id(task)][1]) for task in open_tasks], build,
+                     f"sigma-points{round_number}")
+        perturb(wanted, open_tasks, grids, measured, build_path, process, f"sigma{round_number}",
+                f"check{round_number}")
+        for task in open_tasks:
+            if not task.sigma_failed:
+                refine_round(task, grids[id(task)], measured.get(id(task), {}), round_number, last)
+
+
+def perturb(wanted: dict[int, tuple[list[Point], list[Point]]], tasks: list[Task], grids: dict[int, SigmaGrid],
+            measured: dict[int, dict], build: Path, process: str, grid_label: str, check_label: str) -> None:
+    """Perturbed decks of each task's new sigma points and check points, apart, in one pool."""
+    jobs, owners = [], []
+    for task in tasks:
+        if task.sigma_failed:
+            continue
+        grid = grids[id(task)]
+        points, centres = wanted[id(task)]
+        for chosen, label in ((points, grid_label), (centres, check_label)):
+            if not chosen:
+                continue
+            try:
+                found = variant_jobs(task, grid, slowest_states(task, chosen), build, process, label)
+            except ErsaError as error:
+                task.sigma_failed = str(error)
+                break
+            jobs += [job for job, _ in found]
+            owners += [(task, owner) for _, owner in found]
+        grid.done.update(points + centres)
+    print(f"sigma: {len(jobs)} perturbed deck(s) of kind {grid_label}" + (f" and {check_label}" if check_label else "")
+          + f" for {len(tasks)} group(s)", file=sys.stderr, flush=True)
+    results = run_decks(jobs, str(build), label="sigma ", keep_going=True)
+    store_runs(jobs, results, owners, measured)
+
+
+def refine_round(task: Task, grid: SigmaGrid, measured: dict, round_number: int, last: bool) -> None:
+    """Tables and checks of one round, then the cells confirmed and the points inserted."""
+    try:
+        combine(task, grid.statistics, grid.sigmas, grid.slews, grid.loads, slowest_states(task, grid.points()),
+                measured, grid.centre)
+        checked = check(task, grid, measured)
+    except ErsaError as error:
+        task.sigma_failed = str(error)
+        return
+    missed = [result for result in checked if result.share > 1.0]
+    missed_points = {result.point for result in missed}
+
+    # A confirmed cell that now holds a miss, after a line was inserted through it, is open again
+    grid.confirmed = [box for box in grid.confirmed if not any(closed_inside(point, box) for point in missed_points)]
+    for box in grid.cells():
+        inner = [point for point in grid.checks if strictly_inside(point, box)]
+        if inner and not missed_points.intersection(inner) and box not in grid.confirmed:
+            grid.confirmed.append(box)
+
+    # A miss on a grid line reads along that line only, so only the other axis is split there
+    add_slews, add_loads = set(), set()
+    if not last:
+        for point in sorted(missed_points):
+            i, j = interval(grid.slews, point[0]), interval(grid.loads, point[1])
+            if point[0] not in grid.slews:
+                add_slews.add(midpoint(grid.slews[i], grid.slews[i + 1]))
+            if point[1] not in grid.loads:
+                add_loads.add(midpoint(grid.loads[j], grid.loads[j + 1]))
+    grid.rounds.append({"round": round_number, "slews": len(grid.slews), "loads": len(grid.loads),
+                        "checks": len(grid.checks), "missed": len(missed_points),
+                        "insert_slews": sorted(add_slews), "insert_loads": sorted(add_loads)})
+    worst = max(checked, key=lambda result: result.share)
+    task.variation["between"] = {"share": round(worst.share, 4), "where": worst.text(),
+                                 "checks": len(grid.checks), "rounds": grid.rounds}
+    print(f"sigma round {round_number}: {task.name}: {len(grid.slews)} x {len(grid.loads)} points, "
+          f"{len(missed_points)} of {len(grid.checks)} check points miss, worst {worst.share:.2f} of the bound",
+          file=sys.stderr, flush=True)
+
+    if not missed:
+        grid.converged = True
+    elif last:
+        task.sigma_failed = (f"{BETWEEN_MISS} after {SIGMA_ROUNDS} rounds at {len(missed_points)} check "
+                             f"point(s), worst {worst.text()}")
+    else:
+        slews, loads = sorted(set(grid.slews) | add_slews), sorted(set(grid.loads) | add_loads)
+        if max(len(slews), len(loads)) > MAX_SIGMA_POINTS:
+            task.sigma_failed = (f"{BETWEEN_MISS}, and splitting its cells would grow a sigma axis past "
+                                 f"{MAX_SIGMA_POINTS} points; worst {worst.text()}")
+            return
+        grid.slews, grid.loads = slews, loads
+
+
+def nominal_runs(tasks: list[tuple[Task, list[Point]]], build: str, label: str) -> None:
+    """Nominal runs at new points, so that each point's slowest side state is known.
+
+    A failed deck there leaves the group's sigma out, not its nominal tables.
+    """
+    before = {id(task): (task.failed, task.unsettled) for task, _ in tasks}
+    tables.measure([(task, points) for task, points in tasks if points and not task.sigma_failed], build, label)
+    for task, _ in tasks:
+        failed, unsettled = before[id(task)]
+        if task.failed != failed:
+            task.sigma_failed = f"nominal run at a sigma or check point failed: {task.failed}"
+            task.failed, task.unsettled = failed, unsettled
+
+
+def variant_jobs(task: Task, grid: SigmaGrid, states: dict[str, dict[Point, list[str]]], build: Path,
+                 process: str, label: str) -> list[tuple[Job, tuple[str, Variant]]]:
+    """Every perturbed deck of the side states at their chosen points, with its state and variant."""
+    arcs = {arc.state.when: arc for arc in task.arcs()}
+    by_name = {statistic.name: statistic for statistic in grid.statistics}
+    found = []
+    for when, chosen in states.items():
+        for variant in variants(grid.statistics, grid.sigmas, grid.centre == GLOBAL_CENTRE):
+            if variant.kind == "global":
+                values = {variant.name: by_name[variant.name].value(variant.sign)} if variant.sign else {}
+                block = variation.render_global(process, grid.models, build / "models", values)
+                shift = None
+            elif variant.kind == "mismatch":
+                block, shift = task.block, variant.sign * grid.sigmas[variant.name]
+            else:
+                block, shift = task.block, None
+            for job in perturbed_jobs(task, arcs[when], list(chosen), variant, block, shift, label):
+                found.append((job, (when, variant)))
+    return found
+
+
+def store_runs(jobs: list[Job], results: list, owners: list, measured: dict[int, dict]) -> None:
+    """File each deck's entries by task, side state, variant, sign and point; a failure leaves the sigma out."""
+    for job, values, (task, (when, variant)) in zip(jobs, results, owners):
         if task.sigma_failed:
             continue
         try:
@@ -284,14 +471,66 @@ def characterise(tasks: list[Task], build: str, process: str) -> None:
         for point, entry in entries.items():
             store.setdefault((variant.kind, variant.name), {}).setdefault(variant.sign, {})[point] = entry
 
-    for task in tasks:
-        if task.sigma_failed or id(task) not in plans:
-            continue
-        statistics, sigmas, slews, loads, states, centre = plans[id(task)]
-        try:
-            combine(task, statistics, sigmas, slews, loads, states, measured.get(id(task), {}), centre)
-        except ErsaError as error:
-            task.sigma_failed = str(error)
+
+# ---------------------------------------------------------------------------
+# Check between the sigma points
+# ---------------------------------------------------------------------------
+
+@dataclass
+class CheckResult:
+    """The model's sigma at one check point against the bilinear reading of the table, in ns."""
+    part:    str          # global or mismatch
+    record:  Sensitivity
+    model:   float
+    reading: float
+
+    @property
+    def point(self) -> Point:
+        return self.record.slew, self.record.load
+
+    @property
+    def share(self) -> float:
+        return check_share(self.reading, self.model)
+
+    def text(self) -> str:
+        return (f"{self.part} sigma of {self.record.kind} at {self.record.slew:g} ns, {self.record.load * 1000:.4g} fF "
+                f"reads {self.reading * 1000:.3f} ps between the sigma points against {self.model * 1000:.3f} ps "
+                f"by the model, {self.share:.2f} of the bound")
+
+
+def check_share(reading: float, model: float) -> float:
+    """|reading - model| as a share of the A5 bound, taken on the model's sigma."""
+    for value in (reading, model):
+        if not math.isfinite(value) or value < 0:
+            raise ErsaError(f"sigma {value!r} is not a finite number of 0 or more")
+    return abs(reading - model) / bound_ns(model, CHECK_PCT, CHECK_NS)
+
+
+def check(task: Task, grid: SigmaGrid, measured: dict) -> list[CheckResult]:
+    """The model's sigma at every check point of GRID against the task's tables; sets `sigma_checks`."""
+    records = []
+    for when, chosen in slowest_states(task, grid.checks).items():
+        runs = measured.get(when, {})
+        for point, kinds in chosen.items():
+            for kind in kinds:
+                record = Sensitivity(kind, point[0], point[1], when, task.measured[when][point][kind])
+                for part, names, slopes in (("global", [statistic.name for statistic in grid.statistics],
+                                             record.global_),
+                                            ("mismatch", list(grid.sigmas), record.mismatch)):
+                    for name in names:
+                        slopes[name] = half_difference(runs, (part, name), point, kind)
+                records.append(record)
+    task.sigma_checks = sorted(records, key=lambda record: (record.kind, record.slew, record.load))
+    results = []
+    for record in task.sigma_checks:
+        for part, found, slopes in (("mismatch", task.sigma, record.mismatch),
+                                    ("global", task.global_sigma, record.global_)):
+            table = found[record.kind]
+            reading = interpolate(table.index_1, table.index_2, table.values, record.slew, record.load)
+            results.append(CheckResult(part, record, root_sum(slopes), reading))
+    if not results:
+        raise ErsaError("no check point between the sigma points")
+    return results
 
 
 def combine(task: Task, statistics: list, sigmas: dict[str, float], slews: list[float], loads: list[float],
@@ -342,20 +581,6 @@ def combine(task: Task, statistics: list, sigmas: dict[str, float], slews: list[
         task.global_sigma[kind] = Table(list(slews), list(loads), rows_global)
     if worst[0] > 1.0:
         raise ErsaError(f"the linear model does not hold: {worst[1]}, {worst[0]:.2f} times the bound")
-
-
-def nominal_runs(tasks: list[tuple[Task, list[Point]]], build: str, label: str) -> None:
-    """Nominal runs at new points, so that each point's slowest side state is known.
-
-    A failed deck there leaves the group's sigma out, not its nominal tables.
-    """
-    before = {id(task): (task.failed, task.unsettled) for task, _ in tasks}
-    tables.measure([(task, points) for task, points in tasks if points and not task.sigma_failed], build, label)
-    for task, _ in tasks:
-        failed, unsettled = before[id(task)]
-        if task.failed != failed:
-            task.sigma_failed = f"nominal run at a sigma or check point failed: {task.failed}"
-            task.failed, task.unsettled = failed, unsettled
 
 
 def half_difference(runs: dict, key: tuple[str, str], point: Point, kind: str) -> float:

@@ -283,6 +283,7 @@ class Task:
     sigma:      dict = field(default_factory=dict)     # kind -> mismatch sigma table (LVF)
     global_sigma: dict = field(default_factory=dict)   # kind -> global sigma table
     sensitivities: list = field(default_factory=list)  # Sensitivity records of the sigma points
+    sigma_checks: list = field(default_factory=list)   # Sensitivity records of the check points between them
     variation:  dict = field(default_factory=dict)     # parameters perturbed, with their sigmas
     sigma_failed: str = ""                             # why the group's sigma is not written, nominal kept
     errors:     list = field(default_factory=list)     # PointError of every confirmed centre and unseen point

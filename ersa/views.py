@@ -297,8 +297,8 @@ def check_sigma(tables: TimingTables, sigma: dict[str, Table], where: str, label
     """Check the sigma tables of one group against its written nominal tables.
 
     A sigma table is a standard deviation in the library's time unit, so no
-    value is negative. Its axes are a subset of the nominal table's axes, as
-    written, so that every sigma entry stands at a nominal grid point.
+    value is negative. Its axes lie within the nominal table's, as written,
+    so that no sigma entry stands where the nominal table extrapolates.
     """
     written = [kind for kind in table_kinds(tables) if getattr(tables, kind) is not None]
     for kind, table in sigma.items():
@@ -314,10 +314,11 @@ def check_sigma(tables: TimingTables, sigma: dict[str, Table], where: str, label
                 raise ErsaError(f"{place}: row {row_number} holds a negative sigma {negative[0]!r}")
         nominal = getattr(tables, kind)
         for axis_name in ("index_1", "index_2"):
-            points = {liberty_number(value) for value in getattr(nominal, axis_name)}
-            outside = [value for value in getattr(table, axis_name) if liberty_number(value) not in points]
+            written_axis = [float(liberty_number(value)) for value in getattr(nominal, axis_name)]
+            outside = [value for value in getattr(table, axis_name)
+                       if not written_axis[0] <= float(liberty_number(value)) <= written_axis[-1]]
             if outside:
-                raise ErsaError(f"{place}: {axis_name} value {outside[0]!r} is not on the nominal "
+                raise ErsaError(f"{place}: {axis_name} value {outside[0]!r} lies outside the nominal "
                                 f"{kind} {axis_name}")
 
 

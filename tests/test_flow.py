@@ -405,7 +405,9 @@ def left_out_run(monkeypatch, tmp_path, kit_spice):
     monkeypatch.setattr(simulation, "ngspice_version", lambda: "ngspice-45 (test)")
     monkeypatch.setattr(flow, "commit", lambda: "0123456789ab")
     outcome = flow.characterise([flow.Entry(NAND3, kit_spice)], "tt_025C_1v80", str(tmp_path / "build"), "all")
-    assert played == [["A", "C"]]
+
+    # the screen after the first sigma points, then the refined model of the groups still written
+    assert played == [["A", "C"], ["A"]]
     paths = flow.write_outputs(outcome, "tt_025C_1v80", tmp_path / "out", "ersa_test", "ersa run")
     return {task.group.related_pin: task for task in outcome.sigma}, paths
 
@@ -418,6 +420,10 @@ def test_groups_left_out_keep_their_sensitivities_and_are_saved_as_left_out(monk
     assert by_pin["C"].sigma_failed == "the linear model misses its playback: made-up miss"
     assert all(task.sensitivities and task.sigma and task.global_sigma and task.variation
                for task in by_pin.values())
+
+    # only the group that passed the screen is refined between its sigma points
+    assert by_pin["A"].variation["between"]["rounds"][0]["missed"] == 0
+    assert "between" not in by_pin["B"].variation and "between" not in by_pin["C"].variation
 
     document = playback.read_model(paths["sensitivity"])
     assert [(saved["related_pin"], saved["written"], saved["left_out"]) for saved in document["groups"]] == [

@@ -356,6 +356,20 @@ def written_library(transform=None, unit: str = "1ns") -> dict:
             "cells": {"ersa_nand3_1": {"pins": {"Y": {"timing": [timing]}}}}}
 
 
+def cell_centre_sigma(kind: str, row: int, column: int, part: str) -> float:
+    """The mean of sigma_of at a cell's corners, its bilinear reading at the centre."""
+    corners = [sigma_of(kind, SLEWS[row + step], LOADS[column + side], part) for step in (0, 1) for side in (0, 1)]
+    return sum(corners) / 4.0
+
+
+def check_entries() -> list[dict]:
+    """A check entry at the centre of every cell of the sigma grid, as the tables read there."""
+    return [{"kind": kind, "slew": (SLEWS[row] + SLEWS[row + 1]) / 2, "load": (LOADS[column] + LOADS[column + 1]) / 2,
+             "state": "B&C", "nominal": 0.1, "global_": {"p": cell_centre_sigma(kind, row, column, "global")},
+             "mismatch": {"m": cell_centre_sigma(kind, row, column, "mismatch")}}
+            for kind in KINDS for row in range(len(SLEWS) - 1) for column in range(len(LOADS) - 1)]
+
+
 def saved_model(written: bool = True) -> dict:
     entries = []
     for kind in KINDS:
@@ -367,7 +381,8 @@ def saved_model(written: bool = True) -> dict:
     return {"corner": "tt_025C_1v80", "groups": [dict(zip(("cell", "related_pin", "pin", "timing_type",
                                                            "timing_sense"), GROUP),
                                                       written=written, left_out="" if written else "a miss",
-                                                      variation={}, entries=entries)]}
+                                                      variation={}, base={"slews": list(SLEWS), "loads": list(LOADS)},
+                                                      entries=entries, checks=check_entries())]}
 
 
 def global_rows() -> dict:
@@ -401,7 +416,9 @@ def test_the_check_report_ends_with_both_sigma_histograms(monkeypatch, tmp_path,
     assert montecarlo.check_command("own.lib", "tt_025C_1v80", "test", str(report)) == 0
 
     lines = report.read_text().splitlines()
-    section = lines[lines.index("3. Histograms"):]
+    between = lines[lines.index("2. Between the sigma points"):lines.index("3. Compared entries")]
+    assert "  ersa_nand3_1 A->Y combinational negative_unate: 36 readings, worst 0.00 of the bound  ok" in between
+    section = lines[lines.index("4. Histograms"):]
     for part in ("global", "mismatch"):
         assert any(line.startswith(f"  {part} sigma, sensitivity against Monte Carlo: count 8,") for line in section)
     assert lines[-1] == "Result: A5 passed"

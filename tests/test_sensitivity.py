@@ -266,7 +266,7 @@ def included_blocks(deck: str) -> list[str]:
 
 def captured_decks(monkeypatch, tmp_path, cell, conditions, process: str) -> tuple[dict[str, str], Path]:
     """The sensitivity decks of CELL's first group at PROCESS, built but not run, by variant label."""
-    from ersa import arcs, recognition
+    from ersa import arcs, recognition, tables
     from ersa.decks import netlist_for_deck
     from ersa.modelblock import render
 
@@ -280,10 +280,21 @@ def captured_decks(monkeypatch, tmp_path, cell, conditions, process: str) -> tup
                      for state in group.states}
     task.transition = {corner: 0.05 for corner in task.corners()}
     task.known = (list(slews), list(loads))
-    jobs = []
+    jobs, nominal = [], []
+
+    def measure(found, build, label):
+        for owner, points in found:
+            nominal.extend(points)
+            for state in owner.group.states:
+                owner.measured[state.when].update({point: entry(0.1, 0.2) for point in points})
+
+    monkeypatch.setattr(tables, "measure", measure)
     monkeypatch.setattr(sensitivity, "run_decks",
                         lambda found, *arguments, **keywords: jobs.extend(found) or [ErsaError("not run")] * len(found))
     sensitivity.characterise([task], str(tmp_path), process)
+
+    # the first sigma points are on the measured grid, and a failed deck there ends the sigma before any round
+    assert nominal == []
     assert task.sigma_failed.endswith("not run")
     return {job.name.rsplit(" ", 1)[-1] if "centre" not in job.name else "global centre": job.deck
             for job in jobs if job.meta["points"][0] == (slews[0], loads[0])}, block
@@ -406,16 +417,19 @@ def test_kit_inverter_sensitivities_have_the_devices_senses_and_size(tmp_path, k
     nfet = next(name for name, kind in kinds.items() if kind == "n")
     pfet = next(name for name, kind in kinds.items() if kind == "p")
     entries = {(entry.kind, entry.slew, entry.load): entry for entry in task.sensitivities}
-    assert len(entries) == 4 * 4
+    fall_sigma = task.sigma["cell_fall"]
+    assert len(entries) == 4 * len(fall_sigma.index_1) * len(fall_sigma.index_2)
     for (kind, slew, load), entry in entries.items():
         if kind == "cell_fall":
             assert entry.mismatch[nfet] > 0 and abs(entry.mismatch[nfet]) > abs(entry.mismatch[pfet])
         if kind == "cell_rise":
             assert entry.mismatch[pfet] < 0 and abs(entry.mismatch[pfet]) > abs(entry.mismatch[nfet])
         assert "sw_polycd" in entry.global_
-    assert task.sigma["cell_fall"].index_1 == [0.05, 0.3]
+    # refinement only adds sigma points between the first ones
+    assert (fall_sigma.index_1[0], fall_sigma.index_1[-1]) == (0.05, 0.3)
+    assert (fall_sigma.index_2[0], fall_sigma.index_2[-1]) == (0.005, 0.05)
     fall = entries[("cell_fall", 0.3, 0.05)]
-    assert task.sigma["cell_fall"].values[1][1] == pytest.approx(math.hypot(*fall.mismatch.values()))
+    assert fall_sigma.values[-1][-1] == pytest.approx(math.hypot(*fall.mismatch.values()))
 
     # one-sided difference of the nfet at one point, by a second run
     from ersa.decks import with_control

@@ -445,10 +445,10 @@ SIGMA_GROUP = "cell own_nand2 pin Y related_pin A combinational negative_unate o
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda sigma, model: sigma["cell_rise"].index_1.__setitem__(1, sigma["cell_rise"].index_1[1] * (1 + 1e-6)),
-     f"{SIGMA_GROUP} cell_rise: index_1 value .* is not on the nominal cell_rise index_1"),
-    (lambda sigma, model: sigma["fall_transition"].index_2.__setitem__(2, 0.0300),
-     f"{SIGMA_GROUP} fall_transition: index_2 value 0.03 is not on the nominal fall_transition index_2"),
+    (lambda sigma, model: sigma["cell_rise"].index_1.__setitem__(1, model.timing[0].cell_rise.index_1[-1] * (1 + 1e-6)),
+     f"{SIGMA_GROUP} cell_rise: index_1 value .* lies outside the nominal cell_rise index_1"),
+    (lambda sigma, model: sigma["fall_transition"].index_2.__setitem__(0, 0.0004),
+     f"{SIGMA_GROUP} fall_transition: index_2 value 0.0004 lies outside the nominal fall_transition index_2"),
     (lambda sigma, model: sigma["cell_fall"].values[1].__setitem__(2, -1e-12),
      f"{SIGMA_GROUP} cell_fall: row 1 holds a negative sigma -1e-12"),
     (lambda sigma, model: sigma["rise_transition"].values[0].__setitem__(1, math.nan),
