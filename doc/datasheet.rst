@@ -369,9 +369,9 @@ seeds                       numpy PCG64 from the run seed, the cell, the sample 
                             stream (global or mismatch); copies of a cell in one deck share draws
 ==========================  ====================================================================
 
-The sigma points of a group are four values of each of its base axes,
-the first, the last and two spread evenly between, so that a 7 by 7 grid
-gives indices 0, 2, 4 and 6. At each point and table kind the slowest
+The first sigma points of a group are four values of each of its base
+axes, the first, the last and two spread evenly between, so that a 7 by 7
+grid gives indices 0, 2, 4 and 6. At each point and table kind the slowest
 kept side state is the one perturbed, because the group holds that
 state's value. For each side state one deck holds every sigma point of
 that state as copies, with the settling and step bounds of the nominal
@@ -389,21 +389,51 @@ catches a measurement that jumps, as the disable rule's last fall of the
 current does when both signs of a parameter slow it, and a delay at its
 extremum in a parameter, as poly CD is for the switching point of inv_1
 at a slow ramp. The run
-then plays each group's model back as section 6.4 describes, with the
-command's seed and draws, and the sigma of a group that misses is left
-out too.
+then plays each group's model back at these points as section 6.4
+describes, with the command's seed and draws, and the sigma of a group
+that misses is left out too.
 In the whole first release (reports/lvf_tt_025C_1v80.txt) 7 of 40 groups
 missed the linearity rule and 9 the playback, all 9 at the 1.5 ns slew
 and light loads, where a draw of a few sigma moves a delay of a few ps by
 tens of ps and the 2 ps floor of the bound leaves the second-order terms
 no room.
 
+A timer reads the sigma tables bilinearly between their points, so the
+sigma points of each group that passed are then refined as section 4
+refines the nominal grid. A round simulates the centre of every cell of
+the sigma grid that holds no check point and lies in no confirmed cell,
+with the same perturbed decks as a sigma point. At every check point so
+far, the model's sigma, global and mismatch apart, is compared with the
+bilinear reading of the tables, within the A5 bound of 20 % or 0.5 ps
+taken on the model's sigma. A cell whose checks all hold is confirmed. A
+cell that holds a check that misses is split at its centre in both axes,
+and the next round simulates the new row and column of sigma points,
+after a nominal run there gives each new point its slowest side state.
+Four rounds may insert points and a fifth only confirms. A group that
+still misses, or whose axis would pass 12 points, is left out of the
+Liberty with the worst check in its reason. The run plays back the
+refined model at every sigma point before it writes it. Sigma axes need
+not lie on the nominal grid, only within its range.
+
+In the run of the CI sample at commit 94cfef0 (`make sample` with an
+empty cache, reports/ci_tt_025C_1v80.txt), ersa_nand3_1 A to Y grew from 4
+by 4 to 5 by 6, 7 by 9, 10 by 11 and 12 by 12 sigma points in four rounds
+and held at all 57 of its check points, the worst at 0.88 of the bound
+(global fall_transition sigma at 0.168 ns and 12.3 fF, 1.917 ps read
+against 1.478 ps). Its transition sigma has a valley between the first
+sigma points, where design review row V2 found a sensitivity that changes
+sign. All 8 new slews lie between 0.43 and 1.35 ns and all 8 new loads
+between 7.8 and 80 fF. On 6 workers the refinement took 430 s of ngspice
+CPU, against 461 s for the first sigma points of the three groups of the
+scope, and the two playbacks, before and after it, took 405 s.
+
 The LVF groups `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`,
 `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` carry
-`sigma_type : "early_and_late"` and the 4 by 4 sigma points as their own
+`sigma_type : "early_and_late"` and the refined sigma points as their own
 axes, under a template of that size. A three_state_disable group carries
 delay sigma only. The sensitivities themselves, with each parameter's
-sigma and the side state of each entry, are saved as JSON beside the
+sigma and the side state of each entry, the first sigma points and the
+sensitivities at the check points, are saved as JSON beside the
 Liberty (`<library>.sensitivity.json`), and the global sigma as CSV
 (`<library>.sigma.csv`). The JSON also keeps the groups left out by the
 linearity rule or the playback, each with `"written": false` and its
@@ -434,11 +464,15 @@ runs. The rules of a run are listed below.
 ==========================  ====================================================================
 Item                        Rule
 ==========================  ====================================================================
-compared points             four of the 4 by 4 sigma points, at positions (0, 2), (1, 3),
+compared points             four of the 4 by 4 first sigma points, at positions (0, 2), (1, 3),
                             (2, 1) and (3, 0) of slew and load, so that every slew and every
                             load appears, the slowest slew at the lightest load among them,
                             and no point's mirror across the diagonal is in the set, so that
                             a table written transposed reads other points' values
+points between              each row of a between file (`--between`), a point off the sigma
+                            points of one arc, where the sigma compared is the tables'
+                            bilinear reading; the CI file ersa/samples/sigma_between_ci.txt
+                            holds ersa_nand3_1 A to Y at 0.45 ns and 10 fF
 global draws                numpy PCG64 from the run seed, the die, the sample and the
                             parameter's name, so that every cell of a sample shares one draw
                             and a parameter keeps its draw when the scope grows
@@ -509,8 +543,8 @@ edges costs less here than the two single-edge copies of the A5 decks
 ==========================  ====================================================================
 Item                        Rule
 ==========================  ====================================================================
-points in CI                the own NAND3 A to Y arc at its 16 sigma points, the 4 by 4 spread
-                            of section 3.2 that holds the grid's four corners
+points in CI                the own NAND3 A to Y arc at its 16 first sigma points, the 4 by 4
+                            spread of section 3.2 that holds the grid's four corners
                             (`make figure1-ci`, report in `build/`)
 points by hand              every arc of the own NAND3 and of the kit's nand3_1 at the 49
                             points of the 7 by 7 base grid (`make figure1`, report in
@@ -885,7 +919,7 @@ the Liberty and no row in the CSV, and is not played back. Fault F3, sigma writt
 `[[fault]]` entry of signoff/ersa.toml caught here.
 
 It then plays the linear model back. For each group, side state and draw,
-one deck holds every sigma point of that state, with every global
+the decks of up to 32 copies each hold every sigma point of that state, with every global
 parameter of the group drawn and rendered at once and every device's
 threshold shifted by its drawn mismatch. The model's entry, nominal plus
 each sensitivity times its draw, must lie within 5 % or 2 ps of ngspice.
@@ -910,12 +944,27 @@ misses passes only where each group that misses is left out of the library
 and a row of `signoff/pending` names it. A missing file, run, group, table or
 entry, a failed sample, or a run of fewer than 200 samples fails. The
 report prints each class's worst share of the bound, and each compared
-entry with both sigmas and the Monte Carlo moments.
+entry with both sigmas and the Monte Carlo moments. With `--between`
+(as `make montecarlo` gives the CI file) the runs must also hold each
+listed point of section 3.3, where the written sigma is read bilinearly.
 
-In the CI run of commit c64ad11 (reports/montecarlo_tt_025C_1v80.txt)
-nine of the ten classes of the CI sample passed, the worst at 0.49 of the
-bound (combinational cell_rise, mismatch sigma of 3.14 ps against 2.85 ps
-at 0.28 ns and 3.3 fF). The disable group's cell_fall missed at 1.32 of the
+The check then reads every written group between its sigma points. At
+each check point that the run saved, the LVF table and the CSV are read
+bilinearly and compared with the root sum of the saved sensitivities
+there, within the A5 bound, so that a table that lost a row or a point
+written at the wrong place fails. A written group with no check point
+saved fails, and so does a group left out for a check that missed unless
+a row of `signoff/pending` names it.
+
+In the run of the CI sample at commit 94cfef0
+(reports/montecarlo_tt_025C_1v80.txt) nine of the ten classes passed, the
+worst at 0.50 of the bound (combinational cell_rise, mismatch sigma of
+5.19 ps read between the sigma points against 4.73 ps at the between
+point, 0.45 ns and 10 fF). There the rise_transition sigma read 0.720 ps
+against 0.719 ps (mismatch) and 2.334 ps against 2.411 ps (global), where
+the 4 by 4 tables had read 2.249 ps and 4.356 ps. The check between the
+sigma points read ersa_nand3_1 A to Y at 456 places, worst 0.88 of the
+bound. The disable group's cell_fall missed at 1.32 of the
 bound, a global sigma of 0.62 ps by sensitivity against 1.28 ps by Monte
 Carlo at 0.01 ns and 16.5 fF, where the 200 samples have a skewness of
 2.0. That group was already left out by the linearity rule and
@@ -950,7 +999,7 @@ place of the histogram. The three are the following.
   takes the worst, so nothing more is simulated. A delay near zero gives
   a large share where its error in ps lies within the absolute floor of
   its bound, so the worst place also names the simulated value.
-- The Monte Carlo section of the run report and section 3 of the report
+- The Monte Carlo section of the run report and section 4 of the report
   of `python3 -m ersa montecarlo` hold each compared entry's sensitivity
   sigma against its Monte Carlo sigma, (sensitivity / Monte Carlo - 1) x
   100, global and mismatch apart. The command draws its PNGs in
@@ -1025,10 +1074,11 @@ sensitivity decks                  one deck a side state, parameter and sign, ho
                                    process an arc with an `alter` and a transient a parameter and
                                    sign; the nominal deck builders, steps and checks serve
                                    unchanged, and a rendered global block cannot be altered
-sigma points                       LVF on 4 by 4 points spread over the base axes instead of the
-                                   whole grid, at 1.8 times the nominal CPU for the whole first
-                                   release; transition sigma between the points can err by far
-                                   more than delay sigma (design review, row V2)
+sigma points                       LVF on points refined from 4 by 4 over the base axes instead
+                                   of the whole grid; the refinement compares the tables with the
+                                   model's sigma, not with Monte Carlo, so between the points the
+                                   model's own error adds to the reading's, and only the points
+                                   between of section 3.3 judge that sum
 linearity rule                     an unperturbed deck a side state and a bound on the sigma that
                                    the quadratic terms add, which the architecture does not have
                                    (section 3.2)

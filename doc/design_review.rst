@@ -724,16 +724,11 @@ which played back one point a table kind, and passes on every point.
        reports/lvf_tt_025C_1v80.txt, where ebufn_1's disable group and six
        others carry no sigma (row spec:M7 of the open items).
    * - V2
-     - Transition sigma read between the 4 by 4 sigma points of ersa_nand3_1
-       A to Y errs by up to +81 % (rise_transition at 0.65 ns and 21 fF,
-       2.24 ps against 4.07 ps), and 4 of 33 off-grid points of rise and 2
-       of fall miss 20 % or 0.5 ps, because the PA sensitivity changes sign
-       across the grid. Delay sigma erred by at most +13 %.
-     - medium
-     - Not fixed. A refinement of the sigma grid, like the nominal one, is
-       not built. The Monte Carlo comparison of the next issue should take
-       points off the sigma grid.
-     - The review's probe, not committed.
+     - Transition sigma read between the 4 by 4 sigma points of
+       ersa_nand3_1 A to Y missed A5 by 3.9 times at 0.45 ns and 10 fF.
+     - high
+     - Sigma points are refined until every cell centre holds.
+     - tests/test_sigma_refine.py; the CI between point.
    * - V3
      - Playback at one middle point could not tell a model from none: 22 of
        30 entries would have passed with every sensitivity at zero.

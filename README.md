@@ -26,10 +26,13 @@ tt_025C_1v80. The second runs the tests.
 `make run` writes `build/liberty/ersa_tt_025C_1v80.lib`, a Verilog model
 per cell under `build/liberty/verilog/`, a JSON summary and a short text
 report. The groups of the CI sigma scope (`ersa/samples/sigma_ci.txt`)
-carry LVF sigma tables, and their global sigma and saved sensitivities
-lie beside the Liberty as `.sigma.csv` and `.sensitivity.json`. The run
-checks that sigma against 200 Monte Carlo samples of global variation and
-200 of mismatch, and saves their values as `.montecarlo.json`. Progress of every ngspice deck is printed as it finishes. The files
+carry LVF sigma tables, on sigma points refined until the tables read the
+model's sigma between them within the A5 bound, and their global sigma and
+saved sensitivities lie beside the Liberty as `.sigma.csv` and
+`.sensitivity.json`. The run checks that sigma against 200 Monte Carlo
+samples of global variation and 200 of mismatch, also at the points
+between the sigma points that `ersa/samples/sigma_between_ci.txt` lists,
+and saves their values as `.montecarlo.json`. Progress of every ngspice deck is printed as it finishes. The files
 of a run are renamed into place together, so the folder holds either the
 earlier set or the new one. An interrupted run resumes from the cache in
 `build/cache` when the same command is given again.
@@ -86,7 +89,7 @@ bus, onto the new library with Yosys (`make mapping`), checks the pin
 capacitance and the disable delays against second simulations
 (`make second`), reads the written sigma back and plays the saved
 sensitivities back against ngspice (`make playback`), checks the written
-sigma against the run's Monte Carlo samples (`make montecarlo`), sets the Monte Carlo 3-sigma
+sigma against the run's Monte Carlo samples and between its sigma points (`make montecarlo`), sets the Monte Carlo 3-sigma
 delay of the own NAND3 A to Y arc against the ss process at 16 grid points (`make figure1-ci`), checks the variation
 renderings against the kit's own files (`make renderings`), runs
 `signoff run signoff/ersa.toml` whole and fails when it fails, prints the errors that the sign-off
