@@ -410,7 +410,7 @@ cell that holds a check that misses is split at its centre in both axes,
 and the next round simulates the new row and column of sigma points,
 after a nominal run there gives each new point its slowest side state.
 Four rounds may insert points and a fifth only confirms. A group that
-still misses, or whose axis would pass 12 points, is left out of the
+still misses, or whose axis would pass 24 points, is left out of the
 Liberty with the worst check in its reason. The run plays back the
 refined model at every sigma point before it writes it. Sigma axes need
 not lie on the nominal grid, only within its range.
@@ -426,6 +426,16 @@ sign. All 8 new slews lie between 0.43 and 1.35 ns and all 8 new loads
 between 7.8 and 80 fF. On 6 workers the refinement took 430 s of ngspice
 CPU, against 461 s for the first sigma points of the three groups of the
 scope, and the two playbacks, before and after it, took 405 s.
+
+A run by hand of the CI sample with sigma on the 15 of its groups that
+carried LVF in the `make lvf` run of commit 5e29d13 (at commit 94cfef0,
+where an axis stopped at 12 points) refined 13 of them within that
+limit, among them ersa_nand3_1 B and C to Y at 8 by 9 points and kit
+mux2_1 S to X at its first 4 by 4. Two stopped at it, kit a22oi_1 A1 to
+Y at 8 by 11 points (1.42 of the bound) and ersa_einvn_1 A to Z at 9 by
+10 (1.90). The same tree with 24 points and six rounds held them at 9 by
+13 points in four rounds and at 15 by 16 in five, so the limit is 24,
+the nominal grid's.
 
 The LVF groups `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`,
 `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` carry

@@ -416,10 +416,10 @@ def test_a_failed_deck_fails_its_case_once_and_the_other_deck_is_not_read(monkey
 # Kit inverter in ngspice
 # ---------------------------------------------------------------------------
 
-@pytest.mark.xfail(reason="the check between the sigma points leaves this group out: in round 4, at 9 x 6 sigma "
-                          "points, 12 of 33 check points still miss, and splitting them would grow the slew axis past "
-                          "12 points; worst mismatch rise_transition at 0.684 ns, 15.9 fF, 2.718 ps read against "
-                          "1.217 ps by the model, 3.00 of the A5 bound; no group is saved as written to play back",
+@pytest.mark.xfail(reason="the check between the sigma points leaves this group out: after 4 rounds 5 check "
+                          "points still miss, worst global rise_transition at 0.367 ns, 10.47 fF, 3.107 ps read "
+                          "against 2.246 ps by the model, 1.72 of the A5 bound; no group is saved as written to play "
+                          "back",
                    raises=AssertionError)
 def test_playback_passes_the_fitted_model_and_fails_a_zeroed_one(tmp_path, kit_inverter, kit_spice, tt_conditions):
     from pathlib import Path

@@ -257,7 +257,7 @@ def check_points(task: Task) -> set:
 
 def test_the_limits_are_those_of_a5_and_the_refinement_plan():
     assert (sensitivity.CHECK_PCT, sensitivity.CHECK_NS) == (20.0, 0.0005)
-    assert (sensitivity.SIGMA_ROUNDS, sensitivity.MAX_SIGMA_POINTS) == (4, 12)
+    assert (sensitivity.SIGMA_ROUNDS, sensitivity.MAX_SIGMA_POINTS) == (4, 24)
     assert sensitivity.BETWEEN_MISS == "sigma between the sigma points misses the A5 bound"
 
 
@@ -387,6 +387,7 @@ def test_the_number_of_inserting_rounds_bounds_the_grid(monkeypatch, tt_conditio
 
 
 def test_a_sigma_that_misses_everywhere_stops_at_the_most_sigma_points(monkeypatch, tt_conditions):
+    monkeypatch.setattr(sensitivity, "MAX_SIGMA_POINTS", 12)
     task = refine_task(tt_conditions)
     calls = refine(monkeypatch, task, understated)
 
