@@ -159,19 +159,19 @@ inverter nfet, so it pulls down about 1.4 times as slowly.
 7. C5, ersa_einvn_1
 -------------------
 
-The tristate inverter is a clocked inverter. A drives the outer device of
-each stack, and the enable devices sit next to Z, so that a floating Z is
-isolated from A's switching by an off device on each side. The devices are
-listed below.
+The tristate inverter is a clocked inverter. The enable devices sit at the
+rails and the A devices next to Z, as in the kit's ebufn_1, so that the TE_B
+edge does not couple into Z. An edge of A couples into a floating Z through
+the A devices. The devices are listed below.
 
 =============  ======  ==========  ====================================================
 Device         Gate    Width (um)  Purpose
 =============  ======  ==========  ====================================================
 XNEI, XPEI     TE_B    0.42, 0.64  inverter on TE_B, gives the enable net_te
-XPAF1, XPAF2   A       2 x 0.75    pull-up from VPWR to net_p
-XPEF1, XPEF2   TE_B    2 x 0.75    enable pull-up from net_p to Z
-XNE            net_te  0.65        enable pull-down from Z to net_n
-XNA            A       0.65        pull-down from net_n to VGND
+XPEF1, XPEF2   TE_B    2 x 0.75    enable pull-up from VPWR to net_p
+XPAF1, XPAF2   A       2 x 0.75    pull-up from net_p to Z
+XNA            A       0.65        pull-down from Z to net_n
+XNE            net_te  0.65        enable pull-down from net_n to VGND
 =============  ======  ==========  ====================================================
 
 The pfet stack follows the last rule of section 2, as in the AOI22, and
@@ -231,5 +231,14 @@ A0 and A1 of the mux and A of the XOR2 drive transmission-gate diffusion,
 so their input capacitance depends on the steering input and an input
 driver also charges the internal node. The output load does not reach them
 behind the restoring stage. The path check of case 3 of the ERSA design
-review table (section 2) times this with an inv_1 driver, and it was not
-run for these cells.
+review table (section 2) times each input with an inv_1 driver. It is not
+built into CI yet, but the written library already misses the 10 % of A4
+on such paths. Runs outside CI, not committed, timed the committed CI
+library in OpenSTA against the same circuit in ngspice at tt, with the
+kit's inv_1 driving. They found two causes.
+
+* ersa_xor2_1 A driven with B low. The Liberty carries A's largest
+  capacitance, that of B high, and with B low A presents much less.
+* The data and enable stages of ersa_einvn_1 and the kit's ebufn_1 at
+  light loads. OpenSTA adds the output's own capacitance to a load that
+  the tables already hold (design review, row T6).

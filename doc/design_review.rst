@@ -561,7 +561,8 @@ whose part is not built yet name the issue that builds it.
 The rows below were found while building the three-state cells of issue
 4, and rows T6 to T12 by a review of that work by a separate run, given
 the documents and the code, which ran its own decks and OpenSTA scripts.
-Rows T1 to T5 have a test or run that failed before the fix.
+Row T13 came from issue 30. Rows T1 to T5 have a test or run that failed
+before the fix.
 
 .. list-table::
    :header-rows: 1
@@ -680,6 +681,13 @@ Rows T1 to T5 have a test or run that failed before the fix.
      - low
      - The report is written again on the committed sample.
      - reports/second_tt_025C_1v80.txt.
+   * - T13
+     - The own cells sheet, section 7, put A's devices of ersa_einvn_1 at
+       the rails and called a floating Z isolated from A. The netlist is
+       the reverse, and an edge of A couples into Z.
+     - medium
+     - The sheet follows the netlist.
+     - None.
 
 
 6. Sigma by sensitivity

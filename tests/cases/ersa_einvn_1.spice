@@ -5,11 +5,8 @@
 * XPAF1, XPAF2    pfet on A, two fingers from net_p to Z
 * XNA             nfet on A, from Z to net_n
 * XNE             nfet on net_te, from net_n to VGND
-* The enable devices sit at the rails and the A devices next to Z, as in the kit's ebufn_1. An earlier
-* version had the enable devices next to Z, where the TE_B edge coupled straight into Z: in the enable
-* decks at a 16.5 ps input slew it pushed a lightly loaded Z past the 80 % threshold, and fall_transition
-* jumped from 46.4 ps at 1.75 fF to 38.5 ps at 2.25 fF, a step that no table grid can follow.
-* With A next to Z, an edge of A while Z floats couples into Z through the A devices instead.
+* The enable devices sit at the rails and the A devices next to Z, as in the kit's ebufn_1, so that
+* the TE_B edge does not couple into Z. An edge of A couples into a floating Z through the A devices.
 * Each pull-up position is two 0.75 um fingers (1.5 um), as in the own AOI22, so the two-high hvt pfet stack drives 94 uA against the 176 uA of the 0.65 um nfet stack (DC, tt, 25 C, 1.8 V).
 * The TE_B inverter is 0.42/0.64 um because it drives only the gate of XNE.
 
